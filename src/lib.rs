@@ -1,0 +1,14 @@
+pub mod audit;
+pub mod cache;
+pub mod characterise;
+pub mod deck;
+pub mod diodes;
+pub mod kit;
+pub mod lef;
+pub mod liberty;
+pub mod measure;
+pub mod netlist;
+pub mod session;
+pub mod table;
+pub mod unseen;
+pub mod unit;

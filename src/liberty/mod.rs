@@ -1,0 +1,141 @@
+pub mod read;
+pub mod write;
+
+use crate::table::Table;
+
+/// Library-level attributes copied from the kit header of a corner.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Header {
+    pub name: String,
+    pub time_unit: String,
+    pub voltage_unit: String,
+    pub current_unit: String,
+    pub leakage_power_unit: String,
+    pub pulling_resistance_unit: String,
+    /// (value, unit) as in `capacitive_load_unit (1,pf)`
+    pub capacitive_load_unit: (f64, String),
+    pub input_threshold_pct_rise: f64,
+    pub input_threshold_pct_fall: f64,
+    pub output_threshold_pct_rise: f64,
+    pub output_threshold_pct_fall: f64,
+    pub slew_lower_threshold_pct_rise: f64,
+    pub slew_lower_threshold_pct_fall: f64,
+    pub slew_upper_threshold_pct_rise: f64,
+    pub slew_upper_threshold_pct_fall: f64,
+    pub slew_derate_from_library: f64,
+    pub nom_process: f64,
+    pub nom_temperature: f64,
+    pub nom_voltage: f64,
+    pub operating_conditions: OperatingConditions,
+    /// in file order, for example ("vdd", 1.2), ("iovdd", 3.3)
+    pub voltage_map: Vec<(String, f64)>,
+    pub input_voltage: Vec<VoltageGroup>,
+    pub output_voltage: Vec<VoltageGroup>,
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct OperatingConditions {
+    pub name: String,
+    pub process: f64,
+    pub temperature: f64,
+    pub voltage: f64,
+}
+
+/// An `input_voltage` (vil, vih, vimin, vimax) or `output_voltage` (vol, voh, vomin, vomax) group.
+#[derive(Clone, Debug, PartialEq)]
+pub struct VoltageGroup {
+    pub name: String,
+    pub low: f64,
+    pub high: f64,
+    pub min: f64,
+    pub max: f64,
+}
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq, Hash)]
+pub enum TimingType {
+    Combinational,
+    ThreeStateEnable,
+    ThreeStateDisable,
+}
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq, Hash)]
+pub enum TimingSense {
+    PositiveUnate,
+    NegativeUnate,
+    NonUnate,
+}
+
+/// One `timing ()` group of an output pin.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Arc {
+    pub related_pin: String,
+    pub timing_type: TimingType,
+    pub timing_sense: TimingSense,
+    pub cell_rise: Option<Table>,
+    pub cell_fall: Option<Table>,
+    pub rise_transition: Option<Table>,
+    pub fall_transition: Option<Table>,
+}
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Direction {
+    Input,
+    Output,
+    Inout,
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct Pin {
+    pub name: String,
+    pub direction: Direction,
+    pub function: Option<String>,
+    pub three_state: Option<String>,
+    pub is_pad: bool,
+    pub drive_current: Option<f64>,
+    pub related_power_pin: String,
+    pub related_ground_pin: String,
+    /// name of the input_voltage group (inputs) or output_voltage group (outputs)
+    pub voltage_group: Option<String>,
+    /// (rise, fall) in the library capacitance unit
+    pub capacitance: Option<(f64, f64)>,
+    pub max_transition: Option<f64>,
+    pub max_capacitance: Option<f64>,
+    pub arcs: Vec<Arc>,
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct PgPin {
+    pub name: String,
+    pub pg_type: String,
+    pub voltage_name: String,
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct Cell {
+    pub name: String,
+    pub area: f64,
+    pub pg_pins: Vec<PgPin>,
+    pub pins: Vec<Pin>,
+}
+
+impl Cell {
+    pub fn pin(&self, name: &str) -> Option<&Pin> {
+        self.pins.iter().find(|pin| pin.name == name)
+    }
+}
+
+impl Pin {
+    pub fn arc(&self, related_pin: &str, timing_type: TimingType) -> Option<&Arc> {
+        self.arcs
+            .iter()
+            .find(|arc| arc.related_pin == related_pin && arc.timing_type == timing_type)
+    }
+}
+
+/// What `write` needs besides the cells: the header and the comment that names generator and run.
+#[derive(Clone, Debug)]
+pub struct Library {
+    pub header: Header,
+    pub comment: String,
+    pub cells: Vec<Cell>,
+}

@@ -1,0 +1,68 @@
+use anyhow::Result;
+use clap::{Parser, Subcommand};
+use ecpadwear::unit;
+use std::path::PathBuf;
+use std::process::ExitCode;
+
+#[derive(Parser)]
+#[command(name = "ecpadwear", version, about = "Characterises the sg13g2_io output-enabled pads in ngspice and writes Liberty")]
+struct Cli {
+    #[command(subcommand)]
+    command: Option<Command>,
+}
+
+#[derive(Subcommand)]
+enum Command {
+    /// Characterise one cell at one corner, run our own gates and write its Liberty
+    Run {
+        #[arg(long, default_value = "sg13g2_IOPadTriOut16mA")]
+        cell: String,
+        #[arg(long, default_value = "typ_1p2V_3p3V_25C")]
+        corner: String,
+        /// ngspice workers, one thread and one library copy each
+        #[arg(long, default_value_t = 2)]
+        jobs: usize,
+        #[arg(long, default_value = "build")]
+        build: PathBuf,
+    },
+    /// List the output-enabled pads that the kit netlist holds
+    Pads,
+}
+
+fn main() -> ExitCode {
+    match run(Cli::parse()) {
+        Ok(code) => code,
+        Err(error) => {
+            eprintln!("ecpadwear: error: {error:#}");
+            ExitCode::from(2)
+        }
+    }
+}
+
+fn run(cli: Cli) -> Result<ExitCode> {
+    let command = cli.command.unwrap_or(Command::Run {
+        cell: "sg13g2_IOPadTriOut16mA".into(),
+        corner: "typ_1p2V_3p3V_25C".into(),
+        jobs: 2,
+        build: unit::default_build(),
+    });
+    match command {
+        Command::Run { cell, corner, jobs, build } => {
+            let outcome = unit::run(&unit::Options { cell, corner, build, jobs })?;
+            print!("{}", unit::summary(&outcome));
+            if outcome.gates.iter().all(|gate| gate.passed) {
+                Ok(ExitCode::SUCCESS)
+            } else {
+                eprintln!("ecpadwear: a gate was missed; see {}", outcome.report.display());
+                Ok(ExitCode::from(1))
+            }
+        }
+        Command::Pads => {
+            let kit = ecpadwear::kit::Kit::locate()?;
+            for pad in kit.pads()? {
+                println!("{} {:?} {}", pad.name, pad.kind, pad.ports.join(" "));
+            }
+            Ok(ExitCode::SUCCESS)
+        }
+    }
+}

@@ -1,0 +1,28 @@
+yosys -import
+
+if {$argc != 1} {
+    error "usage: map_pads.tcl PAD_LIBERTY"
+}
+if {![info exists ::env(PDK_ROOT)]} {
+    error "PDK_ROOT is not set"
+}
+set pad_liberty [lindex $argv 0]
+set cell_liberty $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+set here [file dirname [file normalize [info script]]]
+
+# LIBRARIES AND DESIGN
+read_liberty -lib $pad_liberty
+read_liberty -lib $cell_liberty
+read_verilog $here/pad_top.v
+
+# MAPPING
+# The design holds no register, so the sequential steps of the default ABC script
+# (scorr, dretime) are left out, and synth's own ABC run is skipped for the same reason.
+synth -top pad_top -noabc
+dfflibmap -liberty $cell_liberty
+abc -liberty $cell_liberty -script {+strash;&get,-n;&fraig,-x;&put;dc2;strash;&get,-n;&dch,-f;&nf;&put}
+opt_clean
+
+# REPORT
+check -assert
+stat -liberty $pad_liberty -liberty $cell_liberty

@@ -1,0 +1,8 @@
+* pad calling its inverter with a node missing
+.subckt pad_inverter vdd vss a
+Xn a a vss vss sg13_lv_nmos l=0.13um w=1.0um
+.ends pad_inverter
+
+.subckt pad_top vdd vss a
+Xinv vdd vss pad_inverter
+.ends pad_top
