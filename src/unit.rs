@@ -141,7 +141,8 @@ pub fn run(options: &Options) -> Result<Outcome> {
     let spice_path = kit.io_spice();
     let text = netlist::rewrite(&fs::read_to_string(&spice_path)?, &spice_path, &diodes_copy, &cell_name)?;
     let netlist_name = NetlistName::Fresh { corner: corner.name.clone() };
-    let netlist_path = fs::canonicalize(netlist::write_netlist(&options.build, &netlist_name, &cell_name, &text)?)?;
+    // kept relative to the project root, so that the decks, cache keys and run id do not depend on the clone's folder
+    let netlist_path = netlist::write_netlist(&options.build, &netlist_name, &cell_name, &text)?;
 
     // JOBS
     let grid = kit_table(kit_arc, "cell_rise")?;

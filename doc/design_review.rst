@@ -1,0 +1,109 @@
+Design review
+=============
+
+The plan was read against the requirements for ordinary operation, for limits, errors and mode changes, and for budgets. Each finding below has the case that fails, its severity, the fix and the test or run that shows it. Findings whose part is not built yet are marked open with the part that will carry them.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 7 30 37
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - The ΔVth-sign fault changes only the netlist, every point hits the clean cache entry, and the fault is missed.
+     - high
+     - The key covers the deck with the generated netlist put in place, the alters and analysis, the libngspice binary, the kit's model files and the measurement code.
+     - ``cache::tests::one_byte_changed_in_an_included_netlist_misses`` and ``same_text_hits_and_changed_text_misses``. The ΔVth-sign fault with a warm cache is open until the ageing release.
+   * - 2
+     - Every stress level of one cell and corner writes the same netlist path, so the sign-off judges each level against the last one written.
+     - high
+     - build/netlists/NAME/CELL.sp with NAME the corner when fresh and CORNER_sLEVEL when aged. The sign-off corner names the same folder.
+     - ``netlist::tests`` (two levels write two files). signoff/pads.toml names the corner typ_1p2V_3p3V_25C, the netlist folder of the fresh unit.
+   * - 3
+     - The CI sample held TriOut16mA at slow only at 100%, so the ageing checks had no fresh table.
+     - high
+     - signoff/ageing.toml with 0%, 50% and 100% at slow_1p08V_3p0V_125C.
+     - open, ageing release
+   * - 4
+     - Six edges per grid point were counted as fewer, so a unit costs 252 transients (TriOut) and 336 (InOut), not 150.
+     - high
+     - One transient carries both edges of a data point. Whole units are timed and their transients and ngspice seconds reported.
+     - The unit report gives jobs, analyses and ngspice seconds. Run fd97b9753ee4: 42 grid transients carry 168 data edges, 51 jobs and 294 analyses in all, 110.8 s of ngspice in 55.8 s wall on two workers.
+   * - 5
+     - One session per unit leaves a core idle, so five units and the sign-off exceed 60 minutes.
+     - high
+     - The grid points of one unit are shared by both workers. CI prints the time of every step and their sum.
+     - .ci/run prints each step's seconds and the total. The CI log of each landing holds them.
+   * - 6
+     - One release configuration over every unit rebuilds all of them for each fault.
+     - high
+     - signoff/release.toml per unit through [vars], faults in the CI configurations only.
+     - open, first release
+   * - 7
+     - The disable arc has no fixed end point, and a pull resistor adds R·C to every heavy-load entry.
+     - high
+     - The end point is the driver's current falling to 10% of its held value under a fixed pull current, with a second simulation per edge.
+     - open, tri-state arcs
+   * - 8
+     - The unmodified kit netlist stops at 2.886 ns on an antenna diode, so it cannot be the reference.
+     - medium
+     - The reference is the kit netlist with only the diode substitution. The substituted models are qualified on their own.
+     - ``tests/diodes.rs`` compares reverse current and AC capacitance of both diodes at every size the pads use, within 1%.
+   * - 9
+     - Enable arcs had no measured transition.
+     - medium
+     - The enable arc measures the pad's 10% to 90% transition.
+     - open, tri-state arcs
+   * - 10
+     - A ΔVth in millivolts passes the parser, every run finds no crossing, and CI ends green.
+     - high
+     - ΔVth 0 to 0.3 V, ratio 0.5 to 1, an overdrive guard, and a failed run exits non-zero.
+     - A failed run exits non-zero now (``tests/session.rs``: ``a_missing_crossing_fails_the_job``, ``a_deck_error_fails_the_run``). The stress file is open until the ageing release.
+   * - 11
+     - One derate figure per arc cannot hold 5% across the grid.
+     - medium
+     - Derate tables on the Liberty grid.
+     - open, ageing release
+   * - 12
+     - The unit cost was taken from the fastest case.
+     - medium
+     - Budgets from whole units of TriOut16mA and TriOut4mA at slow_1p08V_3p0V_125C, 100%.
+     - open, ageing release
+
+Cases of the second review
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 16 50
+
+   * - #
+     - case
+     - state
+     - what stands
+   * - 1
+     - An aged netlist can lose its ΔVth or mobility (for example ``factuo`` not passed to the hv wrapper) and every check still passes, because they compare aged runs with aged runs.
+     - not built yet
+     - When the rewrite is built, one transistor of each type is taken from a written aged netlist with four unequal ΔVth and ratio values, and its gate shift and low-field current are compared with the kit device. The case stands with release2:dvth_sources and release2:mobility on the pending list.
+   * - 2
+     - "Aged delay not below fresh" rejects correct results, for example an aged lv pMOS that moves the first gate's switching point so the arc gets faster.
+     - not built yet
+     - The sign gate moves to device level: at fixed bias, no aged transistor may carry more current than the fresh one, and the ΔVth-sign fault is caught there. Faster arcs are reported as findings and kept. The case stands with release2:fault:dvth_sign_flipped.
+   * - 3
+     - The cache keeps crossings measured by older measurement code.
+     - fixed
+     - The key holds a digest of the measurement source and each job's definition (kind, edge times, thresholds, vectors). ``cache::tests::same_text_hits_and_changed_text_misses`` shows a changed definition missing.
+   * - 4
+     - Our own checks run only on the CI sample, not on released units.
+     - fixed for a unit, open for the release
+     - ``ecpadwear run`` runs every gate of ours on its unit before its Liberty is accepted and exits with 1 on a miss. The refusal of a release whose units lack these results comes with the release job.
+   * - 5
+     - A bound below the gap between the 1 to Z and 0 to Z delays can pass a table off by a factor of 2, or reject a sound one when the edges are close.
+     - not built yet
+     - Each edge is bounded by the smaller of 25% of its own delay and half the gap, at a grid point where the edges differ clearly. The case stands with release1:arcs:three_state_disable.

@@ -1,0 +1,52 @@
+# ecpadwear
+
+ecpadwear characterises the output-enabled pads of the IHP SG13G2 IO library (sg13g2_io) in ngspice and writes Liberty for them. Every table it writes comes from its own ngspice runs on the kit's transistor netlists, and each run is compared with the kit's own tables, with direct runs between grid points and with a second measurement method. The ageing part (BTI stress levels, aged Liberty, derate tables) follows in a later release.
+
+## Set-up and use
+
+On a machine of the project's kind (ngspice 45 with libngspice, OpenSTA, Yosys, the IHP kit under `$PDK_ROOT`, Rust), two commands do everything:
+
+```
+cargo run --release --locked          # characterise the embedded default: sg13g2_IOPadTriOut16mA at typ_1p2V_3p3V_25C
+cargo test --release --locked         # the tests
+```
+
+The first command writes, below `build/`:
+
+| path | contents |
+|---|---|
+| build/netlists/CORNER/CELL.sp | the cell's netlist with the antenna diodes substituted, as simulated and as handed to the sign-off |
+| build/lib/CORNER/CELL.lib | our Liberty |
+| build/reports/CORNER/CELL.txt | kit comparison with histograms, unseen points, capacitance and logic checks |
+| build/cache/ | measured figures of finished runs, keyed by the SHA-256 of what ngspice received |
+| build/run/worker-N/ | each worker's library copy, its log and the deck of a failed run |
+
+Other cells and corners are chosen with `ecpadwear run --cell NAME --corner NAME --jobs N`, and `ecpadwear pads` lists the pads found in the kit netlist. A run shows its progress per job, and a finished run is never simulated again while its deck, netlist, kit files and measurement code are unchanged. The command exits with 1 when one of our gates is missed and with 2 on an error, which names the file and line, or the deck of the failed run.
+
+## Tools the project needs
+
+| tool | used for |
+|---|---|
+| ngspice 45 and libngspice.so | every simulation, through the shared API (`NGSPICE_LIBRARY` can name another copy) |
+| the ihp-sg13g2 kit in `$PDK_ROOT` | netlists, device models, Liberty headers and grids, LEF areas |
+| OpenSTA (`sta`) | reads every Liberty we write in the tests |
+| Yosys | `synth/run.sh` maps a small design with the pad and the kit's standard cells |
+| `signoff` | the project's sign-off, run by CI as `signoff run signoff/pads.toml` |
+
+Only a last line of SIGNOFF PASS from `signoff` is signed off. SIGNOFF OPEN means that every failure stands on `signoff/pending`, which CI prints, and no release is cut while that list holds a row.
+
+## Liberty reading
+
+The kit's Liberty files are read with our own small group and attribute reader in `src/liberty/read.rs`, with the liberty-db crate supplying the timing tables. liberty-db 0.17.5 parses every kit file, but it fills missing attributes with defaults, drops values it cannot read without an error, reorders groups and rewrites `three_state` expressions. A header without `slew_derate_from_library` or a garbled direction must be an error naming the file and line, so those attributes are not taken from it.
+
+## Layout
+
+| path | contents |
+|---|---|
+| src/ | kit reading, netlist rewrite, sessions and cache, measurement, Liberty writing, audit |
+| decks/ | SPICE deck templates, rendered per cell, corner and point |
+| synth/ | the Yosys script and its small design |
+| signoff/ | sign-off configuration, the locked limits files and the pending list |
+| tests/ | tests; own inputs in tests/cases/ |
+| doc/ | method notes and the design review table |
+| lib/ | small Liberty samples, each naming its generator and run |
