@@ -4,7 +4,10 @@ use std::path::Path;
 use crate::kit::parse_subckts;
 
 /// Kit antenna subckts and the names of our copies.
-pub const SUBCKTS: [(&str, &str); 2] = [("dantenna", "dantenna_nonbv"), ("dpantenna", "dpantenna_nonbv")];
+pub const SUBCKTS: [(&str, &str); 2] = [
+    ("dantenna", "dantenna_nonbv"),
+    ("dpantenna", "dpantenna_nonbv"),
+];
 
 /// Kit diode models behind them and the names of our copies.
 pub const MODELS: [(&str, &str); 6] = [
@@ -18,11 +21,17 @@ pub const MODELS: [(&str, &str); 6] = [
 
 /// Our name for a kit antenna subckt, in any case, or None for any other name.
 pub fn renamed_subckt(name: &str) -> Option<&'static str> {
-    SUBCKTS.iter().find(|(kit, _)| kit.eq_ignore_ascii_case(name)).map(|(_, ours)| *ours)
+    SUBCKTS
+        .iter()
+        .find(|(kit, _)| kit.eq_ignore_ascii_case(name))
+        .map(|(_, ours)| *ours)
 }
 
 fn renamed_model(name: &str) -> Option<&'static str> {
-    MODELS.iter().find(|(kit, _)| kit.eq_ignore_ascii_case(name)).map(|(_, ours)| *ours)
+    MODELS
+        .iter()
+        .find(|(kit, _)| kit.eq_ignore_ascii_case(name))
+        .map(|(_, ours)| *ours)
 }
 
 // STATEMENTS
@@ -71,7 +80,9 @@ fn value_end(text: &str, start: usize) -> Option<usize> {
     let end = match rest.chars().next()? {
         '\'' => rest[1..].find('\'').map(|close| close + 2)?,
         '{' => rest.find('}').map(|close| close + 1)?,
-        _ => rest.find(|c: char| c.is_whitespace() || c == ')' || c == ',').unwrap_or(rest.len()),
+        _ => rest
+            .find(|c: char| c.is_whitespace() || c == ')' || c == ',')
+            .unwrap_or(rest.len()),
     };
     (end > 0).then_some(start + end)
 }
@@ -83,12 +94,16 @@ fn without_nbv(statement: &str) -> String {
         let mut removed = false;
         for start in word_positions(&text, "nbv") {
             let after_name = start + 3;
-            let equals = after_name + text[after_name..].len() - text[after_name..].trim_start().len();
+            let equals =
+                after_name + text[after_name..].len() - text[after_name..].trim_start().len();
             if !text[equals..].starts_with('=') {
                 continue;
             }
-            let value = equals + 1 + text[equals + 1..].len() - text[equals + 1..].trim_start().len();
-            let Some(end) = value_end(&text, value) else { continue };
+            let value =
+                equals + 1 + text[equals + 1..].len() - text[equals + 1..].trim_start().len();
+            let Some(end) = value_end(&text, value) else {
+                continue;
+            };
             let begin = text[..start].trim_end().len();
             text.replace_range(begin..end, "");
             removed = true;
@@ -102,7 +117,11 @@ fn without_nbv(statement: &str) -> String {
 
 fn check_no_nbv(text: &str, path: &Path, line: usize, what: &str) -> Result<()> {
     if !word_positions(text, "nbv").is_empty() {
-        bail!("{}:{line}: nbv is left in {what} after the copy: {}", path.display(), text.trim());
+        bail!(
+            "{}:{line}: nbv is left in {what} after the copy: {}",
+            path.display(),
+            text.trim()
+        );
     }
     Ok(())
 }
@@ -123,8 +142,12 @@ pub fn nonbv_copy(diodes_lib_text: &str, path: &Path) -> Result<String> {
             .iter()
             .filter(|(_, statement)| {
                 let mut words = statement.split_whitespace();
-                words.next().is_some_and(|word| word.eq_ignore_ascii_case(".model"))
-                    && words.next().is_some_and(|word| word.eq_ignore_ascii_case(kit))
+                words
+                    .next()
+                    .is_some_and(|word| word.eq_ignore_ascii_case(".model"))
+                    && words
+                        .next()
+                        .is_some_and(|word| word.eq_ignore_ascii_case(kit))
             })
             .collect();
         let (line, statement) = match found.as_slice() {
@@ -160,7 +183,7 @@ pub fn nonbv_copy(diodes_lib_text: &str, path: &Path) -> Result<String> {
             let copy = if first == '*' {
                 line.clone()
             } else if first.eq_ignore_ascii_case(&'d') {
-                let words: Vec<&str> = trimmed.split_whitespace().collect();
+                let mut words: Vec<&str> = trimmed.split_whitespace().collect();
                 let model = words.get(3).copied().unwrap_or("");
                 let Some(renamed) = renamed_model(model) else {
                     bail!(
@@ -169,13 +192,16 @@ pub fn nonbv_copy(diodes_lib_text: &str, path: &Path) -> Result<String> {
                         subckt.line
                     );
                 };
-                let mut rest = words.clone();
-                rest[3] = renamed;
-                rest.join(" ")
+                words[3] = renamed;
+                words.join(" ")
             } else if trimmed.to_ascii_lowercase().starts_with(".param") {
                 line.clone()
             } else {
-                bail!("{}:{}: subckt {kit} holds a line the copy does not handle: {trimmed}", path.display(), subckt.line);
+                bail!(
+                    "{}:{}: subckt {kit} holds a line the copy does not handle: {trimmed}",
+                    path.display(),
+                    subckt.line
+                );
             };
             if first != '*' {
                 check_no_nbv(&copy, path, subckt.line, &format!("subckt {kit}"))?;
@@ -196,15 +222,20 @@ mod tests {
     use std::path::PathBuf;
 
     fn kit_diodes() -> (String, PathBuf) {
-        let root = std::env::var("PDK_ROOT").expect("PDK_ROOT must name the folder that holds ihp-sg13g2");
+        let root =
+            std::env::var("PDK_ROOT").expect("PDK_ROOT must name the folder that holds ihp-sg13g2");
         let path = PathBuf::from(root).join("ihp-sg13g2/libs.tech/ngspice/models/diodes.lib");
-        let text = fs::read_to_string(&path).unwrap_or_else(|error| panic!("{}: {error}", path.display()));
+        let text =
+            fs::read_to_string(&path).unwrap_or_else(|error| panic!("{}: {error}", path.display()));
         (text, path)
     }
 
     fn case(name: &str) -> (String, PathBuf) {
-        let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/netlist").join(name);
-        let text = fs::read_to_string(&path).unwrap_or_else(|error| panic!("{}: {error}", path.display()));
+        let path = Path::new(env!("CARGO_MANIFEST_DIR"))
+            .join("tests/cases/netlist")
+            .join(name);
+        let text =
+            fs::read_to_string(&path).unwrap_or_else(|error| panic!("{}: {error}", path.display()));
         (text, path)
     }
 
@@ -217,21 +248,30 @@ mod tests {
         let mut found = BTreeMap::new();
         for index in 1..words.len().saturating_sub(1) {
             if words[index] == "=" {
-                found.insert(words[index - 1].to_ascii_lowercase(), words[index + 1].to_string());
+                found.insert(
+                    words[index - 1].to_ascii_lowercase(),
+                    words[index + 1].to_string(),
+                );
             }
         }
         found
     }
 
     fn uncommented(text: &str) -> String {
-        text.lines().filter(|line| !line.starts_with('*')).collect::<Vec<_>>().join("\n")
+        text.lines()
+            .filter(|line| !line.starts_with('*'))
+            .collect::<Vec<_>>()
+            .join("\n")
     }
 
     fn model_line<'a>(text: &'a str, name: &str) -> &'a str {
         text.lines()
             .find(|line| {
                 let mut words = line.split_whitespace();
-                words.next().is_some_and(|word| word.eq_ignore_ascii_case(".model")) && words.next() == Some(name)
+                words
+                    .next()
+                    .is_some_and(|word| word.eq_ignore_ascii_case(".model"))
+                    && words.next() == Some(name)
             })
             .unwrap_or_else(|| panic!("no model {name}"))
     }
@@ -243,7 +283,10 @@ mod tests {
         let (kit, path) = kit_diodes();
         let copy = nonbv_copy(&kit, &path).unwrap();
         assert!(copy.starts_with("* generated by ecpadwear at run time from the kit's diodes.lib"));
-        assert!(word_positions(&uncommented(&copy), "nbv").is_empty(), "{copy}");
+        assert!(
+            word_positions(&uncommented(&copy), "nbv").is_empty(),
+            "{copy}"
+        );
         for (kit_name, ours) in MODELS {
             let mut original = parameters(model_line(&kit, kit_name));
             let copied = parameters(model_line(&copy, ours));
@@ -261,7 +304,10 @@ mod tests {
         assert!(calls.iter().all(|line| line.contains("_nonbv ")));
         for (kit_name, _) in SUBCKTS.iter().chain(MODELS.iter()) {
             assert!(
-                !copy.lines().filter(|line| !line.starts_with('*')).any(|line| line.split_whitespace().any(|word| word == *kit_name)),
+                !copy
+                    .lines()
+                    .filter(|line| !line.starts_with('*'))
+                    .any(|line| line.split_whitespace().any(|word| word == *kit_name)),
                 "{kit_name} left under its kit name"
             );
         }
@@ -269,11 +315,26 @@ mod tests {
 
     #[test]
     fn spaced_and_plain_nbv_are_removed() {
-        assert_eq!(without_nbv(".model a d (bv=11 nbv = 48.9 isr=1)"), ".model a d (bv=11 isr=1)");
-        assert_eq!(without_nbv(".model a d (bv=11 nbv=11.85)"), ".model a d (bv=11)");
-        assert_eq!(without_nbv(".model a d (NBV='2*x' n=1)"), ".model a d ( n=1)");
-        assert_eq!(without_nbv(".model a d (nbv={2 * x} nbv=3 n=1)"), ".model a d ( n=1)");
-        assert_eq!(without_nbv(".model a d (nbvl=3 ibv=1)"), ".model a d (nbvl=3 ibv=1)");
+        assert_eq!(
+            without_nbv(".model a d (bv=11 nbv = 48.9 isr=1)"),
+            ".model a d (bv=11 isr=1)"
+        );
+        assert_eq!(
+            without_nbv(".model a d (bv=11 nbv=11.85)"),
+            ".model a d (bv=11)"
+        );
+        assert_eq!(
+            without_nbv(".model a d (NBV='2*x' n=1)"),
+            ".model a d ( n=1)"
+        );
+        assert_eq!(
+            without_nbv(".model a d (nbv={2 * x} nbv=3 n=1)"),
+            ".model a d ( n=1)"
+        );
+        assert_eq!(
+            without_nbv(".model a d (nbvl=3 ibv=1)"),
+            ".model a d (nbvl=3 ibv=1)"
+        );
         assert_eq!(without_nbv(".model a d (nbv 3)"), ".model a d (nbv 3)");
     }
 
@@ -283,11 +344,26 @@ mod tests {
     fn made_up_library_is_copied() {
         let (text, path) = case("diodes_small.lib");
         let copy = nonbv_copy(&text, &path).unwrap();
-        assert!(copy.contains(".model darea_nonbv d (is=1e-19 bv=10 ibv=1e-7 n=1)\n"), "{copy}");
-        assert!(copy.contains(".MODEL dperim_nonbv D (is=1e-21 bv=30 cj=1e-17)\n"), "{copy}");
-        assert!(copy.contains(".model dparea_nonbv d (is=1e-20 bv=12 ibv=1e-6 tt=1e-12)\n"), "{copy}");
-        assert!(copy.contains(".model dcorner_nonbv d (is=1e-21)\n"), "{copy}");
-        assert!(word_positions(&uncommented(&copy), "nbv").is_empty(), "{copy}");
+        assert!(
+            copy.contains(".model darea_nonbv d (is=1e-19 bv=10 ibv=1e-7 n=1)\n"),
+            "{copy}"
+        );
+        assert!(
+            copy.contains(".MODEL dperim_nonbv D (is=1e-21 bv=30 cj=1e-17)\n"),
+            "{copy}"
+        );
+        assert!(
+            copy.contains(".model dparea_nonbv d (is=1e-20 bv=12 ibv=1e-6 tt=1e-12)\n"),
+            "{copy}"
+        );
+        assert!(
+            copy.contains(".model dcorner_nonbv d (is=1e-21)\n"),
+            "{copy}"
+        );
+        assert!(
+            word_positions(&uncommented(&copy), "nbv").is_empty(),
+            "{copy}"
+        );
     }
 
     #[test]
@@ -326,12 +402,20 @@ mod tests {
     fn duplicate_model_is_an_error() {
         let (text, path) = case("diodes_duplicate_model.lib");
         let error = nonbv_copy(&text, &path).unwrap_err().to_string();
-        assert!(error.contains("model darea is defined at lines 1 and 7"), "{error}");
+        assert!(
+            error.contains("model darea is defined at lines 1 and 7"),
+            "{error}"
+        );
     }
 
     #[test]
     fn empty_file_is_an_error() {
-        let error = nonbv_copy("", Path::new("empty.lib")).unwrap_err().to_string();
-        assert!(error.contains("empty.lib: model darea not found"), "{error}");
+        let error = nonbv_copy("", Path::new("empty.lib"))
+            .unwrap_err()
+            .to_string();
+        assert!(
+            error.contains("empty.lib: model darea not found"),
+            "{error}"
+        );
     }
 }
