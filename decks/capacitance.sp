@@ -14,7 +14,6 @@ viovss iovss 0 0
 * the measured pin ramps up and then down, the other pins are held
 vpin {{pin}} 0 pwl(0 0 1n 0 1.1n {{swing}})
 {{held}}
-cload pad 0 1p
 xdut {{ports}} {{cell}}
 
 .save {{pin}} vpin#branch

@@ -14,7 +14,6 @@ viovss iovss 0 0
 * the DC level of vpin is stepped across the swing, one AC point per level
 vpin {{pin}} 0 dc 0 ac 1
 {{held}}
-cload pad 0 1p
 xdut {{ports}} {{cell}}
 
 .save vpin#branch

@@ -34,7 +34,7 @@ Findings of the first review
      - Six edges per grid point were counted as fewer, so a unit costs 252 transients (TriOut) and 336 (InOut), not 150.
      - high
      - One transient carries both edges of a data point. Whole units are timed and their transients and ngspice seconds reported.
-     - The unit report gives jobs, analyses and ngspice seconds. Run fd97b9753ee4: 42 grid transients carry 168 data edges, 51 jobs and 294 analyses in all, 110.8 s of ngspice in 55.8 s wall on two workers.
+     - The unit report gives jobs, analyses and ngspice seconds. Run 9e1a524fcc34 of TriOut16mA at typ: one transient carries both data edges of a grid point, each enable edge and each disable edge has its own; 192 jobs and 812 analyses in all, 529.6 s of ngspice in 270.8 s wall on two workers.
    * - 5
      - One session per unit leaves a core idle, so five units and the sign-off exceed 60 minutes.
      - high
@@ -49,7 +49,7 @@ Findings of the first review
      - The disable arc has no fixed end point, and a pull resistor adds R·C to every heavy-load entry.
      - high
      - The end point is the driver's current falling to 10% of its held value under a fixed pull current, with a second simulation per edge.
-     - open, tri-state arcs
+     - ``measure::job_tests::disable_end_point_by_hand`` and the tests beside it. The unit's ``disable_cross_check`` gate reruns one grid point per edge at half the pull current, with each edge bounded by the smaller of 25% of its delay and half the gap between the edges. The method is in doc/method.md.
    * - 8
      - The unmodified kit netlist stops at 2.886 ns on an antenna diode, so it cannot be the reference.
      - medium
@@ -59,7 +59,7 @@ Findings of the first review
      - Enable arcs had no measured transition.
      - medium
      - The enable arc measures the pad's 10% to 90% transition.
-     - open, tri-state arcs
+     - ``measure::job_tests::enable_edge_must_start_at_the_other_rail``. The enable tables are re-simulated by the sign-off's arcs check, and each unit's unseen-point gate covers them.
    * - 10
      - A ΔVth in millivolts passes the parser, every run finds no crossing, and CI ends green.
      - high
@@ -105,5 +105,5 @@ Cases of the second review
      - ``ecpadwear run`` runs every gate of ours on its unit before its Liberty is accepted and exits with 1 on a miss. The refusal of a release whose units lack these results comes with the release job.
    * - 5
      - A bound below the gap between the 1 to Z and 0 to Z delays can pass a table off by a factor of 2, or reject a sound one when the edges are close.
-     - not built yet
-     - Each edge is bounded by the smaller of 25% of its own delay and half the gap, at a grid point where the edges differ clearly. The case stands with release1:arcs:three_state_disable.
+     - fixed
+     - Each edge is bounded by the smaller of 25% of its own delay and half the gap, at the grid point where the two edges differ most (``disable_cross_check`` in src/unit.rs).

@@ -1,7 +1,8 @@
 use crate::cache::Cache;
 use crate::deck;
 use crate::measure::{self, Edge, Thresholds};
-use crate::session::{Plot, Session};
+pub use crate::measure::{DISABLE_END, DISABLE_PULL_SHARE, DISABLE_UPPER, disable_edge};
+use crate::session::Session;
 use anyhow::{Result, anyhow, bail};
 use indicatif::{ProgressBar, ProgressStyle};
 use rayon::prelude::*;
@@ -10,9 +11,12 @@ use std::fs;
 use std::path::{Path, PathBuf};
 use std::sync::Mutex;
 
-/// Source of the measurement code, hashed into every cache key so that a changed
-/// definition (threshold, end point, edge) never reuses crossings taken the old way.
-pub const MEASUREMENT_SOURCE: &str = concat!(include_str!("measure.rs"), include_str!("characterise.rs"));
+/// Source of the measurement code without its tests, hashed into every cache key so that a
+/// changed definition (threshold, end point, edge) never reuses crossings taken the old way.
+pub fn measurement_source() -> &'static str {
+    let source: &'static str = include_str!("measure.rs");
+    source.split("#[cfg(test)]").next().unwrap_or(source)
+}
 
 /// Electrical conditions of one corner, all from the kit Liberty header.
 #[derive(Clone, Debug)]
@@ -31,6 +35,10 @@ pub struct Conditions {
 pub enum Measurement {
     /// c2p rises at `first` and falls at `second`, each edge settling within `window`
     Data { first: f64, second: f64, window: f64 },
+    /// c2p_en rises at `first`, with c2p high and the pad low (Z to 1) or the other way round (Z to 0)
+    Enable { edge: Edge, first: f64, window: f64 },
+    /// c2p_en falls at `first`, once with the pad held high (1 to Z) and once held low (0 to Z)
+    Disable { first: f64, window: f64 },
     /// the pin ramps up at `first` and down at `second`; charge over each window
     Charge { swing: f64, first: f64, second: f64, window: f64 },
     /// one AC point per DC level of the pin, integrated over the swing
@@ -80,89 +88,6 @@ impl Job {
     fn rerunnable(&self) -> String {
         let body = self.deck.trim_end().trim_end_matches(".end").trim_end_matches(".END");
         format!("{body}\n.control\n{}\n.endc\n.end\n", self.commands().join("\n"))
-    }
-}
-
-// MEASUREMENT
-
-fn measure(job: &Job, plots: &[Plot], conditions: &Conditions) -> Result<Figures> {
-    let thresholds = &conditions.thresholds;
-    match &job.measurement {
-        Measurement::Data { first, second, window } => {
-            let plot = &plots[0];
-            let time = plot.real("time")?;
-            let input = plot.real("c2p")?;
-            let pad = plot.real("pad")?;
-            let (vdd, iovdd) = (conditions.vdd, conditions.iovdd);
-
-            measure::settled(time, pad, 0.0, 0.01 * iovdd, *first)?;
-            let cell_rise = measure::delay(time, input, vdd, Edge::Rise, pad, iovdd, Edge::Rise, thresholds, *first)?;
-            let rise_transition = measure::transition(time, pad, iovdd, thresholds, Edge::Rise, *first)?;
-            measure::settled(time, pad, iovdd, 0.01 * iovdd, second - 0.01 * window)?;
-            let cell_fall = measure::delay(time, input, vdd, Edge::Fall, pad, iovdd, Edge::Fall, thresholds, *second)?;
-            let fall_transition = measure::transition(time, pad, iovdd, thresholds, Edge::Fall, *second)?;
-            measure::settled(time, pad, 0.0, 0.01 * iovdd, second + 0.99 * window)?;
-            Ok(vec![
-                ("cell_rise".into(), cell_rise),
-                ("rise_transition".into(), rise_transition),
-                ("cell_fall".into(), cell_fall),
-                ("fall_transition".into(), fall_transition),
-            ])
-        }
-        Measurement::Charge { swing, first, second, window } => {
-            let plot = &plots[0];
-            let time = plot.real("time")?;
-            // ngspice gives the current into the source's positive node, so the pin's charge is its negative
-            let current: Vec<f64> = plot.real("vpin#branch")?.iter().map(|i| -i).collect();
-            // each window starts half a nanosecond before its ramp, in the quiet time of the previous edge
-            let margin = 0.5e-9;
-            let rise = measure::charge(time, &current, first - margin, second - margin)?;
-            let fall = -measure::charge(time, &current, second - margin, second + window - margin)?;
-            Ok(vec![("rise_capacitance".into(), rise / swing), ("fall_capacitance".into(), fall / swing)])
-        }
-        Measurement::SmallSignal { levels, frequency } => {
-            if plots.len() != levels.len() || levels.len() < 2 {
-                bail!("{} AC plots for {} levels", plots.len(), levels.len());
-            }
-            let mut capacitance = Vec::new();
-            for plot in plots {
-                let (_, imaginary) = plot.complex("vpin#branch")?[0];
-                capacitance.push(-imaginary / (2.0 * std::f64::consts::PI * frequency));
-            }
-            let mut charge = 0.0;
-            for index in 1..levels.len() {
-                charge += 0.5 * (capacitance[index] + capacitance[index - 1]) * (levels[index] - levels[index - 1]);
-            }
-            let swing = levels[levels.len() - 1] - levels[0];
-            Ok(vec![("capacitance".into(), charge / swing)])
-        }
-        Measurement::Levels { names } => {
-            if plots.len() != names.len() {
-                bail!("{} operating points for {} names", plots.len(), names.len());
-            }
-            names
-                .iter()
-                .zip(plots)
-                .map(|(name, plot)| Ok((name.clone(), plot.real("pad")?[0])))
-                .collect()
-        }
-        Measurement::HandCheck => {
-            let plot = &plots[0];
-            let time = plot.real("time")?;
-            let step = plot.real("in")?;
-            let out = plot.real("out")?;
-            let delay = measure::delay(time, step, 1.0, Edge::Rise, out, 1.0, Edge::Rise, thresholds, 0.0)?;
-            let transition = measure::transition(time, out, 1.0, thresholds, Edge::Rise, 0.0)?;
-            let current: Vec<f64> = plot.real("vramp#branch")?.iter().map(|i| -i).collect();
-            let rise = measure::charge(time, &current, 0.5e-9, 4e-9)? / 1.2;
-            let fall = -measure::charge(time, &current, 5.5e-9, 9e-9)? / 1.2;
-            Ok(vec![
-                ("delay".into(), delay),
-                ("transition".into(), transition),
-                ("rise_capacitance".into(), rise),
-                ("fall_capacitance".into(), fall),
-            ])
-        }
     }
 }
 
@@ -232,7 +157,7 @@ impl Pool {
                 let vectors: Vec<&str> = job.vectors.iter().map(String::as_str).collect();
                 plots.push(session.run(analysis, &vectors)?);
             }
-            measure(job, &plots, conditions)
+            measure::figures(job, &plots, conditions)
         })();
         let seconds = start.elapsed().as_secs_f64();
         match result {
@@ -347,20 +272,21 @@ pub fn data_deck(conditions: &Conditions, cell: &str, ports: &[String], netlist:
 
 /// A core pin's charge-over-swing capacitance: one ramp up and one down, 100 ps each.
 pub fn capacitance_jobs(conditions: &Conditions, cell: &str, ports: &[String], netlist: &Path, pin: &str) -> Result<(Job, Job)> {
-    let held = match pin {
-        "c2p" => format!("ven c2p_en 0 {}", conditions.vdd),
-        "c2p_en" => "vdata c2p 0 0".to_string(),
+    let (held, swing) = match pin {
+        "c2p" => (format!("ven c2p_en 0 {}", conditions.vdd), conditions.vdd),
+        "c2p_en" => ("vdata c2p 0 0".to_string(), conditions.vdd),
+        // the driver is off, so the pad's own capacitance is measured
+        "pad" => ("ven c2p_en 0 0\nvdata c2p 0 0".to_string(), conditions.iovdd),
         other => bail!("no capacitance set-up for pin {other}"),
     };
     let mut values = pad_values(conditions, cell, ports, netlist);
     values.insert("pin", pin.to_string());
     values.insert("held", held);
-    values.insert("swing", format!("{}", conditions.vdd));
+    values.insert("swing", format!("{swing}"));
     let charge_deck = deck::render(deck::CAPACITANCE, &values)?;
     values.remove("swing");
     let ac_deck = deck::render(deck::CAPACITANCE_AC, &values)?;
 
-    let swing = conditions.vdd;
     let ramp = 100e-12;
     let (first, window) = (1e-9, 10e-9);
     let second = first + window;
@@ -429,4 +355,85 @@ pub fn logic_job(conditions: &Conditions, cell: &str, ports: &[String], netlist:
         vectors: vec!["pad".into()],
         measurement: Measurement::Levels { names: LOGIC_POINTS.iter().map(|point| point.0.to_string()).collect() },
     })
+}
+
+/// An enable edge: c2p_en rises with the pad floating at the other rail.
+pub fn enable_job(label: String, deck_text: &str, conditions: &Conditions, edge: Edge, slew: f64, load: f64, window: f64) -> Job {
+    let ramp = slew * 1e-9 / conditions.thresholds.slew_span(Edge::Rise);
+    let vdd = conditions.vdd;
+    let first = 1e-9;
+    let stop = first + window;
+    let enable = deck::pwl(&[(0.0, 0.0), (first, 0.0), (first + ramp, vdd), (stop, vdd)]);
+    let alters = vec![
+        format!("alter @ven[pwl] = {enable}"),
+        format!("alter @cload[capacitance] = {}", deck::number(load * 1e-12)),
+    ];
+    Job {
+        label: format!("{label}-{}", edge.name()),
+        deck: deck_text.to_string(),
+        steps: vec![(alters, format!("tran {} {}", deck::number(MAX_STEP), deck::number(stop)))],
+        vectors: vec!["time".into(), "c2p_en".into(), "pad".into()],
+        measurement: Measurement::Enable { edge, first, window },
+    }
+}
+
+/// A disable point: two transients, c2p_en falling with the pad held high and then held low,
+/// while `pull` (A) flows through the driver.
+pub fn disable_job(label: String, deck_text: &str, conditions: &Conditions, slew: f64, load: f64, window: f64, pull: f64) -> Job {
+    let ramp = slew * 1e-9 / conditions.thresholds.slew_span(Edge::Fall);
+    let vdd = conditions.vdd;
+    let first = 1e-9;
+    let stop = first + window;
+    let enable = deck::pwl(&[(0.0, vdd), (first, vdd), (first + ramp, 0.0), (stop, 0.0)]);
+    let analysis = format!("tran {} {}", deck::number(MAX_STEP), deck::number(stop));
+    let step = |data: f64, sink: f64| {
+        (
+            vec![
+                format!("alter @ven[pwl] = {enable}"),
+                format!("alter vdata dc = {}", deck::number(data)),
+                format!("alter ipull dc = {}", deck::number(sink)),
+                format!("alter @cload[capacitance] = {}", deck::number(load * 1e-12)),
+            ],
+            analysis.clone(),
+        )
+    };
+    Job {
+        label,
+        deck: deck_text.to_string(),
+        steps: vec![step(vdd, pull), step(0.0, -pull)],
+        vectors: vec!["time".into(), "c2p_en".into(), "vsense#branch".into()],
+        measurement: Measurement::Disable { first, window },
+    }
+}
+
+/// Enable deck for one pad edge: c2p at the level the pad goes to, the pad starting at the other rail.
+pub fn enable_deck(conditions: &Conditions, cell: &str, ports: &[String], netlist: &Path, edge: Edge) -> Result<String> {
+    let mut values = pad_values(conditions, cell, ports, netlist);
+    let (data, start) = match edge {
+        Edge::Rise => (conditions.vdd, 0.0),
+        Edge::Fall => (0.0, conditions.iovdd),
+    };
+    values.insert("data", format!("{data}"));
+    values.insert("pad_start", format!("{start}"));
+    deck::render(deck::ENABLE, &values)
+}
+
+/// The disable deck senses the pin's current through vsense, so the cell's pad port is padpin.
+pub fn disable_deck(conditions: &Conditions, cell: &str, ports: &[String], netlist: &Path) -> Result<String> {
+    let sensed: Vec<String> = ports.iter().map(|port| if port == "pad" { "padpin".to_string() } else { port.clone() }).collect();
+    deck::render(deck::DISABLE, &pad_values(conditions, cell, &sensed, netlist))
+}
+
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn measurement_source_holds_the_code_and_not_its_tests() {
+        let source = measurement_source();
+        assert!(source.contains("pub fn disable_edge"));
+        assert!(source.contains("pub fn crossing"));
+        assert!(!source.contains("fn disable_end_point_by_hand"));
+    }
 }

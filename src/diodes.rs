@@ -218,25 +218,14 @@ pub fn nonbv_copy(diodes_lib_text: &str, path: &Path) -> Result<String> {
 mod tests {
     use super::*;
     use std::collections::BTreeMap;
-    use std::fs;
     use std::path::PathBuf;
 
     fn kit_diodes() -> (String, PathBuf) {
-        let root =
-            std::env::var("PDK_ROOT").expect("PDK_ROOT must name the folder that holds ihp-sg13g2");
-        let path = PathBuf::from(root).join("ihp-sg13g2/libs.tech/ngspice/models/diodes.lib");
-        let text =
-            fs::read_to_string(&path).unwrap_or_else(|error| panic!("{}: {error}", path.display()));
-        (text, path)
+        crate::testing::kit_file("libs.tech/ngspice/models/diodes.lib")
     }
 
     fn case(name: &str) -> (String, PathBuf) {
-        let path = Path::new(env!("CARGO_MANIFEST_DIR"))
-            .join("tests/cases/netlist")
-            .join(name);
-        let text =
-            fs::read_to_string(&path).unwrap_or_else(|error| panic!("{}: {error}", path.display()));
-        (text, path)
+        crate::testing::case(&format!("netlist/{name}"))
     }
 
     /// Parameters of a model statement as name and value, spaces around `=` ignored.

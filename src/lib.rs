@@ -3,6 +3,7 @@ pub mod cache;
 pub mod characterise;
 pub mod deck;
 pub mod diodes;
+pub mod gates;
 pub mod kit;
 pub mod lef;
 pub mod liberty;
@@ -11,4 +12,6 @@ pub mod netlist;
 pub mod session;
 pub mod table;
 pub mod unseen;
+#[cfg(test)]
+pub mod testing;
 pub mod unit;

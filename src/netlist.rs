@@ -334,21 +334,11 @@ mod tests {
     use super::*;
 
     fn kit_netlist() -> (String, PathBuf) {
-        let root =
-            std::env::var("PDK_ROOT").expect("PDK_ROOT must name the folder that holds ihp-sg13g2");
-        let path = PathBuf::from(root).join("ihp-sg13g2/libs.ref/sg13g2_io/spice/sg13g2_io.spi");
-        let text =
-            fs::read_to_string(&path).unwrap_or_else(|error| panic!("{}: {error}", path.display()));
-        (text, path)
+        crate::testing::kit_file("libs.ref/sg13g2_io/spice/sg13g2_io.spi")
     }
 
     fn case(name: &str) -> (String, PathBuf) {
-        let path = Path::new(env!("CARGO_MANIFEST_DIR"))
-            .join("tests/cases/netlist")
-            .join(name);
-        let text =
-            fs::read_to_string(&path).unwrap_or_else(|error| panic!("{}: {error}", path.display()));
-        (text, path)
+        crate::testing::case(&format!("netlist/{name}"))
     }
 
     const COPY: &str = "* diode copy\n.subckt dantenna_nonbv 1 2\n.ends dantenna_nonbv\n";

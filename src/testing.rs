@@ -1,0 +1,33 @@
+use crate::measure::Thresholds;
+use std::fs;
+use std::path::{Path, PathBuf};
+
+/// A file of the kit, by its path below ihp-sg13g2, with its text.
+pub fn kit_file(relative: &str) -> (String, PathBuf) {
+    let root = std::env::var("PDK_ROOT").expect("PDK_ROOT must name the folder that holds ihp-sg13g2");
+    let path = PathBuf::from(root).join("ihp-sg13g2").join(relative);
+    let text = fs::read_to_string(&path).unwrap_or_else(|error| panic!("{}: {error}", path.display()));
+    (text, path)
+}
+
+/// One of our own test inputs below tests/cases, with its text.
+pub fn case(relative: &str) -> (String, PathBuf) {
+    let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases").join(relative);
+    let text = fs::read_to_string(&path).unwrap_or_else(|error| panic!("{}: {error}", path.display()));
+    (text, path)
+}
+
+/// The kit's thresholds: 50% delays, 10% to 90% slews, derate 1.
+pub fn thresholds() -> Thresholds {
+    Thresholds {
+        input_rise: 0.5,
+        input_fall: 0.5,
+        output_rise: 0.5,
+        output_fall: 0.5,
+        slew_lower_rise: 0.1,
+        slew_upper_rise: 0.9,
+        slew_lower_fall: 0.1,
+        slew_upper_fall: 0.9,
+        slew_derate: 1.0,
+    }
+}

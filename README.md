@@ -1,6 +1,6 @@
 # ecpadwear
 
-ecpadwear characterises the output-enabled pads of the IHP SG13G2 IO library (sg13g2_io) in ngspice and writes Liberty for them. Every table it writes comes from its own ngspice runs on the kit's transistor netlists, and each run is compared with the kit's own tables, with direct runs between grid points and with a second measurement method. The ageing part (BTI stress levels, aged Liberty, derate tables) follows in a later release.
+ecpadwear characterises the output-enabled pads of the IHP SG13G2 IO library (sg13g2_io) in ngspice and writes Liberty for them: the c2p to pad arc, the c2p_en enable and disable arcs, and the capacitance of c2p, c2p_en and pad (driver off). Every table it writes comes from its own ngspice runs on the kit's transistor netlists, and each unit is compared with the kit's own tables, with direct runs between grid points and with a second simulation or measurement method. Where the kit disagrees, the unit report lists it as a finding. The ageing part (BTI stress levels, aged Liberty, derate tables) follows in a later release.
 
 ## Set-up and use
 
@@ -17,7 +17,7 @@ The first command writes, below `build/`:
 |---|---|
 | build/netlists/CORNER/CELL.sp | the cell's netlist with the antenna diodes substituted, as simulated and as handed to the sign-off |
 | build/lib/CORNER/CELL.lib | our Liberty |
-| build/reports/CORNER/CELL.txt | kit comparison with histograms, unseen points, capacitance and logic checks |
+| build/reports/CORNER/CELL.txt | kit comparison with histograms, findings on the kit, unseen points, disable cross-check, capacitance and logic checks |
 | build/cache/ | measured figures of finished runs, keyed by the SHA-256 of what ngspice received |
 | build/run/worker-N/ | each worker's library copy, its log and the deck of a failed run |
 
@@ -47,6 +47,6 @@ The kit's Liberty files are read with our own small group and attribute reader i
 | decks/ | SPICE deck templates, rendered per cell, corner and point |
 | synth/ | the Yosys script and its small design |
 | signoff/ | sign-off configuration, the locked limits files and the pending list |
-| tests/ | tests; own inputs in tests/cases/ |
+| tests/ | tests; own inputs in tests/cases/, fault patches for the sign-off in tests/faults/ |
 | doc/ | method notes and the design review table |
 | lib/ | small Liberty samples, each naming its generator and run |

@@ -28,13 +28,47 @@ c2p ramps linearly with c2p_en held high and the load capacitor on pad. The ramp
 
 Thresholds and slew derate are read from the kit header. The grid is the kit's own for the arc (seven slews from 0.02 to 2.5 ns by six loads from 1 to 10 pF), so the kit comparison needs no interpolation.
 
-## Core pin capacitance
+## Enable arcs
 
-The capacitance of c2p and c2p_en is the charge drawn from the pin's source over a full-swing ramp of 100 ps, divided by vdd, integrated over a 10 ns window for each edge (rise and fall separately). c2p is measured with c2p_en high and c2p_en with c2p low.
+Each enable edge is one transient. c2p_en ramps up with c2p at the level the pad goes to, and the floating pad starts at the other rail through `.ic`. A single transient carrying both edges is not used, because after the driver turns off the floating pad sits 84 mV above iovdd (charge from the output gates as they switch off), which fails our own check that each edge starts within 1% of the other rail (3.384 V in the first attempt, at 0.02 ns and 1 pF, whose job failed and wrote no table).
 
-The second method is the small-signal capacitance from an AC analysis at 100 kHz, at DC levels from 0 to vdd in 10 mV steps, integrated over the swing by the trapezoid rule. At that frequency every internal node follows the pin, so the integral is the quasi-static charge over swing. The 10 mV step resolves the narrow high-gain region where the first gate switches.
+| figure | edge | start | end |
+|---|---|---|---|
+| cell_rise, rise_transition | Z to 1 (c2p high) | c2p_en at 50% of vdd | pad at 50% of iovdd, and 10% to 90% |
+| cell_fall, fall_transition | Z to 0 (c2p low) | c2p_en at 50% of vdd | pad at 50% of iovdd, and 90% to 10% |
 
-The bound between the two is 2 fF for the core-input class (c2p, c2p_en). The two methods differ by the charge that is not quasi-static: the first gates switch within the 100 ps ramp rather than at the DC level, and the window includes their gate leakage. In run fd97b9753ee4 these differ by 0.44 fF (c2p) and 0.61 fF (c2p_en). The bound must still catch a measurement on the wrong pin or the wrong edge. c2p and c2p_en differ by about 6 fF, and their rise and fall values by up to 0.9 fF, so 2 fF lies between what the methods disagree by and what a wrong set-up moves.
+With `three_state : "c2p_en'"` the enable arc is positive_unate, so cell_rise is Z to 1.
+
+## Disable arcs
+
+The end point of a disable edge is the driver's current, not the pad voltage. Before the edge the driver carries a fixed pull current, 25% of the pad's rated drive (`drive_current` of the kit Liberty, 4 mA for the 16 mA pad). A current source on the pad sinks it for 1 to Z and sources it for 0 to Z. A 1 uF capacitor holds the pad voltage still during the edge, so the current through the 0 V source in series with the pad pin is the driver's current and not the pad's own charge. Without the hold, the pin current after turn-off would settle at C_pad/(C_pad + C_load) of the pull (17% at 1 pF), and a 10% end point would never be reached at light loads.
+
+| figure | edge | start | end |
+|---|---|---|---|
+| cell_fall | 1 to Z | c2p_en at 50% of vdd, falling | driver current at 10% of its held value |
+| cell_rise | 0 to Z | c2p_en at 50% of vdd, falling | driver current at 10% of its held value |
+| fall_transition, rise_transition | same edges | driver current at 90% of its held value | driver current at 10% of it |
+
+The disable arc is negative_unate, so cell_rise is 0 to Z. The transition tables hold the fall time of the driver's current, which a timing tool uses only as the slew of an output going to Z. They are never a copy of the delay. Each edge is its own transient, because each needs its own DC state. A job fails if the driver still carries more than 10% of its held current at the end of the window.
+
+The disable delay does not move with load, because the pad voltage is held and the end point is the driver's own current. In run 9e1a524fcc34 the 1 to Z delay is the same to within 1 fs at every load from 1 to 10 pF and rises with input slew from 1.557 ns (0.02 ns) to 1.895 ns (2.5 ns). The 0 to Z delay rises from 1.057 ns to 1.306 ns. The current fall times are 0.732 ns (1 to Z) and 0.294 ns (0 to Z) at every point.
+
+The sign-off does not re-simulate disable arcs, so a second simulation checks them at one point per edge, the grid point where the two edges differ most. It halves the pull current. With the pad held, the output devices work in their linear region, where the share of the held current set by the gate voltage does not depend on the drain voltage, so both routes reach 10% of their own held current at nearly the same time. Each edge must agree within the smaller of 25% of its own delay and half the gap between the two edges, so that a table off by a factor of 2 or an exchanged edge fails.
+
+## Pin capacitance
+
+The capacitance of c2p, c2p_en and pad is the charge drawn from the pin's source over a full-swing ramp of 100 ps, divided by the swing, integrated over a 10 ns window for each edge (rise and fall separately). c2p is measured with c2p_en high, c2p_en with c2p low, and pad with the driver off (c2p_en and c2p low) over the iovdd swing.
+
+The second method is the small-signal capacitance from an AC analysis at 100 kHz, at DC levels across the swing in 10 mV steps, integrated by the trapezoid rule. At that frequency every internal node follows the pin, so the integral is the quasi-static charge over swing. The 10 mV step resolves the narrow high-gain region where the first gate switches.
+
+| class | pins | bound | reason |
+|---|---|---|---|
+| core input | c2p, c2p_en | 2 fF | below |
+| three-state pad, driver off | pad | 10 fF | below |
+
+For the core inputs the two methods differ by the charge that is not quasi-static: the first gates switch within the 100 ps ramp rather than at the DC level, and the window includes their gate leakage. In run 9e1a524fcc34 they differ by 0.44 fF (c2p) and 0.61 fF (c2p_en). The bound must still catch a measurement on the wrong pin or edge. c2p and c2p_en differ by about 6 fF, and their rise and fall values by up to 0.9 fF, so 2 fF lies between what the methods disagree by and what a wrong set-up moves.
+
+The pad's capacitance with the driver off is junction and overlap capacitance of the clamps and protection diodes, which both methods see alike. In run 9e1a524fcc34 they differ by less than 0.01 fF on 159.8 fF. The charge method also integrates the pad's leakage over its 10 ns window, and that leakage rises steeply with temperature, which we have not yet measured at the slow corner's 125 C. 10 fF (6% of the pad's capacitance) leaves room for it, while a measurement with the driver enabled, where the driver carries milliamps into the pad source, moves the charge by far more.
 
 ## Logic and three-state
 
@@ -44,26 +78,38 @@ Four operating points with a 10 kΩ pull on pad check the function and three-sta
 
 | gate | bound | source of the bound |
 |---|---|---|
-| kit median: median of the absolute relative error of our delay and transition entries against the kit's, same indices | 25% | specification, plain netlists |
-| unseen points: bilinear interpolation of each table against a direct run at off-grid points (seed 20261219, four points, the last in the last interval of both axes) | 5% or 2 ps, whichever is larger | specification |
-| core pin capacitance: charge over swing against the AC integral | 2 fF | above |
+| kit median: median of the absolute relative error of our delay and transition entries against the kit's, same indices, all arcs of the unit | 25% | specification, plain netlists |
+| unseen points: bilinear interpolation of every table against a direct run at off-grid points (seed 20261219, four points per arc, the last in the last interval of both axes) | 5% or 2 ps, whichever is larger | specification |
+| disable cross-check: the table against the half-pull run, one point per edge | the smaller of 25% of the delay and half the gap between the edges | above |
+| pin capacitance: charge over swing against the AC integral | 2 fF (core inputs), 10 fF (pad, driver off) | above |
 | logic: function and three-state condition | within 10% of a rail | sign-off's rule for outputs |
 
-A missed kit median, unseen point or logic check leaves the arc out of the written Liberty, and the command exits with 1.
+The kit's disable transition tables repeat its delay tables entry for entry, so they are reported as a finding and left out of the kit median. Every other table of ours enters it. A missed kit median or logic check leaves every arc out of the written Liberty, a missed unseen point or cross-check leaves its arc out, and the command exits with 1 on any miss.
 
 ## Cache
 
 Each job's measured figures are cached under build/cache. The key is the SHA-256 of the deck with every generated include put in place (the netlist with its diode copy), the alters and analysis lines, the measurement's definition (kind, edge times, thresholds, vectors), a digest of the libngspice binary, a digest of every file of the kit's ngspice models folder and .spiceinit, and a digest of the measurement source code. A changed netlist, threshold or measurement routine therefore misses the cache.
 
-## Results of run fd97b9753ee4
+## Results of run 9e1a524fcc34
 
-sg13g2_IOPadTriOut16mA at typ_1p2V_3p3V_25C, 51 jobs and 294 analyses, 110.8 s of ngspice time in 55.8 s wall on two workers.
+sg13g2_IOPadTriOut16mA at typ_1p2V_3p3V_25C. 192 jobs and 812 analyses, 529.6 s of ngspice time in 270.8 s wall on two workers.
 
 | figure | value |
 |---|---|
-| kit median, delays and transitions | 7.6% |
-| cell_rise, cell_fall median against the kit | 9.2%, 10.7% (ours faster at every point) |
-| rise_transition, fall_transition median against the kit | 5.5%, 5.0% |
-| worst unseen point per table | cell_rise -0.27%, rise_transition +0.16%, cell_fall -0.16%, fall_transition +0.29% |
+| kit median, 420 delay and transition entries | 8.0% |
+| data cell_rise, cell_fall median against the kit | 9.2%, 10.7% (ours faster at every point) |
+| data rise_transition, fall_transition median | 5.5%, 5.0% |
+| enable cell_rise (Z to 1), cell_fall (Z to 0) median | 10.3%, 13.9% |
+| enable rise_transition, fall_transition median | 3.4%, 5.2% |
+| disable cell_rise (0 to Z), cell_fall (1 to Z) median | 7.2% (ours faster), 13.9% (ours slower, worst +14.5%) |
+| worst unseen point of any table | 0.29% (data fall_transition) |
+| disable cross-check at 2.5 ns, 1 pF | 1 to Z 1894.9 ps and 2003.5 ps at half the pull, 0 to Z 1306.3 ps and 1338.9 ps, bound 294.3 ps |
 | c2p capacitance, rise/fall/AC | 33.39/33.14/33.57 fF (the kit gives 27.51/27.36 fF) |
 | c2p_en capacitance, rise/fall/AC | 26.61/27.52/27.21 fF |
+| pad capacitance with the driver off, rise/fall/AC | 159.78/159.77/159.78 fF (the kit gives 242.99/239.13 fF, +50.9%) |
+
+## Findings on the kit Liberty
+
+- The pad capacitance of sg13g2_IOPadTriOut16mA at typ_1p2V_3p3V_25C is 50.9% above ours with the driver off, beyond what the 25% gate would allow. Whether the kit took it with the driver enabled is not tested yet.
+- The kit's three_state_disable rise_transition and fall_transition tables repeat its cell_rise and cell_fall tables entry for entry.
+- The kit's enable and disable delays lie within the gate. Its 1 to Z delay is 13.9% below ours at the median and its 0 to Z delay 7.2% above.
