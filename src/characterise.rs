@@ -116,6 +116,20 @@ impl Pool {
         if workers == 0 {
             bail!("--jobs must be at least 1");
         }
+        // library copies, logs and failed decks of an earlier run are removed before this one starts
+        for worker in 0..workers {
+            let folder = run_folder.join(format!("worker-{worker}"));
+            if let Ok(entries) = fs::read_dir(&folder) {
+                for entry in entries.flatten() {
+                    let name = entry.file_name().to_string_lossy().into_owned();
+                    if name.starts_with("copy-") {
+                        fs::remove_dir_all(entry.path())?;
+                    } else if name == "ngspice.log" || name.starts_with("failed-") {
+                        fs::remove_file(entry.path())?;
+                    }
+                }
+            }
+        }
         let threads = rayon::ThreadPoolBuilder::new().num_threads(workers).build()?;
         Ok(Pool {
             run_folder: run_folder.to_path_buf(),
