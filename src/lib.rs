@@ -12,6 +12,6 @@ pub mod netlist;
 pub mod session;
 pub mod table;
 pub mod unseen;
-#[cfg(test)]
+#[doc(hidden)]
 pub mod testing;
 pub mod unit;

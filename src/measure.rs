@@ -442,20 +442,10 @@ mod tests {
 #[cfg(test)]
 mod job_tests {
     use super::*;
-    use crate::characterise::{Conditions, Job, Measurement, figure};
+    use crate::characterise::{Job, Measurement, figure};
     use crate::session::Plot;
 
-    fn conditions() -> Conditions {
-        Conditions {
-            corner: "test".into(),
-            mos: "mos_tt".into(),
-            res: "res_typ".into(),
-            vdd: 1.2,
-            iovdd: 3.3,
-            temperature: 25.0,
-            thresholds: crate::testing::thresholds(),
-        }
-    }
+    use crate::testing::conditions;
 
     // c2p_en falls from 1 ns to 1.1 ns; the driver's current holds `held` until 1.2 ns and falls
     // linearly to `floor` at 2.2 ns, then stays

@@ -1,3 +1,4 @@
+use crate::characterise::Conditions;
 use crate::measure::Thresholds;
 use std::fs;
 use std::path::{Path, PathBuf};
@@ -29,5 +30,18 @@ pub fn thresholds() -> Thresholds {
         slew_lower_fall: 0.1,
         slew_upper_fall: 0.9,
         slew_derate: 1.0,
+    }
+}
+
+/// Conditions of the typical corner with the kit's thresholds, for tests that need no kit header.
+pub fn conditions() -> Conditions {
+    Conditions {
+        corner: "test".into(),
+        mos: "mos_tt".into(),
+        res: "res_typ".into(),
+        vdd: 1.2,
+        iovdd: 3.3,
+        temperature: 25.0,
+        thresholds: thresholds(),
     }
 }

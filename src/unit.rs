@@ -134,14 +134,7 @@ fn kit_arc(cell: &Cell, kind: ArcKind) -> Result<&Arc> {
 }
 
 fn kit_table<'a>(arc: &'a Arc, name: &str) -> Result<&'a Table> {
-    match name {
-        "cell_rise" => arc.cell_rise.as_ref(),
-        "cell_fall" => arc.cell_fall.as_ref(),
-        "rise_transition" => arc.rise_transition.as_ref(),
-        "fall_transition" => arc.fall_transition.as_ref(),
-        _ => None,
-    }
-    .ok_or_else(|| anyhow!("kit arc from {} has no {name} table", arc.related_pin))
+    arc.table(name).ok_or_else(|| anyhow!("kit arc from {} has no {name} table", arc.related_pin))
 }
 
 /// Settling time given to each edge: the ramp, then three times the slowest delay plus
@@ -445,10 +438,14 @@ pub fn run(options: &Options) -> Result<Outcome> {
             let error = ((kit_rise + kit_fall) / 2.0 - (rise + fall) / 2.0 * 1e12) / ((rise + fall) / 2.0 * 1e12);
             writeln!(report, "{pin} kit capacitance {:.2}/{:.2} fF, {:+.1}% against ours", kit_rise * 1e3, kit_fall * 1e3, 100.0 * error)?;
             if error.abs() > KIT_MEDIAN_LIMIT_PCT / 100.0 {
-                findings.push(format!("kit {pin} capacitance {:.2}/{:.2} fF is {:+.1}% against our {:.2}/{:.2} fF with the driver off", kit_rise * 1e3, kit_fall * 1e3, 100.0 * error, rise * 1e15, fall * 1e15));
+                let condition = if *pin == "pad" { ", taken with the driver off" } else { "" };
+                findings.push(format!("kit {pin} capacitance {:.2}/{:.2} fF is {:+.1}% against our {:.2}/{:.2} fF{condition}", kit_rise * 1e3, kit_fall * 1e3, 100.0 * error, rise * 1e15, fall * 1e15));
             }
         }
-        capacitance.push((pin.to_string(), rise * 1e12, fall * 1e12));
+        // a capacitance that misses its bound is left out of the Liberty
+        if passed {
+            capacitance.push((pin.to_string(), rise * 1e12, fall * 1e12));
+        }
     }
 
     // LOGIC
@@ -502,6 +499,11 @@ pub fn run(options: &Options) -> Result<Outcome> {
             writeln!(report, "left out of the Liberty: {} arc of {cell_name} at {}", arc.kind.name(), corner.name)?;
         }
     }
+    for pin in capacitance_pins {
+        if !capacitance.iter().any(|(name, _, _)| name == pin) {
+            writeln!(report, "left out of the Liberty: {pin} capacitance of {cell_name} at {}", corner.name)?;
+        }
+    }
     let report_path = options.build.join("reports").join(netlist_name.folder()).join(format!("{cell_name}.txt"));
     fs::create_dir_all(report_path.parent().unwrap())?;
     fs::write(&report_path, &report)?;
@@ -523,7 +525,7 @@ fn our_cell(kit_cell: &Cell, area: f64, arcs: &[&ArcTables], capacitance: &[(Str
                     bail!("{}: pad has function {:?} and three_state {:?}, the logic run checks c2p and c2p_en'", kit_cell.name, pin.function, pin.three_state);
                 }
                 pin.max_capacitance = Some(grid.index_2[grid.index_2.len() - 1]);
-                pin.capacitance = Some(measured.ok_or_else(|| anyhow!("no capacitance measured for pad"))?);
+                pin.capacitance = measured;
                 for arc in arcs {
                     pin.arcs.push(Arc {
                         related_pin: arc.kind.related_pin().into(),
@@ -537,7 +539,7 @@ fn our_cell(kit_cell: &Cell, area: f64, arcs: &[&ArcTables], capacitance: &[(Str
                 }
             }
             "c2p" | "c2p_en" => {
-                pin.capacitance = Some(measured.ok_or_else(|| anyhow!("no capacitance measured for {}", kit_pin.name))?);
+                pin.capacitance = measured;
                 pin.max_transition = Some(grid.index_1[grid.index_1.len() - 1]);
                 pin.direction = Direction::Input;
             }

@@ -1,7 +1,8 @@
 use ecpadwear::cache::Cache;
-use ecpadwear::characterise::{Conditions, Job, Measurement, Pool, Tally, figure};
+use ecpadwear::characterise::{Job, Measurement, Pool, Tally, figure};
 use ecpadwear::deck;
-use ecpadwear::measure::{self, Edge, Thresholds};
+use ecpadwear::measure::{self, Edge};
+use ecpadwear::testing::{conditions, thresholds};
 use ecpadwear::session::Session;
 use std::collections::BTreeMap;
 use std::path::PathBuf;
@@ -13,32 +14,6 @@ fn root() -> PathBuf {
 
 fn spiceinit() -> PathBuf {
     PathBuf::from(std::env::var("PDK_ROOT").expect("PDK_ROOT must be set")).join("ihp-sg13g2/libs.tech/ngspice/.spiceinit")
-}
-
-fn thresholds() -> Thresholds {
-    Thresholds {
-        input_rise: 0.5,
-        input_fall: 0.5,
-        output_rise: 0.5,
-        output_fall: 0.5,
-        slew_lower_rise: 0.1,
-        slew_upper_rise: 0.9,
-        slew_lower_fall: 0.1,
-        slew_upper_fall: 0.9,
-        slew_derate: 1.0,
-    }
-}
-
-fn conditions() -> Conditions {
-    Conditions {
-        corner: "test".into(),
-        mos: "mos_tt".into(),
-        res: "res_typ".into(),
-        vdd: 1.2,
-        iovdd: 3.3,
-        temperature: 25.0,
-        thresholds: thresholds(),
-    }
 }
 
 fn rc_deck(resistance: &str) -> String {

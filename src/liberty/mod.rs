@@ -124,6 +124,19 @@ impl Cell {
     }
 }
 
+impl Arc {
+    /// A table by its Liberty name (cell_rise, cell_fall, rise_transition, fall_transition).
+    pub fn table(&self, name: &str) -> Option<&Table> {
+        match name {
+            "cell_rise" => self.cell_rise.as_ref(),
+            "cell_fall" => self.cell_fall.as_ref(),
+            "rise_transition" => self.rise_transition.as_ref(),
+            "fall_transition" => self.fall_transition.as_ref(),
+            _ => None,
+        }
+    }
+}
+
 impl Pin {
     pub fn arc(&self, related_pin: &str, timing_type: TimingType) -> Option<&Arc> {
         self.arcs
