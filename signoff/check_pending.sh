@@ -1,0 +1,24 @@
+#!/usr/bin/env bash
+# Fails when a row of the pending list names one of our accuracy gates, or when a row cannot be read.
+set -u
+list=${1:-signoff/pending}
+if [ ! -r "$list" ]; then
+    echo "cannot read $list" >&2
+    exit 2
+fi
+
+# KEY AND REASON
+garbled=$(awk 'NF > 0 && (NF < 2 || $1 !~ /^[A-Za-z0-9_*]+(:[^ :]+)*$/) { print FILENAME ":" NR ": " $0 }' "$list")
+if [ -n "$garbled" ]; then
+    echo "rows without a key and a reason:" >&2
+    echo "$garbled" >&2
+    exit 2
+fi
+
+# ACCURACY GATES
+gates=$(awk '{ count = split($1, part, ":"); for (i = 1; i <= count; i++) if (part[i] ~ /^(kit_median|unseen|timed_path)/) { print FILENAME ":" NR ": " $0; break } }' "$list")
+if [ -n "$gates" ]; then
+    echo "an accuracy gate stands on the pending list:" >&2
+    echo "$gates" >&2
+    exit 1
+fi
