@@ -110,6 +110,8 @@ sg13g2_IOPadTriOut16mA at typ_1p2V_3p3V_25C. 192 jobs and 812 analyses, 529.6 s 
 
 ## Findings on the kit Liberty
 
+These come from run 9e1a524fcc34, against the kit's sg13g2_io_typ_1p2V_3p3V_25C Liberty.
+
 - The pad capacitance of sg13g2_IOPadTriOut16mA at typ_1p2V_3p3V_25C is 50.9% above ours with the driver off, beyond what the 25% gate would allow. Whether the kit took it with the driver enabled is not tested yet.
 - The kit's three_state_disable rise_transition and fall_transition tables repeat its cell_rise and cell_fall tables entry for entry.
 - The kit's enable and disable delays lie within the gate. Its 1 to Z delay is 13.9% below ours at the median and its 0 to Z delay 7.2% above.
