@@ -18,5 +18,5 @@ vpull pull 0 0
 rpull pad pull 10k
 xdut {{ports}} {{cell}}
 
-.save pad
+.save {{saved}}
 .end

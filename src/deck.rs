@@ -1,3 +1,4 @@
+use crate::conditions::Conditions;
 use anyhow::{Context, Result, bail};
 use std::collections::BTreeMap;
 use std::fs;
@@ -11,6 +12,26 @@ pub const RC: (&str, &str) = ("decks/rc.sp", include_str!("../decks/rc.sp"));
 pub const ENABLE: (&str, &str) = ("decks/enable.sp", include_str!("../decks/enable.sp"));
 pub const DISABLE: (&str, &str) = ("decks/disable.sp", include_str!("../decks/disable.sp"));
 pub const LOGIC: (&str, &str) = ("decks/logic.sp", include_str!("../decks/logic.sp"));
+pub const PAD_TO_CORE: (&str, &str) = ("decks/pad_to_core.sp", include_str!("../decks/pad_to_core.sp"));
+
+/// Solver options of every pad deck.
+pub const SPICE_OPTIONS: &str = "reltol=1e-4";
+
+/// Values shared by every pad deck of a unit.
+pub fn pad_values(conditions: &Conditions, cell: &str, ports: &[String], netlist: &Path) -> BTreeMap<&'static str, String> {
+    let mut values = BTreeMap::new();
+    values.insert("cell", cell.to_string());
+    values.insert("corner", conditions.corner.clone());
+    values.insert("mos", conditions.mos.clone());
+    values.insert("res", conditions.res.clone());
+    values.insert("netlist", netlist.display().to_string());
+    values.insert("temperature", format!("{}", conditions.temperature));
+    values.insert("options", SPICE_OPTIONS.to_string());
+    values.insert("vdd", format!("{}", conditions.vdd));
+    values.insert("iovdd", format!("{}", conditions.iovdd));
+    values.insert("ports", ports.join(" "));
+    values
+}
 
 /// Fills every `{{key}}` of a template. A key without a value, or a value without a key, is an error.
 pub fn render(template: (&str, &str), values: &BTreeMap<&str, String>) -> Result<String> {

@@ -1,80 +1,6 @@
-use crate::characterise::{Conditions, Figures, Job, Measurement};
+use crate::conditions::{Conditions, Edge, Thresholds};
 use crate::session::Plot;
 use anyhow::{Result, bail};
-
-#[derive(Clone, Copy, Debug, PartialEq, Eq, Hash)]
-pub enum Edge {
-    Rise,
-    Fall,
-}
-
-impl Edge {
-    pub fn name(self) -> &'static str {
-        match self {
-            Edge::Rise => "rise",
-            Edge::Fall => "fall",
-        }
-    }
-
-    pub fn opposite(self) -> Edge {
-        match self {
-            Edge::Rise => Edge::Fall,
-            Edge::Fall => Edge::Rise,
-        }
-    }
-}
-
-/// The header's thresholds as fractions of a rail.
-#[derive(Clone, Copy, Debug, PartialEq)]
-pub struct Thresholds {
-    pub input_rise: f64,
-    pub input_fall: f64,
-    pub output_rise: f64,
-    pub output_fall: f64,
-    pub slew_lower_rise: f64,
-    pub slew_upper_rise: f64,
-    pub slew_lower_fall: f64,
-    pub slew_upper_fall: f64,
-    pub slew_derate: f64,
-}
-
-impl Thresholds {
-    pub fn from_header(header: &crate::liberty::Header) -> Thresholds {
-        Thresholds {
-            input_rise: header.input_threshold_pct_rise / 100.0,
-            input_fall: header.input_threshold_pct_fall / 100.0,
-            output_rise: header.output_threshold_pct_rise / 100.0,
-            output_fall: header.output_threshold_pct_fall / 100.0,
-            slew_lower_rise: header.slew_lower_threshold_pct_rise / 100.0,
-            slew_upper_rise: header.slew_upper_threshold_pct_rise / 100.0,
-            slew_lower_fall: header.slew_lower_threshold_pct_fall / 100.0,
-            slew_upper_fall: header.slew_upper_threshold_pct_fall / 100.0,
-            slew_derate: header.slew_derate_from_library,
-        }
-    }
-
-    pub fn input(&self, edge: Edge) -> f64 {
-        match edge {
-            Edge::Rise => self.input_rise,
-            Edge::Fall => self.input_fall,
-        }
-    }
-
-    pub fn output(&self, edge: Edge) -> f64 {
-        match edge {
-            Edge::Rise => self.output_rise,
-            Edge::Fall => self.output_fall,
-        }
-    }
-
-    /// Share of the full swing that the slew thresholds span (0.8 for 10% to 90%).
-    pub fn slew_span(&self, edge: Edge) -> f64 {
-        match edge {
-            Edge::Rise => self.slew_upper_rise - self.slew_lower_rise,
-            Edge::Fall => self.slew_upper_fall - self.slew_lower_fall,
-        }
-    }
-}
 
 fn check_waveform(time: &[f64], values: &[f64]) -> Result<()> {
     if time.len() != values.len() {
@@ -187,124 +113,6 @@ pub fn settled(time: &[f64], values: &[f64], target: f64, tolerance: f64, at: f6
         bail!("not settled at {at:.4e} s: {value:.4} V where {target:.4} V was expected (within {tolerance:.4} V)");
     }
     Ok(())
-}
-
-// FIGURES OF A JOB
-
-/// The figures of one job from its plots, by the job's measurement.
-pub fn figures(job: &Job, plots: &[Plot], conditions: &Conditions) -> Result<Figures> {
-    let thresholds = &conditions.thresholds;
-    match &job.measurement {
-        Measurement::Data { first, second, window } => {
-            let plot = &plots[0];
-            let time = plot.real("time")?;
-            let input = plot.real("c2p")?;
-            let pad = plot.real("pad")?;
-            let (vdd, iovdd) = (conditions.vdd, conditions.iovdd);
-
-            settled(time, pad, 0.0, 0.01 * iovdd, *first)?;
-            let cell_rise = delay(time, input, vdd, Edge::Rise, pad, iovdd, Edge::Rise, thresholds, *first)?;
-            let rise_transition = transition(time, pad, iovdd, thresholds, Edge::Rise, *first)?;
-            settled(time, pad, iovdd, 0.01 * iovdd, second - 0.01 * window)?;
-            let cell_fall = delay(time, input, vdd, Edge::Fall, pad, iovdd, Edge::Fall, thresholds, *second)?;
-            let fall_transition = transition(time, pad, iovdd, thresholds, Edge::Fall, *second)?;
-            settled(time, pad, 0.0, 0.01 * iovdd, second + 0.99 * window)?;
-            Ok(vec![
-                ("cell_rise".into(), cell_rise),
-                ("rise_transition".into(), rise_transition),
-                ("cell_fall".into(), cell_fall),
-                ("fall_transition".into(), fall_transition),
-            ])
-        }
-        Measurement::Enable { edge, first, window } => {
-            let plot = &plots[0];
-            let time = plot.real("time")?;
-            let enable = plot.real("c2p_en")?;
-            let pad = plot.real("pad")?;
-            let (vdd, iovdd) = (conditions.vdd, conditions.iovdd);
-            let (start, end) = match edge {
-                Edge::Rise => (0.0, iovdd),
-                Edge::Fall => (iovdd, 0.0),
-            };
-
-            settled(time, pad, start, 0.01 * iovdd, *first)?;
-            let delay = delay(time, enable, vdd, Edge::Rise, pad, iovdd, *edge, thresholds, *first)?;
-            let transition = transition(time, pad, iovdd, thresholds, *edge, *first)?;
-            settled(time, pad, end, 0.01 * iovdd, first + 0.99 * window)?;
-            let (delay_name, transition_name) = match edge {
-                Edge::Rise => ("cell_rise", "rise_transition"),
-                Edge::Fall => ("cell_fall", "fall_transition"),
-            };
-            Ok(vec![(delay_name.into(), delay), (transition_name.into(), transition)])
-        }
-        Measurement::Disable { first, window } => {
-            if plots.len() != 2 {
-                bail!("a disable job needs two transients, 1 to Z and 0 to Z, not {}", plots.len());
-            }
-            let mut figures = Vec::new();
-            // 1 to Z is the falling pad edge (cell_fall), 0 to Z the rising one (cell_rise)
-            for (plot, (delay_name, transition_name)) in plots.iter().zip([("cell_fall", "fall_transition"), ("cell_rise", "rise_transition")]) {
-                let (delay, transition) = disable_edge(plot, conditions, *first, *window)?;
-                figures.push((delay_name.to_string(), delay));
-                figures.push((transition_name.to_string(), transition));
-            }
-            Ok(figures)
-        }
-        Measurement::Charge { swing, first, second, window } => {
-            let plot = &plots[0];
-            let time = plot.real("time")?;
-            // ngspice gives the current into the source's positive node, so the pin's charge is its negative
-            let current: Vec<f64> = plot.real("vpin#branch")?.iter().map(|i| -i).collect();
-            // each window starts half a nanosecond before its ramp, in the quiet time of the previous edge
-            let margin = 0.5e-9;
-            let rise = charge(time, &current, first - margin, second - margin)?;
-            let fall = -charge(time, &current, second - margin, second + window - margin)?;
-            Ok(vec![("rise_capacitance".into(), rise / swing), ("fall_capacitance".into(), fall / swing)])
-        }
-        Measurement::SmallSignal { levels, frequency } => {
-            if plots.len() != levels.len() || levels.len() < 2 {
-                bail!("{} AC plots for {} levels", plots.len(), levels.len());
-            }
-            let mut capacitance = Vec::new();
-            for plot in plots {
-                let (_, imaginary) = plot.complex("vpin#branch")?[0];
-                capacitance.push(-imaginary / (2.0 * std::f64::consts::PI * frequency));
-            }
-            let mut charge = 0.0;
-            for index in 1..levels.len() {
-                charge += 0.5 * (capacitance[index] + capacitance[index - 1]) * (levels[index] - levels[index - 1]);
-            }
-            let swing = levels[levels.len() - 1] - levels[0];
-            Ok(vec![("capacitance".into(), charge / swing)])
-        }
-        Measurement::Levels { names } => {
-            if plots.len() != names.len() {
-                bail!("{} operating points for {} names", plots.len(), names.len());
-            }
-            names
-                .iter()
-                .zip(plots)
-                .map(|(name, plot)| Ok((name.clone(), plot.real("pad")?[0])))
-                .collect()
-        }
-        Measurement::HandCheck => {
-            let plot = &plots[0];
-            let time = plot.real("time")?;
-            let step = plot.real("in")?;
-            let out = plot.real("out")?;
-            let delay = delay(time, step, 1.0, Edge::Rise, out, 1.0, Edge::Rise, thresholds, 0.0)?;
-            let transition = transition(time, out, 1.0, thresholds, Edge::Rise, 0.0)?;
-            let current: Vec<f64> = plot.real("vramp#branch")?.iter().map(|i| -i).collect();
-            let rise = charge(time, &current, 0.5e-9, 4e-9)? / 1.2;
-            let fall = -charge(time, &current, 5.5e-9, 9e-9)? / 1.2;
-            Ok(vec![
-                ("delay".into(), delay),
-                ("transition".into(), transition),
-                ("rise_capacitance".into(), rise),
-                ("fall_capacitance".into(), fall),
-            ])
-        }
-    }
 }
 
 /// Delay from c2p_en at its input threshold until the driver's current has fallen to 10% of the
@@ -440,9 +248,8 @@ mod tests {
 }
 
 #[cfg(test)]
-mod job_tests {
+mod disable_tests {
     use super::*;
-    use crate::characterise::{Job, Measurement, figure};
     use crate::session::Plot;
 
     use crate::testing::conditions;
@@ -494,35 +301,5 @@ mod job_tests {
         plot.insert("vsense#branch", vec![4e-3; 3]);
         assert!(disable_edge(&plot, &conditions(), 1e-9, 3e-9).is_err());
         assert!(disable_edge(&Plot::default(), &conditions(), 1e-9, 3e-9).is_err());
-    }
-
-    #[test]
-    fn enable_edge_must_start_at_the_other_rail() {
-        let time: Vec<f64> = (0..=400).map(|step| step as f64 * 0.01e-9).collect();
-        let enable: Vec<f64> = time.iter().map(|&t| 1.2 * ((t - 1e-9) / 0.1e-9).clamp(0.0, 1.0)).collect();
-        let pad = |start: f64| -> Vec<f64> { time.iter().map(|&t| start + (3.3 - start) * ((t - 1.5e-9) / 1e-9).clamp(0.0, 1.0)).collect() };
-        let job = |plot: Plot| {
-            let job = Job {
-                label: "enable".into(),
-                deck: String::new(),
-                steps: Vec::new(),
-                vectors: Vec::new(),
-                measurement: Measurement::Enable { edge: Edge::Rise, first: 1e-9, window: 3e-9 },
-            };
-            figures(&job, &[plot], &conditions())
-        };
-        let plot = |start: f64| {
-            let mut plot = Plot::default();
-            plot.insert("time", time.clone());
-            plot.insert("c2p_en", enable.clone());
-            plot.insert("pad", pad(start));
-            plot
-        };
-        // Z to 1: 50% of c2p_en at 1.05 ns, 50% of the pad at 2.0 ns
-        let figures = job(plot(0.0)).unwrap();
-        assert!((figure(&figures, "cell_rise").unwrap() - 0.95e-9).abs() < 1e-13);
-        assert!((figure(&figures, "rise_transition").unwrap() - 0.8e-9).abs() < 1e-13);
-        // a pad that starts 2% of the rail away is not at the other rail
-        assert!(job(plot(0.066)).is_err());
     }
 }

@@ -1,5 +1,4 @@
-use crate::characterise::Conditions;
-use crate::measure::Thresholds;
+use crate::conditions::{Conditions, Thresholds};
 use std::fs;
 use std::path::{Path, PathBuf};
 

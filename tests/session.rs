@@ -1,7 +1,9 @@
 use ecpadwear::cache::Cache;
-use ecpadwear::characterise::{Job, Measurement, Pool, Tally, figure};
+use ecpadwear::job::{Job, Measurement, figure};
+use ecpadwear::pool::{Pool, Tally};
 use ecpadwear::deck;
-use ecpadwear::measure::{self, Edge};
+use ecpadwear::conditions::Edge;
+use ecpadwear::measure;
 use ecpadwear::testing::{conditions, thresholds};
 use ecpadwear::session::Session;
 use std::collections::BTreeMap;

@@ -58,6 +58,16 @@ pub enum TimingType {
     ThreeStateDisable,
 }
 
+impl TimingType {
+    pub fn liberty_name(self) -> &'static str {
+        match self {
+            TimingType::Combinational => "combinational",
+            TimingType::ThreeStateEnable => "three_state_enable",
+            TimingType::ThreeStateDisable => "three_state_disable",
+        }
+    }
+}
+
 #[derive(Clone, Copy, Debug, PartialEq, Eq, Hash)]
 pub enum TimingSense {
     PositiveUnate,

@@ -459,11 +459,7 @@ fn timing_sense(sense: TimingSense) -> &'static str {
 }
 
 fn timing_type(kind: TimingType) -> &'static str {
-    match kind {
-        TimingType::Combinational => "combinational",
-        TimingType::ThreeStateEnable => "three_state_enable",
-        TimingType::ThreeStateDisable => "three_state_disable",
-    }
+    kind.liberty_name()
 }
 
 // NUMBERS

@@ -1,0 +1,63 @@
+use super::{Class, Grid, Part, Step, Unit, finish_tables, plan_points};
+use crate::conditions::{Conditions, Edge};
+use crate::deck;
+use crate::job::{Figures, Job, MAX_STEP, Measurement};
+use crate::liberty::{TimingSense, TimingType};
+use crate::pool::Run;
+use anyhow::{Result, anyhow};
+
+pub const CLASS: Class = Class {
+    name: "data",
+    pin: "pad",
+    related_pin: "c2p",
+    timing_type: TimingType::Combinational,
+    timing_sense: TimingSense::PositiveUnate,
+};
+
+/// c2p to pad with the driver on: one transient per point carries both edges.
+#[derive(Default)]
+pub struct Data {
+    grid: Option<Grid>,
+}
+
+impl Step for Data {
+    fn plan(&mut self, unit: &Unit) -> Result<Vec<Job>> {
+        let grid = Grid::from_kit(unit, &CLASS)?;
+        let deck = deck::render(deck::DATA, &unit.values())?;
+        let span = unit.conditions.thresholds.slew_span(Edge::Rise);
+        let jobs = plan_points(&CLASS, &grid, 1, |label, slew, load| {
+            let window = grid.window(slew, load, slew * 1e-9 / span, true)?;
+            Ok(vec![job(label, &deck, unit.conditions, slew, load, window)])
+        })?;
+        self.grid = Some(grid);
+        Ok(jobs)
+    }
+
+    fn finish(&mut self, _unit: &Unit, figures: &[Figures], _run: &mut Run) -> Result<Part> {
+        let grid = self.grid.as_ref().ok_or_else(|| anyhow!("data arc finished before it was planned"))?;
+        let (part, _) = finish_tables(&CLASS, grid, figures, 1, &super::TABLES)?;
+        Ok(part)
+    }
+}
+
+/// A data-path point: c2p rises, then falls, on the given slew (ns, between the slew thresholds),
+/// with the load (pF) on pad. `window` (s) is the time each edge gets to settle.
+pub fn job(label: String, deck_text: &str, conditions: &Conditions, slew: f64, load: f64, window: f64) -> Job {
+    let ramp = slew * 1e-9 / conditions.thresholds.slew_span(Edge::Rise);
+    let first = 1e-9;
+    let second = first + window;
+    let stop = second + window;
+    let vdd = conditions.vdd;
+    let source = deck::pwl(&[(0.0, 0.0), (first, 0.0), (first + ramp, vdd), (second, vdd), (second + ramp, 0.0), (stop, 0.0)]);
+    let alters = vec![
+        format!("alter @vdata[pwl] = {source}"),
+        format!("alter @cload[capacitance] = {}", deck::number(load * 1e-12)),
+    ];
+    Job {
+        label,
+        deck: deck_text.to_string(),
+        steps: vec![(alters, format!("tran {} {}", deck::number(MAX_STEP), deck::number(stop)))],
+        vectors: vec!["time".into(), "c2p".into(), "pad".into()],
+        measurement: Measurement::Data { first, second, window },
+    }
+}

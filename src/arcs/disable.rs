@@ -1,0 +1,127 @@
+use super::{Class, Gate, Grid, Part, Step, Unit, finish_tables, kit_table, plan_points};
+use crate::conditions::{Conditions, Edge};
+use crate::deck;
+use crate::gates;
+use crate::job::{Figures, Job, MAX_STEP, Measurement, figure};
+use crate::liberty::{TimingSense, TimingType};
+use crate::measure::DISABLE_PULL_SHARE;
+use crate::pool::Run;
+use anyhow::{Result, anyhow};
+use std::fmt::Write as _;
+
+/// three_state "c2p_en'" makes the disable arc negative unate: cell_rise is 0 to Z.
+pub const CLASS: Class = Class {
+    name: "disable",
+    pin: "pad",
+    related_pin: "c2p_en",
+    timing_type: TimingType::ThreeStateDisable,
+    timing_sense: TimingSense::NegativeUnate,
+};
+
+/// c2p_en to pad, 1 to Z and 0 to Z, ended by the driver's current while the pad is held.
+#[derive(Default)]
+pub struct Disable {
+    grid: Option<Grid>,
+    deck: String,
+    pull: f64,
+}
+
+impl Step for Disable {
+    fn plan(&mut self, unit: &Unit) -> Result<Vec<Job>> {
+        let drive = unit.kit_pin("pad")?.drive_current.ok_or_else(|| anyhow!("{}: the kit Liberty gives the pad no drive_current", unit.cell))?;
+        self.pull = DISABLE_PULL_SHARE * drive * 1e-3;
+        let grid = Grid::from_kit(unit, &CLASS)?;
+        self.deck = deck(unit)?;
+        let span = unit.conditions.thresholds.slew_span(Edge::Rise);
+        // a disable edge ends with the driver's current, so only the kit's delay sets the window
+        let jobs = plan_points(&CLASS, &grid, 1, |label, slew, load| {
+            let window = grid.window(slew, load, slew * 1e-9 / span, false)?;
+            Ok(vec![job(label, &self.deck, unit.conditions, slew, load, window, self.pull)])
+        })?;
+        self.grid = Some(grid);
+        Ok(jobs)
+    }
+
+    fn finish(&mut self, unit: &Unit, figures: &[Figures], run: &mut Run) -> Result<Part> {
+        let grid = self.grid.as_ref().ok_or_else(|| anyhow!("disable arc finished before it was planned"))?;
+        let (mut part, tables) = finish_tables(&CLASS, grid, figures, 1, &["cell_rise", "cell_fall"])?;
+        let drive = self.pull / DISABLE_PULL_SHARE * 1e3;
+        writeln!(part.section, "pull current {:.2} mA ({}% of drive_current {drive} mA)", self.pull * 1e3, 100.0 * DISABLE_PULL_SHARE)?;
+
+        // the kit's disable transition tables repeat its delay tables, so they are no transition
+        for (name, delay) in [("rise_transition", "cell_rise"), ("fall_transition", "cell_fall")] {
+            if kit_table(&grid.kit, name)?.values == kit_table(&grid.kit, delay)?.values {
+                part.findings.push(format!("kit disable arc: {name} repeats the delay table entry for entry, so it is not compared"));
+            } else {
+                part.findings.push(format!("kit disable arc: {name} differs from the delay table but is defined otherwise than ours, so it is not compared"));
+            }
+        }
+
+        // CROSS-CHECK
+        // The second route halves the pull current. With the pad held, the output devices work in
+        // their linear region, where the share of the held current set by the gate does not depend
+        // on the drain voltage, so both routes reach 10% of their own held current at nearly the same time.
+        let (rise, fall) = (tables.table("cell_rise")?, tables.table("cell_fall")?);
+        let widest = gates::widest_gap(rise, fall)?;
+        let (slew, load) = (grid.index_1[widest.0], grid.index_2[widest.1]);
+        let window = grid.window(slew, load, slew * 1e-9 / unit.conditions.thresholds.slew_span(Edge::Rise), false)?;
+        let second_job = job(format!("disable-half-pull-{slew}ns-{load}pF"), &self.deck, unit.conditions, slew, load, window, 0.5 * self.pull);
+        let second = run.jobs(std::slice::from_ref(&second_job), "disable cross-check")?.remove(0);
+
+        writeln!(part.section, "\nCross-check at {slew} ns, {load} pF (pull {:.2} mA against {:.2} mA):", self.pull * 1e3, 0.5 * self.pull * 1e3)?;
+        let gap = (rise.values[widest.0][widest.1] - fall.values[widest.0][widest.1]).abs();
+        let mut passed = true;
+        let mut lines = Vec::new();
+        for (name, edge) in [("cell_fall", "1 to Z"), ("cell_rise", "0 to Z")] {
+            let table = tables.table(name)?.values[widest.0][widest.1];
+            let other = figure(&second, name)? * 1e9;
+            let (ok, bound) = gates::cross_check(table, other, gap)?;
+            passed &= ok;
+            let line = format!("{edge}: {:.1} ps by the table, {:.1} ps at half the pull, {:+.1} ps apart (bound {:.1} ps, the smaller of 25% and half the {:.1} ps gap)",
+                table * 1e3, other * 1e3, (other - table) * 1e3, bound * 1e3, gap * 1e3);
+            writeln!(part.section, "{line}")?;
+            lines.push(line);
+        }
+        if !passed && !part.arcs.is_empty() {
+            part.arcs.clear();
+            part.left_out.push(format!("{} arc", CLASS.name));
+        }
+        part.gates.push(Gate { name: "disable_cross_check".into(), passed, line: format!("disable cross-check: {}", lines.join("; ")) });
+        Ok(part)
+    }
+}
+
+/// The disable deck senses the pin's current through vsense, so the cell's pad port is padpin.
+pub fn deck(unit: &Unit) -> Result<String> {
+    let sensed: Vec<String> = unit.ports.iter().map(|port| if port == "pad" { "padpin".to_string() } else { port.clone() }).collect();
+    deck::render(deck::DISABLE, &deck::pad_values(unit.conditions, unit.cell, &sensed, unit.netlist))
+}
+
+/// A disable point: two transients, c2p_en falling with the pad held high and then held low,
+/// while `pull` (A) flows through the driver.
+pub fn job(label: String, deck_text: &str, conditions: &Conditions, slew: f64, load: f64, window: f64, pull: f64) -> Job {
+    let ramp = slew * 1e-9 / conditions.thresholds.slew_span(Edge::Fall);
+    let vdd = conditions.vdd;
+    let first = 1e-9;
+    let stop = first + window;
+    let enable = deck::pwl(&[(0.0, vdd), (first, vdd), (first + ramp, 0.0), (stop, 0.0)]);
+    let analysis = format!("tran {} {}", deck::number(MAX_STEP), deck::number(stop));
+    let step = |data: f64, sink: f64| {
+        (
+            vec![
+                format!("alter @ven[pwl] = {enable}"),
+                format!("alter vdata dc = {}", deck::number(data)),
+                format!("alter ipull dc = {}", deck::number(sink)),
+                format!("alter @cload[capacitance] = {}", deck::number(load * 1e-12)),
+            ],
+            analysis.clone(),
+        )
+    };
+    Job {
+        label,
+        deck: deck_text.to_string(),
+        steps: vec![step(vdd, pull), step(0.0, -pull)],
+        vectors: vec!["time".into(), "c2p_en".into(), "vsense#branch".into()],
+        measurement: Measurement::Disable { first, window },
+    }
+}

@@ -1,0 +1,79 @@
+use super::{Class, Grid, Part, Step, Unit, finish_tables, plan_points};
+use crate::conditions::{Conditions, Edge};
+use crate::deck;
+use crate::job::{Figures, Job, MAX_STEP, Measurement};
+use crate::liberty::{TimingSense, TimingType};
+use crate::pool::Run;
+use anyhow::{Result, anyhow};
+
+/// three_state "c2p_en'" makes the enable arc positive unate: cell_rise is Z to 1.
+pub const CLASS: Class = Class {
+    name: "enable",
+    pin: "pad",
+    related_pin: "c2p_en",
+    timing_type: TimingType::ThreeStateEnable,
+    timing_sense: TimingSense::PositiveUnate,
+};
+
+/// c2p_en to pad, Z to 1 and Z to 0. Each edge needs its own deck, because the pad starts at
+/// the other rail by `.ic`.
+#[derive(Default)]
+pub struct Enable {
+    grid: Option<Grid>,
+}
+
+impl Step for Enable {
+    fn plan(&mut self, unit: &Unit) -> Result<Vec<Job>> {
+        let grid = Grid::from_kit(unit, &CLASS)?;
+        let rise = deck(unit, Edge::Rise)?;
+        let fall = deck(unit, Edge::Fall)?;
+        let span = unit.conditions.thresholds.slew_span(Edge::Rise);
+        let jobs = plan_points(&CLASS, &grid, 2, |label, slew, load| {
+            let window = grid.window(slew, load, slew * 1e-9 / span, true)?;
+            Ok(vec![
+                job(label.clone(), &rise, unit.conditions, Edge::Rise, slew, load, window),
+                job(label, &fall, unit.conditions, Edge::Fall, slew, load, window),
+            ])
+        })?;
+        self.grid = Some(grid);
+        Ok(jobs)
+    }
+
+    fn finish(&mut self, _unit: &Unit, figures: &[Figures], _run: &mut Run) -> Result<Part> {
+        let grid = self.grid.as_ref().ok_or_else(|| anyhow!("enable arc finished before it was planned"))?;
+        let (part, _) = finish_tables(&CLASS, grid, figures, 2, &super::TABLES)?;
+        Ok(part)
+    }
+}
+
+/// Enable deck for one pad edge: c2p at the level the pad goes to, the pad starting at the other rail.
+pub fn deck(unit: &Unit, edge: Edge) -> Result<String> {
+    let mut values = unit.values();
+    let (data, start) = match edge {
+        Edge::Rise => (unit.conditions.vdd, 0.0),
+        Edge::Fall => (0.0, unit.conditions.iovdd),
+    };
+    values.insert("data", format!("{data}"));
+    values.insert("pad_start", format!("{start}"));
+    deck::render(deck::ENABLE, &values)
+}
+
+/// An enable edge: c2p_en rises with the pad floating at the other rail.
+pub fn job(label: String, deck_text: &str, conditions: &Conditions, edge: Edge, slew: f64, load: f64, window: f64) -> Job {
+    let ramp = slew * 1e-9 / conditions.thresholds.slew_span(Edge::Rise);
+    let vdd = conditions.vdd;
+    let first = 1e-9;
+    let stop = first + window;
+    let enable = deck::pwl(&[(0.0, 0.0), (first, 0.0), (first + ramp, vdd), (stop, vdd)]);
+    let alters = vec![
+        format!("alter @ven[pwl] = {enable}"),
+        format!("alter @cload[capacitance] = {}", deck::number(load * 1e-12)),
+    ];
+    Job {
+        label: format!("{label}-{}", edge.name()),
+        deck: deck_text.to_string(),
+        steps: vec![(alters, format!("tran {} {}", deck::number(MAX_STEP), deck::number(stop)))],
+        vectors: vec!["time".into(), "c2p_en".into(), "pad".into()],
+        measurement: Measurement::Enable { edge, first, window },
+    }
+}

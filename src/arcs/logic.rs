@@ -1,0 +1,203 @@
+use super::{Gate, Part, Unit};
+use crate::deck;
+use crate::gates;
+use crate::job::{Figures, Job, Measurement, figure};
+use crate::kit::PadKind;
+use crate::liberty::TimingSense;
+use anyhow::Result;
+use std::fmt::Write as _;
+
+/// Operating points that show the pad's function and its three-state condition against a 10 kohm
+/// pull, which stands for a driver outside the chip. Each name reads c2p, c2p_en and the rail
+/// the pull goes to.
+pub const POINTS: [(&str, f64, f64, bool); 4] = [
+    ("c2p0_en1_pullup", 0.0, 1.0, true),
+    ("c2p1_en1_pulldown", 1.0, 1.0, false),
+    ("c2p0_en0_pullup", 0.0, 0.0, true),
+    ("c2p1_en0_pulldown", 1.0, 0.0, false),
+];
+
+/// What the logic run showed of the cell, besides its gate.
+pub struct Function {
+    /// how p2c follows the pad, where the cell has p2c and it follows or inverts the pad at every point
+    pub p2c_sense: Option<TimingSense>,
+}
+
+pub fn job(unit: &Unit) -> Result<Job> {
+    let mut vectors = vec!["pad".to_string()];
+    if unit.kind == PadKind::InOut {
+        vectors.push("p2c".into());
+    }
+    let mut values = unit.values();
+    values.insert("saved", vectors.join(" "));
+    let deck_text = deck::render(deck::LOGIC, &values)?;
+    let conditions = unit.conditions;
+    let steps = POINTS
+        .iter()
+        .map(|(_, data, enable, pull_up)| {
+            let pull = if *pull_up { conditions.iovdd } else { 0.0 };
+            (
+                vec![
+                    format!("alter vdata dc = {}", deck::number(data * conditions.vdd)),
+                    format!("alter ven dc = {}", deck::number(enable * conditions.vdd)),
+                    format!("alter vpull dc = {}", deck::number(pull)),
+                ],
+                "op".to_string(),
+            )
+        })
+        .collect();
+    Ok(Job {
+        label: "logic".into(),
+        deck: deck_text,
+        steps,
+        vectors,
+        measurement: Measurement::Levels { points: POINTS.iter().map(|point| point.0.to_string()).collect() },
+    })
+}
+
+/// The pad must follow c2p while c2p_en is high and follow the pull while it is low. p2c, where
+/// the cell has it, must follow the pad (positive unate) or invert it (negative unate) at every
+/// point on the vdd rail, and the kit's function of p2c must say the same.
+pub fn finish(unit: &Unit, figures: &Figures) -> Result<(Part, Function)> {
+    let (vdd, iovdd) = (unit.conditions.vdd, unit.conditions.iovdd);
+    let mut lines = Vec::new();
+    let mut pad_ok = true;
+    let (mut follows, mut inverts) = (true, true);
+    for (name, data, enable, pull_up) in POINTS {
+        let pad = figure(figures, &format!("{name}:pad"))?;
+        let expected = gates::pad_expected_high(data > 0.5, enable > 0.5, pull_up);
+        pad_ok &= gates::level_matches(pad, iovdd, expected);
+        if unit.kind == PadKind::InOut {
+            let p2c = figure(figures, &format!("{name}:p2c"))?;
+            follows &= gates::level_matches(p2c, vdd, expected);
+            inverts &= gates::level_matches(p2c, vdd, !expected);
+            lines.push(format!("{name} pad {pad:.3} V, p2c {p2c:.3} V"));
+        } else {
+            lines.push(format!("{name} pad {pad:.3} V"));
+        }
+    }
+
+    let mut part = Part::default();
+    writeln!(part.section, "\n## Function and three-state\n{}", lines.join("\n"))?;
+    part.gates.push(Gate {
+        name: "logic".into(),
+        passed: pad_ok,
+        line: format!("pad follows c2p when c2p_en is high and the pull when it is low: {}", lines.join(", ")),
+    });
+    let mut function = Function { p2c_sense: None };
+    if unit.kind == PadKind::InOut {
+        let sense = match (follows, inverts) {
+            (true, false) => Some(TimingSense::PositiveUnate),
+            (false, true) => Some(TimingSense::NegativeUnate),
+            _ => None,
+        };
+        let kit_function = unit.kit_pin("p2c")?.function.clone().unwrap_or_default();
+        let kit_sense = match kit_function.as_str() {
+            "pad" => Some(TimingSense::PositiveUnate),
+            "pad'" | "!pad" => Some(TimingSense::NegativeUnate),
+            _ => None,
+        };
+        let passed = sense.is_some() && sense == kit_sense;
+        part.gates.push(Gate {
+            name: "logic:p2c".into(),
+            passed,
+            line: format!("p2c against the pad at every point: {}, kit function \"{kit_function}\"",
+                match sense {
+                    Some(TimingSense::PositiveUnate) => "follows",
+                    Some(_) => "inverts",
+                    None => "neither follows nor inverts",
+                }),
+        });
+        if sense.is_some() && sense != kit_sense {
+            part.findings.push(format!("kit p2c function \"{kit_function}\" disagrees with our logic run"));
+        }
+        function.p2c_sense = sense;
+    }
+    Ok((part, function))
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::liberty::{Cell, Direction, Pin};
+    use crate::testing::conditions;
+    use std::path::Path;
+
+    fn pin(name: &str, function: Option<&str>) -> Pin {
+        Pin {
+            name: name.into(),
+            direction: Direction::Output,
+            function: function.map(str::to_string),
+            three_state: None,
+            is_pad: false,
+            drive_current: None,
+            related_power_pin: "vdd".into(),
+            related_ground_pin: "vss".into(),
+            voltage_group: None,
+            capacitance: None,
+            max_transition: None,
+            max_capacitance: None,
+            arcs: Vec::new(),
+        }
+    }
+
+    fn check(kind: PadKind, p2c_function: &str, levels: [(f64, f64); 4]) -> Result<(Part, Function)> {
+        let cell = Cell { name: "nokit_pad".into(), area: 1.0, pg_pins: Vec::new(), pins: vec![pin("pad", Some("c2p")), pin("p2c", Some(p2c_function))] };
+        let conditions = conditions();
+        let ports = Vec::new();
+        let unit = Unit { cell: "nokit_pad", kind, ports: &ports, kit_cell: &cell, conditions: &conditions, netlist: Path::new("nokit.sp") };
+        let mut figures = Vec::new();
+        for ((name, ..), (pad, p2c)) in POINTS.iter().zip(levels) {
+            figures.push((format!("{name}:pad"), pad));
+            figures.push((format!("{name}:p2c"), p2c));
+        }
+        finish(&unit, &figures)
+    }
+
+    // pad and p2c at the four points, with p2c following the pad
+    const FOLLOWING: [(f64, f64); 4] = [(0.018, 0.0), (3.278, 1.2), (3.3, 1.2), (0.0, 0.0)];
+    const INVERTING: [(f64, f64); 4] = [(0.018, 1.2), (3.278, 0.0), (3.3, 0.0), (0.0, 1.2)];
+
+    #[test]
+    fn p2c_sense_in_both_orders() {
+        let (part, function) = check(PadKind::InOut, "pad", FOLLOWING).unwrap();
+        assert_eq!(function.p2c_sense, Some(TimingSense::PositiveUnate));
+        assert!(part.gates.iter().all(|gate| gate.passed));
+        let (part, function) = check(PadKind::InOut, "pad'", INVERTING).unwrap();
+        assert_eq!(function.p2c_sense, Some(TimingSense::NegativeUnate));
+        assert!(part.gates.iter().all(|gate| gate.passed));
+    }
+
+    #[test]
+    fn p2c_against_the_kit_function_is_a_miss_and_a_finding() {
+        let (part, _) = check(PadKind::InOut, "pad", INVERTING).unwrap();
+        assert!(part.gates.iter().any(|gate| gate.name == "logic:p2c" && !gate.passed));
+        assert_eq!(part.findings.len(), 1);
+    }
+
+    #[test]
+    fn levels_just_past_the_rail_limits_fail() {
+        // 90% of the 1.2 V rail is 1.08 V, and of the 3.3 V rail 2.97 V
+        let mut p2c_low = FOLLOWING;
+        p2c_low[1].1 = 1.079;
+        let (part, function) = check(PadKind::InOut, "pad", p2c_low).unwrap();
+        assert_eq!(function.p2c_sense, None);
+        assert!(part.gates.iter().any(|gate| !gate.passed));
+        p2c_low[1].1 = 1.081;
+        assert_eq!(check(PadKind::InOut, "pad", p2c_low).unwrap().1.p2c_sense, Some(TimingSense::PositiveUnate));
+        let mut pad_low = FOLLOWING;
+        pad_low[2].0 = 2.969;
+        let (part, _) = check(PadKind::TriOut, "pad", pad_low).unwrap();
+        assert!(part.gates.iter().any(|gate| gate.name == "logic" && !gate.passed));
+    }
+
+    #[test]
+    fn missing_level_fails() {
+        let cell = Cell { name: "nokit_pad".into(), area: 1.0, pg_pins: Vec::new(), pins: vec![pin("pad", Some("c2p")), pin("p2c", Some("pad"))] };
+        let conditions = conditions();
+        let ports = Vec::new();
+        let unit = Unit { cell: "nokit_pad", kind: PadKind::InOut, ports: &ports, kit_cell: &cell, conditions: &conditions, netlist: Path::new("nokit.sp") };
+        let pad_only: Figures = POINTS.iter().map(|(name, ..)| (format!("{name}:pad"), 0.0)).collect();
+        assert!(finish(&unit, &pad_only).is_err());
+    }
+}

@@ -1,0 +1,291 @@
+pub mod capacitance;
+pub mod data;
+pub mod disable;
+pub mod enable;
+pub mod logic;
+pub mod pad_to_core;
+
+use crate::audit;
+use crate::conditions::Conditions;
+use crate::deck;
+use crate::job::{Figures, Job, figure};
+use crate::kit::PadKind;
+use crate::liberty::{Arc, Cell, Pin, TimingSense, TimingType};
+use crate::pool::Run;
+use crate::table::Table;
+use crate::unseen::{self, Comparison};
+use anyhow::{Result, anyhow, bail};
+use std::collections::BTreeMap;
+use std::fmt::Write as _;
+use std::path::Path;
+
+/// Bound of the kit comparison for plain netlists: median |error| of delays and transitions.
+pub const KIT_MEDIAN_LIMIT_PCT: f64 = 25.0;
+
+/// Unseen points per arc; the last lies in the last interval of both axes.
+pub const UNSEEN_POINTS: usize = 4;
+
+pub const TABLES: [&str; 4] = ["cell_rise", "rise_transition", "cell_fall", "fall_transition"];
+
+/// What every step of one unit works from.
+pub struct Unit<'a> {
+    pub cell: &'a str,
+    pub kind: PadKind,
+    pub ports: &'a [String],
+    pub kit_cell: &'a Cell,
+    pub conditions: &'a Conditions,
+    pub netlist: &'a Path,
+}
+
+impl Unit<'_> {
+    pub fn values(&self) -> BTreeMap<&'static str, String> {
+        deck::pad_values(self.conditions, self.cell, self.ports, self.netlist)
+    }
+
+    pub fn kit_pin(&self, name: &str) -> Result<&Pin> {
+        self.kit_cell.pin(name).ok_or_else(|| anyhow!("{}: the kit Liberty has no {name} pin", self.cell))
+    }
+}
+
+/// A gate of our own: its name, whether it passed, and the line printed for it.
+pub struct Gate {
+    pub name: String,
+    pub passed: bool,
+    pub line: String,
+}
+
+/// What one step gives the unit: its report section, gates and findings, the kit errors that
+/// count towards the kit median, and the arcs and capacitances that passed its own gates.
+#[derive(Default)]
+pub struct Part {
+    pub section: String,
+    pub gates: Vec<Gate>,
+    pub findings: Vec<String>,
+    pub kit_errors: Vec<f64>,
+    /// (pin, arc), the pin being the arc's output
+    pub arcs: Vec<(String, Arc)>,
+    /// (pin, rise, fall) in pF
+    pub capacitance: Vec<(String, f64, f64)>,
+    pub left_out: Vec<String>,
+}
+
+/// One arc class or pin measurement of a unit. `plan` gives the jobs, which the unit runs
+/// together with every other step's; `finish` reads their figures back in the same order and
+/// may run a few more jobs of its own that depend on them.
+pub trait Step {
+    fn plan(&mut self, unit: &Unit) -> Result<Vec<Job>>;
+    fn finish(&mut self, unit: &Unit, figures: &[Figures], run: &mut Run) -> Result<Part>;
+}
+
+// TABLE ARCS
+
+/// A timing arc as the Liberty names it.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Class {
+    pub name: &'static str,
+    pub pin: &'static str,
+    pub related_pin: &'static str,
+    pub timing_type: TimingType,
+    pub timing_sense: TimingSense,
+}
+
+/// The kit's grid of one arc, its tables, and the unseen points drawn on the grid.
+pub struct Grid {
+    pub index_1: Vec<f64>,
+    pub index_2: Vec<f64>,
+    pub unseen: Vec<(f64, f64)>,
+    pub kit: Arc,
+}
+
+impl Grid {
+    /// The kit arc of the class; every one of its tables must share the cell_rise indices.
+    pub fn from_kit(unit: &Unit, class: &Class) -> Result<Grid> {
+        let kit = unit
+            .kit_pin(class.pin)?
+            .arc(class.related_pin, class.timing_type)
+            .ok_or_else(|| anyhow!("{}: the kit Liberty has no {} arc to take the grid from", unit.cell, class.name))?
+            .clone();
+        let grid = kit_table(&kit, "cell_rise")?.clone();
+        for name in TABLES {
+            let table = kit_table(&kit, name)?;
+            if table.index_1 != grid.index_1 || table.index_2 != grid.index_2 {
+                bail!("{}: kit {name} table of the {} arc has other indices than cell_rise", unit.cell, class.name);
+            }
+        }
+        let unseen = unseen::points(&grid.index_1, &grid.index_2, UNSEEN_POINTS, unseen::SEED)?;
+        Ok(Grid { index_1: grid.index_1, index_2: grid.index_2, unseen, kit })
+    }
+
+    /// Settling time given to each edge: the ramp, then three times the slowest delay (plus
+    /// transition, where `transition` is set) that the kit's table expects near this point,
+    /// then a nanosecond.
+    pub fn window(&self, slew: f64, load: f64, ramp: f64, transition: bool) -> Result<f64> {
+        let mut slowest: f64 = 0.0;
+        for (delay, slew_table) in [("cell_rise", "rise_transition"), ("cell_fall", "fall_transition")] {
+            let mut expected = kit_table(&self.kit, delay)?.interpolate(slew, load)?;
+            if transition {
+                expected += kit_table(&self.kit, slew_table)?.interpolate(slew, load)?;
+            }
+            slowest = slowest.max(expected);
+        }
+        Ok(ramp + 3.0 * slowest * 1e-9 + 1e-9)
+    }
+
+    fn grid_points(&self) -> usize {
+        self.index_1.len() * self.index_2.len()
+    }
+
+    /// Every grid point, row by row, then the unseen points, each with its label.
+    pub fn points(&self, class: &Class) -> Vec<(String, f64, f64)> {
+        let mut points = Vec::new();
+        for slew in &self.index_1 {
+            for load in &self.index_2 {
+                points.push((format!("{}-{slew}ns-{load}pF", class.name), *slew, *load));
+            }
+        }
+        for (slew, load) in &self.unseen {
+            points.push((format!("{}-unseen-{slew:.4}ns-{load:.4}pF", class.name), *slew, *load));
+        }
+        points
+    }
+}
+
+pub fn kit_table<'a>(arc: &'a Arc, name: &str) -> Result<&'a Table> {
+    arc.table(name).ok_or_else(|| anyhow!("kit arc from {} has no {name} table", arc.related_pin))
+}
+
+/// The jobs of every point of `grid`, each point giving `per_point` jobs.
+pub fn plan_points(class: &Class, grid: &Grid, per_point: usize, mut point_jobs: impl FnMut(String, f64, f64) -> Result<Vec<Job>>) -> Result<Vec<Job>> {
+    let mut jobs = Vec::new();
+    for (label, slew, load) in grid.points(class) {
+        let planned = point_jobs(label, slew, load)?;
+        if planned.len() != per_point {
+            bail!("{} point planned {} jobs where {per_point} were expected", class.name, planned.len());
+        }
+        jobs.extend(planned);
+    }
+    Ok(jobs)
+}
+
+/// Figures of point `index`, joined over its jobs.
+fn point_figures(figures: &[Figures], per_point: usize, index: usize) -> Figures {
+    figures[index * per_point..(index + 1) * per_point].concat()
+}
+
+/// The measured tables of one arc, in TABLES order, in ns.
+pub struct Tables {
+    pub class: Class,
+    pub tables: Vec<(&'static str, Table)>,
+}
+
+impl Tables {
+    pub fn table(&self, name: &str) -> Result<&Table> {
+        self.tables
+            .iter()
+            .find(|(table, _)| *table == name)
+            .map(|(_, table)| table)
+            .ok_or_else(|| anyhow!("{} arc has no {name} table", self.class.name))
+    }
+
+    pub fn arc(&self) -> Result<Arc> {
+        Ok(Arc {
+            related_pin: self.class.related_pin.into(),
+            timing_type: self.class.timing_type,
+            timing_sense: self.class.timing_sense,
+            cell_rise: Some(self.table("cell_rise")?.clone()),
+            cell_fall: Some(self.table("cell_fall")?.clone()),
+            rise_transition: Some(self.table("rise_transition")?.clone()),
+            fall_transition: Some(self.table("fall_transition")?.clone()),
+        })
+    }
+}
+
+/// Builds the arc's tables from the grid points' figures, compares the `compared` tables with the
+/// kit's entry by entry, and checks the unseen points against the tables. The arc stands in the
+/// part only if every unseen point passes.
+pub fn finish_tables(class: &Class, grid: &Grid, figures: &[Figures], per_point: usize, compared: &[&str]) -> Result<(Part, Tables)> {
+    let expected = (grid.grid_points() + grid.unseen.len()) * per_point;
+    if figures.len() != expected {
+        bail!("{} arc has {} figures for {expected} jobs", class.name, figures.len());
+    }
+    let mut tables = Vec::new();
+    for name in TABLES {
+        let mut values = Vec::new();
+        for row in 0..grid.index_1.len() {
+            let mut line = Vec::new();
+            for column in 0..grid.index_2.len() {
+                let point = point_figures(figures, per_point, row * grid.index_2.len() + column);
+                line.push(figure(&point, name)? * 1e9);
+            }
+            values.push(line);
+        }
+        let table = Table { index_1: grid.index_1.clone(), index_2: grid.index_2.clone(), values };
+        table.validate()?;
+        tables.push((name, table));
+    }
+    let tables = Tables { class: *class, tables };
+
+    let mut part = Part::default();
+    let section = &mut part.section;
+    writeln!(section, "\n## {} arc, {} to {} ({})", class.name, class.related_pin, class.pin, class.timing_type.liberty_name())?;
+
+    // KIT COMPARISON
+    writeln!(section, "\nKit comparison (signed error of ours against the kit, same indices):")?;
+    for (kind, names) in [("delay", ["cell_rise", "cell_fall"]), ("transition", ["rise_transition", "fall_transition"])] {
+        let mut errors = Vec::new();
+        for name in names.into_iter().filter(|name| compared.contains(name)) {
+            let ours = tables.table(name)?;
+            let found = audit::relative_errors(ours, kit_table(&grid.kit, name)?)?;
+            let (index, value) = audit::worst(&found)?;
+            let median = 100.0 * audit::median_abs(&found)?;
+            writeln!(section, "{} {name}: median |error| {median:.1}%, worst {:+.1}% at [{}][{}]", class.name, 100.0 * value,
+                index / ours.index_2.len(), index % ours.index_2.len())?;
+            if !audit::within_limit(median, KIT_MEDIAN_LIMIT_PCT) {
+                part.findings.push(format!("kit {} arc {name}: median |error| {median:.1}% against our runs, beyond the {KIT_MEDIAN_LIMIT_PCT}% gate (worst {:+.1}%)", class.name, 100.0 * value));
+            }
+            errors.extend(found);
+        }
+        if !errors.is_empty() {
+            writeln!(section, "histogram of {} {kind} errors (%):\n{}", class.name, audit::histogram(&errors))?;
+            part.kit_errors.extend(errors);
+        }
+    }
+
+    // UNSEEN POINTS
+    writeln!(section, "Unseen points (seed {}, bound {}% or {} ps):", unseen::SEED, unseen::LIMIT_PCT, unseen::LIMIT_SECONDS * 1e12)?;
+    let mut comparisons = Vec::new();
+    for (number, (slew, load)) in grid.unseen.iter().enumerate() {
+        let measured = point_figures(figures, per_point, grid.grid_points() + number);
+        for (name, table) in &tables.tables {
+            comparisons.push(Comparison {
+                table: format!("{} {name}", class.name),
+                slew: *slew,
+                load: *load,
+                simulated: figure(&measured, name)?,
+                interpolated: table.interpolate(*slew, *load)? * 1e-9,
+            });
+        }
+    }
+    for comparison in &comparisons {
+        writeln!(section, "{:<24} {:>7.4} ns {:>7.4} pF  ngspice {:>8.2} ps  table {:>8.2} ps  {:+.2}%",
+            comparison.table, comparison.slew, comparison.load, comparison.simulated * 1e12, comparison.interpolated * 1e12, comparison.error_pct())?;
+    }
+    let mut passed_all = true;
+    for (name, _) in &tables.tables {
+        let table = format!("{} {name}", class.name);
+        let worst = unseen::worst(&comparisons, &table)?;
+        let passed = comparisons.iter().filter(|comparison| comparison.table == table).all(Comparison::passes);
+        passed_all &= passed;
+        part.gates.push(Gate {
+            name: format!("unseen:{}:{name}", class.name),
+            passed,
+            line: format!("unseen worst {table}: {:+.2}% ({:+.2} ps) at {:.4} ns, {:.4} pF", worst.error_pct(), worst.error() * 1e12, worst.slew, worst.load),
+        });
+    }
+    if passed_all {
+        part.arcs.push((class.pin.to_string(), tables.arc()?));
+    } else {
+        part.left_out.push(format!("{} arc", class.name));
+    }
+    Ok((part, tables))
+}

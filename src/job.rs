@@ -1,0 +1,355 @@
+use crate::conditions::{Conditions, Edge, Thresholds};
+use crate::measure::{charge, delay, disable_edge, settled, transition};
+use crate::session::Plot;
+use anyhow::{Result, anyhow, bail};
+
+/// Source of the measurement code without its tests, hashed into every cache key so that a
+/// changed definition (threshold, end point, edge) never reuses crossings taken the old way.
+pub fn measurement_source() -> String {
+    let mut source = String::new();
+    for text in [include_str!("measure.rs"), include_str!("job.rs")] {
+        source.push_str(text.split("#[cfg(test)]").next().unwrap_or(text));
+    }
+    source
+}
+
+/// Largest time step of a transient. Crossings are interpolated between steps, and at 10 ps
+/// the interpolation error on the slowest edges here stays far below 1 ps.
+pub const MAX_STEP: f64 = 10e-12;
+
+/// What a job measures from its plots.
+#[derive(Clone, Debug)]
+pub enum Measurement {
+    /// c2p rises at `first` and falls at `second`, each edge settling within `window`
+    Data { first: f64, second: f64, window: f64 },
+    /// the pad rises at `first` and falls at `second`; p2c follows it when `positive`, else inverts it
+    PadToCore { positive: bool, first: f64, second: f64, window: f64 },
+    /// c2p_en rises at `first`, with c2p high and the pad low (Z to 1) or the other way round (Z to 0)
+    Enable { edge: Edge, first: f64, window: f64 },
+    /// c2p_en falls at `first`, once with the pad held high (1 to Z) and once held low (0 to Z)
+    Disable { first: f64, window: f64 },
+    /// the pin ramps up at `first` and down at `second`; charge over each window
+    Charge { swing: f64, first: f64, second: f64, window: f64 },
+    /// one AC point per DC level of the pin, integrated over the swing
+    SmallSignal { levels: Vec<f64>, frequency: f64 },
+    /// every saved vector at each operating point, in order, named POINT:VECTOR
+    Levels { points: Vec<String> },
+    /// hand-calculation deck: RC step and 1 pF ramp
+    HandCheck,
+}
+
+/// One unit of simulation: a deck, the commands run in its session, and what is measured.
+#[derive(Clone, Debug)]
+pub struct Job {
+    pub label: String,
+    pub deck: String,
+    /// each step is a list of alters followed by one analysis line
+    pub steps: Vec<(Vec<String>, String)>,
+    pub vectors: Vec<String>,
+    pub measurement: Measurement,
+}
+
+pub type Figures = Vec<(String, f64)>;
+
+pub fn figure(figures: &Figures, name: &str) -> Result<f64> {
+    figures
+        .iter()
+        .find(|(key, _)| key == name)
+        .map(|(_, value)| *value)
+        .ok_or_else(|| anyhow!("figure {name} was not measured"))
+}
+
+impl Job {
+    /// What the cache key holds besides the deck and commands.
+    pub fn definition(&self, conditions: &Conditions) -> String {
+        format!("{:?}|{:?}|{:?}", self.measurement, conditions.thresholds, self.vectors)
+    }
+
+    pub fn commands(&self) -> Vec<String> {
+        let mut commands = Vec::new();
+        for (alters, analysis) in &self.steps {
+            commands.extend(alters.iter().cloned());
+            commands.push(analysis.clone());
+        }
+        commands
+    }
+
+    /// The deck with its commands as a .control block, kept beside a failed run so it can be rerun by hand.
+    pub fn rerunnable(&self) -> String {
+        let body = self.deck.trim_end().trim_end_matches(".end").trim_end_matches(".END");
+        format!("{body}\n.control\n{}\n.endc\n.end\n", self.commands().join("\n"))
+    }
+}
+
+/// Delays and transitions of an input that rises at `first` and falls at `second`, with the
+/// output following it (`positive`) or inverting it. Each edge must settle within 1% of the
+/// output rail inside its window. Figures are named by the output's edge.
+#[allow(clippy::too_many_arguments)]
+fn through(
+    time: &[f64],
+    input: &[f64],
+    input_rail: f64,
+    output: &[f64],
+    output_rail: f64,
+    positive: bool,
+    thresholds: &Thresholds,
+    first: f64,
+    second: f64,
+    window: f64,
+) -> Result<Figures> {
+    let (first_edge, second_edge) = if positive { (Edge::Rise, Edge::Fall) } else { (Edge::Fall, Edge::Rise) };
+    let level = |edge: Edge| if edge == Edge::Rise { output_rail } else { 0.0 };
+    let tolerance = 0.01 * output_rail;
+    let mut figures = Vec::new();
+    settled(time, output, level(second_edge), tolerance, first)?;
+    for (input_edge, output_edge, after) in [(Edge::Rise, first_edge, first), (Edge::Fall, second_edge, second)] {
+        if after == second {
+            settled(time, output, level(first_edge), tolerance, second - 0.01 * window)?;
+        }
+        let cell = delay(time, input, input_rail, input_edge, output, output_rail, output_edge, thresholds, after)?;
+        let slew = transition(time, output, output_rail, thresholds, output_edge, after)?;
+        figures.push((format!("cell_{}", output_edge.name()), cell));
+        figures.push((format!("{}_transition", output_edge.name()), slew));
+    }
+    settled(time, output, level(second_edge), tolerance, second + 0.99 * window)?;
+    Ok(figures)
+}
+
+// FIGURES OF A JOB
+
+/// The figures of one job from its plots, by the job's measurement.
+pub fn figures(job: &Job, plots: &[Plot], conditions: &Conditions) -> Result<Figures> {
+    let thresholds = &conditions.thresholds;
+    match &job.measurement {
+        Measurement::Data { first, second, window } => {
+            let plot = &plots[0];
+            let (vdd, iovdd) = (conditions.vdd, conditions.iovdd);
+            through(plot.real("time")?, plot.real("c2p")?, vdd, plot.real("pad")?, iovdd, true, thresholds, *first, *second, *window)
+        }
+        Measurement::PadToCore { positive, first, second, window } => {
+            let plot = &plots[0];
+            let (vdd, iovdd) = (conditions.vdd, conditions.iovdd);
+            through(plot.real("time")?, plot.real("pad")?, iovdd, plot.real("p2c")?, vdd, *positive, thresholds, *first, *second, *window)
+        }
+        Measurement::Enable { edge, first, window } => {
+            let plot = &plots[0];
+            let time = plot.real("time")?;
+            let enable = plot.real("c2p_en")?;
+            let pad = plot.real("pad")?;
+            let (vdd, iovdd) = (conditions.vdd, conditions.iovdd);
+            let (start, end) = match edge {
+                Edge::Rise => (0.0, iovdd),
+                Edge::Fall => (iovdd, 0.0),
+            };
+
+            settled(time, pad, start, 0.01 * iovdd, *first)?;
+            let delay = delay(time, enable, vdd, Edge::Rise, pad, iovdd, *edge, thresholds, *first)?;
+            let transition = transition(time, pad, iovdd, thresholds, *edge, *first)?;
+            settled(time, pad, end, 0.01 * iovdd, first + 0.99 * window)?;
+            let (delay_name, transition_name) = match edge {
+                Edge::Rise => ("cell_rise", "rise_transition"),
+                Edge::Fall => ("cell_fall", "fall_transition"),
+            };
+            Ok(vec![(delay_name.into(), delay), (transition_name.into(), transition)])
+        }
+        Measurement::Disable { first, window } => {
+            if plots.len() != 2 {
+                bail!("a disable job needs two transients, 1 to Z and 0 to Z, not {}", plots.len());
+            }
+            let mut figures = Vec::new();
+            // 1 to Z is the falling pad edge (cell_fall), 0 to Z the rising one (cell_rise)
+            for (plot, (delay_name, transition_name)) in plots.iter().zip([("cell_fall", "fall_transition"), ("cell_rise", "rise_transition")]) {
+                let (delay, transition) = disable_edge(plot, conditions, *first, *window)?;
+                figures.push((delay_name.to_string(), delay));
+                figures.push((transition_name.to_string(), transition));
+            }
+            Ok(figures)
+        }
+        Measurement::Charge { swing, first, second, window } => {
+            let plot = &plots[0];
+            let time = plot.real("time")?;
+            // ngspice gives the current into the source's positive node, so the pin's charge is its negative
+            let current: Vec<f64> = plot.real("vpin#branch")?.iter().map(|i| -i).collect();
+            // each window starts half a nanosecond before its ramp, in the quiet time of the previous edge
+            let margin = 0.5e-9;
+            let rise = charge(time, &current, first - margin, second - margin)?;
+            let fall = -charge(time, &current, second - margin, second + window - margin)?;
+            Ok(vec![("rise_capacitance".into(), rise / swing), ("fall_capacitance".into(), fall / swing)])
+        }
+        Measurement::SmallSignal { levels, frequency } => {
+            if plots.len() != levels.len() || levels.len() < 2 {
+                bail!("{} AC plots for {} levels", plots.len(), levels.len());
+            }
+            let mut capacitance = Vec::new();
+            for plot in plots {
+                let (_, imaginary) = plot.complex("vpin#branch")?[0];
+                capacitance.push(-imaginary / (2.0 * std::f64::consts::PI * frequency));
+            }
+            let mut charge = 0.0;
+            for index in 1..levels.len() {
+                charge += 0.5 * (capacitance[index] + capacitance[index - 1]) * (levels[index] - levels[index - 1]);
+            }
+            let swing = levels[levels.len() - 1] - levels[0];
+            Ok(vec![("capacitance".into(), charge / swing)])
+        }
+        Measurement::Levels { points } => {
+            if plots.len() != points.len() {
+                bail!("{} operating points for {} names", plots.len(), points.len());
+            }
+            let mut figures = Vec::new();
+            for (point, plot) in points.iter().zip(plots) {
+                for vector in &job.vectors {
+                    figures.push((format!("{point}:{vector}"), plot.real(vector)?[0]));
+                }
+            }
+            Ok(figures)
+        }
+        Measurement::HandCheck => {
+            let plot = &plots[0];
+            let time = plot.real("time")?;
+            let step = plot.real("in")?;
+            let out = plot.real("out")?;
+            let delay = delay(time, step, 1.0, Edge::Rise, out, 1.0, Edge::Rise, thresholds, 0.0)?;
+            let transition = transition(time, out, 1.0, thresholds, Edge::Rise, 0.0)?;
+            let current: Vec<f64> = plot.real("vramp#branch")?.iter().map(|i| -i).collect();
+            let rise = charge(time, &current, 0.5e-9, 4e-9)? / 1.2;
+            let fall = -charge(time, &current, 5.5e-9, 9e-9)? / 1.2;
+            Ok(vec![
+                ("delay".into(), delay),
+                ("transition".into(), transition),
+                ("rise_capacitance".into(), rise),
+                ("fall_capacitance".into(), fall),
+            ])
+        }
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::testing::conditions;
+
+    #[test]
+    fn enable_edge_must_start_at_the_other_rail() {
+        let time: Vec<f64> = (0..=400).map(|step| step as f64 * 0.01e-9).collect();
+        let enable: Vec<f64> = time.iter().map(|&t| 1.2 * ((t - 1e-9) / 0.1e-9).clamp(0.0, 1.0)).collect();
+        let pad = |start: f64| -> Vec<f64> { time.iter().map(|&t| start + (3.3 - start) * ((t - 1.5e-9) / 1e-9).clamp(0.0, 1.0)).collect() };
+        let job = |plot: Plot| {
+            let job = Job {
+                label: "enable".into(),
+                deck: String::new(),
+                steps: Vec::new(),
+                vectors: Vec::new(),
+                measurement: Measurement::Enable { edge: Edge::Rise, first: 1e-9, window: 3e-9 },
+            };
+            figures(&job, &[plot], &conditions())
+        };
+        let plot = |start: f64| {
+            let mut plot = Plot::default();
+            plot.insert("time", time.clone());
+            plot.insert("c2p_en", enable.clone());
+            plot.insert("pad", pad(start));
+            plot
+        };
+        // Z to 1: 50% of c2p_en at 1.05 ns, 50% of the pad at 2.0 ns
+        let figures = job(plot(0.0)).unwrap();
+        assert!((figure(&figures, "cell_rise").unwrap() - 0.95e-9).abs() < 1e-13);
+        assert!((figure(&figures, "rise_transition").unwrap() - 0.8e-9).abs() < 1e-13);
+        // a pad that starts 2% of the rail away is not at the other rail
+        assert!(job(plot(0.066)).is_err());
+    }
+
+    // the pad ramps 0 to 3.3 V from 1 ns to 1.1 ns and back from 5 ns to 5.1 ns; p2c moves on
+    // the 1.2 V rail over 0.4 ns, starting `rise` after the pad's rising edge and `fall` after
+    // its falling one, and ends at `end` of the rail
+    fn pad_to_core_plot(positive: bool, rise: f64, fall: f64, end: f64) -> Plot {
+        let time: Vec<f64> = (0..=1000).map(|step| step as f64 * 0.01e-9).collect();
+        let pad = time.iter().map(|&t| 3.3 * (((t - 1e-9) / 0.1e-9).clamp(0.0, 1.0) - ((t - 5e-9) / 0.1e-9).clamp(0.0, 1.0))).collect();
+        let p2c = time
+            .iter()
+            .map(|&t| {
+                let up = ((t - 1.05e-9 - rise + 0.2e-9) / 0.4e-9).clamp(0.0, 1.0);
+                let down = ((t - 5.05e-9 - fall + 0.2e-9) / 0.4e-9).clamp(0.0, 1.0);
+                let level = if t > 8e-9 { end } else { up - down };
+                1.2 * if positive { level } else { 1.0 - level }
+            })
+            .collect();
+        let mut plot = Plot::default();
+        plot.insert("time", time);
+        plot.insert("pad", pad);
+        plot.insert("p2c", p2c);
+        plot
+    }
+
+    fn pad_to_core(plot: Plot, positive: bool) -> Result<Figures> {
+        let job = Job {
+            label: "pad_to_core".into(),
+            deck: String::new(),
+            steps: Vec::new(),
+            vectors: Vec::new(),
+            measurement: Measurement::PadToCore { positive, first: 1e-9, second: 5e-9, window: 4e-9 },
+        };
+        figures(&job, &[plot], &conditions())
+    }
+
+    #[test]
+    fn pad_to_core_by_hand_in_both_senses() {
+        // following: p2c rises 0.3 ns and falls 0.5 ns after the pad's 50% points
+        let following = pad_to_core(pad_to_core_plot(true, 0.3e-9, 0.5e-9, 0.0), true).unwrap();
+        assert!((figure(&following, "cell_rise").unwrap() - 0.3e-9).abs() < 1e-13);
+        assert!((figure(&following, "cell_fall").unwrap() - 0.5e-9).abs() < 1e-13);
+        assert!((figure(&following, "rise_transition").unwrap() - 0.32e-9).abs() < 1e-13);
+        assert!((figure(&following, "fall_transition").unwrap() - 0.32e-9).abs() < 1e-13);
+        // inverting: the pad's rising edge gives the falling p2c edge, so the names swap
+        let inverting = pad_to_core(pad_to_core_plot(false, 0.3e-9, 0.5e-9, 0.0), false).unwrap();
+        assert!((figure(&inverting, "cell_fall").unwrap() - 0.3e-9).abs() < 1e-13);
+        assert!((figure(&inverting, "cell_rise").unwrap() - 0.5e-9).abs() < 1e-13);
+    }
+
+    #[test]
+    fn pad_to_core_of_the_wrong_sense_fails() {
+        assert!(pad_to_core(pad_to_core_plot(false, 0.3e-9, 0.5e-9, 0.0), true).is_err());
+        assert!(pad_to_core(pad_to_core_plot(true, 0.3e-9, 0.5e-9, 0.0), false).is_err());
+    }
+
+    #[test]
+    fn pad_to_core_just_past_the_settling_limit_fails() {
+        // p2c ends 1.1% of its rail away from ground, against the 1% limit
+        assert!(pad_to_core(pad_to_core_plot(true, 0.3e-9, 0.5e-9, 0.011), true).is_err());
+        assert!(pad_to_core(pad_to_core_plot(true, 0.3e-9, 0.5e-9, 0.009), true).is_ok());
+    }
+
+    #[test]
+    fn pad_to_core_without_crossing_or_vector_fails() {
+        // p2c never leaves ground
+        let mut stuck = pad_to_core_plot(true, 0.3e-9, 0.5e-9, 0.0);
+        stuck.insert("p2c", vec![0.0; 1001]);
+        assert!(pad_to_core(stuck, true).is_err());
+        let mut missing = Plot::default();
+        missing.insert("time", vec![0.0, 1e-9]);
+        missing.insert("pad", vec![0.0, 0.0]);
+        assert!(pad_to_core(missing, true).is_err());
+    }
+
+    #[test]
+    fn levels_name_each_vector_at_each_point() {
+        let job = Job {
+            label: "logic".into(),
+            deck: String::new(),
+            steps: Vec::new(),
+            vectors: vec!["pad".into(), "p2c".into()],
+            measurement: Measurement::Levels { points: vec!["first".into(), "second".into()] },
+        };
+        let point = |pad: f64, p2c: f64| {
+            let mut plot = Plot::default();
+            plot.insert("pad", vec![pad]);
+            plot.insert("p2c", vec![p2c]);
+            plot
+        };
+        let found = figures(&job, &[point(3.3, 1.2), point(0.0, 0.1)], &conditions()).unwrap();
+        assert_eq!(figure(&found, "second:p2c").unwrap(), 0.1);
+        assert_eq!(figure(&found, "first:pad").unwrap(), 3.3);
+        // one operating point short
+        assert!(figures(&job, &[point(3.3, 1.2)], &conditions()).is_err());
+    }
+}

@@ -1,0 +1,176 @@
+use crate::cache::{self, Cache};
+use crate::conditions::Conditions;
+use crate::deck;
+use crate::job::{self, Figures, Job};
+use crate::session::Session;
+use anyhow::{Result, bail};
+use indicatif::{ProgressBar, ProgressStyle};
+use rayon::prelude::*;
+use std::fs;
+use std::path::{Path, PathBuf};
+use std::sync::Mutex;
+
+/// Runs jobs on `workers` sessions, each in its own folder build/run/worker-N with its own library copy.
+pub struct Pool {
+    run_folder: PathBuf,
+    spiceinit: PathBuf,
+    workers: usize,
+    cache: Cache,
+    threads: rayon::ThreadPool,
+    sessions: Vec<Mutex<Option<(Session, String)>>>,
+}
+
+#[derive(Clone, Debug, Default)]
+pub struct Tally {
+    pub simulated: usize,
+    pub cached: usize,
+    pub analyses: usize,
+    pub solve_seconds: f64,
+}
+
+impl Pool {
+    pub fn new(run_folder: &Path, spiceinit: &Path, workers: usize, cache: Cache) -> Result<Pool> {
+        if workers == 0 {
+            bail!("--jobs must be at least 1");
+        }
+        // library copies, logs and failed decks of an earlier run are removed before this one starts
+        for worker in 0..workers {
+            let folder = run_folder.join(format!("worker-{worker}"));
+            if let Ok(entries) = fs::read_dir(&folder) {
+                for entry in entries.flatten() {
+                    let name = entry.file_name().to_string_lossy().into_owned();
+                    if name.starts_with("copy-") {
+                        fs::remove_dir_all(entry.path())?;
+                    } else if name == "ngspice.log" || name.starts_with("failed-") {
+                        fs::remove_file(entry.path())?;
+                    }
+                }
+            }
+        }
+        let threads = rayon::ThreadPoolBuilder::new().num_threads(workers).build()?;
+        Ok(Pool {
+            run_folder: run_folder.to_path_buf(),
+            spiceinit: spiceinit.to_path_buf(),
+            workers,
+            cache,
+            threads,
+            sessions: (0..workers).map(|_| Mutex::new(None)).collect(),
+        })
+    }
+
+    pub fn cache(&self) -> &Cache {
+        &self.cache
+    }
+
+    pub fn key(&self, job: &Job, conditions: &Conditions) -> Result<String> {
+        Ok(self.cache.key(&deck::expanded(&job.deck)?, &job.commands(), &job.definition(conditions)))
+    }
+
+    fn simulate(&self, job: &Job, conditions: &Conditions) -> Result<(Figures, f64)> {
+        let worker = rayon::current_thread_index().unwrap_or(0) % self.workers;
+        let mut slot = self.sessions[worker].lock().unwrap();
+        let folder = self.run_folder.join(format!("worker-{worker}"));
+        if slot.is_none() {
+            *slot = Some((Session::open(&folder, &self.spiceinit)?, String::new()));
+        }
+        let start = std::time::Instant::now();
+        let result = (|| -> Result<Figures> {
+            let (session, loaded) = slot.as_mut().unwrap();
+            if *loaded != job.deck {
+                session.load(&job.deck)?;
+                *loaded = job.deck.clone();
+            }
+            let mut plots = Vec::new();
+            for (alters, analysis) in &job.steps {
+                for alter in alters {
+                    session.command(alter)?;
+                }
+                let vectors: Vec<&str> = job.vectors.iter().map(String::as_str).collect();
+                plots.push(session.run(analysis, &vectors)?);
+            }
+            job::figures(job, &plots, conditions)
+        })();
+        let seconds = start.elapsed().as_secs_f64();
+        match result {
+            Ok(figures) => Ok((figures, seconds)),
+            Err(error) => {
+                // the session is dropped and opened again for the next job
+                *slot = None;
+                let kept = folder.join(format!("failed-{}.sp", job.label));
+                fs::write(&kept, job.rerunnable()).ok();
+                Err(error.context(format!("{} failed; deck kept as {}", job.label, kept.display())))
+            }
+        }
+    }
+
+    /// Runs every job, from the cache where it can, and returns the figures in job order.
+    pub fn run(&self, jobs: &[Job], conditions: &Conditions, title: &str, tally: &mut Tally) -> Result<Vec<Figures>> {
+        let bar = ProgressBar::new(jobs.len() as u64);
+        bar.set_style(
+            ProgressStyle::with_template("{prefix} [{bar:30}] {pos}/{len} {msg} ({elapsed})")
+                .unwrap()
+                .progress_chars("=> "),
+        );
+        bar.set_prefix(title.to_string());
+        let counts = Mutex::new(Tally::default());
+
+        let results: Vec<Result<Figures>> = self.threads.install(|| {
+            jobs.par_iter()
+                .with_max_len(1)
+                .map(|job| {
+                    let key = self.key(job, conditions)?;
+                    if let Some(figures) = self.cache.get(&key)? {
+                        counts.lock().unwrap().cached += 1;
+                        bar.inc(1);
+                        return Ok(figures);
+                    }
+                    let (figures, seconds) = self.simulate(job, conditions)?;
+                    self.cache.put(&key, &figures)?;
+                    {
+                        let mut counts = counts.lock().unwrap();
+                        counts.simulated += 1;
+                        counts.analyses += job.steps.len();
+                        counts.solve_seconds += seconds;
+                    }
+                    bar.inc(1);
+                    bar.set_message(job.label.clone());
+                    Ok(figures)
+                })
+                .collect()
+        });
+        bar.finish();
+
+        let counts = counts.into_inner().unwrap();
+        tally.simulated += counts.simulated;
+        tally.cached += counts.cached;
+        tally.analyses += counts.analyses;
+        tally.solve_seconds += counts.solve_seconds;
+        results.into_iter().collect()
+    }
+}
+
+/// The jobs of one unit as they run: the pool's counts, and every job's cache key in the order
+/// run, whose digest is the unit's run id.
+pub struct Run<'a> {
+    pool: &'a Pool,
+    conditions: &'a Conditions,
+    pub tally: Tally,
+    keys: Vec<String>,
+}
+
+impl<'a> Run<'a> {
+    pub fn new(pool: &'a Pool, conditions: &'a Conditions) -> Run<'a> {
+        Run { pool, conditions, tally: Tally::default(), keys: Vec::new() }
+    }
+
+    pub fn jobs(&mut self, jobs: &[Job], title: &str) -> Result<Vec<Figures>> {
+        for job in jobs {
+            self.keys.push(self.pool.key(job, self.conditions)?);
+        }
+        self.pool.run(jobs, self.conditions, title, &mut self.tally)
+    }
+
+    pub fn id(&self) -> String {
+        cache::digest(self.keys.join("\n").as_bytes())[..12].to_string()
+    }
+}
