@@ -49,7 +49,7 @@ Findings of the first review
      - The disable arc has no fixed end point, and a pull resistor adds R·C to every heavy-load entry.
      - high
      - The end point is the driver's current falling to 10% of its held value under a fixed pull current, with a second simulation per edge.
-     - ``measure::job_tests::disable_end_point_by_hand`` and the tests beside it. The unit's ``disable_cross_check`` gate reruns one grid point per edge at half the pull current, with each edge bounded by the smaller of 25% of its delay and half the gap between the edges. The method is in doc/method.md.
+     - ``measure::disable_tests::disable_end_point_by_hand`` and the tests beside it. The unit's ``disable_cross_check`` gate reruns one grid point per edge at half the pull current, with each edge bounded by the smaller of 25% of its delay and half the gap between the edges. The method is in doc/method.md.
    * - 8
      - The unmodified kit netlist stops at 2.886 ns on an antenna diode, so it cannot be the reference.
      - medium
@@ -59,7 +59,7 @@ Findings of the first review
      - Enable arcs had no measured transition.
      - medium
      - The enable arc measures the pad's 10% to 90% transition.
-     - ``measure::job_tests::enable_edge_must_start_at_the_other_rail``. The enable tables are re-simulated by the sign-off's arcs check, and each unit's unseen-point gate covers them.
+     - ``job::tests::enable_edge_must_start_at_the_other_rail``. The enable tables are re-simulated by the sign-off's arcs check, and each unit's unseen-point gate covers them.
    * - 10
      - A ΔVth in millivolts passes the parser, every run finds no crossing, and CI ends green.
      - high
@@ -106,4 +106,37 @@ Cases of the second review
    * - 5
      - A bound below the gap between the 1 to Z and 0 to Z delays can pass a table off by a factor of 2, or reject a sound one when the edges are close.
      - fixed
-     - Each edge is bounded by the smaller of 25% of its own delay and half the gap, at the grid point where the two edges differ most (``disable_cross_check`` in src/unit.rs).
+     - Each edge is bounded by the smaller of 25% of its own delay and half the gap, at the grid point where the two edges differ most (``disable_cross_check`` in src/arcs/disable.rs).
+
+Plan changes from the bidirectional pad
+---------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 36
+
+   * - #
+     - case
+     - change
+     - shown by
+   * - 1
+     - The kit's rppd resistor in the secondary protection has its substrate on the global node ``sub!``, which nothing ties, so the first InOut16mA logic run stopped on a singular matrix.
+     - The netlist rewrite ties ``sub!`` to the iovss port of the subcircuit that uses it, and refuses a subcircuit without one.
+     - ``netlist::tests::substrate_is_tied_to_iovss`` and ``substrate_without_iovss_is_an_error``.
+   * - 2
+     - The pad to p2c rising delay is negative at slow pad slews, because the input buffer switches below half of iovdd. A delay taken from the output's first crossing after the input's failed with "no rise crossing".
+     - Both crossings are the first after the edge starts, so a delay can be negative.
+     - ``measure::tests::output_ahead_of_the_input_gives_a_negative_delay`` and ``job::tests::pad_to_core_by_hand_in_both_senses``.
+   * - 3
+     - On the kit's pad to p2c grid the unseen point at 0.806 ns, 0.116 pF missed the 2 ps bound by 0.97 ps.
+     - The pad to p2c grid adds the midpoint of every slew interval. The kit comparison reads only the kit's own points.
+     - ``arcs::tests::midpoints_fall_in_every_interval`` and ``table::tests::subset_takes_the_named_entries_and_refuses_others``. The unit report's unseen gates.
+   * - 4
+     - The sign-off drives only c2p and c2p_en, so it re-simulates neither the pad to p2c arc nor, on InOut16mA, the enable arcs and the c2p_en capacitance.
+     - The item stands on signoff/pending as a ``tool:`` row, and our unseen-point gate re-simulates each table at four points.
+     - signoff/pending, row release1:signoff:sg13g2_IOPadInOut16mA.
+   * - 5
+     - One 316-line function planned, ran and checked every arc class of a unit.
+     - One module per arc class under src/arcs/, each planning its jobs, building its tables and running its gates. The measurement types moved to src/job.rs and src/conditions.rs, so that planning and measurement no longer import each other.
+     - The TriOut16mA Liberty of the new code (run 38d8a4084f1b) equals that of run 9e1a524fcc34 in every number.
+

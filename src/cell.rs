@@ -5,10 +5,11 @@ use anyhow::{Result, anyhow, bail};
 
 /// Our cell: the kit's pins, with the functions and three-state condition that the logic run
 /// checks, our own tables and capacitances, and limits at the end of the grids we characterised.
-/// Returns the cell and one report line per limit, each beside the kit's value.
-pub fn build(kit_cell: &Cell, area: f64, arcs: &[(String, Arc)], capacitance: &[(String, f64, f64)]) -> Result<(Cell, Vec<String>)> {
+/// Returns the cell, one report line per limit beside the kit's value, and a finding for each
+/// kit limit that lies beyond the kit's own grid.
+pub fn build(kit_cell: &Cell, area: f64, arcs: &[(String, Arc)], capacitance: &[(String, f64, f64)]) -> Result<(Cell, Vec<String>, Vec<String>)> {
     let data_grid = kit_grid(kit_cell, "pad", data::CLASS.related_pin, TimingType::Combinational)?;
-    let mut lines = Vec::new();
+    let mut limits = Vec::new();
     let mut pins = Vec::new();
     for kit_pin in &kit_cell.pins {
         let mut pin = Pin { arcs: Vec::new(), capacitance: None, max_transition: None, max_capacitance: None, ..kit_pin.clone() };
@@ -21,11 +22,11 @@ pub fn build(kit_cell: &Cell, area: f64, arcs: &[(String, Arc)], capacitance: &[
                     bail!("{}: pad has function {:?} and three_state {:?}, the logic run checks c2p and c2p_en'", kit_cell.name, pin.function, pin.three_state);
                 }
                 pin.max_capacitance = Some(last(&data_grid.index_2));
-                lines.push(limit(&pin, "max_capacitance", pin.max_capacitance, kit_pin.max_capacitance, "pF", "the data grid's largest load"));
+                limits.push(Limit::new(&pin, "max_capacitance", last(&data_grid.index_2), kit_pin.max_capacitance, "pF", "the data grid's largest load"));
                 if pin.direction == Direction::Inout {
                     let grid = kit_grid(kit_cell, "p2c", "pad", TimingType::Combinational)?;
                     pin.max_transition = Some(last(&grid.index_1));
-                    lines.push(limit(&pin, "max_transition", pin.max_transition, kit_pin.max_transition, "ns", "the pad to p2c grid's slowest transition"));
+                    limits.push(Limit::new(&pin, "max_transition", last(&grid.index_1), kit_pin.max_transition, "ns", "the pad to p2c grid's slowest transition"));
                 }
             }
             "p2c" => {
@@ -35,18 +36,20 @@ pub fn build(kit_cell: &Cell, area: f64, arcs: &[(String, Arc)], capacitance: &[
                 }
                 let grid = kit_grid(kit_cell, "p2c", pad_to_core::RELATED_PIN, TimingType::Combinational)?;
                 pin.max_capacitance = Some(last(&grid.index_2));
-                lines.push(limit(&pin, "max_capacitance", pin.max_capacitance, kit_pin.max_capacitance, "pF", "the pad to p2c grid's largest load"));
+                limits.push(Limit::new(&pin, "max_capacitance", last(&grid.index_2), kit_pin.max_capacitance, "pF", "the pad to p2c grid's largest load"));
             }
             "c2p" | "c2p_en" => {
                 pin.max_transition = Some(last(&data_grid.index_1));
                 pin.direction = Direction::Input;
-                lines.push(limit(&pin, "max_transition", pin.max_transition, kit_pin.max_transition, "ns", "the data grid's slowest transition"));
+                limits.push(Limit::new(&pin, "max_transition", last(&data_grid.index_1), kit_pin.max_transition, "ns", "the data grid's slowest transition"));
             }
             other => bail!("{}: pin {other} is not characterised yet", kit_cell.name),
         }
         pins.push(pin);
     }
-    Ok((Cell { name: kit_cell.name.clone(), area, pg_pins: kit_cell.pg_pins.clone(), pins }, lines))
+    let lines = limits.iter().map(Limit::line).collect();
+    let findings = limits.iter().filter_map(Limit::finding).collect();
+    Ok((Cell { name: kit_cell.name.clone(), area, pg_pins: kit_cell.pg_pins.clone(), pins }, lines, findings))
 }
 
 fn kit_grid<'a>(kit_cell: &'a Cell, pin: &str, related_pin: &str, timing_type: TimingType) -> Result<&'a Table> {
@@ -61,8 +64,62 @@ fn last(index: &[f64]) -> f64 {
     index[index.len() - 1]
 }
 
-fn limit(pin: &Pin, name: &str, ours: Option<f64>, kit: Option<f64>, unit: &str, criterion: &str) -> String {
-    let ours = ours.map_or("none".to_string(), |value| format!("{value} {unit}"));
-    let kit = kit.map_or("none".to_string(), |value| format!("{value} {unit}"));
-    format!("{} {name} {ours} ({criterion}), kit {kit}", pin.name)
+/// A limit of ours, taken at the end of the grid it stands for, beside the kit's.
+struct Limit {
+    pin: String,
+    name: &'static str,
+    ours: f64,
+    kit: Option<f64>,
+    unit: &'static str,
+    criterion: &'static str,
+}
+
+impl Limit {
+    fn new(pin: &Pin, name: &'static str, ours: f64, kit: Option<f64>, unit: &'static str, criterion: &'static str) -> Limit {
+        Limit { pin: pin.name.clone(), name, ours, kit, unit, criterion }
+    }
+
+    fn line(&self) -> String {
+        let kit = self.kit.map_or("none".to_string(), |value| format!("{value} {}", self.unit));
+        format!("{} {} {} {} ({}), kit {kit}", self.pin, self.name, self.ours, self.unit, self.criterion)
+    }
+
+    /// A kit limit beyond the grid's end lets a design use the pin where the kit has no table.
+    fn finding(&self) -> Option<String> {
+        let kit = self.kit?;
+        (kit > self.ours).then(|| format!("kit {} {} {kit} {} lies beyond its own grid, which ends at {} {}", self.pin, self.name, self.unit, self.ours, self.unit))
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::liberty::{Direction, Pin};
+
+    fn limit(ours: f64, kit: Option<f64>) -> Limit {
+        let pin = Pin {
+            name: "p2c".into(),
+            direction: Direction::Output,
+            function: Some("pad".into()),
+            three_state: None,
+            is_pad: false,
+            drive_current: None,
+            related_power_pin: "vdd".into(),
+            related_ground_pin: "vss".into(),
+            voltage_group: None,
+            capacitance: None,
+            max_transition: None,
+            max_capacitance: None,
+            arcs: Vec::new(),
+        };
+        Limit::new(&pin, "max_capacitance", ours, kit, "pF", "the grid's largest load")
+    }
+
+    #[test]
+    fn kit_limit_just_past_the_grid_is_a_finding() {
+        assert!(limit(0.24, Some(0.2401)).finding().is_some());
+        assert!(limit(0.24, Some(0.24)).finding().is_none());
+        assert!(limit(0.24, None).finding().is_none());
+        assert_eq!(limit(0.24, None).line(), "p2c max_capacitance 0.24 pF (the grid's largest load), kit none");
+    }
 }

@@ -54,7 +54,9 @@ pub fn transition(time: &[f64], values: &[f64], rail: f64, thresholds: &Threshol
     Ok((end - start) * thresholds.slew_derate)
 }
 
-/// Delay from the input's threshold crossing to the output's, each on its own rail.
+/// Delay from the input's threshold crossing to the output's, each on its own rail, both the
+/// first crossings after `after`. The output may cross first, and the delay is then negative:
+/// the pad's input buffer, on the vdd rail, switches below half of iovdd.
 #[allow(clippy::too_many_arguments)]
 pub fn delay(
     time: &[f64],
@@ -68,7 +70,7 @@ pub fn delay(
     after: f64,
 ) -> Result<f64> {
     let start = crossing(time, input, thresholds.input(input_edge) * input_rail, input_edge, after)?;
-    let end = crossing(time, output, thresholds.output(output_edge) * output_rail, output_edge, start)?;
+    let end = crossing(time, output, thresholds.output(output_edge) * output_rail, output_edge, after)?;
     Ok(end - start)
 }
 
@@ -226,6 +228,15 @@ mod tests {
         // an inverted sense would look for a falling output after the rising input: 6.5 ns away
         let wrong = delay(&time, &input, 1.0, Edge::Rise, &output, 3.3, Edge::Fall, &thresholds(), 0.0).unwrap();
         assert!(wrong > 4e-9);
+    }
+
+    #[test]
+    fn output_ahead_of_the_input_gives_a_negative_delay() {
+        let (time, input) = ramp();
+        // the output reaches its 50% point when the 1 V input is at 0.2 V, 0.3 ns before the input's
+        let output: Vec<f64> = input.iter().map(|value| 1.2 * (2.5 * (value - 0.2) + 0.5).clamp(0.0, 1.0)).collect();
+        let early = delay(&time, &input, 1.0, Edge::Rise, &output, 1.2, Edge::Rise, &thresholds(), 0.0).unwrap();
+        assert!((early + 0.3e-9).abs() < 1e-13, "{early}");
     }
 
     #[test]

@@ -122,6 +122,37 @@ fn substitute(line: &str, call: &Instance) -> String {
     }
 }
 
+/// The kit names the substrate as the global node sub! (the body of its rppd resistors) and
+/// never ties it, so ngspice finds it floating. The substrate is the iovss guard ring's, so sub!
+/// becomes the iovss port of the subckt that uses it.
+pub const SUBSTRATE: &str = "sub!";
+
+fn tie_substrate(line: &str, subckt: &Subckt, path: &Path) -> Result<String> {
+    let words = tokens(line);
+    if !words.iter().any(|(_, word)| word.eq_ignore_ascii_case(SUBSTRATE)) {
+        return Ok(line.to_string());
+    }
+    let Some(ground) = subckt.ports.iter().find(|port| port.eq_ignore_ascii_case("iovss")) else {
+        bail!(
+            "subckt {} ({}:{}) uses the substrate node {SUBSTRATE} and has no iovss port to tie it to",
+            subckt.name,
+            path.display(),
+            subckt.line
+        );
+    };
+    let mut tied = String::new();
+    let mut end = 0;
+    for (span, word) in words {
+        if word.eq_ignore_ascii_case(SUBSTRATE) {
+            tied.push_str(&line[end..span.start]);
+            tied.push_str(ground);
+            end = span.end;
+        }
+    }
+    tied.push_str(&line[end..]);
+    Ok(tied)
+}
+
 // HIERARCHY
 
 struct Library<'a> {
@@ -285,6 +316,7 @@ pub fn rewrite(
         "* antenna diodes replaced: {} (models without nbv, below)\n",
         renames.join(", ")
     ));
+    text.push_str(&format!("* substrate node {SUBSTRATE} tied to the iovss port of each subckt that uses it\n"));
     text.push('\n');
     text.push_str(diodes_copy);
     if !diodes_copy.ends_with('\n') {
@@ -300,9 +332,10 @@ pub fn rewrite(
             subckt.ports.join(" ")
         ));
         for line in &subckt.body {
-            match instance(line) {
-                Some(call) => text.push_str(&substitute(line, &call)),
-                None => text.push_str(line),
+            let line = tie_substrate(line, subckt, kit_spice_path)?;
+            match instance(&line) {
+                Some(call) => text.push_str(&substitute(&line, &call)),
+                None => text.push_str(&line),
             }
             text.push('\n');
         }
@@ -444,7 +477,22 @@ mod tests {
         }
     }
 
+    #[test]
+    fn substrate_is_tied_to_iovss() {
+        let (kit, path) = kit_netlist();
+        let text = rewrite(&kit, &path, COPY, "sg13g2_IOPadInOut16mA").unwrap();
+        assert!(text.contains("XR pad core iovss rppd l=2.0um w=1.0um"));
+        assert!(!text.lines().filter(|line| !line.starts_with('*')).any(|line| line.contains(SUBSTRATE)));
+    }
+
     // ERRORS
+
+    #[test]
+    fn substrate_without_iovss_is_an_error() {
+        let (text, path) = case("substrate_without_iovss.spi");
+        let error = format!("{:#}", rewrite(&text, &path, COPY, "pad_top").unwrap_err());
+        assert!(error.contains("pad_resistor") && error.contains("substrate_without_iovss.spi:2"), "{error}");
+    }
 
     #[test]
     fn unknown_cell_is_named() {

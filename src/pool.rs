@@ -7,8 +7,10 @@ use anyhow::{Result, bail};
 use indicatif::{ProgressBar, ProgressStyle};
 use rayon::prelude::*;
 use std::fs;
+use std::io::IsTerminal;
 use std::path::{Path, PathBuf};
 use std::sync::Mutex;
+use std::sync::atomic::{AtomicUsize, Ordering};
 
 /// Runs jobs on `workers` sessions, each in its own folder build/run/worker-N with its own library copy.
 pub struct Pool {
@@ -112,6 +114,18 @@ impl Pool {
                 .progress_chars("=> "),
         );
         bar.set_prefix(title.to_string());
+        // indicatif draws nothing without a terminal, so a log (CI) gets a line at every tenth
+        let plain = !std::io::stderr().is_terminal();
+        let done = AtomicUsize::new(0);
+        let step = jobs.len().div_ceil(10).max(1);
+        let progress = |label: &str| {
+            bar.inc(1);
+            bar.set_message(label.to_string());
+            let count = done.fetch_add(1, Ordering::Relaxed) + 1;
+            if plain && (count % step == 0 || count == jobs.len()) {
+                eprintln!("{title}: {count}/{} jobs ({:.0} s)", jobs.len(), bar.elapsed().as_secs_f64());
+            }
+        };
         let counts = Mutex::new(Tally::default());
 
         let results: Vec<Result<Figures>> = self.threads.install(|| {
@@ -121,7 +135,7 @@ impl Pool {
                     let key = self.key(job, conditions)?;
                     if let Some(figures) = self.cache.get(&key)? {
                         counts.lock().unwrap().cached += 1;
-                        bar.inc(1);
+                        progress(&job.label);
                         return Ok(figures);
                     }
                     let (figures, seconds) = self.simulate(job, conditions)?;
@@ -132,8 +146,7 @@ impl Pool {
                         counts.analyses += job.steps.len();
                         counts.solve_seconds += seconds;
                     }
-                    bar.inc(1);
-                    bar.set_message(job.label.clone());
+                    progress(&job.label);
                     Ok(figures)
                 })
                 .collect()

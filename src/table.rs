@@ -38,6 +38,29 @@ impl Table {
         Ok(())
     }
 
+    /// The entries at the given indices, each of which must be one of the table's own, as for
+    /// a kit grid inside a grid with added points.
+    pub fn subset(&self, index_1: &[f64], index_2: &[f64]) -> anyhow::Result<Table> {
+        self.validate()?;
+        let position = |name: &str, own: &[f64], value: f64| {
+            own.iter()
+                .position(|entry| *entry == value)
+                .ok_or_else(|| anyhow::anyhow!("{name} {value} is not an index of the table"))
+        };
+        let mut values = Vec::new();
+        for x in index_1 {
+            let row = position("index_1", &self.index_1, *x)?;
+            let mut line = Vec::new();
+            for y in index_2 {
+                line.push(self.values[row][position("index_2", &self.index_2, *y)?]);
+            }
+            values.push(line);
+        }
+        let table = Table { index_1: index_1.to_vec(), index_2: index_2.to_vec(), values };
+        table.validate()?;
+        Ok(table)
+    }
+
     /// Bilinear interpolation at input transition `x` (index_1) and load `y` (index_2).
     /// A point outside either index range is an error, because a check never extrapolates.
     pub fn interpolate(&self, x: f64, y: f64) -> anyhow::Result<f64> {
@@ -242,5 +265,18 @@ mod tests {
         );
 
         table().validate().unwrap();
+    }
+
+    #[test]
+    fn subset_takes_the_named_entries_and_refuses_others() {
+        let table = Table {
+            index_1: vec![0.1, 0.2, 0.4],
+            index_2: vec![1.0, 2.0],
+            values: vec![vec![1.0, 2.0], vec![3.0, 4.0], vec![5.0, 6.0]],
+        };
+        let kit = table.subset(&[0.1, 0.4], &[2.0]).unwrap();
+        assert_eq!(kit.values, vec![vec![2.0], vec![6.0]]);
+        assert!(table.subset(&[0.1, 0.3], &[2.0]).is_err());
+        assert!(table.subset(&[0.4, 0.1], &[2.0]).is_err());
     }
 }

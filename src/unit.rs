@@ -148,7 +148,7 @@ pub fn run(options: &Options) -> Result<Outcome> {
         capacitance.extend(part.capacitance.iter().cloned());
         left_out.extend(part.left_out.iter().cloned());
     }
-    let (our_cell, limits) = cell::build(&kit_cell, area, &arcs, &capacitance)?;
+    let (our_cell, limits, limit_findings) = cell::build(&kit_cell, area, &arcs, &capacitance)?;
     let library = Library {
         header: liberty::Header { name: format!("ecpadwear_{}", header.name), ..header.clone() },
         comment: format!(
@@ -176,6 +176,7 @@ pub fn run(options: &Options) -> Result<Outcome> {
         findings.extend(part.findings);
     }
     gates.push(median_gate);
+    findings.extend(limit_findings);
     writeln!(report, "\n## Limits (ours at the end of the characterised grid, beside the kit's)")?;
     for line in &limits {
         writeln!(report, "{line}")?;

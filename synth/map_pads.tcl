@@ -1,17 +1,18 @@
 yosys -import
 
-if {$argc != 1} {
-    error "usage: map_pads.tcl PAD_LIBERTY"
+if {$argc < 1} {
+    error "usage: map_pads.tcl PAD_LIBERTY..."
 }
 if {![info exists ::env(PDK_ROOT)]} {
     error "PDK_ROOT is not set"
 }
-set pad_liberty [lindex $argv 0]
 set cell_liberty $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 set here [file dirname [file normalize [info script]]]
 
 # LIBRARIES AND DESIGN
-read_liberty -lib $pad_liberty
+foreach pad_liberty $argv {
+    read_liberty -lib $pad_liberty
+}
 read_liberty -lib $cell_liberty
 read_verilog $here/pad_top.v
 
@@ -25,4 +26,8 @@ opt_clean
 
 # REPORT
 check -assert
-stat -liberty $pad_liberty -liberty $cell_liberty
+set stat_libraries {}
+foreach pad_liberty $argv {
+    lappend stat_libraries -liberty $pad_liberty
+}
+stat {*}$stat_libraries -liberty $cell_liberty

@@ -2,7 +2,7 @@
 set -u
 
 if [ "$#" -eq 0 ]; then
-    echo "usage: $0 LIBERTY..." >&2
+    echo "usage: $0 PAD_LIBERTY..." >&2
     exit 2
 fi
 
@@ -12,31 +12,27 @@ here=$(cd "$(dirname "${BASH_SOURCE[0]}")" && pwd)
 export TMPDIR=/tmp
 export TERM=${TERM:-dumb}
 
-status=0
+libraries=()
 for liberty in "$@"; do
     if [ ! -r "$liberty" ]; then
         echo "FAIL $liberty: cannot read the file" >&2
-        status=1
-        continue
+        exit 1
     fi
-    liberty=$(cd "$(dirname "$liberty")" && pwd)/$(basename "$liberty")
-
-    run=$(mktemp -d /tmp/map_pads.XXXXXX)
-    log=$run/yosys.log
-    (cd "$run" && yosys -q -l "$log" -p "tcl $here/map_pads.tcl $liberty" > "$run/console.txt" 2>&1)
-    yosys_status=$?
-
-    findings=$(grep -n -i -E 'warning|error' "$log" "$run/console.txt" 2>/dev/null)
-    if [ "$yosys_status" -ne 0 ] || [ -n "$findings" ] || [ ! -s "$log" ]; then
-        echo "FAIL $liberty: yosys exit status $yosys_status, log kept in $run" >&2
-        [ -n "$findings" ] && echo "$findings" >&2
-        status=1
-        continue
-    fi
-
-    echo "PASS $liberty"
-    grep -E 'Chip area' "$log"
-    rm -rf "$run"
+    libraries+=("$(cd "$(dirname "$liberty")" && pwd)/$(basename "$liberty")")
 done
 
-exit "$status"
+run=$(mktemp -d /tmp/map_pads.XXXXXX)
+log=$run/yosys.log
+(cd "$run" && yosys -q -l "$log" -p "tcl $here/map_pads.tcl ${libraries[*]}" > "$run/console.txt" 2>&1)
+yosys_status=$?
+
+findings=$(grep -n -i -E 'warning|error' "$log" "$run/console.txt" 2>/dev/null)
+if [ "$yosys_status" -ne 0 ] || [ -n "$findings" ] || [ ! -s "$log" ]; then
+    echo "FAIL ${libraries[*]}: yosys exit status $yosys_status, log kept in $run" >&2
+    [ -n "$findings" ] && echo "$findings" >&2
+    exit 1
+fi
+
+echo "PASS ${libraries[*]}"
+grep -E 'Chip area|sg13g2_IOPad' "$log"
+rm -rf "$run"

@@ -12,6 +12,7 @@ pub const CLASS: Class = Class {
     related_pin: "c2p",
     timing_type: TimingType::Combinational,
     timing_sense: TimingSense::PositiveUnate,
+    midpoints: false,
 };
 
 /// c2p to pad with the driver on: one transient per point carries both edges.

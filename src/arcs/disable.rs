@@ -16,6 +16,7 @@ pub const CLASS: Class = Class {
     related_pin: "c2p_en",
     timing_type: TimingType::ThreeStateDisable,
     timing_sense: TimingSense::NegativeUnate,
+    midpoints: false,
 };
 
 /// c2p_en to pad, 1 to Z and 0 to Z, ended by the driver's current while the pad is held.

@@ -13,6 +13,7 @@ pub const CLASS: Class = Class {
     related_pin: "c2p_en",
     timing_type: TimingType::ThreeStateEnable,
     timing_sense: TimingSense::PositiveUnate,
+    midpoints: false,
 };
 
 /// c2p_en to pad, Z to 1 and Z to 0. Each edge needs its own deck, because the pad starts at

@@ -87,14 +87,28 @@ pub struct Class {
     pub related_pin: &'static str,
     pub timing_type: TimingType,
     pub timing_sense: TimingSense,
+    /// whether the grid adds the midpoint of every index_1 interval to the kit's
+    pub midpoints: bool,
 }
 
-/// The kit's grid of one arc, its tables, and the unseen points drawn on the grid.
+/// The grid of one arc: the kit's, or the kit's with the midpoint of every index_1 interval
+/// added, with the kit's tables and the unseen points drawn on the grid.
 pub struct Grid {
     pub index_1: Vec<f64>,
     pub index_2: Vec<f64>,
     pub unseen: Vec<(f64, f64)>,
     pub kit: Arc,
+}
+
+/// The index with the midpoint of each interval added, rounded to 1e-6 so that it prints as written.
+pub fn with_midpoints(index: &[f64]) -> Vec<f64> {
+    let mut refined = Vec::new();
+    for pair in index.windows(2) {
+        refined.push(pair[0]);
+        refined.push((0.5e6 * (pair[0] + pair[1])).round() / 1e6);
+    }
+    refined.extend(index.last());
+    refined
 }
 
 impl Grid {
@@ -112,8 +126,9 @@ impl Grid {
                 bail!("{}: kit {name} table of the {} arc has other indices than cell_rise", unit.cell, class.name);
             }
         }
-        let unseen = unseen::points(&grid.index_1, &grid.index_2, UNSEEN_POINTS, unseen::SEED)?;
-        Ok(Grid { index_1: grid.index_1, index_2: grid.index_2, unseen, kit })
+        let index_1 = if class.midpoints { with_midpoints(&grid.index_1) } else { grid.index_1 };
+        let unseen = unseen::points(&index_1, &grid.index_2, UNSEEN_POINTS, unseen::SEED)?;
+        Ok(Grid { index_1, index_2: grid.index_2, unseen, kit })
     }
 
     /// Settling time given to each edge: the ramp, then three times the slowest delay (plus
@@ -234,8 +249,9 @@ pub fn finish_tables(class: &Class, grid: &Grid, figures: &[Figures], per_point:
     for (kind, names) in [("delay", ["cell_rise", "cell_fall"]), ("transition", ["rise_transition", "fall_transition"])] {
         let mut errors = Vec::new();
         for name in names.into_iter().filter(|name| compared.contains(name)) {
-            let ours = tables.table(name)?;
-            let found = audit::relative_errors(ours, kit_table(&grid.kit, name)?)?;
+            let kit = kit_table(&grid.kit, name)?;
+            let ours = tables.table(name)?.subset(&kit.index_1, &kit.index_2)?;
+            let found = audit::relative_errors(&ours, kit)?;
             let (index, value) = audit::worst(&found)?;
             let median = 100.0 * audit::median_abs(&found)?;
             writeln!(section, "{} {name}: median |error| {median:.1}%, worst {:+.1}% at [{}][{}]", class.name, 100.0 * value,
@@ -288,4 +304,15 @@ pub fn finish_tables(class: &Class, grid: &Grid, figures: &[Figures], per_point:
         part.left_out.push(format!("{} arc", class.name));
     }
     Ok((part, tables))
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn midpoints_fall_in_every_interval() {
+        assert_eq!(with_midpoints(&[0.12, 0.24, 0.48, 3.5]), vec![0.12, 0.18, 0.24, 0.36, 0.48, 1.99, 3.5]);
+        assert_eq!(with_midpoints(&[1.0]), vec![1.0]);
+    }
 }

@@ -25,6 +25,7 @@ impl PadToCore {
             related_pin: RELATED_PIN,
             timing_type: TimingType::Combinational,
             timing_sense: sense,
+            midpoints: true,
         };
         Ok(PadToCore { class, grid: None })
     }

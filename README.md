@@ -1,6 +1,6 @@
 # ecpadwear
 
-ecpadwear characterises the output-enabled pads of the IHP SG13G2 IO library (sg13g2_io) in ngspice and writes Liberty for them: the c2p to pad arc, the c2p_en enable and disable arcs, and the capacitance of c2p, c2p_en and pad (driver off). Every table it writes comes from its own ngspice runs on the kit's transistor netlists, and each unit is compared with the kit's own tables, with direct runs between grid points and with a second simulation or measurement method. Where the kit disagrees, the unit report lists it as a finding. The ageing part (BTI stress levels, aged Liberty, derate tables) follows in a later release.
+ecpadwear characterises the output-enabled pads of the IHP SG13G2 IO library (sg13g2_io) in ngspice and writes Liberty for them: the c2p to pad arc, the c2p_en enable and disable arcs, the pad to p2c arc of the bidirectional pads, and the capacitance of c2p, c2p_en and pad (driver off). Every table it writes comes from its own ngspice runs on the kit's transistor netlists, and each unit is compared with the kit's own tables, with direct runs between grid points and with a second simulation or measurement method. Where the kit disagrees, the unit report lists it as a finding. The ageing part (BTI stress levels, aged Liberty, derate tables) follows in a later release.
 
 ## Set-up and use
 
@@ -17,11 +17,11 @@ The first command writes, below `build/`:
 |---|---|
 | build/netlists/CORNER/CELL.sp | the cell's netlist with the antenna diodes substituted, as simulated and as handed to the sign-off |
 | build/lib/CORNER/CELL.lib | our Liberty |
-| build/reports/CORNER/CELL.txt | kit comparison with histograms, findings on the kit, unseen points, disable cross-check, capacitance and logic checks |
+| build/reports/CORNER/CELL.txt | per arc class: kit comparison with histograms and unseen points; the disable cross-check, capacitance, logic and limits; findings on the kit; every gate |
 | build/cache/ | measured figures of finished runs, keyed by the SHA-256 of what ngspice received |
 | build/run/worker-N/ | each worker's library copy, its log and the deck of a failed run |
 
-Other cells and corners are chosen with `ecpadwear run --cell NAME --corner NAME --jobs N`, and `ecpadwear pads` lists the pads found in the kit netlist. A run shows its progress per job, and a finished run is never simulated again while its deck, netlist, kit files and measurement code are unchanged. The command exits with 1 when one of our gates is missed and with 2 on an error, which names the file and line, or the deck of the failed run.
+Other cells and corners are chosen with `ecpadwear run --cell NAME --corner NAME --jobs N` (the CI sample also runs `--cell sg13g2_IOPadInOut16mA`), and `ecpadwear pads` lists the pads found in the kit netlist. A run shows its progress per job, and a finished run is never simulated again while its deck, netlist, kit files and measurement code are unchanged. The command exits with 1 when one of our gates is missed and with 2 on an error, which names the file and line, or the deck of the failed run.
 
 ## Tools the project needs
 
@@ -33,6 +33,8 @@ Other cells and corners are chosen with `ecpadwear run --cell NAME --corner NAME
 | Yosys | `synth/run.sh` maps a small design with the pad and the kit's standard cells |
 | `signoff` | the project's sign-off, run by CI as `signoff run signoff/pads.toml` |
 
+The sign-off drives only c2p and c2p_en, so it does not re-simulate the pad to p2c arc, nor the enable arcs of the bidirectional pad. That gap stands on signoff/pending as a `tool:` row, and our own unseen-point gate re-simulates every table at four points.
+
 Only a last line of SIGNOFF PASS from `signoff` is signed off. SIGNOFF OPEN means that every failure stands on `signoff/pending`, which CI prints, and no release is cut while that list holds a row.
 
 ## Liberty reading
@@ -43,9 +45,10 @@ The kit's Liberty files are read with our own small group and attribute reader i
 
 | path | contents |
 |---|---|
-| src/ | kit reading, netlist rewrite, sessions and cache, measurement, Liberty writing, audit |
+| src/ | kit reading, netlist rewrite, sessions, worker pool and cache, measurement, Liberty reading and writing |
+| src/arcs/ | one step per arc class (data, enable, disable, pad to core), the pin capacitances and the logic run; each plans its jobs, builds its tables and runs its gates |
 | decks/ | SPICE deck templates, rendered per cell, corner and point |
-| synth/ | the Yosys script and its small design |
+| synth/ | the Yosys script and its small design with one pad of each kind |
 | signoff/ | sign-off configuration, the locked limits files and the pending list |
 | tests/ | tests; own inputs in tests/cases/, fault patches for the sign-off in tests/faults/ |
 | doc/ | method notes and the design review table |

@@ -2,9 +2,13 @@
 
 We characterise each pad from the kit's transistor netlist in ngspice 45, driven through libngspice. A unit is one cell at one corner. The command `ecpadwear run` builds the unit's netlist, runs every grid point, writes the Liberty and then runs our own gates on the same unit, so that no unit's Liberty is written without its checks.
 
+A unit is a sequence of steps, one per arc class and one for the pin capacitances, each in its own module under src/arcs/. A step plans its jobs, builds its tables from their figures and runs its own gates. The logic run goes first, because the pad to p2c arc takes its sense from it. The jobs of all other steps then share the workers in one pool, and a step may run a few jobs of its own afterwards (the disable cross-check). The run id is the digest of every job's cache key in the order run.
+
 ## Netlist
 
 The netlist of a unit is the cell's subcircuit hierarchy from the kit's sg13g2_io.spi, with every dantenna and dpantenna instance replaced by a copy of the kit's diode models without the soft-breakdown coefficient `nbv`. The kit's own diodes stop ngspice 45 with "timestep too small" near zero bias. The copy is generated at run time from the kit's diodes.lib and renamed (dantenna_nonbv, darea_nonbv and so on), because the sign-off loads the kit's dio section into the same deck. Its reverse current and AC capacitance are compared with the kit's at 0.5, 1.65 and 3.3 V reverse bias in tests/diodes.rs, within 1%. The file is written to build/netlists/CORNER/CELL.sp, and the sign-off is handed the same file through its `netlist` key.
+
+The kit names the substrate terminal of its rppd resistors as the global node `sub!` and never ties it. In the bidirectional pads the secondary protection's resistor carries it, and ngspice stops on a singular matrix at that node. The rewrite connects `sub!` to the iovss port of the subcircuit that uses it, because the substrate there is held by the iovss guard ring. A subcircuit that uses `sub!` without an iovss port is an error.
 
 ## Decks and sessions
 
@@ -55,7 +59,18 @@ The disable delay does not move with load, because the pad voltage is held and t
 
 The sign-off does not re-simulate disable arcs, so a second simulation checks them at one point per edge, the grid point where the two edges differ most. It halves the pull current. With the pad held, the output devices work in their linear region, where the share of the held current set by the gate voltage does not depend on the drain voltage, so both routes reach 10% of their own held current at nearly the same time. Each edge must agree within the smaller of 25% of its own delay and half the gap between the two edges, so that a table off by a factor of 2 or an exchanged edge fails.
 
-## Pin capacitance
+## Pad to core
+
+The bidirectional pads (InOut) add the arc from pad to p2c. The driver is off (c2p_en and c2p low), an ideal source ramps the pad between the iovss and iovdd rails, and the load capacitor sits on p2c. The ramp spans the iovdd swing in slew/0.8. One transient carries both edges, as for the data path, with the same window rule and the same check that p2c sits within 1% of its rail before and after each edge.
+
+| figure | start | end |
+|---|---|---|
+| cell_rise, cell_fall | pad at 50% of iovdd | p2c at 50% of vdd |
+| rise_transition, fall_transition | p2c at 10% (90%) of vdd | p2c at 90% (10%) of vdd |
+
+The sense comes from the logic run: p2c follows the pad, so the arc is positive_unate. The input buffer runs from vdd and switches well below half of iovdd on a rising pad, so the rising delay falls with the pad's slew and turns negative above about 0.6 ns. Both crossings are taken as the first after the edge starts, so the delay keeps its sign.
+
+The kit's grid for this arc (seven pad slews from 0.12 to 3.5 ns by six p2c loads from 0.024 to 0.24 pF) is too coarse in slew for the rising delay. On the kit's grid alone the unseen point at 0.806 ns and 0.116 pF missed by 2.97 ps (run 37a9225e7d62, the bound being 2 ps). We therefore add the midpoint of every slew interval, which gives 13 slews by 6 loads. The kit comparison uses only the kit's own points of that grid.
 
 The capacitance of c2p, c2p_en and pad is the charge drawn from the pin's source over a full-swing ramp of 100 ps, divided by the swing, integrated over a 10 ns window for each edge (rise and fall separately). c2p is measured with c2p_en high, c2p_en with c2p low, and pad with the driver off (c2p_en and c2p low) over the iovdd swing.
 
@@ -65,14 +80,28 @@ The second method is the small-signal capacitance from an AC analysis at 100 kHz
 |---|---|---|---|
 | core input | c2p, c2p_en | 2 fF | below |
 | three-state pad, driver off | pad | 10 fF | below |
+| bidirectional pad, driver off | pad | 10 fF | below |
 
 For the core inputs the two methods differ by the charge that is not quasi-static: the first gates switch within the 100 ps ramp rather than at the DC level, and the window includes their gate leakage. In run 9e1a524fcc34 they differ by 0.44 fF (c2p) and 0.61 fF (c2p_en). The bound must still catch a measurement on the wrong pin or edge. c2p and c2p_en differ by about 6 fF, and their rise and fall values by up to 0.9 fF, so 2 fF lies between what the methods disagree by and what a wrong set-up moves.
 
 The pad's capacitance with the driver off is junction and overlap capacitance of the clamps and protection diodes, which both methods see alike. In run 9e1a524fcc34 they differ by less than 0.01 fF on 159.8 fF. The charge method also integrates the pad's leakage over its 10 ns window, and that leakage rises steeply with temperature, which we have not yet measured at the slow corner's 125 C. 10 fF (6% of the pad's capacitance) leaves room for it, while a measurement with the driver enabled, where the driver carries milliamps into the pad source, moves the charge by far more.
 
+The bidirectional pad's capacitance is taken the same way, with the driver off and p2c unloaded. Besides the clamps and ESD diodes of the three-state pad, the pad now sees the p2c input path: the secondary protection's 2 um rppd resistor with its substrate capacitance, the antenna diodes behind it, and the gate of the high-voltage input inverter. Both methods see all of these alike, the resistor too, because its RC (tens of picoseconds) is short against the 10 ns charge window and the 100 kHz AC point. Where they differ is the input inverter: the charge method takes its Miller charge as the inverter actually switches during the 100 ps ramp, and the AC method takes it at each DC level. In run RUNID_INOUT the two differ by 0.06 fF on 177.9 fF. The input path adds 18.1 fF against the three-state pad with the same driver. We keep the same 10 fF for its own reason, room for the leakage of the input path and clamps at 125 C, which is not yet measured, while a driver enabled during the charge run moves the value by thousands of femtofarads.
+
 ## Logic and three-state
 
-Four operating points with a 10 kΩ pull on pad check the function and three-state condition that the Liberty states (`function : "c2p"`, `three_state : "c2p_en'"`). With c2p_en high the pad must follow c2p against the pull, within 10% of a rail. With c2p_en low it must follow the pull to each rail. The sign-off's own logic check cannot show this for these pads (see signoff/pending).
+Four operating points with a 10 kΩ pull on pad check the function and three-state condition that the Liberty states (`function : "c2p"`, `three_state : "c2p_en'"`). With c2p_en high the pad must follow c2p against the pull, within 10% of a rail. With c2p_en low it must follow the pull to each rail. The pull stands for a driver outside the chip. On a bidirectional pad the same points read p2c on the vdd rail. It must follow the pad at every point (positive_unate, `function : "pad"`) or invert it at every point (negative_unate), and the kit's function of p2c must say the same. The sign-off's own logic check cannot show this for these pads (see signoff/pending).
+
+## Limits
+
+Each limit is the end of the grid that we characterised, so that no table is read beyond its last point. The report prints each beside the kit's value, and a kit limit beyond the kit's own grid is a finding.
+
+| attribute | pin | criterion |
+|---|---|---|
+| max_capacitance | pad | largest load of the data grid |
+| max_transition | c2p, c2p_en | slowest slew of the data grid |
+| max_transition | pad of a bidirectional pad | slowest pad slew of the pad to p2c grid |
+| max_capacitance | p2c | largest load of the pad to p2c grid |
 
 ## Gates
 
@@ -81,8 +110,8 @@ Four operating points with a 10 kΩ pull on pad check the function and three-sta
 | kit median: median of the absolute relative error of our delay and transition entries against the kit's, same indices, all arcs of the unit | 25% | specification, plain netlists |
 | unseen points: bilinear interpolation of every table against a direct run at off-grid points (seed 20261219, four points per arc, the last in the last interval of both axes) | 5% or 2 ps, whichever is larger | specification |
 | disable cross-check: the table against the half-pull run, one point per edge | the smaller of 25% of the delay and half the gap between the edges | above |
-| pin capacitance: charge over swing against the AC integral | 2 fF (core inputs), 10 fF (pad, driver off) | above |
-| logic: function and three-state condition | within 10% of a rail | sign-off's rule for outputs |
+| pin capacitance: charge over swing against the AC integral | 2 fF (core inputs), 10 fF (three-state and bidirectional pad, driver off) | above |
+| logic: function and three-state condition, and p2c against the pad | within 10% of a rail | sign-off's rule for outputs |
 
 The kit's disable transition tables repeat its delay tables entry for entry, so they are reported as a finding and left out of the kit median. Every other table of ours enters it. A missed kit median or logic check leaves every arc out of the written Liberty, a missed unseen point or cross-check leaves its arc out, and the command exits with 1 on any miss.
 
