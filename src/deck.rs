@@ -13,6 +13,7 @@ pub const ENABLE: (&str, &str) = ("decks/enable.sp", include_str!("../decks/enab
 pub const DISABLE: (&str, &str) = ("decks/disable.sp", include_str!("../decks/disable.sp"));
 pub const LOGIC: (&str, &str) = ("decks/logic.sp", include_str!("../decks/logic.sp"));
 pub const PAD_TO_CORE: (&str, &str) = ("decks/pad_to_core.sp", include_str!("../decks/pad_to_core.sp"));
+pub const PAD_TO_CORE_CHECK: (&str, &str) = ("decks/pad_to_core_check.sp", include_str!("../decks/pad_to_core_check.sp"));
 
 /// Solver options of every pad deck.
 pub const SPICE_OPTIONS: &str = "reltol=1e-4";

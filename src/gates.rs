@@ -11,13 +11,14 @@ pub fn capacitance(rise: f64, fall: f64, small_signal: f64, bound_ff: f64) -> Re
     Ok((difference <= bound_ff, difference))
 }
 
-/// Bound of the disable cross-check for one edge: the smaller of 25% of the edge's own delay
-/// and half the gap between the two edges at that point. Returns (passed, bound).
+/// Bound of a delay cross-check for one edge: the smaller of 25% of the edge's own delay and
+/// half the gap between the two edges at that point. A delay may be negative (pad to p2c), and
+/// then its size counts. Returns (passed, bound).
 pub fn cross_check(table: f64, second: f64, gap: f64) -> Result<(bool, f64)> {
-    if !(table.is_finite() && second.is_finite() && gap.is_finite()) || table <= 0.0 || gap < 0.0 {
-        bail!("disable cross-check figures are not usable: table {table}, second route {second}, gap {gap}");
+    if !(table.is_finite() && second.is_finite() && gap.is_finite()) || table == 0.0 || gap < 0.0 {
+        bail!("cross-check figures are not usable: table {table}, second route {second}, gap {gap}");
     }
-    let bound = (0.25 * table).min(0.5 * gap);
+    let bound = (0.25 * table.abs()).min(0.5 * gap);
     Ok(((table - second).abs() <= bound, bound))
 }
 
@@ -84,6 +85,16 @@ mod tests {
         // a table off by a factor of 2 fails, and so does the other edge's value
         assert!(!cross_check(1.0, 2.0, 1.2).unwrap().0);
         assert!(!cross_check(2.0, 3.2, 1.2).unwrap().0);
+    }
+
+    #[test]
+    fn cross_check_of_a_negative_delay() {
+        // 25% of 0.72 is 0.18, half the 3.0 gap is 1.5
+        assert!(cross_check(-0.72, -0.899, 3.0).unwrap().0);
+        assert!(!cross_check(-0.72, -0.901, 3.0).unwrap().0);
+        assert!(!cross_check(-0.72, -0.539, 3.0).unwrap().0);
+        // the sign flipped
+        assert!(!cross_check(-0.72, 0.72, 3.0).unwrap().0);
     }
 
     #[test]

@@ -8,7 +8,8 @@ use anyhow::{Result, anyhow, bail};
 pub fn measurement_source() -> String {
     let mut source = String::new();
     for text in [include_str!("measure.rs"), include_str!("job.rs")] {
-        source.push_str(text.split("#[cfg(test)]").next().unwrap_or(text));
+        // the marker starts a line, so the string in this function does not match it
+        source.push_str(text.split("\n#[cfg(test)]").next().unwrap_or(text));
     }
     source
 }
@@ -34,6 +35,8 @@ pub enum Measurement {
     SmallSignal { levels: Vec<f64>, frequency: f64 },
     /// every saved vector at each operating point, in order, named POINT:VECTOR
     Levels { points: Vec<String> },
+    /// ngspice's own `meas` commands, run after the analysis; each gives the scalar named after `meas tran`
+    Meas { commands: Vec<String> },
     /// hand-calculation deck: RC step and 1 pF ramp
     HandCheck,
 }
@@ -50,6 +53,30 @@ pub struct Job {
 }
 
 pub type Figures = Vec<(String, f64)>;
+
+impl Measurement {
+    /// Commands that run after each analysis, before its vectors are read.
+    pub fn after_analysis(&self) -> &[String] {
+        match self {
+            Measurement::Meas { commands } => commands,
+            _ => &[],
+        }
+    }
+
+    /// The result names of `meas` commands (`meas tran NAME ...`).
+    pub fn meas_names(&self) -> Result<Vec<String>> {
+        self.after_analysis()
+            .iter()
+            .map(|command| {
+                let words: Vec<&str> = command.split_whitespace().collect();
+                match words.as_slice() {
+                    ["meas", _, name, ..] => Ok(name.to_ascii_lowercase()),
+                    _ => Err(anyhow!("'{command}' is not a meas command with a name")),
+                }
+            })
+            .collect()
+    }
+}
 
 pub fn figure(figures: &Figures, name: &str) -> Result<f64> {
     figures
@@ -70,6 +97,7 @@ impl Job {
         for (alters, analysis) in &self.steps {
             commands.extend(alters.iter().cloned());
             commands.push(analysis.clone());
+            commands.extend(self.measurement.after_analysis().iter().cloned());
         }
         commands
     }
@@ -201,6 +229,19 @@ pub fn figures(job: &Job, plots: &[Plot], conditions: &Conditions) -> Result<Fig
                 for vector in &job.vectors {
                     figures.push((format!("{point}:{vector}"), plot.real(vector)?[0]));
                 }
+            }
+            Ok(figures)
+        }
+        Measurement::Meas { .. } => {
+            let names = job.measurement.meas_names()?;
+            let plot = plots.first().ok_or_else(|| anyhow!("no plot for the measurements {}", names.join(", ")))?;
+            let mut figures = Vec::new();
+            for name in names {
+                let values = plot.real(&name)?;
+                if values.len() != 1 || !values[0].is_finite() {
+                    bail!("{name} is not one finite value: {values:?}");
+                }
+                figures.push((name, values[0]));
             }
             Ok(figures)
         }
@@ -351,5 +392,38 @@ mod tests {
         assert_eq!(figure(&found, "first:pad").unwrap(), 3.3);
         // one operating point short
         assert!(figures(&job, &[point(3.3, 1.2)], &conditions()).is_err());
+    }
+
+    #[test]
+    fn meas_results_must_be_one_finite_value_each() {
+        let job = Job {
+            label: "check".into(),
+            deck: String::new(),
+            steps: Vec::new(),
+            vectors: Vec::new(),
+            measurement: Measurement::Meas { commands: vec!["meas tran check_delay TRIG v(pad) VAL=1.65 RISE=1 TARG v(p2c) VAL=0.6 RISE=1".into()] },
+        };
+        let plot = |values: Vec<f64>| {
+            let mut plot = Plot::default();
+            plot.insert("check_delay", values);
+            plot
+        };
+        assert_eq!(figure(&figures(&job, &[plot(vec![-3e-10])], &conditions()).unwrap(), "check_delay").unwrap(), -3e-10);
+        assert!(figures(&job, &[plot(vec![f64::NAN])], &conditions()).is_err());
+        assert!(figures(&job, &[plot(vec![1.0, 2.0])], &conditions()).is_err());
+        assert!(figures(&job, &[Plot::default()], &conditions()).is_err());
+        assert!(figures(&job, &[], &conditions()).is_err());
+        let unnamed = Measurement::Meas { commands: vec!["print v(pad)".into()] };
+        assert!(unnamed.meas_names().is_err());
+    }
+
+    #[test]
+    fn measurement_source_holds_the_code_and_not_its_tests() {
+        let source = measurement_source();
+        assert!(source.contains("pub fn disable_edge"));
+        assert!(source.contains("fn through("));
+        assert!(source.contains("Measurement::Meas { .. } =>"));
+        assert!(!source.contains("fn disable_end_point_by_hand"));
+        assert!(!source.contains("fn measurement_source_holds_the_code_and_not_its_tests"));
     }
 }

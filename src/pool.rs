@@ -88,7 +88,7 @@ impl Pool {
                     session.command(alter)?;
                 }
                 let vectors: Vec<&str> = job.vectors.iter().map(String::as_str).collect();
-                plots.push(session.run(analysis, &vectors)?);
+                plots.push(session.run_measured(analysis, job.measurement.after_analysis(), &vectors)?);
             }
             job::figures(job, &plots, conditions)
         })();

@@ -382,9 +382,19 @@ impl Session {
 
     /// Runs one analysis in the foreground and returns the named vectors of its plot.
     pub fn run(&mut self, analysis: &str, vectors: &[&str]) -> Result<Plot> {
+        self.run_measured(analysis, &[], vectors)
+    }
+
+    /// Runs one analysis, then the commands `after` on its plot (ngspice `meas`, whose results
+    /// are vectors of the plot), and returns the named vectors.
+    pub fn run_measured(&mut self, analysis: &str, after: &[String], vectors: &[&str]) -> Result<Plot> {
         self.state.names.clear();
         self.command(analysis)
             .with_context(|| format!("deck {}", self.folder.join("deck.sp").display()))?;
+        for command in after {
+            self.command(command)
+                .with_context(|| format!("deck {}", self.folder.join("deck.sp").display()))?;
+        }
 
         let mut plot = Plot::default();
         let state = &mut *self.state;

@@ -68,7 +68,9 @@ The bidirectional pads (InOut) add the arc from pad to p2c. The driver is off (c
 | cell_rise, cell_fall | pad at 50% of iovdd | p2c at 50% of vdd |
 | rise_transition, fall_transition | p2c at 10% (90%) of vdd | p2c at 90% (10%) of vdd |
 
-The sense comes from the logic run: p2c follows the pad, so the arc is positive_unate. The input buffer runs from vdd and switches well below half of iovdd on a rising pad, so the rising delay falls with the pad's slew and turns negative above about 0.6 ns. Both crossings are taken as the first after the edge starts, so the delay keeps its sign.
+The sense comes from the logic run: p2c follows the pad, so the arc is positive_unate. The input buffer runs from vdd and switches well below half of iovdd on a rising pad, so the rising delay falls with the pad's slew and turns negative at slow slews (from 0.6 ns at the lightest load and from 1.8 ns at the heaviest). Both crossings are taken as the first after the edge starts, so the delay keeps its sign.
+
+The sign-off cannot drive the pad, so it does not re-simulate this arc. A second simulation therefore checks each unit's tables at the grid point where the rising and falling delays differ most. It runs each pad edge in its own transient from a DC start and measures it with ngspice's `meas` command instead of our crossing code. Each delay must agree within the smaller of 25% and half the gap between the two delays, as for the disable arc, and each transition within 5% or 2 ps.
 
 The kit's grid for this arc (seven pad slews from 0.12 to 3.5 ns by six p2c loads from 0.024 to 0.24 pF) is too coarse in slew for the rising delay. On the kit's grid alone the unseen point at 0.806 ns and 0.116 pF missed by 2.97 ps (run 37a9225e7d62, the bound being 2 ps). We therefore add the midpoint of every slew interval, which gives 13 slews by 6 loads. The kit comparison uses only the kit's own points of that grid.
 
@@ -86,7 +88,7 @@ For the core inputs the two methods differ by the charge that is not quasi-stati
 
 The pad's capacitance with the driver off is junction and overlap capacitance of the clamps and protection diodes, which both methods see alike. In run 9e1a524fcc34 they differ by less than 0.01 fF on 159.8 fF. The charge method also integrates the pad's leakage over its 10 ns window, and that leakage rises steeply with temperature, which we have not yet measured at the slow corner's 125 C. 10 fF (6% of the pad's capacitance) leaves room for it, while a measurement with the driver enabled, where the driver carries milliamps into the pad source, moves the charge by far more.
 
-The bidirectional pad's capacitance is taken the same way, with the driver off and p2c unloaded. Besides the clamps and ESD diodes of the three-state pad, the pad now sees the p2c input path: the secondary protection's 2 um rppd resistor with its substrate capacitance, the antenna diodes behind it, and the gate of the high-voltage input inverter. Both methods see all of these alike, the resistor too, because its RC (tens of picoseconds) is short against the 10 ns charge window and the 100 kHz AC point. Where they differ is the input inverter: the charge method takes its Miller charge as the inverter actually switches during the 100 ps ramp, and the AC method takes it at each DC level. In run RUNID_INOUT the two differ by 0.06 fF on 177.9 fF. The input path adds 18.1 fF against the three-state pad with the same driver. We keep the same 10 fF for its own reason, room for the leakage of the input path and clamps at 125 C, which is not yet measured, while a driver enabled during the charge run moves the value by thousands of femtofarads.
+The bidirectional pad's capacitance is taken the same way, with the driver off and p2c unloaded. Besides the clamps and ESD diodes of the three-state pad, the pad now sees the p2c input path: the secondary protection's 2 um rppd resistor with its substrate capacitance, the antenna diodes behind it, and the gate of the high-voltage input inverter. Both methods see all of these alike, the resistor too, because the charge is integrated over 10 ns and the AC point is at 100 kHz, both long against the resistor's time constant. Where they differ is the input inverter: the charge method takes its Miller charge as the inverter actually switches during the 100 ps ramp, and the AC method takes it at each DC level. In run RUNID_INOUT the two differ by 0.06 fF on 177.9 fF. The input path adds 18.1 fF against the three-state pad with the same driver. We keep 10 fF for this class too. It leaves room for the leakage of the clamps and the input path at 125 C, which is not yet measured, while a driver enabled during the charge run moved the three-state pad's value by 46071 fF in its fault run.
 
 ## Logic and three-state
 
@@ -110,6 +112,7 @@ Each limit is the end of the grid that we characterised, so that no table is rea
 | kit median: median of the absolute relative error of our delay and transition entries against the kit's, same indices, all arcs of the unit | 25% | specification, plain netlists |
 | unseen points: bilinear interpolation of every table against a direct run at off-grid points (seed 20261219, four points per arc, the last in the last interval of both axes) | 5% or 2 ps, whichever is larger | specification |
 | disable cross-check: the table against the half-pull run, one point per edge | the smaller of 25% of the delay and half the gap between the edges | above |
+| pad to p2c cross-check: the table against single-edge runs measured by ngspice `meas`, one point per edge | delays as the disable cross-check, transitions 5% or 2 ps | above |
 | pin capacitance: charge over swing against the AC integral | 2 fF (core inputs), 10 fF (three-state and bidirectional pad, driver off) | above |
 | logic: function and three-state condition, and p2c against the pad | within 10% of a rail | sign-off's rule for outputs |
 
