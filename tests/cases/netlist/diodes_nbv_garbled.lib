@@ -1,4 +1,4 @@
-.model darea d (is=1e-19 bv=10 nbv=40)
+.model darea d (tnom=27 is=1e-19 bv=10 nbv=40)
 * perimeter model with its nbv value written without an equals sign
 .model dperim d (is=1e-21 bv=30 nbv 100)
 .model dcorner d (is=1e-21)

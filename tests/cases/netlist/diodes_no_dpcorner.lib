@@ -1,5 +1,5 @@
-.model darea d (is=1e-19 bv=10 ibv=1e-7 nbv = 40 n=1)
-.MODEL dperim D (is=1e-21 bv=30 nbv=100 cj=1e-17)
+.model darea d (tnom=27 is=1e-19 bv=10 ibv=1e-7 nbv = 40 n=1)
+.MODEL dperim D (tnom=27 is=1e-21 bv=30 nbv=100 cj=1e-17)
 .model dcorner d (is=1e-21)
 .model dparea d (is=1e-20 bv=12 ibv=1e-6
 + nbv=11 tt=1e-12)
