@@ -54,7 +54,7 @@ Findings of the first review
      - The unmodified kit netlist stops at 2.886 ns on an antenna diode, so it cannot be the reference.
      - medium
      - The reference is the kit netlist with only the diode substitution. The substituted models are qualified on their own.
-     - ``tests/diodes.rs`` compares reverse current and AC capacitance of both diodes at every size the pads use, within 1%.
+     - ``tests/diodes.rs`` compares reverse current and AC capacitance of both diodes at every size the pads use, at 25 C and 125 C, within 1%, and shows in a 1 ns ramp to 3.3 V that the substitute completes where the kit's dantenna stalls. The substitute is described in doc/method.md.
    * - 9
      - Enable arcs had no measured transition.
      - medium

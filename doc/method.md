@@ -4,7 +4,36 @@ We characterise each pad from the kit's transistor netlist in ngspice 45, driven
 
 ## Netlist
 
-The netlist of a unit is the cell's subcircuit hierarchy from the kit's sg13g2_io.spi, with every dantenna and dpantenna instance replaced by a copy of the kit's diode models without the soft-breakdown coefficient `nbv`. The kit's own diodes stop ngspice 45 with "timestep too small" near zero bias. The copy is generated at run time from the kit's diodes.lib and renamed (dantenna_nonbv, darea_nonbv and so on), because the sign-off loads the kit's dio section into the same deck. Its reverse current and AC capacitance are compared with the kit's at 0.5, 1.65 and 3.3 V reverse bias in tests/diodes.rs, within 1%. The file is written to build/netlists/CORNER/CELL.sp, and the sign-off is handed the same file through its `netlist` key.
+The netlist of a unit is the cell's subcircuit hierarchy from the kit's sg13g2_io.spi, with every dantenna and dpantenna instance replaced by our substitute (dantenna_smooth, dpantenna_smooth). The substitute is generated at run time from the kit's diodes.lib by src/diodes.rs and renamed, because the sign-off loads the kit's dio section into the same deck. The file is written to build/netlists/CORNER/CELL.sp, and the sign-off is handed the same file through its `netlist` key.
+
+### Antenna diodes
+
+The kit's dantenna stalls ngspice 45 in a transient, and in the pad netlist the run stops with "timestep too small". For darea, and for dperim at 25 C, ngspice solves the breakdown voltage from bv, ibv and nbv to a negative value, so it applies the soft-breakdown current from 3·n·Vt of reverse bias on and the reverse current steps there. In a DC sweep of the smallest dantenna (0.64 x 0.48 um) at 25 C, the darea junction current steps from 2.05e-19 A at 77.7 mV to 3.48e-11 A at 77.8 mV, and with tt = 700 ns its diffusion charge steps by 2.4e-17 C. With ibv not scaled by area (level 1), the branch is the same at every size and dominates the dantenna reverse current from 0.5 to 3.3 V. A lone darea instance of that size runs the first 0.2 ns of a 3.3 V/ns ramp in 543,797 time points, and in 59 with either tt = 0 or rs = 0.
+
+For every kit model on which ngspice applies the soft breakdown from 3·n·Vt on, the substitute holds three parts instead of one junction. src/diodes.rs decides this from the model's own is, n, bv, ibv and nbv at tnom, and it selects darea and dperim. The other four models are copied unchanged, because their breakdown (if any) starts volts away from zero bias, where ngspice joins it continuously to the reverse current. dpantenna_smooth is therefore the kit's dpantenna under another name.
+
+| part | connection | model |
+|---|---|---|
+| main junction | as in the kit, with area | the kit's model without bv, ibv, nbv and tcv |
+| `_breakdown` | reversed, no area | is = A, n = nbv, eg = bv + tcv·Tnom, xti = 0, the kit's tt |
+| `_offset` | two junctions in anti-series, no area | is = A, n = 1, eg = (bv + tcv·Tnom)/nbv, xti = 0 |
+
+Here A = ibv·exp(-bv/(nbv·Vt(Tnom))), and Tnom is the kit's tnom in kelvin. The `_breakdown` junction carries A·(exp(V/(nbv·Vt)) - 1) at reverse bias V, and the `_offset` pair carries A·tanh(V/(2·Vt)), which reaches A within a few Vt and never exceeds A in either direction. Once V exceeds a few Vt, their sum is the kit's branch ibv·exp(-(bv - tcv·(T - tnom) - V)/(nbv·Vt)). The capacitance tt·dI/dV of the `_breakdown` junction is the branch's own, since the constant term has no slope, and the `_offset` pair holds no charge. A plain junction's is follows exp(eg/(n·k)·(1/Tnom - 1/T)) at xti = 0, which is exactly how the branch moves with temperature, so the same parameters hold at every corner and no value is computed per corner. Every part is continuous in current and charge, and the substitute carries no current at zero bias. In forward bias it conducts up to 2·A more than the kit (6.5e-11 A at 25 C, 7.1e-10 A at 125 C), which we did not qualify.
+
+We compare the substitute with the kit's diodes at every antenna size the pads call (three of each kind), at 0.5, 1.65 and 3.3 V reverse bias, at 25 C and 125 C, in tests/diodes.rs. The reverse current is summed over the junctions from an operating point with gmin at 1e-24, and the capacitance comes from an AC analysis at 1 MHz. Each must agree within 1%, and all 72 figures do. The worst errors below are from `cargo test --release --test diodes` (table in build/run/test-diodes/report.txt).
+
+| | 25 C | 125 C |
+|---|---|---|
+| kit dantenna reverse current, 0.5 to 3.3 V | 4.87e-11 to 4.52e-10 A | 4.79e-10 to 2.55e-9 A |
+| worst current error | 2.6e-4 (0.64 x 0.48 um, 3.3 V) | 1.1e-3 (1.26 x 27.78 um, 0.5 V) |
+| worst capacitance error | 6.1e-4 (0.64 x 0.48 um, 3.3 V) | 3.0e-3 (0.64 x 0.48 um, 3.3 V) |
+| dpantenna current and capacitance error | 0 | 0 |
+
+The remaining errors are of the order of the main junction's saturation current, which reaches 1.2e-12 A for the largest darea at 125 C, and of the kit's series resistance, which drops 1.8 mV under the branch current of the smallest darea at 125 C and 3.3 V, while our `_breakdown` junction has none. At 125 C the kit's dperim has no branch, because its saturation current has grown past ibv·Vt/bv and ngspice places its breakdown at bv. Our dperim branch (at most 3.6e-17 A) is then extra, which the dantenna total does not show. A copy with the is of both darea branch models raised by 1.2% misses the bound at all three biases of the smallest dantenna at 25 C (1.19% to 1.23%), and one raised by 0.8% meets it (0.79% to 0.83%).
+
+The same test file ramps each diode from 0 to 3.3 V reverse in 1 ns, holds it for 10 ns and ramps it back in 1 ns (decks/diode_transient.sp, reltol = 1e-4 as in the pad decks, 10 ps steps over 20 ns). ngspice pauses every run after 5000 accepted time points. The substitute completes every run in 2017 points with no step below 0.1 ps. The kit's dantenna stalls in five of the six runs: its step falls to between 4e-20 and 2.4e-15 s at 0.35 to 0.53 V, and 5000 points take it to 0.11 to 0.16 ns. Only the 1.26 x 27.78 um dantenna at 25 C completes. The kit's dpantenna completes at every size and temperature. The three diode tests take 3.1 to 3.5 s on two test threads.
+
+Run 4a181a8e7155 repeats the unit of run 9e1a524fcc34 (below, made with an earlier copy that only dropped nbv) with the substitute. Every gate passes, the pad capacitance with the driver off rises by 0.19 fF to 159.97/159.95/159.96 fF, the 0 to Z delay at 2.5 ns and 1 pF moves from 1306.3 to 1306.5 ps, and the medians of the kit comparison move by at most 0.1 percentage points.
 
 ## Decks and sessions
 
