@@ -80,7 +80,7 @@ pub fn run(options: &Options) -> Result<Outcome> {
 
     // NETLIST
     let diodes_path = kit.models_dir().join("diodes.lib");
-    let diodes_copy = diodes::nonbv_copy(&fs::read_to_string(&diodes_path)?, &diodes_path)?;
+    let diodes_copy = diodes::antenna_substitute(&fs::read_to_string(&diodes_path)?, &diodes_path)?;
     let spice_path = kit.io_spice();
     let text = netlist::rewrite(&fs::read_to_string(&spice_path)?, &spice_path, &diodes_copy, &cell_name)?;
     let netlist_name = NetlistName::Fresh { corner: corner.name.clone() };
