@@ -20,6 +20,46 @@ pub struct Pool {
     cache: Cache,
     threads: rayon::ThreadPool,
     sessions: Vec<Mutex<Option<(Session, String)>>>,
+    _lock: RunLock,
+}
+
+/// build/run/lock, held while a pool runs. A second run in the same folder would delete the
+/// first one's library copies as it starts, so it is refused while the holder lives.
+struct RunLock {
+    path: PathBuf,
+}
+
+impl RunLock {
+    fn take(run_folder: &Path) -> Result<RunLock> {
+        fs::create_dir_all(run_folder)?;
+        let path = run_folder.join("lock");
+        for _ in 0..2 {
+            match fs::OpenOptions::new().write(true).create_new(true).open(&path) {
+                Ok(mut file) => {
+                    use std::io::Write as _;
+                    writeln!(file, "{}", std::process::id())?;
+                    return Ok(RunLock { path });
+                }
+                Err(error) if error.kind() == std::io::ErrorKind::AlreadyExists => {
+                    let holder = fs::read_to_string(&path).unwrap_or_default();
+                    let pid = holder.trim();
+                    if !pid.is_empty() && Path::new("/proc").join(pid).exists() {
+                        bail!("{} is held by ecpadwear process {pid}; one run at a time may use {}", path.display(), run_folder.display());
+                    }
+                    // the holder has ended without removing it
+                    fs::remove_file(&path)?;
+                }
+                Err(error) => return Err(error.into()),
+            }
+        }
+        bail!("cannot take {}", path.display())
+    }
+}
+
+impl Drop for RunLock {
+    fn drop(&mut self) {
+        fs::remove_file(&self.path).ok();
+    }
 }
 
 #[derive(Clone, Debug, Default)]
@@ -35,6 +75,7 @@ impl Pool {
         if workers == 0 {
             bail!("--jobs must be at least 1");
         }
+        let lock = RunLock::take(run_folder)?;
         // library copies, logs and failed decks of an earlier run are removed before this one starts
         for worker in 0..workers {
             let folder = run_folder.join(format!("worker-{worker}"));
@@ -57,6 +98,7 @@ impl Pool {
             cache,
             threads,
             sessions: (0..workers).map(|_| Mutex::new(None)).collect(),
+            _lock: lock,
         })
     }
 
@@ -185,5 +227,26 @@ impl<'a> Run<'a> {
 
     pub fn id(&self) -> String {
         cache::digest(self.keys.join("\n").as_bytes())[..12].to_string()
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn a_second_run_in_the_same_folder_is_refused() {
+        let folder = std::env::temp_dir().join(format!("ecpadwear-lock-{}", std::process::id()));
+        fs::remove_dir_all(&folder).ok();
+        let first = RunLock::take(&folder).unwrap();
+        let error = RunLock::take(&folder).err().unwrap().to_string();
+        assert!(error.contains("held by ecpadwear process"), "{error}");
+        drop(first);
+        let again = RunLock::take(&folder).unwrap();
+        drop(again);
+        // a lock left by a process that has ended is taken over
+        fs::write(folder.join("lock"), "999999999\n").unwrap();
+        assert!(RunLock::take(&folder).is_ok());
+        fs::remove_dir_all(&folder).ok();
     }
 }

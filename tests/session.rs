@@ -55,6 +55,26 @@ fn rc_step_and_one_picofarad_by_hand() {
 }
 
 #[test]
+fn ngspice_meas_after_the_analysis_by_hand() {
+    let folder = root().join("build/test-session/meas");
+    let _ = std::fs::remove_dir_all(&folder);
+    let cache = Cache::new(&folder.join("cache"), "meas".into()).unwrap();
+    let pool = Pool::new(&folder.join("run"), &spiceinit(), 1, cache).unwrap();
+    let job = Job {
+        label: "meas".into(),
+        deck: rc_deck("2k"),
+        steps: vec![(Vec::new(), "tran 1p 12n".into())],
+        vectors: vec!["rc_delay".into()],
+        measurement: Measurement::Meas { commands: vec!["meas tran rc_delay TRIG v(in) VAL=0.5 RISE=1 TARG v(out) VAL=0.5 RISE=1".into()] },
+    };
+    let figures = pool.run(&[job], &conditions(), "meas", &mut Tally::default()).unwrap().remove(0);
+
+    // 50% delay ln2 RC with RC = 2 ns
+    let delay = figure(&figures, "rc_delay").unwrap();
+    assert!((delay - 2f64.ln() * 2e-9).abs() < 0.005 * 2f64.ln() * 2e-9, "delay {delay}");
+}
+
+#[test]
 fn two_sessions_run_different_circuits_at_once() {
     let barrier = Arc::new(Barrier::new(2));
     let handles: Vec<_> = [("1k", 1e-9), ("3k", 3e-9)]
