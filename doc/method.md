@@ -8,6 +8,8 @@ A unit is a sequence of steps, one per arc class and one for the pin capacitance
 
 The netlist of a unit is the cell's subcircuit hierarchy from the kit's sg13g2_io.spi, with every dantenna and dpantenna instance replaced by our substitute (dantenna_smooth, dpantenna_smooth). The substitute is generated at run time from the kit's diodes.lib by src/diodes.rs and renamed, because the sign-off loads the kit's dio section into the same deck. The file is written to build/netlists/CORNER/CELL.sp, and the sign-off is handed the same file through its `netlist` key.
 
+The kit names the substrate terminal of its rppd resistors as the global node `sub!` and never ties it. In the bidirectional pads the secondary protection's resistor carries it, and ngspice stops on a singular matrix at that node. The rewrite connects `sub!` to the iovss port of the subcircuit that uses it, because the substrate there is held by the iovss guard ring. A subcircuit that uses `sub!` without an iovss port is an error.
+
 ### Antenna diodes
 
 The kit's dantenna stalls ngspice 45 in a transient, and in the pad netlist the run stops with "timestep too small". For darea, and for dperim at 25 C, ngspice solves the breakdown voltage from bv, ibv and nbv to a negative value, so it applies the soft-breakdown current from 3·n·Vt of reverse bias on and the reverse current steps there. In a DC sweep of the smallest dantenna (0.64 x 0.48 um) at 25 C, the darea junction current steps from 2.05e-19 A at 77.7 mV to 3.48e-11 A at 77.8 mV, and with tt = 700 ns its diffusion charge steps by 2.4e-17 C. With ibv not scaled by area (level 1), the branch is the same at every size and dominates the dantenna reverse current from 0.5 to 3.3 V. A lone darea instance of that size runs the first 0.2 ns of a 3.3 V/ns ramp in 543,797 time points, and in 59 with either tt = 0 or rs = 0.
@@ -35,9 +37,7 @@ The remaining errors are of the order of the main junction's saturation current,
 
 The same test file ramps each diode from 0 to 3.3 V reverse in 1 ns, holds it for 10 ns and ramps it back in 1 ns (decks/diode_transient.sp, reltol = 1e-4 as in the pad decks, 10 ps steps over 20 ns). ngspice pauses every run after 5000 accepted time points. The substitute completes every run in 2017 points with no step below 0.1 ps. The kit's dantenna stalls in five of the six runs: its step falls to between 4e-20 and 2.4e-15 s at 0.35 to 0.53 V, and 5000 points take it to 0.11 to 0.16 ns. Only the 1.26 x 27.78 um dantenna at 25 C completes. The kit's dpantenna completes at every size and temperature. The three diode tests take 3.1 to 3.5 s on two test threads.
 
-Run 4a181a8e7155 repeats the unit of run 9e1a524fcc34 (below, made with an earlier copy that only dropped nbv) with the substitute. Every gate passes, the pad capacitance with the driver off rises by 0.19 fF to 159.97/159.95/159.96 fF, the 0 to Z delay at 2.5 ns and 1 pF moves from 1306.3 to 1306.5 ps, and the medians of the kit comparison move by at most 0.1 percentage points.
-
-The kit names the substrate terminal of its rppd resistors as the global node `sub!` and never ties it. In the bidirectional pads the secondary protection's resistor carries it, and ngspice stops on a singular matrix at that node. The rewrite connects `sub!` to the iovss port of the subcircuit that uses it, because the substrate there is held by the iovss guard ring. A subcircuit that uses `sub!` without an iovss port is an error.
+Run 4a181a8e7155 repeated the unit of run 9e1a524fcc34 (made with an earlier copy that only dropped nbv) with the substitute. Every gate passes, the pad capacitance with the driver off rises by 0.19 fF to 159.97/159.95/159.96 fF, the 0 to Z delay at 2.5 ns and 1 pF moves from 1306.3 to 1306.5 ps, and the medians of the kit comparison move by at most 0.1 percentage points.
 
 ## Decks and sessions
 
@@ -84,7 +84,7 @@ The end point of a disable edge is the driver's current, not the pad voltage. Be
 
 The disable arc is negative_unate, so cell_rise is 0 to Z. The transition tables hold the fall time of the driver's current, which a timing tool uses only as the slew of an output going to Z. They are never a copy of the delay. Each edge is its own transient, because each needs its own DC state. A job fails if the driver still carries more than 10% of its held current at the end of the window.
 
-The disable delay does not move with load, because the pad voltage is held and the end point is the driver's own current. In run 9e1a524fcc34 the 1 to Z delay is the same to within 1 fs at every load from 1 to 10 pF and rises with input slew from 1.557 ns (0.02 ns) to 1.895 ns (2.5 ns). The 0 to Z delay rises from 1.057 ns to 1.306 ns. The current fall times are 0.732 ns (1 to Z) and 0.294 ns (0 to Z) at every point.
+The disable delay does not move with load, because the pad voltage is held and the end point is the driver's own current. In run 1806da74b613 the 1 to Z delay is the same to within 1 fs at every load from 1 to 10 pF and rises with input slew from 1.557 ns (0.02 ns) to 1.895 ns (2.5 ns). The 0 to Z delay rises from 1.057 ns to 1.307 ns. The current fall times are 0.732 ns (1 to Z) and 0.294 ns (0 to Z) at every point.
 
 The sign-off does not re-simulate disable arcs, so a second simulation checks them at one point per edge, the grid point where the two edges differ most. It halves the pull current. With the pad held, the output devices work in their linear region, where the share of the held current set by the gate voltage does not depend on the drain voltage, so both routes reach 10% of their own held current at nearly the same time. Each edge must agree within the smaller of 25% of its own delay and half the gap between the two edges, so that a table off by a factor of 2 or an exchanged edge fails.
 
@@ -113,11 +113,11 @@ The second method is the small-signal capacitance from an AC analysis at 100 kHz
 | three-state pad, driver off | pad | 10 fF | below |
 | bidirectional pad, driver off | pad | 10 fF | below |
 
-For the core inputs the two methods differ by the charge that is not quasi-static: the first gates switch within the 100 ps ramp rather than at the DC level, and the window includes their gate leakage. In run 9e1a524fcc34 they differ by 0.44 fF (c2p) and 0.61 fF (c2p_en). The bound must still catch a measurement on the wrong pin or edge. c2p and c2p_en differ by about 6 fF, and their rise and fall values by up to 0.9 fF, so 2 fF lies between what the methods disagree by and what a wrong set-up moves.
+For the core inputs the two methods differ by the charge that is not quasi-static: the first gates switch within the 100 ps ramp rather than at the DC level, and the window includes their gate leakage. In run 1806da74b613 they differ by 0.44 fF (c2p) and 0.61 fF (c2p_en). The bound must still catch a measurement on the wrong pin or edge. c2p and c2p_en differ by about 6 fF, and their rise and fall values by up to 0.9 fF, so 2 fF lies between what the methods disagree by and what a wrong set-up moves.
 
-The pad's capacitance with the driver off is junction and overlap capacitance of the clamps and protection diodes, which both methods see alike. In run 9e1a524fcc34 they differ by less than 0.01 fF on 159.8 fF. The charge method also integrates the pad's leakage over its 10 ns window, and that leakage rises steeply with temperature, which we have not yet measured at the slow corner's 125 C. 10 fF (6% of the pad's capacitance) leaves room for it, while a measurement with the driver enabled, where the driver carries milliamps into the pad source, moves the charge by far more.
+The pad's capacitance with the driver off is junction and overlap capacitance of the clamps and protection diodes, which both methods see alike. In run 1806da74b613 they differ by 0.01 fF on 160.0 fF. The charge method also integrates the pad's leakage over its 10 ns window, and that leakage rises steeply with temperature, which we have not yet measured at the slow corner's 125 C. 10 fF (6% of the pad's capacitance) leaves room for it, while a measurement with the driver enabled, where the driver carries milliamps into the pad source, moves the charge by far more.
 
-The bidirectional pad's capacitance is taken the same way, with the driver off and p2c unloaded. Besides the clamps and ESD diodes of the three-state pad, the pad now sees the p2c input path: the secondary protection's 2 um rppd resistor with its substrate capacitance, the antenna diodes behind it, and the gate of the high-voltage input inverter. Both methods see all of these alike, the resistor too, because the charge is integrated over 10 ns and the AC point is at 100 kHz, both long against the resistor's time constant. Where they differ is the input inverter: the charge method takes its Miller charge as the inverter actually switches during the 100 ps ramp, and the AC method takes it at each DC level. In run RUNID_INOUT the two differ by 0.06 fF on 177.9 fF. The input path adds 18.1 fF against the three-state pad with the same driver. We keep 10 fF for this class too. It leaves room for the leakage of the clamps and the input path at 125 C, which is not yet measured, while a driver enabled during the charge run moved the three-state pad's value by 46071 fF in its fault run.
+The bidirectional pad's capacitance is taken the same way, with the driver off and p2c unloaded. Besides the clamps and ESD diodes of the three-state pad, the pad now sees the p2c input path: the secondary protection's 2 um rppd resistor with its substrate capacitance, the antenna diodes behind it, and the gate of the high-voltage input inverter. Both methods see all of these alike, the resistor too, because the charge is integrated over 10 ns and the AC point is at 100 kHz, both long against the resistor's time constant. Where they differ is the input inverter: the charge method takes its Miller charge as the inverter actually switches during the 100 ps ramp, and the AC method takes it at each DC level. In run 58b0abd73947 the two differ by 0.07 fF on 178.1 fF. The input path adds 18.2 fF against the three-state pad with the same driver (run 1806da74b613). We keep 10 fF for this class too. It leaves room for the leakage of the clamps and the input path at 125 C, which is not yet measured, while a driver enabled during the charge run moved the three-state pad's value by 46071 fF in its fault run.
 
 ## Logic and three-state
 
@@ -151,28 +151,40 @@ The kit's disable transition tables repeat its delay tables entry for entry, so 
 
 Each job's measured figures are cached under build/cache. The key is the SHA-256 of the deck with every generated include put in place (the netlist with its diode copy), the alters and analysis lines, the measurement's definition (kind, edge times, thresholds, vectors), a digest of the libngspice binary, a digest of every file of the kit's ngspice models folder and .spiceinit, and a digest of the measurement source code. A changed netlist, threshold or measurement routine therefore misses the cache.
 
-## Results of run 9e1a524fcc34
+## Results at typ_1p2V_3p3V_25C
 
-sg13g2_IOPadTriOut16mA at typ_1p2V_3p3V_25C. 192 jobs and 812 analyses, 529.6 s of ngspice time in 270.8 s wall on two workers.
+The figures below come from run 1806da74b613 (sg13g2_IOPadTriOut16mA) and run 58b0abd73947 (sg13g2_IOPadInOut16mA), both with the antenna-diode substitute. Both ran on six workers from an empty cache, so their wall times are not the CI's. The CI log of each landing gives the two units' times on two cores.
 
-| figure | value |
-|---|---|
-| kit median, 420 delay and transition entries | 8.0% |
-| data cell_rise, cell_fall median against the kit | 9.2%, 10.7% (ours faster at every point) |
-| data rise_transition, fall_transition median | 5.5%, 5.0% |
-| enable cell_rise (Z to 1), cell_fall (Z to 0) median | 10.3%, 13.9% |
-| enable rise_transition, fall_transition median | 3.4%, 5.2% |
-| disable cell_rise (0 to Z), cell_fall (1 to Z) median | 7.2% (ours faster), 13.9% (ours slower, worst +14.5%) |
-| worst unseen point of any table | 0.29% (data fall_transition) |
-| disable cross-check at 2.5 ns, 1 pF | 1 to Z 1894.9 ps and 2003.5 ps at half the pull, 0 to Z 1306.3 ps and 1338.9 ps, bound 294.3 ps |
-| c2p capacitance, rise/fall/AC | 33.39/33.14/33.57 fF (the kit gives 27.51/27.36 fF) |
-| c2p_en capacitance, rise/fall/AC | 26.61/27.52/27.21 fF |
-| pad capacitance with the driver off, rise/fall/AC | 159.78/159.77/159.78 fF (the kit gives 242.99/239.13 fF, +50.9%) |
+| figure | TriOut16mA | InOut16mA |
+|---|---|---|
+| jobs, analyses | 192, 812 | 276, 892 |
+| ngspice time, wall on six workers | 730.0 s, 145.0 s | 896.6 s, 188.6 s |
+| kit median over all delay and transition entries | 8.0% of 420 | 6.4% of 588 |
+| data cell_rise, cell_fall median against the kit | 9.2%, 10.6% (ours faster at every point) | 8.2%, 9.6% |
+| data rise_transition, fall_transition median | 5.5%, 5.0% | 5.4%, 5.4% |
+| enable cell_rise (Z to 1), cell_fall (Z to 0) median | 10.3%, 13.9% | 9.3%, 12.8% |
+| enable rise_transition, fall_transition median | 3.4%, 5.2% | 3.4%, 5.8% |
+| disable cell_rise (0 to Z), cell_fall (1 to Z) median | 7.1% (ours faster), 13.9% (ours slower, worst +14.5%) | 5.6%, 15.0% (worst +16.2%) |
+| pad to p2c cell_rise, cell_fall median | | 67.6% (finding below), 1.5% |
+| pad to p2c rise_transition, fall_transition median | | 4.4%, 6.0% |
+| worst unseen point of any table | 0.29% (data fall_transition) | 0.28% (data fall_transition); pad to p2c cell_rise -0.64 ps |
+| disable cross-check at 2.5 ns | 1 to Z 1894.9 ps and 2003.5 ps at half the pull, 0 to Z 1306.5 ps and 1339.1 ps, bound 294.2 ps | the same figures |
+| pad to p2c cross-check at 3.5 ns, 0.096 pF | | cell_rise -722.2 ps, cell_fall 2295.2 ps, by the table and by ngspice meas alike to 0.1 ps |
+| c2p capacitance, rise/fall/AC | 33.39/33.14/33.57 fF (kit 27.51/27.36 fF) | the same (kit 27.68/27.48 fF) |
+| c2p_en capacitance, rise/fall/AC | 26.61/27.52/27.21 fF | the same |
+| pad capacitance with the driver off, rise/fall/AC | 159.97/159.95/159.96 fF (kit 242.99/239.13 fF, +50.7%) | 178.19/178.11/178.12 fF (kit 264.23/266.01 fF, +48.8%) |
+
+The disable cross-check lands on another load in each run (10 pF and 3 pF), because the disable delays do not move with load and the widest gap is a tie broken by the last digits.
+
+The pad to p2c rising delay runs from +74 ps (0.12 ns, 0.024 pF) to -789 ps (3.5 ns, 0.024 pF). The falling delay grows with slew from 0.43 ns to 2.39 ns, as the kit's does.
 
 ## Findings on the kit Liberty
 
-These come from run 9e1a524fcc34, against the kit's sg13g2_io_typ_1p2V_3p3V_25C Liberty.
+These come from runs 1806da74b613 and 58b0abd73947, against the kit's sg13g2_io_typ_1p2V_3p3V_25C Liberty.
 
-- The pad capacitance of sg13g2_IOPadTriOut16mA at typ_1p2V_3p3V_25C is 50.9% above ours with the driver off, beyond what the 25% gate would allow. Whether the kit took it with the driver enabled is not tested yet.
-- The kit's three_state_disable rise_transition and fall_transition tables repeat its cell_rise and cell_fall tables entry for entry.
-- The kit's enable and disable delays lie within the gate. Its 1 to Z delay is 13.9% below ours at the median and its 0 to Z delay 7.2% above.
+- The pad capacitance is 50.7% above ours on sg13g2_IOPadTriOut16mA and 48.8% above ours on sg13g2_IOPadInOut16mA, both with the driver off and beyond what the 25% gate would allow. Whether the kit took it with the driver enabled is not tested yet.
+- The kit's three_state_disable rise_transition and fall_transition tables repeat its cell_rise and cell_fall tables entry for entry, on both pads.
+- The kit's pad to p2c cell_rise of sg13g2_IOPadInOut16mA does not move with the pad's slew (0.0832 ns at every slew for the lightest load), while ours falls from +74 ps to -789 ps over the grid. Its median error is 67.6% and its cell_fall agrees within 1.5%. A timing run with the kit's table overstates the pad to p2c delay of a slow pad edge by up to 0.87 ns.
+- The kit's p2c max_capacitance, 0.815 pF, lies beyond its own grid, whose largest load is 0.24 pF. We write 0.24 pF.
+- The kit gives the inout pad no max_transition. We write 3.5 ns, the slowest pad slew of its pad to p2c grid.
+- The kit's enable and disable delays lie within the gate on both pads.
