@@ -275,11 +275,11 @@ pub fn antenna_sizes(kit_spice: &str, kit_spice_path: &Path) -> Result<Vec<Anten
 
 // REWRITE
 
-/// The netlist of one cell: header, diode copy, and every subckt the cell reaches.
+/// The netlist of one cell: header, antenna-diode substitute, and every subckt the cell reaches.
 pub fn rewrite(
     kit_spice: &str,
     kit_spice_path: &Path,
-    diodes_copy: &str,
+    diode_substitute: &str,
     cell: &str,
 ) -> Result<String> {
     let parsed = parse_subckts(kit_spice, kit_spice_path)?;
@@ -318,8 +318,8 @@ pub fn rewrite(
     ));
     text.push_str(&format!("* substrate node {SUBSTRATE} tied to the iovss port of each subckt that uses it\n"));
     text.push('\n');
-    text.push_str(diodes_copy);
-    if !diodes_copy.ends_with('\n') {
+    text.push_str(diode_substitute);
+    if !diode_substitute.ends_with('\n') {
         text.push('\n');
     }
 

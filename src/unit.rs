@@ -80,9 +80,9 @@ pub fn run(options: &Options) -> Result<Outcome> {
 
     // NETLIST
     let diodes_path = kit.models_dir().join("diodes.lib");
-    let diodes_copy = diodes::antenna_substitute(&fs::read_to_string(&diodes_path)?, &diodes_path)?;
+    let diode_substitute = diodes::antenna_substitute(&fs::read_to_string(&diodes_path)?, &diodes_path)?;
     let spice_path = kit.io_spice();
-    let text = netlist::rewrite(&fs::read_to_string(&spice_path)?, &spice_path, &diodes_copy, &cell_name)?;
+    let text = netlist::rewrite(&fs::read_to_string(&spice_path)?, &spice_path, &diode_substitute, &cell_name)?;
     let netlist_name = NetlistName::Fresh { corner: corner.name.clone() };
     // kept relative to the project root, so that the decks, cache keys and run id do not depend on the clone's folder
     let netlist_path = netlist::write_netlist(&options.build, &netlist_name, &cell_name, &text)?;
