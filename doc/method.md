@@ -101,6 +101,8 @@ The sense comes from the logic run: p2c follows the pad, so the arc is positive_
 
 The sign-off cannot drive the pad, so it does not re-simulate this arc. A second simulation therefore checks each unit's tables at the grid point where the rising and falling delays differ most. It runs each pad edge in its own transient from a DC start and measures it with ngspice's `meas` command instead of our crossing code. Each delay must agree within the smaller of 25% and half the gap between the two delays, as for the disable arc, and each transition within 5% or 2 ps.
 
+With c2p_en high, p2c follows c2p through the pad. We write no direct c2p to p2c arc, as the kit writes none, and the sign-off's liberty check notes its absence. Whether a timing tool joins the c2p to pad and pad to p2c arcs through the inout pin has not been tried yet.
+
 The kit's grid for this arc (seven pad slews from 0.12 to 3.5 ns by six p2c loads from 0.024 to 0.24 pF) is too coarse in slew for the rising delay. On the kit's grid alone the unseen point at 0.806 ns and 0.116 pF missed by 2.97 ps (run 37a9225e7d62, the bound being 2 ps). We therefore add the midpoint of every slew interval, which gives 13 slews by 6 loads. The kit comparison uses only the kit's own points of that grid.
 
 The capacitance of c2p, c2p_en and pad is the charge drawn from the pin's source over a full-swing ramp of 100 ps, divided by the swing, integrated over a 10 ns window for each edge (rise and fall separately). c2p is measured with c2p_en high, c2p_en with c2p low, and pad with the driver off (c2p_en and c2p low) over the iovdd swing.
