@@ -310,6 +310,58 @@ pub fn finish_tables(class: &Class, grid: &Grid, figures: &[Figures], per_point:
 mod tests {
     use super::*;
 
+    const CLASS: Class = Class {
+        name: "nokit",
+        pin: "pad",
+        related_pin: "c2p",
+        timing_type: TimingType::Combinational,
+        timing_sense: TimingSense::PositiveUnate,
+        midpoints: false,
+    };
+
+    // a 2 by 2 grid whose four corners all differ, with one unseen point in its only interval
+    fn grid() -> Grid {
+        let table = Table { index_1: vec![0.1, 0.5], index_2: vec![1.0, 2.0], values: vec![vec![1.0, 2.0], vec![3.0, 5.0]] };
+        let kit = Arc {
+            related_pin: "c2p".into(),
+            timing_type: TimingType::Combinational,
+            timing_sense: TimingSense::PositiveUnate,
+            cell_rise: Some(table.clone()),
+            cell_fall: Some(table.clone()),
+            rise_transition: Some(table.clone()),
+            fall_transition: Some(table),
+        };
+        Grid { index_1: vec![0.1, 0.5], index_2: vec![1.0, 2.0], unseen: vec![(0.3, 1.5)], kit }
+    }
+
+    fn point(value: f64) -> Figures {
+        TABLES.iter().map(|name| (name.to_string(), value * 1e-9)).collect()
+    }
+
+    #[test]
+    fn tables_follow_the_grid_and_the_unseen_point_is_checked() {
+        // the kit's own values, and at (0.3, 1.5) the bilinear value 2.75
+        let figures = vec![point(1.0), point(2.0), point(3.0), point(5.0), point(2.75)];
+        let (part, tables) = finish_tables(&CLASS, &grid(), &figures, 1, &TABLES).unwrap();
+        let values = &tables.table("cell_fall").unwrap().values;
+        assert!((values[1][0] - 3.0).abs() < 1e-12 && (values[0][1] - 2.0).abs() < 1e-12);
+        assert!(part.gates.iter().all(|gate| gate.passed));
+        assert_eq!(part.arcs.len(), 1);
+        assert!(part.kit_errors.iter().all(|error| error.abs() < 1e-12));
+        // 2.9 ns against 2.75 ns is 5.2% and 150 ps off, so the arc is left out
+        let mut missed = figures.clone();
+        missed[4] = point(2.9);
+        let (part, _) = finish_tables(&CLASS, &grid(), &missed, 1, &TABLES).unwrap();
+        assert!(part.arcs.is_empty() && part.left_out == vec!["nokit arc".to_string()]);
+    }
+
+    #[test]
+    fn figures_short_of_the_plan_fail() {
+        let figures = vec![point(1.0), point(2.0), point(3.0), point(5.0)];
+        assert!(finish_tables(&CLASS, &grid(), &figures, 1, &TABLES).is_err());
+        assert!(plan_points(&CLASS, &grid(), 2, |_, _, _| Ok(Vec::new())).is_err());
+    }
+
     #[test]
     fn midpoints_fall_in_every_interval() {
         assert_eq!(with_midpoints(&[0.12, 0.24, 0.48, 3.5]), vec![0.12, 0.18, 0.24, 0.36, 0.48, 1.99, 3.5]);
