@@ -94,24 +94,10 @@ impl Limit {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::liberty::{Direction, Pin};
+    use crate::testing::output_pin;
 
     fn limit(ours: f64, kit: Option<f64>) -> Limit {
-        let pin = Pin {
-            name: "p2c".into(),
-            direction: Direction::Output,
-            function: Some("pad".into()),
-            three_state: None,
-            is_pad: false,
-            drive_current: None,
-            related_power_pin: "vdd".into(),
-            related_ground_pin: "vss".into(),
-            voltage_group: None,
-            capacitance: None,
-            max_transition: None,
-            max_capacitance: None,
-            arcs: Vec::new(),
-        };
+        let pin = output_pin("p2c", Some("pad"));
         Limit::new(&pin, "max_capacitance", ours, kit, "pF", "the grid's largest load")
     }
 

@@ -1,4 +1,5 @@
 use crate::conditions::{Conditions, Thresholds};
+use crate::liberty::{Direction, Pin};
 use std::fs;
 use std::path::{Path, PathBuf};
 
@@ -42,5 +43,24 @@ pub fn conditions() -> Conditions {
         iovdd: 3.3,
         temperature: 25.0,
         thresholds: thresholds(),
+    }
+}
+
+/// A core-side output pin with no arcs and no limits, for tests that build a cell by hand.
+pub fn output_pin(name: &str, function: Option<&str>) -> Pin {
+    Pin {
+        name: name.into(),
+        direction: Direction::Output,
+        function: function.map(str::to_string),
+        three_state: None,
+        is_pad: false,
+        drive_current: None,
+        related_power_pin: "vdd".into(),
+        related_ground_pin: "vss".into(),
+        voltage_group: None,
+        capacitance: None,
+        max_transition: None,
+        max_capacitance: None,
+        arcs: Vec::new(),
     }
 }

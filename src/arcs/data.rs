@@ -1,7 +1,7 @@
-use super::{Class, Grid, Part, Step, Unit, finish_tables, plan_points};
+use super::{Class, Grid, Part, Step, Unit, finish_tables, plan_points, up_and_down};
 use crate::conditions::{Conditions, Edge};
 use crate::deck;
-use crate::job::{Figures, Job, MAX_STEP, Measurement};
+use crate::job::{Figures, Job, Measurement};
 use crate::liberty::{TimingSense, TimingType};
 use crate::pool::Run;
 use anyhow::{Result, anyhow};
@@ -45,19 +45,11 @@ impl Step for Data {
 /// with the load (pF) on pad. `window` (s) is the time each edge gets to settle.
 pub fn job(label: String, deck_text: &str, conditions: &Conditions, slew: f64, load: f64, window: f64) -> Job {
     let ramp = slew * 1e-9 / conditions.thresholds.slew_span(Edge::Rise);
-    let first = 1e-9;
-    let second = first + window;
-    let stop = second + window;
-    let vdd = conditions.vdd;
-    let source = deck::pwl(&[(0.0, 0.0), (first, 0.0), (first + ramp, vdd), (second, vdd), (second + ramp, 0.0), (stop, 0.0)]);
-    let alters = vec![
-        format!("alter @vdata[pwl] = {source}"),
-        format!("alter @cload[capacitance] = {}", deck::number(load * 1e-12)),
-    ];
+    let (step, first, second) = up_and_down("vdata", conditions.vdd, ramp, load, window);
     Job {
         label,
         deck: deck_text.to_string(),
-        steps: vec![(alters, format!("tran {} {}", deck::number(MAX_STEP), deck::number(stop)))],
+        steps: vec![step],
         vectors: vec!["time".into(), "c2p".into(), "pad".into()],
         measurement: Measurement::Data { first, second, window },
     }

@@ -119,27 +119,9 @@ pub fn finish(unit: &Unit, figures: &Figures) -> Result<(Part, Function)> {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::liberty::{Cell, Direction, Pin};
-    use crate::testing::conditions;
+    use crate::liberty::Cell;
+    use crate::testing::{conditions, output_pin as pin};
     use std::path::Path;
-
-    fn pin(name: &str, function: Option<&str>) -> Pin {
-        Pin {
-            name: name.into(),
-            direction: Direction::Output,
-            function: function.map(str::to_string),
-            three_state: None,
-            is_pad: false,
-            drive_current: None,
-            related_power_pin: "vdd".into(),
-            related_ground_pin: "vss".into(),
-            voltage_group: None,
-            capacitance: None,
-            max_transition: None,
-            max_capacitance: None,
-            arcs: Vec::new(),
-        }
-    }
 
     fn check(kind: PadKind, p2c_function: &str, levels: [(f64, f64); 4]) -> Result<(Part, Function)> {
         let cell = Cell { name: "nokit_pad".into(), area: 1.0, pg_pins: Vec::new(), pins: vec![pin("pad", Some("c2p")), pin("p2c", Some(p2c_function))] };

@@ -8,7 +8,7 @@ pub mod pad_to_core;
 use crate::audit;
 use crate::conditions::Conditions;
 use crate::deck;
-use crate::job::{Figures, Job, figure};
+use crate::job::{Figures, Job, MAX_STEP, figure};
 use crate::kit::PadKind;
 use crate::liberty::{Arc, Cell, Pin, TimingSense, TimingType};
 use crate::pool::Run;
@@ -167,6 +167,20 @@ impl Grid {
 
 pub fn kit_table<'a>(arc: &'a Arc, name: &str) -> Result<&'a Table> {
     arc.table(name).ok_or_else(|| anyhow!("kit arc from {} has no {name} table", arc.related_pin))
+}
+
+/// One transient that ramps `source` from 0 to `rail` at 1 ns and back after `window`, with the
+/// load capacitor set to `load` pF. Returns the alters and the analysis, and the times of both edges.
+pub fn up_and_down(source: &str, rail: f64, ramp: f64, load: f64, window: f64) -> ((Vec<String>, String), f64, f64) {
+    let first = 1e-9;
+    let second = first + window;
+    let stop = second + window;
+    let points = deck::pwl(&[(0.0, 0.0), (first, 0.0), (first + ramp, rail), (second, rail), (second + ramp, 0.0), (stop, 0.0)]);
+    let alters = vec![
+        format!("alter @{source}[pwl] = {points}"),
+        format!("alter @cload[capacitance] = {}", deck::number(load * 1e-12)),
+    ];
+    ((alters, format!("tran {} {}", deck::number(MAX_STEP), deck::number(stop))), first, second)
 }
 
 /// The jobs of every point of `grid`, each point giving `per_point` jobs.

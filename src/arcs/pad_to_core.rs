@@ -1,4 +1,4 @@
-use super::{Class, Gate, Grid, Part, Step, Unit, finish_tables, plan_points};
+use super::{Class, Gate, Grid, Part, Step, Unit, finish_tables, plan_points, up_and_down};
 use crate::conditions::{Conditions, Edge};
 use crate::deck;
 use crate::gates;
@@ -145,19 +145,11 @@ fn check_job(unit: &Unit, edge: Edge, positive: bool, slew: f64, load: f64, wind
 /// (ns, between the slew thresholds of the iovdd swing), with the load (pF) on p2c.
 pub fn job(label: String, deck_text: &str, conditions: &Conditions, positive: bool, slew: f64, load: f64, window: f64) -> Job {
     let ramp = slew * 1e-9 / conditions.thresholds.slew_span(Edge::Rise);
-    let first = 1e-9;
-    let second = first + window;
-    let stop = second + window;
-    let iovdd = conditions.iovdd;
-    let source = deck::pwl(&[(0.0, 0.0), (first, 0.0), (first + ramp, iovdd), (second, iovdd), (second + ramp, 0.0), (stop, 0.0)]);
-    let alters = vec![
-        format!("alter @vpad[pwl] = {source}"),
-        format!("alter @cload[capacitance] = {}", deck::number(load * 1e-12)),
-    ];
+    let (step, first, second) = up_and_down("vpad", conditions.iovdd, ramp, load, window);
     Job {
         label,
         deck: deck_text.to_string(),
-        steps: vec![(alters, format!("tran {} {}", deck::number(MAX_STEP), deck::number(stop)))],
+        steps: vec![step],
         vectors: vec!["time".into(), "pad".into(), "p2c".into()],
         measurement: Measurement::PadToCore { positive, first, second, window },
     }
