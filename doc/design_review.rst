@@ -34,7 +34,7 @@ Findings of the first review
      - Six edges per grid point were counted as fewer, so a unit costs 252 transients (TriOut) and 336 (InOut), not 150.
      - high
      - One transient carries both edges of a data point. Whole units are timed and their transients and ngspice seconds reported.
-     - The unit report gives jobs, analyses and ngspice seconds. Run 9e1a524fcc34 of TriOut16mA at typ: one transient carries both data edges of a grid point, each enable edge and each disable edge has its own; 192 jobs and 812 analyses in all, 529.6 s of ngspice in 270.8 s wall on two workers. InOut16mA at typ (run 58b0abd73947) adds the pad to p2c arc: 276 jobs and 892 analyses, 896.6 s of ngspice on six workers.
+     - The unit report gives jobs, analyses and ngspice seconds. Run 9e1a524fcc34 of TriOut16mA at typ: one transient carries both data edges of a grid point, each enable edge and each disable edge has its own; 192 jobs and 812 analyses in all, 529.6 s of ngspice in 270.8 s wall on two workers. With the antenna-diode substitute, a clean clone on two cores gave TriOut16mA (run 1806da74b613) 681.7 s of ngspice in 357.7 s wall, and InOut16mA (run 58b0abd73947), which adds the pad to p2c arc, 276 jobs, 896 analyses and 951.5 s of ngspice in 481.4 s wall.
    * - 5
      - One session per unit leaves a core idle, so five units and the sign-off exceed 60 minutes.
      - high

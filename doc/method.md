@@ -155,12 +155,12 @@ Each job's measured figures are cached under build/cache. The key is the SHA-256
 
 ## Results at typ_1p2V_3p3V_25C
 
-The figures below come from run 1806da74b613 (sg13g2_IOPadTriOut16mA) and run 58b0abd73947 (sg13g2_IOPadInOut16mA), both with the antenna-diode substitute. Both ran on six workers from an empty cache, so their wall times are not the CI's. The CI log of each landing gives the two units' times on two cores.
+The figures below come from run 1806da74b613 (sg13g2_IOPadTriOut16mA) and run 58b0abd73947 (sg13g2_IOPadInOut16mA), both with the antenna-diode substitute. A clean clone in CI, on two cores from an empty cache, made the same two runs, and its times are the ones given.
 
 | figure | TriOut16mA | InOut16mA |
 |---|---|---|
-| jobs, analyses | 192, 812 | 276, 892 |
-| ngspice time, wall on six workers | 730.0 s, 145.0 s | 896.6 s, 188.6 s |
+| jobs, analyses | 192, 812 | 276, 896 |
+| ngspice time, wall on two workers | 681.7 s, 357.7 s | 951.5 s, 481.4 s |
 | kit median over all delay and transition entries | 8.0% of 420 | 6.4% of 588 |
 | data cell_rise, cell_fall median against the kit | 9.2%, 10.6% (ours faster at every point) | 8.2%, 9.6% |
 | data rise_transition, fall_transition median | 5.5%, 5.0% | 5.4%, 5.4% |
