@@ -139,4 +139,8 @@ Plan changes from the bidirectional pad
      - One 316-line function planned, ran and checked every arc class of a unit.
      - One module per arc class under src/arcs/, each planning its jobs, building its tables and running its gates. The measurement types moved to src/job.rs and src/conditions.rs, so that planning and measurement no longer import each other.
      - The TriOut16mA Liberty of the new code (run 38d8a4084f1b) equals that of run 9e1a524fcc34 in every number.
+   * - 6
+     - The time-step study was to take a 2 ps reference, but ngspice stops with "timestep too small" at 23.98 ns in the TriOut16mA data point at 2.5 ns and 10 pF.
+     - The reference is 2.5 ps, where that point completes.
+     - ``ecpadwear step-study``, runs 08b479a1b487 and ffab852b1b8c. At 10 ps the pad to p2c transitions use 0.15 of the unseen-point budget, more than the tenth that the study allows, so that arc needs a finer step.
 

@@ -10,6 +10,8 @@ pub struct Conditions {
     pub iovdd: f64,
     pub temperature: f64,
     pub thresholds: Thresholds,
+    /// largest time step of a transient (s), or None for ngspice's own (a fiftieth of the run)
+    pub max_step: Option<f64>,
 }
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq, Hash)]

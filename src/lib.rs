@@ -14,6 +14,7 @@ pub mod measure;
 pub mod netlist;
 pub mod pool;
 pub mod session;
+pub mod study;
 pub mod table;
 pub mod unseen;
 #[doc(hidden)]

@@ -25,6 +25,24 @@ enum Command {
         #[arg(long, default_value = "build")]
         build: PathBuf,
     },
+    /// Compare the corner points of every arc at several largest time steps with a 2 ps reference
+    StepStudy {
+        #[arg(long, default_value = "sg13g2_IOPadTriOut16mA")]
+        cell: String,
+        #[arg(long, default_value = "typ_1p2V_3p3V_25C")]
+        corner: String,
+        #[arg(long, default_value_t = 2)]
+        jobs: usize,
+        #[arg(long, default_value = "build")]
+        build: PathBuf,
+    },
+    /// Compare the tables of one cell in two Liberty files, as a share of the unseen-point budget
+    Compare {
+        #[arg(long, default_value = "sg13g2_IOPadTriOut16mA")]
+        cell: String,
+        first: PathBuf,
+        second: PathBuf,
+    },
     /// List the output-enabled pads that the kit netlist holds
     Pads,
 }
@@ -56,6 +74,16 @@ fn run(cli: Cli) -> Result<ExitCode> {
                 eprintln!("ecpadwear: a gate was missed; see {}", outcome.report.display());
                 Ok(ExitCode::from(1))
             }
+        }
+        Command::StepStudy { cell, corner, jobs, build } => {
+            let report = ecpadwear::study::run(&unit::Options { cell, corner, build, jobs })?;
+            eprintln!("study written to {}", report.display());
+            Ok(ExitCode::SUCCESS)
+        }
+        Command::Compare { cell, first, second } => {
+            let (share, table) = ecpadwear::study::compare_libraries(&first, &second, &cell)?;
+            println!("{cell}: largest difference {share:.3} of the 5% or 2 ps budget, in {table} (bound {})", ecpadwear::study::BUDGET_SHARE);
+            Ok(if share <= ecpadwear::study::BUDGET_SHARE { ExitCode::SUCCESS } else { ExitCode::from(1) })
         }
         Command::Pads => {
             let kit = ecpadwear::kit::Kit::locate()?;

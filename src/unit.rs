@@ -47,6 +47,7 @@ fn conditions(kit: &Kit, corner: &Corner, thresholds: Thresholds) -> Result<Cond
         iovdd: supplies.iovdd,
         temperature: supplies.temperature,
         thresholds,
+        max_step: Some(job::MAX_STEP),
     })
 }
 
@@ -64,33 +65,63 @@ fn cache_context(kit: &Kit) -> Result<String> {
     ))
 }
 
+/// What a unit is made from: the kit's files for the cell and corner, and the netlist we write.
+pub struct Setting {
+    pub kit: Kit,
+    pub corner: Corner,
+    pub pad: Pad,
+    pub header: liberty::Header,
+    pub kit_cell: liberty::Cell,
+    pub conditions: Conditions,
+    pub area: f64,
+    pub netlist_name: NetlistName,
+    pub netlist_path: PathBuf,
+}
+
+impl Setting {
+    pub fn read(options: &Options) -> Result<Setting> {
+        let kit = Kit::locate()?;
+        let corner = Corner::parse(&options.corner)?;
+        let pad: Pad = kit.pad(&options.cell)?;
+
+        // KIT
+        let kit_library = liberty::read::read_library(&kit.io_liberty(&corner))?;
+        let header = kit_library.header()?;
+        let kit_cell = kit_library.cell(&pad.name)?;
+        let conditions = conditions(&kit, &corner, Thresholds::from_header(&header))?;
+        let lef_path = kit.io_lef();
+        let area = lef::macro_area(&fs::read_to_string(&lef_path)?, &lef_path, &pad.name)?;
+
+        // NETLIST
+        let diodes_path = kit.models_dir().join("diodes.lib");
+        let diode_substitute = diodes::antenna_substitute(&fs::read_to_string(&diodes_path)?, &diodes_path)?;
+        let spice_path = kit.io_spice();
+        let text = netlist::rewrite(&fs::read_to_string(&spice_path)?, &spice_path, &diode_substitute, &pad.name)?;
+        let netlist_name = NetlistName::Fresh { corner: corner.name.clone() };
+        // kept relative to the project root, so that the decks, cache keys and run id do not depend on the clone's folder
+        let netlist_path = netlist::write_netlist(&options.build, &netlist_name, &pad.name, &text)?;
+        Ok(Setting { kit, corner, pad, header, kit_cell, conditions, area, netlist_name, netlist_path })
+    }
+
+    /// The unit under the given conditions, which may differ from the corner's in the time step only.
+    pub fn unit<'a>(&'a self, conditions: &'a Conditions) -> Unit<'a> {
+        Unit { cell: &self.pad.name, kind: self.pad.kind, ports: &self.pad.ports, kit_cell: &self.kit_cell, conditions, netlist: &self.netlist_path }
+    }
+
+    pub fn pool(&self, options: &Options) -> Result<Pool> {
+        let cache = Cache::new(&options.build.join("cache"), cache_context(&self.kit)?)?;
+        Pool::new(&options.build.join("run"), &self.kit.spiceinit(), options.jobs, cache)
+    }
+}
+
 pub fn run(options: &Options) -> Result<Outcome> {
-    let kit = Kit::locate()?;
-    let corner = Corner::parse(&options.corner)?;
-    let pad: Pad = kit.pad(&options.cell)?;
+    let setting = Setting::read(options)?;
+    let Setting { corner, pad, header, kit_cell, conditions, area, netlist_name, netlist_path, .. } = &setting;
+    let (corner, pad, header, kit_cell, conditions, area) = (corner, pad, header, kit_cell, conditions, *area);
     let cell_name = pad.name.clone();
-
-    // KIT
-    let kit_library = liberty::read::read_library(&kit.io_liberty(&corner))?;
-    let header = kit_library.header()?;
-    let kit_cell = kit_library.cell(&cell_name)?;
-    let conditions = conditions(&kit, &corner, Thresholds::from_header(&header))?;
-    let lef_path = kit.io_lef();
-    let area = lef::macro_area(&fs::read_to_string(&lef_path)?, &lef_path, &cell_name)?;
-
-    // NETLIST
-    let diodes_path = kit.models_dir().join("diodes.lib");
-    let diode_substitute = diodes::antenna_substitute(&fs::read_to_string(&diodes_path)?, &diodes_path)?;
-    let spice_path = kit.io_spice();
-    let text = netlist::rewrite(&fs::read_to_string(&spice_path)?, &spice_path, &diode_substitute, &cell_name)?;
-    let netlist_name = NetlistName::Fresh { corner: corner.name.clone() };
-    // kept relative to the project root, so that the decks, cache keys and run id do not depend on the clone's folder
-    let netlist_path = netlist::write_netlist(&options.build, &netlist_name, &cell_name, &text)?;
-    let unit = Unit { cell: &cell_name, kind: pad.kind, ports: &pad.ports, kit_cell: &kit_cell, conditions: &conditions, netlist: &netlist_path };
-
-    let cache = Cache::new(&options.build.join("cache"), cache_context(&kit)?)?;
-    let pool = Pool::new(&options.build.join("run"), &kit.spiceinit(), options.jobs, cache)?;
-    let mut run = Run::new(&pool, &conditions);
+    let unit = setting.unit(conditions);
+    let pool = setting.pool(options)?;
+    let mut run = Run::new(&pool, conditions);
     let started = std::time::Instant::now();
 
     // FUNCTION

@@ -1,7 +1,7 @@
 use super::{Gate, KIT_MEDIAN_LIMIT_PCT, Part, Step, Unit};
 use crate::deck;
 use crate::gates;
-use crate::job::{Figures, Job, MAX_STEP, Measurement, figure};
+use crate::job::{Figures, Job, Measurement, figure};
 use crate::kit::PadKind;
 use crate::pool::Run;
 use anyhow::{Result, bail};
@@ -20,6 +20,9 @@ pub const PAD_BOUND_FF: f64 = 10.0;
 pub const INOUT_PAD_BOUND_FF: f64 = 10.0;
 
 pub const PINS: [&str; 3] = ["c2p", "c2p_en", "pad"];
+
+/// Largest time step of a charge run, whatever the arcs use: the 100 ps ramps need ten steps each.
+pub const CHARGE_STEP: f64 = 10e-12;
 
 pub fn bound_ff(kind: PadKind, pin: &str) -> f64 {
     match (pin, kind) {
@@ -106,7 +109,7 @@ pub fn jobs_of(unit: &Unit, pin: &str) -> Result<(Job, Job)> {
     let charge = Job {
         label: format!("capacitance-{pin}"),
         deck: charge_deck,
-        steps: vec![(vec![format!("alter @vpin[pwl] = {source}")], format!("tran {} {}", deck::number(MAX_STEP), deck::number(stop)))],
+        steps: vec![(vec![format!("alter @vpin[pwl] = {source}")], format!("tran {} {}", deck::number(CHARGE_STEP), deck::number(stop)))],
         vectors: vec!["time".into(), "vpin#branch".into()],
         measurement: Measurement::Charge { swing, first, second, window },
     };

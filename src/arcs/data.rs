@@ -1,4 +1,4 @@
-use super::{Class, Grid, Part, Step, Unit, finish_tables, plan_points, up_and_down};
+use super::{Class, Grid, Part, Step, TableArc, Unit, finish_tables, plan_arc, up_and_down};
 use crate::conditions::{Conditions, Edge};
 use crate::deck;
 use crate::job::{Figures, Job, Measurement};
@@ -19,24 +19,42 @@ pub const CLASS: Class = Class {
 #[derive(Default)]
 pub struct Data {
     grid: Option<Grid>,
+    deck: String,
+}
+
+impl TableArc for Data {
+    fn class(&self) -> &Class {
+        &CLASS
+    }
+
+    fn per_point(&self) -> usize {
+        1
+    }
+
+    fn prepare(&mut self, unit: &Unit) -> Result<()> {
+        self.grid = Some(Grid::from_kit(unit, &CLASS)?);
+        self.deck = deck::render(deck::DATA, &unit.values())?;
+        Ok(())
+    }
+
+    fn grid(&self) -> Result<&Grid> {
+        self.grid.as_ref().ok_or_else(|| anyhow!("data arc used before it was planned"))
+    }
+
+    fn point_jobs(&self, unit: &Unit, label: String, slew: f64, load: f64) -> Result<Vec<Job>> {
+        let span = unit.conditions.thresholds.slew_span(Edge::Rise);
+        let window = self.grid()?.window(slew, load, slew * 1e-9 / span, true)?;
+        Ok(vec![job(label, &self.deck, unit.conditions, slew, load, window)])
+    }
 }
 
 impl Step for Data {
     fn plan(&mut self, unit: &Unit) -> Result<Vec<Job>> {
-        let grid = Grid::from_kit(unit, &CLASS)?;
-        let deck = deck::render(deck::DATA, &unit.values())?;
-        let span = unit.conditions.thresholds.slew_span(Edge::Rise);
-        let jobs = plan_points(&CLASS, &grid, 1, |label, slew, load| {
-            let window = grid.window(slew, load, slew * 1e-9 / span, true)?;
-            Ok(vec![job(label, &deck, unit.conditions, slew, load, window)])
-        })?;
-        self.grid = Some(grid);
-        Ok(jobs)
+        plan_arc(self, unit)
     }
 
     fn finish(&mut self, _unit: &Unit, figures: &[Figures], _run: &mut Run) -> Result<Part> {
-        let grid = self.grid.as_ref().ok_or_else(|| anyhow!("data arc finished before it was planned"))?;
-        let (part, _) = finish_tables(&CLASS, grid, figures, 1, &super::TABLES)?;
+        let (part, _) = finish_tables(&CLASS, self.grid()?, figures, 1, &super::TABLES)?;
         Ok(part)
     }
 }
@@ -45,7 +63,7 @@ impl Step for Data {
 /// with the load (pF) on pad. `window` (s) is the time each edge gets to settle.
 pub fn job(label: String, deck_text: &str, conditions: &Conditions, slew: f64, load: f64, window: f64) -> Job {
     let ramp = slew * 1e-9 / conditions.thresholds.slew_span(Edge::Rise);
-    let (step, first, second) = up_and_down("vdata", conditions.vdd, ramp, load, window);
+    let (step, first, second) = up_and_down(conditions, "vdata", conditions.vdd, ramp, load, window);
     Job {
         label,
         deck: deck_text.to_string(),

@@ -1,8 +1,8 @@
-use super::{Class, Gate, Grid, Part, Step, Unit, finish_tables, kit_table, plan_points};
+use super::{transient, Class, Gate, Grid, Part, Step, TableArc, Unit, finish_tables, kit_table, plan_arc};
 use crate::conditions::{Conditions, Edge};
 use crate::deck;
 use crate::gates;
-use crate::job::{Figures, Job, MAX_STEP, Measurement, figure};
+use crate::job::{Figures, Job, Measurement, figure};
 use crate::liberty::{TimingSense, TimingType};
 use crate::measure::DISABLE_PULL_SHARE;
 use crate::pool::Run;
@@ -27,24 +27,41 @@ pub struct Disable {
     pull: f64,
 }
 
-impl Step for Disable {
-    fn plan(&mut self, unit: &Unit) -> Result<Vec<Job>> {
+impl TableArc for Disable {
+    fn class(&self) -> &Class {
+        &CLASS
+    }
+
+    fn per_point(&self) -> usize {
+        1
+    }
+
+    fn prepare(&mut self, unit: &Unit) -> Result<()> {
         let drive = unit.kit_pin("pad")?.drive_current.ok_or_else(|| anyhow!("{}: the kit Liberty gives the pad no drive_current", unit.cell))?;
         self.pull = DISABLE_PULL_SHARE * drive * 1e-3;
-        let grid = Grid::from_kit(unit, &CLASS)?;
+        self.grid = Some(Grid::from_kit(unit, &CLASS)?);
         self.deck = deck(unit)?;
-        let span = unit.conditions.thresholds.slew_span(Edge::Rise);
+        Ok(())
+    }
+
+    fn grid(&self) -> Result<&Grid> {
+        self.grid.as_ref().ok_or_else(|| anyhow!("disable arc used before it was planned"))
+    }
+
+    fn point_jobs(&self, unit: &Unit, label: String, slew: f64, load: f64) -> Result<Vec<Job>> {
         // a disable edge ends with the driver's current, so only the kit's delay sets the window
-        let jobs = plan_points(&CLASS, &grid, 1, |label, slew, load| {
-            let window = grid.window(slew, load, slew * 1e-9 / span, false)?;
-            Ok(vec![job(label, &self.deck, unit.conditions, slew, load, window, self.pull)])
-        })?;
-        self.grid = Some(grid);
-        Ok(jobs)
+        let window = self.grid()?.window(slew, load, slew * 1e-9 / unit.conditions.thresholds.slew_span(Edge::Rise), false)?;
+        Ok(vec![job(label, &self.deck, unit.conditions, slew, load, window, self.pull)])
+    }
+}
+
+impl Step for Disable {
+    fn plan(&mut self, unit: &Unit) -> Result<Vec<Job>> {
+        plan_arc(self, unit)
     }
 
     fn finish(&mut self, unit: &Unit, figures: &[Figures], run: &mut Run) -> Result<Part> {
-        let grid = self.grid.as_ref().ok_or_else(|| anyhow!("disable arc finished before it was planned"))?;
+        let grid = self.grid()?;
         let (mut part, tables) = finish_tables(&CLASS, grid, figures, 1, &["cell_rise", "cell_fall"])?;
         let drive = self.pull / DISABLE_PULL_SHARE * 1e3;
         writeln!(part.section, "pull current {:.2} mA ({}% of drive_current {drive} mA)", self.pull * 1e3, 100.0 * DISABLE_PULL_SHARE)?;
@@ -106,7 +123,7 @@ pub fn job(label: String, deck_text: &str, conditions: &Conditions, slew: f64, l
     let first = 1e-9;
     let stop = first + window;
     let enable = deck::pwl(&[(0.0, vdd), (first, vdd), (first + ramp, 0.0), (stop, 0.0)]);
-    let analysis = format!("tran {} {}", deck::number(MAX_STEP), deck::number(stop));
+    let analysis = transient(conditions, stop);
     let step = |data: f64, sink: f64| {
         (
             vec![

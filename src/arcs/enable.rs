@@ -1,7 +1,7 @@
-use super::{Class, Grid, Part, Step, Unit, finish_tables, plan_points};
+use super::{transient, Class, Grid, Part, Step, TableArc, Unit, finish_tables, plan_arc};
 use crate::conditions::{Conditions, Edge};
 use crate::deck;
-use crate::job::{Figures, Job, MAX_STEP, Measurement};
+use crate::job::{Figures, Job, Measurement};
 use crate::liberty::{TimingSense, TimingType};
 use crate::pool::Run;
 use anyhow::{Result, anyhow};
@@ -21,28 +21,47 @@ pub const CLASS: Class = Class {
 #[derive(Default)]
 pub struct Enable {
     grid: Option<Grid>,
+    rise: String,
+    fall: String,
+}
+
+impl TableArc for Enable {
+    fn class(&self) -> &Class {
+        &CLASS
+    }
+
+    fn per_point(&self) -> usize {
+        2
+    }
+
+    fn prepare(&mut self, unit: &Unit) -> Result<()> {
+        self.grid = Some(Grid::from_kit(unit, &CLASS)?);
+        self.rise = deck(unit, Edge::Rise)?;
+        self.fall = deck(unit, Edge::Fall)?;
+        Ok(())
+    }
+
+    fn grid(&self) -> Result<&Grid> {
+        self.grid.as_ref().ok_or_else(|| anyhow!("enable arc used before it was planned"))
+    }
+
+    fn point_jobs(&self, unit: &Unit, label: String, slew: f64, load: f64) -> Result<Vec<Job>> {
+        let span = unit.conditions.thresholds.slew_span(Edge::Rise);
+        let window = self.grid()?.window(slew, load, slew * 1e-9 / span, true)?;
+        Ok(vec![
+            job(label.clone(), &self.rise, unit.conditions, Edge::Rise, slew, load, window),
+            job(label, &self.fall, unit.conditions, Edge::Fall, slew, load, window),
+        ])
+    }
 }
 
 impl Step for Enable {
     fn plan(&mut self, unit: &Unit) -> Result<Vec<Job>> {
-        let grid = Grid::from_kit(unit, &CLASS)?;
-        let rise = deck(unit, Edge::Rise)?;
-        let fall = deck(unit, Edge::Fall)?;
-        let span = unit.conditions.thresholds.slew_span(Edge::Rise);
-        let jobs = plan_points(&CLASS, &grid, 2, |label, slew, load| {
-            let window = grid.window(slew, load, slew * 1e-9 / span, true)?;
-            Ok(vec![
-                job(label.clone(), &rise, unit.conditions, Edge::Rise, slew, load, window),
-                job(label, &fall, unit.conditions, Edge::Fall, slew, load, window),
-            ])
-        })?;
-        self.grid = Some(grid);
-        Ok(jobs)
+        plan_arc(self, unit)
     }
 
     fn finish(&mut self, _unit: &Unit, figures: &[Figures], _run: &mut Run) -> Result<Part> {
-        let grid = self.grid.as_ref().ok_or_else(|| anyhow!("enable arc finished before it was planned"))?;
-        let (part, _) = finish_tables(&CLASS, grid, figures, 2, &super::TABLES)?;
+        let (part, _) = finish_tables(&CLASS, self.grid()?, figures, 2, &super::TABLES)?;
         Ok(part)
     }
 }
@@ -73,7 +92,7 @@ pub fn job(label: String, deck_text: &str, conditions: &Conditions, edge: Edge, 
     Job {
         label: format!("{label}-{}", edge.name()),
         deck: deck_text.to_string(),
-        steps: vec![(alters, format!("tran {} {}", deck::number(MAX_STEP), deck::number(stop)))],
+        steps: vec![(alters, transient(conditions, stop))],
         vectors: vec!["time".into(), "c2p_en".into(), "pad".into()],
         measurement: Measurement::Enable { edge, first, window },
     }

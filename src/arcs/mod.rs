@@ -8,7 +8,7 @@ pub mod pad_to_core;
 use crate::audit;
 use crate::conditions::Conditions;
 use crate::deck;
-use crate::job::{Figures, Job, MAX_STEP, figure};
+use crate::job::{Figures, Job, figure};
 use crate::kit::PadKind;
 use crate::liberty::{Arc, Cell, Pin, TimingSense, TimingType};
 use crate::pool::Run;
@@ -171,7 +171,7 @@ pub fn kit_table<'a>(arc: &'a Arc, name: &str) -> Result<&'a Table> {
 
 /// One transient that ramps `source` from 0 to `rail` at 1 ns and back after `window`, with the
 /// load capacitor set to `load` pF. Returns the alters and the analysis, and the times of both edges.
-pub fn up_and_down(source: &str, rail: f64, ramp: f64, load: f64, window: f64) -> ((Vec<String>, String), f64, f64) {
+pub fn up_and_down(conditions: &Conditions, source: &str, rail: f64, ramp: f64, load: f64, window: f64) -> ((Vec<String>, String), f64, f64) {
     let first = 1e-9;
     let second = first + window;
     let stop = second + window;
@@ -180,7 +180,30 @@ pub fn up_and_down(source: &str, rail: f64, ramp: f64, load: f64, window: f64) -
         format!("alter @{source}[pwl] = {points}"),
         format!("alter @cload[capacitance] = {}", deck::number(load * 1e-12)),
     ];
-    ((alters, format!("tran {} {}", deck::number(MAX_STEP), deck::number(stop))), first, second)
+    ((alters, transient(conditions, stop)), first, second)
+}
+
+/// The analysis line of a transient to `stop` (s) with the largest step of the conditions.
+pub fn transient(conditions: &Conditions, stop: f64) -> String {
+    let step = conditions.max_step.unwrap_or(stop / 50.0);
+    format!("tran {} {}", deck::number(step), deck::number(stop))
+}
+
+/// A timing arc measured on a grid: its class, its grid and decks, and the jobs of one point.
+pub trait TableArc {
+    fn class(&self) -> &Class;
+    fn per_point(&self) -> usize;
+    /// Reads the kit's grid and renders the decks.
+    fn prepare(&mut self, unit: &Unit) -> Result<()>;
+    fn grid(&self) -> Result<&Grid>;
+    fn point_jobs(&self, unit: &Unit, label: String, slew: f64, load: f64) -> Result<Vec<Job>>;
+}
+
+/// The jobs of every grid and unseen point of an arc.
+pub fn plan_arc(arc: &mut dyn TableArc, unit: &Unit) -> Result<Vec<Job>> {
+    arc.prepare(unit)?;
+    let arc = &*arc;
+    plan_points(arc.class(), arc.grid()?, arc.per_point(), |label, slew, load| arc.point_jobs(unit, label, slew, load))
 }
 
 /// The jobs of every point of `grid`, each point giving `per_point` jobs.

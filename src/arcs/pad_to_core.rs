@@ -1,8 +1,8 @@
-use super::{Class, Gate, Grid, Part, Step, Unit, finish_tables, plan_points, up_and_down};
+use super::{transient, Class, Gate, Grid, Part, Step, TableArc, Unit, finish_tables, plan_arc, up_and_down};
 use crate::conditions::{Conditions, Edge};
 use crate::deck;
 use crate::gates;
-use crate::job::{Figures, Job, MAX_STEP, Measurement, figure};
+use crate::job::{Figures, Job, Measurement, figure};
 use crate::liberty::{TimingSense, TimingType};
 use crate::pool::Run;
 use crate::unseen::Comparison;
@@ -15,6 +15,7 @@ pub const RELATED_PIN: &str = "pad";
 pub struct PadToCore {
     class: Class,
     grid: Option<Grid>,
+    deck: String,
 }
 
 impl PadToCore {
@@ -30,26 +31,44 @@ impl PadToCore {
             timing_sense: sense,
             midpoints: true,
         };
-        Ok(PadToCore { class, grid: None })
+        Ok(PadToCore { class, grid: None, deck: String::new() })
+    }
+}
+
+impl TableArc for PadToCore {
+    fn class(&self) -> &Class {
+        &self.class
+    }
+
+    fn per_point(&self) -> usize {
+        1
+    }
+
+    fn prepare(&mut self, unit: &Unit) -> Result<()> {
+        self.grid = Some(Grid::from_kit(unit, &self.class)?);
+        self.deck = deck::render(deck::PAD_TO_CORE, &unit.values())?;
+        Ok(())
+    }
+
+    fn grid(&self) -> Result<&Grid> {
+        self.grid.as_ref().ok_or_else(|| anyhow!("pad to p2c arc used before it was planned"))
+    }
+
+    fn point_jobs(&self, unit: &Unit, label: String, slew: f64, load: f64) -> Result<Vec<Job>> {
+        let span = unit.conditions.thresholds.slew_span(Edge::Rise);
+        let window = self.grid()?.window(slew, load, slew * 1e-9 / span, true)?;
+        let positive = self.class.timing_sense == TimingSense::PositiveUnate;
+        Ok(vec![job(label, &self.deck, unit.conditions, positive, slew, load, window)])
     }
 }
 
 impl Step for PadToCore {
     fn plan(&mut self, unit: &Unit) -> Result<Vec<Job>> {
-        let grid = Grid::from_kit(unit, &self.class)?;
-        let deck = deck::render(deck::PAD_TO_CORE, &unit.values())?;
-        let span = unit.conditions.thresholds.slew_span(Edge::Rise);
-        let positive = self.class.timing_sense == TimingSense::PositiveUnate;
-        let jobs = plan_points(&self.class, &grid, 1, |label, slew, load| {
-            let window = grid.window(slew, load, slew * 1e-9 / span, true)?;
-            Ok(vec![job(label, &deck, unit.conditions, positive, slew, load, window)])
-        })?;
-        self.grid = Some(grid);
-        Ok(jobs)
+        plan_arc(self, unit)
     }
 
     fn finish(&mut self, unit: &Unit, figures: &[Figures], run: &mut Run) -> Result<Part> {
-        let grid = self.grid.as_ref().ok_or_else(|| anyhow!("pad to p2c arc finished before it was planned"))?;
+        let grid = self.grid()?;
         let (mut part, tables) = finish_tables(&self.class, grid, figures, 1, &super::TABLES)?;
 
         // CROSS-CHECK
@@ -134,7 +153,7 @@ fn check_job(unit: &Unit, edge: Edge, positive: bool, slew: f64, load: f64, wind
         deck: deck_text,
         steps: vec![(
             vec![format!("alter @vpad[pwl] = {source}"), format!("alter @cload[capacitance] = {}", deck::number(load * 1e-12))],
-            format!("tran {} {}", deck::number(MAX_STEP), deck::number(stop)),
+            transient(conditions, stop),
         )],
         vectors: vec!["check_delay".into(), "check_transition".into()],
         measurement: Measurement::Meas { commands },
@@ -145,7 +164,7 @@ fn check_job(unit: &Unit, edge: Edge, positive: bool, slew: f64, load: f64, wind
 /// (ns, between the slew thresholds of the iovdd swing), with the load (pF) on p2c.
 pub fn job(label: String, deck_text: &str, conditions: &Conditions, positive: bool, slew: f64, load: f64, window: f64) -> Job {
     let ramp = slew * 1e-9 / conditions.thresholds.slew_span(Edge::Rise);
-    let (step, first, second) = up_and_down("vpad", conditions.iovdd, ramp, load, window);
+    let (step, first, second) = up_and_down(conditions, "vpad", conditions.iovdd, ramp, load, window);
     Job {
         label,
         deck: deck_text.to_string(),

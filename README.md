@@ -21,7 +21,7 @@ The first command writes, below `build/`:
 | build/cache/ | measured figures of finished runs, keyed by the SHA-256 of what ngspice received |
 | build/run/worker-N/ | each worker's library copy, its log and the deck of a failed run |
 
-Other cells and corners are chosen with `ecpadwear run --cell NAME --corner NAME --jobs N` (the CI sample also runs `--cell sg13g2_IOPadInOut16mA`), and `ecpadwear pads` lists the pads found in the kit netlist. A run shows its progress per job, and a finished run is never simulated again while its deck, netlist, kit files and measurement code are unchanged. The command exits with 1 when one of our gates is missed and with 2 on an error, which names the file and line, or the deck of the failed run.
+Other cells and corners are chosen with `ecpadwear run --cell NAME --corner NAME --jobs N` (the CI sample also runs `--cell sg13g2_IOPadInOut16mA`), and `ecpadwear pads` lists the pads found in the kit netlist. `ecpadwear step-study` compares the corner points of every arc at several time steps with a 2.5 ps reference, and `ecpadwear compare FIRST SECOND` gives the largest difference between the tables of one cell in two Liberty files, as a share of the 5% or 2 ps budget. A run shows its progress per job, and a finished run is never simulated again while its deck, netlist, kit files and measurement code are unchanged. The command exits with 1 when one of our gates is missed and with 2 on an error, which names the file and line, or the deck of the failed run.
 
 ## Tools the project needs
 
