@@ -108,8 +108,8 @@ Cases of the second review
      - fixed
      - Each edge is bounded by the smaller of 25% of its own delay and half the gap, at the grid point where the two edges differ most (``disable_cross_check`` in src/arcs/disable.rs).
 
-Plan changes from the bidirectional pad
----------------------------------------
+Plan changes from the bidirectional pad and the time-step study
+---------------------------------------------------------------
 
 .. list-table::
    :header-rows: 1
