@@ -34,7 +34,7 @@ Findings of the first review
      - Six edges per grid point were counted as fewer, so a unit costs 252 transients (TriOut) and 336 (InOut), not 150.
      - high
      - One transient carries both edges of a data point. Whole units are timed and their transients and ngspice seconds reported.
-     - The unit report gives jobs, analyses and ngspice seconds. Run 9e1a524fcc34 of TriOut16mA at typ: one transient carries both data edges of a grid point, each enable edge and each disable edge has its own; 192 jobs and 812 analyses in all, 529.6 s of ngspice in 270.8 s wall on two workers. With the antenna-diode substitute, a clean clone on two cores gave TriOut16mA (run 1806da74b613) 681.7 s of ngspice in 357.7 s wall, and InOut16mA (run 58b0abd73947), which adds the pad to p2c arc, 276 jobs, 896 analyses and 951.5 s of ngspice in 481.4 s wall.
+     - The unit report gives jobs, analyses and ngspice seconds. Run 9e1a524fcc34 of TriOut16mA at typ: one transient carries both data edges of a grid point, each enable edge and each disable edge has its own; 192 jobs and 812 analyses in all, 529.6 s of ngspice in 270.8 s wall on two workers. With the antenna-diode substitute, a clean clone on two cores gave TriOut16mA (run 1806da74b613) 681.7 s of ngspice in 357.7 s wall, and InOut16mA (run 58b0abd73947), which adds the pad to p2c arc, 276 jobs, 896 analyses and 951.5 s of ngspice in 481.4 s wall. With the time steps of the study and one disable load per slew, TriOut16mA takes 159 jobs and 422.2 s of ngspice in 232.0 s wall on two cores (run 42fff202376d), against 693.3 s and 369.3 s for the earlier code in the same timing run.
    * - 5
      - One session per unit leaves a core idle, so five units and the sign-off exceed 60 minutes.
      - high
@@ -142,5 +142,9 @@ Plan changes from the bidirectional pad and the time-step study
    * - 6
      - The time-step study was to take a 2 ps reference, but ngspice stops with "timestep too small" at 23.98 ns in the TriOut16mA data point at 2.5 ns and 10 pF.
      - The reference is 2.5 ps, where that point completes.
-     - ``ecpadwear step-study``, runs 08b479a1b487 and ffab852b1b8c. At 10 ps the pad to p2c transitions use 0.15 of the unseen-point budget, more than the tenth that the study allows, so that arc needs a finer step.
+     - ``ecpadwear step-study``, runs 74277a1523b1 and 4da8d0c231d9. The pad arcs take 20 ps and pad to p2c 5 ps, the largest steps within a tenth of the unseen-point budget. At 10 ps the pad to p2c transitions used 0.15 of it.
+   * - 7
+     - Each of the six loads of a disable slew was simulated, though the held pad makes the delay independent of load.
+     - One load per slew, and a gate of every unit that compares the heaviest load with the lightest at the fastest and slowest slews within 0.1 ps.
+     - ``arcs::disable::tests``, and the disable_load gate of runs dc8b72a297f2 and 43211d80a563 (at most 0.0017 ps).
 

@@ -10,8 +10,17 @@ pub struct Conditions {
     pub iovdd: f64,
     pub temperature: f64,
     pub thresholds: Thresholds,
-    /// largest time step of a transient (s), or None for ngspice's own (a fiftieth of the run)
-    pub max_step: Option<f64>,
+    /// one time step for every arc, as the time-step study sets it; None gives each arc class its own
+    pub time_step: Option<TimeStep>,
+}
+
+/// The largest time step of a transient.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub enum TimeStep {
+    /// at most this many seconds
+    Largest(f64),
+    /// ngspice's own, a fiftieth of the run
+    Ngspice,
 }
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq, Hash)]

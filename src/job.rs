@@ -14,10 +14,6 @@ pub fn measurement_source() -> String {
     source
 }
 
-/// Largest time step of a transient. Crossings are interpolated between steps, and at 10 ps
-/// the interpolation error on the slowest edges here stays far below 1 ps.
-pub const MAX_STEP: f64 = 10e-12;
-
 /// What a job measures from its plots.
 #[derive(Clone, Debug)]
 pub enum Measurement {

@@ -81,9 +81,12 @@ fn run(cli: Cli) -> Result<ExitCode> {
             Ok(ExitCode::SUCCESS)
         }
         Command::Compare { cell, first, second } => {
-            let (share, table) = ecpadwear::study::compare_libraries(&first, &second, &cell)?;
-            println!("{cell}: largest difference {share:.3} of the 5% or 2 ps budget, in {table} (bound {})", ecpadwear::study::BUDGET_SHARE);
-            Ok(if share <= ecpadwear::study::BUDGET_SHARE { ExitCode::SUCCESS } else { ExitCode::from(1) })
+            let arcs = ecpadwear::study::compare_libraries(&first, &second, &cell)?;
+            let bound = ecpadwear::study::BUDGET_SHARE;
+            for (share, table) in &arcs {
+                println!("{} {cell} {table}: largest difference {share:.3} of the 5% or 2 ps budget (bound {bound})", if *share <= bound { "PASS" } else { "MISS" });
+            }
+            Ok(if arcs.iter().all(|(share, _)| *share <= bound) { ExitCode::SUCCESS } else { ExitCode::from(1) })
         }
         Command::Pads => {
             let kit = ecpadwear::kit::Kit::locate()?;

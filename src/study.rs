@@ -4,7 +4,7 @@ use crate::arcs::enable::Enable;
 use crate::arcs::logic;
 use crate::arcs::pad_to_core::PadToCore;
 use crate::arcs::{TABLES, TableArc};
-use crate::conditions::Conditions;
+use crate::conditions::{Conditions, TimeStep};
 use crate::job::{Figures, figure};
 use crate::kit::PadKind;
 use crate::liberty::read::read_library;
@@ -20,7 +20,7 @@ use std::path::{Path, PathBuf};
 /// slowest, heaviest point of sg13g2_IOPadTriOut16mA (at 23.98 ns, node viovdd#branch), so the
 /// reference is 2.5 ps, where that point completes.
 pub const REFERENCE: f64 = 2.5e-12;
-pub const STEPS: [Option<f64>; 5] = [Some(10e-12), Some(20e-12), Some(50e-12), Some(100e-12), None];
+pub const STEPS: [Option<f64>; 6] = [Some(5e-12), Some(10e-12), Some(20e-12), Some(50e-12), Some(100e-12), None];
 
 /// A step is fit for the tables when no figure moves by more than this share of the 5% or 2 ps
 /// budget of the unseen points against the reference.
@@ -72,7 +72,10 @@ pub fn run(options: &Options) -> Result<PathBuf> {
     }
 
     let settings: Vec<Option<f64>> = std::iter::once(Some(REFERENCE)).chain(STEPS).collect();
-    let variants: Vec<Conditions> = settings.iter().map(|step| Conditions { max_step: *step, ..base.clone() }).collect();
+    let variants: Vec<Conditions> = settings
+        .iter()
+        .map(|step| Conditions { time_step: Some(step.map_or(TimeStep::Ngspice, TimeStep::Largest)), ..base.clone() })
+        .collect();
     let mut jobs = Vec::new();
     let mut rows = Vec::new();
     for (setting_index, conditions) in variants.iter().enumerate() {
@@ -147,12 +150,12 @@ pub fn run(options: &Options) -> Result<PathBuf> {
     Ok(path)
 }
 
-/// The largest share of the unseen-point budget by which any table entry of `cell` differs
-/// between two Liberty files, with the table it is in. Both must hold the same arcs on the
-/// same indices.
-pub fn compare_libraries(first: &Path, second: &Path, cell: &str) -> Result<(f64, String)> {
+/// For each arc of `cell`, the largest share of the unseen-point budget by which a table entry
+/// differs between two Liberty files, with the table it is in. Both must hold the same arcs on
+/// the same indices.
+pub fn compare_libraries(first: &Path, second: &Path, cell: &str) -> Result<Vec<(f64, String)>> {
     let (one, other) = (read_library(first)?.cell(cell)?, read_library(second)?.cell(cell)?);
-    let mut worst = (0.0_f64, String::new());
+    let mut arcs = Vec::new();
     for pin in &one.pins {
         let other_pin = other.pin(&pin.name).ok_or_else(|| anyhow!("{} has no pin {} of {cell}", second.display(), pin.name))?;
         if pin.arcs.len() != other_pin.arcs.len() {
@@ -162,6 +165,7 @@ pub fn compare_libraries(first: &Path, second: &Path, cell: &str) -> Result<(f64
             let other_arc = other_pin
                 .arc(&arc.related_pin, arc.timing_type)
                 .ok_or_else(|| anyhow!("{} has no {} arc to {}", second.display(), arc.related_pin, pin.name))?;
+            let mut worst = (0.0_f64, format!("{} to {} ({})", arc.related_pin, pin.name, arc.timing_type.liberty_name()));
             for name in TABLES {
                 let (Some(table), Some(other_table)) = (arc.table(name), other_arc.table(name)) else {
                     bail!("{name} of the {} to {} arc is missing in one file", arc.related_pin, pin.name);
@@ -173,14 +177,15 @@ pub fn compare_libraries(first: &Path, second: &Path, cell: &str) -> Result<(f64
                     for (value, other_value) in row.iter().zip(other_row) {
                         let share = budget_used(other_value * 1e-9, value * 1e-9);
                         if share > worst.0 {
-                            worst = (share, format!("{} to {} {name}", arc.related_pin, pin.name));
+                            worst = (share, format!("{} to {} ({}) {name}", arc.related_pin, pin.name, arc.timing_type.liberty_name()));
                         }
                     }
                 }
             }
+            arcs.push(worst);
         }
     }
-    Ok(worst)
+    Ok(arcs)
 }
 
 #[cfg(test)]
@@ -208,13 +213,16 @@ mod tests {
     fn libraries_compare_by_the_budget_share() {
         let cell = "sg13g2_IOPadTriOut16mA";
         let (text, path) = crate::testing::case("liberty/pad_sample.lib");
-        assert_eq!(compare_libraries(&path, &path, cell).unwrap().0, 0.0);
+        let worst = |first: &Path, second: &Path| {
+            compare_libraries(first, second, cell).unwrap().into_iter().fold((0.0, String::new()), |a, b| if b.0 > a.0 { b } else { a })
+        };
+        assert_eq!(worst(&path, &path).0, 0.0);
         // 0.05 ns becomes 0.0524 ns: 2.4 ps against a budget of 5% of 50 ps
         let changed = std::env::temp_dir().join(format!("ecpadwear-compare-{}.lib", std::process::id()));
         fs::write(&changed, text.replacen("\"0.05, 0.097, 0.144, 0.191\"", "\"0.0524, 0.097, 0.144, 0.191\"", 1)).unwrap();
-        let (share, table) = compare_libraries(&path, &changed, cell).unwrap();
+        let (share, table) = worst(&path, &changed);
         assert!((share - 0.96).abs() < 1e-6, "{share} {table}");
-        let (reverse, _) = compare_libraries(&changed, &path, cell).unwrap();
+        let (reverse, _) = worst(&changed, &path);
         assert!((reverse - 2.4 / 2.62).abs() < 1e-6, "{reverse}");
         fs::remove_file(&changed).ok();
         assert!(compare_libraries(&path, Path::new("nokit.lib"), cell).is_err());

@@ -43,7 +43,7 @@ pub fn conditions() -> Conditions {
         iovdd: 3.3,
         temperature: 25.0,
         thresholds: thresholds(),
-        max_step: Some(crate::job::MAX_STEP),
+        time_step: None,
     }
 }
 

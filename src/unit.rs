@@ -47,7 +47,7 @@ fn conditions(kit: &Kit, corner: &Corner, thresholds: Thresholds) -> Result<Cond
         iovdd: supplies.iovdd,
         temperature: supplies.temperature,
         thresholds,
-        max_step: Some(job::MAX_STEP),
+        time_step: None,
     })
 }
 

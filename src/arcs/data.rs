@@ -1,4 +1,4 @@
-use super::{Class, Grid, Part, Step, TableArc, Unit, finish_tables, plan_arc, up_and_down};
+use super::{PAD_ARC_STEP, Class, Grid, Part, Step, TableArc, Unit, finish_tables, plan_arc, up_and_down};
 use crate::conditions::{Conditions, Edge};
 use crate::deck;
 use crate::job::{Figures, Job, Measurement};
@@ -13,6 +13,7 @@ pub const CLASS: Class = Class {
     timing_type: TimingType::Combinational,
     timing_sense: TimingSense::PositiveUnate,
     midpoints: false,
+    max_step: PAD_ARC_STEP,
 };
 
 /// c2p to pad with the driver on: one transient per point carries both edges.
@@ -63,7 +64,7 @@ impl Step for Data {
 /// with the load (pF) on pad. `window` (s) is the time each edge gets to settle.
 pub fn job(label: String, deck_text: &str, conditions: &Conditions, slew: f64, load: f64, window: f64) -> Job {
     let ramp = slew * 1e-9 / conditions.thresholds.slew_span(Edge::Rise);
-    let (step, first, second) = up_and_down(conditions, "vdata", conditions.vdd, ramp, load, window);
+    let (step, first, second) = up_and_down(conditions, CLASS.max_step, "vdata", conditions.vdd, ramp, load, window);
     Job {
         label,
         deck: deck_text.to_string(),

@@ -1,4 +1,4 @@
-use super::{transient, Class, Gate, Grid, Part, Step, TableArc, Unit, finish_tables, kit_table, plan_arc};
+use super::{PAD_ARC_STEP, transient, Class, Gate, Grid, Part, Step, TableArc, Unit, finish_tables, kit_table};
 use crate::conditions::{Conditions, Edge};
 use crate::deck;
 use crate::gates;
@@ -6,7 +6,7 @@ use crate::job::{Figures, Job, Measurement, figure};
 use crate::liberty::{TimingSense, TimingType};
 use crate::measure::DISABLE_PULL_SHARE;
 use crate::pool::Run;
-use anyhow::{Result, anyhow};
+use anyhow::{Result, anyhow, bail};
 use std::fmt::Write as _;
 
 /// three_state "c2p_en'" makes the disable arc negative unate: cell_rise is 0 to Z.
@@ -17,9 +17,16 @@ pub const CLASS: Class = Class {
     timing_type: TimingType::ThreeStateDisable,
     timing_sense: TimingSense::NegativeUnate,
     midpoints: false,
+    max_step: PAD_ARC_STEP,
 };
 
-/// c2p_en to pad, 1 to Z and 0 to Z, ended by the driver's current while the pad is held.
+/// Largest difference (ns) of any disable figure between the heaviest and the lightest load at
+/// one slew. The pad is held, so the load carries no current during the edge.
+pub const LOAD_BOUND_NS: f64 = 1e-4;
+
+/// c2p_en to pad, 1 to Z and 0 to Z, ended by the driver's current while the pad is held. The
+/// pad's voltage does not move, so each slew is simulated at the lightest load only, and the
+/// heaviest load is checked at the fastest and slowest slews.
 #[derive(Default)]
 pub struct Disable {
     grid: Option<Grid>,
@@ -55,14 +62,63 @@ impl TableArc for Disable {
     }
 }
 
+impl Disable {
+    /// (slew, lightest load, heaviest load) of the two load checks.
+    fn load_checks(&self) -> Result<[(f64, f64, f64); 2]> {
+        let grid = self.grid()?;
+        let (lightest, heaviest) = (grid.index_2[0], grid.index_2[grid.index_2.len() - 1]);
+        Ok([(grid.index_1[0], lightest, heaviest), (grid.index_1[grid.index_1.len() - 1], lightest, heaviest)])
+    }
+}
+
 impl Step for Disable {
     fn plan(&mut self, unit: &Unit) -> Result<Vec<Job>> {
-        plan_arc(self, unit)
+        self.prepare(unit)?;
+        let grid = self.grid()?;
+        let mut jobs = Vec::new();
+        for slew in &grid.index_1 {
+            jobs.extend(self.point_jobs(unit, format!("disable-{slew}ns-{}pF", grid.index_2[0]), *slew, grid.index_2[0])?);
+        }
+        for (slew, load) in &grid.unseen {
+            jobs.extend(self.point_jobs(unit, format!("disable-unseen-{slew:.4}ns-{load:.4}pF"), *slew, *load)?);
+        }
+        for (slew, _, heaviest) in self.load_checks()? {
+            jobs.extend(self.point_jobs(unit, format!("disable-{slew}ns-{heaviest}pF"), slew, heaviest)?);
+        }
+        Ok(jobs)
     }
 
     fn finish(&mut self, unit: &Unit, figures: &[Figures], run: &mut Run) -> Result<Part> {
         let grid = self.grid()?;
-        let (mut part, tables) = finish_tables(&CLASS, grid, figures, 1, &["cell_rise", "cell_fall"])?;
+        let (slews, unseen) = (grid.index_1.len(), grid.unseen.len());
+        if figures.len() != slews + unseen + 2 {
+            bail!("disable arc has {} figures for {} jobs", figures.len(), slews + unseen + 2);
+        }
+        // every load of a slew takes the lightest load's figures
+        let mut full = Vec::new();
+        for row in &figures[..slews] {
+            full.extend(std::iter::repeat_n(row.clone(), grid.index_2.len()));
+        }
+        full.extend(figures[slews..slews + unseen].iter().cloned());
+        let (mut part, tables) = finish_tables(&CLASS, grid, &full, 1, &["cell_rise", "cell_fall"])?;
+
+        // LOAD CHECK
+        writeln!(part.section, "\nHeaviest against lightest load (bound {} ps):", LOAD_BOUND_NS * 1e3)?;
+        let mut load_passed = true;
+        let mut load_lines = Vec::new();
+        for ((slew, lightest, heaviest), heavy) in self.load_checks()?.into_iter().zip(&figures[slews + unseen..]) {
+            let row = grid.index_1.iter().position(|value| *value == slew).ok_or_else(|| anyhow!("slew {slew} is not on the grid"))?;
+            let (passed, worst) = load_flat(&figures[row], heavy)?;
+            load_passed &= passed;
+            let line = format!("{slew} ns: {heaviest} pF against {lightest} pF differ by at most {:.4} ps", worst * 1e3);
+            writeln!(part.section, "{line}")?;
+            load_lines.push(line);
+        }
+        if !load_passed && !part.arcs.is_empty() {
+            part.arcs.clear();
+            part.left_out.push(format!("{} arc", CLASS.name));
+        }
+        part.gates.push(Gate { name: "disable_load".into(), passed: load_passed, line: format!("disable against load: {}", load_lines.join("; ")) });
         let drive = self.pull / DISABLE_PULL_SHARE * 1e3;
         writeln!(part.section, "pull current {:.2} mA ({}% of drive_current {drive} mA)", self.pull * 1e3, 100.0 * DISABLE_PULL_SHARE)?;
 
@@ -109,6 +165,16 @@ impl Step for Disable {
     }
 }
 
+/// Whether every figure of a heavy-load point lies within LOAD_BOUND_NS of the light-load point,
+/// with the largest difference in ns.
+pub fn load_flat(light: &Figures, heavy: &Figures) -> Result<(bool, f64)> {
+    let mut worst: f64 = 0.0;
+    for name in super::TABLES {
+        worst = worst.max((figure(heavy, name)? - figure(light, name)?).abs() * 1e9);
+    }
+    Ok((worst <= LOAD_BOUND_NS, worst))
+}
+
 /// The disable deck senses the pin's current through vsense, so the cell's pad port is padpin.
 pub fn deck(unit: &Unit) -> Result<String> {
     let sensed: Vec<String> = unit.ports.iter().map(|port| if port == "pad" { "padpin".to_string() } else { port.clone() }).collect();
@@ -123,7 +189,7 @@ pub fn job(label: String, deck_text: &str, conditions: &Conditions, slew: f64, l
     let first = 1e-9;
     let stop = first + window;
     let enable = deck::pwl(&[(0.0, vdd), (first, vdd), (first + ramp, 0.0), (stop, 0.0)]);
-    let analysis = transient(conditions, stop);
+    let analysis = transient(conditions, CLASS.max_step, stop);
     let step = |data: f64, sink: f64| {
         (
             vec![
@@ -141,5 +207,36 @@ pub fn job(label: String, deck_text: &str, conditions: &Conditions, slew: f64, l
         steps: vec![step(vdd, pull), step(0.0, -pull)],
         vectors: vec!["time".into(), "c2p_en".into(), "vsense#branch".into()],
         measurement: Measurement::Disable { first, window },
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn point(delay: f64) -> Figures {
+        vec![
+            ("cell_rise".into(), delay),
+            ("rise_transition".into(), 0.3e-9),
+            ("cell_fall".into(), 2.0 * delay),
+            ("fall_transition".into(), 0.7e-9),
+        ]
+    }
+
+    #[test]
+    fn load_check_just_inside_and_past_its_bound() {
+        // the bound is 0.1 ps; cell_fall moves twice as much as cell_rise
+        let (passed, worst) = load_flat(&point(1e-9), &point(1e-9 + 0.049e-12)).unwrap();
+        assert!(passed && (worst - 0.098e-3).abs() < 1e-9);
+        assert!(!load_flat(&point(1e-9), &point(1e-9 + 0.051e-12)).unwrap().0);
+        // the heavier load faster instead of slower
+        assert!(!load_flat(&point(1e-9 + 0.051e-12), &point(1e-9)).unwrap().0);
+    }
+
+    #[test]
+    fn load_check_without_a_figure_fails() {
+        let mut heavy = point(1e-9);
+        heavy.pop();
+        assert!(load_flat(&point(1e-9), &heavy).is_err());
     }
 }

@@ -1,4 +1,4 @@
-use super::{transient, Class, Grid, Part, Step, TableArc, Unit, finish_tables, plan_arc};
+use super::{PAD_ARC_STEP, transient, Class, Grid, Part, Step, TableArc, Unit, finish_tables, plan_arc};
 use crate::conditions::{Conditions, Edge};
 use crate::deck;
 use crate::job::{Figures, Job, Measurement};
@@ -14,6 +14,7 @@ pub const CLASS: Class = Class {
     timing_type: TimingType::ThreeStateEnable,
     timing_sense: TimingSense::PositiveUnate,
     midpoints: false,
+    max_step: PAD_ARC_STEP,
 };
 
 /// c2p_en to pad, Z to 1 and Z to 0. Each edge needs its own deck, because the pad starts at
@@ -92,7 +93,7 @@ pub fn job(label: String, deck_text: &str, conditions: &Conditions, edge: Edge, 
     Job {
         label: format!("{label}-{}", edge.name()),
         deck: deck_text.to_string(),
-        steps: vec![(alters, transient(conditions, stop))],
+        steps: vec![(alters, transient(conditions, CLASS.max_step, stop))],
         vectors: vec!["time".into(), "c2p_en".into(), "pad".into()],
         measurement: Measurement::Enable { edge, first, window },
     }

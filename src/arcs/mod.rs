@@ -6,7 +6,7 @@ pub mod logic;
 pub mod pad_to_core;
 
 use crate::audit;
-use crate::conditions::Conditions;
+use crate::conditions::{Conditions, TimeStep};
 use crate::deck;
 use crate::job::{Figures, Job, figure};
 use crate::kit::PadKind;
@@ -89,7 +89,14 @@ pub struct Class {
     pub timing_sense: TimingSense,
     /// whether the grid adds the midpoint of every index_1 interval to the kit's
     pub midpoints: bool,
+    /// largest time step of the class's transients (s), from the time-step study
+    pub max_step: f64,
 }
+
+/// Largest time step of the pad arcs (data, enable, disable), and of pad to p2c, whose p2c edges
+/// are tens of picoseconds. doc/method.md gives the study behind both.
+pub const PAD_ARC_STEP: f64 = 20e-12;
+pub const PAD_TO_CORE_STEP: f64 = 5e-12;
 
 /// The grid of one arc: the kit's, or the kit's with the midpoint of every index_1 interval
 /// added, with the kit's tables and the unseen points drawn on the grid.
@@ -171,7 +178,7 @@ pub fn kit_table<'a>(arc: &'a Arc, name: &str) -> Result<&'a Table> {
 
 /// One transient that ramps `source` from 0 to `rail` at 1 ns and back after `window`, with the
 /// load capacitor set to `load` pF. Returns the alters and the analysis, and the times of both edges.
-pub fn up_and_down(conditions: &Conditions, source: &str, rail: f64, ramp: f64, load: f64, window: f64) -> ((Vec<String>, String), f64, f64) {
+pub fn up_and_down(conditions: &Conditions, class_step: f64, source: &str, rail: f64, ramp: f64, load: f64, window: f64) -> ((Vec<String>, String), f64, f64) {
     let first = 1e-9;
     let second = first + window;
     let stop = second + window;
@@ -180,12 +187,16 @@ pub fn up_and_down(conditions: &Conditions, source: &str, rail: f64, ramp: f64, 
         format!("alter @{source}[pwl] = {points}"),
         format!("alter @cload[capacitance] = {}", deck::number(load * 1e-12)),
     ];
-    ((alters, transient(conditions, stop)), first, second)
+    ((alters, transient(conditions, class_step, stop)), first, second)
 }
 
-/// The analysis line of a transient to `stop` (s) with the largest step of the conditions.
-pub fn transient(conditions: &Conditions, stop: f64) -> String {
-    let step = conditions.max_step.unwrap_or(stop / 50.0);
+/// The analysis line of a transient to `stop` (s), with the largest step of the arc class unless
+/// the conditions set one for every arc.
+pub fn transient(conditions: &Conditions, class_step: f64, stop: f64) -> String {
+    let step = match conditions.time_step.unwrap_or(TimeStep::Largest(class_step)) {
+        TimeStep::Largest(step) => step,
+        TimeStep::Ngspice => stop / 50.0,
+    };
     format!("tran {} {}", deck::number(step), deck::number(stop))
 }
 
@@ -354,6 +365,7 @@ mod tests {
         timing_type: TimingType::Combinational,
         timing_sense: TimingSense::PositiveUnate,
         midpoints: false,
+        max_step: PAD_ARC_STEP,
     };
 
     // a 2 by 2 grid whose four corners all differ, with one unseen point in its only interval

@@ -1,4 +1,4 @@
-use super::{transient, Class, Gate, Grid, Part, Step, TableArc, Unit, finish_tables, plan_arc, up_and_down};
+use super::{PAD_TO_CORE_STEP, transient, Class, Gate, Grid, Part, Step, TableArc, Unit, finish_tables, plan_arc, up_and_down};
 use crate::conditions::{Conditions, Edge};
 use crate::deck;
 use crate::gates;
@@ -30,6 +30,7 @@ impl PadToCore {
             timing_type: TimingType::Combinational,
             timing_sense: sense,
             midpoints: true,
+            max_step: PAD_TO_CORE_STEP,
         };
         Ok(PadToCore { class, grid: None, deck: String::new() })
     }
@@ -153,7 +154,7 @@ fn check_job(unit: &Unit, edge: Edge, positive: bool, slew: f64, load: f64, wind
         deck: deck_text,
         steps: vec![(
             vec![format!("alter @vpad[pwl] = {source}"), format!("alter @cload[capacitance] = {}", deck::number(load * 1e-12))],
-            transient(conditions, stop),
+            transient(conditions, PAD_TO_CORE_STEP, stop),
         )],
         vectors: vec!["check_delay".into(), "check_transition".into()],
         measurement: Measurement::Meas { commands },
@@ -164,7 +165,7 @@ fn check_job(unit: &Unit, edge: Edge, positive: bool, slew: f64, load: f64, wind
 /// (ns, between the slew thresholds of the iovdd swing), with the load (pF) on p2c.
 pub fn job(label: String, deck_text: &str, conditions: &Conditions, positive: bool, slew: f64, load: f64, window: f64) -> Job {
     let ramp = slew * 1e-9 / conditions.thresholds.slew_span(Edge::Rise);
-    let (step, first, second) = up_and_down(conditions, "vpad", conditions.iovdd, ramp, load, window);
+    let (step, first, second) = up_and_down(conditions, PAD_TO_CORE_STEP, "vpad", conditions.iovdd, ramp, load, window);
     Job {
         label,
         deck: deck_text.to_string(),

@@ -52,7 +52,7 @@ Two hazards of the shared library are handled in src/session.rs:
 
 ## Data path
 
-c2p ramps linearly with c2p_en held high and the load capacitor on pad. The ramp spans the full vdd swing in slew/0.8, because index_1 is the 10% to 90% input transition. One transient carries both edges, rising first and falling after a settling window. The window is the ramp plus three times the slowest delay plus transition that the kit's table expects at that point, plus 1 ns. Before each edge the pad must sit within 1% of its rail, so a window that is too short fails the job and never gives a wrong value. The time step is at most 10 ps.
+c2p ramps linearly with c2p_en held high and the load capacitor on pad. The ramp spans the full vdd swing in slew/0.8, because index_1 is the 10% to 90% input transition. One transient carries both edges, rising first and falling after a settling window. The window is the ramp plus three times the slowest delay plus transition that the kit's table expects at that point, plus 1 ns. Before each edge the pad must sit within 1% of its rail, so a window that is too short fails the job and never gives a wrong value. The time step is at most 20 ps (see Time step).
 
 | figure | start | end |
 |---|---|---|
@@ -84,13 +84,13 @@ The end point of a disable edge is the driver's current, not the pad voltage. Be
 
 The disable arc is negative_unate, so cell_rise is 0 to Z. The transition tables hold the fall time of the driver's current, which a timing tool uses only as the slew of an output going to Z. They are never a copy of the delay. Each edge is its own transient, because each needs its own DC state. A job fails if the driver still carries more than 10% of its held current at the end of the window.
 
-The disable delay does not move with load, because the pad voltage is held and the end point is the driver's own current. In run 1806da74b613 the 1 to Z delay is the same to within 1 fs at every load from 1 to 10 pF and rises with input slew from 1.557 ns (0.02 ns) to 1.895 ns (2.5 ns). The 0 to Z delay rises from 1.057 ns to 1.307 ns. The current fall times are 0.732 ns (1 to Z) and 0.294 ns (0 to Z) at every point.
+The disable delay does not move with load, because the pad voltage is held and the end point is the driver's own current. In run 1806da74b613, which simulated every grid point, the 1 to Z delay was the same to within 1 fs at every load from 1 to 10 pF and rose with input slew from 1.557 ns (0.02 ns) to 1.895 ns (2.5 ns). The 0 to Z delay rose from 1.057 ns to 1.307 ns, and the current fall times were 0.732 ns (1 to Z) and 0.294 ns (0 to Z) at every point. Each slew is therefore simulated at the lightest load only, and every load of the table takes its figures. Each unit checks this at the heaviest load for the fastest and the slowest slew, where every figure must lie within 0.1 ps of the lightest load's. In runs dc8b72a297f2 and 43211d80a563 they differ by at most 0.0017 ps. The unseen points, at loads of their own, are simulated as before.
 
 The sign-off does not re-simulate disable arcs, so a second simulation checks them at one point per edge, the grid point where the two edges differ most. It halves the pull current. With the pad held, the output devices work in their linear region, where the share of the held current set by the gate voltage does not depend on the drain voltage, so both routes reach 10% of their own held current at nearly the same time. Each edge must agree within the smaller of 25% of its own delay and half the gap between the two edges, so that a table off by a factor of 2 or an exchanged edge fails.
 
 ## Pad to core
 
-The bidirectional pads (InOut) add the arc from pad to p2c. The driver is off (c2p_en and c2p low), an ideal source ramps the pad between the iovss and iovdd rails, and the load capacitor sits on p2c. The ramp spans the iovdd swing in slew/0.8. One transient carries both edges, as for the data path, with the same window rule and the same check that p2c sits within 1% of its rail before and after each edge.
+The bidirectional pads (InOut) add the arc from pad to p2c. The driver is off (c2p_en and c2p low), an ideal source ramps the pad between the iovss and iovdd rails, and the load capacitor sits on p2c. The ramp spans the iovdd swing in slew/0.8. One transient carries both edges, as for the data path, with the same window rule and the same check that p2c sits within 1% of its rail before and after each edge. The largest time step is 5 ps, for the short p2c edges (see Time step).
 
 | figure | start | end |
 |---|---|---|
@@ -105,6 +105,23 @@ With c2p_en high, p2c follows c2p through the pad. We write no direct c2p to p2c
 
 The kit's grid for this arc (seven pad slews from 0.12 to 3.5 ns by six p2c loads from 0.024 to 0.24 pF) is too coarse in slew for the rising delay. On the kit's grid alone the unseen point at 0.806 ns and 0.116 pF missed by 2.97 ps (run 37a9225e7d62, the bound being 2 ps). We therefore add the midpoint of every slew interval, which gives 13 slews by 6 loads. The kit comparison uses only the kit's own points of that grid.
 
+## Time step
+
+The charge runs of the pin capacitance take a largest step of 10 ps, because their 100 ps ramps need ten steps each. Each arc class has its own largest step, chosen by `ecpadwear step-study`. The study runs the two corner points of each arc class (fastest slew with the lightest load, slowest slew with the heaviest) at 5, 10, 20, 50 and 100 ps and at ngspice's own step (a fiftieth of the run), and compares every delay and transition with a 2.5 ps reference. A step is fit for a class when no figure moves by more than a tenth of the unseen-point budget (5% or 2 ps, whichever is larger). A reference of 2 ps is not usable: ngspice stops with "timestep too small" at 23.98 ns, in the falling edge of the TriOut16mA data point at 2.5 ns and 10 pF.
+
+The table gives the largest share of the budget that each step uses, from runs 74277a1523b1 (TriOut16mA) and 4da8d0c231d9 (InOut16mA) of the study. Where the pads differ, the larger share is given.
+
+| arc class | 5 ps | 10 ps | 20 ps | 50 ps | 100 ps | ngspice's own | chosen |
+|---|---|---|---|---|---|---|---|
+| data | 0.003 | 0.009 | 0.027 | 0.180 | 0.173 | 0.322 | 20 ps |
+| enable | 0.003 | 0.017 | 0.073 | 0.327 | 0.370 | 0.381 | 20 ps |
+| disable | 0.005 | 0.027 | 0.085 | 0.776 | 0.883 | 0.724 | 20 ps |
+| pad to p2c (InOut16mA) | 0.084 | 0.152 | 0.347 | 0.933 | 0.691 | 0.990 | 5 ps |
+
+The worst case of the pad arcs is the disable arc's 0 to Z current fall time (293 ps), which moves by 1.25 ps at 20 ps and by 11.4 ps at 50 ps. The pad to p2c arc needs 5 ps because its fastest p2c edges are short (57 ps rising and 123 ps falling at 0.12 ns and 0.024 pF). At 10 ps the rising one moves by 0.43 ps, 0.15 of the 2 ps budget.
+
+## Pin capacitance
+
 The capacitance of c2p, c2p_en and pad is the charge drawn from the pin's source over a full-swing ramp of 100 ps, divided by the swing, integrated over a 10 ns window for each edge (rise and fall separately). c2p is measured with c2p_en high, c2p_en with c2p low, and pad with the driver off (c2p_en and c2p low) over the iovdd swing.
 
 The second method is the small-signal capacitance from an AC analysis at 100 kHz, at DC levels across the swing in 10 mV steps, integrated by the trapezoid rule. At that frequency every internal node follows the pin, so the integral is the quasi-static charge over swing. The 10 mV step resolves the narrow high-gain region where the first gate switches.
@@ -115,11 +132,11 @@ The second method is the small-signal capacitance from an AC analysis at 100 kHz
 | three-state pad, driver off | pad | 10 fF | below |
 | bidirectional pad, driver off | pad | 10 fF | below |
 
-For the core inputs the two methods differ by the charge that is not quasi-static: the first gates switch within the 100 ps ramp rather than at the DC level, and the window includes their gate leakage. In run 1806da74b613 they differ by 0.44 fF (c2p) and 0.61 fF (c2p_en). The bound must still catch a measurement on the wrong pin or edge. c2p and c2p_en differ by about 6 fF, and their rise and fall values by up to 0.9 fF, so 2 fF lies between what the methods disagree by and what a wrong set-up moves.
+For the core inputs the two methods differ by the charge that is not quasi-static: the first gates switch within the 100 ps ramp rather than at the DC level, and the window includes their gate leakage. In run dc8b72a297f2 they differ by 0.44 fF (c2p) and 0.61 fF (c2p_en). The bound must still catch a measurement on the wrong pin or edge. c2p and c2p_en differ by about 6 fF, and their rise and fall values by up to 0.9 fF, so 2 fF lies between what the methods disagree by and what a wrong set-up moves.
 
-The pad's capacitance with the driver off is junction and overlap capacitance of the clamps and protection diodes, which both methods see alike. In run 1806da74b613 they differ by 0.01 fF on 160.0 fF. The charge method also integrates the pad's leakage over its 10 ns window, and that leakage rises steeply with temperature, which we have not yet measured at the slow corner's 125 C. 10 fF (6% of the pad's capacitance) leaves room for it, while a measurement with the driver enabled, where the driver carries milliamps into the pad source, moves the charge by far more.
+The pad's capacitance with the driver off is junction and overlap capacitance of the clamps and protection diodes, which both methods see alike. In run dc8b72a297f2 they differ by 0.01 fF on 160.0 fF. The charge method also integrates the pad's leakage over its 10 ns window, and that leakage rises steeply with temperature, which we have not yet measured at the slow corner's 125 C. 10 fF (6% of the pad's capacitance) leaves room for it, while a measurement with the driver enabled, where the driver carries milliamps into the pad source, moves the charge by far more.
 
-The bidirectional pad's capacitance is taken the same way, with the driver off and p2c unloaded. Besides the clamps and ESD diodes of the three-state pad, the pad now sees the p2c input path: the secondary protection's 2 um rppd resistor with its substrate capacitance, the antenna diodes behind it, and the gate of the high-voltage input inverter. Both methods see all of these alike, the resistor too, because the charge is integrated over 10 ns and the AC point is at 100 kHz, both long against the resistor's time constant. Where they differ is the input inverter: the charge method takes its Miller charge as the inverter actually switches during the 100 ps ramp, and the AC method takes it at each DC level. In run 58b0abd73947 the two differ by 0.07 fF on 178.1 fF. The input path adds 18.2 fF against the three-state pad with the same driver (run 1806da74b613). We keep 10 fF for this class too. It leaves room for the leakage of the clamps and the input path at 125 C, which is not yet measured, while a driver enabled during the charge run moved the three-state pad's value by 46071 fF in its fault run.
+The bidirectional pad's capacitance is taken the same way, with the driver off and p2c unloaded. Besides the clamps and ESD diodes of the three-state pad, the pad now sees the p2c input path: the secondary protection's 2 um rppd resistor with its substrate capacitance, the antenna diodes behind it, and the gate of the high-voltage input inverter. Both methods see all of these alike, the resistor too, because the charge is integrated over 10 ns and the AC point is at 100 kHz, both long against the resistor's time constant. Where they differ is the input inverter: the charge method takes its Miller charge as the inverter actually switches during the 100 ps ramp, and the AC method takes it at each DC level. In run 43211d80a563 the two differ by 0.07 fF on 178.1 fF. The input path adds 18.2 fF against the three-state pad with the same driver (run dc8b72a297f2). We keep 10 fF for this class too. It leaves room for the leakage of the clamps and the input path at 125 C, which is not yet measured, while a driver enabled during the charge run moved the three-state pad's value by 46071 fF in its fault run.
 
 ## Logic and three-state
 
@@ -144,6 +161,7 @@ Each limit is the end of the grid that we characterised, so that no table is rea
 | unseen points: bilinear interpolation of every table against a direct run at off-grid points (seed 20261219, four points per arc, the last in the last interval of both axes) | 5% or 2 ps, whichever is larger | specification |
 | disable cross-check: the table against the half-pull run, one point per edge | the smaller of 25% of the delay and half the gap between the edges | above |
 | pad to p2c cross-check: the table against single-edge runs measured by ngspice `meas`, one point per edge | delays as the disable cross-check, transitions 5% or 2 ps | above |
+| disable against load: the heaviest load against the lightest at the fastest and slowest slews, every figure | 0.1 ps | above |
 | pin capacitance: charge over swing against the AC integral | 2 fF (core inputs), 10 fF (three-state and bidirectional pad, driver off) | above |
 | logic: function and three-state condition, and p2c against the pad | within 10% of a rail | sign-off's rule for outputs |
 
@@ -155,38 +173,51 @@ Each job's measured figures are cached under build/cache. The key is the SHA-256
 
 ## Results at typ_1p2V_3p3V_25C
 
-The figures below come from run 1806da74b613 (sg13g2_IOPadTriOut16mA) and run 58b0abd73947 (sg13g2_IOPadInOut16mA), both with the antenna-diode substitute. A clean clone in CI, on two cores from an empty cache, made the same two runs, and its times are the ones given.
+The figures below come from run dc8b72a297f2 (sg13g2_IOPadTriOut16mA) and run 43211d80a563 (sg13g2_IOPadInOut16mA), both with the antenna-diode substitute and the time steps of the study.
 
 | figure | TriOut16mA | InOut16mA |
 |---|---|---|
-| jobs, analyses | 192, 812 | 276, 896 |
-| ngspice time, wall on two workers | 681.7 s, 357.7 s | 951.5 s, 481.4 s |
-| kit median over all delay and transition entries | 8.0% of 420 | 6.4% of 588 |
-| data cell_rise, cell_fall median against the kit | 9.2%, 10.6% (ours faster at every point) | 8.2%, 9.6% |
-| data rise_transition, fall_transition median | 5.5%, 5.0% | 5.4%, 5.4% |
+| jobs, analyses | 159, 746 | 243, 830 |
+| kit median over all delay and transition entries | 8.0% of 420 | 6.5% of 588 |
+| data cell_rise, cell_fall median against the kit | 9.2%, 10.7% (ours faster at every point) | 8.2%, 9.6% |
+| data rise_transition, fall_transition median | 5.5%, 4.9% | 5.4%, 5.3% |
 | enable cell_rise (Z to 1), cell_fall (Z to 0) median | 10.3%, 13.9% | 9.3%, 12.8% |
-| enable rise_transition, fall_transition median | 3.4%, 5.2% | 3.4%, 5.8% |
+| enable rise_transition, fall_transition median | 3.4%, 5.2% | 3.4%, 5.7% |
 | disable cell_rise (0 to Z), cell_fall (1 to Z) median | 7.1% (ours faster), 13.9% (ours slower, worst +14.5%) | 5.6%, 15.0% (worst +16.2%) |
-| pad to p2c cell_rise, cell_fall median | | 67.6% (finding below), 1.5% |
-| pad to p2c rise_transition, fall_transition median | | 4.4%, 6.0% |
-| worst unseen point of any table | 0.29% (data fall_transition) | 0.28% (data fall_transition); pad to p2c cell_rise -0.64 ps |
-| disable cross-check at 2.5 ns | 1 to Z 1894.9 ps and 2003.5 ps at half the pull, 0 to Z 1306.5 ps and 1339.1 ps, bound 294.2 ps | the same figures |
-| pad to p2c cross-check at 3.5 ns, 0.096 pF | | cell_rise -722.2 ps, cell_fall 2295.2 ps, by the table and by ngspice meas alike to 0.1 ps |
+| pad to p2c cell_rise, cell_fall median | | 67.7% (finding below), 1.5% |
+| pad to p2c rise_transition, fall_transition median | | 4.5%, 6.2% |
+| worst unseen point of any table | 0.28% (enable cell_rise) | 0.28% (enable cell_rise); pad to p2c cell_rise -0.65 ps |
+| disable cross-check at 2.5 ns, 1 pF | 1 to Z 1894.9 ps and 2003.6 ps at half the pull, 0 to Z 1306.5 ps and 1339.8 ps, bound 294.2 ps | the same figures |
+| pad to p2c cross-check at 3.5 ns, 0.096 pF | | cell_rise -722.3 ps, cell_fall 2295.2 ps, by the table and by ngspice meas alike to 0.1 ps |
 | c2p capacitance, rise/fall/AC | 33.39/33.14/33.57 fF (kit 27.51/27.36 fF) | the same (kit 27.68/27.48 fF) |
 | c2p_en capacitance, rise/fall/AC | 26.61/27.52/27.21 fF | the same |
 | pad capacitance with the driver off, rise/fall/AC | 159.97/159.95/159.96 fF (kit 242.99/239.13 fF, +50.7%) | 178.19/178.11/178.12 fF (kit 264.23/266.01 fF, +48.8%) |
 
-The disable cross-check lands on another load in each run (10 pF and 3 pF), because the disable delays do not move with load and the widest gap is a tie broken by the last digits.
-
 The pad to p2c rising delay runs from +74 ps (0.12 ns, 0.024 pF) to -789 ps (3.5 ns, 0.024 pF). The falling delay grows with slew from 0.43 ns to 2.39 ns, as the kit's does.
+
+Against the tables of runs 1806da74b613 and 58b0abd73947, made with every arc at 10 ps and every disable load simulated, `ecpadwear compare` finds the data, enable and disable tables of both pads within a tenth of the unseen-point budget (largest 0.098, the disable 0 to Z current fall time). The pad to p2c rise_transition differs by 0.361 of the budget. That table moved because the earlier run took 10 ps, which the study shows to be outside the bound for this arc.
+
+## Unit cost
+
+The unit of TriOut16mA was run from an empty cache on two pinned cores, by the code before the time steps of the study and the one-load disable plan, and by the code after them, one after the other in one timing run. Each ran in a build folder of its own, so its run ids (e288527c42c7 and 42fff202376d) differ from those of the project's build folder (1806da74b613 and dc8b72a297f2).
+
+| figure | before | after |
+|---|---|---|
+| jobs | 192 | 159 |
+| analyses | 812 | 746 |
+| ngspice seconds | 693.3 | 422.2 |
+| wall seconds, two workers | 369.3 | 232.0 |
+| whole-process CPU seconds | 692.4 | 412.2 |
+
+The unit is 1.64 times cheaper in ngspice seconds. A full release on two cores within 12 hours needs close to three times, so this is not enough yet. Most analyses are the 573 AC points of the capacitance check, which cost little. The disable arc now takes 13 jobs instead of 46. InOut16mA gains less, because its pad to p2c arc needs 5 ps instead of 10 ps.
 
 ## Findings on the kit Liberty
 
-These come from runs 1806da74b613 and 58b0abd73947, against the kit's sg13g2_io_typ_1p2V_3p3V_25C Liberty.
+These come from runs dc8b72a297f2 and 43211d80a563, against the kit's sg13g2_io_typ_1p2V_3p3V_25C Liberty.
 
 - The pad capacitance is 50.7% above ours on sg13g2_IOPadTriOut16mA and 48.8% above ours on sg13g2_IOPadInOut16mA, both with the driver off and beyond what the 25% gate would allow. Whether the kit took it with the driver enabled is not tested yet.
 - The kit's three_state_disable rise_transition and fall_transition tables repeat its cell_rise and cell_fall tables entry for entry, on both pads.
-- The kit's pad to p2c cell_rise of sg13g2_IOPadInOut16mA does not move with the pad's slew (0.0832 ns at every slew for the lightest load), while ours falls from +74 ps to -789 ps over the grid. Its median error is 67.6% and its cell_fall agrees within 1.5%. A timing run with the kit's table overstates the pad to p2c delay of a slow pad edge by up to 0.87 ns.
+- The kit's pad to p2c cell_rise of sg13g2_IOPadInOut16mA does not move with the pad's slew (0.0832 ns at every slew for the lightest load), while ours falls from +74 ps to -789 ps over the grid. Its median error is 67.7% and its cell_fall agrees within 1.5%. A timing run with the kit's table overstates the pad to p2c delay of a slow pad edge by up to 0.87 ns.
 - The kit's p2c max_capacitance, 0.815 pF, lies beyond its own grid, whose largest load is 0.24 pF. We write 0.24 pF.
 - The kit gives the inout pad no max_transition. We write 3.5 ns, the slowest pad slew of its pad to p2c grid.
 - The kit's enable and disable delays lie within the gate on both pads.
