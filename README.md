@@ -52,4 +52,4 @@ The kit's Liberty files are read with our own small group and attribute reader i
 | signoff/ | sign-off configuration, the locked limits files and the pending list |
 | tests/ | tests; own inputs in tests/cases/, fault patches for the sign-off in tests/faults/ |
 | doc/ | method notes and the design review table |
-| lib/ | small Liberty samples, each naming its generator and run |
+| lib/ | the Liberty of each pad at typ_1p2V_3p3V_25C, each naming its generator and run; the sign-off compares the CI sample (the two 16 mA pads) with a fresh build |

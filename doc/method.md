@@ -197,6 +197,21 @@ The pad to p2c rising delay runs from +74 ps (0.12 ns, 0.024 pF) to -789 ps (3.5
 
 Against the tables of runs 1806da74b613 and 58b0abd73947, made with every arc at 10 ps and every disable load simulated, `ecpadwear compare` finds the data, enable and disable tables of both pads within a tenth of the unseen-point budget (largest 0.098, the disable 0 to Z current fall time). The pad to p2c rise_transition differs by 0.361 of the budget. That table moved because the earlier run took 10 ps, which the study shows to be outside the bound for this arc.
 
+## All six pads at typ_1p2V_3p3V_25C
+
+Every output-enabled and bidirectional pad of the kit was run as a unit at typ_1p2V_3p3V_25C with the same method and gates, and every gate of ours passed. The sign-off runs on the CI sample (TriOut16mA and InOut16mA) only. lib/ holds the Liberty of each unit below.
+
+| cell | run | disable pull | kit median | worst unseen point | pad capacitance, driver off (AC) | kit pad capacitance |
+|---|---|---|---|---|---|---|
+| sg13g2_IOPadTriOut4mA | 252888e5ec5e | 1.00 mA | 5.7% | 0.43% (disable rise_transition) | 110.13 fF | 167.32/159.10 fF, +48.2% |
+| sg13g2_IOPadTriOut16mA | dc8b72a297f2 | 4.00 mA | 8.0% | 0.28% (enable cell_rise) | 159.96 fF | 242.99/239.13 fF, +50.7% |
+| sg13g2_IOPadTriOut30mA | 0fa27c5636a8 | 7.50 mA | 7.9% | 0.47% (enable cell_rise) | 218.09 fF | 330.92/332.42 fF, +52.1% |
+| sg13g2_IOPadInOut4mA | 92c16c42cf78 | 1.00 mA | 5.8% | 0.43% (disable rise_transition) | 128.29 fF | 189.90/187.26 fF, +46.9% |
+| sg13g2_IOPadInOut16mA | 43211d80a563 | 4.00 mA | 6.5% | 0.28% (enable cell_rise) | 178.12 fF | 264.23/266.01 fF, +48.8% |
+| sg13g2_IOPadInOut30mA | 22fb4ccce15d | 7.50 mA | 6.7% | 0.47% (enable cell_rise) | 236.25 fF | 350.65/357.82 fF, +49.9% |
+
+The kit's pad capacitance lies 47% to 52% above ours on every pad. The pad to p2c findings of InOut16mA hold for InOut4mA and InOut30mA too: a cell_rise median error of 67.7% and a p2c max_capacitance beyond the grid (0.812 and 0.810 pF).
+
 ## Unit cost
 
 The unit of TriOut16mA was run from an empty cache on two pinned cores, by the code before the time steps of the study and the one-load disable plan, and by the code after them, one after the other in one timing run. Each ran in a build folder of its own, so its run ids (e288527c42c7 and 42fff202376d) differ from those of the project's build folder (1806da74b613 and dc8b72a297f2).
