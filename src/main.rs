@@ -1,5 +1,5 @@
 use anyhow::Result;
-use clap::{Parser, Subcommand};
+use clap::{Args, Parser, Subcommand};
 use ecpadwear::unit;
 use std::path::PathBuf;
 use std::process::ExitCode;
@@ -11,31 +11,32 @@ struct Cli {
     command: Option<Command>,
 }
 
+/// One cell at one corner, and where and how it runs.
+#[derive(Args)]
+struct UnitArgs {
+    #[arg(long, default_value = "sg13g2_IOPadTriOut16mA")]
+    cell: String,
+    #[arg(long, default_value = "typ_1p2V_3p3V_25C")]
+    corner: String,
+    /// ngspice workers, one thread and one library copy each
+    #[arg(long, default_value_t = 2)]
+    jobs: usize,
+    #[arg(long, default_value = "build")]
+    build: PathBuf,
+}
+
+impl UnitArgs {
+    fn options(self) -> unit::Options {
+        unit::Options { cell: self.cell, corner: self.corner, build: self.build, jobs: self.jobs }
+    }
+}
+
 #[derive(Subcommand)]
 enum Command {
     /// Characterise one cell at one corner, run our own gates and write its Liberty
-    Run {
-        #[arg(long, default_value = "sg13g2_IOPadTriOut16mA")]
-        cell: String,
-        #[arg(long, default_value = "typ_1p2V_3p3V_25C")]
-        corner: String,
-        /// ngspice workers, one thread and one library copy each
-        #[arg(long, default_value_t = 2)]
-        jobs: usize,
-        #[arg(long, default_value = "build")]
-        build: PathBuf,
-    },
-    /// Compare the corner points of every arc at several largest time steps with a 2 ps reference
-    StepStudy {
-        #[arg(long, default_value = "sg13g2_IOPadTriOut16mA")]
-        cell: String,
-        #[arg(long, default_value = "typ_1p2V_3p3V_25C")]
-        corner: String,
-        #[arg(long, default_value_t = 2)]
-        jobs: usize,
-        #[arg(long, default_value = "build")]
-        build: PathBuf,
-    },
+    Run(UnitArgs),
+    /// Compare the corner points of every arc at several largest time steps with a 2.5 ps reference
+    StepStudy(UnitArgs),
     /// Compare the tables of one cell in two Liberty files, as a share of the unseen-point budget
     Compare {
         #[arg(long, default_value = "sg13g2_IOPadTriOut16mA")]
@@ -58,15 +59,15 @@ fn main() -> ExitCode {
 }
 
 fn run(cli: Cli) -> Result<ExitCode> {
-    let command = cli.command.unwrap_or(Command::Run {
+    let command = cli.command.unwrap_or(Command::Run(UnitArgs {
         cell: "sg13g2_IOPadTriOut16mA".into(),
         corner: "typ_1p2V_3p3V_25C".into(),
         jobs: 2,
         build: unit::default_build(),
-    });
+    }));
     match command {
-        Command::Run { cell, corner, jobs, build } => {
-            let outcome = unit::run(&unit::Options { cell, corner, build, jobs })?;
+        Command::Run(args) => {
+            let outcome = unit::run(&args.options())?;
             print!("{}", unit::summary(&outcome));
             if outcome.gates.iter().all(|gate| gate.passed) {
                 Ok(ExitCode::SUCCESS)
@@ -75,8 +76,8 @@ fn run(cli: Cli) -> Result<ExitCode> {
                 Ok(ExitCode::from(1))
             }
         }
-        Command::StepStudy { cell, corner, jobs, build } => {
-            let report = ecpadwear::study::run(&unit::Options { cell, corner, build, jobs })?;
+        Command::StepStudy(args) => {
+            let report = ecpadwear::study::run(&args.options())?;
             eprintln!("study written to {}", report.display());
             Ok(ExitCode::SUCCESS)
         }
