@@ -117,7 +117,7 @@ impl Setting {
 pub fn run(options: &Options) -> Result<Outcome> {
     let setting = Setting::read(options)?;
     let Setting { corner, pad, header, kit_cell, conditions, area, netlist_name, netlist_path, .. } = &setting;
-    let (corner, pad, header, kit_cell, conditions, area) = (corner, pad, header, kit_cell, conditions, *area);
+    let area = *area;
     let cell_name = pad.name.clone();
     let unit = setting.unit(conditions);
     let pool = setting.pool(options)?;

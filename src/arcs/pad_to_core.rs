@@ -119,7 +119,7 @@ impl Step for PadToCore {
     }
 }
 
-/// One pad edge from a DC start, measured by the deck's .meas lines on the header's thresholds.
+/// One pad edge from a DC start, measured by ngspice `meas` commands on the header's thresholds.
 fn check_job(unit: &Unit, edge: Edge, positive: bool, slew: f64, load: f64, window: f64) -> Result<Job> {
     let conditions = unit.conditions;
     let thresholds = &conditions.thresholds;

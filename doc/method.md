@@ -97,7 +97,7 @@ The bidirectional pads (InOut) add the arc from pad to p2c. The driver is off (c
 | cell_rise, cell_fall | pad at 50% of iovdd | p2c at 50% of vdd |
 | rise_transition, fall_transition | p2c at 10% (90%) of vdd | p2c at 90% (10%) of vdd |
 
-The sense comes from the logic run: p2c follows the pad, so the arc is positive_unate. The input buffer runs from vdd and switches well below half of iovdd on a rising pad, so the rising delay falls with the pad's slew and turns negative at slow slews (from 0.6 ns at the lightest load and from 1.8 ns at the heaviest). Both crossings are taken as the first after the edge starts, so the delay keeps its sign.
+The sense comes from the logic run: p2c follows the pad, so the arc is positive_unate. The input buffer runs from vdd and switches well below half of iovdd on a rising pad, so the rising delay falls with the pad's slew and turns negative at slow slews (from 0.6 ns at the lightest load and from 1.8 ns at the heaviest, run 43211d80a563). Both crossings are taken as the first after the edge starts, so the delay keeps its sign.
 
 The sign-off cannot drive the pad, so it does not re-simulate this arc. A second simulation therefore checks each unit's tables at the grid point where the rising and falling delays differ most. It runs each pad edge in its own transient from a DC start and measures it with ngspice's `meas` command instead of our crossing code. Each delay must agree within the smaller of 25% and half the gap between the two delays, as for the disable arc, and each transition within 5% or 2 ps.
 
@@ -136,7 +136,7 @@ For the core inputs the two methods differ by the charge that is not quasi-stati
 
 The pad's capacitance with the driver off is junction and overlap capacitance of the clamps and protection diodes, which both methods see alike. In run dc8b72a297f2 they differ by 0.01 fF on 160.0 fF. The charge method also integrates the pad's leakage over its 10 ns window, and that leakage rises steeply with temperature, which we have not yet measured at the slow corner's 125 C. 10 fF (6% of the pad's capacitance) leaves room for it, while a measurement with the driver enabled, where the driver carries milliamps into the pad source, moves the charge by far more.
 
-The bidirectional pad's capacitance is taken the same way, with the driver off and p2c unloaded. Besides the clamps and ESD diodes of the three-state pad, the pad now sees the p2c input path: the secondary protection's 2 um rppd resistor with its substrate capacitance, the antenna diodes behind it, and the gate of the high-voltage input inverter. Both methods see all of these alike, the resistor too, because the charge is integrated over 10 ns and the AC point is at 100 kHz, both long against the resistor's time constant. Where they differ is the input inverter: the charge method takes its Miller charge as the inverter actually switches during the 100 ps ramp, and the AC method takes it at each DC level. In run 43211d80a563 the two differ by 0.07 fF on 178.1 fF. The input path adds 18.2 fF against the three-state pad with the same driver (run dc8b72a297f2). We keep 10 fF for this class too. It leaves room for the leakage of the clamps and the input path at 125 C, which is not yet measured, while a driver enabled during the charge run moved the three-state pad's value by 46071 fF in its fault run.
+The bidirectional pad's capacitance is taken the same way, with the driver off and p2c unloaded. Besides the clamps and ESD diodes of the three-state pad, the pad now sees the p2c input path: the secondary protection's 2 um rppd resistor with its substrate capacitance, the antenna diodes behind it, and the gate of the high-voltage input inverter. Both methods see all of these alike, the resistor too, because the charge is integrated over 10 ns and the AC point is at 100 kHz, both long against the resistor's time constant. Where they differ is the input inverter: the charge method takes its Miller charge as the inverter actually switches during the 100 ps ramp, and the AC method takes it at each DC level. In run 43211d80a563 the two differ by 0.07 fF on 178.1 fF. The input path adds 18.2 fF against the three-state pad with the same driver (run dc8b72a297f2). We keep 10 fF for this class too. It leaves room for the leakage of the clamps and the input path at 125 C, which is not yet measured, while a driver enabled during the charge run moved the three-state pad's value by 46071 fF in the capacitance_driver_enabled fault of the sign-off on commit 0056fdb.
 
 ## Logic and three-state
 
