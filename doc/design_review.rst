@@ -148,3 +148,31 @@ Plan changes from the bidirectional pad and the time-step study
      - One load per slew, and a gate of every unit that compares the heaviest load with the lightest at the fastest and slowest slews within 0.1 ps.
      - ``arcs::disable::tests``, and the disable_load gate of runs dc8b72a297f2 and 43211d80a563 (at most 0.0017 ps).
 
+
+Plan changes from the audit
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 36
+
+   * - #
+     - case
+     - change
+     - shown by
+   * - 1
+     - The four logic points put the pull against c2p at every point, so a pad that is never driven and a pad that inverts c2p gave the same levels, and the run could not state a three_state or function for the audit to compare.
+     - Eight points, every combination of c2p, c2p_en and pull rail. The run states the three_state (``c2p_en'`` or ``c2p_en``) and the function (``c2p`` or ``c2p'``) it shows, or neither.
+     - ``arcs::logic::tests::three_state_and_function_in_both_polarities`` and ``a_pad_that_only_follows_the_pull_decides_nothing``.
+   * - 2
+     - The lock-in at 1 GHz, the second method for the driver-on capacitance, read 215.19 fF on TriOut16mA where the AC point at 100 kHz read 305.97 fF. An AC sweep of the same state gives 215.19 fF at 1 GHz, so the methods agree and the capacitance itself falls with frequency, cut off by the output transistors' channel resistance.
+     - The lock-in is compared with an AC point at its own frequency. The kit's values are matched with the quasi-static states at 100 kHz.
+     - The second-method gate of the audit at typ (within 0.01 fF on all six pads), and doc/method.md.
+   * - 3
+     - A second worker pool in the same process, opened for the driver states after a unit's pool, reloaded the workers' library copies, and ngspice then knew no PSP model ("Unknown model type psp103va").
+     - One pool per process: ``unit::run_in`` runs a unit in a pool that the caller opened, and the audit opens one for every pad.
+     - The audit of the six pads at typ in one process.
+   * - 4
+     - The driver-state AC jobs share their set-up code with the lock-in, so a wrong enable or data level would move both methods alike.
+     - A gate of each pad checks the pad conductance of every state: above 1 mS with the driver on, below 1 uS with it off.
+     - ``audit::driver_on::tests::driver_states_just_past_their_conductance_limits_fail``.

@@ -8,6 +8,7 @@ use std::path::Path;
 pub const DATA: (&str, &str) = ("decks/data.sp", include_str!("../decks/data.sp"));
 pub const CAPACITANCE: (&str, &str) = ("decks/capacitance.sp", include_str!("../decks/capacitance.sp"));
 pub const CAPACITANCE_AC: (&str, &str) = ("decks/capacitance_ac.sp", include_str!("../decks/capacitance_ac.sp"));
+pub const CAPACITANCE_LOCKIN: (&str, &str) = ("decks/capacitance_lockin.sp", include_str!("../decks/capacitance_lockin.sp"));
 pub const RC: (&str, &str) = ("decks/rc.sp", include_str!("../decks/rc.sp"));
 pub const ENABLE: (&str, &str) = ("decks/enable.sp", include_str!("../decks/enable.sp"));
 pub const DISABLE: (&str, &str) = ("decks/disable.sp", include_str!("../decks/disable.sp"));

@@ -1,5 +1,5 @@
 use crate::conditions::{Conditions, Edge, Thresholds};
-use crate::measure::{charge, delay, disable_edge, settled, transition};
+use crate::measure::{charge, delay, disable_edge, lock_in, settled, transition};
 use crate::session::Plot;
 use anyhow::{Result, anyhow, bail};
 
@@ -29,6 +29,11 @@ pub enum Measurement {
     Charge { swing: f64, first: f64, second: f64, window: f64 },
     /// one AC point per DC level of the pin, integrated over the swing
     SmallSignal { levels: Vec<f64>, frequency: f64 },
+    /// one AC point at one DC level: capacitance and conductance of the pin
+    Admittance { frequency: f64 },
+    /// a sine of `amplitude` on the pin's DC level; capacitance and conductance from the current's
+    /// quadrature and in-phase parts over the whole periods from `start` to `stop`
+    LockIn { frequency: f64, amplitude: f64, start: f64, stop: f64 },
     /// every saved vector at each operating point, in order, named POINT:VECTOR
     Levels { points: Vec<String> },
     /// ngspice's own `meas` commands, run after the analysis; each gives the scalar named after `meas tran`
@@ -215,6 +220,28 @@ pub fn figures(job: &Job, plots: &[Plot], conditions: &Conditions) -> Result<Fig
             }
             let swing = levels[levels.len() - 1] - levels[0];
             Ok(vec![("capacitance".into(), charge / swing)])
+        }
+        Measurement::Admittance { frequency } => {
+            let [plot] = plots else {
+                bail!("an admittance job needs one AC plot, not {}", plots.len());
+            };
+            let (real, imaginary) = plot.complex("vpin#branch")?[0];
+            // the branch current flows into the source, so the pin's admittance is its negative
+            Ok(vec![
+                ("capacitance".into(), -imaginary / (2.0 * std::f64::consts::PI * frequency)),
+                ("conductance".into(), -real),
+            ])
+        }
+        Measurement::LockIn { frequency, amplitude, start, stop } => {
+            let [plot] = plots else {
+                bail!("a lock-in job needs one transient, not {}", plots.len());
+            };
+            let current: Vec<f64> = plot.real("vpin#branch")?.iter().map(|i| -i).collect();
+            let (in_phase, quadrature) = lock_in(plot.real("time")?, &current, *frequency, *start, *stop)?;
+            Ok(vec![
+                ("capacitance".into(), quadrature / (amplitude * 2.0 * std::f64::consts::PI * frequency)),
+                ("conductance".into(), in_phase / amplitude),
+            ])
         }
         Measurement::Levels { points } => {
             if plots.len() != points.len() {

@@ -44,6 +44,18 @@ enum Command {
         first: PathBuf,
         second: PathBuf,
     },
+    /// Audit the kit's output-enabled pads at one corner against our runs and write build/reports/CORNER/audit.md
+    Audit {
+        #[arg(long, default_value = "typ_1p2V_3p3V_25C")]
+        corner: String,
+        /// a pad to characterise (repeatable); every selected pad when none is given
+        #[arg(long = "cell")]
+        cells: Vec<String>,
+        #[arg(long, default_value_t = 2)]
+        jobs: usize,
+        #[arg(long, default_value = "build")]
+        build: PathBuf,
+    },
     /// List the output-enabled pads that the kit netlist holds
     Pads,
 }
@@ -88,6 +100,15 @@ fn run(cli: Cli) -> Result<ExitCode> {
                 println!("{} {cell} {table}: largest difference {share:.3} of the 5% or 2 ps budget (bound {bound})", if *share <= bound { "PASS" } else { "MISS" });
             }
             Ok(if arcs.iter().all(|(share, _)| *share <= bound) { ExitCode::SUCCESS } else { ExitCode::from(1) })
+        }
+        Command::Audit { corner, cells, jobs, build } => {
+            let outcome = ecpadwear::audit::corner::run(&ecpadwear::audit::corner::Options { corner, cells, build, jobs })?;
+            let missed: Vec<_> = outcome.gates.iter().filter(|gate| !gate.passed).collect();
+            for gate in &missed {
+                println!("MISS {}", gate.line);
+            }
+            println!("audit: {} findings, {} of {} gates pass; report {}, short copy {}", outcome.findings, outcome.gates.len() - missed.len(), outcome.gates.len(), outcome.report.display(), outcome.short.display());
+            Ok(if missed.is_empty() { ExitCode::SUCCESS } else { ExitCode::from(1) })
         }
         Command::Pads => {
             let kit = ecpadwear::kit::Kit::locate()?;

@@ -144,8 +144,69 @@ pub const DISABLE_UPPER: f64 = 0.9;
 /// Pull current of a disable edge, as a share of the pad's rated drive (its drive_current).
 pub const DISABLE_PULL_SHARE: f64 = 0.25;
 
+/// In-phase and quadrature parts of a waveform against a sine of `frequency` that starts at time 0,
+/// (2/T) times the integrals of the waveform times sin(wt) and times cos(wt) from `start` to `stop`.
+/// The window must hold a whole number of periods, so that a steady offset drops out.
+pub fn lock_in(time: &[f64], values: &[f64], frequency: f64, start: f64, stop: f64) -> Result<(f64, f64)> {
+    check_waveform(time, values)?;
+    if !(frequency > 0.0) || !(start < stop) || start < time[0] || stop > time[time.len() - 1] {
+        bail!("lock-in window {start:.4e} to {stop:.4e} s at {frequency:.4e} Hz is not inside the waveform");
+    }
+    let periods = (stop - start) * frequency;
+    if periods < 1.0 - 1e-9 || (periods - periods.round()).abs() > 1e-6 {
+        bail!("lock-in window holds {periods:.6} periods, not a whole number");
+    }
+    let omega = 2.0 * std::f64::consts::PI * frequency;
+    let mut points = vec![(start, value_at(time, values, start)?)];
+    points.extend(time.iter().zip(values).filter(|(t, _)| **t > start && **t < stop).map(|(t, v)| (*t, *v)));
+    points.push((stop, value_at(time, values, stop)?));
+    let (mut in_phase, mut quadrature) = (0.0, 0.0);
+    for pair in points.windows(2) {
+        let ((t0, v0), (t1, v1)) = (pair[0], pair[1]);
+        in_phase += 0.5 * (v0 * (omega * t0).sin() + v1 * (omega * t1).sin()) * (t1 - t0);
+        quadrature += 0.5 * (v0 * (omega * t0).cos() + v1 * (omega * t1).cos()) * (t1 - t0);
+    }
+    let scale = 2.0 / (stop - start);
+    Ok((scale * in_phase, scale * quadrature))
+}
+
 #[cfg(test)]
 mod tests {
+    // a pin with 30 mS in parallel with 200 fF, driven by 10 mV at 1 GHz, with a 1 mA offset and
+    // a decaying start-up current that the settle time must leave out
+    fn admittance_waveform(step: f64) -> (Vec<f64>, Vec<f64>) {
+        let (frequency, amplitude) = (1e9, 0.01);
+        let omega = 2.0 * std::f64::consts::PI * frequency;
+        let time: Vec<f64> = (0..=(7e-9 / step).round() as usize).map(|index| index as f64 * step).collect();
+        let current = time
+            .iter()
+            .map(|&t| 1e-3 + 0.03 * amplitude * (omega * t).sin() + 200e-15 * amplitude * omega * (omega * t).cos() + 1e-4 * (-t / 0.2e-9).exp())
+            .collect();
+        (time, current)
+    }
+
+    #[test]
+    fn lock_in_splits_conductance_from_capacitance() {
+        let (time, current) = admittance_waveform(1e-12);
+        let (in_phase, quadrature) = lock_in(&time, &current, 1e9, 3e-9, 7e-9).unwrap();
+        let omega = 2.0 * std::f64::consts::PI * 1e9;
+        assert!((in_phase / 0.01 - 0.03).abs() < 1e-6, "{in_phase}");
+        // 200 fF within 0.5 fF, where a swapped sin and cos would give about 4.8 pF
+        assert!((quadrature / (0.01 * omega) - 200e-15).abs() < 0.5e-15, "{quadrature}");
+    }
+
+    #[test]
+    fn lock_in_needs_whole_periods_inside_the_waveform() {
+        let (time, current) = admittance_waveform(1e-12);
+        assert!(lock_in(&time, &current, 1e9, 3e-9, 6.5e-9).is_err());
+        assert!(lock_in(&time, &current, 1e9, 3e-9, 8e-9).is_err());
+        assert!(lock_in(&time, &current, 1e9, 3e-9, 3e-9).is_err());
+        assert!(lock_in(&time[..1], &current[..1], 1e9, 0.0, 1e-9).is_err());
+        let mut garbled = current.clone();
+        garbled[100] = f64::NAN;
+        assert!(lock_in(&time, &garbled, 1e9, 3e-9, 7e-9).is_err());
+    }
+
     use super::*;
 
     use crate::testing::thresholds;

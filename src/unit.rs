@@ -35,6 +35,13 @@ pub struct Outcome {
     pub gates: Vec<Gate>,
     pub tally: Tally,
     pub findings: Vec<String>,
+    pub kit_median_pct: f64,
+    /// every kit entry compared, beside ours
+    pub kit_entries: Vec<audit::KitEntry>,
+    /// (pin, rise, fall) in pF, as written to the Liberty
+    pub capacitance: Vec<(String, f64, f64)>,
+    pub function: logic::Function,
+    pub left_out: Vec<String>,
 }
 
 fn conditions(kit: &Kit, corner: &Corner, thresholds: Thresholds) -> Result<Conditions> {
@@ -109,19 +116,30 @@ impl Setting {
     }
 
     pub fn pool(&self, options: &Options) -> Result<Pool> {
-        let cache = Cache::new(&options.build.join("cache"), cache_context(&self.kit)?)?;
-        Pool::new(&options.build.join("run"), &self.kit.spiceinit(), options.jobs, cache)
+        pool(&self.kit, options)
     }
+}
+
+/// The workers and cache of a build folder. A process opens one pool only, because a worker's
+/// library copy stays loaded once opened and a second pool would load the same copy again.
+pub fn pool(kit: &Kit, options: &Options) -> Result<Pool> {
+    let cache = Cache::new(&options.build.join("cache"), cache_context(kit)?)?;
+    Pool::new(&options.build.join("run"), &kit.spiceinit(), options.jobs, cache)
 }
 
 pub fn run(options: &Options) -> Result<Outcome> {
     let setting = Setting::read(options)?;
-    let Setting { corner, pad, header, kit_cell, conditions, area, netlist_name, netlist_path, .. } = &setting;
+    let pool = setting.pool(options)?;
+    run_in(&setting, &pool, options)
+}
+
+/// A unit in a pool that the caller opened.
+pub fn run_in(setting: &Setting, pool: &Pool, options: &Options) -> Result<Outcome> {
+    let Setting { corner, pad, header, kit_cell, conditions, area, netlist_name, netlist_path, .. } = setting;
     let area = *area;
     let cell_name = pad.name.clone();
     let unit = setting.unit(conditions);
-    let pool = setting.pool(options)?;
-    let mut run = Run::new(&pool, conditions);
+    let mut run = Run::new(pool, conditions);
     let started = std::time::Instant::now();
 
     // FUNCTION
@@ -170,7 +188,9 @@ pub fn run(options: &Options) -> Result<Outcome> {
     let mut arcs = Vec::new();
     let mut capacitance = Vec::new();
     let mut left_out = Vec::new();
+    let mut kit_entries = Vec::new();
     for part in &parts {
+        kit_entries.extend(part.kit_entries.iter().cloned());
         if keep_arcs {
             arcs.extend(part.arcs.iter().cloned());
         } else {
@@ -227,7 +247,7 @@ pub fn run(options: &Options) -> Result<Outcome> {
     fs::create_dir_all(report_path.parent().unwrap())?;
     fs::write(&report_path, &report)?;
 
-    Ok(Outcome { run_id, liberty: liberty_path, report: report_path, gates, tally, findings })
+    Ok(Outcome { run_id, liberty: liberty_path, report: report_path, gates, tally, findings, kit_median_pct: median, kit_entries, capacitance, function, left_out })
 }
 
 

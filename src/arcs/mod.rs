@@ -62,6 +62,8 @@ pub struct Part {
     pub gates: Vec<Gate>,
     pub findings: Vec<String>,
     pub kit_errors: Vec<f64>,
+    /// the entries behind kit_errors, for the audit
+    pub kit_entries: Vec<audit::KitEntry>,
     /// (pin, arc), the pin being the arc's output
     pub arcs: Vec<(String, Arc)>,
     /// (pin, rise, fall) in pF
@@ -300,6 +302,11 @@ pub fn finish_tables(class: &Class, grid: &Grid, figures: &[Figures], per_point:
             let kit = kit_table(&grid.kit, name)?;
             let ours = tables.table(name)?.subset(&kit.index_1, &kit.index_2)?;
             let found = audit::relative_errors(&ours, kit)?;
+            for (row, slew) in kit.index_1.iter().enumerate() {
+                for (column, load) in kit.index_2.iter().enumerate() {
+                    part.kit_entries.push(audit::KitEntry { class: class.name, table: name, slew: *slew, load: *load, kit: kit.values[row][column], ours: ours.values[row][column] });
+                }
+            }
             let (index, value) = audit::worst(&found)?;
             let median = 100.0 * audit::median_abs(&found)?;
             writeln!(section, "{} {name}: median |error| {median:.1}%, worst {:+.1}% at [{}][{}]", class.name, 100.0 * value,
@@ -397,6 +404,9 @@ mod tests {
         assert!(part.gates.iter().all(|gate| gate.passed));
         assert_eq!(part.arcs.len(), 1);
         assert!(part.kit_errors.iter().all(|error| error.abs() < 1e-12));
+        assert_eq!(part.kit_entries.len(), 16);
+        let entry = &part.kit_entries[6];
+        assert_eq!((entry.table, entry.slew, entry.load, entry.kit), ("cell_fall", 0.5, 1.0, 3.0));
         // 2.9 ns against 2.75 ns is 5.2% and 150 ps off, so the arc is left out
         let mut missed = figures.clone();
         missed[4] = point(2.9);

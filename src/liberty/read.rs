@@ -20,6 +20,22 @@ pub struct KitLibrary {
     outline: Group,
 }
 
+/// One cell group of the file with the line of its header.
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct CellOutline {
+    pub name: String,
+    pub line: usize,
+    pub pins: Vec<PinOutline>,
+}
+
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct PinOutline {
+    pub name: String,
+    pub line: usize,
+    pub direction: Option<String>,
+    pub three_state: Option<String>,
+}
+
 pub fn read_library(path: &Path) -> Result<KitLibrary> {
     let text = std::fs::read_to_string(path)
         .with_context(|| format!("cannot read Liberty file {}", path.display()))?;
@@ -47,6 +63,35 @@ impl KitLibrary {
         self.outline
             .groups("cell")
             .map(|cell| cell.name.as_str())
+            .collect()
+    }
+
+    /// Cell and pin names with each pin's direction and three_state as written, values unquoted.
+    /// Nothing else is read, so a cell the full reader refuses is listed too. An attribute given
+    /// twice keeps its first value here, because only `cell` checks for repeats.
+    pub fn pin_outline(&self) -> Vec<CellOutline> {
+        let first = |group: &Group, key: &str| {
+            group
+                .attributes
+                .iter()
+                .find(|attribute| attribute.key == key)
+                .map(|attribute| attribute.value.clone())
+        };
+        self.outline
+            .groups("cell")
+            .map(|cell| CellOutline {
+                name: cell.name.clone(),
+                line: cell.line,
+                pins: cell
+                    .groups("pin")
+                    .map(|pin| PinOutline {
+                        name: pin.name.clone(),
+                        line: pin.line,
+                        direction: first(pin, "direction"),
+                        three_state: first(pin, "three_state"),
+                    })
+                    .collect(),
+            })
             .collect()
     }
 
@@ -848,7 +893,62 @@ mod tests {
         }
     }
 
+    #[test]
+    fn pin_outline_lists_cells_the_full_reader_refuses() {
+        let library = kit_library("typ_1p2V_3p3V_25C");
+        let text = std::fs::read_to_string(library.path()).unwrap();
+        let cells = library.pin_outline();
+        assert_eq!(
+            cells
+                .iter()
+                .map(|cell| cell.name.as_str())
+                .collect::<Vec<_>>(),
+            library.cell_names()
+        );
+
+        // direction is unquoted there, and the timing group has no timing_sense
+        let analog = cells
+            .iter()
+            .find(|cell| cell.name == "sg13g2_IOPadAnalog")
+            .unwrap();
+        assert!(library.cell("sg13g2_IOPadAnalog").is_err());
+        assert_eq!(analog.line, line_of(&text, "cell (sg13g2_IOPadAnalog)"));
+        let pins: Vec<(&str, Option<&str>)> = analog
+            .pins
+            .iter()
+            .map(|pin| (pin.name.as_str(), pin.direction.as_deref()))
+            .collect();
+        assert_eq!(pins, [("pad", Some("inout")), ("padres", Some("inout"))]);
+        assert!(analog.pins.iter().all(|pin| pin.three_state.is_none()));
+    }
+
     // OWN CASES
+
+    #[test]
+    fn pin_outline_of_small_case() {
+        let (path, text) = case("small.lib");
+        let cells = KitLibrary::parse(&text, &path).unwrap().pin_outline();
+        let [cell] = cells.as_slice() else {
+            panic!("{cells:?}");
+        };
+        assert_eq!(
+            (cell.name.as_str(), cell.line),
+            ("nokit_pad", line_of(&text, "cell (nokit_pad)"))
+        );
+        assert_eq!(
+            cell.pins[0],
+            PinOutline {
+                name: "pad".into(),
+                line: line_of(&text, "pin (pad)"),
+                direction: Some("output".into()),
+                three_state: Some("en'".into()),
+            }
+        );
+        let names: Vec<&str> = cell.pins.iter().map(|pin| pin.name.as_str()).collect();
+        assert_eq!(names, ["pad", "a", "en"]);
+        assert_eq!(cell.pins[2].direction.as_deref(), Some("input"));
+        assert_eq!(cell.pins[2].three_state, None);
+    }
 
     #[test]
     fn small_case_reads() {

@@ -1,6 +1,30 @@
+pub mod corner;
+pub mod driver_on;
+pub mod plot;
+pub mod rules;
+pub mod select;
+
 use anyhow::{Result, bail};
 
 use crate::table::Table;
+
+/// One kit table entry beside ours at the same index, with times in ns.
+#[derive(Clone, Debug, PartialEq)]
+pub struct KitEntry {
+    pub class: &'static str,
+    pub table: &'static str,
+    pub slew: f64,
+    pub load: f64,
+    pub kit: f64,
+    pub ours: f64,
+}
+
+impl KitEntry {
+    /// Signed relative error of ours against the kit, as in the kit median.
+    pub fn error(&self) -> f64 {
+        (self.ours - self.kit) / self.kit
+    }
+}
 
 const BIN_WIDTH_PCT: f64 = 5.0; // histogram bin, percent
 const EDGE_PCT: f64 = 50.0; // outer bin edges at -50% and 50%
@@ -86,11 +110,10 @@ pub fn within_limit(value_pct: f64, limit_pct: f64) -> bool {
     value_pct.abs() <= limit_pct
 }
 
-/// Text histogram of signed relative errors in percent.
-/// Bins are 5% wide from -50% to 50%, each closed at its lower edge, with an underflow
-/// and an overflow bin outside. Bars are scaled so that the fullest bin has 50 marks,
-/// and a bin with any count shows at least one.
-pub fn histogram(errors: &[f64]) -> String {
+/// Labels and counts of the histogram bins in order, underflow first and overflow last,
+/// and the number of NaN errors, which fall in no bin.
+/// Bins are 5% wide from -50% to 50%, each closed at its lower edge.
+pub fn bin_counts(errors: &[f64]) -> (Vec<(String, usize)>, usize) {
     let bins = (2.0 * EDGE_PCT / BIN_WIDTH_PCT) as usize;
     let mut counts = vec![0usize; bins + 2];
     let mut not_a_number = 0;
@@ -109,9 +132,24 @@ pub fn histogram(errors: &[f64]) -> String {
         }
     }
 
-    let fullest = counts
+    let mut labels = Vec::with_capacity(bins + 2);
+    labels.push(format!("< {:.0}%", -EDGE_PCT));
+    for bin in 0..bins {
+        let low = -EDGE_PCT + bin as f64 * BIN_WIDTH_PCT;
+        labels.push(format!("{low:.0}% to {:.0}%", low + BIN_WIDTH_PCT));
+    }
+    labels.push(format!(">= {EDGE_PCT:.0}%"));
+    (labels.into_iter().zip(counts).collect(), not_a_number)
+}
+
+/// Text histogram of signed relative errors in percent, on the bins of `bin_counts`.
+/// Bars are scaled so that the fullest bin has 50 marks, and a bin with any count
+/// shows at least one.
+pub fn histogram(errors: &[f64]) -> String {
+    let (bins, not_a_number) = bin_counts(errors);
+    let fullest = bins
         .iter()
-        .copied()
+        .map(|(_, count)| *count)
         .max()
         .unwrap_or(0)
         .max(not_a_number)
@@ -124,15 +162,9 @@ pub fn histogram(errors: &[f64]) -> String {
         text.push_str(row.trim_end());
         text.push('\n');
     };
-    line(format!("< {:.0}%", -EDGE_PCT), counts[0]);
-    for bin in 0..bins {
-        let low = -EDGE_PCT + bin as f64 * BIN_WIDTH_PCT;
-        line(
-            format!("{low:.0}% to {:.0}%", low + BIN_WIDTH_PCT),
-            counts[1 + bin],
-        );
+    for (label, count) in bins {
+        line(label, count);
     }
-    line(format!(">= {EDGE_PCT:.0}%"), counts[bins + 1]);
     if not_a_number > 0 {
         line("NaN".to_string(), not_a_number);
     }

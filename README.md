@@ -21,6 +21,8 @@ The first command writes, below `build/`:
 | build/cache/ | measured figures of finished runs, keyed by the SHA-256 of what ngspice received |
 | build/run/worker-N/ | each worker's library copy, its log and the deck of a failed run |
 
+`ecpadwear audit --corner NAME` audits the kit's output-enabled pads at one corner: it selects them from the kit netlist and Liberty, checks the kit's tri-state arcs against Liberty's rules and our logic run, runs the unit of each selected pad (from the cache where it has run), compares the kit's values with ours per arc class, and tests the kit's pad capacitance against the driver's states. It writes build/reports/CORNER/audit.md, a short copy audit_short.md and a PNG histogram per arc class beside them, and exits with 1 when a gate of ours is missed. `--cell NAME` (repeatable) limits the characterisation to the named pads, as CI does with its sample. doc/audit/typ_1p2V_3p3V_25C/ holds the short copy at typ with its images.
+
 Other cells and corners are chosen with `ecpadwear run --cell NAME --corner NAME --jobs N` (the CI sample also runs `--cell sg13g2_IOPadInOut16mA`), and `ecpadwear pads` lists the pads found in the kit netlist. `ecpadwear step-study` compares the corner points of every arc at several time steps with a 2.5 ps reference, and `ecpadwear compare FIRST SECOND` gives the largest difference between the tables of one cell in two Liberty files, as a share of the 5% or 2 ps budget. A run shows its progress per job, and a finished run is never simulated again while its deck, netlist, kit files and measurement code are unchanged. The command exits with 1 when one of our gates is missed and with 2 on an error, which names the file and line, or the deck of the failed run.
 
 ## Tools the project needs
@@ -32,6 +34,7 @@ Other cells and corners are chosen with `ecpadwear run --cell NAME --corner NAME
 | OpenSTA (`sta`) | reads every Liberty we write in the tests |
 | Yosys | `synth/run.sh` maps a small design with the pad and the kit's standard cells |
 | `signoff` | the project's sign-off, run by CI as `signoff run signoff/pads.toml` |
+| DejaVu Sans (Debian's fonts-dejavu-core) | the text of the audit's PNG histograms, read from /usr/share/fonts/truetype/dejavu/DejaVuSans.ttf; `.ci/run` installs it |
 
 The sign-off drives only c2p and c2p_en, so it does not re-simulate the pad to p2c arc, nor the enable arcs of the bidirectional pad. That gap stands on signoff/pending as a `tool:` row, and our own unseen-point gate re-simulates every table at four points.
 
@@ -51,5 +54,5 @@ The kit's Liberty files are read with our own small group and attribute reader i
 | synth/ | the Yosys script and its small design with one pad of each kind |
 | signoff/ | sign-off configuration, the locked limits files and the pending list |
 | tests/ | tests; own inputs in tests/cases/, fault patches for the sign-off in tests/faults/ |
-| doc/ | method notes and the design review table |
+| doc/ | method notes, the design review table and the short audit at typ with its histograms |
 | lib/ | the Liberty of each pad at typ_1p2V_3p3V_25C, each naming its generator and run; the sign-off compares the CI sample (the two 16 mA pads) with a fresh build |

@@ -140,7 +140,7 @@ The bidirectional pad's capacitance is taken the same way, with the driver off a
 
 ## Logic and three-state
 
-Four operating points with a 10 kΩ pull on pad check the function and three-state condition that the Liberty states (`function : "c2p"`, `three_state : "c2p_en'"`). With c2p_en high the pad must follow c2p against the pull, within 10% of a rail. With c2p_en low it must follow the pull to each rail. The pull stands for a driver outside the chip. On a bidirectional pad the same points read p2c on the vdd rail. It must follow the pad at every point (positive_unate, `function : "pad"`) or invert it at every point (negative_unate), and the kit's function of p2c must say the same. The sign-off's own logic check cannot show this for these pads (see signoff/pending).
+Eight operating points with a 10 kΩ pull on pad check the function and three-state condition that the Liberty states (`function : "c2p"`, `three_state : "c2p_en'"`). Each combination of c2p, c2p_en and pull rail is one point. With c2p_en high the pad must follow c2p against either pull, within 10% of a rail. With c2p_en low it must follow the pull to each rail. The pull stands for a driver outside the chip. Trying both pulls at every input tells a driven pad from a floating one at each enable level, so the run also gives the three_state and function that it shows (`c2p_en'` or `c2p_en`, `c2p` or `c2p'`), which the audit compares with the kit's. On a bidirectional pad the same points read p2c on the vdd rail. It must follow the pad at every point (positive_unate, `function : "pad"`) or invert it at every point (negative_unate), and the kit's function of p2c must say the same. The sign-off's own logic check cannot show this for these pads (see signoff/pending).
 
 ## Limits
 
@@ -164,6 +164,8 @@ Each limit is the end of the grid that we characterised, so that no table is rea
 | disable against load: the heaviest load against the lightest at the fastest and slowest slews, every figure | 0.1 ps | above |
 | pin capacitance: charge over swing against the AC integral | 2 fF (core inputs), 10 fF (three-state and bidirectional pad, driver off) | above |
 | logic: function and three-state condition, and p2c against the pad | within 10% of a rail | sign-off's rule for outputs |
+| audit, driver states: pad conductance of each driver state | above 1 mS with the driver on, below 1 uS with it off | below |
+| audit, second method: lock-in against AC at 1 GHz, driver on, output high | 10 fF (the pad class's bound) | below |
 
 The kit's disable transition tables repeat its delay tables entry for entry, so they are reported as a finding and left out of the kit median. Every other table of ours enters it. A missed kit median or logic check leaves every arc out of the written Liberty, a missed unseen point or cross-check leaves its arc out, and the command exits with 1 on any miss.
 
@@ -203,12 +205,14 @@ Every output-enabled and bidirectional pad of the kit was run as a unit at typ_1
 
 | cell | run | disable pull | kit median | worst unseen point | pad capacitance, driver off (AC) | kit pad capacitance |
 |---|---|---|---|---|---|---|
-| sg13g2_IOPadTriOut4mA | 252888e5ec5e | 1.00 mA | 5.7% | 0.43% (disable rise_transition) | 110.13 fF | 167.32/159.10 fF, +48.2% |
-| sg13g2_IOPadTriOut16mA | dc8b72a297f2 | 4.00 mA | 8.0% | 0.28% (enable cell_rise) | 159.96 fF | 242.99/239.13 fF, +50.7% |
-| sg13g2_IOPadTriOut30mA | 0fa27c5636a8 | 7.50 mA | 7.9% | 0.47% (enable cell_rise) | 218.09 fF | 330.92/332.42 fF, +52.1% |
-| sg13g2_IOPadInOut4mA | 92c16c42cf78 | 1.00 mA | 5.8% | 0.43% (disable rise_transition) | 128.29 fF | 189.90/187.26 fF, +46.9% |
-| sg13g2_IOPadInOut16mA | 43211d80a563 | 4.00 mA | 6.5% | 0.28% (enable cell_rise) | 178.12 fF | 264.23/266.01 fF, +48.8% |
-| sg13g2_IOPadInOut30mA | 22fb4ccce15d | 7.50 mA | 6.7% | 0.47% (enable cell_rise) | 236.25 fF | 350.65/357.82 fF, +49.9% |
+| sg13g2_IOPadTriOut4mA | d6d43ed0bd89 | 1.00 mA | 5.7% | 0.43% (disable rise_transition) | 110.13 fF | 167.32/159.10 fF, +48.2% |
+| sg13g2_IOPadTriOut16mA | 6afdeee8ad9c | 4.00 mA | 8.0% | 0.28% (enable cell_rise) | 159.96 fF | 242.99/239.13 fF, +50.7% |
+| sg13g2_IOPadTriOut30mA | 0c51addfb06b | 7.50 mA | 7.9% | 0.47% (enable cell_rise) | 218.09 fF | 330.92/332.42 fF, +52.1% |
+| sg13g2_IOPadInOut4mA | ac5867761af2 | 1.00 mA | 5.8% | 0.43% (disable rise_transition) | 128.29 fF | 189.90/187.26 fF, +46.9% |
+| sg13g2_IOPadInOut16mA | 2a7ebef64569 | 4.00 mA | 6.5% | 0.28% (enable cell_rise) | 178.12 fF | 264.23/266.01 fF, +48.8% |
+| sg13g2_IOPadInOut30mA | 7ed3422f677f | 7.50 mA | 6.7% | 0.47% (enable cell_rise) | 236.25 fF | 350.65/357.82 fF, +49.9% |
+
+These runs have the eight-point logic run and the measurement code of the audit, so their ids differ from the earlier runs 252888e5ec5e, dc8b72a297f2, 0fa27c5636a8, 92c16c42cf78, 43211d80a563 and 22fb4ccce15d. Each writes a Liberty equal to its earlier run's in every line but the run id, by a diff of the two files.
 
 The kit's pad capacitance lies 47% to 52% above ours on every pad. The pad to p2c findings of InOut16mA hold for InOut4mA and InOut30mA too: a cell_rise median error of 67.7% and a p2c max_capacitance beyond the grid (0.812 and 0.810 pF).
 
@@ -230,9 +234,57 @@ The unit is 1.64 times cheaper in ngspice seconds. A full release on two cores w
 
 These come from runs dc8b72a297f2 and 43211d80a563, against the kit's sg13g2_io_typ_1p2V_3p3V_25C Liberty.
 
-- The pad capacitance is 50.7% above ours on sg13g2_IOPadTriOut16mA and 48.8% above ours on sg13g2_IOPadInOut16mA, both with the driver off and beyond what the 25% gate would allow. Whether the kit took it with the driver enabled is not tested yet.
+- The pad capacitance is 50.7% above ours on sg13g2_IOPadTriOut16mA and 48.8% above ours on sg13g2_IOPadInOut16mA, both with the driver off and beyond what the 25% gate would allow. No driver state explains it on either pad (see the audit below).
 - The kit's three_state_disable rise_transition and fall_transition tables repeat its cell_rise and cell_fall tables entry for entry, on both pads.
 - The kit's pad to p2c cell_rise of sg13g2_IOPadInOut16mA does not move with the pad's slew (0.0832 ns at every slew for the lightest load), while ours falls from +74 ps to -789 ps over the grid. Its median error is 67.7% and its cell_fall agrees within 1.5%. A timing run with the kit's table overstates the pad to p2c delay of a slow pad edge by up to 0.87 ns.
 - The kit's p2c max_capacitance, 0.815 pF, lies beyond its own grid, whose largest load is 0.24 pF. We write 0.24 pF.
 - The kit gives the inout pad no max_transition. We write 3.5 ns, the slowest pad slew of its pad to p2c grid.
 - The kit's enable and disable delays lie within the gate on both pads.
+
+## Audit
+
+`ecpadwear audit --corner NAME` reads every cell of the kit's Liberty and netlist for the corner, runs the unit of each selected pad (from the cache where it has run), and writes build/reports/CORNER/audit.md with a PNG histogram per arc class beside it. A short copy, audit_short.md, groups the entries beyond the bound by table. doc/audit/typ_1p2V_3p3V_25C/ holds that short copy for typ with its histograms.
+
+### Selection
+
+A pad is selected when its netlist subcircuit has an enable port (c2p_en) or its Liberty cell has a pin with a three_state attribute or an inout direction. Cells are matched between the two sources without regard to case, as ngspice does. A pad that one source calls output-enabled and the other does not is a finding that names the file and line in each. Only a selected pad whose netlist has c2p, c2p_en and pad can be characterised. The Liberty outline is read without the full cell reader, because the kit's sg13g2_IOPadAnalog has a timing group without a timing_sense that the full reader refuses.
+
+### Tri-state arc rules
+
+Each selected pad whose netlist names its enable is checked on the kit Liberty. Each of the following is a finding:
+
+| rule | finding |
+|---|---|
+| three-state arcs | the pin with the three_state attribute lacks a three_state_enable or a three_state_disable arc, or a three-state arc stands on a pin without that attribute |
+| related pin | a three-state arc's related_pin is not the enable |
+| timing sense | the arc's sense does not fit the three_state polarity: for `EN'` (high-impedance while EN is low) the enable arc is positive_unate and the disable arc negative_unate, for `EN` the other way round |
+| logic run | the three_state string or the pad's function differs from what our logic run shows |
+
+A three_state expression other than one pin, plain or inverted (`EN'`, `!EN`, `(EN)'`), is reported as not checked rather than passed, and so is a logic run that decides neither polarity. Each rule is tested on small Liberty cases of our own in tests/cases/liberty/tristate/: a correct pad, a mis-sensed arc, a missing enable arc and a missing disable arc, a wrong related_pin, and the opposite enable polarity twice, once with the kit's senses (found by the sense rule) and once with senses that fit it (found by the logic run).
+
+### Values
+
+For each arc class (data, enable, disable, pad to core) the kit's entries are set against ours at the kit's own indices, as (ours - kit) / kit, the same errors as the kit median of each unit. The report gives the median and worst per pad and class, a histogram per class over every pad (5% bins from -50% to 50%, with an underflow and an overflow bin), and names every entry beyond the 25% bound of the specification for plain netlists. The kit's disable transition tables, which repeat its delay tables, stay a finding and out of the comparison.
+
+### Pad capacitance and the driver's state
+
+The kit's pad capacitance lies about 1.5 times above ours with the driver off. To test whether the kit took it with the driver on, the audit measures the pad's small-signal capacitance from an AC point at 100 kHz in four states: driver off with the pad at 0 V and at iovdd, and driver on with c2p low (pad at 0 V) and with c2p high (pad at iovdd). The imaginary part of the pad source's current gives the capacitance, so the driver's conductance is not counted as charge. Each kit value (rise and fall) is matched against these states and against our Liberty's value within the pad class's 10 fF bound. A value within the bound of no state is reported as unexplained, with the nearest state and its difference.
+
+A gate of each pad checks that every driver-on state shows the driver (pad conductance above 1 mS, the weakest seen being 3.8 mS on a 4 mA pad) and every driver-off state does not (below 1 uS, about 1 nS seen). The second method is a transient lock-in: a 10 mV sine at 1 GHz on the pad's DC level, with the driver on and c2p high, a 1 ps step, and the current's quadrature and in-phase parts over four whole periods after three periods of settling. It is compared with an AC point at the same frequency within the 10 fF bound. The comparison must be made at one frequency, because with the driver on the pad's capacitance falls above about 100 MHz: on TriOut16mA it is 305.97 fF at 100 kHz and 215.19 fF at 1 GHz, while the conductance moves by only 3%. The part of the pad's capacitance that sits behind the output transistors' channel is cut off by their resistance. The quasi-static value at 100 kHz is the one matched with the kit's. The lock-in itself is checked against a waveform of known conductance and capacitance in `measure::tests::lock_in_splits_conductance_from_capacitance`.
+
+### Results at typ_1p2V_3p3V_25C
+
+The audit of the six pads ran on this machine with six workers, from the unit runs in the table of the six pads above and the driver-state runs 43d9448cc7ad (TriOut4mA), 46fa5cf97722 (TriOut16mA), 6d9256c43690 (TriOut30mA), 544d3558dc1b (InOut4mA), 968dd0f0bad1 (InOut16mA) and f7d84f087e58 (InOut30mA). Every gate passed.
+
+| cell | driver off (our Liberty) | off, 0 V | off, iovdd | on, output low | on, output high | kit rise/fall | kit explained by |
+|---|---|---|---|---|---|---|---|
+| TriOut4mA | 110.15 | 119.91 | 121.77 | 128.72 | 153.75 | 167.32/159.10 | fall only: on, output high (+5.35 fF) |
+| TriOut16mA | 159.96 | 169.07 | 178.06 | 204.29 | 305.97 | 242.99/239.13 | none |
+| TriOut30mA | 218.12 | 226.42 | 243.73 | 292.46 | 483.57 | 330.92/332.42 | none |
+| InOut4mA | 128.35 | 137.48 | 143.78 | 146.28 | 175.76 | 189.90/187.26 | none |
+| InOut16mA | 178.15 | 186.63 | 200.07 | 221.86 | 327.98 | 264.23/266.01 | none |
+| InOut30mA | 236.25 | 243.99 | 265.74 | 310.03 | 505.58 | 350.65/357.82 | none |
+
+All values are in fF. The kit's values lie between our driver-on states on every pad, 35 to 48 fF above the output-low state on the 16 mA and 30 mA pads, so no single driver state explains them, and only the fall value of TriOut4mA falls within the bound of one. The kit's pad capacitance is therefore reported as unexplained. The lock-in and the AC point at 1 GHz agree within 0.01 fF on every pad.
+
+The 3,024 kit entries compared over the six pads give these medians against ours: data 6.4%, enable 8.1%, disable 9.1% and pad to core 5.8%. Only the pad to p2c cell_rise of the three bidirectional pads has entries beyond 25% (30 of 42 on each), the finding above. The tri-state arc rules hold on every pad, and sg13g2_IOPadAnalog is selected by its Liberty alone (inout pins, no enable in the netlist), which is a finding.
