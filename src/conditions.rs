@@ -14,6 +14,30 @@ pub struct Conditions {
     pub time_step: Option<TimeStep>,
 }
 
+/// The temperatures over which the kit gives its corners (C). A unit outside them is extrapolated.
+pub const KIT_TEMPERATURES: (f64, f64) = (-40.0, 125.0);
+
+pub fn extrapolated(temperature: f64) -> bool {
+    temperature < KIT_TEMPERATURES.0 || temperature > KIT_TEMPERATURES.1
+}
+
+/// The flag that a Liberty comment and a report carry for an extrapolated unit.
+pub fn extrapolation_flag(temperature: f64) -> Option<String> {
+    extrapolated(temperature).then(|| {
+        format!(
+            "EXTRAPOLATED: {temperature} C lies outside the {} to {} C of the kit's corners, so every table is extrapolated in temperature.",
+            KIT_TEMPERATURES.0, KIT_TEMPERATURES.1
+        )
+    })
+}
+
+/// A kit corner's name with another temperature in place of its own (`typ_1p2V_3p3V_150C`).
+pub fn corner_at(corner: &str, temperature: f64) -> String {
+    let base = corner.rsplit_once('_').map_or(corner, |(base, _)| base);
+    let number = format!("{}", temperature.abs()).replace('.', "p");
+    format!("{base}_{}{number}C", if temperature < 0.0 { "m" } else { "" })
+}
+
 /// The largest time step of a transient.
 #[derive(Clone, Copy, Debug, PartialEq)]
 pub enum TimeStep {
@@ -94,5 +118,26 @@ impl Thresholds {
             Edge::Rise => self.slew_upper_rise - self.slew_lower_rise,
             Edge::Fall => self.slew_upper_fall - self.slew_lower_fall,
         }
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn temperatures_just_past_each_end_are_extrapolated() {
+        assert!(!extrapolated(-40.0) && !extrapolated(125.0) && !extrapolated(-39.99) && !extrapolated(124.99));
+        assert!(extrapolated(-40.01) && extrapolated(125.01));
+        assert!(extrapolation_flag(125.0).is_none());
+        assert!(extrapolation_flag(125.01).unwrap().starts_with("EXTRAPOLATED: 125.01 C"));
+        assert!(extrapolation_flag(-40.01).is_some());
+    }
+
+    #[test]
+    fn corner_names_take_the_new_temperature() {
+        assert_eq!(corner_at("typ_1p2V_3p3V_25C", 150.0), "typ_1p2V_3p3V_150C");
+        assert_eq!(corner_at("fast_1p65V_3p6V_m40C", -55.0), "fast_1p65V_3p6V_m55C");
+        assert_eq!(corner_at("slow_1p08V_3p0V_125C", 37.5), "slow_1p08V_3p0V_37p5C");
     }
 }

@@ -3,7 +3,7 @@ use std::path::{Path, PathBuf};
 
 use anyhow::{Context, Result, anyhow, bail};
 
-use crate::liberty::read::read_library;
+use crate::liberty::read::{KitLibrary, read_library};
 
 const KIT_FOLDER: &str = "ihp-sg13g2";
 
@@ -81,6 +81,27 @@ impl Corner {
             Process::Slow => "dio_ss",
             Process::Fast => "dio_ff",
         }
+    }
+
+    /// vdd, iovdd and temperature as the corner's name states them (`1p08V`, `3p0V`, `m40C`).
+    pub fn nominal(&self) -> Result<Conditions> {
+        let parts: Vec<&str> = self.name.split('_').collect();
+        let [_, vdd, iovdd, temperature] = parts.as_slice() else {
+            bail!("corner name {} is not PROCESS_VDD_IOVDD_TEMPERATURE", self.name);
+        };
+        let volts = |text: &str| -> Result<f64> {
+            text.strip_suffix('V')
+                .and_then(|number| number.replace('p', ".").parse::<f64>().ok())
+                .with_context(|| format!("corner name {}: '{text}' is not a voltage such as 1p2V", self.name))
+        };
+        let temperature = temperature
+            .strip_suffix('C')
+            .and_then(|number| match number.strip_prefix('m') {
+                Some(below_zero) => below_zero.parse::<f64>().ok().map(|value| -value),
+                None => number.parse::<f64>().ok(),
+            })
+            .with_context(|| format!("corner name {}: '{temperature}' is not a temperature such as 25C or m40C", self.name))?;
+        Ok(Conditions { vdd: volts(vdd)?, iovdd: volts(iovdd)?, temperature })
     }
 
     fn stdcell_name(&self) -> &'static str {
@@ -226,21 +247,7 @@ impl Kit {
     }
 
     pub fn corner_conditions(&self, corner: &Corner) -> Result<Conditions> {
-        let path = self.io_liberty(corner);
-        let header = read_library(&path)?.header()?;
-        let supply = |name: &str| {
-            header
-                .voltage_map
-                .iter()
-                .find(|(rail, _)| rail == name)
-                .map(|(_, volts)| *volts)
-                .with_context(|| format!("{}: no voltage_map entry for {name}", path.display()))
-        };
-        Ok(Conditions {
-            vdd: supply("vdd")?,
-            iovdd: supply("iovdd")?,
-            temperature: header.operating_conditions.temperature,
-        })
+        header_conditions(corner, &read_library(&self.io_liberty(corner))?)
     }
 
     pub fn subckts(&self) -> Result<Vec<Subckt>> {
@@ -283,6 +290,37 @@ pub struct Subckt {
     pub ports: Vec<String>,
     pub body: Vec<String>, // instance and other lines, continuation lines joined
     pub line: usize,       // line of the .subckt card
+}
+
+/// Supplies and temperature from a kit Liberty header, which must state the values of the corner's
+/// name in its voltage_map, nom_voltage, nom_temperature and operating_conditions.
+pub fn header_conditions(corner: &Corner, library: &KitLibrary) -> Result<Conditions> {
+    let header = library.header()?;
+    let path = library.path().display();
+    let supply = |name: &str| {
+        header
+            .voltage_map
+            .iter()
+            .find(|(rail, _)| rail == name)
+            .map(|(_, volts)| *volts)
+            .with_context(|| format!("{path}: no voltage_map entry for {name}"))
+    };
+    let stated = Conditions { vdd: supply("vdd")?, iovdd: supply("iovdd")?, temperature: header.operating_conditions.temperature };
+    let named = corner.nominal()?;
+    let checks = [
+        (stated.vdd, named.vdd, library.place_of(false, "voltage_map", "vdd"), "voltage_map vdd"),
+        (stated.iovdd, named.iovdd, library.place_of(false, "voltage_map", "iovdd"), "voltage_map iovdd"),
+        (header.nom_voltage, named.vdd, library.place_of(false, "nom_voltage", ""), "nom_voltage"),
+        (header.operating_conditions.voltage, named.vdd, library.place_of(true, "voltage", ""), "operating_conditions voltage"),
+        (header.nom_temperature, named.temperature, library.place_of(false, "nom_temperature", ""), "nom_temperature"),
+        (stated.temperature, named.temperature, library.place_of(true, "temperature", ""), "operating_conditions temperature"),
+    ];
+    for (value, expected, place, what) in checks {
+        if (value - expected).abs() > 1e-9 {
+            bail!("{place}: {what} is {value}, but the corner {} states {expected}", corner.name);
+        }
+    }
+    Ok(stated)
 }
 
 pub fn parse_subckts(text: &str, path: &Path) -> Result<Vec<Subckt>> {
@@ -587,6 +625,35 @@ mod tests {
                 "{name}"
             );
         }
+    }
+
+    #[test]
+    fn corner_names_give_supplies_and_temperature() {
+        let slow = Corner::parse("slow_1p08V_3p0V_125C").unwrap().nominal().unwrap();
+        assert_eq!(slow, Conditions { vdd: 1.08, iovdd: 3.0, temperature: 125.0 });
+        let fast = Corner::parse("fast_1p65V_3p6V_m40C").unwrap().nominal().unwrap();
+        assert_eq!(fast, Conditions { vdd: 1.65, iovdd: 3.6, temperature: -40.0 });
+        let garbled = Corner { name: "typ_1p2_3p3V_25C".into(), process: Process::Typ };
+        assert!(garbled.nominal().is_err());
+    }
+
+    #[test]
+    fn header_against_the_corner_name_names_file_and_line() {
+        let case = |name: &str| {
+            let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/kit").join(name);
+            read_library(&path).unwrap()
+        };
+        let corner = Corner::parse("typ_1p2V_3p3V_25C").unwrap();
+        let agreeing = header_conditions(&corner, &case("corner_typ_1p2V_3p3V_25C.lib")).unwrap();
+        assert_eq!(agreeing, Conditions { vdd: 1.2, iovdd: 3.3, temperature: 25.0 });
+        // vdd of 1.25 V in the voltage_map at line 10, temperature 26 C in operating_conditions at line 26
+        let message = format!("{:#}", header_conditions(&corner, &case("corner_wrong_vdd.lib")).unwrap_err());
+        assert!(message.contains("corner_wrong_vdd.lib:10: voltage_map vdd is 1.25"), "{message}");
+        let message = format!("{:#}", header_conditions(&corner, &case("corner_wrong_temperature.lib")).unwrap_err());
+        assert!(message.contains("corner_wrong_temperature.lib:26: operating_conditions temperature is 26"), "{message}");
+        // the same agreeing header under another corner's name
+        let slow = Corner::parse("slow_1p08V_3p0V_125C").unwrap();
+        assert!(header_conditions(&slow, &case("corner_typ_1p2V_3p3V_25C.lib")).is_err());
     }
 
     #[test]

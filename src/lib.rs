@@ -13,6 +13,7 @@ pub mod liberty;
 pub mod measure;
 pub mod netlist;
 pub mod pool;
+pub mod release;
 pub mod session;
 pub mod study;
 pub mod table;

@@ -18,6 +18,9 @@ struct UnitArgs {
     cell: String,
     #[arg(long, default_value = "typ_1p2V_3p3V_25C")]
     corner: String,
+    /// a temperature (C) in place of the corner's own; outside -40 to 125 C the tables are flagged as extrapolated
+    #[arg(long, allow_negative_numbers = true)]
+    temperature: Option<f64>,
     /// ngspice workers, one thread and one library copy each
     #[arg(long, default_value_t = 2)]
     jobs: usize,
@@ -27,7 +30,7 @@ struct UnitArgs {
 
 impl UnitArgs {
     fn options(self) -> unit::Options {
-        unit::Options { cell: self.cell, corner: self.corner, build: self.build, jobs: self.jobs }
+        unit::Options { cell: self.cell, corner: self.corner, temperature: self.temperature, build: self.build, jobs: self.jobs }
     }
 }
 
@@ -56,6 +59,16 @@ enum Command {
         #[arg(long, default_value = "build")]
         build: PathBuf,
     },
+    /// Characterise, gate, sign off and audit every output-enabled pad at every kit corner; a release only with an empty pending list
+    Release {
+        #[arg(long, default_value_t = 2)]
+        jobs: usize,
+        /// sign-off runs at once
+        #[arg(long, default_value_t = 2)]
+        signoff_jobs: usize,
+        #[arg(long, default_value = "build")]
+        build: PathBuf,
+    },
     /// List the output-enabled pads that the kit netlist holds
     Pads,
 }
@@ -74,6 +87,7 @@ fn run(cli: Cli) -> Result<ExitCode> {
     let command = cli.command.unwrap_or(Command::Run(UnitArgs {
         cell: "sg13g2_IOPadTriOut16mA".into(),
         corner: "typ_1p2V_3p3V_25C".into(),
+        temperature: None,
         jobs: 2,
         build: unit::default_build(),
     }));
@@ -109,6 +123,12 @@ fn run(cli: Cli) -> Result<ExitCode> {
             }
             println!("audit: {} findings, {} of {} gates pass; report {}, short copy {}", outcome.findings, outcome.gates.len() - missed.len(), outcome.gates.len(), outcome.report.display(), outcome.short.display());
             Ok(if missed.is_empty() { ExitCode::SUCCESS } else { ExitCode::from(1) })
+        }
+        Command::Release { jobs, signoff_jobs, build } => {
+            let outcome = ecpadwear::release::run(&ecpadwear::release::Options { build, jobs, signoff_jobs })?;
+            print!("{}", ecpadwear::release::summary(&outcome)?);
+            eprintln!("summary written to {}", outcome.summary.display());
+            Ok(if outcome.released() { ExitCode::SUCCESS } else { ExitCode::from(1) })
         }
         Command::Pads => {
             let kit = ecpadwear::kit::Kit::locate()?;

@@ -68,6 +68,27 @@ pub struct Tally {
     pub cached: usize,
     pub analyses: usize,
     pub solve_seconds: f64,
+    /// jobs rerun at half the largest step after ngspice stopped on "timestep too small"
+    pub rerun: Vec<String>,
+}
+
+/// Marks cached figures that came from the rerun at half the step.
+const RERUN_MARK: &str = "rerun_at_half_step";
+
+/// The job with the largest step of every transient halved, or None when it has no transient.
+pub fn at_half_step(job: &Job) -> Option<Job> {
+    let mut finer = job.clone();
+    let mut changed = false;
+    for (_, analysis) in finer.steps.iter_mut() {
+        let words: Vec<&str> = analysis.split_whitespace().collect();
+        if let ["tran", step, stop] = words.as_slice() {
+            let step: f64 = step.parse().ok()?;
+            *analysis = format!("tran {} {stop}", deck::number(step / 2.0));
+            changed = true;
+        }
+    }
+    finer.label = format!("{}-half-step", job.label);
+    changed.then_some(finer)
 }
 
 impl Pool {
@@ -175,18 +196,44 @@ impl Pool {
                 .with_max_len(1)
                 .map(|job| {
                     let key = self.key(job, conditions)?;
-                    if let Some(figures) = self.cache.get(&key)? {
-                        counts.lock().unwrap().cached += 1;
+                    if let Some(mut figures) = self.cache.get(&key)? {
+                        let mut counts = counts.lock().unwrap();
+                        counts.cached += 1;
+                        if figures.iter().any(|(name, _)| name == RERUN_MARK) {
+                            figures.retain(|(name, _)| name != RERUN_MARK);
+                            counts.rerun.push(job.label.clone());
+                        }
+                        drop(counts);
                         progress(&job.label);
                         return Ok(figures);
                     }
-                    let (figures, seconds) = self.simulate(job, conditions)?;
-                    self.cache.put(&key, &figures)?;
+                    // A transient that stops on "timestep too small" runs once more at half the step,
+                    // which the time-step study shows to be no less accurate. The rerun's figures are
+                    // cached under the first job's key with a mark, so a cached unit still reports it.
+                    let (figures, seconds, rerun) = match self.simulate(job, conditions) {
+                        Ok((figures, seconds)) => (figures, seconds, false),
+                        Err(error) if format!("{error:#}").contains("Timestep too small") => {
+                            let Some(finer) = at_half_step(job) else {
+                                return Err(error);
+                            };
+                            let (figures, seconds) = self.simulate(&finer, conditions).map_err(|again| again.context(format!("{:#}", error)))?;
+                            (figures, seconds, true)
+                        }
+                        Err(error) => return Err(error),
+                    };
+                    let mut stored = figures.clone();
+                    if rerun {
+                        stored.push((RERUN_MARK.to_string(), 1.0));
+                    }
+                    self.cache.put(&key, &stored)?;
                     {
                         let mut counts = counts.lock().unwrap();
                         counts.simulated += 1;
                         counts.analyses += job.steps.len();
                         counts.solve_seconds += seconds;
+                        if rerun {
+                            counts.rerun.push(job.label.clone());
+                        }
                     }
                     progress(&job.label);
                     Ok(figures)
@@ -200,6 +247,7 @@ impl Pool {
         tally.cached += counts.cached;
         tally.analyses += counts.analyses;
         tally.solve_seconds += counts.solve_seconds;
+        tally.rerun.extend(counts.rerun);
         results.into_iter().collect()
     }
 }
@@ -233,6 +281,25 @@ impl<'a> Run<'a> {
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn half_step_halves_every_transient_and_nothing_else() {
+        let job = Job {
+            label: "nokit".into(),
+            deck: String::new(),
+            steps: vec![(vec!["alter vpad dc = 0".into()], "tran 5.000000e-12 2.781267e-8".into()), (Vec::new(), "op".into())],
+            vectors: Vec::new(),
+            measurement: crate::job::Measurement::HandCheck,
+        };
+        let finer = at_half_step(&job).unwrap();
+        assert_eq!(finer.steps[0], (vec!["alter vpad dc = 0".to_string()], "tran 2.500000e-12 2.781267e-8".to_string()));
+        assert_eq!(finer.steps[1].1, "op");
+        assert_eq!(finer.label, "nokit-half-step");
+        let operating_point = Job { steps: vec![(Vec::new(), "op".into())], ..job.clone() };
+        assert!(at_half_step(&operating_point).is_none());
+        let garbled = Job { steps: vec![(Vec::new(), "tran fast 1e-9".into())], ..job };
+        assert!(at_half_step(&garbled).is_none());
+    }
 
     #[test]
     fn a_second_run_in_the_same_folder_is_refused() {

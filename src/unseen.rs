@@ -69,6 +69,11 @@ impl Comparison {
         100.0 * self.error() / self.simulated
     }
 
+    /// The error as a share of the larger of 5% and 2 ps, so that 1 is the bound.
+    pub fn share(&self) -> f64 {
+        self.error().abs() / (LIMIT_PCT / 100.0 * self.simulated.abs()).max(LIMIT_SECONDS)
+    }
+
     /// Within 5% or 2 ps, whichever is larger.
     pub fn passes(&self) -> bool {
         let bound = (LIMIT_PCT / 100.0 * self.simulated.abs()).max(LIMIT_SECONDS);
@@ -96,9 +101,30 @@ pub fn worst<'a>(comparisons: &'a [Comparison], table: &str) -> Result<&'a Compa
     found.ok_or_else(|| anyhow::anyhow!("no unseen point was compared for {table}"))
 }
 
+/// The comparison (table, error %, error ps, share of the bound) nearest its bound; the first on a tie.
+pub fn nearest_bound(comparisons: &[(String, f64, f64, f64)]) -> Option<&(String, f64, f64, f64)> {
+    comparisons.iter().fold(None, |worst: Option<&(String, f64, f64, f64)>, comparison| match worst {
+        Some(worst) if worst.3 >= comparison.3 => Some(worst),
+        _ => Some(comparison),
+    })
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn share_of_the_bound_and_the_nearest_in_both_orders() {
+        // 1 ps off a 10 ps delay is half the 2 ps bound; 3 ps off 100 ps is 0.6 of the 5 ps bound
+        let small = Comparison { table: "a".into(), slew: 0.1, load: 1.0, simulated: 10e-12, interpolated: 11e-12 };
+        let large = Comparison { table: "b".into(), slew: 0.1, load: 1.0, simulated: 100e-12, interpolated: 97e-12 };
+        assert!((small.share() - 0.5).abs() < 1e-9 && (large.share() - 0.6).abs() < 1e-9);
+        let both = [("a".to_string(), 10.0, 1.0, small.share()), ("b".to_string(), -3.0, -3.0, large.share())];
+        assert_eq!(nearest_bound(&both).unwrap().0, "b");
+        let reversed = [both[1].clone(), both[0].clone()];
+        assert_eq!(nearest_bound(&reversed).unwrap().0, "b");
+        assert!(nearest_bound(&[]).is_none());
+    }
 
     const INDEX_1: [f64; 7] = [0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5];
     const INDEX_2: [f64; 6] = [1.0, 2.0, 3.0, 4.0, 7.0, 10.0];

@@ -64,6 +64,8 @@ pub struct Part {
     pub kit_errors: Vec<f64>,
     /// the entries behind kit_errors, for the audit
     pub kit_entries: Vec<audit::KitEntry>,
+    /// every unseen-point comparison: table, error in percent and in ps, share of the bound
+    pub unseen: Vec<(String, f64, f64, f64)>,
     /// (pin, arc), the pin being the arc's output
     pub arcs: Vec<(String, Arc)>,
     /// (pin, rise, fall) in pF
@@ -341,6 +343,7 @@ pub fn finish_tables(class: &Class, grid: &Grid, figures: &[Figures], per_point:
         writeln!(section, "{:<24} {:>7.4} ns {:>7.4} pF  ngspice {:>8.2} ps  table {:>8.2} ps  {:+.2}%",
             comparison.table, comparison.slew, comparison.load, comparison.simulated * 1e12, comparison.interpolated * 1e12, comparison.error_pct())?;
     }
+    part.unseen.extend(comparisons.iter().map(|comparison| (comparison.table.clone(), comparison.error_pct(), comparison.error() * 1e12, comparison.share())));
     let mut passed_all = true;
     for (name, _) in &tables.tables {
         let table = format!("{} {name}", class.name);

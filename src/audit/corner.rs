@@ -29,6 +29,22 @@ pub struct Outcome {
     pub short: PathBuf,
     pub gates: Vec<Gate>,
     pub findings: usize,
+    pub units: Vec<UnitResult>,
+}
+
+/// What a release needs of one characterised pad.
+pub struct UnitResult {
+    pub cell: String,
+    pub run_id: Option<String>,
+    pub kit_median_pct: Option<f64>,
+    pub worst_unseen: Option<(String, f64, f64, f64)>,
+    /// every gate of the unit and of its driver states passed
+    pub passed: bool,
+    pub liberty: Option<PathBuf>,
+    /// ngspice seconds of the unit and its driver states, as run now (cached jobs count none)
+    pub solve_seconds: f64,
+    /// why the unit has no results
+    pub problem: Option<String>,
 }
 
 /// One characterised pad: its unit, its driver states and the second method.
@@ -40,6 +56,7 @@ struct Audited {
     driver_run: String,
     second_method: Gate,
     states_hold: Gate,
+    driver_seconds: f64,
     kit_pad: Option<(f64, f64)>,
 }
 
@@ -61,8 +78,9 @@ pub fn run(options: &Options) -> Result<Outcome> {
     }
 
     // UNITS
-    let pool = unit::pool(&kit, &unit::Options { cell: String::new(), corner: corner.name.clone(), build: options.build.clone(), jobs: options.jobs })?;
+    let pool = unit::pool(&kit, &unit::Options { cell: String::new(), corner: corner.name.clone(), temperature: None, build: options.build.clone(), jobs: options.jobs })?;
     let mut audited = Vec::new();
+    let mut failed: Vec<(String, String)> = Vec::new();
     let mut not_run = Vec::new();
     let mut rule_findings: Vec<(String, Vec<String>)> = Vec::new();
     for choice in &selected {
@@ -72,11 +90,19 @@ pub fn run(options: &Options) -> Result<Outcome> {
         match pad {
             Some(pad) if wanted => {
                 eprintln!("audit: {} at {}", pad.name, corner.name);
-                let unit_options = unit::Options { cell: pad.name.clone(), corner: corner.name.clone(), build: options.build.clone(), jobs: options.jobs };
-                let setting = Setting::read(&unit_options)?;
-                let outcome = unit::run_in(&setting, &pool, &unit_options)?;
-                observed = Some(Observed { three_state: outcome.function.three_state.clone(), function: outcome.function.pad_function.clone() });
-                audited.push(driver_states(&setting, &pool, outcome)?);
+                let unit_options = unit::Options { cell: pad.name.clone(), corner: corner.name.clone(), temperature: None, build: options.build.clone(), jobs: options.jobs };
+                let result = Setting::read(&unit_options).and_then(|setting| {
+                    let outcome = unit::run_in(&setting, &pool, &unit_options)?;
+                    driver_states(&setting, &pool, outcome)
+                });
+                match result {
+                    Ok(pad) => {
+                        observed = Some(Observed { three_state: pad.unit.function.three_state.clone(), function: pad.unit.function.pad_function.clone() });
+                        audited.push(pad);
+                    }
+                    // the other pads still run, and this one stands as a missed gate
+                    Err(error) => failed.push((choice.name.clone(), format!("{error:#}"))),
+                }
             }
             Some(_) => not_run.push(format!("{}: not characterised in this audit (not named by --cell)", choice.name)),
             None => not_run.push(format!("{}: not characterised, because its netlist lacks one of the ports c2p, c2p_en and pad", choice.name)),
@@ -99,14 +125,29 @@ pub fn run(options: &Options) -> Result<Outcome> {
         plot::histogram_png(&folder.join(&name), &format!("{class} arcs at {}: ours against the kit", corner.name), &caption, &errors)?;
         pictures.push((class, name));
     }
-    let context = Context { corner: &corner, liberty: &liberty_path, spice: &spice_path, selected: &selected, selection_findings: &selection_findings, rule_findings: &rule_findings, audited: &audited, not_run: &not_run, pictures: &pictures };
+    let context = Context { corner: &corner, liberty: &liberty_path, spice: &spice_path, selected: &selected, selection_findings: &selection_findings, rule_findings: &rule_findings, audited: &audited, failed: &failed, not_run: &not_run, pictures: &pictures };
     let (full, gates, findings) = write_report(&context, true)?;
     let (short, ..) = write_report(&context, false)?;
     let report = folder.join("audit.md");
     let short_path = folder.join("audit_short.md");
     fs::write(&report, full)?;
     fs::write(&short_path, short)?;
-    Ok(Outcome { report, short: short_path, gates, findings })
+
+    let mut units: Vec<UnitResult> = audited
+        .iter()
+        .map(|pad| UnitResult {
+            cell: pad.name.clone(),
+            run_id: Some(pad.unit.run_id.clone()),
+            kit_median_pct: Some(pad.unit.kit_median_pct),
+            worst_unseen: pad.unit.worst_unseen.clone(),
+            passed: pad.unit.gates.iter().chain([&pad.second_method, &pad.states_hold]).all(|gate| gate.passed),
+            liberty: Some(pad.unit.liberty.clone()),
+            solve_seconds: pad.unit.tally.solve_seconds + pad.driver_seconds,
+            problem: None,
+        })
+        .collect();
+    units.extend(failed.iter().map(|(cell, error)| UnitResult { cell: cell.clone(), run_id: None, kit_median_pct: None, worst_unseen: None, passed: false, liberty: None, solve_seconds: 0.0, problem: Some(error.clone()) }));
+    Ok(Outcome { report, short: short_path, gates, findings, units })
 }
 
 /// The pad's capacitance in each driver state and the lock-in, in a run of their own.
@@ -124,6 +165,7 @@ fn driver_states(setting: &Setting, pool: &crate::pool::Pool, outcome: unit::Out
         kind: setting.pad.kind,
         kit_pad: unit.kit_pin("pad")?.capacitance,
         driver_run: run.id(),
+        driver_seconds: run.tally.solve_seconds,
         second_method: Gate { name: format!("driver_on_second_method:{}", setting.pad.name), passed, line },
         unit: outcome,
         driver,
@@ -148,6 +190,7 @@ struct Context<'a> {
     selection_findings: &'a [String],
     rule_findings: &'a [(String, Vec<String>)],
     audited: &'a [Audited],
+    failed: &'a [(String, String)],
     not_run: &'a [String],
     pictures: &'a [(&'static str, String)],
 }
@@ -319,6 +362,11 @@ fn write_report(context: &Context, full: bool) -> Result<(String, Vec<Gate>, usi
 
     // GATES
     writeln!(text, "\n## Gates\n")?;
+    for (cell, error) in context.failed {
+        let line = format!("{cell}: the unit has no results: {error}");
+        writeln!(text, "- MISS {line}")?;
+        gates.push(Gate { name: format!("unit:{cell}"), passed: false, line });
+    }
     for pad in context.audited {
         let missed: Vec<&Gate> = pad.unit.gates.iter().filter(|gate| !gate.passed).collect();
         writeln!(text, "- {}: {} of {} unit gates pass (run {})", pad.name, pad.unit.gates.len() - missed.len(), pad.unit.gates.len(), pad.unit.run_id)?;
@@ -373,11 +421,13 @@ mod tests {
                 capacitance: vec![("pad".into(), 0.140, 0.142)],
                 function: Function { p2c_sense: None, three_state: Some("c2p_en'".into()), pad_function: Some("c2p".into()) },
                 left_out: Vec::new(),
+                worst_unseen: None,
             },
             driver: Measured { states, lock_in_ac: (150e-15, 1e-2), lock_in: (150e-15, 1e-2) },
             driver_run: "ba9876543210".into(),
             second_method: gate("second"),
             states_hold: gate("states"),
+            driver_seconds: 0.0,
             kit_pad: Some((0.160, 0.300)),
         }
     }
@@ -394,6 +444,7 @@ mod tests {
             selection_findings: &[],
             rule_findings: &[("nokit_pad".into(), Vec::new())],
             audited: &pads,
+            failed: &[],
             not_run: &[],
             pictures: &[],
         };

@@ -439,6 +439,16 @@ impl KitLibrary {
         Ok(())
     }
 
+    /// File and line of a library attribute, or of an attribute of the operating_conditions group,
+    /// whose value starts with `value_start` (a voltage_map's rail, say). The file alone where it is missing.
+    pub fn place_of(&self, in_operating_conditions: bool, key: &str, value_start: &str) -> String {
+        let group = if in_operating_conditions { self.outline.groups("operating_conditions").next() } else { Some(&self.outline) };
+        group
+            .and_then(|group| group.attributes.iter().find(|attribute| attribute.key == key && attribute.value.trim_start_matches('(').trim_start().starts_with(value_start)))
+            .map(|attribute| self.at(attribute.line))
+            .unwrap_or_else(|| self.path.display().to_string())
+    }
+
     // LOOKUP HELPERS
 
     fn at(&self, line: usize) -> String {
