@@ -101,8 +101,8 @@ Cases of the second review
      - The key holds a digest of the measurement source and each job's definition (kind, edge times, thresholds, vectors). ``cache::tests::same_text_hits_and_changed_text_misses`` shows a changed definition missing.
    * - 4
      - Our own checks run only on the CI sample, not on released units.
-     - fixed for a unit, open for the release
-     - ``ecpadwear run`` runs every gate of ours on its unit before its Liberty is accepted and exits with 1 on a miss. The refusal of a release whose units lack these results comes with the release job.
+     - fixed
+     - ``ecpadwear run`` runs every gate of ours on its unit before its Liberty is accepted and exits with 1 on a miss. ``ecpadwear release`` leaves out and names every unit without its own results, with a gate of ours missed or without a sign-off verdict of PASS or OPEN, and calls its output a release only when no unit is left out and signoff/pending is empty (``release::tests``).
    * - 5
      - A bound below the gap between the 1 to Z and 0 to Z delays can pass a table off by a factor of 2, or reject a sound one when the edges are close.
      - fixed
@@ -134,7 +134,7 @@ Plan changes from the bidirectional pad and the time-step study
    * - 4
      - The sign-off drives only c2p and c2p_en, so it re-simulates neither the pad to p2c arc nor, on InOut16mA, the enable arcs and the c2p_en capacitance.
      - The item stands on signoff/pending as a ``tool:`` row, and our unseen-point gate re-simulates each table at four points.
-     - signoff/pending, row release1:signoff:sg13g2_IOPadInOut16mA.
+     - signoff/pending, row release1:signoff:inout_pads.
    * - 5
      - One 316-line function planned, ran and checked every arc class of a unit.
      - One module per arc class under src/arcs/, each planning its jobs, building its tables and running its gates. The measurement types moved to src/job.rs and src/conditions.rs, so that planning and measurement no longer import each other.
@@ -176,3 +176,27 @@ Plan changes from the audit
      - The driver-state AC jobs share their set-up code with the lock-in, so a wrong enable or data level would move both methods alike.
      - A gate of each pad checks the pad conductance of every state: above 1 mS with the driver on, below 1 uS with it off.
      - ``audit::driver_on::tests::driver_states_just_past_their_conductance_limits_fail``.
+
+Plan changes from the corners and the release
+---------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 36
+
+   * - #
+     - case
+     - change
+     - shown by
+   * - 1
+     - At slow_1p08V_3p0V_125C the pad to p2c point at 2.95 ns and 0.24 pF of InOut4mA stopped with "timestep too small" at the end of its falling ramp, at the 5 ps step of the study. The same point of InOut30mA at typ_1p5V_3p3V_25C stopped at the end of its run.
+     - A transient that stops so runs once more at half the step of its class, and the unit report names it. A second stop fails the unit.
+     - ``pool::tests::half_step_halves_every_transient_and_nothing_else``, and the report of InOut4mA at slow_1p08V_3p0V_125C.
+   * - 2
+     - The sign-off's configuration takes [vars] only in paths, so the numbers of a corner (process, vdd, temperature, sections) cannot come from a variable.
+     - signoff/release.toml includes signoff/corners/$corner.toml, one file per kit corner, and names its Liberty by $cell.
+     - ``signoff validate signoff/release.toml`` and the release's sign-off runs.
+   * - 3
+     - The sign-off notes that it does not simulate three_state_disable entries on any pad.
+     - The item stands on signoff/pending as a ``tool:`` row. Our unseen-point gate, the half-pull cross-check and the disable-against-load gate stand in.
+     - signoff/pending, row release1:signoff:three_state_disable.

@@ -8,7 +8,7 @@ if [ ! -r "$list" ]; then
 fi
 
 # KEY AND REASON
-garbled=$(awk 'NF > 0 && (NF < 2 || $1 !~ /^[A-Za-z0-9_*]+(:[^ :]+)*$/) { print FILENAME ":" NR ": " $0 }' "$list")
+garbled=$(awk 'NF > 0 && (NF < 2 || $1 !~ /^[A-Za-z0-9_*-]+(:[^ :]+)*$/) { print FILENAME ":" NR ": " $0 }' "$list")
 if [ -n "$garbled" ]; then
     echo "rows without a key and a reason:" >&2
     echo "$garbled" >&2

@@ -94,11 +94,14 @@ pub fn run(options: &Options) -> Result<Outcome> {
     let pending = open_rows(&pending_text, Path::new(PENDING))?;
 
     // UNITS AND AUDITS
+    // One pool serves every corner, because a process can open its workers' library copies once.
+    let kit = crate::kit::Kit::locate()?;
+    let pool = crate::unit::pool(&kit, &crate::unit::Options { cell: String::new(), corner: String::new(), temperature: None, build: options.build.clone(), jobs: options.jobs })?;
     let mut units = Vec::new();
     let mut solve_seconds = 0.0;
     for corner in Corner::all() {
         eprintln!("release: audit at {}", corner.name);
-        let outcome = corner::run(&corner::Options { corner: corner.name.clone(), cells: Vec::new(), build: options.build.clone(), jobs: options.jobs })?;
+        let outcome = corner::run_in(&corner::Options { corner: corner.name.clone(), cells: Vec::new(), build: options.build.clone(), jobs: options.jobs }, &pool)?;
         for result in outcome.units {
             solve_seconds += result.solve_seconds;
             units.push(Unit { corner: corner.name.clone(), result, signoff: None, left_out: None });
@@ -108,8 +111,8 @@ pub fn run(options: &Options) -> Result<Outcome> {
     // SIGN-OFF
     // Each unit has its own folder below build/signoff, so several run at once.
     let ready: Vec<usize> = (0..units.len()).filter(|index| units[*index].result.passed).collect();
-    let pool = rayon::ThreadPoolBuilder::new().num_threads(options.signoff_jobs.max(1)).build()?;
-    let verdicts: Vec<(usize, Result<String>)> = pool.install(|| {
+    let threads = rayon::ThreadPoolBuilder::new().num_threads(options.signoff_jobs.max(1)).build()?;
+    let verdicts: Vec<(usize, Result<String>)> = threads.install(|| {
         use rayon::prelude::*;
         ready
             .par_iter()
@@ -143,6 +146,14 @@ pub fn run(options: &Options) -> Result<Outcome> {
     Ok(outcome)
 }
 
+/// The verdict word of a sign-off's last line (PASS, OPEN, FAIL), or the line where it has none.
+fn verdict(line: &str) -> &str {
+    match line.split_whitespace().collect::<Vec<_>>().as_slice() {
+        ["SIGNOFF", word, ..] => word,
+        _ => line,
+    }
+}
+
 /// The release's summary: a row per unit, then what stops the release.
 pub fn summary(outcome: &Outcome) -> Result<String> {
     let mut text = String::new();
@@ -160,7 +171,7 @@ pub fn summary(outcome: &Outcome) -> Result<String> {
             result.cell,
             result.run_id.as_deref().unwrap_or("none"),
             result.kit_median_pct.map(|median| format!("{median:.1}%")).unwrap_or_else(|| "none".into()),
-            unit.signoff.as_deref().map(|line| line.split(" (").next().unwrap_or(line)).unwrap_or("not run"),
+            unit.signoff.as_deref().map(verdict).unwrap_or("not run"),
             unit.left_out.as_deref().map(|reason| format!("no: {reason}")).unwrap_or_else(|| "yes".into())
         )?;
     }
@@ -223,5 +234,7 @@ mod tests {
         assert!(!stopped.released());
         assert!(summary(&stopped).unwrap().contains("- release1:cells:nokit_pad"));
         assert!(!outcome(Vec::new(), vec![unit(Some("a gate of ours was missed"))]).released());
+        assert_eq!(verdict("SIGNOFF OPEN release-nokit (not signed off): 3 passed"), "OPEN");
+        assert_eq!(verdict("signoff did not run: no such file"), "signoff did not run: no such file");
     }
 }

@@ -33,6 +33,12 @@ fn gate_words_in_a_reason_alone_pass() {
 }
 
 #[test]
+fn hyphenated_configuration_names_are_keys() {
+    assert_eq!(check(&case("hyphenated_name")), 0);
+    assert_eq!(check(&case("hyphenated_gate_row")), 1);
+}
+
+#[test]
 fn missing_or_garbled_lists_fail() {
     assert_eq!(check(&case("nokit_no_such_list")), 2);
     assert_eq!(check(&case("no_reason")), 2);

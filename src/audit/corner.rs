@@ -57,10 +57,18 @@ struct Audited {
     second_method: Gate,
     states_hold: Gate,
     driver_seconds: f64,
+    unit_iovdd: f64,
     kit_pad: Option<(f64, f64)>,
 }
 
 pub fn run(options: &Options) -> Result<Outcome> {
+    let kit = Kit::locate()?;
+    let pool = unit::pool(&kit, &unit::Options { cell: String::new(), corner: options.corner.clone(), temperature: None, build: options.build.clone(), jobs: options.jobs })?;
+    run_in(options, &pool)
+}
+
+/// The audit of one corner in a pool that the caller opened, so that a release runs every corner in one.
+pub fn run_in(options: &Options, pool: &crate::pool::Pool) -> Result<Outcome> {
     let kit = Kit::locate()?;
     let corner = Corner::parse(&options.corner)?;
     let liberty_path = kit.io_liberty(&corner);
@@ -78,7 +86,6 @@ pub fn run(options: &Options) -> Result<Outcome> {
     }
 
     // UNITS
-    let pool = unit::pool(&kit, &unit::Options { cell: String::new(), corner: corner.name.clone(), temperature: None, build: options.build.clone(), jobs: options.jobs })?;
     let mut audited = Vec::new();
     let mut failed: Vec<(String, String)> = Vec::new();
     let mut not_run = Vec::new();
@@ -92,8 +99,8 @@ pub fn run(options: &Options) -> Result<Outcome> {
                 eprintln!("audit: {} at {}", pad.name, corner.name);
                 let unit_options = unit::Options { cell: pad.name.clone(), corner: corner.name.clone(), temperature: None, build: options.build.clone(), jobs: options.jobs };
                 let result = Setting::read(&unit_options).and_then(|setting| {
-                    let outcome = unit::run_in(&setting, &pool, &unit_options)?;
-                    driver_states(&setting, &pool, outcome)
+                    let outcome = unit::run_in(&setting, pool, &unit_options)?;
+                    driver_states(&setting, pool, outcome)
                 });
                 match result {
                     Ok(pad) => {
@@ -166,6 +173,7 @@ fn driver_states(setting: &Setting, pool: &crate::pool::Pool, outcome: unit::Out
         kit_pad: unit.kit_pin("pad")?.capacitance,
         driver_run: run.id(),
         driver_seconds: run.tally.solve_seconds,
+        unit_iovdd: setting.conditions.iovdd,
         second_method: Gate { name: format!("driver_on_second_method:{}", setting.pad.name), passed, line },
         unit: outcome,
         driver,
@@ -178,6 +186,9 @@ fn tristate_rules(choice: &Selected, library: &crate::liberty::read::KitLibrary,
     let Some(enable) = choice.enable_pin.as_deref() else {
         return Ok(vec![format!("{}: the tri-state arc rules are not applied, because its netlist names no enable", choice.name)]);
     };
+    if !library.cell_names().contains(&choice.name.as_str()) {
+        return Ok(vec![format!("{}: the tri-state arc rules are not applied, because the Liberty has no such cell", choice.name)]);
+    }
     let cell = library.cell(&choice.name)?;
     Ok(rules::check(&cell, enable, observed))
 }
@@ -326,6 +337,9 @@ fn write_report(context: &Context, full: bool) -> Result<(String, Vec<Gate>, usi
         writeln!(text, "| {lock_in_state}, AC at {gigahertz} GHz | {:.2} | {:.3e} |", pad.driver.lock_in_ac.0 * 1e15, pad.driver.lock_in_ac.1)?;
         writeln!(text, "| {lock_in_state}, lock-in at {gigahertz} GHz | {:.2} | {:.3e} |", pad.driver.lock_in.0 * 1e15, pad.driver.lock_in.1)?;
         writeln!(text, "\nrun {} (driver states); {}", pad.driver_run, pad.second_method.line)?;
+        let swing = pad.unit_iovdd;
+        writeln!(text, "\nleakage with the driver off: {:.3e} A into the pad at 0 V and {:.3e} A at iovdd, which over the 10 ns window of the charge method would move the pad capacitance by {:.3} and {:.3} fF", pad.driver.leakage.0, pad.driver.leakage.1,
+            (pad.driver.leakage.0 * 10e-9 / swing * 1e15).abs(), (pad.driver.leakage.1 * 10e-9 / swing * 1e15).abs())?;
         match pad.kit_pad {
             Some((kit_rise, kit_fall)) => {
                 for (edge, kit_ff) in [("rise", kit_rise * 1e3), ("fall", kit_fall * 1e3)] {
@@ -423,11 +437,12 @@ mod tests {
                 left_out: Vec::new(),
                 worst_unseen: None,
             },
-            driver: Measured { states, lock_in_ac: (150e-15, 1e-2), lock_in: (150e-15, 1e-2) },
+            driver: Measured { states, lock_in_ac: (150e-15, 1e-2), lock_in: (150e-15, 1e-2), leakage: (-1e-9, 2e-9) },
             driver_run: "ba9876543210".into(),
             second_method: gate("second"),
             states_hold: gate("states"),
             driver_seconds: 0.0,
+            unit_iovdd: 3.3,
             kit_pad: Some((0.160, 0.300)),
         }
     }

@@ -34,6 +34,9 @@ pub const STATES: [State; 4] = [
     State { name: "driver on, output high", enabled: true, data_high: true, level_high: true },
 ];
 
+/// Operating points of the leakage job, the pad at 0 V and at iovdd with the driver off.
+const LEAKAGE_POINTS: [&str; 2] = ["pad_0V", "pad_iovdd"];
+
 /// The state that the lock-in repeats as a second method, against an AC point at its frequency.
 pub const LOCK_IN_STATE: usize = 3;
 
@@ -72,7 +75,8 @@ fn admittance_job(unit: &Unit, state: &State, frequency: f64) -> Result<Job> {
     })
 }
 
-/// One AC job per state, then for LOCK_IN_STATE an AC job at the lock-in's frequency and the lock-in.
+/// One AC job per state, then for LOCK_IN_STATE an AC job at the lock-in's frequency and the lock-in,
+/// then the leakage job; `read` takes their figures in this order.
 /// The pad's capacitance with the driver on falls above about 100 MHz, where the driver's own
 /// resistance cuts off what lies behind it, so the lock-in is compared at its own frequency.
 pub fn jobs(unit: &Unit) -> Result<Vec<Job>> {
@@ -81,6 +85,7 @@ pub fn jobs(unit: &Unit) -> Result<Vec<Job>> {
         jobs.push(admittance_job(unit, state, AC_FREQUENCY)?);
     }
     jobs.push(admittance_job(unit, &STATES[LOCK_IN_STATE], LOCK_IN_FREQUENCY)?);
+
 
     let state = &STATES[LOCK_IN_STATE];
     let (mut values, level) = values_of(unit, state);
@@ -94,6 +99,16 @@ pub fn jobs(unit: &Unit) -> Result<Vec<Job>> {
         vectors: vec!["time".into(), "vpin#branch".into()],
         measurement: Measurement::LockIn { frequency: LOCK_IN_FREQUENCY, amplitude: LOCK_IN_AMPLITUDE, start: LOCK_IN_SETTLE, stop: LOCK_IN_STOP },
     });
+
+    // the pad's DC leakage with the driver off, at each rail
+    let (values, _) = values_of(unit, &STATES[0]);
+    jobs.push(Job {
+        label: "pad-leakage".into(),
+        deck: deck::render(deck::CAPACITANCE_AC, &values)?,
+        steps: [0.0, unit.conditions.iovdd].iter().map(|level| (vec![format!("alter vpin dc = {}", deck::number(*level))], "op".to_string())).collect(),
+        vectors: vec!["vpin#branch".into()],
+        measurement: Measurement::Levels { points: LEAKAGE_POINTS.iter().map(|point| point.to_string()).collect() },
+    });
     Ok(jobs)
 }
 
@@ -103,11 +118,13 @@ pub struct Measured {
     pub states: Vec<(State, f64, f64)>,
     pub lock_in_ac: (f64, f64),
     pub lock_in: (f64, f64),
+    /// current into the pad (A) with the driver off, at 0 V and at iovdd
+    pub leakage: (f64, f64),
 }
 
 pub fn read(figures: &[Figures]) -> Result<Measured> {
-    if figures.len() != STATES.len() + 2 {
-        bail!("{} driver-state figures for {} jobs", figures.len(), STATES.len() + 2);
+    if figures.len() != STATES.len() + 3 {
+        bail!("{} driver-state figures for {} jobs", figures.len(), STATES.len() + 3);
     }
     let pair = |found: &Figures| -> Result<(f64, f64)> { Ok((figure(found, "capacitance")?, figure(found, "conductance")?)) };
     let mut states = Vec::new();
@@ -115,7 +132,15 @@ pub fn read(figures: &[Figures]) -> Result<Measured> {
         let (capacitance, conductance) = pair(found)?;
         states.push((*state, capacitance, conductance));
     }
-    Ok(Measured { states, lock_in_ac: pair(&figures[STATES.len()])?, lock_in: pair(&figures[STATES.len() + 1])? })
+    // ngspice gives the current into the source, so the pad draws its negative
+    let leakage = &figures[STATES.len() + 2];
+    let current = |point: &str| -> Result<f64> { Ok(-figure(leakage, &format!("{point}:vpin#branch"))?) };
+    Ok(Measured {
+        states,
+        lock_in_ac: pair(&figures[STATES.len()])?,
+        lock_in: pair(&figures[STATES.len() + 1])?,
+        leakage: (current(LEAKAGE_POINTS[0])?, current(LEAKAGE_POINTS[1])?),
+    })
 }
 
 /// Every driver-on state must show the driver's conductance and every driver-off state its absence,
@@ -193,9 +218,13 @@ mod tests {
     #[test]
     fn garbled_figures_fail() {
         assert!(matches(f64::NAN, &conditions(), 10.0).is_err());
-        let short: Vec<Figures> = vec![vec![("capacitance".into(), 1e-13), ("conductance".into(), 1e-6)]; STATES.len() + 1];
+        let short: Vec<Figures> = vec![vec![("capacitance".into(), 1e-13), ("conductance".into(), 1e-6)]; STATES.len() + 2];
         assert!(read(&short).is_err());
         let mut missing = vec![vec![("capacitance".into(), 1e-13), ("conductance".into(), 1e-6)]; STATES.len() + 2];
+        missing.push(vec![("pad_0V:vpin#branch".into(), 1e-9), ("pad_iovdd:vpin#branch".into(), -2e-9)]);
+        let measured = read(&missing).unwrap();
+        // the current drawn by the pad is the negative of the source's branch current
+        assert_eq!(measured.leakage, (-1e-9, 2e-9));
         missing[2].pop();
         assert!(read(&missing).is_err());
     }
@@ -205,7 +234,23 @@ mod tests {
             states: STATES.iter().zip(conductances).map(|(state, conductance)| (*state, 1e-13, conductance)).collect(),
             lock_in_ac: (1e-13, 1e-2),
             lock_in: (1e-13, 1e-2),
+            leakage: (0.0, 0.0),
         }
+    }
+
+    #[test]
+    fn jobs_come_in_the_order_that_read_takes() {
+        let conditions = crate::testing::conditions();
+        let cell = crate::liberty::Cell { name: "nokit_pad".into(), area: 1.0, pg_pins: Vec::new(), pins: Vec::new() };
+        let ports = vec!["vss".to_string(), "vdd".into(), "iovss".into(), "iovdd".into(), "c2p".into(), "c2p_en".into(), "pad".into()];
+        let unit = Unit { cell: "nokit_pad", kind: crate::kit::PadKind::TriOut, ports: &ports, kit_cell: &cell, conditions: &conditions, netlist: std::path::Path::new("nokit.sp") };
+        let jobs = jobs(&unit).unwrap();
+        assert_eq!(jobs.len(), STATES.len() + 3);
+        assert!(jobs[..=STATES.len()].iter().all(|job| matches!(job.measurement, Measurement::Admittance { .. })));
+        assert!(matches!(jobs[STATES.len() + 1].measurement, Measurement::LockIn { .. }));
+        assert!(matches!(jobs[STATES.len() + 2].measurement, Measurement::Levels { .. }));
+        // driver on and c2p high in the lock-in's state
+        assert!(jobs[STATES.len() + 1].deck.contains("ven c2p_en 0 1.2\nvdata c2p 0 1.2"));
     }
 
     #[test]

@@ -23,7 +23,9 @@ The first command writes, below `build/`:
 
 `ecpadwear audit --corner NAME` audits the kit's output-enabled pads at one corner: it selects them from the kit netlist and Liberty, checks the kit's tri-state arcs against Liberty's rules and our logic run, runs the unit of each selected pad (from the cache where it has run), compares the kit's values with ours per arc class, and tests the kit's pad capacitance against the driver's states. It writes build/reports/CORNER/audit.md, a short copy audit_short.md and a PNG histogram per arc class beside them, and exits with 1 when a gate of ours is missed. `--cell NAME` (repeatable) limits the characterisation to the named pads, as CI does with its sample. doc/audit/typ_1p2V_3p3V_25C/ holds the short copy at typ with its images.
 
-Other cells and corners are chosen with `ecpadwear run --cell NAME --corner NAME --jobs N` (the CI sample also runs `--cell sg13g2_IOPadInOut16mA`), and `ecpadwear pads` lists the pads found in the kit netlist. `ecpadwear step-study` compares the corner points of every arc at several time steps with a 2.5 ps reference, and `ecpadwear compare FIRST SECOND` gives the largest difference between the tables of one cell in two Liberty files, as a share of the 5% or 2 ps budget. A run shows its progress per job, and a finished run is never simulated again while its deck, netlist, kit files and measurement code are unchanged. The command exits with 1 when one of our gates is missed and with 2 on an error, which names the file and line, or the deck of the failed run.
+`ecpadwear release` runs the audit at each of the kit's six corners, which characterises and gates every selected pad there, then runs the sign-off of each unit through signoff/release.toml (`signoff run signoff/release.toml -D cell=CELL -D corner=CORNER`). A unit without its own results, with a gate of ours missed or with a sign-off verdict other than PASS or OPEN is left out and named. The command writes build/release/summary.md and copies the Liberty of each unit that stays in to build/release/lib/CORNER/. It calls its output a release, and exits with 0, only when signoff/pending holds no row and every unit is in; otherwise it names the rows and units that stop it and exits with 1. A killed release resumes from the cache.
+
+Other cells and corners are chosen with `ecpadwear run --cell NAME --corner NAME --jobs N` (the CI sample runs both 16 mA pads at typ_1p2V_3p3V_25C, slow_1p08V_3p0V_125C and fast_1p65V_3p6V_m40C), and `ecpadwear pads` lists the pads found in the kit netlist. `--temperature T` characterises a kit corner at another temperature, under the corner's name with that temperature (`typ_1p2V_3p3V_150C`); outside -40 to 125 C, the range of the kit's corners, the Liberty comment and the report flag every table as extrapolated. `ecpadwear step-study` compares the corner points of every arc at several time steps with a 2.5 ps reference, and `ecpadwear compare FIRST SECOND` gives the largest difference between the tables of one cell in two Liberty files, as a share of the 5% or 2 ps budget. A run shows its progress per job, and a finished run is never simulated again while its deck, netlist, kit files and measurement code are unchanged. The command exits with 1 when one of our gates is missed and with 2 on an error, which names the file and line, or the deck of the failed run.
 
 ## Tools the project needs
 
@@ -33,7 +35,7 @@ Other cells and corners are chosen with `ecpadwear run --cell NAME --corner NAME
 | the ihp-sg13g2 kit in `$PDK_ROOT` | netlists, device models, Liberty headers and grids, LEF areas |
 | OpenSTA (`sta`) | reads every Liberty we write in the tests |
 | Yosys | `synth/run.sh` maps a small design with the pad and the kit's standard cells |
-| `signoff` | the project's sign-off, run by CI as `signoff run signoff/pads.toml` |
+| `signoff` | the project's sign-off, run by CI as `signoff run signoff/pads.toml` and by the release once per unit through signoff/release.toml |
 | DejaVu Sans (Debian's fonts-dejavu-core) | the text of the audit's PNG histograms, read from /usr/share/fonts/truetype/dejavu/DejaVuSans.ttf; `.ci/run` installs it |
 
 The sign-off drives only c2p and c2p_en, so it does not re-simulate the pad to p2c arc, nor the enable arcs of the bidirectional pad. That gap stands on signoff/pending as a `tool:` row, and our own unseen-point gate re-simulates every table at four points.
@@ -54,5 +56,5 @@ The kit's Liberty files are read with our own small group and attribute reader i
 | synth/ | the Yosys script and its small design with one pad of each kind |
 | signoff/ | sign-off configuration, the locked limits files and the pending list |
 | tests/ | tests; own inputs in tests/cases/, fault patches for the sign-off in tests/faults/ |
-| doc/ | method notes, the design review table and the short audit at typ with its histograms |
-| lib/ | the Liberty of each pad at typ_1p2V_3p3V_25C, each naming its generator and run; the sign-off compares the CI sample (the two 16 mA pads) with a fresh build |
+| doc/ | method notes, the design review table, the short audit at typ with its histograms, and the summary of the last release run (release.md) |
+| lib/ | the Liberty of each pad at typ_1p2V_3p3V_25C, slow_1p08V_3p0V_125C and fast_1p65V_3p6V_m40C, each naming its generator and run; the sign-off compares the CI sample (the two 16 mA pads at those corners) with a fresh build |

@@ -118,6 +118,8 @@ The table gives the largest share of the budget that each step uses, from runs 7
 | disable | 0.005 | 0.027 | 0.085 | 0.776 | 0.883 | 0.724 | 20 ps |
 | pad to p2c (InOut16mA) | 0.084 | 0.152 | 0.347 | 0.933 | 0.691 | 0.990 | 5 ps |
 
+At the other corners a few transients stop with "timestep too small" at a corner of the pad's ramp, such as the pad to p2c point at 2.95 ns and 0.24 pF of InOut4mA at slow_1p08V_3p0V_125C, which stops at the end of its falling ramp at 5 ps and completes at 4, 3 and 2 ps. Such a transient runs once more at half the class's step, which the study shows to be no further from the reference, and the unit report names it. A second stop fails the unit.
+
 The worst case of the pad arcs is the disable arc's 0 to Z current fall time (293 ps), which moves by 1.25 ps at 20 ps and by 11.4 ps at 50 ps. The pad to p2c arc needs 5 ps because its fastest p2c edges are short (57 ps rising and 123 ps falling at 0.12 ns and 0.024 pF). At 10 ps the rising one moves by 0.43 ps, 0.15 of the 2 ps budget.
 
 ## Pin capacitance
@@ -241,6 +243,16 @@ These come from runs dc8b72a297f2 and 43211d80a563, against the kit's sg13g2_io_
 - The kit gives the inout pad no max_transition. We write 3.5 ns, the slowest pad slew of its pad to p2c grid.
 - The kit's enable and disable delays lie within the gate on both pads.
 
+## Corners
+
+Each kit corner takes its supplies and temperature from its own kit Liberty header (voltage_map, operating_conditions), with the thresholds, slew derate and units, and its model sections from the process word of its name (mos_tt, mos_ss or mos_ff for both device families, res_typ, res_wcs or res_bcs). The header must state the values of the corner's name: vdd and iovdd in its voltage_map, vdd as nom_voltage and in operating_conditions, and the temperature as nom_temperature and in operating_conditions. A header that disagrees is an error naming its file and line (``kit::tests::header_against_the_corner_name_names_file_and_line``). The sign-off's corners in signoff/pads.toml and signoff/corners/ give it the same process, resistor section, vdd, iovdd (vddio) and temperature.
+
+`--temperature T` characterises a kit corner at another temperature. The unit takes the corner's name with that temperature (`typ_1p2V_3p3V_150C`), and its Liberty states it in nom_temperature and operating_conditions. The kit gives its corners from -40 to 125 C, so outside that range the Liberty comment and the unit report carry an EXTRAPOLATED line. The kit comparison and its gate stay those of the named kit corner.
+
+### Pad leakage at 125 C
+
+The pad's capacitance bound of 10 fF left room for leakage at 125 C that had not been measured. At slow_1p08V_3p0V_125C the charge and AC methods differ by at most 0.27 fF on any pad (TriOut30mA, 231.00/231.21 fF against 230.94 fF), against 0.04 fF at typ_1p2V_3p3V_25C. The audit measures the pad's DC leakage with the driver off at each rail. At slow_1p08V_3p0V_125C it is at most 6.64 nA at iovdd and 2.78 nA at 0 V, both on InOut30mA (driver-state run 8313f8416695), against 1.4 nA at typ_1p2V_3p3V_25C. Over the 10 ns window of the charge method that is 0.022 fF, so the leakage is not what separates the methods. The bound therefore still lies far above what the methods disagree by at 125 C and far below the 46071 fF by which a charge run with the driver enabled moves the value, so it stands as it was set.
+
 ## Audit
 
 `ecpadwear audit --corner NAME` reads every cell of the kit's Liberty and netlist for the corner, runs the unit of each selected pad (from the cache where it has run), and writes build/reports/CORNER/audit.md with a PNG histogram per arc class beside it. A short copy, audit_short.md, groups the entries beyond the bound by table. doc/audit/typ_1p2V_3p3V_25C/ holds that short copy for typ with its histograms.
@@ -288,3 +300,21 @@ The audit of the six pads ran on this machine with six workers, from the unit ru
 All values are in fF. The kit's values lie between our driver-on states on every pad, 35 to 48 fF above the output-low state on the 16 mA and 30 mA pads, so no single driver state explains them, and only the fall value of TriOut4mA falls within the bound of one. The kit's pad capacitance is therefore reported as unexplained. The lock-in and the AC point at 1 GHz agree within 0.01 fF on every pad.
 
 The 3,024 kit entries compared over the six pads give these medians against ours: data 6.4%, enable 8.1%, disable 9.1% and pad to core 5.8%. Only the pad to p2c cell_rise of the three bidirectional pads has entries beyond 25% (30 of 42 on each), the finding above. The tri-state arc rules hold on every pad, and sg13g2_IOPadAnalog is selected by its Liberty alone (inout pins, no enable in the netlist), which is a finding.
+
+## Release
+
+`ecpadwear release` runs the audit at each of the kit's six corners, so every selected pad is characterised and passes through every gate of ours there, and then the sign-off of each unit, `signoff run signoff/release.toml -D cell=CELL -D corner=CORNER`. The sign-off's [vars] reach only paths, so signoff/release.toml includes signoff/corners/CORNER.toml, which holds that corner's process, resistor section, supplies and temperature. A unit is left out and named when it has no results, when a gate of ours missed, or when its sign-off's verdict is neither PASS nor OPEN. The output goes below build/release/ (summary.md, and the Liberty of each unit that stays in), and it is a release only when no unit is left out and signoff/pending holds no row. The units run from the cache, so a killed release goes on where it stopped. Every audit and unit shares one worker pool, because a process can open its workers' library copies only once.
+
+doc/release.md is the summary of the last release run. All 36 units are in: every gate of ours passed on each, and each sign-off ended OPEN, failing only its logic check on the `tool:` row release-*:logic:*/liberty/pad. The run is no release, because signoff/pending still holds the rows of the ageing release, the sign-off's `tool:` rows and those of the next release. The kit median of the units lies between 4.8% and 8.5%, and the worst unseen point of any unit uses 0.49 of the bound (the disable fall_transition of TriOut4mA and InOut4mA at fast_1p65V_3p6V_m40C, +2.4%).
+
+The units first ran here in the audits of the six corners, with six workers on a machine that other work shared, and the release then resumed every unit from the cache.
+
+| figure | value |
+|---|---|
+| units | 36 (6 pads by 6 corners) |
+| first runs, wall | about 83 minutes in all, from the logs of the audit runs |
+| first runs, ngspice | 15016 s for the 25 units that ran whole in one process, 2812 s of their wall time; the reports of the other 11 units were written again by later runs from the cache, so their first ngspice seconds were not kept |
+| release run from the cache, wall | 130 s, most of it the 36 sign-off runs, three at a time |
+| release run from the cache, ngspice | 0 s |
+
+From the 25 whole units, a unit takes 600 s of ngspice on average, so the 36 fresh units need about 6 hours of ngspice, 3 hours on two cores.

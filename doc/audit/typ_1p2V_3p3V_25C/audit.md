@@ -204,7 +204,9 @@ Small-signal AC at 100 kHz in each state, so that the driver's conductance is no
 | driver on, output high, AC at 1 GHz | 111.13 | 4.151e-3 |
 | driver on, output high, lock-in at 1 GHz | 111.13 | 4.151e-3 |
 
-run 43d9448cc7ad (driver states); pad capacitance, driver on, output high, at 1 GHz: lock-in 111.13 fF against AC 111.13 fF, +0.00 fF apart (bound 10 fF); conductance 0.0042 S against 0.0042 S
+run 81226b1740fd (driver states); pad capacitance, driver on, output high, at 1 GHz: lock-in 111.13 fF against AC 111.13 fF, +0.00 fF apart (bound 10 fF); conductance 0.0042 S against 0.0042 S
+
+leakage with the driver off: -2.489e-11 A into the pad at 0 V and 9.497e-10 A at iovdd, which over the 10 ns window of the charge method would move the pad capacitance by 0.000 and 0.003 fF
 
 sg13g2_IOPadTriOut4mA: kit pad rise_capacitance 167.32 fF matches no state within 10 fF, so it is unexplained, nearest driver on, output high at +13.57 fF
 
@@ -222,7 +224,9 @@ sg13g2_IOPadTriOut4mA: kit pad fall_capacitance 159.10 fF matches driver on, out
 | driver on, output high, AC at 1 GHz | 215.19 | 1.574e-2 |
 | driver on, output high, lock-in at 1 GHz | 215.19 | 1.575e-2 |
 
-run 46fa5cf97722 (driver states); pad capacitance, driver on, output high, at 1 GHz: lock-in 215.19 fF against AC 215.19 fF, +0.00 fF apart (bound 10 fF); conductance 0.0157 S against 0.0157 S
+run 3a00be18a5b0 (driver states); pad capacitance, driver on, output high, at 1 GHz: lock-in 215.19 fF against AC 215.19 fF, +0.00 fF apart (bound 10 fF); conductance 0.0157 S against 0.0157 S
+
+leakage with the driver off: -4.015e-11 A into the pad at 0 V and 9.501e-10 A at iovdd, which over the 10 ns window of the charge method would move the pad capacitance by 0.000 and 0.003 fF
 
 sg13g2_IOPadTriOut16mA: kit pad rise_capacitance 242.99 fF matches no state within 10 fF, so it is unexplained, nearest driver on, output low at +38.70 fF
 
@@ -240,7 +244,9 @@ sg13g2_IOPadTriOut16mA: kit pad fall_capacitance 239.13 fF matches no state with
 | driver on, output high, AC at 1 GHz | 320.64 | 2.913e-2 |
 | driver on, output high, lock-in at 1 GHz | 320.64 | 2.914e-2 |
 
-run 6d9256c43690 (driver states); pad capacitance, driver on, output high, at 1 GHz: lock-in 320.64 fF against AC 320.64 fF, +0.00 fF apart (bound 10 fF); conductance 0.0291 S against 0.0291 S
+run 8a2f11fb32cc (driver states); pad capacitance, driver on, output high, at 1 GHz: lock-in 320.64 fF against AC 320.64 fF, +0.00 fF apart (bound 10 fF); conductance 0.0291 S against 0.0291 S
+
+leakage with the driver off: -5.796e-11 A into the pad at 0 V and 9.505e-10 A at iovdd, which over the 10 ns window of the charge method would move the pad capacitance by 0.000 and 0.003 fF
 
 sg13g2_IOPadTriOut30mA: kit pad rise_capacitance 330.92 fF matches no state within 10 fF, so it is unexplained, nearest driver on, output low at +38.46 fF
 
@@ -258,7 +264,9 @@ sg13g2_IOPadTriOut30mA: kit pad fall_capacitance 332.42 fF matches no state with
 | driver on, output high, AC at 1 GHz | 131.05 | 4.175e-3 |
 | driver on, output high, lock-in at 1 GHz | 131.05 | 4.175e-3 |
 
-run 544d3558dc1b (driver states); pad capacitance, driver on, output high, at 1 GHz: lock-in 131.05 fF against AC 131.05 fF, +0.00 fF apart (bound 10 fF); conductance 0.0042 S against 0.0042 S
+run a19cec518615 (driver states); pad capacitance, driver on, output high, at 1 GHz: lock-in 131.05 fF against AC 131.05 fF, +0.00 fF apart (bound 10 fF); conductance 0.0042 S against 0.0042 S
+
+leakage with the driver off: -3.479e-11 A into the pad at 0 V and 1.424e-9 A at iovdd, which over the 10 ns window of the charge method would move the pad capacitance by 0.000 and 0.004 fF
 
 sg13g2_IOPadInOut4mA: kit pad rise_capacitance 189.90 fF matches no state within 10 fF, so it is unexplained, nearest driver on, output high at +14.14 fF
 
@@ -276,7 +284,9 @@ sg13g2_IOPadInOut4mA: kit pad fall_capacitance 187.26 fF matches no state within
 | driver on, output high, AC at 1 GHz | 235.11 | 1.577e-2 |
 | driver on, output high, lock-in at 1 GHz | 235.12 | 1.577e-2 |
 
-run 968dd0f0bad1 (driver states); pad capacitance, driver on, output high, at 1 GHz: lock-in 235.12 fF against AC 235.11 fF, +0.00 fF apart (bound 10 fF); conductance 0.0158 S against 0.0158 S
+run 3cf4db2a9690 (driver states); pad capacitance, driver on, output high, at 1 GHz: lock-in 235.12 fF against AC 235.11 fF, +0.00 fF apart (bound 10 fF); conductance 0.0158 S against 0.0158 S
+
+leakage with the driver off: -5.005e-11 A into the pad at 0 V and 1.425e-9 A at iovdd, which over the 10 ns window of the charge method would move the pad capacitance by 0.000 and 0.004 fF
 
 sg13g2_IOPadInOut16mA: kit pad rise_capacitance 264.23 fF matches no state within 10 fF, so it is unexplained, nearest driver on, output low at +42.38 fF
 
@@ -294,7 +304,9 @@ sg13g2_IOPadInOut16mA: kit pad fall_capacitance 266.01 fF matches no state withi
 | driver on, output high, AC at 1 GHz | 340.56 | 2.916e-2 |
 | driver on, output high, lock-in at 1 GHz | 340.56 | 2.916e-2 |
 
-run f7d84f087e58 (driver states); pad capacitance, driver on, output high, at 1 GHz: lock-in 340.56 fF against AC 340.56 fF, +0.00 fF apart (bound 10 fF); conductance 0.0292 S against 0.0292 S
+run b84861350cdc (driver states); pad capacitance, driver on, output high, at 1 GHz: lock-in 340.56 fF against AC 340.56 fF, +0.00 fF apart (bound 10 fF); conductance 0.0292 S against 0.0292 S
+
+leakage with the driver off: -6.786e-11 A into the pad at 0 V and 1.425e-9 A at iovdd, which over the 10 ns window of the charge method would move the pad capacitance by 0.000 and 0.004 fF
 
 sg13g2_IOPadInOut30mA: kit pad rise_capacitance 350.65 fF matches no state within 10 fF, so it is unexplained, nearest driver on, output low at +40.62 fF
 
