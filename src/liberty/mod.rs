@@ -156,6 +156,33 @@ impl Pin {
 }
 
 /// What `write` needs besides the cells: the header and the comment that names generator and run.
+
+/// Where the supplies and conditions of one header differ from another's: the voltage_map entries,
+/// the operating conditions and the nominal values. Names are not compared.
+pub fn header_differences(ours: &Header, kit: &Header) -> Vec<String> {
+    let mut differences = Vec::new();
+    let mut our_map = ours.voltage_map.clone();
+    let mut kit_map = kit.voltage_map.clone();
+    our_map.sort_by(|first, second| first.0.cmp(&second.0));
+    kit_map.sort_by(|first, second| first.0.cmp(&second.0));
+    if our_map != kit_map {
+        differences.push(format!("voltage_map {our_map:?} against {kit_map:?}"));
+    }
+    for (name, our_value, kit_value) in [
+        ("operating_conditions process", ours.operating_conditions.process, kit.operating_conditions.process),
+        ("operating_conditions temperature", ours.operating_conditions.temperature, kit.operating_conditions.temperature),
+        ("operating_conditions voltage", ours.operating_conditions.voltage, kit.operating_conditions.voltage),
+        ("nom_process", ours.nom_process, kit.nom_process),
+        ("nom_temperature", ours.nom_temperature, kit.nom_temperature),
+        ("nom_voltage", ours.nom_voltage, kit.nom_voltage),
+    ] {
+        if our_value != kit_value {
+            differences.push(format!("{name} {our_value} against {kit_value}"));
+        }
+    }
+    differences
+}
+
 #[derive(Clone, Debug)]
 pub struct Library {
     pub header: Header,

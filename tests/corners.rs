@@ -1,0 +1,44 @@
+use ecpadwear::kit::{Corner, Kit};
+use ecpadwear::liberty::header_differences;
+use ecpadwear::liberty::read::read_library;
+use ecpadwear::testing::case;
+use std::path::PathBuf;
+
+// Every committed Liberty must state the supplies and conditions of its corner's kit header, which
+// differ per rail between the slow and fast corners.
+#[test]
+fn committed_liberty_states_the_kit_header_of_its_corner() {
+    let kit = Kit::locate().unwrap();
+    let root = PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("lib");
+    let mut files = 0;
+    for folder in std::fs::read_dir(&root).unwrap() {
+        let folder = folder.unwrap().path();
+        let corner = Corner::parse(folder.file_name().unwrap().to_str().unwrap()).unwrap();
+        let kit_header = read_library(&kit.io_liberty(&corner)).unwrap().header().unwrap();
+        for file in std::fs::read_dir(&folder).unwrap() {
+            let path = file.unwrap().path();
+            let ours = read_library(&path).unwrap().header().unwrap();
+            assert_eq!(header_differences(&ours, &kit_header), Vec::<String>::new(), "{}", path.display());
+            files += 1;
+        }
+    }
+    assert!(files >= 18, "only {files} committed Liberty files");
+}
+
+#[test]
+fn a_header_of_another_corner_differs_in_both_orders() {
+    let kit = Kit::locate().unwrap();
+    let slow = read_library(&kit.io_liberty(&Corner::parse("slow_1p08V_3p0V_125C").unwrap())).unwrap().header().unwrap();
+    let fast = read_library(&kit.io_liberty(&Corner::parse("fast_1p65V_3p6V_m40C").unwrap())).unwrap().header().unwrap();
+    let found = header_differences(&slow, &fast);
+    assert!(found.iter().any(|line| line.starts_with("voltage_map")), "{found:?}");
+    assert!(found.iter().any(|line| line.starts_with("operating_conditions temperature 125")), "{found:?}");
+    assert_eq!(header_differences(&fast, &slow).len(), found.len());
+    // one rail changed, the case header against itself
+    let (_, path) = case("kit/corner_typ_1p2V_3p3V_25C.lib");
+    let own = read_library(&path).unwrap().header().unwrap();
+    assert!(header_differences(&own, &own).is_empty());
+    let mut changed = own.clone();
+    changed.voltage_map.iter_mut().find(|(rail, _)| rail == "iovdd").unwrap().1 = 3.0;
+    assert_eq!(header_differences(&changed, &own).len(), 1);
+}

@@ -245,7 +245,7 @@ These come from runs dc8b72a297f2 and 43211d80a563, against the kit's sg13g2_io_
 
 ## Corners
 
-Each kit corner takes its supplies and temperature from its own kit Liberty header (voltage_map, operating_conditions), with the thresholds, slew derate and units, and its model sections from the process word of its name (mos_tt, mos_ss or mos_ff for both device families, res_typ, res_wcs or res_bcs). The header must state the values of the corner's name: vdd and iovdd in its voltage_map, vdd as nom_voltage and in operating_conditions, and the temperature as nom_temperature and in operating_conditions. A header that disagrees is an error naming its file and line (``kit::tests::header_against_the_corner_name_names_file_and_line``). The sign-off's corners in signoff/pads.toml and signoff/corners/ give it the same process, resistor section, vdd, iovdd (vddio) and temperature.
+Each kit corner takes its supplies and temperature from its own kit Liberty header (voltage_map, operating_conditions), with the thresholds, slew derate and units, and its model sections from the process word of its name (mos_tt, mos_ss or mos_ff for both device families, res_typ, res_wcs or res_bcs). The header must state the values of the corner's name: vdd and iovdd in its voltage_map, vdd as nom_voltage and in operating_conditions, and the temperature as nom_temperature and in operating_conditions. A header that disagrees is an error naming its file and line (``kit::tests::header_against_the_corner_name_names_file_and_line``). The sign-off's corners in signoff/pads.toml and signoff/corners/ give it the same process, resistor section, vdd, iovdd (vddio) and temperature. Because the slow and fast corners differ in supply per rail, a test reads every committed Liberty in lib/ and compares its voltage_map, operating_conditions and nominal values with the kit header of its corner (tests/corners.rs).
 
 `--temperature T` characterises a kit corner at another temperature. The unit takes the corner's name with that temperature (`typ_1p2V_3p3V_150C`), and its Liberty states it in nom_temperature and operating_conditions. The kit gives its corners from -40 to 125 C, so outside that range the Liberty comment and the unit report carry an EXTRAPOLATED line. The kit comparison and its gate stay those of the named kit corner.
 
