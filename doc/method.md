@@ -297,7 +297,7 @@ The audit of the six pads ran on this machine with six workers, from the unit ru
 | InOut16mA | 178.15 | 186.63 | 200.07 | 221.86 | 327.98 | 264.23/266.01 | none |
 | InOut30mA | 236.25 | 243.99 | 265.74 | 310.03 | 505.58 | 350.65/357.82 | none |
 
-All values are in fF. The kit's values lie between our driver-on states on every pad, 35 to 48 fF above the output-low state on the 16 mA and 30 mA pads, so no single driver state explains them, and only the fall value of TriOut4mA falls within the bound of one. The kit's pad capacitance is therefore reported as unexplained. The lock-in and the AC point at 1 GHz agree within 0.01 fF on every pad.
+All values are in fF. The kit's values lie between our driver-on states on every pad, 35 to 48 fF above the output-low state on the 16 mA and 30 mA pads, so no single driver state explains them, and only the fall value of TriOut4mA falls within the bound of one. The kit's pad capacitance is therefore reported as unexplained. The lock-in and the AC point at 1 GHz agree within 0.01 fF on every pad. The audits of the other five corners in the release run of doc/release.md give the same picture: only 4 mA values ever match a state, always driver on with the output high (both values of both 4 mA pads at the two slow corners, the TriOut4mA fall value at the others), and no value of a 16 mA or 30 mA pad matches any state.
 
 The 3,024 kit entries compared over the six pads give these medians against ours: data 6.4%, enable 8.1%, disable 9.1% and pad to core 5.8%. Only the pad to p2c cell_rise of the three bidirectional pads has entries beyond 25% (30 of 42 on each), the finding above. The tri-state arc rules hold on every pad, and sg13g2_IOPadAnalog is selected by its Liberty alone (inout pins, no enable in the netlist), which is a finding.
 
