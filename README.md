@@ -23,7 +23,7 @@ The first command writes, below `build/`:
 
 `ecpadwear audit --corner NAME` audits the kit's output-enabled pads at one corner: it selects them from the kit netlist and Liberty, checks the kit's tri-state arcs against Liberty's rules and our logic run, runs the unit of each selected pad (from the cache where it has run), compares the kit's values with ours per arc class, and tests the kit's pad capacitance against the driver's states. It writes build/reports/CORNER/audit.md, a short copy audit_short.md and a PNG histogram per arc class beside them, and exits with 1 when a gate of ours is missed. `--cell NAME` (repeatable) limits the characterisation to the named pads, as CI does with its sample. doc/audit/typ_1p2V_3p3V_25C/ holds the short copy at typ with its images.
 
-`ecpadwear release` runs the audit at each of the kit's six corners, which characterises and gates every selected pad there, then runs the sign-off of each unit through signoff/release.toml (`signoff run signoff/release.toml -D cell=CELL -D corner=CORNER`). A unit without its own results, with a gate of ours missed or with a sign-off verdict other than PASS or OPEN is left out and named. The command writes build/release/summary.md and copies the Liberty of each unit that stays in to build/release/lib/CORNER/. It calls its output a release, and exits with 0, only when signoff/pending holds no row and every unit is in; otherwise it names the rows and units that stop it and exits with 1. A killed release resumes from the cache.
+`ecpadwear release` runs the audit at each of the kit's six corners, which characterises and gates every selected pad there, then runs the sign-off of each unit through signoff/release.toml (`signoff run signoff/release.toml -D cell=CELL -D corner=CORNER`). A unit without its own results, with a gate of ours missed or with a sign-off verdict other than PASS or OPEN is left out and named. The command writes build/release/summary.md (doc/release.md is that of the last run) and copies the Liberty of each unit that stays in to build/release/lib/CORNER/. It calls its output a release, and exits with 0, only when signoff/pending holds no row and every unit is in; otherwise it names the rows and units that stop it and exits with 1. A killed release resumes from the cache.
 
 Other cells and corners are chosen with `ecpadwear run --cell NAME --corner NAME --jobs N` (the CI sample runs both 16 mA pads at typ_1p2V_3p3V_25C, slow_1p08V_3p0V_125C and fast_1p65V_3p6V_m40C), and `ecpadwear pads` lists the pads found in the kit netlist. `--temperature T` characterises a kit corner at another temperature, under the corner's name with that temperature (`typ_1p2V_3p3V_150C`); outside -40 to 125 C, the range of the kit's corners, the Liberty comment and the report flag every table as extrapolated. `ecpadwear step-study` compares the corner points of every arc at several time steps with a 2.5 ps reference, and `ecpadwear compare FIRST SECOND` gives the largest difference between the tables of one cell in two Liberty files, as a share of the 5% or 2 ps budget. A run shows its progress per job, and a finished run is never simulated again while its deck, netlist, kit files and measurement code are unchanged. The command exits with 1 when one of our gates is missed and with 2 on an error, which names the file and line, or the deck of the failed run.
 
@@ -38,7 +38,7 @@ Other cells and corners are chosen with `ecpadwear run --cell NAME --corner NAME
 | `signoff` | the project's sign-off, run by CI as `signoff run signoff/pads.toml` and by the release once per unit through signoff/release.toml |
 | DejaVu Sans (Debian's fonts-dejavu-core) | the text of the audit's PNG histograms, read from /usr/share/fonts/truetype/dejavu/DejaVuSans.ttf; `.ci/run` installs it |
 
-The sign-off drives only c2p and c2p_en, so it does not re-simulate the pad to p2c arc, nor the enable arcs of the bidirectional pad. That gap stands on signoff/pending as a `tool:` row, and our own unseen-point gate re-simulates every table at four points.
+The sign-off drives only c2p and c2p_en, so it does not re-simulate the pad to p2c arc, nor the enable arcs of the bidirectional pad. That gap stands on signoff/pending as a `tool:` row, and our own unseen-point gate re-simulates every table at four points. The sign-off also simulates no three_state_disable entry on any pad, which stands there as a `tool:` row of its own.
 
 Only a last line of SIGNOFF PASS from `signoff` is signed off. SIGNOFF OPEN means that every failure stands on `signoff/pending`, which CI prints, and no release is cut while that list holds a row.
 
