@@ -251,7 +251,7 @@ Each kit corner takes its supplies and temperature from its own kit Liberty head
 
 ### Pad leakage at 125 C
 
-The pad's capacitance bound of 10 fF left room for leakage at 125 C that had not been measured. At slow_1p08V_3p0V_125C the charge and AC methods differ by at most 0.27 fF on any pad (TriOut30mA, 231.00/231.21 fF against 230.94 fF), against 0.04 fF at typ_1p2V_3p3V_25C. The audit measures the pad's DC leakage with the driver off at each rail. At slow_1p08V_3p0V_125C it is at most 6.64 nA at iovdd and 2.78 nA at 0 V, both on InOut30mA (driver-state run 8313f8416695), against 1.4 nA at typ_1p2V_3p3V_25C. Over the 10 ns window of the charge method that is 0.022 fF, so the leakage is not what separates the methods. The bound therefore still lies far above what the methods disagree by at 125 C and far below the 46071 fF by which a charge run with the driver enabled moves the value, so it stands as it was set.
+The pad's capacitance bound of 10 fF left room for leakage at 125 C that had not been measured. At slow_1p08V_3p0V_125C the charge and AC methods differ by at most 0.27 fF on any pad (TriOut30mA, 231.00/231.21 fF against 230.94 fF, run 8f8813d17443), against 0.07 fF at typ_1p2V_3p3V_25C (the bidirectional pads, runs ac5867761af2, 2a7ebef64569 and 7ed3422f677f). The audit measures the pad's DC leakage with the driver off at each rail. At slow_1p08V_3p0V_125C it is at most 6.64 nA at iovdd and 2.78 nA at 0 V, both on InOut30mA (driver-state run 8313f8416695), against 1.4 nA at typ_1p2V_3p3V_25C (run b84861350cdc). Over the 10 ns window of the charge method that is 0.022 fF, so the leakage is not what separates the methods. The bound therefore still lies far above what the methods disagree by at 125 C and far below the 46071 fF by which a charge run with the driver enabled moves the value, so it stands as it was set.
 
 ## Audit
 
@@ -282,11 +282,11 @@ For each arc class (data, enable, disable, pad to core) the kit's entries are se
 
 The kit's pad capacitance lies about 1.5 times above ours with the driver off. To test whether the kit took it with the driver on, the audit measures the pad's small-signal capacitance from an AC point at 100 kHz in four states: driver off with the pad at 0 V and at iovdd, and driver on with c2p low (pad at 0 V) and with c2p high (pad at iovdd). The imaginary part of the pad source's current gives the capacitance, so the driver's conductance is not counted as charge. Each kit value (rise and fall) is matched against these states and against our Liberty's value within the pad class's 10 fF bound. A value within the bound of no state is reported as unexplained, with the nearest state and its difference.
 
-A gate of each pad checks that every driver-on state shows the driver (pad conductance above 1 mS, the weakest seen being 3.8 mS on a 4 mA pad) and every driver-off state does not (below 1 uS, about 1 nS seen). The second method is a transient lock-in: a 10 mV sine at 1 GHz on the pad's DC level, with the driver on and c2p high, a 1 ps step, and the current's quadrature and in-phase parts over four whole periods after three periods of settling. It is compared with an AC point at the same frequency within the 10 fF bound. The comparison must be made at one frequency, because with the driver on the pad's capacitance falls above about 100 MHz: on TriOut16mA it is 305.97 fF at 100 kHz and 215.19 fF at 1 GHz, while the conductance moves by only 3%. The part of the pad's capacitance that sits behind the output transistors' channel is cut off by their resistance. The quasi-static value at 100 kHz is the one matched with the kit's. The lock-in itself is checked against a waveform of known conductance and capacitance in `measure::tests::lock_in_splits_conductance_from_capacitance`.
+A gate of each pad checks that every driver-on state shows the driver (pad conductance above 1 mS, the weakest seen being 3.8 mS on a 4 mA pad) and every driver-off state does not (below 1 uS, about 1 nS seen). The second method is a transient lock-in: a 10 mV sine at 1 GHz on the pad's DC level, with the driver on and c2p high, a 1 ps step, and the current's quadrature and in-phase parts over four whole periods after three periods of settling. It is compared with an AC point at the same frequency within the 10 fF bound. The comparison must be made at one frequency, because with the driver on the pad's capacitance falls above about 100 MHz: on TriOut16mA at typ_1p2V_3p3V_25C it is 305.97 fF at 100 kHz and 215.19 fF at 1 GHz (run 3a00be18a5b0), while the conductance moves by only 3%. The part of the pad's capacitance that sits behind the output transistors' channel is cut off by their resistance. The quasi-static value at 100 kHz is the one matched with the kit's. The lock-in itself is checked against a waveform of known conductance and capacitance in `measure::tests::lock_in_splits_conductance_from_capacitance`.
 
 ### Results at typ_1p2V_3p3V_25C
 
-The audit of the six pads ran on this machine with six workers, from the unit runs in the table of the six pads above and the driver-state runs 43d9448cc7ad (TriOut4mA), 46fa5cf97722 (TriOut16mA), 6d9256c43690 (TriOut30mA), 544d3558dc1b (InOut4mA), 968dd0f0bad1 (InOut16mA) and f7d84f087e58 (InOut30mA). Every gate passed.
+The audit of the six pads ran on this machine with six workers, from the unit runs in the table of the six pads above and the driver-state runs 81226b1740fd (TriOut4mA), 3a00be18a5b0 (TriOut16mA), 8a2f11fb32cc (TriOut30mA), a19cec518615 (InOut4mA), 3cf4db2a9690 (InOut16mA) and b84861350cdc (InOut30mA), which the short copy in doc/ names. Every gate passed. The first driver-state runs, 43d9448cc7ad, 46fa5cf97722, 6d9256c43690, 544d3558dc1b, 968dd0f0bad1 and f7d84f087e58, lacked the leakage job and gave the same capacitances.
 
 | cell | driver off (our Liberty) | off, 0 V | off, iovdd | on, output low | on, output high | kit rise/fall | kit explained by |
 |---|---|---|---|---|---|---|---|
