@@ -96,6 +96,10 @@ pub fn run(options: &Options) -> Result<PathBuf> {
     }
     let started = std::time::Instant::now();
     let figures = run.jobs(&jobs, &format!("{} step study", setting.pad.name))?;
+    // the pool reruns a stopped transient at half its step, which would pass a finer step off as the one studied
+    if !run.tally.rerun.is_empty() {
+        bail!("these study points stopped on \"timestep too small\" at their own step: {}", run.tally.rerun.join(", "));
+    }
     let wall = started.elapsed().as_secs_f64();
     let point = |start: usize, count: usize| -> Figures { figures[start..start + count].concat() };
 
