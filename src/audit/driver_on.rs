@@ -260,5 +260,20 @@ mod tests {
         assert!(!states_hold(&measured([1e-9, 1e-9, 4e-3, 0.99e-3])).0);
         // off and on swapped
         assert!(!states_hold(&measured([4e-3, 4e-3, 1e-9, 1e-9])).0);
+        assert!(!states_hold(&measured([f64::NAN, 1e-9, 4e-3, 4e-3])).0);
+        assert!(!states_hold(&measured([1e-9, 1e-9, 4e-3, f64::NAN])).0);
+    }
+
+    #[test]
+    fn lock_in_just_past_the_pad_bound_fails() {
+        let conditions = crate::testing::conditions();
+        let cell = crate::liberty::Cell { name: "nokit_pad".into(), area: 1.0, pg_pins: Vec::new(), pins: Vec::new() };
+        let unit = Unit { cell: "nokit_pad", kind: crate::kit::PadKind::TriOut, ports: &[], kit_cell: &cell, conditions: &conditions, netlist: std::path::Path::new("nokit.sp") };
+        let with = |lock_in: f64, ac: f64| Measured { lock_in: (lock_in, 1e-2), lock_in_ac: (ac, 1e-2), ..measured([1e-9, 1e-9, 4e-3, 4e-3]) };
+        // the three-state pad's bound is 10 fF, in both orders
+        assert!(second_method(&unit, &with(209.99e-15, 200e-15)).0);
+        assert!(!second_method(&unit, &with(210.01e-15, 200e-15)).0);
+        assert!(!second_method(&unit, &with(200e-15, 210.01e-15)).0);
+        assert!(!second_method(&unit, &with(f64::NAN, 200e-15)).0);
     }
 }
