@@ -15,6 +15,7 @@ pub mod netlist;
 pub mod pool;
 pub mod release;
 pub mod session;
+pub mod stress;
 pub mod study;
 pub mod table;
 pub mod unseen;
