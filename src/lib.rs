@@ -2,6 +2,7 @@ pub mod arcs;
 pub mod audit;
 pub mod cache;
 pub mod cell;
+pub mod compare;
 pub mod conditions;
 pub mod deck;
 pub mod diodes;

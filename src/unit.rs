@@ -4,9 +4,9 @@ use crate::arcs::disable::Disable;
 use crate::arcs::enable::Enable;
 use crate::arcs::pad_to_core::PadToCore;
 use crate::arcs::{Gate, KIT_MEDIAN_LIMIT_PCT, Step, Unit, logic};
-use crate::audit;
 use crate::cache::{self, Cache};
 use crate::cell;
+use crate::compare;
 use crate::conditions::{Conditions, Thresholds};
 use crate::diodes;
 use crate::job;
@@ -39,7 +39,7 @@ pub struct Outcome {
     pub findings: Vec<String>,
     pub kit_median_pct: f64,
     /// every kit entry compared, beside ours
-    pub kit_entries: Vec<audit::KitEntry>,
+    pub kit_entries: Vec<compare::KitEntry>,
     /// (pin, rise, fall) in pF, as written to the Liberty
     pub capacitance: Vec<(String, f64, f64)>,
     pub function: logic::Function,
@@ -185,10 +185,10 @@ pub fn run_in(setting: &Setting, pool: &Pool, options: &Options) -> Result<Outco
 
     // KIT MEDIAN
     let errors: Vec<f64> = parts.iter().flat_map(|part| part.kit_errors.iter().copied()).collect();
-    let median = 100.0 * audit::median_abs(&errors)?;
+    let median = 100.0 * compare::median_abs(&errors)?;
     let median_gate = Gate {
         name: "kit_median".into(),
-        passed: audit::within_limit(median, KIT_MEDIAN_LIMIT_PCT),
+        passed: compare::within_limit(median, KIT_MEDIAN_LIMIT_PCT),
         line: format!("kit median |error| of {} delay and transition entries {median:.1}% (limit {KIT_MEDIAN_LIMIT_PCT}%)", errors.len()),
     };
 

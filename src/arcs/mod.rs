@@ -5,7 +5,7 @@ pub mod enable;
 pub mod logic;
 pub mod pad_to_core;
 
-use crate::audit;
+use crate::compare;
 use crate::conditions::{Conditions, TimeStep};
 use crate::deck;
 use crate::job::{Figures, Job, figure};
@@ -63,7 +63,7 @@ pub struct Part {
     pub findings: Vec<String>,
     pub kit_errors: Vec<f64>,
     /// the entries behind kit_errors, for the audit
-    pub kit_entries: Vec<audit::KitEntry>,
+    pub kit_entries: Vec<compare::KitEntry>,
     /// every unseen-point comparison: table, error in percent and in ps, share of the bound
     pub unseen: Vec<(String, f64, f64, f64)>,
     /// (pin, arc), the pin being the arc's output
@@ -303,23 +303,23 @@ pub fn finish_tables(class: &Class, grid: &Grid, figures: &[Figures], per_point:
         for name in names.into_iter().filter(|name| compared.contains(name)) {
             let kit = kit_table(&grid.kit, name)?;
             let ours = tables.table(name)?.subset(&kit.index_1, &kit.index_2)?;
-            let found = audit::relative_errors(&ours, kit)?;
+            let found = compare::relative_errors(&ours, kit)?;
             for (row, slew) in kit.index_1.iter().enumerate() {
                 for (column, load) in kit.index_2.iter().enumerate() {
-                    part.kit_entries.push(audit::KitEntry { class: class.name, table: name, slew: *slew, load: *load, kit: kit.values[row][column], ours: ours.values[row][column] });
+                    part.kit_entries.push(compare::KitEntry { class: class.name, table: name, slew: *slew, load: *load, kit: kit.values[row][column], ours: ours.values[row][column] });
                 }
             }
-            let (index, value) = audit::worst(&found)?;
-            let median = 100.0 * audit::median_abs(&found)?;
+            let (index, value) = compare::worst(&found)?;
+            let median = 100.0 * compare::median_abs(&found)?;
             writeln!(section, "{} {name}: median |error| {median:.1}%, worst {:+.1}% at [{}][{}]", class.name, 100.0 * value,
                 index / ours.index_2.len(), index % ours.index_2.len())?;
-            if !audit::within_limit(median, KIT_MEDIAN_LIMIT_PCT) {
+            if !compare::within_limit(median, KIT_MEDIAN_LIMIT_PCT) {
                 part.findings.push(format!("kit {} arc {name}: median |error| {median:.1}% against our runs, beyond the {KIT_MEDIAN_LIMIT_PCT}% gate (worst {:+.1}%)", class.name, 100.0 * value));
             }
             errors.extend(found);
         }
         if !errors.is_empty() {
-            writeln!(section, "histogram of {} {kind} errors (%):\n{}", class.name, audit::histogram(&errors))?;
+            writeln!(section, "histogram of {} {kind} errors (%):\n{}", class.name, compare::histogram(&errors))?;
             part.kit_errors.extend(errors);
         }
     }

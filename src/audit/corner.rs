@@ -1,9 +1,10 @@
 use super::driver_on::{self, Measured, STATES};
+use super::plot;
 use super::rules::{self, Observed};
 use super::select::{self, Selected};
-use super::{KitEntry, histogram, median_abs, plot, worst};
 use crate::arcs::capacitance::bound_ff;
 use crate::arcs::{Gate, KIT_MEDIAN_LIMIT_PCT};
+use crate::compare::{KitEntry, histogram, median_abs, worst};
 use crate::kit::{Corner, Kit, PadKind, select_pads};
 use crate::liberty::read::read_library;
 use crate::pool::Run;

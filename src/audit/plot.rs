@@ -7,7 +7,7 @@ use plotters::prelude::*;
 use plotters::style::register_font;
 use plotters::style::text_anchor::{HPos, Pos, VPos};
 
-use super::{bin_counts, check_numbers};
+use crate::compare::{bin_counts, check_numbers};
 
 const FONT_PATH: &str = "/usr/share/fonts/truetype/dejavu/DejaVuSans.ttf"; // Debian's fonts-dejavu-core
 const FONT_FAMILY: &str = "sans-serif";
