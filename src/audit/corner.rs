@@ -76,9 +76,12 @@ pub fn run_in(options: &Options, pool: &crate::pool::Pool) -> Result<Outcome> {
     let library = read_library(&liberty_path)?;
     let spice_path = kit.io_spice();
     let subckts = kit.subckts()?;
+    let pdk_root = std::env::var_os("PDK_ROOT").map(PathBuf::from);
+    let liberty_name = under_pdk_root(&liberty_path, pdk_root.as_deref());
+    let spice_name = under_pdk_root(&spice_path, pdk_root.as_deref());
 
     // SELECTION
-    let select::Selection { cells: selected, findings: selection_findings } = select::select(&subckts, &spice_path, &library);
+    let select::Selection { cells: selected, findings: selection_findings } = select::select(&subckts, &spice_name, &library, &liberty_name);
     let pads = select_pads(&subckts);
     for cell in &options.cells {
         if !pads.iter().any(|pad| pad.name == *cell) {
@@ -133,7 +136,7 @@ pub fn run_in(options: &Options, pool: &crate::pool::Pool) -> Result<Outcome> {
         plot::histogram_png(&folder.join(&name), &format!("{class} arcs at {}: ours against the kit", corner.name), &caption, &errors)?;
         pictures.push((class, name));
     }
-    let context = Context { corner: &corner, liberty: &liberty_path, spice: &spice_path, selected: &selected, selection_findings: &selection_findings, rule_findings: &rule_findings, audited: &audited, failed: &failed, not_run: &not_run, pictures: &pictures };
+    let context = Context { corner: &corner, liberty: &liberty_name, spice: &spice_name, selected: &selected, selection_findings: &selection_findings, rule_findings: &rule_findings, audited: &audited, failed: &failed, not_run: &not_run, pictures: &pictures };
     let (full, gates, findings) = write_report(&context, true)?;
     let (short, ..) = write_report(&context, false)?;
     let report = folder.join("audit.md");
@@ -192,6 +195,16 @@ fn tristate_rules(choice: &Selected, library: &crate::liberty::read::KitLibrary,
     }
     let cell = library.cell(&choice.name)?;
     Ok(rules::check(&cell, enable, observed))
+}
+
+/// A kit file as a report names it. The report is committed, so a file under PDK_ROOT is named
+/// from $PDK_ROOT rather than from this machine's folder.
+fn under_pdk_root(path: &Path, pdk_root: Option<&Path>) -> PathBuf {
+    let rest = pdk_root.filter(|root| !root.as_os_str().is_empty()).and_then(|root| path.strip_prefix(root).ok());
+    match rest {
+        Some(rest) => Path::new("$PDK_ROOT").join(rest),
+        None => path.to_path_buf(),
+    }
 }
 
 struct Context<'a> {
@@ -465,6 +478,19 @@ mod tests {
             pictures: &[],
         };
         write_report(&context, full).unwrap()
+    }
+
+    #[test]
+    fn kit_files_under_pdk_root_are_named_from_it() {
+        let liberty = Path::new("/nonexistent/nokit/ihp-sg13g2/libs.ref/sg13g2_io/lib/sg13g2_io_typ_1p2V_3p3V_25C.lib");
+        let named = |root: Option<&str>| under_pdk_root(liberty, root.map(Path::new)).display().to_string();
+        assert_eq!(named(Some("/nonexistent/nokit")), "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_io/lib/sg13g2_io_typ_1p2V_3p3V_25C.lib");
+        assert_eq!(named(Some("/nonexistent/nokit/")), "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_io/lib/sg13g2_io_typ_1p2V_3p3V_25C.lib");
+
+        // a folder that only shares the leading characters, an empty and a missing PDK_ROOT
+        for root in [Some("/nonexistent/nok"), Some("/nonexistent/nokit/ihp-sg13g2/libs.ref/sg13g2_io/spice"), Some(""), None] {
+            assert_eq!(named(root), liberty.display().to_string(), "{root:?}");
+        }
     }
 
     #[test]

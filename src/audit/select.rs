@@ -21,9 +21,15 @@ pub struct Selection {
     pub findings: Vec<String>,
 }
 
-/// Cells are matched by name without regard to case, as ngspice does.
-pub fn select(subckts: &[Subckt], netlist: &Path, library: &KitLibrary) -> Selection {
-    select_outline(subckts, netlist, &library.pin_outline(), library.path())
+/// Cells are matched by name without regard to case, as ngspice does. The findings name the
+/// files as `netlist` and `liberty`.
+pub fn select(
+    subckts: &[Subckt],
+    netlist: &Path,
+    library: &KitLibrary,
+    liberty: &Path,
+) -> Selection {
+    select_outline(subckts, netlist, &library.pin_outline(), liberty)
 }
 
 fn select_outline(
@@ -218,6 +224,7 @@ mod tests {
             &parse_subckts(&netlist_text, &netlist).unwrap(),
             &netlist,
             &library,
+            &liberty,
         );
 
         let pads = [
