@@ -15,6 +15,7 @@ pub const DISABLE: (&str, &str) = ("decks/disable.sp", include_str!("../decks/di
 pub const LOGIC: (&str, &str) = ("decks/logic.sp", include_str!("../decks/logic.sp"));
 pub const PAD_TO_CORE: (&str, &str) = ("decks/pad_to_core.sp", include_str!("../decks/pad_to_core.sp"));
 pub const PAD_TO_CORE_CHECK: (&str, &str) = ("decks/pad_to_core_check.sp", include_str!("../decks/pad_to_core_check.sp"));
+pub const VTH: (&str, &str) = ("decks/vth.sp", include_str!("../decks/vth.sp"));
 
 /// Solver options of every pad deck.
 pub const SPICE_OPTIONS: &str = "reltol=1e-4";

@@ -40,6 +40,9 @@ pub enum Measurement {
     Meas { commands: Vec<String> },
     /// hand-calculation deck: RC step and 1 pF ramp
     HandCheck,
+    /// a gate sweep of one MOS at |Vds| = `drain` from its source at `source`: the extrapolated
+    /// threshold from the drain current, and from the own ids and gm of its PSP instance `device`
+    Threshold { pmos: bool, source: f64, drain: f64, device: String },
 }
 
 /// One unit of simulation: a deck, the commands run in its session, and what is measured.
@@ -284,6 +287,22 @@ pub fn figures(job: &Job, plots: &[Plot], conditions: &Conditions) -> Result<Fig
                 ("rise_capacitance".into(), rise),
                 ("fall_capacitance".into(), fall),
             ])
+        }
+        Measurement::Threshold { pmos, source, drain, device } => {
+            let [plot] = plots else {
+                bail!("a threshold job needs one DC sweep, not {}", plots.len());
+            };
+            // magnitudes: a pMOS gate swings down from its source, and the drain source carries
+            // the drain current out of its positive node for an nMOS and into it for a pMOS
+            let sign = if *pmos { -1.0 } else { 1.0 };
+            let gate: Vec<f64> = plot.real("g")?.iter().map(|v| sign * (v - source)).collect();
+            let current: Vec<f64> = plot.real("vd#branch")?.iter().map(|i| -sign * i).collect();
+            let (primary, peak) = crate::measure::extrapolated_threshold(&gate, &current, &crate::measure::slope(&gate, &current)?, *drain)?;
+            // PSP gives ids, gm and vth of either type as positive magnitudes
+            let model = |name: &str| plot.real(&format!("{device}[{name}]"));
+            let (second, _) = crate::measure::extrapolated_threshold(&gate, model("ids")?, model("gm")?, *drain)?;
+            let model_vth = *model("vth")?.get(peak).ok_or_else(|| anyhow!("{device}[vth] is shorter than the sweep"))?;
+            Ok(vec![("primary".into(), primary), ("second".into(), second), ("model_vth".into(), model_vth)])
         }
     }
 }

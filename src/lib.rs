@@ -18,6 +18,7 @@ pub mod session;
 pub mod study;
 pub mod table;
 pub mod unseen;
+pub mod vth;
 #[doc(hidden)]
 pub mod testing;
 pub mod unit;

@@ -170,6 +170,78 @@ pub fn lock_in(time: &[f64], values: &[f64], frequency: f64, start: f64, stop: f
     Ok((scale * in_phase, scale * quadrature))
 }
 
+// THRESHOLD VOLTAGE
+
+fn check_sweep(gate: &[f64], values: &[f64], what: &str) -> Result<()> {
+    if gate.len() != values.len() {
+        bail!("sweep has {} gate points and {} {what} values", gate.len(), values.len());
+    }
+    if gate.len() < 3 {
+        bail!("sweep has {} points, fewer than three", gate.len());
+    }
+    if gate.iter().chain(values).any(|value| !value.is_finite()) {
+        bail!("sweep holds a gate or {what} value that is not finite");
+    }
+    if let Some(pair) = gate.windows(2).find(|pair| pair[1] <= pair[0]) {
+        bail!("gate does not rise through the sweep: {} V is followed by {} V", pair[0], pair[1]);
+    }
+    Ok(())
+}
+
+/// dy/dx at every point of a sweep, by central differences inside and one-sided at both ends.
+pub fn slope(x: &[f64], y: &[f64]) -> Result<Vec<f64>> {
+    check_sweep(x, y, "current")?;
+    let last = x.len() - 1;
+    Ok((0..=last)
+        .map(|index| {
+            let (before, after) = (index.saturating_sub(1), (index + 1).min(last));
+            (y[after] - y[before]) / (x[after] - x[before])
+        })
+        .collect())
+}
+
+/// Index of the largest value, the first of equal ones.
+pub fn largest(values: &[f64]) -> Result<usize> {
+    if values.is_empty() {
+        bail!("no values to pick the largest from");
+    }
+    if values.iter().any(|value| !value.is_finite()) {
+        bail!("a value is not finite, so none is the largest");
+    }
+    let mut best = 0;
+    for (index, value) in values.iter().enumerate() {
+        if *value > values[best] {
+            best = index;
+        }
+    }
+    Ok(best)
+}
+
+/// Threshold by linear extrapolation of a drain current swept over the gate at a small drain
+/// voltage `drain`: the tangent at the largest transconductance meets zero current at
+/// Vth + drain/2. Gate, current and transconductance are magnitudes, the gate rising. Returns
+/// the threshold and the index of the largest transconductance.
+pub fn extrapolated_threshold(gate: &[f64], current: &[f64], transconductance: &[f64], drain: f64) -> Result<(f64, usize)> {
+    check_sweep(gate, current, "current")?;
+    check_sweep(gate, transconductance, "transconductance")?;
+    if !(drain > 0.0 && drain.is_finite()) {
+        bail!("drain voltage {drain} V is not above zero");
+    }
+    let peak = largest(transconductance)?;
+    if transconductance[peak] <= 0.0 {
+        bail!("the device never conducts: the transconductance is nowhere above zero");
+    }
+    // a peak at either end is the sweep's edge, not the device's largest transconductance
+    if peak == 0 || peak == gate.len() - 1 {
+        bail!("the largest transconductance lies at the end of the sweep ({} V), so its peak was not reached", gate[peak]);
+    }
+    let intercept = gate[peak] - current[peak] / transconductance[peak];
+    if intercept < gate[0] || intercept > gate[peak] {
+        bail!("the tangent at {} V meets zero current at {intercept} V, outside the sweep below the peak", gate[peak]);
+    }
+    Ok((intercept - drain / 2.0, peak))
+}
+
 #[cfg(test)]
 mod tests {
     // a pin with 30 mS in parallel with 200 fF, driven by 10 mV at 1 GHz, with a 1 mA offset and
@@ -373,5 +445,117 @@ mod disable_tests {
         plot.insert("vsense#branch", vec![4e-3; 3]);
         assert!(disable_edge(&plot, &conditions(), 1e-9, 3e-9).is_err());
         assert!(disable_edge(&Plot::default(), &conditions(), 1e-9, 3e-9).is_err());
+    }
+}
+
+#[cfg(test)]
+mod threshold_tests {
+    use super::*;
+
+    // gate from 0 to 1.2 V in 5 mV steps, as the nMOS deck sweeps it at vdd 1.2 V
+    fn gate() -> Vec<f64> {
+        (0..=240).map(|index| index as f64 * 0.005).collect()
+    }
+
+    fn primary(gate: &[f64], current: &[f64]) -> Result<(f64, usize)> {
+        extrapolated_threshold(gate, current, &slope(gate, current)?, 0.05)
+    }
+
+    // a current step of height 2·height·width whose transconductance peaks at `at` with `height`,
+    // where the current is height·width, so the tangent there meets zero at at - width
+    fn step(gate: &[f64], height: f64, at: f64, width: f64) -> Vec<f64> {
+        gate.iter().map(|v| height * width * (1.0 + ((v - at) / width).tanh())).collect()
+    }
+
+    #[test]
+    fn square_law_in_the_linear_region() {
+        // Id = beta·((Vgs - Vt)·Vds - Vds²/2) from Vgs = Vt + Vds/2 on, with the mobility falling
+        // above 0.9 V. The straight part meets zero current at Vt + Vds/2, so its tangent gives Vt.
+        let (beta, threshold, drain) = (4e-3, 0.4513, 0.05);
+        let gate = gate();
+        let current: Vec<f64> = gate
+            .iter()
+            .map(|&v| {
+                let linear = (beta * ((v - threshold) * drain - drain * drain / 2.0)).max(0.0);
+                if v > 0.9 { linear / (1.0 + 0.5 * (v - 0.9)) } else { linear }
+            })
+            .collect();
+        let (found, peak) = primary(&gate, &current).unwrap();
+        assert!((found - threshold).abs() < 1e-3, "{found}");
+        assert!(gate[peak] > threshold + drain / 2.0 && gate[peak] <= 0.9, "{}", gate[peak]);
+    }
+
+    #[test]
+    fn tangent_at_a_rounded_peak() {
+        // peak at 0.6 V with the current at 0.125 V times the transconductance: 0.6 - 0.125 - 0.025
+        let gate = gate();
+        let current = step(&gate, 1e-3, 0.6, 0.125);
+        let (found, peak) = primary(&gate, &current).unwrap();
+        assert_eq!(peak, 120);
+        assert!((found - 0.45).abs() < 1e-3, "{found}");
+        // the same curve with the model's own transconductance
+        let exact: Vec<f64> = gate.iter().map(|v| 1e-3 / ((v - 0.6) / 0.125).cosh().powi(2)).collect();
+        let (second, _) = extrapolated_threshold(&gate, &current, &exact, 0.05).unwrap();
+        assert!((second - 0.45).abs() < 1e-9, "{second}");
+    }
+
+    #[test]
+    fn the_larger_of_two_peaks_in_either_order() {
+        let gate = gate();
+        let add = |first: Vec<f64>, second: Vec<f64>| -> Vec<f64> { first.iter().zip(&second).map(|(a, b)| a + b).collect() };
+        // larger first: tangent at 0.4 V through 2e-3 · 0.05
+        let current = add(step(&gate, 2e-3, 0.4, 0.05), step(&gate, 1e-3, 0.8, 0.05));
+        let (found, peak) = primary(&gate, &current).unwrap();
+        assert!((gate[peak] - 0.4).abs() < 1e-9 && (found - 0.325).abs() < 1e-3, "{} {found}", gate[peak]);
+        // larger second: tangent at 0.8 V through 2 · 1e-3 · 0.05 + 2e-3 · 0.05
+        let current = add(step(&gate, 1e-3, 0.4, 0.05), step(&gate, 2e-3, 0.8, 0.05));
+        let (found, peak) = primary(&gate, &current).unwrap();
+        assert!((gate[peak] - 0.8).abs() < 1e-9 && (found - 0.675).abs() < 1e-3, "{} {found}", gate[peak]);
+
+        assert_eq!(largest(&[1.0, 3.5, 2.0, 3.0, 0.0]).unwrap(), 1);
+        assert_eq!(largest(&[1.0, 3.0, 2.0, 3.5, 0.0]).unwrap(), 3);
+        assert_eq!(largest(&[1.0, 3.0, 3.0]).unwrap(), 1);
+    }
+
+    #[test]
+    fn largest_transconductance_at_the_last_point_fails() {
+        // saturation square law, whose transconductance rises to the end of the sweep
+        let gate = gate();
+        let current: Vec<f64> = gate.iter().map(|v| 1e-3 * (v - 0.4f64).max(0.0).powi(2)).collect();
+        let error = primary(&gate, &current).unwrap_err().to_string();
+        assert!(error.contains("end of the sweep (1.2 V)"), "{error}");
+        // the same at the first point: a falling current
+        let falling: Vec<f64> = current.iter().rev().copied().collect();
+        assert!(primary(&gate, &falling).is_err());
+    }
+
+    #[test]
+    fn a_device_that_never_conducts_fails() {
+        let gate = gate();
+        let error = primary(&gate, &vec![0.0; gate.len()]).unwrap_err().to_string();
+        assert!(error.contains("never conducts"), "{error}");
+        assert!(primary(&gate, &vec![1e-12; gate.len()]).is_err());
+        // a current of the wrong sign, as from a drain source read the wrong way round
+        let reversed: Vec<f64> = step(&gate, 1e-3, 0.6, 0.125).iter().map(|i| -i).collect();
+        assert!(primary(&gate, &reversed).is_err());
+    }
+
+    #[test]
+    fn empty_garbled_and_falling_sweeps_fail() {
+        let gate = gate();
+        let current = step(&gate, 1e-3, 0.6, 0.125);
+        assert!(primary(&[], &[]).is_err());
+        assert!(largest(&[]).is_err());
+        assert!(largest(&[1.0, f64::NAN, 2.0]).is_err());
+        let mut garbled = current.clone();
+        garbled[100] = f64::NAN;
+        assert!(primary(&gate, &garbled).is_err());
+        let mut transconductance = slope(&gate, &current).unwrap();
+        transconductance[10] = f64::NAN;
+        assert!(extrapolated_threshold(&gate, &current, &transconductance, 0.05).is_err());
+        assert!(primary(&gate, &current[..100]).is_err());
+        let falling: Vec<f64> = gate.iter().map(|v| 1.2 - v).collect();
+        assert!(primary(&falling, &current).unwrap_err().to_string().contains("does not rise"));
+        assert!(extrapolated_threshold(&gate, &current, &slope(&gate, &current).unwrap(), 0.0).is_err());
     }
 }

@@ -253,6 +253,38 @@ Each kit corner takes its supplies and temperature from its own kit Liberty head
 
 The pad's capacitance bound of 10 fF left room for leakage at 125 C that had not been measured. At slow_1p08V_3p0V_125C the charge and AC methods differ by at most 0.27 fF on any pad (TriOut30mA, 231.00/231.21 fF against 230.94 fF, run 8f8813d17443), against 0.07 fF at typ_1p2V_3p3V_25C (the bidirectional pads, runs ac5867761af2, 2a7ebef64569 and 7ed3422f677f). The audit measures the pad's DC leakage with the driver off at each rail. At slow_1p08V_3p0V_125C it is at most 6.64 nA at iovdd and 2.78 nA at 0 V, both on InOut30mA (driver-state run 8313f8416695), against 1.4 nA at typ_1p2V_3p3V_25C (run b84861350cdc). Over the 10 ns window of the charge method that is 0.022 fF, so the leakage is not what separates the methods. The bound therefore still lies far above what the methods disagree by at 125 C and far below the 46071 fF by which a charge run with the driver enabled moves the value, so it stands as it was set.
 
+## Threshold voltage
+
+The ageing guard and the square-law comparison need the threshold voltage of each MOS type of the pads at each corner. We measure it on the kit's own wrappers (sg13_lv_nmos, sg13_lv_pmos, sg13_hv_nmos, sg13_hv_pmos), one device per deck (decks/vth.sp, src/vth.rs). Each device is 10 um wide and as long as its type's instances in the output and bidirectional pads: 0.13 um for lv, and for hv both 0.6 um (output clamps) and 0.45 um (level shifters).
+
+Source and bulk sit at 0 V for an nMOS and at the supply for a pMOS, and the drain sits 50 mV from the source towards the other rail. The gate is swept in 5 mV steps over the full swing of the device's domain, vdd for lv and iovdd for hv, at the corner's temperature and mos section. All figures are magnitudes.
+
+| method | source of Id and gm | threshold |
+|---|---|---|
+| primary | drain source current, gm by central differences | tangent at the largest gm, where it meets zero current, less \|Vds\|/2 |
+| second | the PSP instance's own ids and gm, saved at every sweep point through OSDI | the same construction |
+
+The primary is the threshold of the linear-region square law Id = β·((Vgs − Vth)·Vds − Vds²/2), which the overdrive guard and the square-law comparison assume. A largest gm at either end of the sweep, a sweep with no positive gm, or a tangent that meets zero current outside the sweep fails the job. The extraction is tested on synthetic curves in `measure::threshold_tests`, among them a linear-region square law whose tangent gives Vth exactly.
+
+We tried two other second methods, and both measure another quantity. The model's own `vth` output (PSP's threshold with back-bias and drain-bias effects, at the point of the largest gm) lies 97 mV below to 31 mV above the primary. A constant-current threshold, in sweeps at typ_1p2V_3p3V_25C, slow_1p08V_3p0V_125C and fast_1p32V_3p6V_m40C with one current per polarity chosen for the best fit (0.32 uA·W/L for nMOS, 0.089 uA·W/L for pMOS), still differed from the primary by up to 33 mV (nMOS) and 37 mV (pMOS). Either would need a bound wider than the gaps between types.
+
+The second method therefore checks the numerical transconductance, the peak pick and the pMOS signs against the model's analytic gm, and it reads the instance by the wrapper's name. It does not check the extrapolation itself, which both methods share.
+
+The two methods must agree within 3 mV on every device. They differ by at most 0.022 mV (lv_nmos at the fast corners). The smallest gap between the primary Vth of two types at one corner is 7.04 mV, between hv_nmos at 0.45 um (0.6680 V) and hv_pmos at 0.6 um (0.6609 V) at both fast corners. Between types of the same length it is 21.3 mV (hv at 0.45 um, fast), and between the lv types 30.3 mV (fast). The bound lies below half the smallest gap, so a pair whose second method comes from another type misses it, as `vth::tests::swapped_pair_fails` shows, and `vth::tests::every_type_at_every_corner` fails if a gap ever falls to twice the bound.
+
+Corners that differ only in vdd give the same thresholds, because the bias is taken from the source and only the sweep's end moves. The table gives the primary and second Vth in V and the model's `vth` beside them. It was printed by `cargo test --release --locked --lib vth::tests::every_type_at_every_corner -- --nocapture` on 2026-12-20.
+
+| device | l (um) | typ primary | typ second | slow primary | slow second | fast primary | fast second | model vth, slow |
+|---|---|---|---|---|---|---|---|---|
+| lv_nmos | 0.13 | 0.5011 | 0.5010 | 0.4857 | 0.4857 | 0.4834 | 0.4834 | 0.4229 |
+| lv_pmos | 0.13 | 0.4620 | 0.4620 | 0.4529 | 0.4529 | 0.4531 | 0.4531 | 0.4320 |
+| hv_nmos | 0.6 | 0.7160 | 0.7160 | 0.6755 | 0.6755 | 0.7180 | 0.7180 | 0.6374 |
+| hv_nmos | 0.45 | 0.6917 | 0.6917 | 0.6819 | 0.6818 | 0.6680 | 0.6679 | 0.6515 |
+| hv_pmos | 0.6 | 0.6509 | 0.6509 | 0.5796 | 0.5795 | 0.6609 | 0.6609 | 0.6109 |
+| hv_pmos | 0.45 | 0.6430 | 0.6430 | 0.5815 | 0.5815 | 0.6467 | 0.6467 | 0.6009 |
+
+typ is typ_1p2V_3p3V_25C and typ_1p5V_3p3V_25C, slow is slow_1p08V_3p0V_125C and slow_1p35V_3p0V_125C, and fast is fast_1p32V_3p6V_m40C and fast_1p65V_3p6V_m40C. The 36 sweeps take about 6 s on four workers.
+
 ## Audit
 
 `ecpadwear audit --corner NAME` reads every cell of the kit's Liberty and netlist for the corner, runs the unit of each selected pad (from the cache where it has run), and writes build/reports/CORNER/audit.md with a PNG histogram per arc class beside it. A short copy, audit_short.md, groups the entries beyond the bound by table. doc/audit/typ_1p2V_3p3V_25C/ holds that short copy for typ with its histograms.
