@@ -20,6 +20,7 @@ pub mod stress;
 pub mod study;
 pub mod table;
 pub mod unseen;
+pub mod vth;
 #[doc(hidden)]
 pub mod testing;
 pub mod unit;
