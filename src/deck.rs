@@ -16,6 +16,8 @@ pub const LOGIC: (&str, &str) = ("decks/logic.sp", include_str!("../decks/logic.
 pub const PAD_TO_CORE: (&str, &str) = ("decks/pad_to_core.sp", include_str!("../decks/pad_to_core.sp"));
 pub const PAD_TO_CORE_CHECK: (&str, &str) = ("decks/pad_to_core_check.sp", include_str!("../decks/pad_to_core_check.sp"));
 pub const VTH: (&str, &str) = ("decks/vth.sp", include_str!("../decks/vth.sp"));
+pub const DEVICE: (&str, &str) = ("decks/device.sp", include_str!("../decks/device.sp"));
+pub const LEVEL_SHIFTER: (&str, &str) = ("decks/level_shifter.sp", include_str!("../decks/level_shifter.sp"));
 
 /// Solver options of every pad deck.
 pub const SPICE_OPTIONS: &str = "reltol=1e-4";

@@ -1,5 +1,5 @@
 use crate::conditions::{Conditions, Edge, Thresholds};
-use crate::measure::{charge, delay, disable_edge, lock_in, settled, transition};
+use crate::measure::{charge, delay, disable_edge, lock_in, settled, switching, transition};
 use crate::session::Plot;
 use anyhow::{Result, anyhow, bail};
 
@@ -38,6 +38,9 @@ pub enum Measurement {
     Levels { points: Vec<String> },
     /// ngspice's own `meas` commands, run after the analysis; each gives the scalar named after `meas tran`
     Meas { commands: Vec<String> },
+    /// `in` rises at `first` and falls at `second` on `input_rail`; `out` follows on `output_rail`
+    /// and must cross its threshold within `window` of each input edge
+    Switching { input_rail: f64, output_rail: f64, first: f64, second: f64, window: f64 },
     /// hand-calculation deck: RC step and 1 pF ramp
     HandCheck,
     /// a gate sweep of one MOS at |Vds| = `drain` from its source at `source`: the extrapolated
@@ -270,6 +273,12 @@ pub fn figures(job: &Job, plots: &[Plot], conditions: &Conditions) -> Result<Fig
                 figures.push((name, values[0]));
             }
             Ok(figures)
+        }
+        Measurement::Switching { input_rail, output_rail, first, second, window } => {
+            let [plot] = plots else {
+                bail!("a switching job needs one transient, not {}", plots.len());
+            };
+            switching(plot.real("time")?, plot.real("in")?, *input_rail, plot.real("out")?, *output_rail, thresholds, *first, *second, *window)
         }
         Measurement::HandCheck => {
             let plot = &plots[0];

@@ -1,3 +1,4 @@
+pub mod ageing;
 pub mod arcs;
 pub mod audit;
 pub mod cache;

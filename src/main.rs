@@ -26,11 +26,26 @@ struct UnitArgs {
     jobs: usize,
     #[arg(long, default_value = "build")]
     build: PathBuf,
+    /// a BTI stress file (level, device type, dvth in V, mobility ratio); with --level, the aged units
+    #[arg(long)]
+    stress: Option<PathBuf>,
+    /// stress levels to characterise after the fresh unit: a list such as 50,100, or all
+    #[arg(long)]
+    level: Option<String>,
 }
 
 impl UnitArgs {
     fn options(self) -> unit::Options {
         unit::Options { cell: self.cell, corner: self.corner, temperature: self.temperature, build: self.build, jobs: self.jobs }
+    }
+}
+
+fn gate_exit(passed: bool, report: &std::path::Path) -> ExitCode {
+    if passed {
+        ExitCode::SUCCESS
+    } else {
+        eprintln!("ecpadwear: a gate was missed or a level was not characterised; see {}", report.display());
+        ExitCode::from(1)
     }
 }
 
@@ -90,18 +105,25 @@ fn run(cli: Cli) -> Result<ExitCode> {
         temperature: None,
         jobs: 2,
         build: unit::default_build(),
+        stress: None,
+        level: None,
     }));
     match command {
-        Command::Run(args) => {
-            let outcome = unit::run(&args.options())?;
-            print!("{}", unit::summary(&outcome));
-            if outcome.gates.iter().all(|gate| gate.passed) {
-                Ok(ExitCode::SUCCESS)
-            } else {
-                eprintln!("ecpadwear: a gate was missed; see {}", outcome.report.display());
-                Ok(ExitCode::from(1))
+        Command::Run(mut args) => match (args.stress.take(), args.level.take()) {
+            (None, None) => {
+                let outcome = unit::run(&args.options())?;
+                print!("{}", unit::summary(&outcome));
+                Ok(gate_exit(outcome.gates.iter().all(|gate| gate.passed), &outcome.report))
             }
-        }
+            (Some(stress), Some(level)) => {
+                let levels = ecpadwear::ageing::parse_levels(&level)?;
+                let outcome = ecpadwear::ageing::run(&ecpadwear::ageing::Options { unit: args.options(), stress, levels })?;
+                print!("{}", ecpadwear::ageing::summary(&outcome));
+                Ok(gate_exit(outcome.passed(), &outcome.fresh.report))
+            }
+            (Some(_), None) => anyhow::bail!("--stress needs --level (for example --level 50,100 or --level all)"),
+            (None, Some(_)) => anyhow::bail!("--level needs --stress FILE"),
+        },
         Command::StepStudy(args) => {
             let report = ecpadwear::study::run(&args.options())?;
             eprintln!("study written to {}", report.display());

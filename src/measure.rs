@@ -117,6 +117,30 @@ pub fn settled(time: &[f64], values: &[f64], target: f64, tolerance: f64, at: f6
     Ok(())
 }
 
+/// Delays of an output that follows its input through a rising edge at `first` and a falling
+/// one at `second`, each counted only if the output crosses its threshold within `window` of the
+/// input's. A missed crossing is a figure (switched 0), not an error, because a level shifter
+/// that stops switching under ageing is a finding about the pad. The output must start at its
+/// low rail, or the run says nothing.
+#[allow(clippy::too_many_arguments)]
+pub fn switching(time: &[f64], input: &[f64], input_rail: f64, output: &[f64], output_rail: f64, thresholds: &Thresholds, first: f64, second: f64, window: f64) -> Result<Vec<(String, f64)>> {
+    check_waveform(time, output)?;
+    settled(time, output, 0.0, 0.1 * output_rail, first)?;
+    let mut figures = Vec::new();
+    for (edge, after) in [(Edge::Rise, first), (Edge::Fall, second)] {
+        let start = crossing(time, input, thresholds.input(edge) * input_rail, edge, after)?;
+        let end = crossing(time, output, thresholds.output(edge) * output_rail, edge, after).ok().filter(|end| *end <= start + window);
+        figures.push((format!("{}_switched", edge.name()), if end.is_some() { 1.0 } else { 0.0 }));
+        if let Some(end) = end {
+            figures.push((format!("{}_delay", edge.name()), end - start));
+        } else {
+            // the falling edge of an output that never rose says nothing more
+            break;
+        }
+    }
+    Ok(figures)
+}
+
 /// Delay from c2p_en at its input threshold until the driver's current has fallen to 10% of the
 /// value it held before the edge, and that current's fall time from 90% to 10% of it.
 pub fn disable_edge(plot: &Plot, conditions: &Conditions, first: f64, window: f64) -> Result<(f64, f64)> {
@@ -557,5 +581,53 @@ mod threshold_tests {
         let falling: Vec<f64> = gate.iter().map(|v| 1.2 - v).collect();
         assert!(primary(&falling, &current).unwrap_err().to_string().contains("does not rise"));
         assert!(extrapolated_threshold(&gate, &current, &slope(&gate, &current).unwrap(), 0.0).is_err());
+    }
+}
+
+#[cfg(test)]
+mod switching_tests {
+    use super::*;
+    use crate::testing::thresholds;
+
+    // the input ramps 0 to 1.08 V at 1 ns and back at 21 ns over 0.1 ns; the output follows on
+    // the 3 V rail over 0.2 ns, `rise` after the input's 50% and `fall` after its falling 50%
+    fn waveforms(rise: f64, fall: f64) -> (Vec<f64>, Vec<f64>, Vec<f64>) {
+        let time: Vec<f64> = (0..=4000).map(|step| step as f64 * 0.01e-9).collect();
+        let ramp = |start: f64, t: f64| ((t - start) / 0.1e-9).clamp(0.0, 1.0);
+        let input = time.iter().map(|&t| 1.08 * (ramp(1e-9, t) - ramp(21e-9, t))).collect();
+        let edge = |middle: f64, t: f64| ((t - middle) / 0.2e-9 + 0.5).clamp(0.0, 1.0);
+        let output = time.iter().map(|&t| 3.0 * (edge(1.05e-9 + rise, t) - edge(21.05e-9 + fall, t))).collect();
+        (time, input, output)
+    }
+
+    fn run(rise: f64, fall: f64, window: f64) -> Result<Vec<(String, f64)>> {
+        let (time, input, output) = waveforms(rise, fall);
+        switching(&time, &input, 1.08, &output, 3.0, &thresholds(), 1e-9, 21e-9, window)
+    }
+
+    #[test]
+    fn delays_by_hand_and_the_window_just_past_them() {
+        let figures = run(1.39e-9, 2.5e-9, 5e-9).unwrap();
+        let value = |name: &str| figures.iter().find(|(key, _)| key == name).map(|(_, value)| *value).unwrap();
+        assert!((value("rise_delay") - 1.39e-9).abs() < 1e-13, "{figures:?}");
+        assert!((value("fall_delay") - 2.5e-9).abs() < 1e-13, "{figures:?}");
+        assert_eq!((value("rise_switched"), value("fall_switched")), (1.0, 1.0));
+        // a window just short of the falling delay misses that edge only, and one just short
+        // of the rising delay misses both
+        let short = run(1.39e-9, 2.5e-9, 2.49e-9).unwrap();
+        assert!(short.contains(&("fall_switched".to_string(), 0.0)) && short.contains(&("rise_switched".to_string(), 1.0)));
+        let shorter = run(2.5e-9, 1.39e-9, 2.49e-9).unwrap();
+        assert_eq!(shorter, vec![("rise_switched".to_string(), 0.0)]);
+    }
+
+    #[test]
+    fn an_output_that_does_not_start_low_or_a_garbled_run_fails() {
+        let (time, input, output) = waveforms(1e-9, 1e-9);
+        let high: Vec<f64> = output.iter().map(|value| value + 1.0).collect();
+        assert!(switching(&time, &input, 1.08, &high, 3.0, &thresholds(), 1e-9, 21e-9, 5e-9).is_err());
+        assert!(switching(&time, &input[..10], 1.08, &output, 3.0, &thresholds(), 1e-9, 21e-9, 5e-9).is_err());
+        let mut broken = output.clone();
+        broken[5] = f64::NAN;
+        assert!(switching(&time, &input, 1.08, &broken, 3.0, &thresholds(), 1e-9, 21e-9, 5e-9).is_err());
     }
 }

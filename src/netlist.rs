@@ -4,8 +4,11 @@ use std::fs;
 use std::ops::Range;
 use std::path::{Path, PathBuf};
 
+use crate::ageing::wrapper;
 use crate::diodes;
 use crate::kit::{Subckt, parse_subckts};
+use crate::stress::{DeviceType, Shift};
+use std::collections::BTreeMap;
 
 /// Device subckts and models of the kit, which the pad netlist instantiates without defining.
 pub const KIT_DEVICES: [&str; 7] = [
@@ -109,17 +112,31 @@ fn is_kit_device(name: &str) -> bool {
         .any(|device| device.eq_ignore_ascii_case(name))
 }
 
-/// The body line as it goes into our netlist. Only the antenna diodes are renamed.
-fn substitute(line: &str, call: &Instance) -> String {
-    match diodes::renamed_subckt(call.target) {
-        Some(name) => format!(
-            "{}{}{}",
-            &line[..call.target_span.start],
-            name,
-            &line[call.target_span.end..]
-        ),
-        None => line.to_string(),
+/// The body line as it goes into our netlist. The antenna diodes are renamed, and in an aged
+/// netlist every MOS instance calls the aged wrapper of its type with the level's shift.
+fn substitute(line: &str, call: &Instance, ageing: Option<&Ageing>) -> String {
+    let renamed = |name: &str, tail: &str| format!("{}{}{}{}", &line[..call.target_span.start], name, &line[call.target_span.end..], tail);
+    if let Some(name) = diodes::renamed_subckt(call.target) {
+        return renamed(name, "");
     }
+    match (ageing, DeviceType::from_kit_subckt(call.target)) {
+        (Some(ageing), Some(device)) => {
+            let shift = &ageing.shifts[&device];
+            renamed(
+                &wrapper::aged_name(device),
+                &format!(" {}={} {}={}", wrapper::DVTH_PARAMETER, shift.dvth, wrapper::MOBILITY_PARAMETER, shift.mobility_ratio),
+            )
+        }
+        _ => line.to_string(),
+    }
+}
+
+/// What turns a fresh netlist into an aged one: the wrappers and each device type's shift.
+pub struct Ageing<'a> {
+    pub wrappers: &'a [wrapper::Wrapper],
+    pub shifts: BTreeMap<DeviceType, Shift>,
+    /// comment lines naming the stress file, its digest and the level
+    pub note: String,
 }
 
 /// The kit names the substrate as the global node sub! (the body of its rppd resistors) and
@@ -282,6 +299,36 @@ pub fn rewrite(
     diode_substitute: &str,
     cell: &str,
 ) -> Result<String> {
+    rewrite_with(kit_spice, kit_spice_path, diode_substitute, cell, None)
+}
+
+/// The aged netlist of one cell: the fresh rewrite with every MOS instance calling the aged
+/// wrapper of its type, and the wrappers themselves after the diode models.
+pub fn rewrite_aged(
+    kit_spice: &str,
+    kit_spice_path: &Path,
+    diode_substitute: &str,
+    cell: &str,
+    ageing: &Ageing,
+) -> Result<String> {
+    for device in DeviceType::ALL {
+        if !ageing.shifts.contains_key(&device) {
+            bail!("cell {cell}: the aged netlist has no shift for {}", device.name());
+        }
+        if !ageing.wrappers.iter().any(|wrapper| wrapper.device == device) {
+            bail!("cell {cell}: the aged netlist has no wrapper for {}", device.name());
+        }
+    }
+    rewrite_with(kit_spice, kit_spice_path, diode_substitute, cell, Some(ageing))
+}
+
+fn rewrite_with(
+    kit_spice: &str,
+    kit_spice_path: &Path,
+    diode_substitute: &str,
+    cell: &str,
+    ageing: Option<&Ageing>,
+) -> Result<String> {
     let parsed = parse_subckts(kit_spice, kit_spice_path)?;
     let subckts = parsed
         .iter()
@@ -317,10 +364,22 @@ pub fn rewrite(
         renames.join(", ")
     ));
     text.push_str(&format!("* substrate node {SUBSTRATE} tied to the iovss port of each subckt that uses it\n"));
+    if let Some(ageing) = ageing {
+        text.push_str(&ageing.note);
+        if !ageing.note.ends_with('\n') {
+            text.push('\n');
+        }
+    }
     text.push('\n');
     text.push_str(diode_substitute);
     if !diode_substitute.ends_with('\n') {
         text.push('\n');
+    }
+    if let Some(ageing) = ageing {
+        for wrapper in ageing.wrappers {
+            text.push('\n');
+            text.push_str(&wrapper.text);
+        }
     }
 
     for key in &order {
@@ -334,7 +393,7 @@ pub fn rewrite(
         for line in &subckt.body {
             let line = tie_substrate(line, subckt, kit_spice_path)?;
             match instance(&line) {
-                Some(call) => text.push_str(&substitute(&line, &call)),
+                Some(call) => text.push_str(&substitute(&line, &call, ageing)),
                 None => text.push_str(&line),
             }
             text.push('\n');

@@ -87,6 +87,19 @@ pub struct Setting {
     pub area: f64,
     pub netlist_name: NetlistName,
     pub netlist_path: PathBuf,
+    /// set for an aged unit
+    pub aged: Option<Aged>,
+}
+
+/// What makes a unit an aged one: its level of a stress file, and the level below it.
+#[derive(Clone)]
+pub struct Aged {
+    pub level: u32,
+    /// the stress file as the Liberty comment names it (path, SHA-256)
+    pub stress: String,
+    /// the cell measured at the level below (the fresh unit for the first level run), whose tables size the windows
+    pub reference: liberty::Cell,
+    pub reference_name: String,
 }
 
 impl Setting {
@@ -118,12 +131,40 @@ impl Setting {
         let netlist_name = NetlistName::Fresh { corner: conditions.corner.clone() };
         // kept relative to the project root, so that the decks, cache keys and run id do not depend on the clone's folder
         let netlist_path = netlist::write_netlist(&options.build, &netlist_name, &pad.name, &text)?;
-        Ok(Setting { kit, corner, pad, header, kit_cell, conditions, area, netlist_name, netlist_path })
+        Ok(Setting { kit, corner, pad, header, kit_cell, conditions, area, netlist_name, netlist_path, aged: None })
+    }
+
+    /// The same cell at a stress level: the aged netlist is written under its level's folder,
+    /// and the unit is named after it.
+    pub fn at_level(&self, build: &Path, netlist_name: NetlistName, text: &str, aged: Option<Aged>) -> Result<Setting> {
+        let netlist_path = netlist::write_netlist(build, &netlist_name, &self.pad.name, text)?;
+        let mut conditions = self.conditions.clone();
+        conditions.corner = netlist_name.folder();
+        Ok(Setting {
+            kit: self.kit.clone(),
+            corner: self.corner.clone(),
+            pad: self.pad.clone(),
+            header: self.header.clone(),
+            kit_cell: self.kit_cell.clone(),
+            conditions,
+            area: self.area,
+            netlist_name,
+            netlist_path,
+            aged,
+        })
     }
 
     /// The unit under the given conditions, which may differ from the corner's in the time step only.
     pub fn unit<'a>(&'a self, conditions: &'a Conditions) -> Unit<'a> {
-        Unit { cell: &self.pad.name, kind: self.pad.kind, ports: &self.pad.ports, kit_cell: &self.kit_cell, conditions, netlist: &self.netlist_path }
+        Unit {
+            cell: &self.pad.name,
+            kind: self.pad.kind,
+            ports: &self.pad.ports,
+            kit_cell: &self.kit_cell,
+            conditions,
+            netlist: &self.netlist_path,
+            reference: self.aged.as_ref().map(|aged| &aged.reference),
+        }
     }
 
     pub fn pool(&self, options: &Options) -> Result<Pool> {
@@ -146,7 +187,7 @@ pub fn run(options: &Options) -> Result<Outcome> {
 
 /// A unit in a pool that the caller opened.
 pub fn run_in(setting: &Setting, pool: &Pool, options: &Options) -> Result<Outcome> {
-    let Setting { corner, pad, header, kit_cell, conditions, area, netlist_name, netlist_path, .. } = setting;
+    let Setting { corner, pad, header, kit_cell, conditions, area, netlist_name, netlist_path, aged, .. } = setting;
     let area = *area;
     let cell_name = pad.name.clone();
     let unit = setting.unit(conditions);
@@ -184,18 +225,24 @@ pub fn run_in(setting: &Setting, pool: &Pool, options: &Options) -> Result<Outco
     let tally = run.tally.clone();
 
     // KIT MEDIAN
+    // The kit ships no aged tables, so an aged unit has no kit median to meet.
     let errors: Vec<f64> = parts.iter().flat_map(|part| part.kit_errors.iter().copied()).collect();
-    let median = 100.0 * compare::median_abs(&errors)?;
-    let median_gate = Gate {
-        name: "kit_median".into(),
-        passed: compare::within_limit(median, KIT_MEDIAN_LIMIT_PCT),
-        line: format!("kit median |error| of {} delay and transition entries {median:.1}% (limit {KIT_MEDIAN_LIMIT_PCT}%)", errors.len()),
+    let (median, median_gate) = if aged.is_some() {
+        (f64::NAN, None)
+    } else {
+        let median = 100.0 * compare::median_abs(&errors)?;
+        let gate = Gate {
+            name: "kit_median".into(),
+            passed: compare::within_limit(median, KIT_MEDIAN_LIMIT_PCT),
+            line: format!("kit median |error| of {} delay and transition entries {median:.1}% (limit {KIT_MEDIAN_LIMIT_PCT}%)", errors.len()),
+        };
+        (median, Some(gate))
     };
 
     // LIBERTY
     // A missed kit median or logic gate leaves every arc out; a step's own miss only its arcs.
     let logic_passed = parts[0].gates.iter().all(|gate| gate.passed);
-    let keep_arcs = median_gate.passed && logic_passed;
+    let keep_arcs = median_gate.as_ref().is_none_or(|gate| gate.passed) && logic_passed;
     let mut arcs = Vec::new();
     let mut capacitance = Vec::new();
     let mut left_out = Vec::new();
@@ -217,8 +264,10 @@ pub fn run_in(setting: &Setting, pool: &Pool, options: &Options) -> Result<Outco
     let library = Library {
         header: our_header(header, &corner.name, conditions),
         comment: format!(
-            "Generated by ecpadwear {} from its own ngspice runs, run {run_id}.\n{cell_name} at {}, netlist {}/{cell_name}.sp.\nNo table is taken from the kit; the kit Liberty gives the header, pin names and grid indices.{}",
-            env!("CARGO_PKG_VERSION"), conditions.corner, netlist_name.folder(), flag.as_ref().map(|flag| format!("\n{flag}")).unwrap_or_default()),
+            "Generated by ecpadwear {} from its own ngspice runs, run {run_id}.\n{cell_name} at {}, netlist {}/{cell_name}.sp.{}\nNo table is taken from the kit; the kit Liberty gives the header, pin names and grid indices.{}",
+            env!("CARGO_PKG_VERSION"), conditions.corner, netlist_name.folder(),
+            aged.as_ref().map(|aged| format!("\nAged at stress level {}% of {}, at vdd {} V and iovdd {} V.", aged.level, aged.stress, conditions.vdd, conditions.iovdd)).unwrap_or_default(),
+            flag.as_ref().map(|flag| format!("\n{flag}")).unwrap_or_default()),
         cells: vec![our_cell],
     };
     liberty::write::check(&library)?;
@@ -246,7 +295,10 @@ pub fn run_in(setting: &Setting, pool: &Pool, options: &Options) -> Result<Outco
         gates.extend(part.gates);
         findings.extend(part.findings);
     }
-    gates.push(median_gate);
+    match median_gate {
+        Some(gate) => gates.push(gate),
+        None => writeln!(report, "\nkit median: not applied, because the kit ships no aged tables; windows sized from {}", aged.as_ref().map(|aged| aged.reference_name.as_str()).unwrap_or_default())?,
+    }
     findings.extend(limit_findings);
     writeln!(report, "\n## Limits (ours at the end of the characterised grid, beside the kit's)")?;
     for line in &limits {

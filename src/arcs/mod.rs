@@ -35,6 +35,9 @@ pub struct Unit<'a> {
     pub kit_cell: &'a Cell,
     pub conditions: &'a Conditions,
     pub netlist: &'a Path,
+    /// an aged unit's level below, whose measured tables size the windows in place of the kit's;
+    /// the kit ships no aged tables, so such a unit is not compared with the kit
+    pub reference: Option<&'a Cell>,
 }
 
 impl Unit<'_> {
@@ -109,6 +112,9 @@ pub struct Grid {
     pub index_2: Vec<f64>,
     pub unseen: Vec<(f64, f64)>,
     pub kit: Arc,
+    /// the arc whose tables size each edge's window: the kit's, or an aged unit's level below
+    pub expected: Arc,
+    pub compare_kit: bool,
 }
 
 /// The index with the midpoint of each interval added, rounded to 1e-6 so that it prints as written.
@@ -139,18 +145,26 @@ impl Grid {
         }
         let index_1 = if class.midpoints { with_midpoints(&grid.index_1) } else { grid.index_1 };
         let unseen = unseen::points(&index_1, &grid.index_2, UNSEEN_POINTS, unseen::SEED)?;
-        Ok(Grid { index_1, index_2: grid.index_2, unseen, kit })
+        let expected = match unit.reference {
+            Some(below) => below
+                .pin(class.pin)
+                .and_then(|pin| pin.arc(class.related_pin, class.timing_type))
+                .cloned()
+                .ok_or_else(|| anyhow!("{}: the level below has no {} arc to size the windows from", unit.cell, class.name))?,
+            None => kit.clone(),
+        };
+        Ok(Grid { index_1, index_2: grid.index_2, unseen, kit, expected, compare_kit: unit.reference.is_none() })
     }
 
     /// Settling time given to each edge: the ramp, then three times the slowest delay (plus
-    /// transition, where `transition` is set) that the kit's table expects near this point,
+    /// transition, where `transition` is set) that the expected tables give near this point,
     /// then a nanosecond.
     pub fn window(&self, slew: f64, load: f64, ramp: f64, transition: bool) -> Result<f64> {
         let mut slowest: f64 = 0.0;
         for (delay, slew_table) in [("cell_rise", "rise_transition"), ("cell_fall", "fall_transition")] {
-            let mut expected = kit_table(&self.kit, delay)?.interpolate(slew, load)?;
+            let mut expected = kit_table(&self.expected, delay)?.interpolate(slew, load)?;
             if transition {
-                expected += kit_table(&self.kit, slew_table)?.interpolate(slew, load)?;
+                expected += kit_table(&self.expected, slew_table)?.interpolate(slew, load)?;
             }
             slowest = slowest.max(expected);
         }
@@ -297,10 +311,14 @@ pub fn finish_tables(class: &Class, grid: &Grid, figures: &[Figures], per_point:
     writeln!(section, "\n## {} arc, {} to {} ({})", class.name, class.related_pin, class.pin, class.timing_type.liberty_name())?;
 
     // KIT COMPARISON
-    writeln!(section, "\nKit comparison (signed error of ours against the kit, same indices):")?;
+    if grid.compare_kit {
+        writeln!(section, "\nKit comparison (signed error of ours against the kit, same indices):")?;
+    } else {
+        writeln!(section, "\nNo kit comparison: the kit ships no aged tables.")?;
+    }
     for (kind, names) in [("delay", ["cell_rise", "cell_fall"]), ("transition", ["rise_transition", "fall_transition"])] {
         let mut errors = Vec::new();
-        for name in names.into_iter().filter(|name| compared.contains(name)) {
+        for name in names.into_iter().filter(|name| grid.compare_kit && compared.contains(name)) {
             let kit = kit_table(&grid.kit, name)?;
             let ours = tables.table(name)?.subset(&kit.index_1, &kit.index_2)?;
             let found = compare::relative_errors(&ours, kit)?;
@@ -390,7 +408,7 @@ mod tests {
             rise_transition: Some(table.clone()),
             fall_transition: Some(table),
         };
-        Grid { index_1: vec![0.1, 0.5], index_2: vec![1.0, 2.0], unseen: vec![(0.3, 1.5)], kit }
+        Grid { index_1: vec![0.1, 0.5], index_2: vec![1.0, 2.0], unseen: vec![(0.3, 1.5)], expected: kit.clone(), kit, compare_kit: true }
     }
 
     fn point(value: f64) -> Figures {

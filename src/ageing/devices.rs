@@ -1,0 +1,369 @@
+use super::flatten::{Device, Flat};
+use super::wrapper::{self, DVTH_PARAMETER, MOBILITY_PARAMETER, SHIFT_SOURCE};
+use crate::arcs::Gate;
+use crate::conditions::Conditions;
+use crate::deck;
+use crate::job::{Figures, Job, Measurement, figure};
+use crate::stress::{DeviceType, Shift};
+use anyhow::{Result, anyhow, bail};
+use std::collections::BTreeMap;
+use std::path::Path;
+
+/// Drain bias of the device-current gate (V).
+pub const DRAIN_BIAS: f64 = 0.05;
+
+/// The two routes to an aged current must agree within this share of the route's change.
+pub const ROUTE_SHARE: f64 = 0.1;
+
+/// Read-back tolerance: the netlist's values and ngspice's are the stress file's to this (V, or ratio).
+pub const READ_BACK_TOLERANCE: f64 = 1e-12;
+
+/// The widest instance of each device type in the cell (by w, the first of equals), which the
+/// device gates and the threshold measurement take.
+pub fn widest(flat: &Flat) -> Result<BTreeMap<DeviceType, &Device>> {
+    let mut found: BTreeMap<DeviceType, &Device> = BTreeMap::new();
+    for device in &flat.devices {
+        let width = device.micrometres("w")?;
+        match found.get(&device.device) {
+            Some(best) if best.micrometres("w")? >= width => {}
+            _ => {
+                found.insert(device.device, device);
+            }
+        }
+    }
+    Ok(found)
+}
+
+/// The rail of a device type's domain: thin oxide on vdd, thick oxide on iovdd.
+pub fn rail(device: DeviceType, conditions: &Conditions) -> f64 {
+    match device {
+        DeviceType::LvNmos | DeviceType::LvPmos => conditions.vdd,
+        DeviceType::HvNmos | DeviceType::HvPmos => conditions.iovdd,
+    }
+}
+
+// READ-BACK
+
+fn number(text: &str) -> Option<f64> {
+    text.trim_matches(['{', '}', '\'', '"']).parse::<f64>().ok().filter(|value| value.is_finite())
+}
+
+/// The gate source and factuo of an aged wrapper as the netlist defines them: the source must
+/// carry the dvth parameter with the orientation that lowers the overdrive, and every PSP
+/// instance's factuo must be the mobility parameter.
+pub fn wrapper_carries_shift(netlist: &str, device: DeviceType) -> Result<()> {
+    let name = wrapper::aged_name(device);
+    let lines: Vec<&str> = netlist.lines().collect();
+    let start = lines
+        .iter()
+        .position(|line| {
+            let words: Vec<&str> = line.split_whitespace().collect();
+            words.len() >= 2 && words[0].eq_ignore_ascii_case(".subckt") && words[1].eq_ignore_ascii_case(&name)
+        })
+        .ok_or_else(|| anyhow!("the netlist defines no {name}"))?;
+    let end = start + lines[start..].iter().position(|line| line.trim_start().to_ascii_lowercase().starts_with(".ends")).ok_or_else(|| anyhow!("{name} has no .ends"))?;
+    let body = &lines[start..end];
+    let source: Vec<Vec<String>> = body
+        .iter()
+        .map(|line| line.split_whitespace().map(str::to_ascii_lowercase).collect::<Vec<_>>())
+        .filter(|words| words.first().map(String::as_str) == Some(SHIFT_SOURCE))
+        .collect();
+    let expected = if device.is_pmos() { ["gi", "g"] } else { ["g", "gi"] };
+    match source.as_slice() {
+        [words] if words.len() == 5 && words[1..3] == expected && words[3] == "dc" && words[4] == format!("{{{DVTH_PARAMETER}}}") => {}
+        _ => bail!("{name}: no single source '{SHIFT_SOURCE} {} {} dc {{{DVTH_PARAMETER}}}' in series with the gate", expected[0], expected[1]),
+    }
+    let factuo: Vec<String> = body.iter().filter_map(|line| line.trim().trim_start_matches('+').trim().to_ascii_lowercase().strip_prefix("factuo=").map(str::to_string)).collect();
+    let instances = body.iter().filter(|line| line.trim_start().to_ascii_lowercase().starts_with('n')).count();
+    if instances == 0 || factuo.len() != instances || factuo.iter().any(|value| *value != format!("{{{MOBILITY_PARAMETER}}}")) {
+        bail!("{name}: {instances} PSP instances, factuo of {factuo:?}; each must be {{{MOBILITY_PARAMETER}}}");
+    }
+    Ok(())
+}
+
+/// The read-back gate of one device type: the instance from the written netlist must carry the
+/// stress file's shift, and its wrapper must pass it on.
+pub fn read_back(netlist: &str, netlist_path: &Path, device: &Device, shift: &Shift, level: u32) -> Gate {
+    let name = format!("read_back:{}", device.device.name());
+    let found = (|| -> Result<(f64, f64)> {
+        if !device.subckt.eq_ignore_ascii_case(&wrapper::aged_name(device.device)) {
+            bail!("{} calls {}, not the aged wrapper", device.path, device.subckt);
+        }
+        let dvth = device.parameter(DVTH_PARAMETER).and_then(number).ok_or_else(|| anyhow!("{} carries no numeric {DVTH_PARAMETER}", device.path))?;
+        let mobility = device.parameter(MOBILITY_PARAMETER).and_then(number).ok_or_else(|| anyhow!("{} carries no numeric {MOBILITY_PARAMETER}", device.path))?;
+        wrapper_carries_shift(netlist, device.device)?;
+        Ok((dvth, mobility))
+    })();
+    match found {
+        Ok((dvth, mobility)) => {
+            let passed = (dvth - shift.dvth).abs() <= READ_BACK_TOLERANCE && (mobility - shift.mobility_ratio).abs() <= READ_BACK_TOLERANCE;
+            Gate {
+                name,
+                passed,
+                line: format!(
+                    "read-back {} ({}) in {}: dvth {dvth} V and mobility ratio {mobility} against the stress file's {} V and {} at level {level}",
+                    device.device.name(), device.path, netlist_path.display(), shift.dvth, shift.mobility_ratio
+                ),
+            }
+        }
+        Err(error) => Gate { name, passed: false, line: format!("read-back {} in {}: {error:#}", device.device.name(), netlist_path.display()) },
+    }
+}
+
+// DEVICE CURRENT
+
+/// The instance's parameters without the aged ones, for the kit's own device.
+fn kit_parameters(device: &Device) -> String {
+    device
+        .parameters
+        .iter()
+        .filter(|(key, _)| !key.eq_ignore_ascii_case(DVTH_PARAMETER) && !key.eq_ignore_ascii_case(MOBILITY_PARAMETER))
+        .map(|(key, value)| format!("{key}={value}"))
+        .collect::<Vec<_>>()
+        .join(" ")
+}
+
+/// One operating point of the aged instance, the kit's device, and the kit's device with delvto
+/// and factuo set by alter on its inner PSP instance, at full gate drive and 50 mV drain bias.
+pub fn current_job(conditions: &Conditions, netlist: &Path, device: &Device, inner: &str, shift: &Shift, level: u32) -> Result<Job> {
+    let rail = rail(device.device, conditions);
+    let (gate, source, drain) = if device.device.is_pmos() { (0.0, rail, rail - DRAIN_BIAS) } else { (rail, 0.0, DRAIN_BIAS) };
+    let aged = format!("{} {}", device.subckt, device.parameters.iter().map(|(key, value)| format!("{key}={value}")).collect::<Vec<_>>().join(" "));
+    let kit = format!("{} {}", device.device.kit_subckt(), kit_parameters(device));
+    let mut values = BTreeMap::new();
+    values.insert("device", device.device.name().to_string());
+    values.insert("corner", conditions.corner.clone());
+    values.insert("mos", conditions.mos.clone());
+    values.insert("netlist", netlist.display().to_string());
+    values.insert("temperature", format!("{}", conditions.temperature));
+    values.insert("options", deck::SPICE_OPTIONS.to_string());
+    values.insert("gate", deck::number(gate));
+    values.insert("source", deck::number(source));
+    values.insert("drain", deck::number(drain));
+    values.insert("aged", aged);
+    values.insert("kit", kit);
+    let inner = inner.to_ascii_lowercase();
+    // a positive delvto weakens both types in the compiled PSP model
+    let alters = vec![
+        format!("alter @n.xroute.{inner}[delvto] = {}", shift.dvth),
+        format!("alter @n.xroute.{inner}[factuo] = {}", shift.mobility_ratio),
+    ];
+    Ok(Job {
+        label: format!("device-{}-s{level}", device.device.name()),
+        deck: deck::render(deck::DEVICE, &values)?,
+        steps: vec![(alters, "op".into())],
+        vectors: vec![
+            "vaged#branch".into(),
+            "vfresh#branch".into(),
+            "vroute#branch".into(),
+            format!("@v.xaged.{SHIFT_SOURCE}[dc]"),
+            format!("@n.xaged.{inner}[factuo]"),
+        ],
+        measurement: Measurement::Levels { points: vec!["op".into()] },
+    })
+}
+
+/// Drain current magnitudes (A) of one device job, and the shift ngspice elaborated.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Currents {
+    pub aged: f64,
+    pub fresh: f64,
+    pub route: f64,
+    pub dvth: f64,
+    pub factuo: f64,
+}
+
+pub fn currents(figures: &Figures, inner: &str) -> Result<Currents> {
+    let read = |name: &str| figure(figures, &format!("op:{name}"));
+    let currents = Currents {
+        aged: read("vaged#branch")?.abs(),
+        fresh: read("vfresh#branch")?.abs(),
+        route: read("vroute#branch")?.abs(),
+        dvth: read(&format!("@v.xaged.{SHIFT_SOURCE}[dc]"))?,
+        factuo: read(&format!("@n.xaged.{}[factuo]", inner.to_ascii_lowercase()))?,
+    };
+    if [currents.aged, currents.fresh, currents.route, currents.dvth, currents.factuo].iter().any(|value| !value.is_finite()) {
+        bail!("device job gave a value that is not a number: {currents:?}");
+    }
+    if currents.fresh <= 0.0 {
+        bail!("the kit's device carries no current at full gate drive: {currents:?}");
+    }
+    Ok(currents)
+}
+
+/// The device-current gate of one type: below fresh where the type is shifted, and the change
+/// within a tenth of itself of the delvto route's. ngspice's elaborated shift must be the file's.
+pub fn current_gate(device: DeviceType, shift: &Shift, currents: &Currents) -> Gate {
+    let change = currents.fresh - currents.aged;
+    let route = currents.fresh - currents.route;
+    let shifted = shift.dvth > 0.0 || shift.mobility_ratio < 1.0;
+    let below = !shifted || currents.aged < currents.fresh;
+    let agrees = (change - route).abs() <= ROUTE_SHARE * route.abs();
+    let elaborated = (currents.dvth - shift.dvth).abs() <= READ_BACK_TOLERANCE && (currents.factuo - shift.mobility_ratio).abs() <= READ_BACK_TOLERANCE;
+    let mut line = format!(
+        "device current {}: fresh {:.3} uA, aged {:.3} uA, delvto route {:.3} uA; change {:+.3} uA against the route's {:+.3} uA (bound {:.3} uA); ngspice holds dvth {} V, factuo {}",
+        device.name(), currents.fresh * 1e6, currents.aged * 1e6, currents.route * 1e6, -change * 1e6, -route * 1e6, ROUTE_SHARE * route.abs() * 1e6, currents.dvth, currents.factuo
+    );
+    if !below {
+        line.push_str("; the aged current is not below fresh");
+    }
+    if !agrees {
+        line.push_str("; the two routes disagree");
+    }
+    if !elaborated {
+        line.push_str(&format!("; ngspice's shift differs from the stress file's {} V and {}", shift.dvth, shift.mobility_ratio));
+    }
+    Gate { name: format!("device_current:{}", device.name()), passed: below && agrees && elaborated, line }
+}
+
+// GATE SWING
+
+/// The lowest gate swing of each device type in the cell, from the node voltages at the logic
+/// run's points: for every instance, the highest less the lowest voltage its gate takes. A gate
+/// that moves by less than a tenth of vdd is tied, and its device never switches, so it does not count.
+pub fn lowest_swings(flat: &Flat, levels: &BTreeMap<String, Vec<f64>>, vdd: f64) -> Result<BTreeMap<DeviceType, (f64, String)>> {
+    let mut lowest: BTreeMap<DeviceType, (f64, String)> = BTreeMap::new();
+    for device in &flat.devices {
+        let gate = &device.nodes[1];
+        let values = levels.get(gate).ok_or_else(|| anyhow!("no voltage of {gate}, the gate of {}", device.path))?;
+        if values.is_empty() || values.iter().any(|value| !value.is_finite()) {
+            bail!("the gate of {} has no usable voltages: {values:?}", device.path);
+        }
+        let high = values.iter().cloned().fold(f64::MIN, f64::max);
+        let low = values.iter().cloned().fold(f64::MAX, f64::min);
+        let swing = high - low;
+        if swing < 0.1 * vdd {
+            continue;
+        }
+        match lowest.get(&device.device) {
+            Some((least, _)) if *least <= swing => {}
+            _ => {
+                lowest.insert(device.device, (swing, device.path.clone()));
+            }
+        }
+    }
+    Ok(lowest)
+}
+
+/// Every distinct gate node of the cell's MOS instances, for the logic points' saved vectors.
+pub fn gate_nodes(flat: &Flat) -> Vec<String> {
+    let mut nodes: Vec<String> = flat.devices.iter().map(|device| device.nodes[1].clone()).filter(|node| node != "0").collect();
+    nodes.sort();
+    nodes.dedup();
+    nodes
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use super::super::flatten::flatten;
+
+    fn shift(dvth: f64, mobility_ratio: f64) -> Shift {
+        Shift { dvth, mobility_ratio, line: 1 }
+    }
+
+    fn currents(aged: f64, route: f64) -> Currents {
+        Currents { aged, fresh: 50e-6, route, dvth: 0.05, factuo: 0.98 }
+    }
+
+    #[test]
+    fn the_current_gate_holds_a_tenth_of_the_change() {
+        let stress = shift(0.05, 0.98);
+        // the route loses 3 uA; the aged netlist 3.29 and 2.71 uA pass, 3.31 and 2.69 uA do not
+        for (aged, passed) in [(46.71e-6, true), (47.29e-6, true), (46.69e-6, false), (47.31e-6, false)] {
+            let gate = current_gate(DeviceType::LvPmos, &stress, &currents(aged, 47e-6));
+            assert_eq!(gate.passed, passed, "{}", gate.line);
+        }
+        // a flipped sign raises the current, which fails however the route moves
+        let gate = current_gate(DeviceType::LvNmos, &stress, &currents(53e-6, 53e-6));
+        assert!(!gate.passed && gate.line.contains("not below fresh"), "{}", gate.line);
+        // ngspice's elaborated factuo must be the file's
+        let mut dropped = currents(47e-6, 47e-6);
+        dropped.factuo = 1.0;
+        assert!(!current_gate(DeviceType::HvNmos, &stress, &dropped).passed);
+        // a type without a shift needs no fall, only the same current on both routes
+        let fresh = Currents { aged: 50e-6, fresh: 50e-6, route: 50e-6, dvth: 0.0, factuo: 1.0 };
+        assert!(current_gate(DeviceType::HvPmos, &shift(0.0, 1.0), &fresh).passed);
+    }
+
+    const NETLIST: &str = "\
+.subckt sg13_lv_nmos_aged d g s b
++ w=1u l=1u
++ dvth=0 mobility=1
+vdvth g gi dc {dvth}
+Nsg13_lv_nmos d gi s b model
++ factuo={mobility}
+.ends sg13_lv_nmos_aged
+.subckt sg13_lv_pmos_aged d g s b
++ w=1u l=1u
++ dvth=0 mobility=1
+vdvth gi g dc {dvth}
+Nsg13_lv_pmos d gi s b model
++ factuo={mobility}
+.ends sg13_lv_pmos_aged
+.subckt cell vdd vss a y
+Xn y a vss vss sg13_lv_nmos_aged l=0.13um w=2um dvth=0.021 mobility=0.991
+Xp y a vdd vdd sg13_lv_pmos_aged l=0.13um w=4um dvth=0.043 mobility=0.977
+.ends cell
+";
+
+    fn read(netlist: &str, device: DeviceType, shift: &Shift) -> Gate {
+        let nets: Vec<String> = ["vdd", "vss", "a", "y"].iter().map(|net| net.to_string()).collect();
+        let flat = flatten(netlist, Path::new("nokit.sp"), "cell", "xdut", &nets).unwrap();
+        let widest = widest(&flat).unwrap();
+        read_back(netlist, Path::new("nokit.sp"), widest[&device], shift, 50)
+    }
+
+    #[test]
+    fn read_back_takes_each_type_from_the_netlist() {
+        assert!(read(NETLIST, DeviceType::LvNmos, &shift(0.021, 0.991)).passed);
+        assert!(read(NETLIST, DeviceType::LvPmos, &shift(0.043, 0.977)).passed);
+        // the two types swapped
+        let swapped = NETLIST.replace("dvth=0.021 mobility=0.991", "dvth=0.043 mobility=0.977").replace("w=4um dvth=0.043 mobility=0.977", "w=4um dvth=0.021 mobility=0.991");
+        assert!(!read(&swapped, DeviceType::LvNmos, &shift(0.021, 0.991)).passed);
+        assert!(!read(&swapped, DeviceType::LvPmos, &shift(0.043, 0.977)).passed);
+        // a halved shift
+        let halved = NETLIST.replace("dvth=0.043", "dvth=0.0215");
+        assert!(!read(&halved, DeviceType::LvPmos, &shift(0.043, 0.977)).passed);
+        // a wrapper that drops factuo keeps the kit's fixed value
+        let dropped = NETLIST.replacen("factuo={mobility}", "factuo=1", 1);
+        let gate = read(&dropped, DeviceType::LvNmos, &shift(0.021, 0.991));
+        assert!(!gate.passed && gate.line.contains("factuo"), "{}", gate.line);
+        // a source that raises an nMOS gate
+        let flipped = NETLIST.replace("vdvth g gi dc {dvth}", "vdvth gi g dc {dvth}");
+        assert!(!read(&flipped, DeviceType::LvNmos, &shift(0.021, 0.991)).passed);
+        // a garbled value
+        let garbled = NETLIST.replace("dvth=0.021", "dvth=0.0x1");
+        assert!(!read(&garbled, DeviceType::LvNmos, &shift(0.021, 0.991)).passed);
+    }
+
+    #[test]
+    fn the_widest_instance_stands_for_its_type() {
+        let nets: Vec<String> = ["vdd", "vss", "a", "y"].iter().map(|net| net.to_string()).collect();
+        for (first, second) in [("2um", "3um"), ("3um", "2um")] {
+            let netlist = format!("{NETLIST}.subckt two vdd vss a y\nXa y a vss vss sg13_lv_nmos w={first} l=0.13um\nXb y a vss vss sg13_lv_nmos w={second} l=0.13um\n.ends\n");
+            let flat = flatten(&netlist, Path::new("nokit.sp"), "two", "xdut", &nets).unwrap();
+            let widest = widest(&flat).unwrap();
+            assert_eq!(widest[&DeviceType::LvNmos].micrometres("w").unwrap(), 3.0);
+        }
+    }
+
+    #[test]
+    fn the_lowest_swing_skips_tied_gates() {
+        let netlist = ".subckt cell vdd vss a b y\nXn y a vss vss sg13_hv_nmos w=2um l=0.45um\nXm y b vss vss sg13_hv_nmos w=2um l=0.45um\nXt y vss vss vss sg13_hv_nmos w=2um l=0.45um\n.ends\n";
+        let nets: Vec<String> = ["vdd", "vss", "a", "b", "y"].iter().map(|net| net.to_string()).collect();
+        let flat = flatten(netlist, Path::new("nokit.sp"), "cell", "xdut", &nets).unwrap();
+        for (a, b) in [(3.0, 1.08), (1.08, 3.0)] {
+            let levels: BTreeMap<String, Vec<f64>> = [("a".to_string(), vec![0.0, a]), ("b".to_string(), vec![0.0, b]), ("vss".to_string(), vec![0.0, 0.0])].into();
+            let lowest = lowest_swings(&flat, &levels, 1.08).unwrap();
+            assert_eq!(lowest[&DeviceType::HvNmos].0, 1.08);
+        }
+        // a gate just under a tenth of vdd is taken as tied, one just over it counts
+        let levels: BTreeMap<String, Vec<f64>> = [("a".to_string(), vec![0.0, 0.107]), ("b".to_string(), vec![0.0, 0.109]), ("vss".to_string(), vec![0.0, 0.0])].into();
+        assert_eq!(lowest_swings(&flat, &levels, 1.08).unwrap()[&DeviceType::HvNmos].0, 0.109);
+        let missing: BTreeMap<String, Vec<f64>> = [("a".to_string(), vec![0.0, 1.0])].into();
+        assert!(lowest_swings(&flat, &missing, 1.08).is_err());
+        let garbled: BTreeMap<String, Vec<f64>> = [("a".to_string(), vec![f64::NAN]), ("b".to_string(), vec![0.0]), ("vss".to_string(), vec![0.0])].into();
+        assert!(lowest_swings(&flat, &garbled, 1.08).is_err());
+    }
+}

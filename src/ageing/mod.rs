@@ -1,0 +1,610 @@
+pub mod devices;
+pub mod flatten;
+pub mod shifter;
+pub mod wrapper;
+
+use crate::arcs::data::Data;
+use crate::arcs::disable::Disable;
+use crate::arcs::enable::Enable;
+use crate::arcs::pad_to_core::PadToCore;
+use crate::arcs::{Gate, Step, TABLES, logic};
+use crate::deck;
+use crate::diodes;
+use crate::job::Job;
+use crate::kit::PadKind;
+use crate::liberty::{self, Cell};
+use crate::netlist::{self, Ageing, NetlistName};
+use crate::pool::Run;
+use crate::stress::{DeviceType, Shift, Stress};
+use crate::unit::{self, Aged, Setting};
+use crate::vth;
+use anyhow::{Context, Result, anyhow, bail};
+use flatten::{Flat, flatten};
+use std::collections::BTreeMap;
+use std::fmt::Write as _;
+use std::fs;
+use std::path::{Path, PathBuf};
+
+/// The fresh rewrite through the aged wrappers at level 0 must match the fresh unit this closely.
+pub const LEVEL_ZERO_LIMIT: f64 = 1e-3;
+
+pub struct Options {
+    pub unit: unit::Options,
+    pub stress: PathBuf,
+    /// stress levels to characterise, above 0
+    pub levels: Vec<u32>,
+}
+
+/// What one stress level came to.
+pub struct Level {
+    pub level: u32,
+    /// the unit's outcome, where its device gates and level shifters let it run
+    pub outcome: Option<unit::Outcome>,
+    pub gates: Vec<Gate>,
+    pub findings: Vec<String>,
+    pub report: PathBuf,
+}
+
+pub struct Outcome {
+    pub fresh: unit::Outcome,
+    pub gates: Vec<Gate>,
+    pub levels: Vec<Level>,
+}
+
+impl Outcome {
+    pub fn passed(&self) -> bool {
+        self.fresh.gates.iter().chain(&self.gates).all(|gate| gate.passed)
+            && self.levels.iter().all(|level| level.outcome.is_some() && level.gates.iter().all(|gate| gate.passed))
+    }
+}
+
+/// `all`, or a comma-separated list of levels; level 0 is the fresh unit, which always runs.
+pub fn parse_levels(text: &str) -> Result<Vec<u32>> {
+    let mut levels: Vec<u32> = if text.trim() == "all" {
+        (1..=10).map(|step| step * 10).collect()
+    } else {
+        text.split(',')
+            .map(|word| word.trim().parse::<u32>().map_err(|_| anyhow!("--level {text}: '{word}' is not a stress level (0 to 100 in steps of 10, or all)")))
+            .collect::<Result<_>>()?
+    };
+    for level in &levels {
+        if *level > 100 || level % 10 != 0 {
+            bail!("--level {text}: {level} is not a stress level (0 to 100 in steps of 10, or all)");
+        }
+    }
+    levels.retain(|level| *level > 0);
+    levels.sort();
+    levels.dedup();
+    Ok(levels)
+}
+
+/// The shift of every device type at one level.
+fn shifts(stress: &Stress, level: u32) -> Result<BTreeMap<DeviceType, Shift>> {
+    DeviceType::ALL.iter().map(|device| Ok((*device, stress.shift(level, *device)?.clone()))).collect()
+}
+
+fn aged_text(setting: &Setting, stress: &Stress, level: u32, wrappers: &[wrapper::Wrapper]) -> Result<String> {
+    let kit = &setting.kit;
+    let diodes_path = kit.models_dir().join("diodes.lib");
+    let substitute = diodes::antenna_substitute(&fs::read_to_string(&diodes_path)?, &diodes_path)?;
+    let spice_path = kit.io_spice();
+    let shifts = shifts(stress, level)?;
+    let mut note = format!("* aged at stress level {level}% of {} (SHA-256 {})\n", stress.path.display(), stress.digest);
+    for (device, shift) in &shifts {
+        writeln!(note, "* {} dvth {} V, mobility ratio {} (line {})", device.name(), shift.dvth, shift.mobility_ratio, shift.line)?;
+    }
+    let ageing = Ageing { wrappers, shifts, note };
+    netlist::rewrite_aged(&fs::read_to_string(&spice_path)?, &spice_path, &substitute, &setting.pad.name, &ageing)
+}
+
+fn flat_of(path: &Path, setting: &Setting) -> Result<(String, Flat)> {
+    let text = fs::read_to_string(path).with_context(|| format!("cannot read {}", path.display()))?;
+    let flat = flatten(&text, path, &setting.pad.name, "xdut", &setting.pad.ports)?;
+    Ok((text, flat))
+}
+
+// MEASURED DEVICE FIGURES
+
+/// Vth of each device type at the corner, at the geometry of its widest instance in the cell, by
+/// the two methods of doc/method.md, with the gate that they agree.
+fn thresholds(run: &mut Run, setting: &Setting, flat: &Flat) -> Result<(BTreeMap<DeviceType, f64>, Vec<Gate>, String)> {
+    let widest = devices::widest(flat)?;
+    let mut jobs = Vec::new();
+    let mut order = Vec::new();
+    for device in DeviceType::ALL {
+        let instance = widest.get(&device).ok_or_else(|| anyhow!("{} holds no {}", setting.pad.name, device.name()))?;
+        let (width, length) = (instance.micrometres("w")?, instance.micrometres("l")?);
+        jobs.push(vth::job(&setting.conditions, device.kit_subckt(), device.is_pmos(), width, length, &format!("vth-{}", device.name()))?);
+        order.push((device, instance.path.clone(), width, length));
+    }
+    let figures = run.jobs(&jobs, &format!("{} threshold voltages", setting.pad.name))?;
+    let mut measured = Vec::new();
+    let mut section = String::from("\n## Threshold voltages (widest instance of each type)\n");
+    let mut vth = BTreeMap::new();
+    for ((device, path, width, length), figures) in order.iter().zip(&figures) {
+        let threshold = vth::finish(figures)?;
+        writeln!(section, "{} {path} w {width} um l {length} um: Vth {:.4} V (second method {:.4} V)", device.name(), threshold.primary, threshold.second)?;
+        vth.insert(*device, threshold.primary);
+        measured.push((device.name().to_string(), threshold));
+    }
+    let gates = vec![vth::agreement(&measured)];
+    Ok((vth, gates, section))
+}
+
+/// The lowest gate swing of each device type over the logic run's points.
+fn swings(run: &mut Run, setting: &Setting, flat: &Flat) -> Result<(BTreeMap<DeviceType, f64>, String)> {
+    let unit = setting.unit(&setting.conditions);
+    let nodes = devices::gate_nodes(flat);
+    let mut values = unit.values();
+    values.insert("saved", nodes.join(" "));
+    let logic = logic::job(&unit)?;
+    let job = Job { label: "gate-swing".into(), deck: deck::render(deck::LOGIC, &values)?, vectors: nodes.clone(), ..logic };
+    let figures = run.jobs(&[job], &format!("{} gate swings", setting.pad.name))?.remove(0);
+    let mut levels: BTreeMap<String, Vec<f64>> = BTreeMap::new();
+    for (name, value) in &figures {
+        let (_, node) = name.split_once(':').ok_or_else(|| anyhow!("gate-swing figure {name} names no point"))?;
+        levels.entry(node.to_string()).or_default().push(*value);
+    }
+    let lowest = devices::lowest_swings(flat, &levels, setting.conditions.vdd)?;
+    let mut section = String::from("\n## Lowest gate swing of each device type (logic run's points)\n");
+    let mut swing = BTreeMap::new();
+    for (device, (value, path)) in &lowest {
+        writeln!(section, "{} {value:.3} V at {path}", device.name())?;
+        swing.insert(*device, *value);
+    }
+    Ok((swing, section))
+}
+
+// LEVEL ZERO
+
+/// One grid point of each arc class through the aged wrappers at level 0 against the fresh unit.
+fn level_zero(run: &mut Run, fresh: &Setting, zero: &Setting, sense: Option<liberty::TimingSense>) -> Result<(Gate, String)> {
+    let fresh_unit = fresh.unit(&fresh.conditions);
+    let zero_unit = zero.unit(&zero.conditions);
+    let mut classes: Vec<(&str, Box<dyn Step>, Box<dyn Step>)> = vec![
+        ("data", Box::new(Data::default()), Box::new(Data::default())),
+        ("enable", Box::new(Enable::default()), Box::new(Enable::default())),
+        ("disable", Box::new(Disable::default()), Box::new(Disable::default())),
+    ];
+    if fresh.pad.kind == PadKind::InOut {
+        let sense = sense.ok_or_else(|| anyhow!("{}: no p2c sense for the level-0 pad to p2c point", fresh.pad.name))?;
+        classes.push(("pad_to_core", Box::new(PadToCore::new(sense)?), Box::new(PadToCore::new(sense)?)));
+    }
+    let mut pairs = Vec::new();
+    for (class, fresh_step, zero_step) in classes.iter_mut() {
+        let fresh_jobs = fresh_step.plan(&fresh_unit)?;
+        let zero_jobs = zero_step.plan(&zero_unit)?;
+        let middle = fresh_jobs.len() / 2;
+        let (first, second) = (fresh_jobs[middle].clone(), zero_jobs[middle].clone());
+        if first.label != second.label || first.label.contains("unseen") {
+            bail!("level-0 point of the {class} arc: {} against {}", first.label, second.label);
+        }
+        pairs.push((class.to_string(), first, second));
+    }
+    let fresh_figures = run.jobs(&pairs.iter().map(|(_, job, _)| job.clone()).collect::<Vec<_>>(), "level 0 fresh points")?;
+    let zero_figures = run.jobs(&pairs.iter().map(|(_, _, job)| job.clone()).collect::<Vec<_>>(), "level 0 aged points")?;
+    let mut section = format!("\n## Level 0 through the aged wrappers ({}) against the fresh unit\n", zero.netlist_path.display());
+    let mut worst: f64 = 0.0;
+    for ((class, job, _), (fresh, zero)) in pairs.iter().zip(fresh_figures.iter().zip(&zero_figures)) {
+        for (name, value) in fresh {
+            let aged = crate::job::figure(zero, name)?;
+            let error = (aged - value) / value.abs();
+            worst = worst.max(error.abs());
+            writeln!(section, "{class} {} {name}: fresh {:.4} ps, level 0 {:.4} ps, {:+.5}%", job.label, value * 1e12, aged * 1e12, 100.0 * error)?;
+        }
+    }
+    let passed = worst <= LEVEL_ZERO_LIMIT;
+    let line = format!("level 0 through the aged wrappers: worst {:.5}% against the fresh unit at one grid point of each arc class (limit {}%)", 100.0 * worst, 100.0 * LEVEL_ZERO_LIMIT);
+    Ok((Gate { name: "level_zero".into(), passed, line }, section))
+}
+
+// LEVEL SHIFTERS
+
+fn port_load(setting: &Setting) -> f64 {
+    // a level shifter whose output is p2c drives the smallest load of the kit's pad to p2c grid
+    setting
+        .kit_cell
+        .pin("p2c")
+        .and_then(|pin| pin.arc("pad", liberty::TimingType::Combinational))
+        .and_then(|arc| arc.table("cell_rise"))
+        .and_then(|table| table.index_2.first())
+        .map(|load| load * 1e-12)
+        .unwrap_or(0.0)
+}
+
+fn shifter_jobs(setting: &Setting, flat: &Flat, window: impl Fn(usize) -> f64, prefix: &str) -> Result<(Vec<shifter::Shifter>, Vec<Job>)> {
+    let found = shifter::shifters(flat, &setting.pad.ports, port_load(setting))?;
+    if found.is_empty() {
+        bail!("{} holds no level shifter", setting.pad.name);
+    }
+    let jobs = found
+        .iter()
+        .enumerate()
+        .map(|(index, found)| shifter::job(&setting.pad.name, found, &setting.conditions, &setting.netlist_path, window(index), &format!("{prefix}-{}", found.path)))
+        .collect::<Result<_>>()?;
+    Ok((found, jobs))
+}
+
+// AGED AGAINST FRESH
+
+/// aged over fresh at the four corners of every table of every arc both cells have.
+fn corner_ratios(fresh: &Cell, aged: &Cell, level: u32) -> (String, Vec<String>) {
+    let mut section = format!("\n## Aged over fresh at the table corners, level {level}%\n");
+    let mut findings = Vec::new();
+    for pin in &aged.pins {
+        for arc in &pin.arcs {
+            let Some(fresh_arc) = fresh.pin(&pin.name).and_then(|fresh_pin| fresh_pin.arc(&arc.related_pin, arc.timing_type)) else {
+                let _ = writeln!(section, "{} to {} {}: no fresh arc", arc.related_pin, pin.name, arc.timing_type.liberty_name());
+                continue;
+            };
+            for name in TABLES {
+                let (Some(table), Some(fresh_table)) = (arc.table(name), fresh_arc.table(name)) else { continue };
+                let rows = table.index_1.len() - 1;
+                let columns = table.index_2.len() - 1;
+                let mut line = format!("{} to {} {} {name}:", arc.related_pin, pin.name, arc.timing_type.liberty_name());
+                for (row, column) in [(0, 0), (0, columns), (rows, 0), (rows, columns)] {
+                    let (value, base) = (table.values[row][column], fresh_table.values[row][column]);
+                    let _ = write!(line, " [{} ns, {} pF] {:.4}", table.index_1[row], table.index_2[column], value / base);
+                }
+                let _ = writeln!(section, "{line}");
+                let faster: Vec<(usize, usize)> = (0..=rows)
+                    .flat_map(|row| (0..=columns).map(move |column| (row, column)))
+                    .filter(|(row, column)| table.values[*row][*column] < fresh_table.values[*row][*column])
+                    .collect();
+                if let Some((row, column)) = faster.iter().max_by(|a, b| {
+                    let gain = |(row, column): &(usize, usize)| fresh_table.values[*row][*column] - table.values[*row][*column];
+                    gain(a).total_cmp(&gain(b))
+                }) {
+                    findings.push(format!(
+                        "level {level}%: {} to {} {} {name} is faster than fresh at {} of {} points, most at {} ns and {} pF ({:.4} ns against {:.4} ns fresh)",
+                        arc.related_pin, pin.name, arc.timing_type.liberty_name(), faster.len(), (rows + 1) * (columns + 1),
+                        table.index_1[*row], table.index_2[*column], table.values[*row][*column], fresh_table.values[*row][*column]
+                    ));
+                }
+            }
+        }
+    }
+    (section, findings)
+}
+
+fn read_cell(path: &Path, name: &str) -> Result<Cell> {
+    liberty::read::read_library(path)?.cell(name)
+}
+
+// THE RUN
+
+pub fn run(options: &Options) -> Result<Outcome> {
+    let fresh_setting = Setting::read(&options.unit)?;
+    if options.unit.temperature.is_some() {
+        bail!("--temperature is not combined with --stress: an aged unit runs at its kit corner's temperature");
+    }
+    let stress = Stress::read(&options.stress)?;
+    for level in &options.levels {
+        stress.shift(*level, DeviceType::LvNmos)?;
+    }
+    let pool = fresh_setting.pool(&options.unit)?;
+    let build = &options.unit.build;
+    let cell = fresh_setting.pad.name.clone();
+    let corner = fresh_setting.corner.name.clone();
+
+    // FRESH
+    let fresh = unit::run_in(&fresh_setting, &pool, &options.unit)?;
+    let fresh_cell = read_cell(&fresh.liberty, &cell)?;
+
+    // DEVICE FIGURES AND THE OVERDRIVE GUARD
+    let (_, fresh_flat) = flat_of(&fresh_setting.netlist_path, &fresh_setting)?;
+    let mut run = Run::new(&pool, &fresh_setting.conditions);
+    let (vth, mut gates, vth_section) = thresholds(&mut run, &fresh_setting, &fresh_flat)?;
+    let (swing, swing_section) = swings(&mut run, &fresh_setting, &fresh_flat)?;
+    crate::stress::check_overdrive(&stress, &options.levels, &swing, &vth, &corner)?;
+    let mut common = format!("ecpadwear ageing of {cell} at {corner}, stress file {} (SHA-256 {})\n{vth_section}{swing_section}", stress.path.display(), stress.digest);
+
+    // LEVEL 0 THROUGH THE WRAPPERS
+    let wrappers = wrapper::aged_wrappers(&fresh_setting.kit.models_dir())?;
+    let inner: BTreeMap<DeviceType, String> = wrappers.iter().map(|wrapper| (wrapper.device, wrapper.inner.clone())).collect();
+    let zero_name = NetlistName::Aged { corner: corner.clone(), level: 0 };
+    let zero = fresh_setting.at_level(build, zero_name, &aged_text(&fresh_setting, &stress, 0, &wrappers)?, None)?;
+    let (zero_gate, zero_section) = level_zero(&mut run, &fresh_setting, &zero, fresh.function.p2c_sense)?;
+    common.push_str(&zero_section);
+    gates.push(zero_gate);
+
+    // FRESH LEVEL SHIFTERS
+    let (found, jobs) = shifter_jobs(&fresh_setting, &fresh_flat, |_| shifter::FRESH_WINDOW, "shifter-fresh")?;
+    let figures = run.jobs(&jobs, &format!("{cell} level shifters, fresh"))?;
+    let fresh_delays: Vec<f64> = found.iter().zip(&figures).map(|(found, figures)| shifter::fresh_delay(found, figures)).collect::<Result<_>>()?;
+    writeln!(common, "\n## Level shifters alone, fresh")?;
+    for (found, delay) in found.iter().zip(&fresh_delays) {
+        writeln!(common, "{}: slower delay {:.4} ns; an aged level must switch within {} times it", found.name(), delay * 1e9, shifter::SWITCH_MULTIPLE)?;
+    }
+    writeln!(common, "\n## Gates")?;
+    for gate in &gates {
+        writeln!(common, "{} {}", if gate.passed { "PASS" } else { "MISS" }, gate.line)?;
+    }
+    let common_path = build.join("reports").join(&corner).join(format!("{cell}_ageing.txt"));
+    fs::create_dir_all(common_path.parent().unwrap())?;
+    fs::write(&common_path, &common)?;
+    eprintln!("ageing set-up of {cell} at {corner} written to {}", common_path.display());
+
+    // LEVELS
+    let mut levels = Vec::new();
+    let mut below = (fresh_cell.clone(), format!("the fresh unit ({})", fresh.liberty.display()));
+    for level in &options.levels {
+        let level = *level;
+        let name = NetlistName::new(&corner, level);
+        let text = aged_text(&fresh_setting, &stress, level, &wrappers)?;
+        let staged = fresh_setting.at_level(build, name.clone(), &text, None)?;
+        let (text, flat) = flat_of(&staged.netlist_path, &staged)?;
+        let shifts = shifts(&stress, level)?;
+        let mut level_gates = Vec::new();
+        let mut findings = Vec::new();
+        let mut section = format!("ecpadwear ageing gates: {cell} at {corner}, level {level}% of {}\n\n## Device gates (widest instance of each type)\n", stress.path.display());
+
+        // READ-BACK AND DEVICE CURRENT
+        let widest = devices::widest(&flat)?;
+        let mut device_jobs = Vec::new();
+        for device in DeviceType::ALL {
+            let instance = widest.get(&device).ok_or_else(|| anyhow!("{} holds no {}", staged.netlist_path.display(), device.name()))?;
+            level_gates.push(devices::read_back(&text, &staged.netlist_path, instance, &shifts[&device], level));
+            device_jobs.push(devices::current_job(&staged.conditions, &staged.netlist_path, instance, &inner[&device], &shifts[&device], level)?);
+        }
+        let mut level_run = Run::new(&pool, &staged.conditions);
+        let figures = level_run.jobs(&device_jobs, &format!("{cell} level {level} device currents"))?;
+        for (device, figures) in DeviceType::ALL.iter().zip(&figures) {
+            let currents = devices::currents(figures, &inner[device])?;
+            level_gates.push(devices::current_gate(*device, &shifts[device], &currents));
+        }
+
+        // LEVEL SHIFTERS
+        let (found, jobs) = shifter_jobs(&staged, &flat, |index| shifter::SWITCH_MULTIPLE * fresh_delays[index], &format!("shifter-s{level}"))?;
+        let figures = level_run.jobs(&jobs, &format!("{cell} level {level} level shifters"))?;
+        let mut shifters_switch = true;
+        writeln!(section, "\n## Level shifters alone")?;
+        for ((found, figures), fresh_delay) in found.iter().zip(&figures).zip(&fresh_delays) {
+            let (switched, delays) = shifter::aged_result(figures)?;
+            let shown: Vec<String> = delays.iter().map(|(name, value)| format!("{name} {:.4} ns ({:.2} of fresh)", value * 1e9, value / fresh_delay)).collect();
+            writeln!(section, "{}: {} {}", found.name(), if switched { "switches" } else { "does not switch" }, shown.join(", "))?;
+            if !switched {
+                shifters_switch = false;
+                let shifted: Vec<String> = shifts.iter().filter(|(_, shift)| shift.dvth > 0.0 || shift.mobility_ratio < 1.0).map(|(device, shift)| format!("{} {} V and {}", device.name(), shift.dvth, shift.mobility_ratio)).collect();
+                findings.push(format!(
+                    "{cell} at {corner}, stress level {level}%: the level shifter {} does not switch within {} times its fresh delay of {:.3} ns, so the pad stops working at this level and is not characterised (shifted types: {})",
+                    found.name(), shifter::SWITCH_MULTIPLE, fresh_delay * 1e9, shifted.join("; ")
+                ));
+            }
+        }
+        for gate in &level_gates {
+            writeln!(section, "{} {}", if gate.passed { "PASS" } else { "MISS" }, gate.line)?;
+        }
+        for finding in &findings {
+            writeln!(section, "finding: {finding}")?;
+        }
+
+        // THE AGED UNIT
+        let devices_pass = level_gates.iter().all(|gate| gate.passed);
+        let mut outcome = None;
+        if devices_pass && shifters_switch {
+            let aged = Aged { level, stress: format!("{} (SHA-256 {})", stress.path.display(), stress.digest), reference: below.0.clone(), reference_name: below.1.clone() };
+            let setting = fresh_setting.at_level(build, name.clone(), &text, Some(aged))?;
+            let result = unit::run_in(&setting, &pool, &options.unit)?;
+            let aged_cell = read_cell(&result.liberty, &cell)?;
+            let (ratios, faster) = corner_ratios(&fresh_cell, &aged_cell, level);
+            section.push_str(&ratios);
+            for finding in &faster {
+                writeln!(section, "finding: {finding}")?;
+            }
+            findings.extend(faster);
+            if result.gates.iter().all(|gate| gate.passed) {
+                below = (aged_cell, format!("level {level}% ({})", result.liberty.display()));
+            }
+            let mut report = fs::read_to_string(&result.report)?;
+            report.push('\n');
+            report.push_str(&section);
+            fs::write(&result.report, report)?;
+            outcome = Some(result);
+        } else {
+            writeln!(section, "\nNot characterised: {}", if devices_pass { "a level shifter does not switch" } else { "a device gate was missed" })?;
+        }
+        let report = build.join("reports").join(name.folder()).join(format!("{cell}.txt"));
+        if outcome.is_none() {
+            fs::create_dir_all(report.parent().unwrap())?;
+            fs::write(&report, &section)?;
+        }
+        levels.push(Level { level, outcome, gates: level_gates, findings, report });
+    }
+    Ok(Outcome { fresh, gates, levels })
+}
+
+pub fn summary(outcome: &Outcome) -> String {
+    let mut text = unit::summary(&outcome.fresh);
+    for gate in &outcome.gates {
+        let _ = writeln!(text, "{} {}", if gate.passed { "PASS" } else { "MISS" }, gate.line);
+    }
+    for level in &outcome.levels {
+        for gate in &level.gates {
+            let _ = writeln!(text, "{} level {}%: {}", if gate.passed { "PASS" } else { "MISS" }, level.level, gate.line);
+        }
+        for finding in &level.findings {
+            let _ = writeln!(text, "finding: {finding}");
+        }
+        match &level.outcome {
+            Some(outcome) => text.push_str(&unit::summary(outcome)),
+            None => {
+                let _ = writeln!(text, "level {}%: not characterised; report {}", level.level, level.report.display());
+            }
+        }
+    }
+    text
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn levels_are_read_as_a_user_writes_them() {
+        assert_eq!(parse_levels("all").unwrap(), (1..=10).map(|step| step * 10).collect::<Vec<_>>());
+        assert_eq!(parse_levels("100,50,50").unwrap(), vec![50, 100]);
+        assert_eq!(parse_levels("0").unwrap(), Vec::<u32>::new());
+        assert!(parse_levels("55").is_err());
+        assert!(parse_levels("110").is_err());
+        assert!(parse_levels("fifty").unwrap_err().to_string().contains("'fifty'"));
+    }
+
+    fn cell(values: [[f64; 2]; 2]) -> Cell {
+        use crate::liberty::{Arc, TimingSense, TimingType};
+        use crate::table::Table;
+        let table = Table { index_1: vec![0.1, 2.5], index_2: vec![1.0, 10.0], values: values.iter().map(|row| row.to_vec()).collect() };
+        let mut pin = crate::testing::output_pin("pad", Some("c2p"));
+        pin.arcs.push(Arc {
+            related_pin: "c2p".into(),
+            timing_type: TimingType::Combinational,
+            timing_sense: TimingSense::PositiveUnate,
+            cell_rise: Some(table.clone()),
+            cell_fall: Some(table.clone()),
+            rise_transition: Some(table.clone()),
+            fall_transition: Some(table),
+        });
+        Cell { name: "nokit_pad".into(), area: 1.0, pg_pins: Vec::new(), pins: vec![pin] }
+    }
+
+    #[test]
+    fn ratios_at_the_four_corners_and_faster_arcs() {
+        let fresh = cell([[1.0, 2.0], [3.0, 4.0]]);
+        let aged = cell([[1.1, 2.4], [2.7, 4.8]]);
+        let (section, findings) = corner_ratios(&fresh, &aged, 50);
+        assert!(section.contains("[0.1 ns, 1 pF] 1.1000 [0.1 ns, 10 pF] 1.2000 [2.5 ns, 1 pF] 0.9000 [2.5 ns, 10 pF] 1.2000"), "{section}");
+        // one faster point per table, at 2.5 ns and 1 pF
+        assert_eq!(findings.len(), 4);
+        assert!(findings[0].contains("faster than fresh at 1 of 4 points, most at 2.5 ns and 1 pF"), "{}", findings[0]);
+        // of two faster points the larger gain is named, in either order
+        for values in [[[0.8, 2.0], [2.7, 4.0]], [[0.7, 2.0], [2.8, 4.0]]] {
+            let (_, findings) = corner_ratios(&fresh, &cell(values), 100);
+            let most = if values[0][0] == 0.8 { "2.5 ns and 1 pF" } else { "0.1 ns and 1 pF" };
+            assert!(findings[0].contains(most), "{}", findings[0]);
+        }
+        assert!(corner_ratios(&fresh, &fresh, 10).1.is_empty());
+    }
+
+    // NGSPICE
+
+    fn options(name: &str) -> unit::Options {
+        unit::Options {
+            cell: "sg13g2_IOPadTriOut16mA".into(),
+            corner: "slow_1p08V_3p0V_125C".into(),
+            temperature: None,
+            build: PathBuf::from("build/test-ageing").join(name),
+            jobs: 1,
+        }
+    }
+
+    fn root() -> PathBuf {
+        PathBuf::from(env!("CARGO_MANIFEST_DIR"))
+    }
+
+    /// A one-transistor cell in an aged netlist: the kit's lv pMOS of 2/0.13 um through the aged
+    /// wrapper, with the wrapper's source as generated or flipped.
+    fn one_pmos(build: &Path, flipped: bool) -> (PathBuf, flatten::Device, String) {
+        let models = crate::kit::Kit::locate().unwrap().models_dir();
+        let mut wrappers = wrapper::aged_wrappers(&models).unwrap();
+        if flipped {
+            for wrapper in &mut wrappers {
+                wrapper.text = wrapper.text.replace("vdvth gi g dc {dvth}", "vdvth g gi dc {dvth}");
+            }
+        }
+        let mut text: String = wrappers.iter().map(|wrapper| wrapper.text.clone()).collect();
+        text.push_str(".subckt one vdd y a\nXp y a vdd vdd sg13_lv_pmos_aged l=0.13um w=2um dvth=0.05 mobility=1\n.ends one\n");
+        fs::create_dir_all(build).unwrap();
+        let path = build.join(if flipped { "flipped.sp" } else { "one.sp" });
+        fs::write(&path, &text).unwrap();
+        let nets: Vec<String> = ["vdd", "y", "a"].iter().map(|net| net.to_string()).collect();
+        let flat = flatten(&text, &path, "one", "xdut", &nets).unwrap();
+        let inner = wrappers.iter().find(|wrapper| wrapper.device == DeviceType::LvPmos).unwrap().inner.clone();
+        (path, flat.devices[0].clone(), inner)
+    }
+
+    fn pool(build: &Path) -> crate::pool::Pool {
+        let kit = crate::kit::Kit::locate().unwrap();
+        let cache = crate::cache::Cache::new(&build.join("cache"), "test".into()).unwrap();
+        crate::pool::Pool::new(&build.join("run"), &kit.spiceinit(), 1, cache).unwrap()
+    }
+
+    #[test]
+    fn one_pmos_by_both_routes() {
+        let build = root().join("build/test-ageing/one-pmos");
+        let _ = fs::remove_dir_all(&build);
+        let pool = pool(&build);
+        let conditions = crate::testing::conditions();
+        let shift = Shift { dvth: 0.05, mobility_ratio: 1.0, line: 1 };
+        let mut run = Run::new(&pool, &conditions);
+        let mut results = Vec::new();
+        for flipped in [false, true] {
+            let (path, device, inner) = one_pmos(&build, flipped);
+            let job = devices::current_job(&conditions, &path, &device, &inner, &shift, 100).unwrap();
+            let figures = run.jobs(&[job], "one pMOS").unwrap().remove(0);
+            let currents = devices::currents(&figures, &inner).unwrap();
+            results.push((currents, devices::current_gate(DeviceType::LvPmos, &shift, &currents)));
+        }
+        // 2/0.13 um at tt, 1.2 V across the gate and 50 mV across the channel: the gate source
+        // and a delvto of +50 mV both take about 5% of the current
+        let (good, gate) = &results[0];
+        assert!(gate.passed, "{}", gate.line);
+        assert!(good.aged < 0.96 * good.fresh && good.route < 0.96 * good.fresh, "{good:?}");
+        assert!(good.fresh > 40e-6 && good.fresh < 60e-6, "{good:?}");
+        // the source flipped raises the current, and the gate fails on that value
+        let (flipped, gate) = &results[1];
+        assert!(flipped.aged > flipped.fresh, "{flipped:?}");
+        assert!(!gate.passed && gate.line.contains("not below fresh"), "{}", gate.line);
+    }
+
+    #[test]
+    fn a_changed_shift_misses_the_cache() {
+        let build = root().join("build/test-ageing/cache-key");
+        let _ = fs::remove_dir_all(&build);
+        let pool = pool(&build);
+        let conditions = crate::testing::conditions();
+        let (path, device, inner) = one_pmos(&build, false);
+        let shift = Shift { dvth: 0.05, mobility_ratio: 1.0, line: 1 };
+        let key = || pool.key(&devices::current_job(&conditions, &path, &device, &inner, &shift, 100).unwrap(), &conditions).unwrap();
+        let first = key();
+        assert_eq!(key(), first);
+        let text = fs::read_to_string(&path).unwrap();
+        for changed in [text.replace("dvth=0.05 mobility=1", "dvth=0.051 mobility=1"), text.replace("dvth=0.05 mobility=1", "dvth=0.05 mobility=0.99")] {
+            fs::write(&path, changed).unwrap();
+            assert_ne!(key(), first);
+        }
+        fs::write(&path, text).unwrap();
+        assert_eq!(key(), first);
+    }
+
+    /// The LevelUp of TriOut16mA alone at the slow corner, at level 100 of a stress file.
+    fn level_up(stress_file: &Path, name: &str) -> (bool, f64, f64) {
+        let options = options(name);
+        let _ = fs::remove_dir_all(&options.build);
+        let setting = Setting::read(&options).unwrap();
+        let pool = setting.pool(&options).unwrap();
+        let mut run = Run::new(&pool, &setting.conditions);
+        let stress = Stress::read(stress_file).unwrap();
+        let (_, flat) = flat_of(&setting.netlist_path, &setting).unwrap();
+        let (found, jobs) = shifter_jobs(&setting, &flat, |_| shifter::FRESH_WINDOW, "fresh").unwrap();
+        let figures = run.jobs(&jobs, "fresh").unwrap();
+        let fresh: Vec<f64> = found.iter().zip(&figures).map(|(found, figures)| shifter::fresh_delay(found, figures).unwrap()).collect();
+        let wrappers = wrapper::aged_wrappers(&setting.kit.models_dir()).unwrap();
+        let aged = setting.at_level(&options.build, NetlistName::new(&setting.corner.name, 100), &aged_text(&setting, &stress, 100, &wrappers).unwrap(), None).unwrap();
+        let (_, flat) = flat_of(&aged.netlist_path, &aged).unwrap();
+        let (_, jobs) = shifter_jobs(&aged, &flat, |index| shifter::SWITCH_MULTIPLE * fresh[index], "aged").unwrap();
+        let figures = run.jobs(&jobs, "aged").unwrap();
+        let switched = figures.iter().all(|figures| shifter::aged_result(figures).unwrap().0);
+        let slowest = figures.iter().flat_map(|figures| figures.iter().filter(|(name, _)| name.ends_with("_delay")).map(|(_, value)| *value)).fold(0.0, f64::max);
+        (switched, fresh.iter().cloned().fold(0.0, f64::max), slowest)
+    }
+
+    #[test]
+    fn a_stress_that_stops_the_level_up_is_a_finding_and_the_example_is_not() {
+        let (stopped, fresh, _) = level_up(&root().join("tests/cases/stress/levelup_stop.txt"), "levelup-stop");
+        assert!(!stopped);
+        assert!(fresh > 0.5e-9 && fresh < 5e-9, "fresh delay {fresh}");
+        let (switched, _, aged) = level_up(&root().join("stress/example.txt"), "levelup-example");
+        assert!(switched);
+        assert!(aged > fresh, "aged {aged} against fresh {fresh}");
+    }
+}
