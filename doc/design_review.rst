@@ -19,17 +19,17 @@ Findings of the first review
      - The ΔVth-sign fault changes only the netlist, every point hits the clean cache entry, and the fault is missed.
      - high
      - The key covers the deck with the generated netlist put in place, the alters and analysis, the libngspice binary, the kit's model files and the measurement code.
-     - ``cache::tests::one_byte_changed_in_an_included_netlist_misses`` and ``same_text_hits_and_changed_text_misses``. The ΔVth-sign fault with a warm cache is open until the ageing release.
+     - ``cache::tests::one_byte_changed_in_an_included_netlist_misses``, ``same_text_hits_and_changed_text_misses`` and ``ageing::tests::a_changed_shift_misses_the_cache`` (a changed ΔVth or mobility ratio in the aged netlist misses). The dvth_sign_flipped fault of signoff/ageing.toml runs on its copy's warm cache and is caught by the device-current gate.
    * - 2
      - Every stress level of one cell and corner writes the same netlist path, so the sign-off judges each level against the last one written.
      - high
      - build/netlists/NAME/CELL.sp with NAME the corner when fresh and CORNER_sLEVEL when aged. The sign-off corner names the same folder.
-     - ``netlist::tests`` (two levels write two files). signoff/pads.toml names the corner typ_1p2V_3p3V_25C, the netlist folder of the fresh unit.
+     - ``netlist::tests`` (two levels write two files). signoff/pads.toml names the corner slow_1p08V_3p0V_125C, the netlist folder of the fresh unit, and signoff/ageing.toml names slow_1p08V_3p0V_125C_s50 and _s100, the folders of the aged units.
    * - 3
      - The CI sample held TriOut16mA at slow only at 100%, so the ageing checks had no fresh table.
      - high
      - signoff/ageing.toml with 0%, 50% and 100% at slow_1p08V_3p0V_125C.
-     - open, ageing release
+     - The fresh units at slow_1p08V_3p0V_125C stand in signoff/pads.toml, and TriOut16mA at 50% and 100% in signoff/ageing.toml, both run by .ci/run. The device gates run before each aged unit and the dvth_sign_flipped fault is caught in CI. The derate fault comes with the derate table.
    * - 4
      - Six edges per grid point were counted as fewer, so a unit costs 252 transients (TriOut) and 336 (InOut), not 150.
      - high
@@ -64,7 +64,7 @@ Findings of the first review
      - A ΔVth in millivolts passes the parser, every run finds no crossing, and CI ends green.
      - high
      - ΔVth 0 to 0.3 V, ratio 0.5 to 1, an overdrive guard, and a failed run exits non-zero.
-     - A failed run exits non-zero now (``tests/session.rs``: ``a_missing_crossing_fails_the_job``, ``a_deck_error_fails_the_run``). The stress file is open until the ageing release.
+     - A failed run exits non-zero (``tests/session.rs``: ``a_missing_crossing_fails_the_job``, ``a_deck_error_fails_the_run``). ``stress::tests`` read every bound just past its limit (``bounds_just_past_are_errors``, ``values_exactly_at_the_bounds_are_accepted``) and the guard just past 0.1 V of overdrive in both orders (``guard_passes_just_above_the_least_overdrive``, ``guard_fails_just_below_the_least_overdrive_in_either_order``).
    * - 11
      - One derate figure per arc cannot hold 5% across the grid.
      - medium
@@ -74,7 +74,7 @@ Findings of the first review
      - The unit cost was taken from the fastest case.
      - medium
      - Budgets from whole units of TriOut16mA and TriOut4mA at slow_1p08V_3p0V_125C, 100%.
-     - open, ageing release
+     - TriOut16mA at slow_1p08V_3p0V_125C, fresh and at 50% and 100%, is timed on two cores in the CI log and in doc/method.md (Ageing, Cost). TriOut4mA is not aged yet, so its aged cost is open with release2:liberty:aged.
 
 Cases of the second review
 --------------------------
@@ -89,12 +89,12 @@ Cases of the second review
      - what stands
    * - 1
      - An aged netlist can lose its ΔVth or mobility (for example ``factuo`` not passed to the hv wrapper) and every check still passes, because they compare aged runs with aged runs.
-     - not built yet
-     - When the rewrite is built, one transistor of each type is taken from a written aged netlist with four unequal ΔVth and ratio values, and its gate shift and low-field current are compared with the kit device. The case stands with release2:dvth_sources and release2:mobility on the pending list.
+     - fixed
+     - Before any arc of an aged unit, the widest instance of each type is read back from the written netlist (its ΔVth and ratio, and a wrapper that passes both on), and simulated alone against the kit's device and against the kit's device with delvto and factuo set by alter. ``ageing::devices::tests::read_back_takes_each_type_from_the_netlist`` fails a swap between types, a halved ΔVth and a wrapper that drops factuo.
    * - 2
      - "Aged delay not below fresh" rejects correct results, for example an aged lv pMOS that moves the first gate's switching point so the arc gets faster.
-     - not built yet
-     - The sign gate moves to device level: at fixed bias, no aged transistor may carry more current than the fresh one, and the ΔVth-sign fault is caught there. Faster arcs are reported as findings and kept. The case stands with release2:fault:dvth_sign_flipped.
+     - fixed
+     - The sign gate is at device level: at full gate drive and 50 mV drain bias, no shifted transistor may carry as much current as the fresh one, and the dvth_sign_flipped fault is caught there. Faster arcs are findings and stay in the Liberty (``ageing::tests::ratios_at_the_four_corners_and_faster_arcs``).
    * - 3
      - The cache keeps crossings measured by older measurement code.
      - fixed
@@ -132,7 +132,7 @@ Plan changes from the bidirectional pad and the time-step study
      - The pad to p2c grid adds the midpoint of every slew interval. The kit comparison reads only the kit's own points.
      - ``arcs::tests::midpoints_fall_in_every_interval`` and ``table::tests::subset_takes_the_named_entries_and_refuses_others``. The unit report's unseen gates.
    * - 4
-     - The sign-off drives only c2p and c2p_en, so it re-simulates neither the pad to p2c arc nor, on InOut16mA, the enable arcs and the c2p_en capacitance.
+     - The sign-off re-simulates neither the pad to p2c arc, since no documented key lets it drive the pad, nor, on InOut16mA, the enable arcs and the c2p_en capacitance, since under its step-scaled pull the floating pad never comes within 10% of a rail.
      - The item stands on signoff/pending as a ``tool:`` row, and our unseen-point gate re-simulates each table at four points.
      - signoff/pending, row release1:signoff:inout_pads.
    * - 5
@@ -200,3 +200,41 @@ Plan changes from the corners and the release
      - The sign-off notes that it does not simulate three_state_disable entries on any pad.
      - The item stands on signoff/pending as a ``tool:`` row. Our unseen-point gate, the half-pull cross-check and the disable-against-load gate stand in.
      - signoff/pending, row release1:signoff:three_state_disable.
+
+Findings of the review of the ageing plan
+-----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 7 30 37
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 13
+     - The rising pad to p2c delay changes sign inside its grid, so a ratio derate divides by delays near zero.
+     - high
+     - A table with any fresh entry at or below 20 ps carries a shift aged − fresh, and no per-cell derate factor is written.
+     - not built yet; it comes with the derate table (release2:derate_table).
+   * - 14
+     - The CI pad ring needs an aged InOut16mA library that CI never builds.
+     - high
+     - The CI sample moves to slow_1p08V_3p0V_125C, with InOut16mA at 100% beside TriOut16mA at 50% and 100%.
+     - The sample moved: .ci/run characterises both 16 mA pads fresh and TriOut16mA at 50% and 100% at slow_1p08V_3p0V_125C and prints each step's seconds. InOut16mA at 100% is not in CI yet; it comes with the derate table or the pad ring (release2:liberty:aged).
+   * - 15
+     - A stress file that the guard accepts stops the LevelUp at 1.08 V, and windows sized from the kit fail late without naming a line.
+     - high
+     - Overdrive at the lowest gate swing of each type, a level-shifter pre-run per aged unit whose failure is a finding about the pad, and windows from the measured level below.
+     - ``ageing::tests::a_stress_that_stops_the_level_up_is_a_finding_and_the_example_is_not`` (tests/cases/stress/levelup_stop.txt, 0.2 V on hv_nmos at 100%, passes the guard and stops the LevelUp at slow_1p08V_3p0V_125C), ``ageing::devices::tests::the_lowest_swing_skips_tied_gates`` and ``stress::tests::guard_fails_just_below_the_least_overdrive_in_either_order``. Each aged unit report names the level its windows were sized from.
+   * - 16
+     - With the pMOS sign negated, the delvto route moves the other way and the current gate fails on every correct netlist.
+     - high
+     - +ΔVth as delvto for every type, set by alter on the PSP instance inside the kit's wrapper.
+     - ``ageing::tests::one_pmos_by_both_routes``: an lv pMOS of 2/0.13 um with 50 mV through the aged wrapper and through delvto, which agree, and the same wrapper with its source flipped, which fails the gate.
+   * - 17
+     - The pad-to-D path can sit near one buffer delay, and the ring's p2c load lies below the grid.
+     - medium
+     - Loop paths of 2 to 5 ns, and a pad to p2c grid down to 2 fF.
+     - not built yet; it comes with the pad ring (release2:pad_ring).

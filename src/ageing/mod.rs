@@ -174,12 +174,21 @@ fn level_zero(run: &mut Run, fresh: &Setting, zero: &Setting, sense: Option<libe
     for (class, fresh_step, zero_step) in classes.iter_mut() {
         let fresh_jobs = fresh_step.plan(&fresh_unit)?;
         let zero_jobs = zero_step.plan(&zero_unit)?;
-        let middle = fresh_jobs.len() / 2;
-        let (first, second) = (fresh_jobs[middle].clone(), zero_jobs[middle].clone());
-        if first.label != second.label || first.label.contains("unseen") {
-            bail!("level-0 point of the {class} arc: {} against {}", first.label, second.label);
+        // every job of the grid point in the middle of the plan, each edge of it where the class
+        // gives an edge its own job
+        let middle = &fresh_jobs[fresh_jobs.len() / 2].label;
+        let point = middle.find("pF").map(|end| &middle[..end + 2]).ok_or_else(|| anyhow!("{class} job {middle} names no load"))?.to_string();
+        if point.contains("unseen") || fresh_jobs.len() != zero_jobs.len() {
+            bail!("level-0 point of the {class} arc: {point} of {} jobs against {}", fresh_jobs.len(), zero_jobs.len());
         }
-        pairs.push((class.to_string(), first, second));
+        for (first, second) in fresh_jobs.iter().zip(&zero_jobs) {
+            if first.label == point || first.label.starts_with(&format!("{point}-")) {
+                if first.label != second.label {
+                    bail!("level-0 point of the {class} arc: {} against {}", first.label, second.label);
+                }
+                pairs.push((class.to_string(), first.clone(), second.clone()));
+            }
+        }
     }
     let fresh_figures = run.jobs(&pairs.iter().map(|(_, job, _)| job.clone()).collect::<Vec<_>>(), "level 0 fresh points")?;
     let zero_figures = run.jobs(&pairs.iter().map(|(_, _, job)| job.clone()).collect::<Vec<_>>(), "level 0 aged points")?;
@@ -227,9 +236,14 @@ fn shifter_jobs(setting: &Setting, flat: &Flat, window: impl Fn(usize) -> f64, p
 
 // AGED AGAINST FRESH
 
-/// aged over fresh at the four corners of every table of every arc both cells have.
+/// A point that a board designer reads: a fast core edge into a light board load (ns, pF).
+pub const READ_POINT: (f64, f64) = (0.1, 1.0);
+
+/// aged over fresh at the four corners of every table of every arc both cells have, and at
+/// READ_POINT, interpolated in both tables as a timing tool does.
 fn corner_ratios(fresh: &Cell, aged: &Cell, level: u32) -> (String, Vec<String>) {
     let mut section = format!("\n## Aged over fresh at the table corners, level {level}%\n");
+    let mut read = format!("\n## Fresh and aged at {} ns and {} pF, level {level}%\n", READ_POINT.0, READ_POINT.1);
     let mut findings = Vec::new();
     for pin in &aged.pins {
         for arc in &pin.arcs {
@@ -247,6 +261,14 @@ fn corner_ratios(fresh: &Cell, aged: &Cell, level: u32) -> (String, Vec<String>)
                     let _ = write!(line, " [{} ns, {} pF] {:.4}", table.index_1[row], table.index_2[column], value / base);
                 }
                 let _ = writeln!(section, "{line}");
+                match (fresh_table.interpolate(READ_POINT.0, READ_POINT.1), table.interpolate(READ_POINT.0, READ_POINT.1)) {
+                    (Ok(before), Ok(after)) => {
+                        let _ = writeln!(read, "{} to {} {} {name}: fresh {before:.4} ns, aged {after:.4} ns, {:.4} of fresh", arc.related_pin, pin.name, arc.timing_type.liberty_name(), after / before);
+                    }
+                    (Err(error), _) | (_, Err(error)) => {
+                        let _ = writeln!(read, "{} to {} {} {name}: {error:#}", arc.related_pin, pin.name, arc.timing_type.liberty_name());
+                    }
+                }
                 let faster: Vec<(usize, usize)> = (0..=rows)
                     .flat_map(|row| (0..=columns).map(move |column| (row, column)))
                     .filter(|(row, column)| table.values[*row][*column] < fresh_table.values[*row][*column])
@@ -264,6 +286,7 @@ fn corner_ratios(fresh: &Cell, aged: &Cell, level: u32) -> (String, Vec<String>)
             }
         }
     }
+    section.push_str(&read);
     (section, findings)
 }
 
@@ -473,6 +496,8 @@ mod tests {
         let aged = cell([[1.1, 2.4], [2.7, 4.8]]);
         let (section, findings) = corner_ratios(&fresh, &aged, 50);
         assert!(section.contains("[0.1 ns, 1 pF] 1.1000 [0.1 ns, 10 pF] 1.2000 [2.5 ns, 1 pF] 0.9000 [2.5 ns, 10 pF] 1.2000"), "{section}");
+        // the read point is the tables' first corner here, 1.1 ns against 1.0 ns
+        assert!(section.contains("c2p to pad combinational cell_fall: fresh 1.0000 ns, aged 1.1000 ns, 1.1000 of fresh"), "{section}");
         // one faster point per table, at 2.5 ns and 1 pF
         assert_eq!(findings.len(), 4);
         assert!(findings[0].contains("faster than fresh at 1 of 4 points, most at 2.5 ns and 1 pF"), "{}", findings[0]);
