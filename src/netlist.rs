@@ -43,6 +43,26 @@ impl NetlistName {
         }
     }
 
+    /// The name back from its folder: a kit corner, or a corner with `_sLEVEL` after it.
+    pub fn parse(folder: &str) -> Result<NetlistName> {
+        match folder.rsplit_once("_s") {
+            Some((corner, level)) if !level.is_empty() && level.chars().all(|digit| digit.is_ascii_digit()) => {
+                let level: u32 = level.parse().map_err(|_| anyhow!("folder {folder}: level {level} is not a number"))?;
+                if level > 100 || level % 10 != 0 {
+                    bail!("folder {folder}: level {level} is not a stress level (0 to 100 in steps of 10)");
+                }
+                Ok(NetlistName::Aged { corner: corner.to_string(), level })
+            }
+            _ => Ok(NetlistName::Fresh { corner: folder.to_string() }),
+        }
+    }
+
+    pub fn corner(&self) -> &str {
+        match self {
+            NetlistName::Fresh { corner } | NetlistName::Aged { corner, .. } => corner,
+        }
+    }
+
     pub fn folder(&self) -> String {
         match self {
             NetlistName::Fresh { corner } => corner.clone(),
@@ -688,6 +708,16 @@ mod tests {
         assert_eq!(aged.folder(), "slow_1p08V_3p0V_125C_s50");
         assert_eq!(NetlistName::new("slow_1p08V_3p0V_125C", 0), fresh);
         assert_eq!(NetlistName::new("slow_1p08V_3p0V_125C", 50), aged);
+    }
+
+    #[test]
+    fn folders_read_back_as_names() {
+        for name in [NetlistName::new("slow_1p08V_3p0V_125C", 0), NetlistName::new("slow_1p08V_3p0V_125C", 50), NetlistName::Aged { corner: "slow_1p08V_3p0V_125C".into(), level: 0 }] {
+            assert_eq!(NetlistName::parse(&name.folder()).unwrap(), name);
+        }
+        assert_eq!(NetlistName::parse("slow_1p08V_3p0V_125C_s100").unwrap().corner(), "slow_1p08V_3p0V_125C");
+        assert!(NetlistName::parse("slow_1p08V_3p0V_125C_s55").is_err());
+        assert!(NetlistName::parse("slow_1p08V_3p0V_125C_s110").is_err());
     }
 
     #[test]

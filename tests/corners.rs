@@ -1,6 +1,7 @@
 use ecpadwear::kit::{Corner, Kit};
 use ecpadwear::liberty::header_differences;
 use ecpadwear::liberty::read::read_library;
+use ecpadwear::netlist::NetlistName;
 use ecpadwear::testing::case;
 use std::path::PathBuf;
 
@@ -13,7 +14,9 @@ fn committed_liberty_states_the_kit_header_of_its_corner() {
     let mut files = 0;
     for folder in std::fs::read_dir(&root).unwrap() {
         let folder = folder.unwrap().path();
-        let corner = Corner::parse(folder.file_name().unwrap().to_str().unwrap()).unwrap();
+        // an aged library (CORNER_sLEVEL) states the supplies of its kit corner
+        let name = NetlistName::parse(folder.file_name().unwrap().to_str().unwrap()).unwrap();
+        let corner = Corner::parse(name.corner()).unwrap();
         let kit_header = read_library(&kit.io_liberty(&corner)).unwrap().header().unwrap();
         for file in std::fs::read_dir(&folder).unwrap() {
             let path = file.unwrap().path();
@@ -22,7 +25,7 @@ fn committed_liberty_states_the_kit_header_of_its_corner() {
             files += 1;
         }
     }
-    assert!(files >= 18, "only {files} committed Liberty files");
+    assert!(files >= 20, "only {files} committed Liberty files");
 }
 
 #[test]

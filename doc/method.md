@@ -255,7 +255,7 @@ The pad's capacitance bound of 10 fF left room for leakage at 125 C that had not
 
 ## Threshold voltage
 
-The ageing guard and the square-law comparison need the threshold voltage of each MOS type of the pads at each corner. We measure it on the kit's own wrappers (sg13_lv_nmos, sg13_lv_pmos, sg13_hv_nmos, sg13_hv_pmos), one device per deck (decks/vth.sp, src/vth.rs). Each device is 10 um wide and as long as its type's instances in the output and bidirectional pads: 0.13 um for lv, and for hv both 0.6 um (output clamps) and 0.45 um (level shifters).
+The ageing guard and the square-law comparison need the threshold voltage of each MOS type of the pads at each corner. We measure it on the kit's own wrappers (sg13_lv_nmos, sg13_lv_pmos, sg13_hv_nmos, sg13_hv_pmos), one device per deck (decks/vth.sp, src/vth.rs). An aged unit measures each type at the width and length of its widest instance in the cell (for TriOut16mA: lv_nmos 3.93/0.13 um, lv_pmos 4.75/0.13 um, hv_nmos 4.4/0.6 um, hv_pmos 6.66/0.6 um). The survey below took every device 10 um wide and as long as its type's instances in the output and bidirectional pads: 0.13 um for lv, and for hv both 0.6 um (output clamps) and 0.45 um (level shifters).
 
 Source and bulk sit at 0 V for an nMOS and at the supply for a pMOS, and the drain sits 50 mV from the source towards the other rail. The gate is swept in 5 mV steps over the full swing of the device's domain, vdd for lv and iovdd for hv, at the corner's temperature and mos section. All figures are magnitudes.
 
@@ -284,6 +284,73 @@ Corners that differ only in vdd give the same thresholds, because the bias is ta
 | hv_pmos | 0.45 | 0.6430 | 0.6430 | 0.5815 | 0.5815 | 0.6467 | 0.6467 | 0.6009 |
 
 typ is typ_1p2V_3p3V_25C and typ_1p5V_3p3V_25C, slow is slow_1p08V_3p0V_125C and slow_1p35V_3p0V_125C, and fast is fast_1p32V_3p6V_m40C and fast_1p65V_3p6V_m40C. The 36 sweeps take about 6 s on four workers.
+
+## Ageing
+
+An aged unit is the fresh unit's cell at one level of a BTI stress file. The stress axis is the duty cycle from 0% to 100% in steps of 10%, as in Hardware Trojan Detection Using Controlled Circuit Aging, section Aging-Aware Cell Libraries. Level 0 is the fresh unit, and `ecpadwear run --stress FILE --level LEVELS` always runs it first.
+
+### Stress file
+
+The file holds one row per level and device type: level, type (lv_nmos, lv_pmos, hv_nmos, hv_pmos), ΔVth in V and the mobility ratio aged over fresh, with `#` comments (src/stress.rs). Every level and type must be present once. A garbled number, a ΔVth below 0 or above 0.3 V, a ratio outside [0.5, 1], a level 0 that is not fresh, or a ΔVth that falls or a ratio that rises from one level to the next is an error naming the file and line. stress/example.txt is an example input, not a measured ageing model. Its ΔVth rises to between 0.03 V (lv_nmos) and 0.06 V (hv_pmos) at 100%.
+
+### Aged netlist
+
+The aged netlist is the fresh rewrite, antenna-diode substitute included, in which every MOS instance calls the aged wrapper of its type with the level's shift as two instance parameters (`dvth`, `mobility`). The wrappers are generated at run time from the kit's sg13g2_moslv_mod.lib and sg13g2_moshv_mod.lib (src/ageing/wrapper.rs) under new names (sg13_lv_nmos_aged and so on), because the sign-off loads the kit's wrappers into the same deck. Each is the kit's wrapper with three changes:
+
+| change | nMOS | pMOS |
+|---|---|---|
+| source in series with the gate | `vdvth g gi dc {dvth}`, the inner gate dvth below the outer one | `vdvth gi g dc {dvth}`, the inner gate dvth above the outer one |
+| every PSP instance | gate on `gi`, `factuo={mobility}` in place of the kit's `factuo=1` | the same |
+| parameter include | made absolute, so that the wrapper reads the kit's parameters wherever the netlist lies | the same |
+
+Both types lose overdrive. The netlist goes to build/netlists/CORNER_sLEVEL/CELL.sp, and its header names the stress file, its SHA-256 and each type's shift. The sign-off is handed the same file. Because the netlist is expanded into every cache key, a changed ΔVth or ratio misses the cache (`ageing::tests::a_changed_shift_misses_the_cache`).
+
+### Gates before the arcs
+
+Before any arc of an aged unit, the following run on the unit's cell and corner. A miss of a device gate leaves the level uncharacterised, and the command exits with 1.
+
+| gate | what | bound |
+|---|---|---|
+| threshold methods | Vth of each type at its widest instance, by both methods of Threshold voltage | 3 mV |
+| overdrive guard | lowest gate swing of each type less (Vth + ΔVth), every requested level | at least 0.1 V, an error naming the file and line |
+| level 0 | every edge of one grid point of each arc class, through the aged wrappers at ΔVth 0 and ratio 1 (build/netlists/CORNER_s0), against the fresh unit | 0.1% |
+| read-back | the widest instance of each type in the written aged netlist: its dvth and mobility parameters, a wrapper that carries them (the source with the right orientation, factuo on every PSP instance), and the values ngspice elaborates (`@v.xaged.vdvth[dc]`, the inner instance's factuo) | equal to the stress file's, to 1e-12 |
+| device current | the same instance alone at full gate drive (vdd for lv, iovdd for hv) and 50 mV drain bias, against the kit's device, and against the kit's device with `delvto` = +ΔVth and `factuo` = ratio set by alter on its inner PSP instance | below fresh where the type is shifted, and the change within a tenth of the delvto route's change |
+
+The lowest gate swing of a type is measured, not assumed. The logic run's eight operating points are repeated with every MOS gate node of the flattened cell saved, and each instance's swing is the highest less the lowest voltage its gate takes. A gate that moves by less than a tenth of vdd is tied, so its device never switches and does not count. In TriOut16mA at slow_1p08V_3p0V_125C this gives 1.08 V for lv_nmos, lv_pmos and hv_nmos (the hv_nmos input pair of the LevelUp) and 3.0 V for hv_pmos.
+
+A positive `delvto` weakens both types in the compiled PSP model, so the second route sets +ΔVth for every type. `ageing::tests::one_pmos_by_both_routes` runs an lv pMOS of 2/0.13 um at typ conditions with 50 mV through both routes and shows that the flipped source fails the gate on its current.
+
+### Level shifters
+
+A stress file that passes the overdrive guard can still stop the pad. Each aged level therefore first runs the cell's level shifters (LevelUp and LevelDown, found in the flattened hierarchy) alone, fresh and at the level's shifts (decks/level_shifter.sp). The input ramps over 0.1 ns, and the output drives the MOS gates that it drives in the pad, each with drain and source on its bulk, or the smallest load of the pad to p2c grid where it leaves the cell. A fresh shifter has 40 ns per edge. An aged one must cross 50% of its output rail within 10 times its slower fresh delay on both edges. A level at which a shifter does not is not characterised. The report and the command's output state it as a finding about the pad, with the level, corner and shifted types, and the command exits with 1. In TriOut16mA at slow_1p08V_3p0V_125C the fresh LevelUps take 1.64 and 2.30 ns. tests/cases/stress/levelup_stop.txt (0.2 V on hv_nmos at 100%, 0.27 V of overdrive left) stops the LevelUp, while stress/example.txt at 100% slows it to at most 1.30 times fresh (`ageing::tests::a_stress_that_stops_the_level_up_is_a_finding_and_the_example_is_not`).
+
+### Windows and tables
+
+An aged unit uses the grid, the unseen points and every gate of a fresh unit except the kit median, because the kit ships no aged tables. Its windows are sized from the measured tables of the level run before it in the same command, the fresh unit for the first, and the settle check of every edge still fails a window that is too short. The report names the Liberty whose tables sized the windows. The Liberty goes to build/lib/CORNER_sLEVEL/CELL.lib. Its library and operating-conditions names carry the corner and level (ecpadwear_sg13g2_io_slow_1p08V_3p0V_125C_s50), and its voltage_map and nom_voltage give both supplies, because the same ΔVth costs more at a lower vdd. Its comment names the stress file, its SHA-256 and the level.
+
+The windows depend on which level ran before, so one level may come out slightly differently from two commands. At 50% and 100%, the units of `--level all` (runs 50f3bf12c271 and 1bf586dc4ef7) and of `--level 50,100` (runs ef0c4386d3f7 and fd3e3fe964e3) differ by at most 0.007 of the 5% or 2 ps budget (`ecpadwear compare`).
+
+The unit report gives aged over fresh at the four corners of every table, and fresh and aged at 0.1 ns and 1 pF interpolated bilinearly as a timing tool does. An arc that ages faster than fresh at any grid point is a finding. It stays in the Liberty, and the report names the point where it gains most. No arc of TriOut16mA at slow_1p08V_3p0V_125C aged faster than fresh at any level of stress/example.txt.
+
+### Results at slow_1p08V_3p0V_125C
+
+`ecpadwear run --cell sg13g2_IOPadTriOut16mA --corner slow_1p08V_3p0V_125C --stress stress/example.txt --level all` characterised all ten levels, and every gate passed at every level. The table gives TriOut16mA at 100% against fresh at 0.1 ns and 1 pF, from runs d3f57bef9c0a (fresh) and fd3e3fe964e3 (100%, windows from the 50% unit of run ef0c4386d3f7, as in CI).
+
+| arc | table | fresh (ns) | 100% (ns) | aged over fresh |
+|---|---|---|---|---|
+| c2p to pad | cell_rise | 2.3998 | 2.7863 | 1.161 |
+| c2p to pad | cell_fall | 2.3999 | 2.9457 | 1.227 |
+| c2p to pad | rise_transition | 0.7091 | 0.7422 | 1.047 |
+| c2p to pad | fall_transition | 0.8250 | 0.8362 | 1.014 |
+| c2p_en to pad, enable | cell_rise (Z to 1) | 2.3794 | 2.7651 | 1.162 |
+| c2p_en to pad, enable | cell_fall (Z to 0) | 2.1730 | 2.7230 | 1.253 |
+| c2p_en to pad, enable | rise_transition | 0.7261 | 0.7578 | 1.044 |
+| c2p_en to pad, enable | fall_transition | 0.5770 | 0.6049 | 1.048 |
+| c2p_en to pad, disable | cell_rise (0 to Z) | 1.8572 | 2.1955 | 1.182 |
+| c2p_en to pad, disable | cell_fall (1 to Z) | 2.7325 | 3.2399 | 1.186 |
+
+The delays grow by 16% to 25% and the transitions, which the output stage sets, by 1% to 5%. Falling pad edges lose more than rising ones in the data and enable arcs. At 0.1 ns and 1 pF the c2p to pad cell_fall grows with the level as 1.061, 1.088, 1.111, 1.131, 1.149, 1.166, 1.182, 1.198, 1.213 and 1.227 of fresh from 10% to 100% (runs 2002d05aad83, 5035f9c2f3cd, 66619d87f774, 02dd88672276, 50f3bf12c271, 9476b4d4ba74, 30fa2d1fa6bf, be0b771b8b64, ad90106347f1 and 1bf586dc4ef7).
 
 ## Audit
 
