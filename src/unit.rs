@@ -48,7 +48,8 @@ pub struct Outcome {
     pub worst_unseen: Option<(String, f64, f64, f64)>,
 }
 
-fn conditions(kit: &Kit, corner: &Corner, thresholds: Thresholds) -> Result<Conditions> {
+/// The electrical conditions of a kit corner, from its Liberty header.
+pub fn conditions(kit: &Kit, corner: &Corner, thresholds: Thresholds) -> Result<Conditions> {
     let supplies = kit.corner_conditions(corner)?;
     Ok(Conditions {
         corner: corner.name.clone(),

@@ -187,18 +187,7 @@ mod tests {
     // NGSPICE
 
     fn corner_conditions(kit: &Kit, name: &str) -> Conditions {
-        let corner = Corner::parse(name).unwrap();
-        let supplies = kit.corner_conditions(&corner).unwrap();
-        Conditions {
-            corner: corner.name.clone(),
-            mos: corner.mos_section().to_string(),
-            res: corner.res_section().to_string(),
-            vdd: supplies.vdd,
-            iovdd: supplies.iovdd,
-            temperature: supplies.temperature,
-            thresholds: crate::testing::thresholds(),
-            time_step: None,
-        }
+        crate::unit::conditions(kit, &Corner::parse(name).unwrap(), crate::testing::thresholds()).unwrap()
     }
 
     fn label(subckt: &str, l_um: f64) -> String {

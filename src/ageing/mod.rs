@@ -54,7 +54,9 @@ pub struct Outcome {
 impl Outcome {
     pub fn passed(&self) -> bool {
         self.fresh.gates.iter().chain(&self.gates).all(|gate| gate.passed)
-            && self.levels.iter().all(|level| level.outcome.is_some() && level.gates.iter().all(|gate| gate.passed))
+            && self.levels.iter().all(|level| {
+                level.gates.iter().all(|gate| gate.passed) && level.outcome.as_ref().is_some_and(|outcome| outcome.gates.iter().all(|gate| gate.passed))
+            })
     }
 }
 

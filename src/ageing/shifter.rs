@@ -4,7 +4,6 @@ use crate::conditions::Conditions;
 use crate::deck;
 use crate::job::{Figures, Job, Measurement, figure};
 use anyhow::{Result, anyhow, bail};
-use std::collections::BTreeMap;
 use std::path::Path;
 
 /// An aged level shifter must switch within this many times its fresh delay.
@@ -94,17 +93,10 @@ fn shifter(flat: &Flat, placed: &Placed, input: &str, output: &str, core_input: 
 
 /// One transient of a level shifter alone: the input rises at 1 ns and falls `window` later.
 pub fn job(cell: &str, shifter: &Shifter, conditions: &Conditions, netlist: &Path, window: f64, label: &str) -> Result<Job> {
-    let mut values = BTreeMap::new();
+    // the shifter is placed by its own nodes, not by the cell's ports
+    let mut values = deck::pad_values(conditions, cell, &[], netlist);
+    values.remove("ports");
     values.insert("shifter", shifter.name());
-    values.insert("cell", cell.to_string());
-    values.insert("corner", conditions.corner.clone());
-    values.insert("mos", conditions.mos.clone());
-    values.insert("res", conditions.res.clone());
-    values.insert("netlist", netlist.display().to_string());
-    values.insert("temperature", format!("{}", conditions.temperature));
-    values.insert("options", deck::SPICE_OPTIONS.to_string());
-    values.insert("vdd", format!("{}", conditions.vdd));
-    values.insert("iovdd", format!("{}", conditions.iovdd));
     values.insert("nodes", shifter.nodes.join(" "));
     values.insert("subckt", shifter.subckt.clone());
     values.insert("load", shifter.load.join("\n"));
