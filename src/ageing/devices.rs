@@ -338,6 +338,29 @@ Xp y a vdd vdd sg13_lv_pmos_aged l=0.13um w=4um dvth=0.043 mobility=0.977
     }
 
     #[test]
+    fn read_back_is_exact_to_its_tolerance_and_garbled_figures_fail() {
+        // a value 0.5e-12 off passes and 2e-12 off fails, either side
+        for (dvth, passed) in [(0.0210000000005, true), (0.0209999999995, true), (0.021000000002, false), (0.020999999998, false)] {
+            assert_eq!(read(NETLIST, DeviceType::LvNmos, &shift(dvth, 0.991)).passed, passed, "{dvth}");
+        }
+        let figures: Figures = vec![
+            ("op:vaged#branch".into(), 45e-6),
+            ("op:vfresh#branch".into(), 50e-6),
+            ("op:vroute#branch".into(), 45e-6),
+            ("op:@v.xaged.vdvth[dc]".into(), 0.021),
+            ("op:@n.xaged.nsg13_lv_nmos[factuo]".into(), 0.991),
+        ];
+        assert!(super::currents(&figures, "Nsg13_lv_nmos").is_ok());
+        let mut garbled = figures.clone();
+        garbled[0].1 = f64::NAN;
+        assert!(super::currents(&garbled, "Nsg13_lv_nmos").is_err());
+        assert!(super::currents(&figures[1..].to_vec(), "Nsg13_lv_nmos").is_err());
+        let mut dead = figures.clone();
+        dead[1].1 = 0.0;
+        assert!(super::currents(&dead, "Nsg13_lv_nmos").is_err());
+    }
+
+    #[test]
     fn the_widest_instance_stands_for_its_type() {
         let nets: Vec<String> = ["vdd", "vss", "a", "y"].iter().map(|net| net.to_string()).collect();
         for (first, second) in [("2um", "3um"), ("3um", "2um")] {

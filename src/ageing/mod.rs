@@ -10,7 +10,7 @@ use crate::arcs::pad_to_core::PadToCore;
 use crate::arcs::{Gate, Step, TABLES, logic};
 use crate::deck;
 use crate::diodes;
-use crate::job::Job;
+use crate::job::{Figures, Job};
 use crate::kit::PadKind;
 use crate::liberty::{self, Cell};
 use crate::netlist::{self, Ageing, NetlistName};
@@ -194,19 +194,39 @@ fn level_zero(run: &mut Run, fresh: &Setting, zero: &Setting, sense: Option<libe
     }
     let fresh_figures = run.jobs(&pairs.iter().map(|(_, job, _)| job.clone()).collect::<Vec<_>>(), "level 0 fresh points")?;
     let zero_figures = run.jobs(&pairs.iter().map(|(_, _, job)| job.clone()).collect::<Vec<_>>(), "level 0 aged points")?;
-    let mut section = format!("\n## Level 0 through the aged wrappers ({}) against the fresh unit\n", zero.netlist_path.display());
-    let mut worst: f64 = 0.0;
-    for ((class, job, _), (fresh, zero)) in pairs.iter().zip(fresh_figures.iter().zip(&zero_figures)) {
+    let points: Vec<(String, Figures, Figures)> = pairs
+        .iter()
+        .zip(fresh_figures.into_iter().zip(zero_figures))
+        .map(|((class, job, _), (fresh, zero))| (format!("{class} {}", job.label), fresh, zero))
+        .collect();
+    let (gate, lines) = level_zero_gate(&points)?;
+    Ok((gate, format!("\n## Level 0 through the aged wrappers ({}) against the fresh unit\n{lines}", zero.netlist_path.display())))
+}
+
+/// Every figure of each point at level 0 against the fresh unit's; the worst relative difference
+/// must stay within LEVEL_ZERO_LIMIT.
+fn level_zero_gate(points: &[(String, Figures, Figures)]) -> Result<(Gate, String)> {
+    let mut lines = String::new();
+    let mut worst: Option<(f64, String)> = None;
+    for (label, fresh, zero) in points {
+        if fresh.is_empty() {
+            bail!("level-0 point {label} has no fresh figure");
+        }
         for (name, value) in fresh {
             let aged = crate::job::figure(zero, name)?;
             let error = (aged - value) / value.abs();
-            worst = worst.max(error.abs());
-            writeln!(section, "{class} {} {name}: fresh {:.4} ps, level 0 {:.4} ps, {:+.5}%", job.label, value * 1e12, aged * 1e12, 100.0 * error)?;
+            if !error.is_finite() {
+                bail!("level-0 point {label} {name}: {aged} against {value} gives no relative difference");
+            }
+            writeln!(lines, "{label} {name}: fresh {:.4} ps, level 0 {:.4} ps, {:+.5}%", value * 1e12, aged * 1e12, 100.0 * error)?;
+            if worst.as_ref().is_none_or(|(largest, _)| error.abs() > *largest) {
+                worst = Some((error.abs(), format!("{label} {name}")));
+            }
         }
     }
-    let passed = worst <= LEVEL_ZERO_LIMIT;
-    let line = format!("level 0 through the aged wrappers: worst {:.5}% against the fresh unit at one grid point of each arc class (limit {}%)", 100.0 * worst, 100.0 * LEVEL_ZERO_LIMIT);
-    Ok((Gate { name: "level_zero".into(), passed, line }, section))
+    let (worst, place) = worst.ok_or_else(|| anyhow!("no level-0 point to compare"))?;
+    let line = format!("level 0 through the aged wrappers: worst {:.5}% ({place}) against the fresh unit at one grid point of each arc class (limit {}%)", 100.0 * worst, 100.0 * LEVEL_ZERO_LIMIT);
+    Ok((Gate { name: "level_zero".into(), passed: worst <= LEVEL_ZERO_LIMIT, line }, lines))
 }
 
 // LEVEL SHIFTERS
@@ -510,6 +530,36 @@ mod tests {
             assert!(findings[0].contains(most), "{}", findings[0]);
         }
         assert!(corner_ratios(&fresh, &fresh, 10).1.is_empty());
+    }
+
+    fn point(label: &str, fresh: f64, zero: f64) -> (String, Figures, Figures) {
+        (label.to_string(), vec![("cell_rise".to_string(), fresh)], vec![("cell_rise".to_string(), zero)])
+    }
+
+    #[test]
+    fn level_zero_holds_a_tenth_of_a_percent() {
+        // 0.0999% and 0.1001% off a 2 ns delay, each either side of the fresh value
+        for (zero, passed) in [(2.001998e-9, true), (1.998002e-9, true), (2.002002e-9, false), (1.997998e-9, false)] {
+            let (gate, _) = level_zero_gate(&[point("data", 2e-9, zero)]).unwrap();
+            assert_eq!(gate.passed, passed, "{}", gate.line);
+        }
+        // the worse of two points is named, in either order
+        let small = point("data", 2e-9, 2.0001e-9);
+        let large = point("enable", 2e-9, 2.003e-9);
+        for points in [vec![small.clone(), large.clone()], vec![large, small]] {
+            let (gate, _) = level_zero_gate(&points).unwrap();
+            assert!(!gate.passed && gate.line.contains("(enable cell_rise)"), "{}", gate.line);
+        }
+    }
+
+    #[test]
+    fn a_missing_or_garbled_level_zero_figure_fails() {
+        assert!(level_zero_gate(&[]).is_err());
+        let missing = ("data".to_string(), vec![("cell_rise".to_string(), 2e-9)], vec![("cell_fall".to_string(), 2e-9)]);
+        assert!(level_zero_gate(&[missing]).is_err());
+        assert!(level_zero_gate(&[point("data", 2e-9, f64::NAN)]).is_err());
+        assert!(level_zero_gate(&[point("data", 0.0, 0.0)]).is_err());
+        assert!(level_zero_gate(&[("data".to_string(), Vec::new(), Vec::new())]).is_err());
     }
 
     // NGSPICE
