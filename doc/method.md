@@ -333,6 +333,18 @@ The windows depend on which level ran before, so one level may come out slightly
 
 The unit report gives aged over fresh at the four corners of every table, and fresh and aged at 0.1 ns and 1 pF interpolated bilinearly as a timing tool does. An arc that ages faster than fresh at any grid point is a finding. It stays in the Liberty, and the report names the point where it gains most. No arc of TriOut16mA at slow_1p08V_3p0V_125C aged faster than fresh at any level of stress/example.txt.
 
+### Cost
+
+A clean clone of commit bfb4f94 ran .ci/run on two pinned cores, with both workers on one unit at a time. The aged units have the fresh unit's jobs and analyses, and cost 1.47 and 1.70 times its ngspice seconds. Part of that is the wrappers' extra node and source on every transistor. One data transient at 0.1 ns and 5 pF over 30 ns took 1.94 s of analysis on the fresh netlist and 2.44 s on the level-0 aged netlist (ngspice 45 alone, one thread, the same deck and step), 1.26 times as long. The rest comes from slower edges and from windows sized from our own tables, whose delays at this corner lie 5% to 13% below the kit's.
+
+| unit | run | jobs | analyses | ngspice seconds | wall seconds, two workers |
+|---|---|---|---|---|---|
+| TriOut16mA fresh | d3f57bef9c0a | 159 | 696 | 378.3 | 196.8 |
+| TriOut16mA at 50% | ef0c4386d3f7 | 159 | 696 | 554.8 | 295.4 |
+| TriOut16mA at 100% | fd3e3fe964e3 | 159 | 696 | 643.6 | 329.7 |
+
+The set-up of the ageing run (four threshold sweeps, the gate-swing points, eight level-0 jobs, the level shifters fresh and at each level, four device jobs per level) took about 30 s of that run. The whole CI run took 2128 s: build 277 s, tests 158 s, characterisation 1242 s, audit 17 s, Yosys 1 s, and the two sign-off runs 421 s, of which the faults of signoff/pads.toml took 257 s and dvth_sign_flipped of signoff/ageing.toml 129 s. The fault's copy keeps the cache, so it rebuilds the crate and simulates only the level-0 points and the aged device and shifter jobs, whose netlists the patch changes.
+
 ### Results at slow_1p08V_3p0V_125C
 
 `ecpadwear run --cell sg13g2_IOPadTriOut16mA --corner slow_1p08V_3p0V_125C --stress stress/example.txt --level all` characterised all ten levels, and every gate passed at every level. The table gives TriOut16mA at 100% against fresh at 0.1 ns and 1 pF, from runs d3f57bef9c0a (fresh) and fd3e3fe964e3 (100%, windows from the 50% unit of run ef0c4386d3f7, as in CI).
