@@ -335,7 +335,7 @@ The unit report gives aged over fresh at the four corners of every table, and fr
 
 ### Cost
 
-A clean clone of commit bfb4f94 ran .ci/run on two pinned cores, with both workers on one unit at a time. The aged units have the fresh unit's jobs and analyses, and cost 1.47 and 1.70 times its ngspice seconds. Part of that is the wrappers' extra node and source on every transistor. One data transient at 0.1 ns and 5 pF over 30 ns took 1.94 s of analysis on the fresh netlist and 2.44 s on the level-0 aged netlist (ngspice 45 alone, one thread, the same deck and step), 1.26 times as long. The rest comes from slower edges and from windows sized from our own tables, whose delays at this corner lie 5% to 13% below the kit's.
+A clean clone of commit bfb4f94 ran .ci/run on two pinned cores, with both workers on one unit at a time. The aged units have the fresh unit's jobs and analyses, and cost 1.47 and 1.70 times its ngspice seconds. Part of that is the wrappers' extra node and source on every transistor. One data transient at 0.1 ns and 5 pF over 30 ns took 1.94 s of analysis on the fresh netlist and 2.44 s on the level-0 aged netlist (ngspice 45 alone, one thread, the same deck and step), 1.26 times as long. The windows do not explain the rest: those of the 50% unit come from our fresh tables, whose delays at this corner lie 5% to 13% below the kit's that size the fresh unit's windows.
 
 | unit | run | jobs | analyses | ngspice seconds | wall seconds, two workers |
 |---|---|---|---|---|---|
