@@ -69,7 +69,7 @@ Findings of the first review
      - One derate figure per arc cannot hold 5% across the grid.
      - medium
      - Derate tables on the Liberty grid.
-     - open, ageing release
+     - The derate table holds a ratio or shift at every grid point, and the playback gate applies it to the fresh tables at each aged unit's unseen points within 5% or 2 ps (``derate::tests``). The one_level_derate fault of signoff/ageing.toml scales the 50% level's table by 1.055 and is caught there while the 100% level passes.
    * - 12
      - The unit cost was taken from the fastest case.
      - medium
@@ -217,17 +217,17 @@ Findings of the review of the ageing plan
      - The rising pad to p2c delay changes sign inside its grid, so a ratio derate divides by delays near zero.
      - high
      - A table with any fresh entry at or below 20 ps carries a shift aged − fresh, and no per-cell derate factor is written.
-     - not built yet; it comes with the derate table (release2:derate_table).
+     - ``derate::tests::a_table_just_above_twenty_picoseconds_takes_a_ratio_and_one_that_crosses_zero_a_shift``, and the playback gate of every aged unit: the pad to p2c cell_rise tables of InOut16mA carry shifts, and at every level of stress/example.txt at slow_1p08V_3p0V_125C their playback stays within 0.41 of the 5% or 2 ps bound (doc/derate/).
    * - 14
      - The CI pad ring needs an aged InOut16mA library that CI never builds.
      - high
      - The CI sample moves to slow_1p08V_3p0V_125C, with InOut16mA at 100% beside TriOut16mA at 50% and 100%.
-     - The sample moved: .ci/run characterises both 16 mA pads fresh and TriOut16mA at 50% and 100% at slow_1p08V_3p0V_125C and prints each step's seconds. InOut16mA at 100% is not in CI yet; it comes with the derate table or the pad ring (release2:liberty:aged).
+     - .ci/run characterises both 16 mA pads fresh, TriOut16mA at 50% and 100% and InOut16mA at 100% at slow_1p08V_3p0V_125C, runs signoff/ageing.toml once per variant (ageing-triout, ageing-inout), and prints each step's seconds.
    * - 15
      - A stress file that the guard accepts stops the LevelUp at 1.08 V, and windows sized from the kit fail late without naming a line.
      - high
      - Overdrive at the lowest gate swing of each type, a level-shifter pre-run per aged unit whose failure is a finding about the pad, and windows from the measured level below.
-     - ``ageing::tests::a_stress_that_stops_the_level_up_is_a_finding_and_the_example_is_not`` (tests/cases/stress/levelup_stop.txt, 0.2 V on hv_nmos at 100%, passes the guard and stops the LevelUp at slow_1p08V_3p0V_125C), ``ageing::devices::tests::the_lowest_swing_skips_tied_gates`` and ``stress::tests::guard_fails_just_below_the_least_overdrive_in_either_order``. Each aged unit report names the level its windows were sized from.
+     - ``ageing::tests::a_stress_that_stops_the_level_up_is_a_finding_and_the_example_is_not`` (tests/cases/stress/levelup_stop.txt, 0.2 V on hv_nmos at 100%, passes the guard and stops the LevelUp at slow_1p08V_3p0V_125C), ``ageing::devices::tests::the_lowest_drive_skips_tied_gates_and_takes_the_source_side`` and ``stress::tests::guard_fails_just_below_the_least_overdrive_in_either_order``. Each aged unit report names the level its windows were sized from.
    * - 16
      - With the pMOS sign negated, the delvto route moves the other way and the current gate fails on every correct netlist.
      - high

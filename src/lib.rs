@@ -6,6 +6,7 @@ pub mod cell;
 pub mod compare;
 pub mod conditions;
 pub mod deck;
+pub mod derate;
 pub mod diodes;
 pub mod gates;
 pub mod job;

@@ -46,6 +46,8 @@ pub struct Outcome {
     pub left_out: Vec<String>,
     /// the unseen-point comparison nearest its bound: table, error in percent and ps, share of the bound
     pub worst_unseen: Option<(String, f64, f64, f64)>,
+    /// every direct run at an unseen point
+    pub unseen_points: Vec<crate::arcs::UnseenPoint>,
 }
 
 /// The electrical conditions of a kit corner, from its Liberty header.
@@ -250,6 +252,7 @@ pub fn run_in(setting: &Setting, pool: &Pool, options: &Options) -> Result<Outco
     let mut kit_entries = Vec::new();
     let unseen: Vec<(String, f64, f64, f64)> = parts.iter().flat_map(|part| part.unseen.iter().cloned()).collect();
     let worst_unseen = crate::unseen::nearest_bound(&unseen).cloned();
+    let unseen_points: Vec<crate::arcs::UnseenPoint> = parts.iter().flat_map(|part| part.unseen_points.iter().cloned()).collect();
     for part in &parts {
         kit_entries.extend(part.kit_entries.iter().cloned());
         if keep_arcs {
@@ -320,7 +323,7 @@ pub fn run_in(setting: &Setting, pool: &Pool, options: &Options) -> Result<Outco
     fs::create_dir_all(report_path.parent().unwrap())?;
     fs::write(&report_path, &report)?;
 
-    Ok(Outcome { run_id, liberty: liberty_path, report: report_path, gates, tally, findings, kit_median_pct: median, kit_entries, capacitance, function, left_out, worst_unseen })
+    Ok(Outcome { run_id, liberty: liberty_path, report: report_path, gates, tally, findings, kit_median_pct: median, kit_entries, capacitance, function, left_out, worst_unseen, unseen_points })
 }
 
 

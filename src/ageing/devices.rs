@@ -216,38 +216,55 @@ pub fn current_gate(device: DeviceType, shift: &Shift, currents: &Currents) -> G
     Gate { name: format!("device_current:{}", device.name()), passed: below && agrees && elaborated, line }
 }
 
-// GATE SWING
+// GATE DRIVE
 
-/// The lowest gate swing of each device type in the cell, from the node voltages at the logic
-/// run's points: for every instance, the highest less the lowest voltage its gate takes. A gate
-/// that moves by less than a tenth of vdd is tied, and its device never switches, so it does not count.
-pub fn lowest_swings(flat: &Flat, levels: &BTreeMap<String, Vec<f64>>, vdd: f64) -> Result<BTreeMap<DeviceType, (f64, String)>> {
+/// The lowest gate drive of each device type in the cell, from the node voltages at the logic
+/// run's points. An instance's drive is the largest gate-source voltage it sees at any point,
+/// its source being the lower of drain and source for an nMOS and the higher for a pMOS, so a
+/// pMOS whose source sits on vdd counts with vdd even if its gate swings to iovdd. An instance
+/// whose drive stays below a tenth of vdd never switches (a tied gate) and does not count.
+pub fn lowest_drives(flat: &Flat, levels: &BTreeMap<String, Vec<f64>>, vdd: f64) -> Result<BTreeMap<DeviceType, (f64, String)>> {
+    let voltages = |node: &str, path: &str| -> Result<Option<&Vec<f64>>> {
+        if node == "0" {
+            return Ok(None);
+        }
+        let values = levels.get(node).ok_or_else(|| anyhow!("no voltage of {node}, a terminal of {path}"))?;
+        if values.is_empty() || values.iter().any(|value| !value.is_finite()) {
+            bail!("{node}, a terminal of {path}, has no usable voltages: {values:?}");
+        }
+        Ok(Some(values))
+    };
     let mut lowest: BTreeMap<DeviceType, (f64, String)> = BTreeMap::new();
     for device in &flat.devices {
-        let gate = &device.nodes[1];
-        let values = levels.get(gate).ok_or_else(|| anyhow!("no voltage of {gate}, the gate of {}", device.path))?;
-        if values.is_empty() || values.iter().any(|value| !value.is_finite()) {
-            bail!("the gate of {} has no usable voltages: {values:?}", device.path);
+        let [drain, gate, source] = [0, 1, 2].map(|terminal| voltages(&device.nodes[terminal], &device.path));
+        let (drain, gate, source) = (drain?, gate?, source?);
+        let points = [drain, gate, source].iter().flatten().map(|values| values.len()).max().unwrap_or(1);
+        if [drain, gate, source].iter().flatten().any(|values| values.len() != points) {
+            bail!("the terminals of {} have different numbers of points", device.path);
         }
-        let high = values.iter().cloned().fold(f64::MIN, f64::max);
-        let low = values.iter().cloned().fold(f64::MAX, f64::min);
-        let swing = high - low;
-        if swing < 0.1 * vdd {
+        let at = |values: Option<&Vec<f64>>, point: usize| values.map_or(0.0, |values| values[point]);
+        let mut drive = f64::MIN;
+        for point in 0..points {
+            let (d, g, s) = (at(drain, point), at(gate, point), at(source, point));
+            let vgs = if device.device.is_pmos() { d.max(s) - g } else { g - d.min(s) };
+            drive = drive.max(vgs);
+        }
+        if drive < 0.1 * vdd {
             continue;
         }
         match lowest.get(&device.device) {
-            Some((least, _)) if *least <= swing => {}
+            Some((least, _)) if *least <= drive => {}
             _ => {
-                lowest.insert(device.device, (swing, device.path.clone()));
+                lowest.insert(device.device, (drive, device.path.clone()));
             }
         }
     }
     Ok(lowest)
 }
 
-/// Every distinct gate node of the cell's MOS instances, for the logic points' saved vectors.
-pub fn gate_nodes(flat: &Flat) -> Vec<String> {
-    let mut nodes: Vec<String> = flat.devices.iter().map(|device| device.nodes[1].clone()).filter(|node| node != "0").collect();
+/// Every distinct drain, gate and source node of the cell's MOS instances, for the logic points' saved vectors.
+pub fn terminal_nodes(flat: &Flat) -> Vec<String> {
+    let mut nodes: Vec<String> = flat.devices.iter().flat_map(|device| device.nodes[..3].to_vec()).filter(|node| node != "0").collect();
     nodes.sort();
     nodes.dedup();
     nodes
@@ -372,21 +389,41 @@ Xp y a vdd vdd sg13_lv_pmos_aged l=0.13um w=4um dvth=0.043 mobility=0.977
     }
 
     #[test]
-    fn the_lowest_swing_skips_tied_gates() {
-        let netlist = ".subckt cell vdd vss a b y\nXn y a vss vss sg13_hv_nmos w=2um l=0.45um\nXm y b vss vss sg13_hv_nmos w=2um l=0.45um\nXt y vss vss vss sg13_hv_nmos w=2um l=0.45um\n.ends\n";
-        let nets: Vec<String> = ["vdd", "vss", "a", "b", "y"].iter().map(|net| net.to_string()).collect();
+    fn the_lowest_drive_skips_tied_gates_and_takes_the_source_side() {
+        // Xn and Xm switch from a and b, Xt is tied off, and Xp has its source on vdd while its
+        // gate swings to iovdd, as the pMOS of the kit's LevelDown
+        let netlist = ".subckt cell vdd iovdd vss a b y z\nXn y a vss vss sg13_hv_nmos w=2um l=0.45um\nXm vss b y vss sg13_hv_nmos w=2um l=0.45um\nXt y vss vss vss sg13_hv_nmos w=2um l=0.45um\nXp z y vdd vdd sg13_hv_pmos w=2um l=0.45um\n.ends\n";
+        let nets: Vec<String> = ["vdd", "iovdd", "vss", "a", "b", "y", "z"].iter().map(|net| net.to_string()).collect();
         let flat = flatten(netlist, Path::new("nokit.sp"), "cell", "xdut", &nets).unwrap();
+        assert_eq!(terminal_nodes(&flat), ["a", "b", "vdd", "vss", "y", "z"]);
+        let levels = |a: f64, b: f64| -> BTreeMap<String, Vec<f64>> {
+            [
+                ("a".to_string(), vec![0.0, a]),
+                ("b".to_string(), vec![0.0, b]),
+                ("vss".to_string(), vec![0.0, 0.0]),
+                ("vdd".to_string(), vec![1.08, 1.08]),
+                ("y".to_string(), vec![3.0, 0.0]),
+                ("z".to_string(), vec![0.0, 1.08]),
+            ]
+            .into()
+        };
         for (a, b) in [(3.0, 1.08), (1.08, 3.0)] {
-            let levels: BTreeMap<String, Vec<f64>> = [("a".to_string(), vec![0.0, a]), ("b".to_string(), vec![0.0, b]), ("vss".to_string(), vec![0.0, 0.0])].into();
-            let lowest = lowest_swings(&flat, &levels, 1.08).unwrap();
+            let lowest = lowest_drives(&flat, &levels(a, b), 1.08).unwrap();
             assert_eq!(lowest[&DeviceType::HvNmos].0, 1.08);
+            // 1.08 V on the source, the gate at 0 V: 1.08 V of drive, not the 3 V of its gate's swing
+            assert_eq!(lowest[&DeviceType::HvPmos].0, 1.08);
         }
-        // a gate just under a tenth of vdd is taken as tied, one just over it counts
-        let levels: BTreeMap<String, Vec<f64>> = [("a".to_string(), vec![0.0, 0.107]), ("b".to_string(), vec![0.0, 0.109]), ("vss".to_string(), vec![0.0, 0.0])].into();
-        assert_eq!(lowest_swings(&flat, &levels, 1.08).unwrap()[&DeviceType::HvNmos].0, 0.109);
-        let missing: BTreeMap<String, Vec<f64>> = [("a".to_string(), vec![0.0, 1.0])].into();
-        assert!(lowest_swings(&flat, &missing, 1.08).is_err());
-        let garbled: BTreeMap<String, Vec<f64>> = [("a".to_string(), vec![f64::NAN]), ("b".to_string(), vec![0.0]), ("vss".to_string(), vec![0.0])].into();
-        assert!(lowest_swings(&flat, &garbled, 1.08).is_err());
+        // a drive just under a tenth of vdd is taken as tied, one just over it counts
+        let lowest = lowest_drives(&flat, &levels(0.107, 0.109), 1.08).unwrap();
+        assert_eq!(lowest[&DeviceType::HvNmos].0, 0.109);
+        let mut missing = levels(1.08, 1.08);
+        missing.remove("y");
+        assert!(lowest_drives(&flat, &missing, 1.08).is_err());
+        let mut garbled = levels(1.08, 1.08);
+        garbled.insert("a".into(), vec![f64::NAN, 1.0]);
+        assert!(lowest_drives(&flat, &garbled, 1.08).is_err());
+        let mut short = levels(1.08, 1.08);
+        short.insert("a".into(), vec![1.0]);
+        assert!(lowest_drives(&flat, &short, 1.08).is_err());
     }
 }

@@ -7,7 +7,8 @@ use crate::arcs::data::Data;
 use crate::arcs::disable::Disable;
 use crate::arcs::enable::Enable;
 use crate::arcs::pad_to_core::PadToCore;
-use crate::arcs::{Gate, Step, TABLES, logic};
+use crate::arcs::{Gate, Step, TABLES, UnseenPoint, logic};
+use crate::derate;
 use crate::deck;
 use crate::diodes;
 use crate::job::{Figures, Job};
@@ -133,22 +134,22 @@ fn thresholds(run: &mut Run, setting: &Setting, flat: &Flat) -> Result<(BTreeMap
     Ok((vth, gates, section))
 }
 
-/// The lowest gate swing of each device type over the logic run's points.
-fn swings(run: &mut Run, setting: &Setting, flat: &Flat) -> Result<(BTreeMap<DeviceType, f64>, String)> {
+/// The lowest gate drive of each device type over the logic run's points.
+fn drives(run: &mut Run, setting: &Setting, flat: &Flat) -> Result<(BTreeMap<DeviceType, f64>, String)> {
     let unit = setting.unit(&setting.conditions);
-    let nodes = devices::gate_nodes(flat);
+    let nodes = devices::terminal_nodes(flat);
     let mut values = unit.values();
     values.insert("saved", nodes.join(" "));
     let logic = logic::job(&unit)?;
-    let job = Job { label: "gate-swing".into(), deck: deck::render(deck::LOGIC, &values)?, vectors: nodes.clone(), ..logic };
-    let figures = run.jobs(&[job], &format!("{} gate swings", setting.pad.name))?.remove(0);
+    let job = Job { label: "gate-drive".into(), deck: deck::render(deck::LOGIC, &values)?, vectors: nodes.clone(), ..logic };
+    let figures = run.jobs(&[job], &format!("{} gate drives", setting.pad.name))?.remove(0);
     let mut levels: BTreeMap<String, Vec<f64>> = BTreeMap::new();
     for (name, value) in &figures {
-        let (_, node) = name.split_once(':').ok_or_else(|| anyhow!("gate-swing figure {name} names no point"))?;
+        let (_, node) = name.split_once(':').ok_or_else(|| anyhow!("gate-drive figure {name} names no point"))?;
         levels.entry(node.to_string()).or_default().push(*value);
     }
-    let lowest = devices::lowest_swings(flat, &levels, setting.conditions.vdd)?;
-    let mut section = String::from("\n## Lowest gate swing of each device type (logic run's points)\n");
+    let lowest = devices::lowest_drives(flat, &levels, setting.conditions.vdd)?;
+    let mut section = String::from("\n## Lowest gate drive of each device type (largest gate-source voltage at the logic run's points)\n");
     let mut swing = BTreeMap::new();
     for (device, (value, path)) in &lowest {
         writeln!(section, "{} {value:.3} V at {path}", device.name())?;
@@ -261,11 +262,14 @@ fn shifter_jobs(setting: &Setting, flat: &Flat, window: impl Fn(usize) -> f64, p
 /// A point that a board designer reads: a fast core edge into a light board load (ns, pF).
 pub const READ_POINT: (f64, f64) = (0.1, 1.0);
 
+/// A slow edge into a heavy board load (ns, pF), the other end of the board designer's range.
+pub const HEAVY_POINT: (f64, f64) = (2.5, 10.0);
+
 /// aged over fresh at the four corners of every table of every arc both cells have, and at
 /// READ_POINT, interpolated in both tables as a timing tool does.
 fn corner_ratios(fresh: &Cell, aged: &Cell, level: u32) -> (String, Vec<String>) {
     let mut section = format!("\n## Aged over fresh at the table corners, level {level}%\n");
-    let mut read = format!("\n## Fresh and aged at {} ns and {} pF, level {level}%\n", READ_POINT.0, READ_POINT.1);
+    let mut read = String::new();
     let mut findings = Vec::new();
     for pin in &aged.pins {
         for arc in &pin.arcs {
@@ -283,13 +287,12 @@ fn corner_ratios(fresh: &Cell, aged: &Cell, level: u32) -> (String, Vec<String>)
                     let _ = write!(line, " [{} ns, {} pF] {:.4}", table.index_1[row], table.index_2[column], value / base);
                 }
                 let _ = writeln!(section, "{line}");
-                match (fresh_table.interpolate(READ_POINT.0, READ_POINT.1), table.interpolate(READ_POINT.0, READ_POINT.1)) {
-                    (Ok(before), Ok(after)) => {
-                        let _ = writeln!(read, "{} to {} {} {name}: fresh {before:.4} ns, aged {after:.4} ns, {:.4} of fresh", arc.related_pin, pin.name, arc.timing_type.liberty_name(), after / before);
-                    }
-                    (Err(error), _) | (_, Err(error)) => {
-                        let _ = writeln!(read, "{} to {} {} {name}: {error:#}", arc.related_pin, pin.name, arc.timing_type.liberty_name());
-                    }
+                for (slew, load) in [READ_POINT, HEAVY_POINT] {
+                    let place = format!("{} to {} {} {name} at {slew} ns, {load} pF", arc.related_pin, pin.name, arc.timing_type.liberty_name());
+                    let _ = match (fresh_table.interpolate(slew, load), table.interpolate(slew, load)) {
+                        (Ok(before), Ok(after)) => writeln!(read, "{place}: fresh {before:.4} ns, aged {after:.4} ns, {:.4} of fresh", after / before),
+                        (Err(error), _) | (_, Err(error)) => writeln!(read, "{place}: {error:#}"),
+                    };
                 }
                 let faster: Vec<(usize, usize)> = (0..=rows)
                     .flat_map(|row| (0..=columns).map(move |column| (row, column)))
@@ -308,7 +311,7 @@ fn corner_ratios(fresh: &Cell, aged: &Cell, level: u32) -> (String, Vec<String>)
             }
         }
     }
-    section.push_str(&read);
+    let _ = write!(section, "\n## Fresh and aged at {} ns and {} pF and at {} ns and {} pF, level {level}%\n{read}", READ_POINT.0, READ_POINT.1, HEAVY_POINT.0, HEAVY_POINT.1);
     (section, findings)
 }
 
@@ -340,7 +343,7 @@ pub fn run(options: &Options) -> Result<Outcome> {
     let (_, fresh_flat) = flat_of(&fresh_setting.netlist_path, &fresh_setting)?;
     let mut run = Run::new(&pool, &fresh_setting.conditions);
     let (vth, mut gates, vth_section) = thresholds(&mut run, &fresh_setting, &fresh_flat)?;
-    let (swing, swing_section) = swings(&mut run, &fresh_setting, &fresh_flat)?;
+    let (swing, swing_section) = drives(&mut run, &fresh_setting, &fresh_flat)?;
     crate::stress::check_overdrive(&stress, &options.levels, &swing, &vth, &corner)?;
     let mut common = format!("ecpadwear ageing of {cell} at {corner}, stress file {} (SHA-256 {})\n{vth_section}{swing_section}", stress.path.display(), stress.digest);
 
@@ -372,6 +375,7 @@ pub fn run(options: &Options) -> Result<Outcome> {
 
     // LEVELS
     let mut levels = Vec::new();
+    let mut derate_levels = Vec::new();
     let mut below = (fresh_cell.clone(), format!("the fresh unit ({})", fresh.liberty.display()));
     for level in &options.levels {
         let level = *level;
@@ -434,6 +438,20 @@ pub fn run(options: &Options) -> Result<Outcome> {
             let aged_cell = read_cell(&result.liberty, &cell)?;
             let (ratios, faster) = corner_ratios(&fresh_cell, &aged_cell, level);
             section.push_str(&ratios);
+
+            // DERATE TABLE AND ITS PLAYBACK
+            let derates = derate::derate(&fresh_cell, &aged_cell, level)?;
+            let points: Vec<UnseenPoint> = result
+                .unseen_points
+                .iter()
+                .filter(|point| derates.iter().any(|derate| derate.pin == point.pin && derate.related_pin == point.related_pin && derate.timing_type == point.timing_type))
+                .cloned()
+                .collect();
+            let playback = derate::playback_gate(level, &derate::playback(&derates, &points)?);
+            writeln!(section, "\n## Derate table\n{} {}", if playback.passed { "PASS" } else { "MISS" }, playback.line)?;
+            level_gates.push(Gate { name: playback.name.clone(), passed: playback.passed, line: playback.line.clone() });
+            let predicted = predictions(&vth, &shifts, &staged.conditions)?;
+            derate_levels.push(derate::LevelTables { level, run: result.run_id.clone(), derates, playback, predicted });
             for finding in &faster {
                 writeln!(section, "finding: {finding}")?;
             }
@@ -456,7 +474,48 @@ pub fn run(options: &Options) -> Result<Outcome> {
         }
         levels.push(Level { level, outcome, gates: level_gates, findings, report });
     }
+    // DERATE FILES
+    if !derate_levels.is_empty() {
+        let source = |level: u32, stress: Option<String>| derate::Source { cell: cell.clone(), corner: corner.clone(), level, stress };
+        let aged: Vec<derate::Source> = derate_levels.iter().map(|tables| source(tables.level, Some(stress.digest.clone()))).collect();
+        derate::check_sources(Some(&source(0, None)), &aged)?;
+        let heading = format!("Stress file {} (SHA-256 {}), fresh unit run {}, aged runs {}.", stress.path.display(), stress.digest, fresh.run_id,
+            derate_levels.iter().map(|tables| format!("{}% {}", tables.level, tables.run)).collect::<Vec<_>>().join(", "));
+        let kept: Vec<derate::Derate> = derate_levels.iter().filter(|tables| tables.playback.passed).flat_map(|tables| tables.derates.iter().cloned()).collect();
+        let summary = derate::summary(&cell, &corner, &heading, &derate_levels, READ_POINT);
+        let (table, short) = derate::write(build, &corner, &cell, &kept, &summary)?;
+        eprintln!("derate table of {cell} at {corner} written to {} and {}", table.display(), short.display());
+    }
     Ok(Outcome { fresh, gates, levels })
+}
+
+/// The square law of each stage's device type at its supply: the output stage on iovdd, the
+/// level shifters' input pair and the core gates on vdd.
+fn predictions(vth: &BTreeMap<DeviceType, f64>, shifts: &BTreeMap<DeviceType, Shift>, conditions: &crate::conditions::Conditions) -> Result<Vec<derate::Predicted>> {
+    let stages = [
+        ("output stage", DeviceType::HvNmos, "iovdd", conditions.iovdd),
+        ("output stage", DeviceType::HvPmos, "iovdd", conditions.iovdd),
+        ("level shifter", DeviceType::HvNmos, "vdd", conditions.vdd),
+        ("core", DeviceType::LvNmos, "vdd", conditions.vdd),
+        ("core", DeviceType::LvPmos, "vdd", conditions.vdd),
+    ];
+    stages
+        .iter()
+        .map(|(stage, device, supply_name, supply)| {
+            let threshold = *vth.get(device).ok_or_else(|| anyhow!("no measured Vth of {}", device.name()))?;
+            let shift = &shifts[device];
+            Ok(derate::Predicted {
+                stage,
+                device: device.name(),
+                supply_name,
+                supply: *supply,
+                vth: threshold,
+                dvth: shift.dvth,
+                mobility_ratio: shift.mobility_ratio,
+                slowdown: derate::square_law(*supply, threshold, shift.dvth, shift.mobility_ratio)?,
+            })
+        })
+        .collect()
 }
 
 pub fn summary(outcome: &Outcome) -> String {
@@ -519,7 +578,8 @@ mod tests {
         let (section, findings) = corner_ratios(&fresh, &aged, 50);
         assert!(section.contains("[0.1 ns, 1 pF] 1.1000 [0.1 ns, 10 pF] 1.2000 [2.5 ns, 1 pF] 0.9000 [2.5 ns, 10 pF] 1.2000"), "{section}");
         // the read point is the tables' first corner here, 1.1 ns against 1.0 ns
-        assert!(section.contains("c2p to pad combinational cell_fall: fresh 1.0000 ns, aged 1.1000 ns, 1.1000 of fresh"), "{section}");
+        assert!(section.contains("c2p to pad combinational cell_fall at 0.1 ns, 1 pF: fresh 1.0000 ns, aged 1.1000 ns, 1.1000 of fresh"), "{section}");
+        assert!(section.contains("c2p to pad combinational cell_fall at 2.5 ns, 10 pF: fresh 4.0000 ns, aged 4.8000 ns, 1.2000 of fresh"), "{section}");
         // one faster point per table, at 2.5 ns and 1 pF
         assert_eq!(findings.len(), 4);
         assert!(findings[0].contains("faster than fresh at 1 of 4 points, most at 2.5 ns and 1 pF"), "{}", findings[0]);

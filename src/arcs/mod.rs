@@ -69,11 +69,27 @@ pub struct Part {
     pub kit_entries: Vec<compare::KitEntry>,
     /// every unseen-point comparison: table, error in percent and in ps, share of the bound
     pub unseen: Vec<(String, f64, f64, f64)>,
+    /// the direct runs at the unseen points, for the derate playback of an aged unit
+    pub unseen_points: Vec<UnseenPoint>,
     /// (pin, arc), the pin being the arc's output
     pub arcs: Vec<(String, Arc)>,
     /// (pin, rise, fall) in pF
     pub capacitance: Vec<(String, f64, f64)>,
     pub left_out: Vec<String>,
+}
+
+/// A direct run at an unseen point of one table of an arc, as the Liberty names them.
+#[derive(Clone, Debug, PartialEq)]
+pub struct UnseenPoint {
+    pub pin: &'static str,
+    pub related_pin: &'static str,
+    pub timing_type: TimingType,
+    pub table: &'static str,
+    /// ns and pF
+    pub slew: f64,
+    pub load: f64,
+    /// s
+    pub simulated: f64,
 }
 
 /// One arc class or pin measurement of a unit. `plan` gives the jobs, which the unit runs
@@ -348,6 +364,15 @@ pub fn finish_tables(class: &Class, grid: &Grid, figures: &[Figures], per_point:
     for (number, (slew, load)) in grid.unseen.iter().enumerate() {
         let measured = point_figures(figures, per_point, grid.grid_points() + number);
         for (name, table) in &tables.tables {
+            part.unseen_points.push(UnseenPoint {
+                pin: class.pin,
+                related_pin: class.related_pin,
+                timing_type: class.timing_type,
+                table: name,
+                slew: *slew,
+                load: *load,
+                simulated: figure(&measured, name)?,
+            });
             comparisons.push(Comparison {
                 table: format!("{} {name}", class.name),
                 slew: *slew,

@@ -450,6 +450,7 @@ mod tests {
                 function: Function { p2c_sense: None, three_state: Some("c2p_en'".into()), pad_function: Some("c2p".into()) },
                 left_out: Vec::new(),
                 worst_unseen: None,
+                unseen_points: Vec::new(),
             },
             driver: Measured { states, lock_in_ac: (150e-15, 1e-2), lock_in: (150e-15, 1e-2), leakage: (-1e-9, 2e-9) },
             driver_run: "ba9876543210".into(),

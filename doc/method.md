@@ -312,12 +312,12 @@ Before any arc of an aged unit, the following run on the unit's cell and corner.
 | gate | what | bound |
 |---|---|---|
 | threshold methods | Vth of each type at its widest instance, by both methods of Threshold voltage | 3 mV |
-| overdrive guard | lowest gate swing of each type less (Vth + ΔVth), every requested level | at least 0.1 V, an error naming the file and line |
+| overdrive guard | lowest gate drive of each type less (Vth + ΔVth), every requested level | at least 0.1 V, an error naming the file and line |
 | level 0 | every edge of one grid point of each arc class, through the aged wrappers at ΔVth 0 and ratio 1 (build/netlists/CORNER_s0), against the fresh unit | 0.1% |
 | read-back | the widest instance of each type in the written aged netlist: its dvth and mobility parameters, a wrapper that carries them (the source with the right orientation, factuo on every PSP instance), and the values ngspice elaborates (`@v.xaged.vdvth[dc]`, the inner instance's factuo) | equal to the stress file's, to 1e-12 |
 | device current | the same instance alone at full gate drive (vdd for lv, iovdd for hv) and 50 mV drain bias, against the kit's device, and against the kit's device with `delvto` = +ΔVth and `factuo` = ratio set by alter on its inner PSP instance | below fresh where the type is shifted, and the change within a tenth of the delvto route's change |
 
-The lowest gate swing of a type is measured, not assumed. The logic run's eight operating points are repeated with every MOS gate node of the flattened cell saved, and each instance's swing is the highest less the lowest voltage its gate takes. A gate that moves by less than a tenth of vdd is tied, so its device never switches and does not count. In TriOut16mA at slow_1p08V_3p0V_125C this gives 1.08 V for lv_nmos, lv_pmos and hv_nmos (the hv_nmos input pair of the LevelUp) and 3.0 V for hv_pmos.
+The lowest gate drive of a type is measured, not assumed. The logic run's eight operating points are repeated with every MOS drain, gate and source node of the flattened cell saved. An instance's drive is the largest gate-source voltage it sees at any point, its source being the lower of its two channel nodes for an nMOS and the higher for a pMOS. So the hv pMOS of the LevelDown, whose gate swings to iovdd but whose source sits on vdd, counts with vdd. An instance whose drive stays below a tenth of vdd never switches (a tied gate) and does not count. In TriOut16mA at slow_1p08V_3p0V_125C this gives 1.08 V for lv_nmos, lv_pmos and hv_nmos (the hv_nmos input pair of the LevelUp) and 3.0 V for hv_pmos, and in InOut16mA 1.08 V for all four types.
 
 A positive `delvto` weakens both types in the compiled PSP model, so the second route sets +ΔVth for every type. `ageing::tests::one_pmos_by_both_routes` runs an lv pMOS of 2/0.13 um at typ conditions with 50 mV through both routes and shows that the flipped source fails the gate on its current.
 
@@ -333,6 +333,16 @@ The windows depend on which level ran before, so one level may come out slightly
 
 The unit report gives aged over fresh at the four corners of every table, and fresh and aged at 0.1 ns and 1 pF interpolated bilinearly as a timing tool does. An arc that ages faster than fresh at any grid point is a finding. It stays in the Liberty, and the report names the point where it gains most. No arc of TriOut16mA at slow_1p08V_3p0V_125C aged faster than fresh at any level of stress/example.txt.
 
+### Derate table
+
+After each aged unit, the change of every table of every arc from the fresh unit is taken at each grid point, on the Liberty's own indices (src/derate.rs). A table whose fresh entries all exceed 20 ps carries the ratio aged over fresh. Any other carries the shift aged less fresh in ns, because a ratio of delays near zero means nothing: the rising pad to p2c delay of the bidirectional pads changes sign inside its grid. We write no single derate factor per cell, since a late factor above 1 on a negative delay makes it earlier. Users time with the aged Liberty, and the table shows how each arc moves.
+
+The playback gate applies each level's table to the fresh tables, each interpolated bilinearly in both indices and then multiplied or added, at the aged unit's four unseen points per arc, and compares the result with the direct aged runs there. The bound is 5% or 2 ps, whichever is larger, as for every unseen point. It is an accuracy gate, so it never stands on signoff/pending. A level that misses it has its table left out of the written file, and the summary and the command's output give its worst point. Since the change is exact at every grid point, the playback adds only the error of interpolating the fresh and aged tables.
+
+The command writes build/reports/derate/CORNER/CELL.csv, one row per grid point (cell, pin, related_pin, timing_type, table, level, index_1, index_2, fresh, aged, kind, value), and a short CELL.md beside it. The summary gives the minimum, median and maximum of every table's change per level, its value at the grid point nearest 0.1 ns and 1 pF, the playback of every level, and per level the delay that grew most and every table that aged faster than fresh anywhere. None of those figures gates anything. The fresh unit must be the level-0 unit of the same cell and corner, and every level must come from one stress file, or the command stops with an error. doc/derate/ holds the summaries of TriOut16mA and InOut16mA at slow_1p08V_3p0V_125C.
+
+The summary also sets the I_ON square law of Hardware Trojan Detection Using Controlled Circuit Aging, section Transistor Aging, (μ/μ_aged)·((V − Vth)/(V − Vth − ΔVth))², beside the simulated slowdown, which is the median of each delay table's ratio. It is evaluated for the output stage's hv types at iovdd, the level shifters' hv_nmos input pair at vdd, and the core's lv types at vdd, with Vth as we measure it (Threshold voltage). It is printed only and gates nothing. `derate::tests::the_square_law_by_hand` holds the arithmetic to a hand calculation at two points, tightly enough that a swapped supply or type fails.
+
 ### Cost
 
 A clean clone of commit bfb4f94 ran .ci/run on two pinned cores, with both workers on one unit at a time. The aged units have the fresh unit's jobs and analyses, and cost 1.47 and 1.70 times its ngspice seconds. Part of that is the wrappers' extra node and source on every transistor. One data transient at 0.1 ns and 5 pF over 30 ns took 1.94 s of analysis on the fresh netlist and 2.44 s on the level-0 aged netlist (ngspice 45 alone, one thread, the same deck and step), 1.26 times as long. The windows do not explain the rest: those of the 50% unit come from our fresh tables, whose delays at this corner lie 5% to 13% below the kit's that size the fresh unit's windows.
@@ -343,7 +353,7 @@ A clean clone of commit bfb4f94 ran .ci/run on two pinned cores, with both worke
 | TriOut16mA at 50% | ef0c4386d3f7 | 159 | 696 | 554.8 | 295.4 |
 | TriOut16mA at 100% | fd3e3fe964e3 | 159 | 696 | 643.6 | 329.7 |
 
-The set-up of the ageing run (four threshold sweeps, the gate-swing points, eight level-0 jobs, the level shifters fresh and at each level, four device jobs per level) took about 30 s of that run. The whole CI run took 2128 s: build 277 s, tests 158 s, characterisation 1242 s, audit 17 s, Yosys 1 s, and the two sign-off runs 421 s, of which the faults of signoff/pads.toml took 257 s and dvth_sign_flipped of signoff/ageing.toml 129 s. The fault's copy keeps the cache, so it rebuilds the crate and simulates only the level-0 points and the aged device and shifter jobs, whose netlists the patch changes.
+The set-up of the ageing run (four threshold sweeps, the gate-drive points, eight level-0 jobs, the level shifters fresh and at each level, four device jobs per level) took about 30 s of that run. The whole CI run took 2128 s: build 277 s, tests 158 s, characterisation 1242 s, audit 17 s, Yosys 1 s, and the two sign-off runs 421 s, of which the faults of signoff/pads.toml took 257 s and dvth_sign_flipped of signoff/ageing.toml 129 s. The fault's copy keeps the cache, so it rebuilds the crate and simulates only the level-0 points and the aged device and shifter jobs, whose netlists the patch changes.
 
 ### Results at slow_1p08V_3p0V_125C
 
