@@ -451,7 +451,11 @@ pub fn run(options: &Options) -> Result<Outcome> {
             writeln!(section, "\n## Derate table\n{} {}", if playback.passed { "PASS" } else { "MISS" }, playback.line)?;
             level_gates.push(Gate { name: playback.name.clone(), passed: playback.passed, line: playback.line.clone() });
             let predicted = predictions(&vth, &shifts, &staged.conditions)?;
-            derate_levels.push(derate::LevelTables { level, run: result.run_id.clone(), derates, playback, predicted });
+            let tables = derate::LevelTables { level, run: result.run_id.clone(), derates, playback, predicted };
+            for line in derate::findings(&tables) {
+                writeln!(section, "finding: {line}")?;
+            }
+            derate_levels.push(tables);
             for finding in &faster {
                 writeln!(section, "finding: {finding}")?;
             }
