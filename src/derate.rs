@@ -352,7 +352,6 @@ pub fn findings(level: &LevelTables) -> Vec<String> {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::liberty::{Arc, TimingSense};
 
     // a 3 by 3 table whose corners all differ
     fn table(values: [[f64; 3]; 3]) -> Table {
@@ -360,17 +359,7 @@ mod tests {
     }
 
     fn cell(cell_rise: [[f64; 3]; 3], others: [[f64; 3]; 3]) -> Cell {
-        let mut pin = crate::testing::output_pin("pad", Some("c2p"));
-        pin.arcs.push(Arc {
-            related_pin: "c2p".into(),
-            timing_type: TimingType::Combinational,
-            timing_sense: TimingSense::PositiveUnate,
-            cell_rise: Some(table(cell_rise)),
-            cell_fall: Some(table(others)),
-            rise_transition: Some(table(others)),
-            fall_transition: Some(table(others)),
-        });
-        Cell { name: "nokit_pad".into(), area: 1.0, pg_pins: Vec::new(), pins: vec![pin] }
+        crate::testing::data_arc_cell(table(cell_rise), table(others))
     }
 
     const FRESH: [[f64; 3]; 3] = [[1.0, 2.0, 4.0], [1.5, 2.5, 5.0], [2.0, 3.5, 7.0]];

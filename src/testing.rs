@@ -65,3 +65,19 @@ pub fn output_pin(name: &str, function: Option<&str>) -> Pin {
         arcs: Vec::new(),
     }
 }
+
+/// A pad cell with one c2p to pad arc, its cell_rise table and one table for the other three.
+pub fn data_arc_cell(cell_rise: crate::table::Table, others: crate::table::Table) -> crate::liberty::Cell {
+    use crate::liberty::{Arc, TimingSense, TimingType};
+    let mut pin = output_pin("pad", Some("c2p"));
+    pin.arcs.push(Arc {
+        related_pin: "c2p".into(),
+        timing_type: TimingType::Combinational,
+        timing_sense: TimingSense::PositiveUnate,
+        cell_rise: Some(cell_rise),
+        cell_fall: Some(others.clone()),
+        rise_transition: Some(others.clone()),
+        fall_transition: Some(others),
+    });
+    crate::liberty::Cell { name: "nokit_pad".into(), area: 1.0, pg_pins: Vec::new(), pins: vec![pin] }
+}

@@ -560,20 +560,8 @@ mod tests {
     }
 
     fn cell(values: [[f64; 2]; 2]) -> Cell {
-        use crate::liberty::{Arc, TimingSense, TimingType};
-        use crate::table::Table;
-        let table = Table { index_1: vec![0.1, 2.5], index_2: vec![1.0, 10.0], values: values.iter().map(|row| row.to_vec()).collect() };
-        let mut pin = crate::testing::output_pin("pad", Some("c2p"));
-        pin.arcs.push(Arc {
-            related_pin: "c2p".into(),
-            timing_type: TimingType::Combinational,
-            timing_sense: TimingSense::PositiveUnate,
-            cell_rise: Some(table.clone()),
-            cell_fall: Some(table.clone()),
-            rise_transition: Some(table.clone()),
-            fall_transition: Some(table),
-        });
-        Cell { name: "nokit_pad".into(), area: 1.0, pg_pins: Vec::new(), pins: vec![pin] }
+        let table = crate::table::Table { index_1: vec![0.1, 2.5], index_2: vec![1.0, 10.0], values: values.iter().map(|row| row.to_vec()).collect() };
+        crate::testing::data_arc_cell(table.clone(), table)
     }
 
     #[test]
