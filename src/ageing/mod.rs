@@ -381,7 +381,7 @@ pub fn run(options: &Options) -> Result<Outcome> {
         let level = *level;
         let name = NetlistName::new(&corner, level);
         let text = aged_text(&fresh_setting, &stress, level, &wrappers)?;
-        let staged = fresh_setting.at_level(build, name.clone(), &text, None)?;
+        let mut staged = fresh_setting.at_level(build, name.clone(), &text, None)?;
         let (text, flat) = flat_of(&staged.netlist_path, &staged)?;
         let shifts = shifts(&stress, level)?;
         let mut level_gates = Vec::new();
@@ -433,8 +433,8 @@ pub fn run(options: &Options) -> Result<Outcome> {
         let mut outcome = None;
         if devices_pass && shifters_switch {
             let aged = Aged { level, stress: format!("{} (SHA-256 {})", stress.path.display(), stress.digest), reference: below.0.clone(), reference_name: below.1.clone() };
-            let setting = fresh_setting.at_level(build, name.clone(), &text, Some(aged))?;
-            let result = unit::run_in(&setting, &pool, &options.unit)?;
+            staged.aged = Some(aged);
+            let result = unit::run_in(&staged, &pool, &options.unit)?;
             let aged_cell = read_cell(&result.liberty, &cell)?;
             let (ratios, faster) = corner_ratios(&fresh_cell, &aged_cell, level);
             section.push_str(&ratios);
