@@ -9,7 +9,7 @@ pub const DVTH_MAX_V: f64 = 0.3;
 pub const RATIO_MIN: f64 = 0.5;
 pub const RATIO_MAX: f64 = 1.0;
 
-/// Least gate overdrive, swing − (Vth + ΔVth), that an aged device may keep (V).
+/// Least gate overdrive, drive − (Vth + ΔVth), that an aged device may keep (V).
 pub const OVERDRIVE_MIN_V: f64 = 0.1;
 
 const LEVEL_STEP: u32 = 10;
@@ -250,11 +250,11 @@ fn parse_number(word: &str) -> Option<f64> {
 // OVERDRIVE GUARD
 
 /// Holds every listed level and type to OVERDRIVE_MIN_V of gate overdrive after ageing.
-/// `swing` is the lowest gate swing that the type sees in the cell and `vth` its measured |Vth| at the corner (V).
+/// `drive` is the lowest gate drive (largest |Vgs|) that the type sees in the cell and `vth` its measured |Vth| at the corner (V).
 pub fn check_overdrive(
     stress: &Stress,
     levels: &[u32],
-    swing: &BTreeMap<DeviceType, f64>,
+    drive: &BTreeMap<DeviceType, f64>,
     vth: &BTreeMap<DeviceType, f64>,
     corner: &str,
 ) -> Result<()> {
@@ -269,8 +269,8 @@ pub fn check_overdrive(
 
     for device in DeviceType::ALL {
         let name = device.name();
-        let (Some(&swing), Some(&vth)) = (swing.get(&device), vth.get(&device)) else {
-            let absent: Vec<&str> = [("gate swing", swing), ("measured vth", vth)]
+        let (Some(&drive), Some(&vth)) = (drive.get(&device), vth.get(&device)) else {
+            let absent: Vec<&str> = [("gate drive", drive), ("measured vth", vth)]
                 .into_iter()
                 .filter(|(_, figures)| !figures.contains_key(&device))
                 .map(|(what, _)| what)
@@ -283,11 +283,11 @@ pub fn check_overdrive(
         };
         for &level in levels.iter().filter(|level| known.contains(level)) {
             let shift = stress.shift(level, device)?;
-            let left = swing - (vth + shift.dvth);
+            let left = drive - (vth + shift.dvth);
 
             if left.is_nan() || left < OVERDRIVE_MIN_V {
                 failures.push(format!(
-                    "{file}:{}: {name} at level {level}, corner {corner}: swing {swing} V less vth {vth} V and dvth {} V \
+                    "{file}:{}: {name} at level {level}, corner {corner}: drive {drive} V less vth {vth} V and dvth {} V \
                      leaves {left:.4} V of overdrive, below {OVERDRIVE_MIN_V} V",
                     shift.line, shift.dvth
                 ));
@@ -643,11 +643,11 @@ mod tests {
         // good.txt at level 100: dvth 0.021, 0.042, 0.063, 0.084 V
         let stress = parsed("good.txt");
         let vth = figures([0.4, 0.45, 0.6, 0.65]);
-        let swing = figures([0.5211, 0.5921, 0.7631, 0.8341]);
+        let drive = figures([0.5211, 0.5921, 0.7631, 0.8341]);
         check_overdrive(
             &stress,
             &stress.levels(),
-            &swing,
+            &drive,
             &vth,
             "slow_1p08V_3p0V_125C",
         )
@@ -704,7 +704,7 @@ mod tests {
         .to_string();
         assert!(
             error.contains(
-                "good.txt:47: lv_nmos at level 100, corner typ: swing 0.5209 V less vth 0.4 V and dvth 0.021 V \
+                "good.txt:47: lv_nmos at level 100, corner typ: drive 0.5209 V less vth 0.4 V and dvth 0.021 V \
                  leaves 0.0999 V of overdrive, below 0.1 V"
             ),
             "{error}"
@@ -754,7 +754,7 @@ mod tests {
             .unwrap_err()
             .to_string();
         assert!(
-            error.contains("good.txt: hv_nmos at corner typ has no gate swing"),
+            error.contains("good.txt: hv_nmos at corner typ has no gate drive"),
             "{error}"
         );
         let error = check_overdrive(&stress, &[10], &full, &short, "typ")
@@ -771,7 +771,7 @@ mod tests {
             .unwrap_err()
             .to_string();
         assert!(
-            error.contains("lv_pmos at level 10, corner typ: swing NaN V"),
+            error.contains("lv_pmos at level 10, corner typ: drive NaN V"),
             "{error}"
         );
 
@@ -779,7 +779,7 @@ mod tests {
             .unwrap_err()
             .to_string();
         assert!(
-            error.contains("hv_nmos at corner typ has no gate swing and measured vth"),
+            error.contains("hv_nmos at corner typ has no gate drive and measured vth"),
             "{error}"
         );
 

@@ -150,12 +150,12 @@ fn drives(run: &mut Run, setting: &Setting, flat: &Flat) -> Result<(BTreeMap<Dev
     }
     let lowest = devices::lowest_drives(flat, &levels, setting.conditions.vdd)?;
     let mut section = String::from("\n## Lowest gate drive of each device type (largest gate-source voltage at the logic run's points)\n");
-    let mut swing = BTreeMap::new();
+    let mut drive = BTreeMap::new();
     for (device, (value, path)) in &lowest {
         writeln!(section, "{} {value:.3} V at {path}", device.name())?;
-        swing.insert(*device, *value);
+        drive.insert(*device, *value);
     }
-    Ok((swing, section))
+    Ok((drive, section))
 }
 
 // LEVEL ZERO
@@ -343,9 +343,9 @@ pub fn run(options: &Options) -> Result<Outcome> {
     let (_, fresh_flat) = flat_of(&fresh_setting.netlist_path, &fresh_setting)?;
     let mut run = Run::new(&pool, &fresh_setting.conditions);
     let (vth, mut gates, vth_section) = thresholds(&mut run, &fresh_setting, &fresh_flat)?;
-    let (swing, swing_section) = drives(&mut run, &fresh_setting, &fresh_flat)?;
-    crate::stress::check_overdrive(&stress, &options.levels, &swing, &vth, &corner)?;
-    let mut common = format!("ecpadwear ageing of {cell} at {corner}, stress file {} (SHA-256 {})\n{vth_section}{swing_section}", stress.path.display(), stress.digest);
+    let (drive, drive_section) = drives(&mut run, &fresh_setting, &fresh_flat)?;
+    crate::stress::check_overdrive(&stress, &options.levels, &drive, &vth, &corner)?;
+    let mut common = format!("ecpadwear ageing of {cell} at {corner}, stress file {} (SHA-256 {})\n{vth_section}{drive_section}", stress.path.display(), stress.digest);
 
     // LEVEL 0 THROUGH THE WRAPPERS
     let wrappers = wrapper::aged_wrappers(&fresh_setting.kit.models_dir())?;

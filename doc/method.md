@@ -357,7 +357,7 @@ The set-up of the ageing run (four threshold sweeps, the gate-drive points, eigh
 
 ### Results at slow_1p08V_3p0V_125C
 
-`ecpadwear run --cell sg13g2_IOPadTriOut16mA --corner slow_1p08V_3p0V_125C --stress stress/example.txt --level all` characterised all ten levels, and every gate passed at every level. The table gives TriOut16mA at 100% against fresh at 0.1 ns and 1 pF, from runs d3f57bef9c0a (fresh) and fd3e3fe964e3 (100%, windows from the 50% unit of run ef0c4386d3f7, as in CI).
+`ecpadwear run --cell sg13g2_IOPadTriOut16mA --corner slow_1p08V_3p0V_125C --stress stress/example.txt --level all` characterised all ten levels, and every gate passed at every level. The same command for sg13g2_IOPadInOut16mA did too (runs b6616c0582fb to f6c3a513837c, doc/derate/). The table gives TriOut16mA at 100% against fresh at 0.1 ns and 1 pF, from runs d3f57bef9c0a (fresh) and fd3e3fe964e3 (100%, windows from the 50% unit of run ef0c4386d3f7, as in CI).
 
 | arc | table | fresh (ns) | 100% (ns) | aged over fresh |
 |---|---|---|---|---|
