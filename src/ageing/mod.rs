@@ -265,7 +265,8 @@ pub const READ_POINT: (f64, f64) = (0.1, 1.0);
 /// A slow edge into a heavy board load (ns, pF), the other end of the board designer's range.
 pub const HEAVY_POINT: (f64, f64) = (2.5, 10.0);
 
-/// aged over fresh at the four corners of every table of every arc both cells have, and at
+/// aged over fresh at the four corners of every table of every arc both cells have (aged less
+/// fresh where the derate table takes a shift), and at
 /// READ_POINT, interpolated in both tables as a timing tool does.
 fn corner_ratios(fresh: &Cell, aged: &Cell, level: u32) -> (String, Vec<String>) {
     let mut section = format!("\n## Aged over fresh at the table corners, level {level}%\n");
@@ -281,10 +282,13 @@ fn corner_ratios(fresh: &Cell, aged: &Cell, level: u32) -> (String, Vec<String>)
                 let (Some(table), Some(fresh_table)) = (arc.table(name), fresh_arc.table(name)) else { continue };
                 let rows = table.index_1.len() - 1;
                 let columns = table.index_2.len() - 1;
-                let mut line = format!("{} to {} {} {name}:", arc.related_pin, pin.name, arc.timing_type.liberty_name());
+                // a table with fresh entries near or below zero gets the shift in ns, as in the derate table
+                let ratio = fresh_table.values.iter().flatten().all(|value| *value > derate::RATIO_FLOOR_NS);
+                let mut line = format!("{} to {} {} {name}{}:", arc.related_pin, pin.name, arc.timing_type.liberty_name(), if ratio { "" } else { ", aged less fresh in ns" });
                 for (row, column) in [(0, 0), (0, columns), (rows, 0), (rows, columns)] {
                     let (value, base) = (table.values[row][column], fresh_table.values[row][column]);
-                    let _ = write!(line, " [{} ns, {} pF] {:.4}", table.index_1[row], table.index_2[column], value / base);
+                    let change = if ratio { value / base } else { value - base };
+                    let _ = write!(line, " [{} ns, {} pF] {change:.4}", table.index_1[row], table.index_2[column]);
                 }
                 let _ = writeln!(section, "{line}");
                 for (slew, load) in [READ_POINT, HEAVY_POINT] {
@@ -583,6 +587,9 @@ mod tests {
             assert!(findings[0].contains(most), "{}", findings[0]);
         }
         assert!(corner_ratios(&fresh, &fresh, 10).1.is_empty());
+        // a table that crosses zero gets shifts, in ns
+        let (section, _) = corner_ratios(&cell([[-0.05, 2.0], [3.0, 4.0]]), &cell([[-0.02, 2.1], [3.0, 4.0]]), 50);
+        assert!(section.contains("cell_rise, aged less fresh in ns: [0.1 ns, 1 pF] 0.0300 [0.1 ns, 10 pF] 0.1000"), "{section}");
     }
 
     fn point(label: &str, fresh: f64, zero: f64) -> (String, Figures, Figures) {
