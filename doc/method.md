@@ -345,15 +345,19 @@ The summary also sets the I_ON square law of Hardware Trojan Detection Using Con
 
 ### Cost
 
-A clean clone of commit bfb4f94 ran .ci/run on two pinned cores, with both workers on one unit at a time. The aged units have the fresh unit's jobs and analyses, and cost 1.47 and 1.70 times its ngspice seconds. Part of that is the wrappers' extra node and source on every transistor. One data transient at 0.1 ns and 5 pF over 30 ns took 1.94 s of analysis on the fresh netlist and 2.44 s on the level-0 aged netlist (ngspice 45 alone, one thread, the same deck and step), 1.26 times as long. The windows do not explain the rest: those of the 50% unit come from our fresh tables, whose delays at this corner lie 5% to 13% below the kit's that size the fresh unit's windows.
+A clean clone of commit 95e06e8 ran .ci/run on two pinned cores with nothing else running, with both workers on one unit at a time. The aged units have the fresh unit's jobs and analyses, and cost 1.5 times its ngspice seconds (TriOut16mA) and 1.36 times (InOut16mA, whose fresh figure comes from an earlier clean-clone run of this code, since the audit's cached rerun overwrote the report).
 
 | unit | run | jobs | analyses | ngspice seconds | wall seconds, two workers |
 |---|---|---|---|---|---|
-| TriOut16mA fresh | d3f57bef9c0a | 159 | 696 | 378.3 | 196.8 |
-| TriOut16mA at 50% | ef0c4386d3f7 | 159 | 696 | 554.8 | 295.4 |
-| TriOut16mA at 100% | fd3e3fe964e3 | 159 | 696 | 643.6 | 329.7 |
+| TriOut16mA fresh | d3f57bef9c0a | 159 | 696 | 380.4 | 194.5 |
+| TriOut16mA at 50% | ef0c4386d3f7 | 159 | 696 | 582.2 | 314.9 |
+| TriOut16mA at 100% | fd3e3fe964e3 | 159 | 696 | 578.9 | 298.0 |
+| InOut16mA fresh | 871b9269a110 | 243 | 780 | 787.1 | 403.8 |
+| InOut16mA at 100% | 0c27c6bb72d5 | 243 | 780 | 1071.8 | 549.7 |
 
-The set-up of the ageing run (four threshold sweeps, the gate-drive points, eight level-0 jobs, the level shifters fresh and at each level, four device jobs per level) took about 30 s of that run. The whole CI run took 2128 s: build 277 s, tests 158 s, characterisation 1242 s, audit 17 s, Yosys 1 s, and the two sign-off runs 421 s, of which the faults of signoff/pads.toml took 257 s and dvth_sign_flipped of signoff/ageing.toml 129 s. The fault's copy keeps the cache, so it rebuilds the crate and simulates only the level-0 points and the aged device and shifter jobs, whose netlists the patch changes.
+Part of the aged cost is the wrappers' extra node and source on every transistor. One data transient at 0.1 ns and 5 pF over 30 ns took 1.94 s of analysis on the fresh netlist and 2.44 s on the level-0 aged netlist (ngspice 45 alone, one thread, the same deck and step), 1.26 times as long. The windows do not explain the rest: those of the 50% unit come from our fresh tables, whose delays at this corner lie 5% to 13% below the kit's that size the fresh unit's windows.
+
+The set-up of an ageing run (four threshold sweeps, the gate-drive points, the level-0 jobs, the level shifters fresh and at each level, four device jobs per level) takes well under a minute. The whole CI run took 2918 s, within the 50 minutes that the plan allows on two cores but with less than the 10 minutes of headroom it keeps: install 6 s, build 280 s, tests 136 s, characterisation 1823 s, audit 22 s, Yosys 1 s, and the three sign-off runs 650 s. Of these, the faults of signoff/pads.toml took 310 s and those of signoff/ageing.toml (dvth_sign_flipped and one_level_derate) 285 s. Each fault's copy keeps the cache, so it rebuilds the crate and simulates only what its patch changes: the level-0 points and the aged device and shifter jobs for dvth_sign_flipped, nothing for one_level_derate.
 
 ### Results at slow_1p08V_3p0V_125C
 
