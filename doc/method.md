@@ -345,7 +345,7 @@ The summary also sets the I_ON square law of Hardware Trojan Detection Using Con
 
 ### Cost
 
-A clean clone of commit 95e06e8 ran .ci/run on two pinned cores with nothing else running, with both workers on one unit at a time. The aged units have the fresh unit's jobs and analyses, and cost 1.5 times its ngspice seconds (TriOut16mA) and 1.36 times (InOut16mA, whose fresh figure comes from an earlier clean-clone run of this code, since the audit's cached rerun overwrote the report).
+A clean clone of commit 95e06e8 ran .ci/run on two pinned cores with nothing else running, with both workers on one unit at a time. The aged units have the fresh unit's jobs and analyses, and cost 1.5 times its ngspice seconds (TriOut16mA) and 1.36 times (InOut16mA). The figures were read from each unit's report as the run wrote it, before the audit's run from the cache wrote the fresh reports again.
 
 | unit | run | jobs | analyses | ngspice seconds | wall seconds, two workers |
 |---|---|---|---|---|---|
