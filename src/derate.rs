@@ -501,6 +501,10 @@ mod tests {
         let found = findings(&level);
         assert!(found[0].contains("c2p to pad combinational cell_fall, 1.3000 times"), "{found:?}");
         assert!(found.iter().any(|line| line.contains("cell_rise is faster than fresh at 1 of 9")), "{found:?}");
+        // the other way round, cell_rise grows most
+        let derates = derate(&cell(FRESH, FRESH), &cell(FRESH.map(|row| row.map(|value| value * 1.4)), FRESH.map(|row| row.map(|value| value * 1.3))), 100).unwrap();
+        let level = LevelTables { level: 100, run: "0123456789ab".into(), derates, playback: playback_gate(100, &[]), predicted: Vec::new() };
+        assert!(findings(&level)[0].contains("c2p to pad combinational cell_rise, 1.4000 times"), "{:?}", findings(&level));
     }
 
     #[test]

@@ -317,13 +317,13 @@ Before any arc of an aged unit, the following run on the unit's cell and corner.
 | read-back | the widest instance of each type in the written aged netlist: its dvth and mobility parameters, a wrapper that carries them (the source with the right orientation, factuo on every PSP instance), and the values ngspice elaborates (`@v.xaged.vdvth[dc]`, the inner instance's factuo) | equal to the stress file's, to 1e-12 |
 | device current | the same instance alone at full gate drive (vdd for lv, iovdd for hv) and 50 mV drain bias, against the kit's device, and against the kit's device with `delvto` = +ΔVth and `factuo` = ratio set by alter on its inner PSP instance | below fresh where the type is shifted, and the change within a tenth of the delvto route's change |
 
-The lowest gate drive of a type is measured, not assumed. The logic run's eight operating points are repeated with every MOS drain, gate and source node of the flattened cell saved. An instance's drive is the largest gate-source voltage it sees at any point, its source being the lower of its two channel nodes for an nMOS and the higher for a pMOS. So the hv pMOS of the LevelDown, whose gate swings to iovdd but whose source sits on vdd, counts with vdd. An instance whose drive stays below a tenth of vdd never switches (a tied gate) and does not count. In TriOut16mA at slow_1p08V_3p0V_125C this gives 1.08 V for lv_nmos, lv_pmos and hv_nmos (the hv_nmos input pair of the LevelUp) and 3.0 V for hv_pmos, and in InOut16mA 1.08 V for all four types.
+The lowest gate drive of a type is measured, not assumed. The logic run's eight operating points are repeated with every MOS drain, gate and source node of the flattened cell saved. An instance's drive is the largest gate-source voltage it sees at any point, its source being the lower of its two channel nodes for an nMOS and the higher for a pMOS. So the hv pMOS of the LevelDown, whose gate swings to iovdd but whose source sits on vdd, counts with vdd. An instance whose drive stays below a tenth of vdd never switches (a tied gate) and does not count. In the ageing set-up report (build/reports/CORNER/CELL_ageing.txt) of the commands that made runs fd3e3fe964e3 and 0c27c6bb72d5, TriOut16mA at slow_1p08V_3p0V_125C gives 1.08 V for lv_nmos, lv_pmos and hv_nmos (the hv_nmos input pair of the LevelUp) and 3.0 V for hv_pmos, and in InOut16mA 1.08 V for all four types.
 
 A positive `delvto` weakens both types in the compiled PSP model, so the second route sets +ΔVth for every type. `ageing::tests::one_pmos_by_both_routes` runs an lv pMOS of 2/0.13 um at typ conditions with 50 mV through both routes and shows that the flipped source fails the gate on its current.
 
 ### Level shifters
 
-A stress file that passes the overdrive guard can still stop the pad. Each aged level therefore first runs the cell's level shifters (LevelUp and LevelDown, found in the flattened hierarchy) alone, fresh and at the level's shifts (decks/level_shifter.sp). The input ramps over 0.1 ns, and the output drives the MOS gates that it drives in the pad, each with drain and source on its bulk, or the smallest load of the pad to p2c grid where it leaves the cell. A fresh shifter has 40 ns per edge. An aged one must cross 50% of its output rail within 10 times its slower fresh delay on both edges. A level at which a shifter does not is not characterised. The report and the command's output state it as a finding about the pad, with the level, corner and shifted types, and the command exits with 1. In TriOut16mA at slow_1p08V_3p0V_125C the fresh LevelUps take 1.64 and 2.30 ns. tests/cases/stress/levelup_stop.txt (0.2 V on hv_nmos at 100%, 0.27 V of overdrive left) stops the LevelUp, while stress/example.txt at 100% slows it to at most 1.30 times fresh (`ageing::tests::a_stress_that_stops_the_level_up_is_a_finding_and_the_example_is_not`).
+A stress file that passes the overdrive guard can still stop the pad. Each aged level therefore first runs the cell's level shifters (LevelUp and LevelDown, found in the flattened hierarchy) alone, fresh and at the level's shifts (decks/level_shifter.sp). The input ramps over 0.1 ns, and the output drives the MOS gates that it drives in the pad, each with drain and source on its bulk, or the smallest load of the pad to p2c grid where it leaves the cell. A fresh shifter has 40 ns per edge. An aged one must cross 50% of its output rail within 10 times its slower fresh delay on both edges. A level at which a shifter does not is not characterised. The report and the command's output state it as a finding about the pad, with the level, corner and shifted types, and the command exits with 1. In TriOut16mA at slow_1p08V_3p0V_125C the fresh LevelUps take 1.64 and 2.30 ns (the ageing set-up report of the command that made run fd3e3fe964e3). tests/cases/stress/levelup_stop.txt (0.2 V on hv_nmos at 100%, 0.27 V of overdrive left) stops the LevelUp, while stress/example.txt at 100% slows it to at most 1.30 times fresh (`ageing::tests::a_stress_that_stops_the_level_up_is_a_finding_and_the_example_is_not`).
 
 ### Windows and tables
 
