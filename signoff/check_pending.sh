@@ -16,7 +16,7 @@ if [ -n "$garbled" ]; then
 fi
 
 # ACCURACY GATES
-gates=$(awk '{ count = split($1, part, ":"); for (i = 1; i <= count; i++) if (part[i] ~ /^(kit_median|unseen|timed_path|playback)/) { print FILENAME ":" NR ": " $0; break } }' "$list")
+gates=$(awk '{ count = split($1, part, ":"); for (i = 1; i <= count; i++) if (part[i] ~ /^(kit_median|unseen|timed_path|playback|fill)/) { print FILENAME ":" NR ": " $0; break } }' "$list")
 if [ -n "$gates" ]; then
     echo "an accuracy gate stands on the pending list:" >&2
     echo "$gates" >&2

@@ -7,34 +7,7 @@ use std::fmt::Write as _;
 use std::fs;
 use std::path::{Path, PathBuf};
 
-/// A table whose fresh entries all exceed this (ns) carries a ratio; any other carries a shift,
-/// because a ratio of delays near zero (the rising pad to p2c delay changes sign) means nothing.
-pub const RATIO_FLOOR_NS: f64 = 0.020;
-
-#[derive(Clone, Copy, Debug, PartialEq, Eq)]
-pub enum Kind {
-    /// aged over fresh
-    Ratio,
-    /// aged less fresh, in ns
-    Shift,
-}
-
-impl Kind {
-    pub fn name(self) -> &'static str {
-        match self {
-            Kind::Ratio => "ratio",
-            Kind::Shift => "shift",
-        }
-    }
-
-    /// The aged value from the fresh one and the change.
-    pub fn apply(self, fresh: f64, change: f64) -> f64 {
-        match self {
-            Kind::Ratio => fresh * change,
-            Kind::Shift => fresh + change,
-        }
-    }
-}
+pub use crate::fill::{Kind, RATIO_FLOOR_NS};
 
 /// The change of one Liberty table from fresh to one stress level, on the table's own indices.
 #[derive(Clone, Debug, PartialEq)]
@@ -128,22 +101,8 @@ fn change(pin: &str, related_pin: &str, timing_type: TimingType, table: &'static
     if entries().any(|(before, after)| !before.is_finite() || !after.is_finite()) {
         bail!("{related_pin} to {pin} {table}: an entry is not a number");
     }
-    let kind = if fresh.values.iter().flatten().all(|value| *value > RATIO_FLOOR_NS) { Kind::Ratio } else { Kind::Shift };
-    let values = fresh
-        .values
-        .iter()
-        .zip(&aged.values)
-        .map(|(fresh_row, aged_row)| {
-            fresh_row
-                .iter()
-                .zip(aged_row)
-                .map(|(before, after)| match kind {
-                    Kind::Ratio => after / before,
-                    Kind::Shift => after - before,
-                })
-                .collect()
-        })
-        .collect();
+    let kind = Kind::of(fresh);
+    let values = fresh.values.iter().zip(&aged.values).map(|(fresh_row, aged_row)| fresh_row.iter().zip(aged_row).map(|(before, after)| kind.change(*before, *after)).collect()).collect();
     let change = Table { index_1: fresh.index_1.clone(), index_2: fresh.index_2.clone(), values };
     Ok(Derate { pin: pin.into(), related_pin: related_pin.into(), timing_type, table, level, kind, fresh: fresh.clone(), aged: aged.clone(), change })
 }
@@ -340,10 +299,26 @@ pub fn findings(level: &LevelTables) -> Vec<String> {
     if let Some((derate, median)) = delays.iter().max_by(|first, second| first.1.total_cmp(&second.1)) {
         found.push(format!("level {}%: the delay that grew most is {} {}, {median:.4} times fresh at the median of its grid", level.level, derate.arc_name(), derate.table));
     }
+    found.extend(faster(level));
+    found
+}
+
+/// Every table that aged faster than fresh somewhere, with the point of largest gain.
+pub fn faster(level: &LevelTables) -> Vec<String> {
+    let mut found = Vec::new();
     for derate in &level.derates {
-        let faster = derate.fresh.values.iter().flatten().zip(derate.aged.values.iter().flatten()).filter(|(before, after)| after < before).count();
-        if faster > 0 {
-            found.push(format!("level {}%: {} {} is faster than fresh at {faster} of {} grid points", level.level, derate.arc_name(), derate.table, derate.change.index_1.len() * derate.change.index_2.len()));
+        let (fresh, aged) = (&derate.fresh, &derate.aged);
+        let faster: Vec<(usize, usize)> = (0..fresh.index_1.len())
+            .flat_map(|row| (0..fresh.index_2.len()).map(move |column| (row, column)))
+            .filter(|(row, column)| aged.values[*row][*column] < fresh.values[*row][*column])
+            .collect();
+        let gain = |(row, column): &(usize, usize)| fresh.values[*row][*column] - aged.values[*row][*column];
+        if let Some((row, column)) = faster.iter().max_by(|first, second| gain(first).total_cmp(&gain(second))) {
+            found.push(format!(
+                "level {}%: {} {} is faster than fresh at {} of {} grid points, most at {} ns and {} pF ({:.4} ns against {:.4} ns fresh)",
+                level.level, derate.arc_name(), derate.table, faster.len(), fresh.index_1.len() * fresh.index_2.len(),
+                fresh.index_1[*row], fresh.index_2[*column], aged.values[*row][*column], fresh.values[*row][*column]
+            ));
         }
     }
     found
@@ -500,7 +475,16 @@ mod tests {
         let level = LevelTables { level: 100, run: "0123456789ab".into(), derates, playback: playback_gate(100, &[]), predicted: Vec::new() };
         let found = findings(&level);
         assert!(found[0].contains("c2p to pad combinational cell_fall, 1.3000 times"), "{found:?}");
-        assert!(found.iter().any(|line| line.contains("cell_rise is faster than fresh at 1 of 9")), "{found:?}");
+        assert!(found.iter().any(|line| line.contains("cell_rise is faster than fresh at 1 of 9 grid points, most at 2.5 ns and 10 pF (6.9000 ns against 7.0000 ns fresh)")), "{found:?}");
+        // of two faster points the larger gain is named, in either order
+        for (first, second, most) in [(0.9, 6.95, "0.1 ns and 1 pF"), (0.98, 6.9, "2.5 ns and 10 pF")] {
+            let mut aged = FRESH;
+            (aged[0][0], aged[2][2]) = (first, second);
+            let derates = derate(&cell(FRESH, FRESH), &cell(aged, FRESH), 100).unwrap();
+            let level = LevelTables { level: 100, run: "0123456789ab".into(), derates, playback: playback_gate(100, &[]), predicted: Vec::new() };
+            let found = findings(&level);
+            assert!(found.iter().any(|line| line.contains(&format!("cell_rise is faster than fresh at 2 of 9 grid points, most at {most}"))), "{found:?}");
+        }
         // the other way round, cell_rise grows most
         let derates = derate(&cell(FRESH, FRESH), &cell(FRESH.map(|row| row.map(|value| value * 1.4)), FRESH.map(|row| row.map(|value| value * 1.3))), 100).unwrap();
         let level = LevelTables { level: 100, run: "0123456789ab".into(), derates, playback: playback_gate(100, &[]), predicted: Vec::new() };

@@ -8,6 +8,7 @@ pub mod conditions;
 pub mod deck;
 pub mod derate;
 pub mod diodes;
+pub mod fill;
 pub mod gates;
 pub mod job;
 pub mod kit;
@@ -23,6 +24,7 @@ pub mod study;
 pub mod table;
 pub mod unseen;
 pub mod vth;
+pub mod wrapper;
 #[doc(hidden)]
 pub mod testing;
 pub mod unit;

@@ -32,6 +32,10 @@ struct UnitArgs {
     /// stress levels to characterise after the fresh unit: a list such as 50,100, or all
     #[arg(long)]
     level: Option<String>,
+    /// subset: an aged unit runs its data, enable and pad to p2c arcs at a subset of the grid and
+    /// fills the rest from the fresh unit; full: every grid point
+    #[arg(long, default_value = "subset")]
+    aged_grid: ecpadwear::fill::AgedGrid,
 }
 
 impl UnitArgs {
@@ -59,6 +63,10 @@ enum Command {
     Compare {
         #[arg(long, default_value = "sg13g2_IOPadTriOut16mA")]
         cell: String,
+        /// the largest share of the 5% or 2 ps budget that passes: the time-step study's by default,
+        /// 0.5 for a fill against the full grid
+        #[arg(long, default_value_t = ecpadwear::study::BUDGET_SHARE)]
+        bound: f64,
         first: PathBuf,
         second: PathBuf,
     },
@@ -107,6 +115,7 @@ fn run(cli: Cli) -> Result<ExitCode> {
         build: unit::default_build(),
         stress: None,
         level: None,
+        aged_grid: ecpadwear::fill::AgedGrid::Subset,
     }));
     match command {
         Command::Run(mut args) => match (args.stress.take(), args.level.take()) {
@@ -117,7 +126,8 @@ fn run(cli: Cli) -> Result<ExitCode> {
             }
             (Some(stress), Some(level)) => {
                 let levels = ecpadwear::ageing::parse_levels(&level)?;
-                let outcome = ecpadwear::ageing::run(&ecpadwear::ageing::Options { unit: args.options(), stress, levels })?;
+                let aged_grid = args.aged_grid;
+                let outcome = ecpadwear::ageing::run(&ecpadwear::ageing::Options { unit: args.options(), stress, levels, aged_grid })?;
                 print!("{}", ecpadwear::ageing::summary(&outcome));
                 Ok(gate_exit(outcome.passed(), &outcome.fresh.report))
             }
@@ -129,9 +139,11 @@ fn run(cli: Cli) -> Result<ExitCode> {
             eprintln!("study written to {}", report.display());
             Ok(ExitCode::SUCCESS)
         }
-        Command::Compare { cell, first, second } => {
+        Command::Compare { cell, bound, first, second } => {
+            if !(bound > 0.0 && bound <= 1.0) {
+                anyhow::bail!("--bound {bound}: a share of the budget above 0 and at most 1");
+            }
             let arcs = ecpadwear::study::compare_libraries(&first, &second, &cell)?;
-            let bound = ecpadwear::study::BUDGET_SHARE;
             for (share, table) in &arcs {
                 println!("{} {cell} {table}: largest difference {share:.3} of the 5% or 2 ps budget (bound {bound})", if *share <= bound { "PASS" } else { "MISS" });
             }

@@ -4,7 +4,7 @@ use std::fs;
 use std::ops::Range;
 use std::path::{Path, PathBuf};
 
-use crate::ageing::wrapper;
+use crate::wrapper;
 use crate::diodes;
 use crate::kit::{Subckt, parse_subckts};
 use crate::stress::{DeviceType, Shift};

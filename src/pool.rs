@@ -70,6 +70,14 @@ pub struct Tally {
     pub solve_seconds: f64,
     /// jobs rerun at half the largest step after ngspice stopped on "timestep too small"
     pub rerun: Vec<String>,
+    /// simulated jobs and their ngspice seconds by the first word of their label (data, enable,
+    /// capacitance and so on)
+    pub by_kind: std::collections::BTreeMap<String, (usize, f64)>,
+}
+
+/// The kind of a job, the first word of its label.
+pub fn kind(label: &str) -> &str {
+    label.split('-').next().unwrap_or(label)
 }
 
 /// Marks cached figures that came from the rerun at half the step.
@@ -231,6 +239,9 @@ impl Pool {
                         counts.simulated += 1;
                         counts.analyses += job.steps.len();
                         counts.solve_seconds += seconds;
+                        let entry = counts.by_kind.entry(kind(&job.label).to_string()).or_default();
+                        entry.0 += 1;
+                        entry.1 += seconds;
                         if rerun {
                             counts.rerun.push(job.label.clone());
                         }
@@ -248,6 +259,11 @@ impl Pool {
         tally.analyses += counts.analyses;
         tally.solve_seconds += counts.solve_seconds;
         tally.rerun.extend(counts.rerun);
+        for (name, (jobs, seconds)) in counts.by_kind {
+            let entry = tally.by_kind.entry(name).or_default();
+            entry.0 += jobs;
+            entry.1 += seconds;
+        }
         results.into_iter().collect()
     }
 }
@@ -281,6 +297,13 @@ impl<'a> Run<'a> {
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn a_job_kind_is_the_first_word_of_its_label() {
+        assert_eq!(kind("pad_to_core-0.12ns-0.002pF"), "pad_to_core");
+        assert_eq!(kind("capacitance-ac-pad"), "capacitance");
+        assert_eq!(kind("logic"), "logic");
+    }
 
     #[test]
     fn half_step_halves_every_transient_and_nothing_else() {

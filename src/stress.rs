@@ -249,6 +249,12 @@ fn parse_number(word: &str) -> Option<f64> {
 
 // OVERDRIVE GUARD
 
+/// Volts rounded to whole nanovolts. The measured figures mean far less than a nanovolt, and the
+/// stress file's are decimals, so the overdrive compares exactly at its bound.
+fn nanovolts(volts: f64) -> i64 {
+    (volts * 1e9).round() as i64
+}
+
 /// Holds every listed level and type to OVERDRIVE_MIN_V of gate overdrive after ageing.
 /// `drive` is the lowest gate drive (largest |Vgs|) that the type sees in the cell and `vth` its measured |Vth| at the corner (V).
 pub fn check_overdrive(
@@ -285,7 +291,11 @@ pub fn check_overdrive(
             let shift = stress.shift(level, device)?;
             let left = drive - (vth + shift.dvth);
 
-            if left.is_nan() || left < OVERDRIVE_MIN_V {
+            // in whole nanovolts, so that a row exactly at the bound is not lost to rounding
+            let figures = [drive, vth, shift.dvth];
+            let short = figures.iter().any(|value| !value.is_finite())
+                || nanovolts(drive) - nanovolts(vth) - nanovolts(shift.dvth) < nanovolts(OVERDRIVE_MIN_V);
+            if short {
                 failures.push(format!(
                     "{file}:{}: {name} at level {level}, corner {corner}: drive {drive} V less vth {vth} V and dvth {} V \
                      leaves {left:.4} V of overdrive, below {OVERDRIVE_MIN_V} V",
@@ -652,6 +662,24 @@ mod tests {
             "slow_1p08V_3p0V_125C",
         )
         .unwrap();
+    }
+
+    #[test]
+    fn guard_passes_exactly_at_the_least_overdrive_and_fails_a_nanovolt_below() {
+        // 0.521 - (0.4 + 0.021) is 0.09999999999999998 in floating point
+        let stress = parsed("good.txt");
+        let vth = figures([0.4, 0.45, 0.6, 0.65]);
+        let exact = [0.521, 0.592, 0.763, 0.834];
+        check_overdrive(&stress, &[100], &figures(exact), &vth, "slow_1p08V_3p0V_125C").unwrap();
+        for device in 0..4 {
+            let mut short = exact;
+            short[device] -= 1e-9;
+            let error = check_overdrive(&stress, &[100], &figures(short), &vth, "slow_1p08V_3p0V_125C").unwrap_err().to_string();
+            assert!(error.contains(&format!("{} at level 100", DeviceType::ALL[device].name())), "{error}");
+        }
+        let mut garbled = exact;
+        garbled[2] = f64::NAN;
+        assert!(check_overdrive(&stress, &[100], &figures(garbled), &vth, "slow_1p08V_3p0V_125C").is_err());
     }
 
     #[test]

@@ -154,9 +154,9 @@ pub fn run(options: &Options) -> Result<PathBuf> {
     Ok(path)
 }
 
-/// For each arc of `cell`, the largest share of the unseen-point budget by which a table entry
-/// differs between two Liberty files, with the table it is in. Both must hold the same arcs on
-/// the same indices.
+/// For each table of every arc of `cell`, the largest share of the unseen-point budget by which
+/// an entry differs between two Liberty files, with the table and the entry's indices. Both must
+/// hold the same arcs on the same indices.
 pub fn compare_libraries(first: &Path, second: &Path, cell: &str) -> Result<Vec<(f64, String)>> {
     let (one, other) = (read_library(first)?.cell(cell)?, read_library(second)?.cell(cell)?);
     let mut arcs = Vec::new();
@@ -169,7 +169,6 @@ pub fn compare_libraries(first: &Path, second: &Path, cell: &str) -> Result<Vec<
             let other_arc = other_pin
                 .arc(&arc.related_pin, arc.timing_type)
                 .ok_or_else(|| anyhow!("{} has no {} arc to {}", second.display(), arc.related_pin, pin.name))?;
-            let mut worst = (0.0_f64, format!("{} to {} ({})", arc.related_pin, pin.name, arc.timing_type.liberty_name()));
             for name in TABLES {
                 let (Some(table), Some(other_table)) = (arc.table(name), other_arc.table(name)) else {
                     bail!("{name} of the {} to {} arc is missing in one file", arc.related_pin, pin.name);
@@ -177,16 +176,21 @@ pub fn compare_libraries(first: &Path, second: &Path, cell: &str) -> Result<Vec<
                 if table.index_1 != other_table.index_1 || table.index_2 != other_table.index_2 {
                     bail!("{name} of the {} to {} arc has other indices", arc.related_pin, pin.name);
                 }
-                for (row, other_row) in table.values.iter().zip(&other_table.values) {
-                    for (value, other_value) in row.iter().zip(other_row) {
+                let table_name = format!("{} to {} ({}) {name}", arc.related_pin, pin.name, arc.timing_type.liberty_name());
+                let mut worst = (0.0_f64, format!("{table_name}, no entry differs"));
+                for (row, (line, other_line)) in table.values.iter().zip(&other_table.values).enumerate() {
+                    for (column, (value, other_value)) in line.iter().zip(other_line).enumerate() {
                         let share = budget_used(other_value * 1e-9, value * 1e-9);
+                        if !share.is_finite() {
+                            bail!("{table_name} [{row}][{column}]: {value} against {other_value} has no share of the budget");
+                        }
                         if share > worst.0 {
-                            worst = (share, format!("{} to {} ({}) {name}", arc.related_pin, pin.name, arc.timing_type.liberty_name()));
+                            worst = (share, format!("{table_name}, most at {} ns, {} pF", table.index_1[row], table.index_2[column]));
                         }
                     }
                 }
+                arcs.push(worst);
             }
-            arcs.push(worst);
         }
     }
     Ok(arcs)
@@ -226,6 +230,7 @@ mod tests {
         fs::write(&changed, text.replacen("\"0.05, 0.097, 0.144, 0.191\"", "\"0.0524, 0.097, 0.144, 0.191\"", 1)).unwrap();
         let (share, table) = worst(&path, &changed);
         assert!((share - 0.96).abs() < 1e-6, "{share} {table}");
+        assert_eq!(table, "c2p to pad (combinational) cell_rise, most at 0.02 ns, 1 pF");
         let (reverse, _) = worst(&changed, &path);
         assert!((reverse - 2.4 / 2.62).abs() < 1e-6, "{reverse}");
         fs::remove_file(&changed).ok();

@@ -50,6 +50,17 @@ pub fn points(index_1: &[f64], index_2: &[f64], count: usize, seed: u64) -> Resu
     Ok(points)
 }
 
+/// One point off the grid in both axes whose load lies in interval `column` of `index_2`, the
+/// slew in an interval drawn from `seed`.
+pub fn point_in_load_interval(index_1: &[f64], index_2: &[f64], column: usize, seed: u64) -> Result<(f64, f64)> {
+    if index_1.len() < 2 || column + 1 >= index_2.len() {
+        bail!("no load interval {column} in a grid of {} slews by {} loads", index_1.len(), index_2.len());
+    }
+    let mut draw = Draw::new(seed);
+    let row = ((draw.next() * (index_1.len() - 1) as f64) as usize).min(index_1.len() - 2);
+    Ok((inside(index_1, row, &mut draw), inside(index_2, column, &mut draw)))
+}
+
 /// One comparison of a table's interpolation against a direct run, in seconds.
 #[derive(Clone, Debug, PartialEq)]
 pub struct Comparison {
@@ -140,6 +151,14 @@ mod tests {
         let (slew, load) = points[3];
         assert!(slew > 1.26 && load > 7.0);
         assert_eq!(points, super::points(&INDEX_1, &INDEX_2, 4, SEED).unwrap());
+    }
+
+    #[test]
+    fn a_point_in_the_first_load_interval() {
+        let loads = [0.002, 0.008, 0.024, 0.048];
+        let (slew, load) = point_in_load_interval(&INDEX_1, &loads, 0, SEED).unwrap();
+        assert!(load > 0.002 && load < 0.008 && !INDEX_1.contains(&slew) && slew > 0.02 && slew < 2.5, "{slew} {load}");
+        assert!(point_in_load_interval(&INDEX_1, &loads, 3, SEED).is_err());
     }
 
     #[test]

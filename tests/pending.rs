@@ -22,7 +22,7 @@ fn project_pending_list_holds_no_accuracy_gate() {
 
 #[test]
 fn accuracy_gate_rows_fail() {
-    for name in ["unseen_row", "unseen_prefix_row", "kit_median_row", "timed_paths_row", "playback_row"] {
+    for name in ["unseen_row", "unseen_prefix_row", "kit_median_row", "timed_paths_row", "playback_row", "fill_row"] {
         assert_eq!(check(&case(name)), 1, "{name}");
     }
 }

@@ -1,5 +1,5 @@
 use super::flatten::{Device, Flat};
-use super::wrapper::{self, DVTH_PARAMETER, MOBILITY_PARAMETER, SHIFT_SOURCE};
+use crate::wrapper::{self, DVTH_PARAMETER, INNER_GATE, MOBILITY_PARAMETER, SERIES_OHMS, SERIES_RESISTOR, SHIFT_SOURCE, SOURCE_NODE};
 use crate::arcs::Gate;
 use crate::conditions::Conditions;
 use crate::deck;
@@ -68,10 +68,14 @@ pub fn wrapper_carries_shift(netlist: &str, device: DeviceType) -> Result<()> {
         .map(|line| line.split_whitespace().map(str::to_ascii_lowercase).collect::<Vec<_>>())
         .filter(|words| words.first().map(String::as_str) == Some(SHIFT_SOURCE))
         .collect();
-    let expected = if device.is_pmos() { ["gi", "g"] } else { ["g", "gi"] };
+    let expected = if device.is_pmos() { [SOURCE_NODE, "g"] } else { ["g", SOURCE_NODE] };
     match source.as_slice() {
         [words] if words.len() == 5 && words[1..3] == expected && words[3] == "dc" && words[4] == format!("{{{DVTH_PARAMETER}}}") => {}
         _ => bail!("{name}: no single source '{SHIFT_SOURCE} {} {} dc {{{DVTH_PARAMETER}}}' in series with the gate", expected[0], expected[1]),
+    }
+    let resistor = [SERIES_RESISTOR, SOURCE_NODE, INNER_GATE, SERIES_OHMS].join(" ");
+    if body.iter().filter(|line| line.split_whitespace().collect::<Vec<_>>().join(" ").eq_ignore_ascii_case(&resistor)).count() != 1 {
+        bail!("{name}: no single '{resistor}' between the source and the internal gate");
     }
     let factuo: Vec<String> = body.iter().filter_map(|line| line.trim().trim_start_matches('+').trim().to_ascii_lowercase().strip_prefix("factuo=").map(str::to_string)).collect();
     let instances = body.iter().filter(|line| line.trim_start().to_ascii_lowercase().starts_with('n')).count();
@@ -307,14 +311,16 @@ mod tests {
 .subckt sg13_lv_nmos_aged d g s b
 + w=1u l=1u
 + dvth=0 mobility=1
-vdvth g gi dc {dvth}
+vdvth g gr dc {dvth}
+rdvth gr gi 1m
 Nsg13_lv_nmos d gi s b model
 + factuo={mobility}
 .ends sg13_lv_nmos_aged
 .subckt sg13_lv_pmos_aged d g s b
 + w=1u l=1u
 + dvth=0 mobility=1
-vdvth gi g dc {dvth}
+vdvth gr g dc {dvth}
+rdvth gr gi 1m
 Nsg13_lv_pmos d gi s b model
 + factuo={mobility}
 .ends sg13_lv_pmos_aged
@@ -347,8 +353,11 @@ Xp y a vdd vdd sg13_lv_pmos_aged l=0.13um w=4um dvth=0.043 mobility=0.977
         let gate = read(&dropped, DeviceType::LvNmos, &shift(0.021, 0.991));
         assert!(!gate.passed && gate.line.contains("factuo"), "{}", gate.line);
         // a source that raises an nMOS gate
-        let flipped = NETLIST.replace("vdvth g gi dc {dvth}", "vdvth gi g dc {dvth}");
+        let flipped = NETLIST.replace("vdvth g gr dc {dvth}", "vdvth gr g dc {dvth}");
         assert!(!read(&flipped, DeviceType::LvNmos, &shift(0.021, 0.991)).passed);
+        // a source that drives the internal gate with no resistor between them
+        let direct = NETLIST.replacen("rdvth gr gi 1m\n", "", 1);
+        assert!(!read(&direct, DeviceType::LvNmos, &shift(0.021, 0.991)).passed);
         // a garbled value
         let garbled = NETLIST.replace("dvth=0.021", "dvth=0.0x1");
         assert!(!read(&garbled, DeviceType::LvNmos, &shift(0.021, 0.991)).passed);

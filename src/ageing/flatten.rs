@@ -70,7 +70,7 @@ pub struct Flat {
 
 fn device_type(subckt: &str) -> Option<DeviceType> {
     let lower = subckt.to_ascii_lowercase();
-    DeviceType::from_kit_subckt(lower.strip_suffix(super::wrapper::AGED_SUFFIX).unwrap_or(&lower))
+    DeviceType::from_kit_subckt(lower.strip_suffix(crate::wrapper::AGED_SUFFIX).unwrap_or(&lower))
 }
 
 /// Flattens `cell` of a netlist that we wrote, as placed by `instance` with its ports on

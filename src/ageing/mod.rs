@@ -1,7 +1,6 @@
 pub mod devices;
 pub mod flatten;
 pub mod shifter;
-pub mod wrapper;
 
 use crate::arcs::data::Data;
 use crate::arcs::disable::Disable;
@@ -19,6 +18,7 @@ use crate::pool::Run;
 use crate::stress::{DeviceType, Shift, Stress};
 use crate::unit::{self, Aged, Setting};
 use crate::vth;
+use crate::wrapper;
 use anyhow::{Context, Result, anyhow, bail};
 use flatten::{Flat, flatten};
 use std::collections::BTreeMap;
@@ -34,6 +34,7 @@ pub struct Options {
     pub stress: PathBuf,
     /// stress levels to characterise, above 0
     pub levels: Vec<u32>,
+    pub aged_grid: crate::fill::AgedGrid,
 }
 
 /// What one stress level came to.
@@ -268,10 +269,9 @@ pub const HEAVY_POINT: (f64, f64) = (2.5, 10.0);
 /// aged over fresh at the four corners of every table of every arc both cells have (aged less
 /// fresh where the derate table takes a shift), and at
 /// READ_POINT, interpolated in both tables as a timing tool does.
-fn corner_ratios(fresh: &Cell, aged: &Cell, level: u32) -> (String, Vec<String>) {
+fn corner_ratios(fresh: &Cell, aged: &Cell, level: u32) -> String {
     let mut section = format!("\n## Aged over fresh at the table corners, level {level}%\n");
     let mut read = String::new();
-    let mut findings = Vec::new();
     for pin in &aged.pins {
         for arc in &pin.arcs {
             let Some(fresh_arc) = fresh.pin(&pin.name).and_then(|fresh_pin| fresh_pin.arc(&arc.related_pin, arc.timing_type)) else {
@@ -283,7 +283,7 @@ fn corner_ratios(fresh: &Cell, aged: &Cell, level: u32) -> (String, Vec<String>)
                 let rows = table.index_1.len() - 1;
                 let columns = table.index_2.len() - 1;
                 // a table with fresh entries near or below zero gets the shift in ns, as in the derate table
-                let ratio = fresh_table.values.iter().flatten().all(|value| *value > derate::RATIO_FLOOR_NS);
+                let ratio = derate::Kind::of(fresh_table) == derate::Kind::Ratio;
                 let mut line = format!("{} to {} {} {name}{}:", arc.related_pin, pin.name, arc.timing_type.liberty_name(), if ratio { "" } else { ", aged less fresh in ns" });
                 for (row, column) in [(0, 0), (0, columns), (rows, 0), (rows, columns)] {
                     let (value, base) = (table.values[row][column], fresh_table.values[row][column]);
@@ -298,25 +298,20 @@ fn corner_ratios(fresh: &Cell, aged: &Cell, level: u32) -> (String, Vec<String>)
                         (Err(error), _) | (_, Err(error)) => writeln!(read, "{place}: {error:#}"),
                     };
                 }
-                let faster: Vec<(usize, usize)> = (0..=rows)
-                    .flat_map(|row| (0..=columns).map(move |column| (row, column)))
-                    .filter(|(row, column)| table.values[*row][*column] < fresh_table.values[*row][*column])
-                    .collect();
-                if let Some((row, column)) = faster.iter().max_by(|a, b| {
-                    let gain = |(row, column): &(usize, usize)| fresh_table.values[*row][*column] - table.values[*row][*column];
-                    gain(a).total_cmp(&gain(b))
-                }) {
-                    findings.push(format!(
-                        "level {level}%: {} to {} {} {name} is faster than fresh at {} of {} points, most at {} ns and {} pF ({:.4} ns against {:.4} ns fresh)",
-                        arc.related_pin, pin.name, arc.timing_type.liberty_name(), faster.len(), (rows + 1) * (columns + 1),
-                        table.index_1[*row], table.index_2[*column], table.values[*row][*column], fresh_table.values[*row][*column]
-                    ));
-                }
             }
         }
     }
     let _ = write!(section, "\n## Fresh and aged at {} ns and {} pF and at {} ns and {} pF, level {level}%\n{read}", READ_POINT.0, READ_POINT.1, HEAVY_POINT.0, HEAVY_POINT.1);
-    (section, findings)
+    section
+}
+
+/// The tables that size the next level's windows: a level's own where it was characterised and
+/// passed every gate of its unit, else the source it was given.
+fn next_window_source(below: (Cell, String), level: u32, characterised: Option<(&Cell, &Path, bool)>) -> (Cell, String) {
+    match characterised {
+        Some((cell, liberty, true)) => (cell.clone(), format!("level {level}% ({})", liberty.display())),
+        _ => below,
+    }
 }
 
 fn read_cell(path: &Path, name: &str) -> Result<Cell> {
@@ -436,12 +431,20 @@ pub fn run(options: &Options) -> Result<Outcome> {
         let devices_pass = level_gates.iter().all(|gate| gate.passed);
         let mut outcome = None;
         if devices_pass && shifters_switch {
-            let aged = Aged { level, stress: format!("{} (SHA-256 {})", stress.path.display(), stress.digest), reference: below.0.clone(), reference_name: below.1.clone() };
+            let aged = Aged {
+                level,
+                stress: format!("{} (SHA-256 {})", stress.path.display(), stress.digest),
+                reference: below.0.clone(),
+                reference_name: below.1.clone(),
+                fresh: fresh_cell.clone(),
+                fresh_run: fresh.run_id.clone(),
+                fresh_report: fresh.report.clone(),
+                grid: options.aged_grid,
+            };
             staged.aged = Some(aged);
             let result = unit::run_in(&staged, &pool, &options.unit)?;
             let aged_cell = read_cell(&result.liberty, &cell)?;
-            let (ratios, faster) = corner_ratios(&fresh_cell, &aged_cell, level);
-            section.push_str(&ratios);
+            section.push_str(&corner_ratios(&fresh_cell, &aged_cell, level));
 
             // DERATE TABLE AND ITS PLAYBACK
             let derates = derate::derate(&fresh_cell, &aged_cell, level)?;
@@ -459,14 +462,9 @@ pub fn run(options: &Options) -> Result<Outcome> {
             for line in derate::findings(&tables) {
                 writeln!(section, "finding: {line}")?;
             }
+            findings.extend(derate::faster(&tables));
             derate_levels.push(tables);
-            for finding in &faster {
-                writeln!(section, "finding: {finding}")?;
-            }
-            findings.extend(faster);
-            if result.gates.iter().all(|gate| gate.passed) {
-                below = (aged_cell, format!("level {level}% ({})", result.liberty.display()));
-            }
+            below = next_window_source(below, level, Some((&aged_cell, &result.liberty, result.gates.iter().all(|gate| gate.passed))));
             let mut report = fs::read_to_string(&result.report)?;
             report.push('\n');
             report.push_str(&section);
@@ -569,27 +567,30 @@ mod tests {
     }
 
     #[test]
-    fn ratios_at_the_four_corners_and_faster_arcs() {
+    fn ratios_at_the_four_corners() {
         let fresh = cell([[1.0, 2.0], [3.0, 4.0]]);
         let aged = cell([[1.1, 2.4], [2.7, 4.8]]);
-        let (section, findings) = corner_ratios(&fresh, &aged, 50);
+        let section = corner_ratios(&fresh, &aged, 50);
         assert!(section.contains("[0.1 ns, 1 pF] 1.1000 [0.1 ns, 10 pF] 1.2000 [2.5 ns, 1 pF] 0.9000 [2.5 ns, 10 pF] 1.2000"), "{section}");
         // the read point is the tables' first corner here, 1.1 ns against 1.0 ns
         assert!(section.contains("c2p to pad combinational cell_fall at 0.1 ns, 1 pF: fresh 1.0000 ns, aged 1.1000 ns, 1.1000 of fresh"), "{section}");
         assert!(section.contains("c2p to pad combinational cell_fall at 2.5 ns, 10 pF: fresh 4.0000 ns, aged 4.8000 ns, 1.2000 of fresh"), "{section}");
-        // one faster point per table, at 2.5 ns and 1 pF
-        assert_eq!(findings.len(), 4);
-        assert!(findings[0].contains("faster than fresh at 1 of 4 points, most at 2.5 ns and 1 pF"), "{}", findings[0]);
-        // of two faster points the larger gain is named, in either order
-        for values in [[[0.8, 2.0], [2.7, 4.0]], [[0.7, 2.0], [2.8, 4.0]]] {
-            let (_, findings) = corner_ratios(&fresh, &cell(values), 100);
-            let most = if values[0][0] == 0.8 { "2.5 ns and 1 pF" } else { "0.1 ns and 1 pF" };
-            assert!(findings[0].contains(most), "{}", findings[0]);
-        }
-        assert!(corner_ratios(&fresh, &fresh, 10).1.is_empty());
         // a table that crosses zero gets shifts, in ns
-        let (section, _) = corner_ratios(&cell([[-0.05, 2.0], [3.0, 4.0]]), &cell([[-0.02, 2.1], [3.0, 4.0]]), 50);
+        let section = corner_ratios(&cell([[-0.05, 2.0], [3.0, 4.0]]), &cell([[-0.02, 2.1], [3.0, 4.0]]), 50);
         assert!(section.contains("cell_rise, aged less fresh in ns: [0.1 ns, 1 pF] 0.0300 [0.1 ns, 10 pF] 0.1000"), "{section}");
+    }
+
+    #[test]
+    fn windows_come_from_the_nearest_lower_level_that_passed() {
+        // --level 50,100: the 50% unit takes the fresh tables and the 100% unit the 50% tables
+        let fresh = (cell([[1.0, 2.0], [3.0, 4.0]]), "the fresh unit".to_string());
+        let fifty = cell([[1.1, 2.2], [3.3, 4.4]]);
+        let liberty = Path::new("build/lib/slow_1p08V_3p0V_125C_s50/nokit_pad.lib");
+        let (source, name) = next_window_source(fresh.clone(), 50, Some((&fifty, liberty, true)));
+        assert_eq!((source, name.as_str()), (fifty.clone(), "level 50% (build/lib/slow_1p08V_3p0V_125C_s50/nokit_pad.lib)"));
+        // a 50% unit that missed a gate, or was not characterised, leaves the fresh tables
+        assert_eq!(next_window_source(fresh.clone(), 50, Some((&fifty, liberty, false))), fresh);
+        assert_eq!(next_window_source(fresh.clone(), 50, None), fresh);
     }
 
     fn point(label: &str, fresh: f64, zero: f64) -> (String, Figures, Figures) {
@@ -645,7 +646,7 @@ mod tests {
         let mut wrappers = wrapper::aged_wrappers(&models).unwrap();
         if flipped {
             for wrapper in &mut wrappers {
-                wrapper.text = wrapper.text.replace("vdvth gi g dc {dvth}", "vdvth g gi dc {dvth}");
+                wrapper.text = wrapper.text.replace("vdvth gr g dc {dvth}", "vdvth g gr dc {dvth}");
             }
         }
         let mut text: String = wrappers.iter().map(|wrapper| wrapper.text.clone()).collect();

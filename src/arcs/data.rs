@@ -1,4 +1,5 @@
-use super::{PAD_ARC_STEP, Class, Grid, Part, Step, TableArc, Unit, finish_tables, plan_arc, up_and_down};
+use super::{PAD_ARC_STEP, Class, Grid, Part, Step, TableArc, Unit, finish_arc, plan_arc, up_and_down};
+use crate::fill::Spacing;
 use crate::conditions::{Conditions, Edge};
 use crate::deck;
 use crate::job::{Figures, Job, Measurement};
@@ -14,6 +15,8 @@ pub const CLASS: Class = Class {
     timing_sense: TimingSense::PositiveUnate,
     midpoints: false,
     max_step: PAD_ARC_STEP,
+    aged_slews: Some(Spacing::Halves),
+    light_loads: &[],
 };
 
 /// c2p to pad with the driver on: one transient per point carries both edges.
@@ -54,8 +57,8 @@ impl Step for Data {
         plan_arc(self, unit)
     }
 
-    fn finish(&mut self, _unit: &Unit, figures: &[Figures], _run: &mut Run) -> Result<Part> {
-        let (part, _) = finish_tables(&CLASS, self.grid()?, figures, 1, &super::TABLES)?;
+    fn finish(&mut self, unit: &Unit, figures: &[Figures], run: &mut Run) -> Result<Part> {
+        let (part, _) = finish_arc(self, unit, figures, &mut |jobs, title| run.jobs(jobs, title), &super::TABLES)?;
         Ok(part)
     }
 }

@@ -18,6 +18,8 @@ pub const CLASS: Class = Class {
     timing_sense: TimingSense::NegativeUnate,
     midpoints: false,
     max_step: PAD_ARC_STEP,
+    aged_slews: None,
+    light_loads: &[],
 };
 
 /// Largest difference (ns) of any disable figure between the heaviest and the lightest load at

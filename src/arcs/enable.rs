@@ -1,4 +1,5 @@
-use super::{PAD_ARC_STEP, transient, Class, Grid, Part, Step, TableArc, Unit, finish_tables, plan_arc};
+use super::{PAD_ARC_STEP, transient, Class, Grid, Part, Step, TableArc, Unit, finish_arc, plan_arc};
+use crate::fill::Spacing;
 use crate::conditions::{Conditions, Edge};
 use crate::deck;
 use crate::job::{Figures, Job, Measurement};
@@ -15,6 +16,8 @@ pub const CLASS: Class = Class {
     timing_sense: TimingSense::PositiveUnate,
     midpoints: false,
     max_step: PAD_ARC_STEP,
+    aged_slews: Some(Spacing::Halves),
+    light_loads: &[],
 };
 
 /// c2p_en to pad, Z to 1 and Z to 0. Each edge needs its own deck, because the pad starts at
@@ -61,8 +64,8 @@ impl Step for Enable {
         plan_arc(self, unit)
     }
 
-    fn finish(&mut self, _unit: &Unit, figures: &[Figures], _run: &mut Run) -> Result<Part> {
-        let (part, _) = finish_tables(&CLASS, self.grid()?, figures, 2, &super::TABLES)?;
+    fn finish(&mut self, unit: &Unit, figures: &[Figures], run: &mut Run) -> Result<Part> {
+        let (part, _) = finish_arc(self, unit, figures, &mut |jobs, title| run.jobs(jobs, title), &super::TABLES)?;
         Ok(part)
     }
 }

@@ -175,7 +175,7 @@ mod tests {
         let cell = Cell { name: "nokit_pad".into(), area: 1.0, pg_pins: Vec::new(), pins: vec![pin("pad", Some("c2p")), pin("p2c", Some(p2c_function))] };
         let conditions = conditions();
         let ports = Vec::new();
-        let unit = Unit { cell: "nokit_pad", kind, ports: &ports, kit_cell: &cell, conditions: &conditions, netlist: Path::new("nokit.sp"), reference: None };
+        let unit = Unit { cell: "nokit_pad", kind, ports: &ports, kit_cell: &cell, conditions: &conditions, netlist: Path::new("nokit.sp"), reference: None, fill_from: None };
         let mut figures = Vec::new();
         for ((name, ..), (pad, p2c)) in POINTS.iter().zip(levels) {
             figures.push((format!("{name}:pad"), pad));
@@ -254,7 +254,7 @@ mod tests {
         let cell = Cell { name: "nokit_pad".into(), area: 1.0, pg_pins: Vec::new(), pins: vec![pin("pad", Some("c2p")), pin("p2c", Some("pad"))] };
         let conditions = conditions();
         let ports = Vec::new();
-        let unit = Unit { cell: "nokit_pad", kind: PadKind::InOut, ports: &ports, kit_cell: &cell, conditions: &conditions, netlist: Path::new("nokit.sp"), reference: None };
+        let unit = Unit { cell: "nokit_pad", kind: PadKind::InOut, ports: &ports, kit_cell: &cell, conditions: &conditions, netlist: Path::new("nokit.sp"), reference: None, fill_from: None };
         let pad_only: Figures = POINTS.iter().map(|(name, ..)| (format!("{name}:pad"), 0.0)).collect();
         assert!(finish(&unit, &pad_only).is_err());
     }

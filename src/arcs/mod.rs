@@ -8,6 +8,7 @@ pub mod pad_to_core;
 use crate::compare;
 use crate::conditions::{Conditions, TimeStep};
 use crate::deck;
+use crate::fill::{self, Spacing};
 use crate::job::{Figures, Job, figure};
 use crate::kit::PadKind;
 use crate::liberty::{Arc, Cell, Pin, TimingSense, TimingType};
@@ -38,6 +39,8 @@ pub struct Unit<'a> {
     /// an aged unit's level below, whose measured tables size the windows in place of the kit's;
     /// the kit ships no aged tables, so such a unit is not compared with the kit
     pub reference: Option<&'a Cell>,
+    /// the fresh cell of an aged unit on the aged grid, whose tables fill the points not run
+    pub fill_from: Option<&'a Cell>,
 }
 
 impl Unit<'_> {
@@ -76,6 +79,10 @@ pub struct Part {
     /// (pin, rise, fall) in pF
     pub capacitance: Vec<(String, f64, f64)>,
     pub left_out: Vec<String>,
+    /// on the aged grid: which indices ran directly, for the Liberty comment
+    pub grid_note: Option<String>,
+    /// on the aged grid: the fill gate missed or an unseen point used more than half its bound
+    pub wants_full_grid: bool,
 }
 
 /// A direct run at an unseen point of one table of an arc, as the Liberty names them.
@@ -114,6 +121,11 @@ pub struct Class {
     pub midpoints: bool,
     /// largest time step of the class's transients (s), from the time-step study
     pub max_step: f64,
+    /// the slew indices an aged unit runs directly (loads: first, middle and last); None runs
+    /// every slew
+    pub aged_slews: Option<Spacing>,
+    /// loads (pF) added below the kit's smallest
+    pub light_loads: &'static [f64],
 }
 
 /// Largest time step of the pad arcs (data, enable, disable), and of pad to p2c, whose p2c edges
@@ -122,7 +134,8 @@ pub const PAD_ARC_STEP: f64 = 20e-12;
 pub const PAD_TO_CORE_STEP: f64 = 5e-12;
 
 /// The grid of one arc: the kit's, or the kit's with the midpoint of every index_1 interval
-/// added, with the kit's tables and the unseen points drawn on the grid.
+/// or lighter loads added, with the kit's tables and the unseen points drawn on the grid.
+#[derive(Clone)]
 pub struct Grid {
     pub index_1: Vec<f64>,
     pub index_2: Vec<f64>,
@@ -131,6 +144,18 @@ pub struct Grid {
     /// the arc whose tables size each edge's window: the kit's, or an aged unit's level below
     pub expected: Arc,
     pub compare_kit: bool,
+    /// set on the aged grid
+    pub fill: Option<Fill>,
+}
+
+/// The aged grid of one arc: the indices run directly, one check point per subset cell, and the
+/// fresh arc whose tables fill the rest.
+#[derive(Clone)]
+pub struct Fill {
+    pub rows: Vec<usize>,
+    pub columns: Vec<usize>,
+    pub checks: Vec<(usize, usize)>,
+    pub fresh: Arc,
 }
 
 /// The index with the midpoint of each interval added, rounded to 1e-6 so that it prints as written.
@@ -160,7 +185,14 @@ impl Grid {
             }
         }
         let index_1 = if class.midpoints { with_midpoints(&grid.index_1) } else { grid.index_1 };
-        let unseen = unseen::points(&index_1, &grid.index_2, UNSEEN_POINTS, unseen::SEED)?;
+        let mut index_2: Vec<f64> = class.light_loads.iter().copied().filter(|load| *load < grid.index_2[0]).collect();
+        let added = index_2.len();
+        index_2.extend(&grid.index_2);
+        let mut unseen = unseen::points(&index_1, &index_2, UNSEEN_POINTS, unseen::SEED)?;
+        // the added loads get an unseen point of their own, in the lightest interval
+        if added > 0 {
+            unseen.push(unseen::point_in_load_interval(&index_1, &index_2, 0, unseen::SEED)?);
+        }
         let expected = match unit.reference {
             Some(below) => below
                 .pin(class.pin)
@@ -169,16 +201,38 @@ impl Grid {
                 .ok_or_else(|| anyhow!("{}: the level below has no {} arc to size the windows from", unit.cell, class.name))?,
             None => kit.clone(),
         };
-        Ok(Grid { index_1, index_2: grid.index_2, unseen, kit, expected, compare_kit: unit.reference.is_none() })
+        let fill = match (unit.fill_from, class.aged_slews) {
+            (Some(fresh), Some(spacing)) => {
+                let fresh = fresh
+                    .pin(class.pin)
+                    .and_then(|pin| pin.arc(class.related_pin, class.timing_type))
+                    .cloned()
+                    .ok_or_else(|| anyhow!("{}: the fresh unit has no {} arc to fill the aged grid from", unit.cell, class.name))?;
+                for name in TABLES {
+                    let table = kit_table(&fresh, name)?;
+                    if table.index_1 != index_1 || table.index_2 != index_2 {
+                        bail!("{}: the fresh {name} table of the {} arc has other indices than the aged grid", unit.cell, class.name);
+                    }
+                }
+                let (rows, columns) = (spacing.indices(index_1.len())?, Spacing::Halves.indices(index_2.len())?);
+                let checks = fill::check_points(&index_1, &index_2, &rows, &columns);
+                Some(Fill { rows, columns, checks, fresh })
+            }
+            _ => None,
+        };
+        Ok(Grid { index_1, index_2, unseen, kit, expected, compare_kit: unit.reference.is_none(), fill })
     }
 
     /// Settling time given to each edge: the ramp, then three times the slowest delay (plus
     /// transition, where `transition` is set) that the expected tables give near this point,
-    /// then a nanosecond.
+    /// then a nanosecond. A load below the expected tables takes their lightest load's figures,
+    /// which are the slower.
     pub fn window(&self, slew: f64, load: f64, ramp: f64, transition: bool) -> Result<f64> {
         let mut slowest: f64 = 0.0;
         for (delay, slew_table) in [("cell_rise", "rise_transition"), ("cell_fall", "fall_transition")] {
-            let mut expected = kit_table(&self.expected, delay)?.interpolate(slew, load)?;
+            let table = kit_table(&self.expected, delay)?;
+            let load = load.max(table.index_2[0]);
+            let mut expected = table.interpolate(slew, load)?;
             if transition {
                 expected += kit_table(&self.expected, slew_table)?.interpolate(slew, load)?;
             }
@@ -187,17 +241,26 @@ impl Grid {
         Ok(ramp + 3.0 * slowest * 1e-9 + 1e-9)
     }
 
-    fn grid_points(&self) -> usize {
-        self.index_1.len() * self.index_2.len()
+
+    /// The grid points run directly, (row, column) row by row: every one, or on the aged grid
+    /// the subset and then the check points.
+    pub fn direct(&self) -> Vec<(usize, usize)> {
+        match &self.fill {
+            None => (0..self.index_1.len()).flat_map(|row| (0..self.index_2.len()).map(move |column| (row, column))).collect(),
+            Some(fill) => {
+                let mut points: Vec<(usize, usize)> = fill.rows.iter().flat_map(|row| fill.columns.iter().map(move |column| (*row, *column))).collect();
+                points.extend(&fill.checks);
+                points
+            }
+        }
     }
 
-    /// Every grid point, row by row, then the unseen points, each with its label.
+    /// The grid points run directly, then the unseen points, each with its label.
     pub fn points(&self, class: &Class) -> Vec<(String, f64, f64)> {
         let mut points = Vec::new();
-        for slew in &self.index_1 {
-            for load in &self.index_2 {
-                points.push((format!("{}-{slew}ns-{load}pF", class.name), *slew, *load));
-            }
+        for (row, column) in self.direct() {
+            let (slew, load) = (self.index_1[row], self.index_2[column]);
+            points.push((format!("{}-{slew}ns-{load}pF", class.name), slew, load));
         }
         for (slew, load) in &self.unseen {
             points.push((format!("{}-unseen-{slew:.4}ns-{load:.4}pF", class.name), *slew, *load));
@@ -301,22 +364,47 @@ impl Tables {
 /// kit's entry by entry, and checks the unseen points against the tables. The arc stands in the
 /// part only if every unseen point passes.
 pub fn finish_tables(class: &Class, grid: &Grid, figures: &[Figures], per_point: usize, compared: &[&str]) -> Result<(Part, Tables)> {
-    let expected = (grid.grid_points() + grid.unseen.len()) * per_point;
+    let direct = grid.direct();
+    let expected = (direct.len() + grid.unseen.len()) * per_point;
     if figures.len() != expected {
         bail!("{} arc has {} figures for {expected} jobs", class.name, figures.len());
     }
     let mut tables = Vec::new();
+    let mut checks = Vec::new();
+    let mut kinds = Vec::new();
     for name in TABLES {
-        let mut values = Vec::new();
-        for row in 0..grid.index_1.len() {
-            let mut line = Vec::new();
-            for column in 0..grid.index_2.len() {
-                let point = point_figures(figures, per_point, row * grid.index_2.len() + column);
-                line.push(figure(&point, name)? * 1e9);
+        let value = |index: usize| -> Result<f64> { Ok(figure(&point_figures(figures, per_point, index), name)? * 1e9) };
+        let table = match &grid.fill {
+            None => {
+                let mut values = Vec::new();
+                for row in 0..grid.index_1.len() {
+                    let mut line = Vec::new();
+                    for column in 0..grid.index_2.len() {
+                        line.push(value(row * grid.index_2.len() + column)?);
+                    }
+                    values.push(line);
+                }
+                Table { index_1: grid.index_1.clone(), index_2: grid.index_2.clone(), values }
             }
-            values.push(line);
-        }
-        let table = Table { index_1: grid.index_1.clone(), index_2: grid.index_2.clone(), values };
+            Some(fill) => {
+                let mut runs = Vec::new();
+                for row in 0..fill.rows.len() {
+                    runs.push((0..fill.columns.len()).map(|column| value(row * fill.columns.len() + column)).collect::<Result<Vec<f64>>>()?);
+                }
+                let (kind, table) = fill::fill(kit_table(&fill.fresh, name)?, &fill.rows, &fill.columns, &runs)?;
+                kinds.push(format!("{name} {}", kind.name()));
+                for (number, (row, column)) in fill.checks.iter().enumerate() {
+                    checks.push(Comparison {
+                        table: format!("{} {name}", class.name),
+                        slew: grid.index_1[*row],
+                        load: grid.index_2[*column],
+                        simulated: value(fill.rows.len() * fill.columns.len() + number)? * 1e-9,
+                        interpolated: table.values[*row][*column] * 1e-9,
+                    });
+                }
+                table
+            }
+        };
         table.validate()?;
         tables.push((name, table));
     }
@@ -325,6 +413,28 @@ pub fn finish_tables(class: &Class, grid: &Grid, figures: &[Figures], per_point:
     let mut part = Part::default();
     let section = &mut part.section;
     writeln!(section, "\n## {} arc, {} to {} ({})", class.name, class.related_pin, class.pin, class.timing_type.liberty_name())?;
+
+    // FILL GATE
+    let mut fill_passed = true;
+    if let Some(fill) = &grid.fill {
+        let indices = |index: &[f64], chosen: &[usize]| chosen.iter().map(|position| format!("{}", index[*position])).collect::<Vec<_>>().join(", ");
+        let note = format!("{} arc run at slews {} ns by loads {} pF", class.name, indices(&grid.index_1, &fill.rows), indices(&grid.index_2, &fill.columns));
+        writeln!(section, "\nAged grid: {note}; every other entry is the fresh entry with the change there, interpolated bilinearly ({}).", kinds.join(", "))?;
+        writeln!(section, "Fill gate at one filled point per subset cell (bound {}% or {} ps):", unseen::LIMIT_PCT, unseen::LIMIT_SECONDS * 1e12)?;
+        for check in &checks {
+            writeln!(section, "{:<24} {:>7.4} ns {:>7.4} pF  ngspice {:>8.2} ps  filled {:>8.2} ps  {:+.2}%", check.table, check.slew, check.load, check.simulated * 1e12, check.interpolated * 1e12, check.error_pct())?;
+        }
+        fill_passed = checks.iter().all(Comparison::passes);
+        let line = match checks.iter().max_by(|first, second| first.share().total_cmp(&second.share())) {
+            Some(worst) => format!("fill {}: worst {} {:+.2}% ({:+.2} ps) at {} ns, {} pF, {:.2} of the bound, over {} filled points", class.name, worst.table, worst.error_pct(), worst.error() * 1e12, worst.slew, worst.load, worst.share(), checks.len() / TABLES.len()),
+            None => format!("fill {}: no cell of the subset holds a filled point", class.name),
+        };
+        if checks.iter().any(|check| !check.share().is_finite()) {
+            bail!("{line}: a filled point is not a number");
+        }
+        part.gates.push(Gate { name: format!("fill:{}", class.name), passed: fill_passed, line });
+        part.grid_note = Some(note);
+    }
 
     // KIT COMPARISON
     if grid.compare_kit {
@@ -362,7 +472,7 @@ pub fn finish_tables(class: &Class, grid: &Grid, figures: &[Figures], per_point:
     writeln!(section, "Unseen points (seed {}, bound {}% or {} ps):", unseen::SEED, unseen::LIMIT_PCT, unseen::LIMIT_SECONDS * 1e12)?;
     let mut comparisons = Vec::new();
     for (number, (slew, load)) in grid.unseen.iter().enumerate() {
-        let measured = point_figures(figures, per_point, grid.grid_points() + number);
+        let measured = point_figures(figures, per_point, direct.len() + number);
         for (name, table) in &tables.tables {
             part.unseen_points.push(UnseenPoint {
                 pin: class.pin,
@@ -387,7 +497,7 @@ pub fn finish_tables(class: &Class, grid: &Grid, figures: &[Figures], per_point:
             comparison.table, comparison.slew, comparison.load, comparison.simulated * 1e12, comparison.interpolated * 1e12, comparison.error_pct())?;
     }
     part.unseen.extend(comparisons.iter().map(|comparison| (comparison.table.clone(), comparison.error_pct(), comparison.error() * 1e12, comparison.share())));
-    let mut passed_all = true;
+    let mut passed_all = fill_passed;
     for (name, _) in &tables.tables {
         let table = format!("{} {name}", class.name);
         let worst = unseen::worst(&comparisons, &table)?;
@@ -399,12 +509,43 @@ pub fn finish_tables(class: &Class, grid: &Grid, figures: &[Figures], per_point:
             line: format!("unseen worst {table}: {:+.2}% ({:+.2} ps) at {:.4} ns, {:.4} pF", worst.error_pct(), worst.error() * 1e12, worst.slew, worst.load),
         });
     }
+    if grid.fill.is_some() {
+        part.wants_full_grid = fill::needs_full_grid(fill_passed, &comparisons)?;
+    }
     if passed_all {
         part.arcs.push((class.pin.to_string(), tables.arc()?));
     } else {
         part.left_out.push(format!("{} arc", class.name));
     }
     Ok((part, tables))
+}
+
+/// Finishes a table arc. On the aged grid, an arc that missed its fill gate or used more than
+/// half of an unseen point's bound is run once more on the full grid through `rerun`, and that
+/// run alone makes its tables; the jobs it shares with the first run come from the cache.
+pub fn finish_arc(
+    arc: &dyn TableArc,
+    unit: &Unit,
+    figures: &[Figures],
+    rerun: &mut dyn FnMut(&[Job], &str) -> Result<Vec<Figures>>,
+    compared: &[&str],
+) -> Result<(Part, Tables)> {
+    let (class, grid, per_point) = (arc.class(), arc.grid()?, arc.per_point());
+    let (part, tables) = finish_tables(class, grid, figures, per_point, compared)?;
+    if !part.wants_full_grid {
+        return Ok((part, tables));
+    }
+    let full = Grid { fill: None, ..grid.clone() };
+    let jobs = plan_points(class, &full, per_point, |label, slew, load| arc.point_jobs(unit, label, slew, load))?;
+    let figures = rerun(&jobs, &format!("{} {} arc on the full grid", unit.cell, class.name))?;
+    let (mut again, tables) = finish_tables(class, &full, &figures, per_point, compared)?;
+    let missed: Vec<&str> = part.gates.iter().filter(|gate| !gate.passed).map(|gate| gate.line.as_str()).collect();
+    let cause = if missed.is_empty() { "an unseen point used more than half of its bound".to_string() } else { missed.join("; ") };
+    let note = format!("{} arc run again on the full grid ({cause})", class.name);
+    again.section = format!("{}\nRun again on the full grid, because {cause}.\n{}", part.section, again.section.replacen("\n## ", "\n### Full grid: ", 1));
+    again.gates.push(Gate { name: format!("fill:{}", class.name), passed: true, line: format!("fill {}: no entry filled, the arc was run again on the full grid", class.name) });
+    again.grid_note = Some(note);
+    Ok((again, tables))
 }
 
 #[cfg(test)]
@@ -419,6 +560,8 @@ mod tests {
         timing_sense: TimingSense::PositiveUnate,
         midpoints: false,
         max_step: PAD_ARC_STEP,
+        aged_slews: Some(Spacing::Halves),
+        light_loads: &[],
     };
 
     // a 2 by 2 grid whose four corners all differ, with one unseen point in its only interval
@@ -433,7 +576,7 @@ mod tests {
             rise_transition: Some(table.clone()),
             fall_transition: Some(table),
         };
-        Grid { index_1: vec![0.1, 0.5], index_2: vec![1.0, 2.0], unseen: vec![(0.3, 1.5)], expected: kit.clone(), kit, compare_kit: true }
+        Grid { index_1: vec![0.1, 0.5], index_2: vec![1.0, 2.0], unseen: vec![(0.3, 1.5)], expected: kit.clone(), kit, compare_kit: true, fill: None }
     }
 
     fn point(value: f64) -> Figures {
@@ -465,6 +608,222 @@ mod tests {
         let figures = vec![point(1.0), point(2.0), point(3.0), point(5.0)];
         assert!(finish_tables(&CLASS, &grid(), &figures, 1, &TABLES).is_err());
         assert!(plan_points(&CLASS, &grid(), 2, |_, _, _| Ok(Vec::new())).is_err());
+    }
+
+    // AGED GRID
+
+    const SLEWS: [f64; 5] = [0.1, 0.5, 1.0, 1.5, 2.0];
+    const LOADS: [f64; 5] = [1.0, 2.0, 4.0, 7.0, 10.0];
+    const FRESH: [[f64; 5]; 5] = [
+        [0.10, 0.14, 0.20, 0.30, 0.50],
+        [0.15, 0.20, 0.27, 0.38, 0.60],
+        [0.25, 0.31, 0.40, 0.52, 0.80],
+        [0.32, 0.39, 0.49, 0.63, 0.95],
+        [0.40, 0.48, 0.60, 0.75, 1.10],
+    ];
+
+    /// The fresh arc of FRESH scaled by `scale`, the transitions at 0.8 of the delays.
+    fn fresh_arc(scale: f64) -> Arc {
+        let table = |factor: f64| Table { index_1: SLEWS.to_vec(), index_2: LOADS.to_vec(), values: FRESH.iter().map(|row| row.iter().map(|value| value * scale * factor).collect()).collect() };
+        Arc {
+            related_pin: "c2p".into(),
+            timing_type: TimingType::Combinational,
+            timing_sense: TimingSense::PositiveUnate,
+            cell_rise: Some(table(1.0)),
+            cell_fall: Some(table(1.1)),
+            rise_transition: Some(table(0.8)),
+            fall_transition: Some(table(0.9)),
+        }
+    }
+
+    /// The 5 by 5 grid on the aged grid: rows and columns 0, 2 and 4 run, four check points.
+    fn aged_grid(scale: f64) -> Grid {
+        let fresh = fresh_arc(scale);
+        let rows = Spacing::Halves.indices(5).unwrap();
+        let checks = fill::check_points(&SLEWS, &LOADS, &rows, &rows);
+        assert_eq!(checks, vec![(1, 1), (1, 3), (3, 1), (3, 3)]);
+        let fill = Fill { rows: rows.clone(), columns: rows, checks, fresh: fresh.clone() };
+        Grid { index_1: SLEWS.to_vec(), index_2: LOADS.to_vec(), unseen: vec![(0.3, 1.5)], expected: fresh.clone(), kit: fresh, compare_kit: false, fill: Some(fill) }
+    }
+
+    /// The figures of the aged grid's jobs where the pad aged by `change` at the subset: the
+    /// check points as `check` makes them from the check number, table and filled value (s),
+    /// and the unseen point on the filled table.
+    fn aged_figures(grid: &Grid, change: f64, check: impl Fn(usize, &str, f64) -> f64) -> Vec<Figures> {
+        let fill = grid.fill.as_ref().unwrap();
+        let filled: Vec<Table> = TABLES
+            .iter()
+            .map(|name| {
+                let fresh = kit_table(&fill.fresh, name).unwrap();
+                let direct: Vec<Vec<f64>> = fill.rows.iter().map(|row| fill.columns.iter().map(|column| fresh.values[*row][*column] * change).collect()).collect();
+                fill::fill(fresh, &fill.rows, &fill.columns, &direct).unwrap().1
+            })
+            .collect();
+        let subset = fill.rows.len() * fill.columns.len();
+        let mut figures = Vec::new();
+        for (number, (row, column)) in grid.direct().into_iter().enumerate() {
+            figures.push(
+                TABLES
+                    .iter()
+                    .zip(&filled)
+                    .map(|(name, table)| {
+                        let value = table.values[row][column] * 1e-9;
+                        (name.to_string(), if number < subset { value } else { check(number - subset, name, value) })
+                    })
+                    .collect(),
+            );
+        }
+        for (slew, load) in &grid.unseen {
+            figures.push(TABLES.iter().zip(&filled).map(|(name, table)| (name.to_string(), table.interpolate(*slew, *load).unwrap() * 1e-9)).collect());
+        }
+        figures
+    }
+
+    fn fill_gate(part: &Part) -> &Gate {
+        part.gates.iter().find(|gate| gate.name == "fill:nokit").unwrap()
+    }
+
+    #[test]
+    fn the_aged_grid_runs_the_subset_then_the_check_points() {
+        let grid = aged_grid(1.0);
+        let points = grid.points(&CLASS);
+        assert_eq!(points.len(), 9 + 4 + 1);
+        assert_eq!(points[4], ("nokit-1ns-4pF".to_string(), 1.0, 4.0));
+        assert_eq!(points[12], ("nokit-1.5ns-7pF".to_string(), 1.5, 7.0));
+        let (part, tables) = finish_tables(&CLASS, &grid, &aged_figures(&grid, 1.1, |_, _, value| value), 1, &TABLES).unwrap();
+        assert!(part.gates.iter().all(|gate| gate.passed) && !part.wants_full_grid && part.arcs.len() == 1);
+        // a run entry is the direct run, a filled one the fresh entry times the change
+        let cell_fall = &tables.table("cell_fall").unwrap().values;
+        assert!((cell_fall[2][2] - 0.40 * 1.1 * 1.1).abs() < 1e-12 && (cell_fall[3][1] - 0.39 * 1.1 * 1.1).abs() < 1e-12);
+        assert!(part.grid_note.as_ref().unwrap().contains("nokit arc run at slews 0.1, 1, 2 ns by loads 1, 4, 10 pF"));
+    }
+
+    #[test]
+    fn the_fill_gate_just_past_five_percent_and_two_picoseconds() {
+        let grid = aged_grid(1.0);
+        // the direct run at the first check point, 0.5 ns and 2 pF, puts the filled cell_rise
+        // 4.99% above or below it, then 5.01%
+        for (factor, passed) in [(1.0499, true), (0.9501, true), (1.0501, false), (0.9499, false)] {
+            let figures = aged_figures(&grid, 1.1, |number, name, value| if number == 0 && name == "cell_rise" { value / factor } else { value });
+            let (part, _) = finish_tables(&CLASS, &grid, &figures, 1, &TABLES).unwrap();
+            let gate = fill_gate(&part);
+            assert_eq!(gate.passed, passed, "{}", gate.line);
+            assert!(gate.line.contains("nokit cell_rise") && gate.line.contains("at 0.5 ns, 2 pF"), "{}", gate.line);
+            assert_eq!(part.wants_full_grid, !passed);
+            assert_eq!(part.arcs.is_empty(), !passed);
+        }
+        // a tenth of the delays: the filled cell_rise at 0.5 ns and 2 pF is about 24 ps, so the
+        // 2 ps floor holds
+        let grid = aged_grid(0.1);
+        for (ps, passed) in [(1.99, true), (-1.99, true), (2.01, false), (-2.01, false)] {
+            let figures = aged_figures(&grid, 1.1, |number, name, value| if number == 0 && name == "cell_rise" { value + ps * 1e-12 } else { value });
+            let (part, _) = finish_tables(&CLASS, &grid, &figures, 1, &TABLES).unwrap();
+            assert_eq!(fill_gate(&part).passed, passed, "{}", fill_gate(&part).line);
+        }
+    }
+
+    #[test]
+    fn the_fill_gate_names_the_worse_point_in_either_order() {
+        let grid = aged_grid(1.0);
+        for (first, last, place) in [(1.03, 1.04, "at 1.5 ns, 7 pF"), (1.04, 1.03, "at 0.5 ns, 2 pF")] {
+            let figures = aged_figures(&grid, 1.1, |number, name, value| match (number, name) {
+                (0, "fall_transition") => value / first,
+                (3, "fall_transition") => value / last,
+                _ => value,
+            });
+            let (part, _) = finish_tables(&CLASS, &grid, &figures, 1, &TABLES).unwrap();
+            let gate = fill_gate(&part);
+            assert!(gate.passed && gate.line.contains(place) && gate.line.contains("+4.00%"), "{}", gate.line);
+        }
+    }
+
+    #[test]
+    fn a_missing_subset_run_fills_nothing() {
+        let grid = aged_grid(1.0);
+        let mut figures = aged_figures(&grid, 1.1, |_, _, value| value);
+        figures[4].retain(|(name, _)| name != "cell_rise");
+        assert!(finish_tables(&CLASS, &grid, &figures, 1, &TABLES).is_err());
+        figures.remove(4);
+        assert!(finish_tables(&CLASS, &grid, &figures, 1, &TABLES).is_err());
+    }
+
+    /// An arc that hands out the grid it was given.
+    struct Planned(Grid);
+
+    impl TableArc for Planned {
+        fn class(&self) -> &Class {
+            &CLASS
+        }
+        fn per_point(&self) -> usize {
+            1
+        }
+        fn prepare(&mut self, _unit: &Unit) -> Result<()> {
+            Ok(())
+        }
+        fn grid(&self) -> Result<&Grid> {
+            Ok(&self.0)
+        }
+        fn point_jobs(&self, _unit: &Unit, label: String, _slew: f64, _load: f64) -> Result<Vec<Job>> {
+            Ok(vec![Job { label, deck: String::new(), steps: Vec::new(), vectors: Vec::new(), measurement: crate::job::Measurement::HandCheck }])
+        }
+    }
+
+    #[test]
+    fn a_rerun_on_the_full_grid_makes_every_entry_direct_and_the_derate_follows() {
+        let kit_cell = crate::testing::data_arc_cell(fresh_arc(1.0).cell_rise.unwrap(), fresh_arc(1.0).cell_fall.unwrap());
+        let conditions = crate::testing::conditions();
+        let unit = Unit { cell: "nokit_pad", kind: crate::kit::PadKind::TriOut, ports: &[], kit_cell: &kit_cell, conditions: &conditions, netlist: Path::new("nokit.sp"), reference: None, fill_from: None };
+        let arc = Planned(aged_grid(1.0));
+        // every direct run of the full grid is 1.2 times fresh, and the unseen point on it
+        let fresh = fresh_arc(1.0);
+        let full: Vec<Figures> = (0..25)
+            .map(|index| TABLES.iter().map(|name| (name.to_string(), kit_table(&fresh, name).unwrap().values[index / 5][index % 5] * 1.2e-9)).collect())
+            .chain(std::iter::once(TABLES.iter().map(|name| (name.to_string(), kit_table(&fresh, name).unwrap().interpolate(0.3, 1.5).unwrap() * 1.2e-9)).collect()))
+            .collect();
+        let mut planned = Vec::new();
+        let mut rerun = |jobs: &[Job], _title: &str| -> Result<Vec<Figures>> {
+            planned = jobs.iter().map(|job| job.label.clone()).collect();
+            Ok(full.clone())
+        };
+
+        // the fill gate passes: no rerun
+        let figures = aged_figures(&arc.0, 1.1, |_, _, value| value);
+        let (part, _) = finish_arc(&arc, &unit, &figures, &mut rerun, &TABLES).unwrap();
+        assert!(!part.wants_full_grid);
+        drop(rerun);
+        assert!(planned.is_empty());
+
+        // a check point 10% off misses the fill gate, and the arc runs again on the full grid
+        let figures = aged_figures(&arc.0, 1.1, |number, name, value| if number == 2 && name == "cell_fall" { value / 1.1 } else { value });
+        let mut planned = Vec::new();
+        let mut rerun = |jobs: &[Job], _title: &str| -> Result<Vec<Figures>> {
+            planned = jobs.iter().map(|job| job.label.clone()).collect();
+            Ok(full.clone())
+        };
+        let (part, tables) = finish_arc(&arc, &unit, &figures, &mut rerun, &TABLES).unwrap();
+        drop(rerun);
+        assert_eq!(planned.len(), 26);
+        assert_eq!(planned[7], "nokit-0.5ns-4pF");
+        assert!(part.gates.iter().all(|gate| gate.passed), "{:?}", part.gates.iter().map(|gate| &gate.line).collect::<Vec<_>>());
+        assert!(part.grid_note.as_ref().unwrap().contains("run again on the full grid") && part.section.contains("### Full grid"));
+        assert_eq!(part.arcs.len(), 1);
+
+        // the derate table is the written aged table over the fresh one, 1.2 everywhere
+        let mut aged_cell = kit_cell.clone();
+        aged_cell.pins[0].arcs[0] = tables.arc().unwrap();
+        let mut fresh_cell = kit_cell.clone();
+        fresh_cell.pins[0].arcs[0] = fresh.clone();
+        for derate in crate::derate::derate(&fresh_cell, &aged_cell, 100).unwrap() {
+            assert_eq!(derate.kind, fill::Kind::Ratio);
+            assert!(derate.change.values.iter().flatten().all(|value| (value - 1.2).abs() < 1e-12), "{} {:?}", derate.table, derate.change.values);
+        }
+
+        // an unseen point at 0.6 of its bound alone asks for the full grid
+        let mut figures = aged_figures(&arc.0, 1.1, |_, _, value| value);
+        let last = figures.len() - 1;
+        figures[last][0].1 /= 1.03;
+        let (part, _) = finish_tables(&CLASS, &arc.0, &figures, 1, &TABLES).unwrap();
+        assert!(fill_gate(&part).passed && part.wants_full_grid);
     }
 
     #[test]

@@ -1,4 +1,5 @@
-use super::{PAD_TO_CORE_STEP, transient, Class, Gate, Grid, Part, Step, TableArc, Unit, finish_tables, plan_arc, up_and_down};
+use super::{PAD_TO_CORE_STEP, transient, Class, Gate, Grid, Part, Step, TableArc, Unit, finish_arc, plan_arc, up_and_down};
+use crate::fill::Spacing;
 use crate::conditions::{Conditions, Edge};
 use crate::deck;
 use crate::gates;
@@ -10,6 +11,10 @@ use anyhow::{Result, anyhow, bail};
 use std::fmt::Write as _;
 
 pub const RELATED_PIN: &str = "pad";
+
+/// Loads (pF) below the kit's smallest, so that a single gate input on p2c, 2 to 4 fF in the
+/// kit's standard-cell Liberty, lies inside the grid.
+pub const LIGHT_LOADS: [f64; 2] = [0.002, 0.008];
 
 /// pad to p2c with the driver off; its sense comes from the logic run.
 pub struct PadToCore {
@@ -31,6 +36,8 @@ impl PadToCore {
             timing_sense: sense,
             midpoints: true,
             max_step: PAD_TO_CORE_STEP,
+            aged_slews: Some(Spacing::Thirds),
+            light_loads: &LIGHT_LOADS,
         };
         Ok(PadToCore { class, grid: None, deck: String::new() })
     }
@@ -69,8 +76,8 @@ impl Step for PadToCore {
     }
 
     fn finish(&mut self, unit: &Unit, figures: &[Figures], run: &mut Run) -> Result<Part> {
+        let (mut part, tables) = finish_arc(self, unit, figures, &mut |jobs, title| run.jobs(jobs, title), &super::TABLES)?;
         let grid = self.grid()?;
-        let (mut part, tables) = finish_tables(&self.class, grid, figures, 1, &super::TABLES)?;
 
         // CROSS-CHECK
         // The sign-off cannot drive the pad, so a second simulation checks the tables at the grid

@@ -243,7 +243,7 @@ mod tests {
         let conditions = crate::testing::conditions();
         let cell = crate::liberty::Cell { name: "nokit_pad".into(), area: 1.0, pg_pins: Vec::new(), pins: Vec::new() };
         let ports = vec!["vss".to_string(), "vdd".into(), "iovss".into(), "iovdd".into(), "c2p".into(), "c2p_en".into(), "pad".into()];
-        let unit = Unit { cell: "nokit_pad", kind: crate::kit::PadKind::TriOut, ports: &ports, kit_cell: &cell, conditions: &conditions, netlist: std::path::Path::new("nokit.sp"), reference: None };
+        let unit = Unit { cell: "nokit_pad", kind: crate::kit::PadKind::TriOut, ports: &ports, kit_cell: &cell, conditions: &conditions, netlist: std::path::Path::new("nokit.sp"), reference: None, fill_from: None };
         let jobs = jobs(&unit).unwrap();
         assert_eq!(jobs.len(), STATES.len() + 3);
         assert!(jobs[..=STATES.len()].iter().all(|job| matches!(job.measurement, Measurement::Admittance { .. })));
@@ -268,7 +268,7 @@ mod tests {
     fn lock_in_just_past_the_pad_bound_fails() {
         let conditions = crate::testing::conditions();
         let cell = crate::liberty::Cell { name: "nokit_pad".into(), area: 1.0, pg_pins: Vec::new(), pins: Vec::new() };
-        let unit = Unit { cell: "nokit_pad", kind: crate::kit::PadKind::TriOut, ports: &[], kit_cell: &cell, conditions: &conditions, netlist: std::path::Path::new("nokit.sp"), reference: None };
+        let unit = Unit { cell: "nokit_pad", kind: crate::kit::PadKind::TriOut, ports: &[], kit_cell: &cell, conditions: &conditions, netlist: std::path::Path::new("nokit.sp"), reference: None, fill_from: None };
         let with = |lock_in: f64, ac: f64| Measured { lock_in: (lock_in, 1e-2), lock_in_ac: (ac, 1e-2), ..measured([1e-9, 1e-9, 4e-3, 4e-3]) };
         // the three-state pad's bound is 10 fF, in both orders
         assert!(second_method(&unit, &with(209.99e-15, 200e-15)).0);

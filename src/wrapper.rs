@@ -13,8 +13,13 @@ pub const MOBILITY_PARAMETER: &str = "mobility";
 /// Name of the gate-series source inside each aged wrapper.
 pub const SHIFT_SOURCE: &str = "vdvth";
 
+/// The node between the gate-series source and its resistor, and the resistor.
+pub const SOURCE_NODE: &str = "gr";
+pub const SERIES_RESISTOR: &str = "rdvth";
+pub const SERIES_OHMS: &str = "1m";
+
 /// The internal gate node of an aged wrapper.
-const INNER_GATE: &str = "gi";
+pub const INNER_GATE: &str = "gi";
 
 pub fn aged_name(device: DeviceType) -> String {
     format!("{}{AGED_SUFFIX}", device.kit_subckt())
@@ -37,14 +42,19 @@ pub struct Wrapper {
     pub inner: String,
 }
 
-/// The gate-series source line. The internal gate sits dvth below the external one for an nMOS
-/// and dvth above it for a pMOS, so that both lose overdrive.
+/// The gate-series source and its resistor. The internal gate sits dvth below the external one
+/// for an nMOS and dvth above it for a pMOS, so that both lose overdrive.
+///
+/// The 1 mohm resistor keeps the PSP gate off the source's branch. With the gate on it, ngspice
+/// stopped on "timestep too small" at that branch in TriOut4mA at slow_1p08V_3p0V_125C, 100%,
+/// at half the step too, and the resistor's own delay is a few femtoseconds.
 fn shift_source(device: DeviceType) -> String {
-    if device.is_pmos() {
-        format!("{SHIFT_SOURCE} {INNER_GATE} g dc {{{DVTH_PARAMETER}}}")
+    let source = if device.is_pmos() {
+        format!("{SHIFT_SOURCE} {SOURCE_NODE} g dc {{{DVTH_PARAMETER}}}")
     } else {
-        format!("{SHIFT_SOURCE} g {INNER_GATE} dc {{{DVTH_PARAMETER}}}")
-    }
+        format!("{SHIFT_SOURCE} g {SOURCE_NODE} dc {{{DVTH_PARAMETER}}}")
+    };
+    format!("{source}\n{SERIES_RESISTOR} {SOURCE_NODE} {INNER_GATE} {SERIES_OHMS}")
 }
 
 /// The aged copy of one kit wrapper, read from the kit's model file `text` at `path`: renamed,
@@ -170,9 +180,10 @@ mod tests {
             assert_eq!(text.matches("factuo={mobility}").count(), 6);
             assert_eq!(wrapper.inner.to_ascii_lowercase(), format!("n{}", wrapper.device.kit_subckt()));
         }
-        // the source lowers an nMOS gate and raises a pMOS gate
-        assert!(wrappers[0].text.contains("vdvth g gi dc {dvth}"));
-        assert!(wrappers[1].text.contains("vdvth gi g dc {dvth}"));
+        // the source lowers an nMOS gate and raises a pMOS gate, and the resistor joins it to the
+        // internal gate
+        assert!(wrappers[0].text.contains("vdvth g gr dc {dvth}\nrdvth gr gi 1m\n"));
+        assert!(wrappers[1].text.contains("vdvth gr g dc {dvth}\nrdvth gr gi 1m\n"));
     }
 
     #[test]

@@ -295,15 +295,15 @@ The file holds one row per level and device type: level, type (lv_nmos, lv_pmos,
 
 ### Aged netlist
 
-The aged netlist is the fresh rewrite, antenna-diode substitute included, in which every MOS instance calls the aged wrapper of its type with the level's shift as two instance parameters (`dvth`, `mobility`). The wrappers are generated at run time from the kit's sg13g2_moslv_mod.lib and sg13g2_moshv_mod.lib (src/ageing/wrapper.rs) under new names (sg13_lv_nmos_aged and so on), because the sign-off loads the kit's wrappers into the same deck. Each is the kit's wrapper with three changes:
+The aged netlist is the fresh rewrite, antenna-diode substitute included, in which every MOS instance calls the aged wrapper of its type with the level's shift as two instance parameters (`dvth`, `mobility`). The wrappers are generated at run time from the kit's sg13g2_moslv_mod.lib and sg13g2_moshv_mod.lib (src/wrapper.rs) under new names (sg13_lv_nmos_aged and so on), because the sign-off loads the kit's wrappers into the same deck. Each is the kit's wrapper with three changes:
 
 | change | nMOS | pMOS |
 |---|---|---|
-| source in series with the gate | `vdvth g gi dc {dvth}`, the inner gate dvth below the outer one | `vdvth gi g dc {dvth}`, the inner gate dvth above the outer one |
+| source in series with the gate | `vdvth g gr dc {dvth}` and `rdvth gr gi 1m`, the inner gate dvth below the outer one | `vdvth gr g dc {dvth}` and `rdvth gr gi 1m`, the inner gate dvth above the outer one |
 | every PSP instance | gate on `gi`, `factuo={mobility}` in place of the kit's `factuo=1` | the same |
 | parameter include | made absolute, so that the wrapper reads the kit's parameters wherever the netlist lies | the same |
 
-Both types lose overdrive. The netlist goes to build/netlists/CORNER_sLEVEL/CELL.sp, and its header names the stress file, its SHA-256 and each type's shift. The sign-off is handed the same file. Because the netlist is expanded into every cache key, a changed ΔVth or ratio misses the cache (`ageing::tests::a_changed_shift_misses_the_cache`).
+Both types lose overdrive. The 1 mohm resistor keeps the PSP gate off the source's branch. Without it, the disable point at 0.64 ns of TriOut4mA at slow_1p08V_3p0V_125C, 100% stopped on "timestep too small" at the branch of a LevelUp's gate source, at the unit's step and at half of it. Run alone in ngspice from the deck that the unit kept, it stopped at 5 of 7 largest steps from 5 to 20 ps without the resistor (5, 10, 12, 16 and 20 ps) and at none of them with it, for 1 mohm and for 0.1 ohm. With the largest gate of a pad in the picofarads, the resistor adds a few femtoseconds. The netlist goes to build/netlists/CORNER_sLEVEL/CELL.sp, and its header names the stress file, its SHA-256 and each type's shift. The sign-off is handed the same file. Because the netlist is expanded into every cache key, a changed ΔVth or ratio misses the cache (`ageing::tests::a_changed_shift_misses_the_cache`).
 
 ### Gates before the arcs
 
