@@ -18,6 +18,7 @@ pub const PAD_TO_CORE_CHECK: (&str, &str) = ("decks/pad_to_core_check.sp", inclu
 pub const VTH: (&str, &str) = ("decks/vth.sp", include_str!("../decks/vth.sp"));
 pub const DEVICE: (&str, &str) = ("decks/device.sp", include_str!("../decks/device.sp"));
 pub const LEVEL_SHIFTER: (&str, &str) = ("decks/level_shifter.sp", include_str!("../decks/level_shifter.sp"));
+pub const RING: (&str, &str) = ("decks/ring.sp", include_str!("../decks/ring.sp"));
 
 /// Solver options of every pad deck.
 pub const SPICE_OPTIONS: &str = "reltol=1e-4";

@@ -239,6 +239,10 @@ impl Kit {
         self.root.join("libs.tech/ngspice/.spiceinit")
     }
 
+    pub fn stdcell_spice(&self) -> PathBuf {
+        self.root.join("libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+    }
+
     pub fn stdcell_liberty(&self, corner: &Corner) -> PathBuf {
         self.root.join(format!(
             "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_{}.lib",

@@ -18,6 +18,7 @@ pub mod measure;
 pub mod netlist;
 pub mod pool;
 pub mod release;
+pub mod ring;
 pub mod session;
 pub mod stress;
 pub mod study;

@@ -92,6 +92,21 @@ enum Command {
         #[arg(long, default_value = "build")]
         build: PathBuf,
     },
+    /// Time the pad ring of sta/pad_ring.v in OpenSTA from our Liberty and its SDF, and its loop paths in ngspice
+    Ring {
+        #[arg(long, default_value = "slow_1p08V_3p0V_125C")]
+        corner: String,
+        /// the stress file of the aged pad Liberty
+        #[arg(long)]
+        stress: Option<PathBuf>,
+        /// stress levels, 0 being fresh: a list such as 0,100, or all
+        #[arg(long, default_value = "0")]
+        level: String,
+        #[arg(long, default_value_t = 2)]
+        jobs: usize,
+        #[arg(long, default_value = "build")]
+        build: PathBuf,
+    },
     /// List the output-enabled pads that the kit netlist holds
     Pads,
 }
@@ -163,6 +178,12 @@ fn run(cli: Cli) -> Result<ExitCode> {
             print!("{}", ecpadwear::release::summary(&outcome)?);
             eprintln!("summary written to {}", outcome.summary.display());
             Ok(if outcome.released() { ExitCode::SUCCESS } else { ExitCode::from(1) })
+        }
+        Command::Ring { corner, stress, level, jobs, build } => {
+            let levels = ecpadwear::ring::parse_levels(&level)?;
+            let outcome = ecpadwear::ring::run(&ecpadwear::ring::Options { corner, stress, levels, build, jobs })?;
+            print!("{}", ecpadwear::ring::summary(&outcome));
+            Ok(if outcome.passed() { ExitCode::SUCCESS } else { ExitCode::from(1) })
         }
         Command::Pads => {
             let kit = ecpadwear::kit::Kit::locate()?;

@@ -88,7 +88,11 @@ fn shifts(stress: &Stress, level: u32) -> Result<BTreeMap<DeviceType, Shift>> {
 }
 
 fn aged_text(setting: &Setting, stress: &Stress, level: u32, wrappers: &[wrapper::Wrapper]) -> Result<String> {
-    let kit = &setting.kit;
+    aged_netlist(&setting.kit, stress, level, wrappers, &[&setting.pad.name])
+}
+
+/// The aged netlist of one or more cells at one level of a stress file.
+pub fn aged_netlist(kit: &crate::kit::Kit, stress: &Stress, level: u32, wrappers: &[wrapper::Wrapper], cells: &[&str]) -> Result<String> {
     let diodes_path = kit.models_dir().join("diodes.lib");
     let substitute = diodes::antenna_substitute(&fs::read_to_string(&diodes_path)?, &diodes_path)?;
     let spice_path = kit.io_spice();
@@ -98,7 +102,7 @@ fn aged_text(setting: &Setting, stress: &Stress, level: u32, wrappers: &[wrapper
         writeln!(note, "* {} dvth {} V, mobility ratio {} (line {})", device.name(), shift.dvth, shift.mobility_ratio, shift.line)?;
     }
     let ageing = Ageing { wrappers, shifts, note };
-    netlist::rewrite_aged(&fs::read_to_string(&spice_path)?, &spice_path, &substitute, &setting.pad.name, &ageing)
+    netlist::rewrite_cells(&fs::read_to_string(&spice_path)?, &spice_path, &substitute, cells, Some(&ageing))
 }
 
 fn flat_of(path: &Path, setting: &Setting) -> Result<(String, Flat)> {

@@ -95,7 +95,7 @@ pub fn check(cell: &Cell, enable: &str, observed: Option<&Observed>) -> Vec<Stri
                 for arc in pin.arcs.iter().filter(|arc| arc.related_pin == enable) {
                     // three_state is true while the pad is high-impedance, so "en'" is enabled by a rising en
                     let expected = match (arc.timing_type, literal.inverted) {
-                        (TimingType::Combinational, _) => continue,
+                        (TimingType::Combinational | TimingType::RisingEdge, _) => continue,
                         (TimingType::ThreeStateEnable, true)
                         | (TimingType::ThreeStateDisable, false) => TimingSense::PositiveUnate,
                         (TimingType::ThreeStateEnable, false)

@@ -56,6 +56,8 @@ pub enum TimingType {
     Combinational,
     ThreeStateEnable,
     ThreeStateDisable,
+    /// a flip-flop's clock to output arc, read from the standard cells for a timed path
+    RisingEdge,
 }
 
 impl TimingType {
@@ -64,6 +66,7 @@ impl TimingType {
             TimingType::Combinational => "combinational",
             TimingType::ThreeStateEnable => "three_state_enable",
             TimingType::ThreeStateDisable => "three_state_disable",
+            TimingType::RisingEdge => "rising_edge",
         }
     }
 }

@@ -157,6 +157,24 @@ impl KitLibrary {
         })
     }
 
+    /// The delay and slew thresholds alone, as a library without our header's other groups (the
+    /// kit's standard cells) gives them.
+    pub fn thresholds(&self) -> Result<crate::conditions::Thresholds> {
+        let library = self.scope(&self.outline);
+        let share = |key: &str| -> Result<f64> { Ok(library.number(key)? / 100.0) };
+        Ok(crate::conditions::Thresholds {
+            input_rise: share("input_threshold_pct_rise")?,
+            input_fall: share("input_threshold_pct_fall")?,
+            output_rise: share("output_threshold_pct_rise")?,
+            output_fall: share("output_threshold_pct_fall")?,
+            slew_lower_rise: share("slew_lower_threshold_pct_rise")?,
+            slew_upper_rise: share("slew_upper_threshold_pct_rise")?,
+            slew_lower_fall: share("slew_lower_threshold_pct_fall")?,
+            slew_upper_fall: share("slew_upper_threshold_pct_fall")?,
+            slew_derate: library.number("slew_derate_from_library")?,
+        })
+    }
+
     fn operating_conditions(&self) -> Result<OperatingConditions> {
         let groups: Vec<&Group> = self.outline.groups("operating_conditions").collect();
         let [group] = groups.as_slice() else {
@@ -239,6 +257,32 @@ impl KitLibrary {
             pg_pins,
             pins,
         })
+    }
+
+    /// One timing arc of any cell, such as a standard cell's, whose other pins and arcs need not
+    /// be ones that `cell` reads.
+    pub fn arc_of(&self, cell: &str, pin: &str, related_pin: &str, timing_type: TimingType) -> Result<Arc> {
+        let place = format!("{}: {related_pin} to {cell}/{pin} ({})", self.path.display(), timing_type.liberty_name());
+        let cell_group = self.outline.groups("cell").find(|group| group.name == cell).with_context(|| format!("{place}: no cell {cell}"))?;
+        let pin_group = cell_group.groups("pin").find(|group| group.name == pin).with_context(|| format!("{place}: no pin {pin}"))?;
+        let timing = pin_group
+            .groups("timing")
+            .filter(|timing| {
+                let scope = self.scope(timing);
+                scope.optional_text("related_pin").ok().flatten() == Some(related_pin) && scope.optional_text("timing_type").ok().flatten() == Some(timing_type.liberty_name())
+            })
+            .collect::<Vec<_>>();
+        let [timing] = timing.as_slice() else {
+            bail!("{place}: {} timing groups match", timing.len());
+        };
+        let parsed = self
+            .parsed
+            .cell
+            .iter()
+            .find(|parsed| parsed.name == cell)
+            .and_then(|parsed| parsed.pin.iter().find(|parsed| parsed.name == pin))
+            .with_context(|| format!("{place}: liberty-db did not read the pin"))?;
+        self.arc(timing, parsed)
     }
 
     fn pin(&self, group: &Group, cell: &liberty_db::Cell<DefaultCtx>) -> Result<Pin> {
@@ -328,8 +372,9 @@ impl KitLibrary {
             "combinational" => TimingType::Combinational,
             "three_state_enable" => TimingType::ThreeStateEnable,
             "three_state_disable" => TimingType::ThreeStateDisable,
+            "rising_edge" => TimingType::RisingEdge,
             other => bail!(
-                "{}: timing_type {other} is not one we read (combinational, three_state_enable, three_state_disable)",
+                "{}: timing_type {other} is not one we read (combinational, three_state_enable, three_state_disable, rising_edge)",
                 self.at(scope.required("timing_type")?.line)
             ),
         };

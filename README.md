@@ -1,6 +1,6 @@
 # ecpadwear
 
-ecpadwear characterises the output-enabled pads of the IHP SG13G2 IO library (sg13g2_io) in ngspice and writes Liberty for them: the c2p to pad arc, the c2p_en enable and disable arcs, the pad to p2c arc of the bidirectional pads, and the capacitance of c2p, c2p_en and pad (driver off). Every table it writes comes from its own ngspice runs on the kit's transistor netlists, and each unit is compared with the kit's own tables, with direct runs between grid points and with a second simulation or measurement method. Where the kit disagrees, the unit report lists it as a finding. For ageing, it writes aged Liberty of the same pads at the levels of a BTI stress file, from netlists in which every transistor carries its type's threshold shift and mobility loss. It also writes a derate table per cell and corner, the change of every table from fresh at each grid point, played back in ngspice. The pad ring with SDF follows in a later issue of release 2.
+ecpadwear characterises the output-enabled pads of the IHP SG13G2 IO library (sg13g2_io) in ngspice and writes Liberty for them: the c2p to pad arc, the c2p_en enable and disable arcs, the pad to p2c arc of the bidirectional pads, and the capacitance of c2p, c2p_en and pad (driver off). Every table it writes comes from its own ngspice runs on the kit's transistor netlists, and each unit is compared with the kit's own tables, with direct runs between grid points and with a second simulation or measurement method. Where the kit disagrees, the unit report lists it as a finding. For ageing, it writes aged Liberty of the same pads at the levels of a BTI stress file, from netlists in which every transistor carries its type's threshold shift and mobility loss. It also writes a derate table per cell and corner, the change of every table from fresh at each grid point, played back in ngspice, and times a small pad ring in OpenSTA from the fresh and aged Liberty and from SDF, against the same ring in ngspice.
 
 ## Set-up and use
 
@@ -21,15 +21,17 @@ The first command writes, below `build/`:
 | build/cache/ | measured figures of finished runs, keyed by the SHA-256 of what ngspice received |
 | build/run/worker-N/ | each worker's library copy, its log and the deck of a failed run |
 
-`ecpadwear run --cell NAME --corner NAME --stress FILE --level LEVELS` characterises a pad after bias stress. The stress file is a plain table, one row per level (the duty cycle, 0 to 100% in steps of 10) and device type (lv_nmos, lv_pmos, hv_nmos, hv_pmos), with the threshold shift in V and the mobility ratio aged over fresh; stress/example.txt is an example input, not a measured ageing model. LEVELS is a list such as 50,100 or `all`. The command first runs the fresh unit (from the cache where it has run), measures each type's threshold and lowest gate drive in the cell, and refuses a shift that leaves less than 0.1 V of overdrive, naming the file and line. It then checks that the aged wrappers at level 0 reproduce the fresh unit. For each level it writes build/netlists/CORNER_sLEVEL/CELL.sp, reads each type's shift back from it, compares each type's current with the kit's device aged through delvto, and runs the cell's level shifters alone. A level whose shifter does not switch within 10 times its fresh delay is a finding about the pad and is not characterised. Otherwise it writes build/lib/CORNER_sLEVEL/CELL.lib, whose name, operating conditions and comment state the supplies, the stress file's digest and the level, and a report with aged over fresh at the corners of every table and the arcs that aged faster than fresh. Each level's windows are sized from the tables of the level run before it.
+`ecpadwear run --cell NAME --corner NAME --stress FILE --level LEVELS` characterises a pad after bias stress. The stress file is a plain table, one row per level (the duty cycle, 0 to 100% in steps of 10) and device type (lv_nmos, lv_pmos, hv_nmos, hv_pmos), with the threshold shift in V and the mobility ratio aged over fresh; stress/example.txt is an example input, not a measured ageing model. LEVELS is a list such as 50,100 or `all`. The command first runs the fresh unit (from the cache where it has run), measures each type's threshold and lowest gate drive in the cell, and refuses a shift that leaves less than 0.1 V of overdrive, naming the file and line. It then checks that the aged wrappers at level 0 reproduce the fresh unit. For each level it writes build/netlists/CORNER_sLEVEL/CELL.sp, reads each type's shift back from it, compares each type's current with the kit's device aged through delvto, and runs the cell's level shifters alone. A level whose shifter does not switch within 10 times its fresh delay is a finding about the pad and is not characterised. Otherwise it runs the aged unit on the aged grid: the data and enable arcs at the first, middle and last slew and load, the pad to p2c arc at four slews by three loads, the disable arc at every slew, and every other entry filled from the fresh unit with the change measured there. One filled point per cell of the subset is run directly and must lie within 5% or 2 ps (the fill gate), and an arc that misses it, or whose unseen points use more than half of their bound, runs again on the full grid once. `--aged-grid full` runs every grid point. It writes build/lib/CORNER_sLEVEL/CELL.lib, whose name, operating conditions and comment state the supplies, the stress file's digest, the level and the indices run, and a report with aged over fresh at the corners of every table and the arcs that aged faster than fresh. Each level's windows are sized from the tables of the level run before it.
 
 After the levels, the command writes build/reports/derate/CORNER/CELL.csv, the change of every Liberty table from fresh at each grid point (a ratio aged over fresh where every fresh entry exceeds 20 ps, else a shift in ns), and a summary CELL.md beside it with each table's spread, the square-law prediction beside the simulated slowdown, and the findings per level. Each level's table is applied to the fresh tables at the aged unit's unseen points and must meet its direct runs within 5% or 2 ps, or it is left out. The command exits with 1 when a gate is missed or a level is not characterised. doc/derate/ holds the summaries of both 16 mA pads at slow_1p08V_3p0V_125C over all ten levels, and doc/ageing.md what they mean for a board.
+
+`ecpadwear ring --corner NAME --stress FILE --level LEVELS` times the pad ring of sta/pad_ring.v, one TriOut16mA and one InOut16mA on a shared board net with kit standard cells, at each level (0 is fresh). OpenSTA (sta/sdf.tcl) reads the kit's standard-cell Liberty of the corner and our pad Liberty of the level from build/lib, reports four loop paths from a launching flop's clock pin through the TriOut pad, the board net and the InOut pad to the capturing flop's D pin (c2p rising and falling, c2p_en enabling to 1 and to 0), writes SDF, reads it back and reports them again. The same ring runs in ngspice at transistor level, from the kit's standard-cell netlist and our pad netlists of the level. Each path from the SDF must equal the one from the Liberty within 1 ps with no warning from OpenSTA, each OpenSTA path must lie within 10% of ngspice, and each arc of every path is recomputed by our own interpolation of its Liberty table within 1 ps. The command writes build/reports/ring/CORNER.md with each path's delays, the standard cells' share, the slack at the clock period of sta/pad_ring.sdc at every level and the first level at which a path fails, keeps the SDF and OpenSTA's log in build/ring/CORNER_sLEVEL/, and exits with 1 when a gate is missed.
 
 `ecpadwear audit --corner NAME` audits the kit's output-enabled pads at one corner: it selects them from the kit netlist and Liberty, checks the kit's tri-state arcs against Liberty's rules and our logic run, runs the unit of each selected pad (from the cache where it has run), compares the kit's values with ours per arc class, and tests the kit's pad capacitance against the driver's states. It writes build/reports/CORNER/audit.md, a short copy audit_short.md and a PNG histogram per arc class beside them, and exits with 1 when a gate of ours is missed. `--cell NAME` (repeatable) limits the characterisation to the named pads, as CI does with its sample. doc/audit/typ_1p2V_3p3V_25C/ holds the short copy at typ with its images.
 
 `ecpadwear release` runs the audit at each of the kit's six corners, which characterises and gates every selected pad there, then runs the sign-off of each unit through signoff/release.toml (`signoff run signoff/release.toml -D cell=CELL -D corner=CORNER`). A unit without its own results, with a gate of ours missed or with a sign-off verdict other than PASS or OPEN is left out and named. The command writes build/release/summary.md (doc/release.md is that of the last run) and copies the Liberty of each unit that stays in to build/release/lib/CORNER/. It calls its output a release, and exits with 0, only when signoff/pending holds no row and every unit is in; otherwise it names the rows and units that stop it and exits with 1. A killed release resumes from the cache.
 
-Other cells and corners are chosen with `ecpadwear run --cell NAME --corner NAME --jobs N` (the CI sample runs both 16 mA pads fresh at slow_1p08V_3p0V_125C, TriOut16mA there at 50% and 100% of stress/example.txt, and InOut16mA at 100%), and `ecpadwear pads` lists the pads found in the kit netlist. `--temperature T` characterises a kit corner at another temperature, under the corner's name with that temperature (`typ_1p2V_3p3V_150C`); outside -40 to 125 C, the range of the kit's corners, the Liberty comment and the report flag every table as extrapolated. `ecpadwear step-study` compares the corner points of every arc at several time steps with a 2.5 ps reference, and `ecpadwear compare FIRST SECOND` gives the largest difference between the tables of one cell in two Liberty files, as a share of the 5% or 2 ps budget. A run shows its progress per job, and a finished run is never simulated again while its deck, netlist, kit files and measurement code are unchanged. The command exits with 1 when one of our gates is missed and with 2 on an error, which names the file and line, or the deck of the failed run.
+Other cells and corners are chosen with `ecpadwear run --cell NAME --corner NAME --jobs N` (the CI sample runs both 16 mA pads fresh at slow_1p08V_3p0V_125C, TriOut16mA there at 50% and 100% of stress/example.txt, InOut16mA at 100%, and the pad ring fresh and at 100%), and `ecpadwear pads` lists the pads found in the kit netlist. `--temperature T` characterises a kit corner at another temperature, under the corner's name with that temperature (`typ_1p2V_3p3V_150C`); outside -40 to 125 C, the range of the kit's corners, the Liberty comment and the report flag every table as extrapolated. `ecpadwear step-study` compares the corner points of every arc at several time steps with a 2.5 ps reference, and `ecpadwear compare FIRST SECOND` gives the largest difference in each table of one cell between two Liberty files, as a share of the 5% or 2 ps budget (`--bound` sets the share that passes). A run shows its progress per job, and a finished run is never simulated again while its deck, netlist, kit files and measurement code are unchanged. The command exits with 1 when one of our gates is missed and with 2 on an error, which names the file and line, or the deck of the failed run.
 
 ## Tools the project needs
 
@@ -37,14 +39,23 @@ Other cells and corners are chosen with `ecpadwear run --cell NAME --corner NAME
 |---|---|
 | ngspice 45 and libngspice.so | every simulation, through the shared API (`NGSPICE_LIBRARY` can name another copy) |
 | the ihp-sg13g2 kit in `$PDK_ROOT` | netlists, device models, Liberty headers and grids, LEF areas |
-| OpenSTA (`sta`) | reads every Liberty we write in the tests |
-| Yosys | `synth/run.sh` maps a small design with the pad and the kit's standard cells |
+| OpenSTA (`sta`) | reads every Liberty we write in the tests, and times the pad ring from our Liberty and its SDF (sta/sdf.tcl) |
+| Yosys | `synth/run.sh` maps a small design with the pads, and the pad ring, with the kit's standard cells |
 | `signoff` | the project's sign-off, run by CI as `signoff run signoff/pads.toml` (fresh units) and `signoff run signoff/ageing.toml` once per variant (the aged TriOut16mA, and `-D variant=inout` the aged InOut16mA), and by the release once per unit through signoff/release.toml |
 | DejaVu Sans (Debian's fonts-dejavu-core) | the text of the audit's PNG histograms, read from /usr/share/fonts/truetype/dejavu/DejaVuSans.ttf; `.ci/run` installs it |
 
 No documented key lets the sign-off drive the pad, so it does not re-simulate the pad to p2c arc. Nor does it re-simulate the enable arcs of the bidirectional pad, because under its step-scaled pull the floating pad never comes within 10% of a rail. That gap stands on signoff/pending as a `tool:` row, and our own unseen-point gate re-simulates every table at four points. The sign-off also simulates no three_state_disable entry on any pad, which stands there as a `tool:` row of its own.
 
-Only a last line of SIGNOFF PASS from `signoff` is signed off. SIGNOFF OPEN means that every failure stands on `signoff/pending`, which CI prints, and no release is cut while that list holds a row.
+Only a last line of SIGNOFF PASS from `signoff` is signed off. SIGNOFF OPEN means that every failure stands on `signoff/pending`, which CI prints, and no release is cut while that list holds a row. The first word of a row's key says what it holds:
+
+| key | rows |
+|---|---|
+| pads: | items of the fresh CI sample, each with its measured error or reason |
+| ageing: | items of the ageing CI sample, each with its measured error or reason |
+| release-CELL-CORNER: | items of a release unit, each with its measured error or reason |
+| release1:, release2:, next: | parts of the fresh audit, the ageing release and the next release that are not built yet |
+
+`signoff/check_pending.sh` fails on a row that names one of our accuracy gates (kit median, unseen points, timed paths, playback, fill), because such a miss leaves the part out of the Liberty instead.
 
 ## Liberty reading
 
@@ -54,13 +65,14 @@ The kit's Liberty files are read with our own small group and attribute reader i
 
 | path | contents |
 |---|---|
-| src/ | kit reading, netlist rewrite, sessions, worker pool and cache, measurement, Liberty reading and writing |
-| src/ageing/ | aged wrappers and netlists, the flattened cell, the device gates, the level-shifter pre-run and the run over stress levels |
+| src/ | kit reading, netlist rewrite and the aged wrappers, sessions, worker pool and cache, measurement, Liberty reading and writing, the aged grid's fill (fill.rs), the pad ring (ring.rs) |
+| src/ageing/ | aged netlists, the flattened cell, the device gates, the level-shifter pre-run and the run over stress levels |
 | stress/ | the example stress file |
 | src/arcs/ | one step per arc class (data, enable, disable, pad to core), the pin capacitances and the logic run; each plans its jobs, builds its tables and runs its gates |
 | decks/ | SPICE deck templates, rendered per cell, corner and point |
+| sta/ | the pad ring's Verilog and SDC and the OpenSTA script that times it and writes and reads its SDF |
 | synth/ | the Yosys script and its small design with one pad of each kind |
 | signoff/ | sign-off configuration, the locked limits files and the pending list |
-| tests/ | tests; own inputs in tests/cases/, fault patches for the sign-off in tests/faults/ |
+| tests/ | tests; own inputs in tests/cases/, OpenSTA's output on the ring in tests/fixtures/, fault patches for the sign-off in tests/faults/ |
 | doc/ | method notes, the design review table, the short audit at typ with its histograms, the summary of the last release run (release.md), the ageing note for board designers (ageing.md) and the derate summaries (derate/) |
 | lib/ | the Liberty of each pad at typ_1p2V_3p3V_25C, slow_1p08V_3p0V_125C and fast_1p65V_3p6V_m40C, and of TriOut16mA at 50% and 100% and InOut16mA at 100% of stress/example.txt at slow_1p08V_3p0V_125C, each naming its generator and run; the sign-off compares the CI sample (these five units) with a fresh build |
