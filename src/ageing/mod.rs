@@ -718,6 +718,29 @@ mod tests {
         assert_eq!(key(), first);
     }
 
+    /// The disable point at 0.64 ns and 1 pF of TriOut4mA at slow_1p08V_3p0V_125C, 100% of the
+    /// example stress file, in the deck and window of its aged unit. With the PSP gate on the
+    /// gate source's branch, ngspice stopped here on "timestep too small" at the unit's step and
+    /// at half of it.
+    #[test]
+    fn the_aged_disable_point_that_stopped_on_the_gate_source_runs() {
+        let mut options = options("disable-stop");
+        options.cell = "sg13g2_IOPadTriOut4mA".into();
+        let _ = fs::remove_dir_all(&options.build);
+        let setting = Setting::read(&options).unwrap();
+        let pool = setting.pool(&options).unwrap();
+        let stress = Stress::read(&root().join("stress/example.txt")).unwrap();
+        let wrappers = wrapper::aged_wrappers(&setting.kit.models_dir()).unwrap();
+        let aged = setting.at_level(&options.build, NetlistName::new(&setting.corner.name, 100), &aged_text(&setting, &stress, 100, &wrappers).unwrap(), None).unwrap();
+        let deck = crate::arcs::disable::deck(&aged.unit(&aged.conditions)).unwrap();
+        let job = crate::arcs::disable::job("disable-0.64ns-1pF".into(), &deck, &aged.conditions, 0.64, 1.0, 7.71648e-9, 1e-3);
+        let mut run = Run::new(&pool, &aged.conditions);
+        let figures = run.jobs(&[job], "aged disable point").unwrap().remove(0);
+        assert!(run.tally.rerun.is_empty(), "rerun at half the step: {:?}", run.tally.rerun);
+        let delay = crate::job::figure(&figures, "cell_fall").unwrap();
+        assert!(delay > 0.5e-9 && delay < 5e-9, "1 to Z {delay}");
+    }
+
     /// The LevelUp of TriOut16mA alone at the slow corner, at level 100 of a stress file.
     fn level_up(stress_file: &Path, name: &str) -> (bool, f64, f64) {
         let options = options(name);

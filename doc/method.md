@@ -103,7 +103,7 @@ The sign-off cannot drive the pad, so it does not re-simulate this arc. A second
 
 With c2p_en high, p2c follows c2p through the pad. We write no direct c2p to p2c arc, as the kit writes none, and the sign-off's liberty check notes its absence. Whether a timing tool joins the c2p to pad and pad to p2c arcs through the inout pin has not been tried yet.
 
-The kit's grid for this arc (seven pad slews from 0.12 to 3.5 ns by six p2c loads from 0.024 to 0.24 pF) is too coarse in slew for the rising delay. On the kit's grid alone the unseen point at 0.806 ns and 0.116 pF missed by 2.97 ps (run 37a9225e7d62, the bound being 2 ps). We therefore add the midpoint of every slew interval, which gives 13 slews by 6 loads. The kit comparison uses only the kit's own points of that grid.
+The kit's grid for this arc (seven pad slews from 0.12 to 3.5 ns by six p2c loads from 0.024 to 0.24 pF) is too coarse in slew for the rising delay. On the kit's grid alone the unseen point at 0.806 ns and 0.116 pF missed by 2.97 ps (run 37a9225e7d62, the bound being 2 ps). We therefore add the midpoint of every slew interval. The grid also gains loads of 2 and 8 fF below the kit's smallest (24 fF), so that a single gate input on p2c, 2 to 4 fF in the kit's standard-cell Liberty, lies inside it, as in the pad ring. The grid is 13 slews by 8 loads, and the added loads get an unseen point of their own in the interval from 2 to 8 fF: in InOut16mA at slow_1p08V_3p0V_125C (run 4a2f8a3405ec) it lies at 2.7595 ns and 4.9 fF and meets its direct run within 1.3 ps on every table. The kit comparison uses only the kit's own points of that grid, and a window for a load below the kit's takes the kit's lightest load.
 
 ## Time step
 
@@ -299,11 +299,11 @@ The aged netlist is the fresh rewrite, antenna-diode substitute included, in whi
 
 | change | nMOS | pMOS |
 |---|---|---|
-| source in series with the gate | `vdvth g gr dc {dvth}` and `rdvth gr gi 1m`, the inner gate dvth below the outer one | `vdvth gr g dc {dvth}` and `rdvth gr gi 1m`, the inner gate dvth above the outer one |
+| source in series with the gate | `vdvth g gr dc {dvth}` and `rdvth gr gi 1`, the inner gate dvth below the outer one | `vdvth gr g dc {dvth}` and `rdvth gr gi 1`, the inner gate dvth above the outer one |
 | every PSP instance | gate on `gi`, `factuo={mobility}` in place of the kit's `factuo=1` | the same |
 | parameter include | made absolute, so that the wrapper reads the kit's parameters wherever the netlist lies | the same |
 
-Both types lose overdrive. The 1 mohm resistor keeps the PSP gate off the source's branch. Without it, the disable point at 0.64 ns of TriOut4mA at slow_1p08V_3p0V_125C, 100% stopped on "timestep too small" at the branch of a LevelUp's gate source, at the unit's step and at half of it. Run alone in ngspice from the deck that the unit kept, it stopped at 5 of 7 largest steps from 5 to 20 ps without the resistor (5, 10, 12, 16 and 20 ps) and at none of them with it, for 1 mohm and for 0.1 ohm. With the largest gate of a pad in the picofarads, the resistor adds a few femtoseconds. The netlist goes to build/netlists/CORNER_sLEVEL/CELL.sp, and its header names the stress file, its SHA-256 and each type's shift. The sign-off is handed the same file. Because the netlist is expanded into every cache key, a changed ΔVth or ratio misses the cache (`ageing::tests::a_changed_shift_misses_the_cache`).
+Both types lose overdrive. The 1 ohm resistor keeps the PSP gate off the source's branch. Without it, the disable point at 0.64 ns and 1 pF of TriOut4mA at slow_1p08V_3p0V_125C, 100%, stopped on "timestep too small" at the branch of a LevelUp's gate source, at the unit's step and at half of it (`ageing::tests::the_aged_disable_point_that_stopped_on_the_gate_source_runs` runs that point). Run alone in ngspice 45 from the deck that the unit kept (build/run/worker-N/failed-disable-0.64ns-1pF.sp), it stopped at 5 of 7 largest steps from 5 to 20 ps without the resistor (5, 10, 12, 16 and 20 ps) and at none of them with 1 mohm, 0.1, 1 or 10 ohm. 1 mohm made the transients stiff: one pad to p2c edge pair of InOut30mA at fast_1p65V_3p6V_m40C, 100%, took 81903 Newton iterations against 7052 without the resistor and 7052 with 1 ohm, and with 1 ohm its delays moved by 0.012 ps. The level-0 gate holds every arc class through the wrappers to 0.1% of the fresh unit. The netlist goes to build/netlists/CORNER_sLEVEL/CELL.sp, and its header names the stress file, its SHA-256 and each type's shift. The sign-off is handed the same file. Because the netlist is expanded into every cache key, a changed ΔVth or ratio misses the cache (`ageing::tests::a_changed_shift_misses_the_cache`).
 
 ### Gates before the arcs
 
@@ -377,6 +377,29 @@ The set-up of an ageing run (four threshold sweeps, the gate-drive points, the l
 | c2p_en to pad, disable | cell_fall (1 to Z) | 2.7325 | 3.2399 | 1.186 |
 
 The delays grow by 16% to 25% and the transitions, which the output stage sets, by 1% to 5%. Falling pad edges lose more than rising ones in the data and enable arcs. At 0.1 ns and 1 pF the c2p to pad cell_fall grows with the level as 1.061, 1.088, 1.111, 1.131, 1.149, 1.166, 1.182, 1.198, 1.213 and 1.227 of fresh from 10% to 100% (runs 2002d05aad83, 5035f9c2f3cd, 66619d87f774, 02dd88672276, 50f3bf12c271, 9476b4d4ba74, 30fa2d1fa6bf, be0b771b8b64, ad90106347f1 and 1bf586dc4ef7).
+
+## Pad ring
+
+The pad ring (sta/pad_ring.v) is the smallest board loop a designer times through both pads. A flop drives c2p of sg13g2_IOPadTriOut16mA through an sg13g2_buf_4, and another drives its c2p_en through a second one. The TriOut pad and sg13g2_IOPadInOut16mA share one board net, whose own load sta/pad_ring.sdc sets to 1.5 pF. The InOut pad's c2p and c2p_en are tied low by an sg13g2_tielo and held by case analysis, so its driver is off. Its p2c drives an sg13g2_buf_1 (2.4 fF of input in the kit's Liberty), which drives the capturing flop's D pin. All flops are sg13g2_dfrbp_1 on one clock of 5 ns with a 0.1 ns transition.
+
+| path | launched by | pad arc | board edge |
+|---|---|---|---|
+| data_rise | launch_data, c2p rising | c2p to pad | rise |
+| data_fall | launch_data, c2p falling | c2p to pad | fall |
+| enable_rise | launch_enable, c2p_en rising with c2p high | three_state_enable, Z to 1 | rise |
+| enable_fall | launch_enable, c2p_en rising with c2p low | three_state_enable, Z to 0 | fall |
+
+Each path runs from the launching flop's clock pin to the capturing flop's D pin, through the InOut pad's pad to p2c arc, so no path ends on the rising pad to p2c delay, which changes sign inside its grid. The disable arcs carry no data onto the board and are not timed.
+
+### OpenSTA and SDF
+
+`ecpadwear ring` runs sta/sdf.tcl once per stress level. It reads the kit's sg13g2_stdcell Liberty of the corner and our two pad Liberty files of the level, links the ring, reports the four paths, writes SDF with six digits, reads it back onto the same netlist and reports the paths again. Each path from the SDF must equal the one from the Liberty within 1 ps, and OpenSTA must print no warning. Our Liberty files carry the cell in their library name (ecpadwear_sg13g2_io_slow_1p08V_3p0V_125C_sg13g2_IOPadTriOut16mA), because OpenSTA warns when two files of one corner share a name. OpenSTA writes the c2p_en to pad IOPATH with the enable arc's two delays only, so the SDF holds no 0Z or 1Z delay for a simulator.
+
+The second method for the path figure is a hand sum. For every arc of every path the command looks up the arc's Liberty table itself, cell_rise or cell_fall by the output's edge, the kit's standard-cell tables by our Liberty reader, interpolates it at OpenSTA's input slew and load, and holds each arc and the sum to OpenSTA's within 1 ps. OpenSTA converts the standard cells' 20% to 80% slews to the pads' 10% to 90% at the pad pins, and the hand sum takes the slew it reports there. `ring::tests::the_hand_sum_meets_a_hand_calculation_and_catches_a_swapped_edge` holds the sum to a hand calculation and shows that reading one pad arc from the other edge's table fails it.
+
+### ngspice
+
+The same ring runs at transistor level. Its SPICE instances are made from sta/pad_ring.v and the port order of each subckt, the kit's sg13g2_stdcell.spice for the standard cells and our pad netlist of the level (both pads in one netlist, from the same rewrite as their units', build/netlists/CORNER_sLEVEL/pad_ring.sp), so OpenSTA and ngspice time one netlist. The flops start reset. A first clock edge sets their outputs, and the second, one window later, launches the path. The board net starts at the rail the path leaves (low, or high for enable_fall), where the enable paths find the pad high-impedance. The clock ramps over 0.1 ns between the standard cells' 20% and 80%. Each path is measured from the clock's second 50% crossing to the first 50% crossing of D after it, with the entry pin, the board net and p2c on the way, by ngspice's own `meas` commands, at the 5 ps largest step of the pad to p2c arc. The window is twice the slowest OpenSTA path of the level plus 2 ns. Each OpenSTA path must lie within 10% of ngspice. This gate, like the kit median and the unseen points, never stands on signoff/pending.
 
 ## Audit
 
