@@ -182,31 +182,59 @@ fn level_zero(run: &mut Run, fresh: &Setting, zero: &Setting, sense: Option<libe
     for (class, fresh_step, zero_step) in classes.iter_mut() {
         let fresh_jobs = fresh_step.plan(&fresh_unit)?;
         let zero_jobs = zero_step.plan(&zero_unit)?;
-        // every job of the grid point in the middle of the plan, each edge of it where the class
-        // gives an edge its own job
-        let middle = &fresh_jobs[fresh_jobs.len() / 2].label;
-        let point = middle.find("pF").map(|end| &middle[..end + 2]).ok_or_else(|| anyhow!("{class} job {middle} names no load"))?.to_string();
-        if point.contains("unseen") || fresh_jobs.len() != zero_jobs.len() {
-            bail!("level-0 point of the {class} arc: {point} of {} jobs against {}", fresh_jobs.len(), zero_jobs.len());
+        if fresh_jobs.len() != zero_jobs.len() {
+            bail!("level 0 of the {class} arc: {} fresh jobs against {}", fresh_jobs.len(), zero_jobs.len());
         }
-        for (first, second) in fresh_jobs.iter().zip(&zero_jobs) {
-            if first.label == point || first.label.starts_with(&format!("{point}-")) {
-                if first.label != second.label {
-                    bail!("level-0 point of the {class} arc: {} against {}", first.label, second.label);
-                }
-                pairs.push((class.to_string(), first.clone(), second.clone()));
+        // the grid points in plan order, each with its jobs (one per edge where the class splits
+        // them), and the fresh unit's figures, which the cache holds
+        let mut grid: Vec<(String, Vec<usize>)> = Vec::new();
+        for (index, job) in fresh_jobs.iter().enumerate().filter(|(_, job)| !job.label.contains("unseen")) {
+            let point = job.label.find("pF").map(|end| job.label[..end + 2].to_string()).ok_or_else(|| anyhow!("{class} job {} names no load", job.label))?;
+            match grid.iter_mut().find(|(label, _)| *label == point) {
+                Some((_, indices)) => indices.push(index),
+                None => grid.push((point, vec![index])),
             }
         }
+        let figures = run.jobs(&fresh_jobs, &format!("{class} arc, fresh"))?;
+        let measured: Vec<(String, Figures)> = grid.iter().map(|(label, indices)| (label.clone(), indices.iter().flat_map(|index| figures[*index].clone()).collect())).collect();
+        let chosen = level_zero_point(class, &measured)?;
+        for index in &grid[chosen].1 {
+            let (first, second) = (&fresh_jobs[*index], &zero_jobs[*index]);
+            if first.label != second.label {
+                bail!("level-0 point of the {class} arc: {} against {}", first.label, second.label);
+            }
+            pairs.push((class.to_string(), second.clone(), figures[*index].clone()));
+        }
     }
-    let fresh_figures = run.jobs(&pairs.iter().map(|(_, job, _)| job.clone()).collect::<Vec<_>>(), "level 0 fresh points")?;
-    let zero_figures = run.jobs(&pairs.iter().map(|(_, _, job)| job.clone()).collect::<Vec<_>>(), "level 0 aged points")?;
+    let zero_figures = run.jobs(&pairs.iter().map(|(_, job, _)| job.clone()).collect::<Vec<_>>(), "level 0 aged points")?;
     let points: Vec<(String, Figures, Figures)> = pairs
-        .iter()
-        .zip(fresh_figures.into_iter().zip(zero_figures))
-        .map(|((class, job, _), (fresh, zero))| (format!("{class} {}", job.label), fresh, zero))
+        .into_iter()
+        .zip(zero_figures)
+        .map(|((class, job, fresh), zero)| (format!("{class} {}", job.label), fresh, zero))
         .collect();
     let (gate, lines) = level_zero_gate(&points)?;
     Ok((gate, format!("\n## Level 0 through the aged wrappers ({}) against the fresh unit\n{lines}", zero.netlist_path.display())))
+}
+
+/// The grid point of one arc class that level 0 runs: the one nearest the middle of the plan
+/// whose delays all exceed the derate table's 20 ps in size, because a relative difference of a
+/// delay near zero (the rising pad to p2c delay changes sign inside its grid) means nothing.
+/// `points` holds each grid point's label and fresh figures, in plan order.
+fn level_zero_point(class: &str, points: &[(String, Figures)]) -> Result<usize> {
+    let middle = points.len() / 2;
+    let order = (0..=middle + 1).flat_map(|step| [middle.checked_add(step), middle.checked_sub(step)]).flatten().filter(|index| *index < points.len());
+    let mut seen = Vec::new();
+    for index in order {
+        if seen.contains(&index) {
+            continue;
+        }
+        seen.push(index);
+        let delays: Vec<f64> = points[index].1.iter().filter(|(name, _)| name.starts_with("cell_")).map(|(_, value)| *value).collect();
+        if !delays.is_empty() && delays.iter().all(|value| value.is_finite() && value.abs() > derate::RATIO_FLOOR_NS * 1e-9) {
+            return Ok(index);
+        }
+    }
+    bail!("level 0 of the {class} arc: no grid point of {} has every delay above {} ps in size", points.len(), derate::RATIO_FLOOR_NS * 1e3)
 }
 
 /// Every figure of each point at level 0 against the fresh unit's; the worst relative difference
@@ -615,6 +643,29 @@ mod tests {
             let (gate, _) = level_zero_gate(&points).unwrap();
             assert!(!gate.passed && gate.line.contains("(enable cell_rise)"), "{}", gate.line);
         }
+    }
+
+    fn grid_point(label: &str, rise: f64, fall: f64) -> (String, Figures) {
+        (label.to_string(), vec![("cell_rise".into(), rise), ("rise_transition".into(), 1e-12), ("cell_fall".into(), fall)])
+    }
+
+    #[test]
+    fn level_zero_takes_the_point_nearest_the_middle_whose_delays_exceed_20_ps() {
+        let plain = [grid_point("a", 50e-12, 60e-12), grid_point("b", 70e-12, 80e-12), grid_point("c", 90e-12, 95e-12)];
+        assert_eq!(level_zero_point("data", &plain).unwrap(), 1);
+        // the middle point's rising delay near zero, and just at 20 ps: the next one out, after
+        // the middle, whichever side of it holds the good point
+        for rise in [-3.7e-12, 20e-12, -20e-12] {
+            let mut points = plain.clone();
+            points[1] = grid_point("b", rise, 80e-12);
+            assert_eq!(level_zero_point("pad_to_core", &points).unwrap(), 2);
+            points[2] = grid_point("c", 90e-12, 19.9e-12);
+            assert_eq!(level_zero_point("pad_to_core", &points).unwrap(), 0);
+            points[0] = grid_point("a", f64::NAN, 60e-12);
+            assert!(level_zero_point("pad_to_core", &points).is_err());
+        }
+        assert_eq!(level_zero_point("pad_to_core", &[grid_point("a", 21e-12, -21e-12)]).unwrap(), 0);
+        assert!(level_zero_point("pad_to_core", &[]).is_err());
     }
 
     #[test]

@@ -313,7 +313,7 @@ Before any arc of an aged unit, the following run on the unit's cell and corner.
 |---|---|---|
 | threshold methods | Vth of each type at its widest instance, by both methods of Threshold voltage | 3 mV |
 | overdrive guard | lowest gate drive of each type less (Vth + ΔVth), every requested level | at least 0.1 V, an error naming the file and line |
-| level 0 | every edge of one grid point of each arc class, through the aged wrappers at ΔVth 0 and ratio 1 (build/netlists/CORNER_s0), against the fresh unit | 0.1% |
+| level 0 | every edge of one grid point of each arc class, through the aged wrappers at ΔVth 0 and ratio 1 (build/netlists/CORNER_s0), against the fresh unit; the point is the one nearest the middle of the class's plan whose delays all exceed 20 ps in size, because a relative difference of a delay near zero means nothing | 0.1% |
 | read-back | the widest instance of each type in the written aged netlist: its dvth and mobility parameters, a wrapper that carries them (the source with the right orientation, factuo on every PSP instance), and the values ngspice elaborates (`@v.xaged.vdvth[dc]`, the inner instance's factuo) | equal to the stress file's, to 1e-12 |
 | device current | the same instance alone at full gate drive (vdd for lv, iovdd for hv) and 50 mV drain bias, against the kit's device, and against the kit's device with `delvto` = +ΔVth and `factuo` = ratio set by alter on its inner PSP instance | below fresh where the type is shifted, and the change within a tenth of the delvto route's change |
 
@@ -327,11 +327,25 @@ A stress file that passes the overdrive guard can still stop the pad. Each aged 
 
 ### Windows and tables
 
-An aged unit uses the grid, the unseen points and every gate of a fresh unit except the kit median, because the kit ships no aged tables. Its windows are sized from the measured tables of the level run before it in the same command, the fresh unit for the first, and the settle check of every edge still fails a window that is too short. The report names the Liberty whose tables sized the windows. The Liberty goes to build/lib/CORNER_sLEVEL/CELL.lib. Its library and operating-conditions names carry the corner and level (ecpadwear_sg13g2_io_slow_1p08V_3p0V_125C_s50), and its voltage_map and nom_voltage give both supplies, because the same ΔVth costs more at a lower vdd. Its comment names the stress file, its SHA-256 and the level.
+An aged unit uses the unseen points and every gate of a fresh unit except the kit median, because the kit ships no aged tables, on the aged grid below. Its windows are sized from the measured tables of the level run before it in the same command, the fresh unit for the first, and the settle check of every edge still fails a window that is too short. The report names the Liberty whose tables sized the windows. The Liberty goes to build/lib/CORNER_sLEVEL/CELL.lib. Its library and operating-conditions names carry the corner and level (ecpadwear_sg13g2_io_slow_1p08V_3p0V_125C_s50), and its voltage_map and nom_voltage give both supplies, because the same ΔVth costs more at a lower vdd. Its comment names the stress file, its SHA-256 and the level.
 
 The windows depend on which level ran before, so one level may come out slightly differently from two commands. At 50% and 100%, the units of `--level all` (runs 50f3bf12c271 and 1bf586dc4ef7) and of `--level 50,100` (runs ef0c4386d3f7 and fd3e3fe964e3) differ by at most 0.007 of the 5% or 2 ps budget (`ecpadwear compare`).
 
 The unit report gives aged over fresh at the four corners of every table, and fresh and aged at 0.1 ns and 1 pF interpolated bilinearly as a timing tool does. An arc that ages faster than fresh at any grid point is a finding. It stays in the Liberty, and the report names the point where it gains most. No arc of TriOut16mA at slow_1p08V_3p0V_125C aged faster than fresh at any level of stress/example.txt.
+
+### Aged grid
+
+Ageing moves a table far less across its grid than the table itself moves, so an aged unit runs part of each grid and fills the rest from the fresh unit (src/fill.rs).
+
+| arc | run directly | filled |
+|---|---|---|
+| data, enable | slews 0.02, 0.33 and 2.5 ns by loads 1, 4 and 10 pF (first, middle and last index, 3 by 3 of 7 by 6) | the other 33 points |
+| pad to p2c | slews 0, n/3, 2n/3 and n-1 of its 13 (0.12, 0.48, 1.2 and 3.5 ns) by loads 2, 96 and 240 fF (4 by 3 of 13 by 8) | the other 92 points |
+| disable | every slew, at the lightest load, as in a fresh unit | none |
+
+A filled entry is the fresh unit's entry times the ratio aged over fresh, interpolated bilinearly from the points run, or plus the shift aged less fresh where the fresh table does not exceed 20 ps everywhere, the rule of the derate table. The change comes from the aged runs and the fresh Liberty, not from the derate table, and a missing or failed run at the subset fails the unit rather than leave a point unfilled.
+
+Two gates hold the fill. The fill gate runs each filled arc directly at one filled grid point in every cell of its subset, the point nearest the cell's centre in slew and load (0.17 and 1.26 ns by 2 and 7 pF on the pad grid, four points; 0.24, 0.9 and 2.4 ns by 48 and 144 fF on the pad to p2c grid, six points), and every table must lie there within 5% or 2 ps. It is an accuracy gate. The unseen points run as in a fresh unit. An arc that misses the fill gate, or any of whose unseen points uses more than half of its bound, runs again on the full grid once, from the cache where the subset already ran, and the report names it with the cause; an arc that still misses is left out. The derate table is always the written aged table over the fresh one, so it follows a rerun. Each aged Liberty names the indices run and the fresh run in its comment, and `--aged-grid full` runs every point.
 
 ### Derate table
 
