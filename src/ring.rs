@@ -856,15 +856,15 @@ mod tests {
         assert!(warnings.is_empty());
         assert_eq!(reports.len(), 8);
         let fall = &reports[&("data_fall".to_string(), "liberty".to_string())];
-        assert_eq!((fall.arrival, fall.setup, fall.required, fall.slack), (4.310606, -0.161318, 4.838683, 0.528077));
+        assert_eq!((fall.arrival, fall.setup, fall.required, fall.slack), (4.163258, -0.161318, 4.838683, 0.675425));
         let stages = stages(fall).unwrap();
         assert_eq!(stages.len(), 5);
         let pad = &stages[2];
         assert_eq!((pad.cell.as_str(), pad.from.as_str(), pad.to.as_str(), pad.input_rise, pad.output_rise), ("sg13g2_IOPadTriOut16mA", "c2p", "pad", false, false));
-        assert_eq!((pad.slew, pad.cap, pad.delay), (0.082866, 2.356807, 2.639926));
-        // the launching flop, both buffers: 0.324859 + 0.13586 + 0.128968 of 4.310606 ns
+        assert_eq!((pad.slew, pad.cap, pad.delay), (0.082866, 1.856807, 2.553724));
+        // the launching flop, both buffers: 0.324859 + 0.13586 + 0.128972 of 4.163258 ns
         let share = standard_cell_share(fall, &["sg13g2_IOPadTriOut16mA", "sg13g2_IOPadInOut16mA"]).unwrap();
-        assert!((share - 0.589687 / 4.310606).abs() < 1e-9, "{share}");
+        assert!((share - 0.589691 / 4.163258).abs() < 1e-9, "{share}");
     }
 
     #[test]
@@ -874,6 +874,7 @@ mod tests {
         assert!(parse_sta(&text.replace("END", ""), "cut").unwrap_err().to_string().contains("end mark"));
         assert!(parse_sta(&text.replacen("PATH enable_fall sdf", "PATH enable_fall other", 1), "renamed").unwrap_err().to_string().contains("no enable_fall path from the sdf"));
         let garbled = text.replacen("   0.003535    0.037210    0.324859    0.324859 v launch_data/Q", "   0.003535    0.0372x0    0.324859    0.324859 v launch_data/Q", 1);
+        assert_ne!(garbled, text);
         assert!(parse_sta(&garbled, "garbled").unwrap_err().to_string().contains("not a path row"));
         let unknown = text.replacen("library setup time", "library hold time", 1);
         assert!(parse_sta(&unknown, "unknown").is_err());
@@ -969,6 +970,35 @@ mod tests {
         let mut beyond = report.clone();
         beyond.points[3].cap = Some(3.5);
         assert!(hand_sum("nokit", &beyond, &arcs).is_err());
+    }
+
+    /// The fixture was written by OpenSTA from the committed Liberty of both 16 mA pads at
+    /// slow_1p08V_3p0V_125C and the kit's standard cells, so our own interpolation of those
+    /// tables meets every arc of every path.
+    #[test]
+    fn the_hand_sum_meets_opensta_on_the_committed_liberty() {
+        let kit = Kit::locate().unwrap();
+        let stdcells = liberty::read::read_library(&kit.stdcell_liberty(&Corner::parse("slow_1p08V_3p0V_125C").unwrap())).unwrap();
+        let pads: Vec<liberty::Cell> = ["sg13g2_IOPadTriOut16mA", "sg13g2_IOPadInOut16mA"]
+            .iter()
+            .map(|cell| liberty::read::read_library(&root().join(format!("lib/slow_1p08V_3p0V_125C/{cell}.lib"))).unwrap().cell(cell).unwrap())
+            .collect();
+        let lookup = |cell: &str, pin: &str, related: &str, timing_type: TimingType| -> Result<liberty::Arc> {
+            match pads.iter().find(|pad| pad.name == cell) {
+                Some(pad) => pad.pin(pin).and_then(|found| found.arc(related, timing_type)).cloned().ok_or_else(|| anyhow!("no arc")),
+                None => stdcells.arc_of(cell, pin, related, timing_type),
+            }
+        };
+        let (reports, _) = parse_sta(&fixture(), "fixture").unwrap();
+        for ((path, _), report) in &reports {
+            let (gate, lines) = hand_sum(path, report, &lookup).unwrap();
+            assert!(gate.passed, "{}\n{lines}", gate.line);
+        }
+        // the p2c arc of the falling data path read from its rising table
+        let mut swapped = reports[&("data_fall".to_string(), "liberty".to_string())].clone();
+        let p2c = swapped.points.iter().position(|point| point.pin == "p2c").unwrap();
+        swapped.points[p2c].rise = true;
+        assert!(!hand_sum("data_fall", &swapped, &lookup).unwrap().0.passed);
     }
 
     #[test]
