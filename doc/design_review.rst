@@ -222,7 +222,7 @@ Findings of the review of the ageing plan
      - The CI pad ring needs an aged InOut16mA library that CI never builds.
      - high
      - The CI sample moves to slow_1p08V_3p0V_125C, with InOut16mA at 100% beside TriOut16mA at 50% and 100%.
-     - .ci/run characterises both 16 mA pads fresh, TriOut16mA at 50% and 100% and InOut16mA at 100% at slow_1p08V_3p0V_125C, runs signoff/ageing.toml once per variant (ageing-triout, ageing-inout), and prints each step's seconds.
+     - .ci/run characterises both 16 mA pads fresh, TriOut16mA at 50% and 100% and InOut16mA at 100% at slow_1p08V_3p0V_125C, runs the pad ring on the fresh and the 100% Liberty of both pads (`ecpadwear ring --level 0,100`), runs signoff/ageing.toml once per variant (ageing-triout, ageing-inout), and prints each step's seconds.
    * - 15
      - A stress file that the guard accepts stops the LevelUp at 1.08 V, and windows sized from the kit fail late without naming a line.
      - high
@@ -237,4 +237,42 @@ Findings of the review of the ageing plan
      - The pad-to-D path can sit near one buffer delay, and the ring's p2c load lies below the grid.
      - medium
      - Loop paths of 2 to 5 ns, and a pad to p2c grid down to 2 fF.
-     - not built yet; it comes with the pad ring (release2:pad_ring).
+     - sta/pad_ring.v times four loops from a launching flop's clock pin through the TriOut pad, the board net and the InOut pad's pad to p2c arc to the capturing flop's D pin; each is between 3 and 5 ns at every level of build/reports/ring/slow_1p08V_3p0V_125C.md (doc/ageing.md). The pad to p2c grid gains 2 and 8 fF with an unseen point of its own between them, so the 2.3 fF that p2c drives in the ring lies inside it, and ``ring::tests::the_hand_sum_meets_a_hand_calculation_and_catches_a_swapped_edge`` shows that the hand sum fails a load beyond a table.
+
+Findings of the review of the aged grid
+---------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 7 30 37
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 18
+     - Windows "from the level below" have no source in CI, where 40% and 90% are never built.
+     - medium
+     - Windows from the nearest lower level characterised in the same command, or the fresh unit; a level that failed is no source.
+     - ``ageing::tests::windows_come_from_the_nearest_lower_level_that_passed`` (``--level 50,100``, and a 50% unit that missed a gate or was not characterised). Each aged report names the Liberty that sized its windows.
+   * - 19
+     - Filled entries of the disable arc are checked by nothing, since the sign-off does not re-simulate disable arcs.
+     - high
+     - Aged units run the disable arc at every slew, and the fill gate covers every filled arc.
+     - The disable arc has no subset (``Class::aged_slews`` is None), so each aged unit runs it at every slew as the fresh unit does; ``ecpadwear compare`` of the full-grid and aged-grid units of the measurement in doc/method.md (Aged grid) finds no disable entry that differs.
+   * - 20
+     - A rerun on the full grid repairs the Liberty but not the derate table.
+     - high
+     - The derate table is always the written aged table over the fresh one; the fill takes its change from the aged runs; the derate fault scales the written derate table of the 50% level.
+     - ``arcs::tests::a_rerun_on_the_full_grid_makes_every_entry_direct_and_the_derate_follows``; the one_level_derate fault of signoff/ageing.toml still fails the 50% level's playback alone.
+   * - 21
+     - A miss at a filled grid point is seen by no gate of ours, so the sign-off leaves the arc out where a full grid would pass.
+     - high
+     - The fill gate runs each filled arc at one filled grid point per subset cell within 5% or 2 ps; a miss there or an unseen point past half its bound reruns the arc on the full grid, once.
+     - ``arcs::tests::the_fill_gate_just_past_five_percent_and_two_picoseconds``, ``the_fill_gate_names_the_worse_point_in_either_order``, ``fill::tests::full_grid_just_past_half_the_bound_in_either_order`` and ``fill::tests::one_check_point_per_subset_cell_nearest_its_centre``.
+   * - 22
+     - The fill was chosen on the CI sample's own units and on a p2c grid that no longer runs.
+     - medium
+     - The subsets are measured on full-grid TriOut4mA at slow_1p08V_3p0V_125C and InOut30mA at fast_1p65V_3p6V_m40C at 100%, with the p2c grid down to 2 fF.
+     - doc/method.md, Aged grid, with the runs of both grids of those two units.
