@@ -847,7 +847,7 @@ mod tests {
     }
 
     fn fixture() -> String {
-        fs::read_to_string(root().join("tests/fixtures/ring/sta_slow_1p08V_3p0V_125C.log")).unwrap()
+        fs::read_to_string(root().join("tests/fixtures/ring/sta_slow_1p08V_3p0V_125C.txt")).unwrap()
     }
 
     #[test]
