@@ -67,27 +67,14 @@ impl std::str::FromStr for AgedGrid {
     }
 }
 
-/// Which indices of an axis an aged unit runs directly.
-#[derive(Clone, Copy, Debug, PartialEq, Eq)]
-pub enum Spacing {
-    /// first, middle and last
-    Halves,
-    /// 0, n/3, 2n/3 and n-1
-    Thirds,
-}
-
-impl Spacing {
-    pub fn indices(self, count: usize) -> Result<Vec<usize>> {
-        if count < 2 {
-            bail!("an axis of {count} entries has no subset to fill from");
-        }
-        let mut indices = match self {
-            Spacing::Halves => vec![0, count / 2, count - 1],
-            Spacing::Thirds => vec![0, count / 3, 2 * count / 3, count - 1],
-        };
-        indices.dedup();
-        Ok(indices)
+/// The indices of an axis that an aged unit runs directly: the first, middle and last.
+pub fn subset(count: usize) -> Result<Vec<usize>> {
+    if count < 2 {
+        bail!("an axis of {count} entries has no subset to fill from");
     }
+    let mut indices = vec![0, count / 2, count - 1];
+    indices.dedup();
+    Ok(indices)
 }
 
 /// In one axis, the index strictly between `low` and `high` nearest the middle of their values
@@ -185,14 +172,12 @@ mod tests {
 
     #[test]
     fn subsets_of_seven_six_thirteen_and_four_indices() {
-        assert_eq!(Spacing::Halves.indices(7).unwrap(), vec![0, 3, 6]);
-        assert_eq!(Spacing::Halves.indices(6).unwrap(), vec![0, 3, 5]);
-        assert_eq!(Spacing::Thirds.indices(13).unwrap(), vec![0, 4, 8, 12]);
-        assert_eq!(Spacing::Halves.indices(13).unwrap(), vec![0, 6, 12]);
-        assert_eq!(Spacing::Thirds.indices(4).unwrap(), vec![0, 1, 2, 3]);
-        assert_eq!(Spacing::Halves.indices(4).unwrap(), vec![0, 2, 3]);
-        assert_eq!(Spacing::Halves.indices(2).unwrap(), vec![0, 1]);
-        assert!(Spacing::Thirds.indices(1).is_err());
+        assert_eq!(subset(7).unwrap(), vec![0, 3, 6]);
+        assert_eq!(subset(6).unwrap(), vec![0, 3, 5]);
+        assert_eq!(subset(13).unwrap(), vec![0, 6, 12]);
+        assert_eq!(subset(4).unwrap(), vec![0, 2, 3]);
+        assert_eq!(subset(2).unwrap(), vec![0, 1]);
+        assert!(subset(1).is_err());
     }
 
     // the kit's pad grid, and the pad to p2c grid with its two light loads
@@ -206,14 +191,13 @@ mod tests {
         // 3 by 3 on the pad grid: slews 0.02, 0.33, 2.5 and loads 1, 4, 10 pF. The centre of
         // 0.02 to 0.33 ns is 0.175 ns (nearest 0.17), of 0.33 to 2.5 ns 1.415 ns (nearest 1.26),
         // of 1 to 4 pF 2.5 pF (2 and 3 pF equally near, so 2), of 4 to 10 pF 7 pF.
-        let (rows, columns) = (Spacing::Halves.indices(7).unwrap(), Spacing::Halves.indices(6).unwrap());
+        let (rows, columns) = (subset(7).unwrap(), subset(6).unwrap());
         assert_eq!(check_points(&SLEWS, &LOADS, &rows, &columns), vec![(2, 1), (2, 4), (5, 1), (5, 4)]);
-        // 4 by 3 on the pad to p2c grid, six cells: slews 0.12, 0.48, 1.2, 3.5 ns, whose centres
-        // 0.3, 0.84 and 2.35 ns are nearest 0.24 (before 0.36), 0.9 and 2.4 ns, and loads 2, 96
-        // and 240 fF, whose centres 49 and 168 fF are nearest 48 and 144 fF
-        let (rows, columns) = (Spacing::Thirds.indices(13).unwrap(), Spacing::Halves.indices(8).unwrap());
-        let points = check_points(&P2C_SLEWS, &P2C_LOADS, &rows, &columns);
-        assert_eq!(points, vec![(2, 3), (2, 5), (7, 3), (7, 5), (10, 3), (10, 5)]);
+        // 3 by 3 on the pad to p2c grid: slews 0.12, 0.6 and 3.5 ns, whose centres 0.36 and
+        // 2.05 ns are nearest 0.36 and 1.8 ns (before 2.4), and loads 2, 96 and 240 fF, whose
+        // centres 49 and 168 fF are nearest 48 and 144 fF
+        let (rows, columns) = (subset(13).unwrap(), subset(8).unwrap());
+        assert_eq!(check_points(&P2C_SLEWS, &P2C_LOADS, &rows, &columns), vec![(3, 3), (3, 5), (9, 3), (9, 5)]);
         // a cell with no grid point between its run indices in one axis takes its lower line
         assert_eq!(check_points(&[0.1, 0.2, 0.3], &[1.0, 2.0], &[0, 1, 2], &[0, 1]), Vec::<(usize, usize)>::new());
         assert_eq!(check_points(&[0.1, 0.2, 0.3], &[1.0, 2.0, 3.0], &[0, 1, 2], &[0, 2]), vec![(0, 1), (1, 1)]);

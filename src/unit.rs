@@ -276,8 +276,8 @@ pub fn run_in(setting: &Setting, pool: &Pool, options: &Options) -> Result<Outco
     let grid_comment = match aged {
         Some(aged) if grid_notes.is_empty() => format!("\nAged on the full grid: every grid point of every arc is a direct run at level {}%.", aged.level),
         Some(aged) => format!(
-            "\nAged grid: {}; the disable arc at every slew. Every other entry is the fresh unit's (run {}) with the change from fresh at the indices run, a ratio or a shift in ns, interpolated bilinearly.",
-            grid_notes.join("; "), aged.fresh_run
+            "\nAged grid: {}; the disable arc at every slew{}. Every other entry is the fresh unit's (run {}) with the change from fresh at the indices run, a ratio or a shift in ns, interpolated bilinearly.",
+            grid_notes.join("; "), if pad.kind == PadKind::InOut { ", and the pad to p2c arc at every point of its grid" } else { "" }, aged.fresh_run
         ),
         None => String::new(),
     };

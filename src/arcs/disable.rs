@@ -18,7 +18,7 @@ pub const CLASS: Class = Class {
     timing_sense: TimingSense::NegativeUnate,
     midpoints: false,
     max_step: PAD_ARC_STEP,
-    aged_slews: None,
+    aged_subset: false,
     light_loads: &[],
 };
 

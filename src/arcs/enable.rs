@@ -1,5 +1,4 @@
 use super::{PAD_ARC_STEP, transient, Class, Grid, Part, Step, TableArc, Unit, finish_arc, plan_arc};
-use crate::fill::Spacing;
 use crate::conditions::{Conditions, Edge};
 use crate::deck;
 use crate::job::{Figures, Job, Measurement};
@@ -16,7 +15,7 @@ pub const CLASS: Class = Class {
     timing_sense: TimingSense::PositiveUnate,
     midpoints: false,
     max_step: PAD_ARC_STEP,
-    aged_slews: Some(Spacing::Halves),
+    aged_subset: true,
     light_loads: &[],
 };
 

@@ -8,7 +8,7 @@ pub mod pad_to_core;
 use crate::compare;
 use crate::conditions::{Conditions, TimeStep};
 use crate::deck;
-use crate::fill::{self, Spacing};
+use crate::fill;
 use crate::job::{Figures, Job, figure};
 use crate::kit::PadKind;
 use crate::liberty::{Arc, Cell, Pin, TimingSense, TimingType};
@@ -121,9 +121,9 @@ pub struct Class {
     pub midpoints: bool,
     /// largest time step of the class's transients (s), from the time-step study
     pub max_step: f64,
-    /// the slew indices an aged unit runs directly (loads: first, middle and last); None runs
-    /// every slew
-    pub aged_slews: Option<Spacing>,
+    /// whether an aged unit runs the arc at the first, middle and last slew and load only and
+    /// fills the rest, or at every grid point
+    pub aged_subset: bool,
     /// loads (pF) added below the kit's smallest
     pub light_loads: &'static [f64],
 }
@@ -201,8 +201,8 @@ impl Grid {
                 .ok_or_else(|| anyhow!("{}: the level below has no {} arc to size the windows from", unit.cell, class.name))?,
             None => kit.clone(),
         };
-        let fill = match (unit.fill_from, class.aged_slews) {
-            (Some(fresh), Some(spacing)) => {
+        let fill = match unit.fill_from {
+            Some(fresh) if class.aged_subset => {
                 let fresh = fresh
                     .pin(class.pin)
                     .and_then(|pin| pin.arc(class.related_pin, class.timing_type))
@@ -214,7 +214,7 @@ impl Grid {
                         bail!("{}: the fresh {name} table of the {} arc has other indices than the aged grid", unit.cell, class.name);
                     }
                 }
-                let (rows, columns) = (spacing.indices(index_1.len())?, Spacing::Halves.indices(index_2.len())?);
+                let (rows, columns) = (fill::subset(index_1.len())?, fill::subset(index_2.len())?);
                 let checks = fill::check_points(&index_1, &index_2, &rows, &columns);
                 Some(Fill { rows, columns, checks, fresh })
             }
@@ -560,7 +560,7 @@ mod tests {
         timing_sense: TimingSense::PositiveUnate,
         midpoints: false,
         max_step: PAD_ARC_STEP,
-        aged_slews: Some(Spacing::Halves),
+        aged_subset: true,
         light_loads: &[],
     };
 
@@ -639,7 +639,7 @@ mod tests {
     /// The 5 by 5 grid on the aged grid: rows and columns 0, 2 and 4 run, four check points.
     fn aged_grid(scale: f64) -> Grid {
         let fresh = fresh_arc(scale);
-        let rows = Spacing::Halves.indices(5).unwrap();
+        let rows = fill::subset(5).unwrap();
         let checks = fill::check_points(&SLEWS, &LOADS, &rows, &rows);
         assert_eq!(checks, vec![(1, 1), (1, 3), (3, 1), (3, 3)]);
         let fill = Fill { rows: rows.clone(), columns: rows, checks, fresh: fresh.clone() };

@@ -1,5 +1,4 @@
 use super::{PAD_TO_CORE_STEP, transient, Class, Gate, Grid, Part, Step, TableArc, Unit, finish_arc, plan_arc, up_and_down};
-use crate::fill::Spacing;
 use crate::conditions::{Conditions, Edge};
 use crate::deck;
 use crate::gates;
@@ -36,7 +35,7 @@ impl PadToCore {
             timing_sense: sense,
             midpoints: true,
             max_step: PAD_TO_CORE_STEP,
-            aged_slews: Some(Spacing::Thirds),
+            aged_subset: false,
             light_loads: &LIGHT_LOADS,
         };
         Ok(PadToCore { class, grid: None, deck: String::new() })

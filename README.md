@@ -21,7 +21,7 @@ The first command writes, below `build/`:
 | build/cache/ | measured figures of finished runs, keyed by the SHA-256 of what ngspice received |
 | build/run/worker-N/ | each worker's library copy, its log and the deck of a failed run |
 
-`ecpadwear run --cell NAME --corner NAME --stress FILE --level LEVELS` characterises a pad after bias stress. The stress file is a plain table, one row per level (the duty cycle, 0 to 100% in steps of 10) and device type (lv_nmos, lv_pmos, hv_nmos, hv_pmos), with the threshold shift in V and the mobility ratio aged over fresh; stress/example.txt is an example input, not a measured ageing model. LEVELS is a list such as 50,100 or `all`. The command first runs the fresh unit (from the cache where it has run), measures each type's threshold and lowest gate drive in the cell, and refuses a shift that leaves less than 0.1 V of overdrive, naming the file and line. It then checks that the aged wrappers at level 0 reproduce the fresh unit. For each level it writes build/netlists/CORNER_sLEVEL/CELL.sp, reads each type's shift back from it, compares each type's current with the kit's device aged through delvto, and runs the cell's level shifters alone. A level whose shifter does not switch within 10 times its fresh delay is a finding about the pad and is not characterised. Otherwise it runs the aged unit on the aged grid: the data and enable arcs at the first, middle and last slew and load, the pad to p2c arc at four slews by three loads, the disable arc at every slew, and every other entry filled from the fresh unit with the change measured there. One filled point per cell of the subset is run directly and must lie within 5% or 2 ps (the fill gate), and an arc that misses it, or whose unseen points use more than half of their bound, runs again on the full grid once. `--aged-grid full` runs every grid point. It writes build/lib/CORNER_sLEVEL/CELL.lib, whose name, operating conditions and comment state the supplies, the stress file's digest, the level and the indices run, and a report with aged over fresh at the corners of every table and the arcs that aged faster than fresh. Each level's windows are sized from the tables of the level run before it.
+`ecpadwear run --cell NAME --corner NAME --stress FILE --level LEVELS` characterises a pad after bias stress. The stress file is a plain table, one row per level (the duty cycle, 0 to 100% in steps of 10) and device type (lv_nmos, lv_pmos, hv_nmos, hv_pmos), with the threshold shift in V and the mobility ratio aged over fresh; stress/example.txt is an example input, not a measured ageing model. LEVELS is a list such as 50,100 or `all`. The command first runs the fresh unit (from the cache where it has run), measures each type's threshold and lowest gate drive in the cell, and refuses a shift that leaves less than 0.1 V of overdrive, naming the file and line. It then checks that the aged wrappers at level 0 reproduce the fresh unit. For each level it writes build/netlists/CORNER_sLEVEL/CELL.sp, reads each type's shift back from it, compares each type's current with the kit's device aged through delvto, and runs the cell's level shifters alone. A level whose shifter does not switch within 10 times its fresh delay is a finding about the pad and is not characterised. Otherwise it runs the aged unit on the aged grid: the data and enable arcs at the first, middle and last slew and load, with every other entry filled from the fresh unit and the change measured there, and the disable and pad to p2c arcs at every slew and point as in a fresh unit. One filled point per cell of the subset is run directly and must lie within 5% or 2 ps (the fill gate), and an arc that misses it, or whose unseen points use more than half of their bound, runs again on the full grid once. `--aged-grid full` runs every grid point. It writes build/lib/CORNER_sLEVEL/CELL.lib, whose name, operating conditions and comment state the supplies, the stress file's digest, the level and the indices run, and a report with aged over fresh at the corners of every table and the arcs that aged faster than fresh. Each level's windows are sized from the tables of the level run before it.
 
 After the levels, the command writes build/reports/derate/CORNER/CELL.csv, the change of every Liberty table from fresh at each grid point (a ratio aged over fresh where every fresh entry exceeds 20 ps, else a shift in ns), and a summary CELL.md beside it with each table's spread, the square-law prediction beside the simulated slowdown, and the findings per level. Each level's table is applied to the fresh tables at the aged unit's unseen points and must meet its direct runs within 5% or 2 ps, or it is left out. The command exits with 1 when a gate is missed or a level is not characterised. doc/derate/ holds the summaries of both 16 mA pads at slow_1p08V_3p0V_125C over all ten levels, and doc/ageing.md what they mean for a board.
 

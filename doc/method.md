@@ -340,12 +340,12 @@ Ageing moves a table far less across its grid than the table itself moves, so an
 | arc | run directly | filled |
 |---|---|---|
 | data, enable | slews 0.02, 0.33 and 2.5 ns by loads 1, 4 and 10 pF (first, middle and last index, 3 by 3 of 7 by 6) | the other 33 points |
-| pad to p2c | slews 0, n/3, 2n/3 and n-1 of its 13 (0.12, 0.48, 1.2 and 3.5 ns) by loads 2, 96 and 240 fF (4 by 3 of 13 by 8) | the other 92 points |
+| pad to p2c | every point of its 13 by 8, as in a fresh unit | none |
 | disable | every slew, at the lightest load, as in a fresh unit | none |
 
 A filled entry is the fresh unit's entry times the ratio aged over fresh, interpolated bilinearly from the points run, or plus the shift aged less fresh where the fresh table does not exceed 20 ps everywhere, the rule of the derate table. The change comes from the aged runs and the fresh Liberty, not from the derate table, and a missing or failed run at the subset fails the unit rather than leave a point unfilled.
 
-Two gates hold the fill. The fill gate runs each filled arc directly at one filled grid point in every cell of its subset, the point nearest the cell's centre in slew and load (0.17 and 1.26 ns by 2 and 7 pF on the pad grid, four points; 0.24, 0.9 and 2.4 ns by 48 and 144 fF on the pad to p2c grid, six points), and every table must lie there within 5% or 2 ps. It is an accuracy gate. The unseen points run as in a fresh unit. An arc that misses the fill gate, or any of whose unseen points uses more than half of its bound, runs again on the full grid once, from the cache where the subset already ran, and the report names it with the cause; an arc that still misses is left out. The derate table is always the written aged table over the fresh one, so it follows a rerun. Each aged Liberty names the indices run and the fresh run in its comment, and `--aged-grid full` runs every point.
+Two gates hold the fill. The fill gate runs each filled arc directly at one filled grid point in every cell of its subset, the point nearest the cell's centre in slew and load (0.17 and 1.26 ns by 2 and 7 pF, four points), and every table must lie there within 5% or 2 ps. It is an accuracy gate. The unseen points run as in a fresh unit. An arc that misses the fill gate, or any of whose unseen points uses more than half of its bound, runs again on the full grid once, from the cache where the subset already ran, and the report names it with the cause; an arc that still misses is left out. The derate table is always the written aged table over the fresh one, so it follows a rerun. Each aged Liberty names the indices run and the fresh run in its comment, and `--aged-grid full` runs every point.
 
 ### Derate table
 
