@@ -16,7 +16,7 @@ pub const SHIFT_SOURCE: &str = "vdvth";
 /// The node between the gate-series source and its resistor, and the resistor.
 pub const SOURCE_NODE: &str = "gr";
 pub const SERIES_RESISTOR: &str = "rdvth";
-pub const SERIES_OHMS: &str = "1";
+pub const SERIES_OHMS: &str = "0.3";
 
 /// The internal gate node of an aged wrapper.
 pub const INNER_GATE: &str = "gi";
@@ -45,10 +45,10 @@ pub struct Wrapper {
 /// The gate-series source and its resistor. The internal gate sits dvth below the external one
 /// for an nMOS and dvth above it for a pMOS, so that both lose overdrive.
 ///
-/// The 1 ohm resistor keeps the PSP gate off the source's branch. With the gate on it, ngspice
+/// The 0.3 ohm resistor keeps the PSP gate off the source's branch. With the gate on it, ngspice
 /// stopped on "timestep too small" at that branch in TriOut4mA at slow_1p08V_3p0V_125C, 100%,
-/// at half the step too. A far smaller resistor made the transients stiff and several times
-/// slower, and 1 ohm against a gate of picofarads adds picoseconds at most.
+/// at half the step too. 0.1 ohm and less made the transients stiff and several times slower,
+/// and 1 ohm moved one disable end point by 0.4 ps between two loads that it does not see.
 fn shift_source(device: DeviceType) -> String {
     let source = if device.is_pmos() {
         format!("{SHIFT_SOURCE} {SOURCE_NODE} g dc {{{DVTH_PARAMETER}}}")
@@ -183,8 +183,8 @@ mod tests {
         }
         // the source lowers an nMOS gate and raises a pMOS gate, and the resistor joins it to the
         // internal gate
-        assert!(wrappers[0].text.contains("vdvth g gr dc {dvth}\nrdvth gr gi 1\n"));
-        assert!(wrappers[1].text.contains("vdvth gr g dc {dvth}\nrdvth gr gi 1\n"));
+        assert!(wrappers[0].text.contains("vdvth g gr dc {dvth}\nrdvth gr gi 0.3\n"));
+        assert!(wrappers[1].text.contains("vdvth gr g dc {dvth}\nrdvth gr gi 0.3\n"));
     }
 
     #[test]

@@ -312,7 +312,7 @@ mod tests {
 + w=1u l=1u
 + dvth=0 mobility=1
 vdvth g gr dc {dvth}
-rdvth gr gi 1
+rdvth gr gi 0.3
 Nsg13_lv_nmos d gi s b model
 + factuo={mobility}
 .ends sg13_lv_nmos_aged
@@ -320,7 +320,7 @@ Nsg13_lv_nmos d gi s b model
 + w=1u l=1u
 + dvth=0 mobility=1
 vdvth gr g dc {dvth}
-rdvth gr gi 1
+rdvth gr gi 0.3
 Nsg13_lv_pmos d gi s b model
 + factuo={mobility}
 .ends sg13_lv_pmos_aged
@@ -356,7 +356,7 @@ Xp y a vdd vdd sg13_lv_pmos_aged l=0.13um w=4um dvth=0.043 mobility=0.977
         let flipped = NETLIST.replace("vdvth g gr dc {dvth}", "vdvth gr g dc {dvth}");
         assert!(!read(&flipped, DeviceType::LvNmos, &shift(0.021, 0.991)).passed);
         // a source that drives the internal gate with no resistor between them
-        let direct = NETLIST.replacen("rdvth gr gi 1\n", "", 1);
+        let direct = NETLIST.replacen("rdvth gr gi 0.3\n", "", 1);
         assert!(!read(&direct, DeviceType::LvNmos, &shift(0.021, 0.991)).passed);
         // a garbled value
         let garbled = NETLIST.replace("dvth=0.021", "dvth=0.0x1");

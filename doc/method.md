@@ -299,11 +299,21 @@ The aged netlist is the fresh rewrite, antenna-diode substitute included, in whi
 
 | change | nMOS | pMOS |
 |---|---|---|
-| source in series with the gate | `vdvth g gr dc {dvth}` and `rdvth gr gi 1`, the inner gate dvth below the outer one | `vdvth gr g dc {dvth}` and `rdvth gr gi 1`, the inner gate dvth above the outer one |
+| source in series with the gate | `vdvth g gr dc {dvth}` and `rdvth gr gi 0.3`, the inner gate dvth below the outer one | `vdvth gr g dc {dvth}` and `rdvth gr gi 0.3`, the inner gate dvth above the outer one |
 | every PSP instance | gate on `gi`, `factuo={mobility}` in place of the kit's `factuo=1` | the same |
 | parameter include | made absolute, so that the wrapper reads the kit's parameters wherever the netlist lies | the same |
 
-Both types lose overdrive. The 1 ohm resistor keeps the PSP gate off the source's branch. Without it, the disable point at 0.64 ns and 1 pF of TriOut4mA at slow_1p08V_3p0V_125C, 100%, stopped on "timestep too small" at the branch of a LevelUp's gate source, at the unit's step and at half of it (`ageing::tests::the_aged_disable_point_that_stopped_on_the_gate_source_runs` runs that point). Run alone in ngspice 45 from the deck that the unit kept (build/run/worker-N/failed-disable-0.64ns-1pF.sp), it stopped at 5 of 7 largest steps from 5 to 20 ps without the resistor (5, 10, 12, 16 and 20 ps) and at none of them with 1 mohm, 0.1, 1 or 10 ohm. 1 mohm made the transients stiff: one pad to p2c edge pair of InOut30mA at fast_1p65V_3p6V_m40C, 100%, took 81903 Newton iterations against 7052 without the resistor and 7052 with 1 ohm, and with 1 ohm its delays moved by 0.012 ps. The level-0 gate holds every arc class through the wrappers to 0.1% of the fresh unit. The netlist goes to build/netlists/CORNER_sLEVEL/CELL.sp, and its header names the stress file, its SHA-256 and each type's shift. The sign-off is handed the same file. Because the netlist is expanded into every cache key, a changed ΔVth or ratio misses the cache (`ageing::tests::a_changed_shift_misses_the_cache`).
+Both types lose overdrive. The 0.3 ohm resistor keeps the PSP gate off the source's branch. Without it, the disable point at 0.64 ns and 1 pF of TriOut4mA at slow_1p08V_3p0V_125C, 100%, stopped on "timestep too small" at the branch of a LevelUp's gate source, at the unit's step and at half of it (`ageing::tests::the_aged_disable_point_that_stopped_on_the_gate_source_runs` runs that point). The value was chosen from decks run alone in ngspice 45:
+
+| resistor | the stopped disable deck, 7 largest steps from 5 to 20 ps | one pad to p2c edge pair, InOut30mA at fast_1p65V_3p6V_m40C, 100% | InOut16mA at slow, 40%, disable at 0.02 ns: 10 pF against 1 pF |
+|---|---|---|---|
+| none | stops at 5, 10, 12, 16 and 20 ps | 7052 Newton iterations | not run |
+| 1 mohm | runs at every step | 81903 iterations | 0.002 ps |
+| 0.1 ohm | runs at every step | 45096 iterations | 0.0005 ps |
+| 0.3 ohm | runs at every step | 7052 iterations | 0.0013 ps |
+| 1 ohm | runs at every step | 7052 iterations | 0.41 ps, past the 0.1 ps bound of the disable-against-load gate |
+
+Below about 0.3 ohm the series pole of the resistor and a gate makes the transients stiff, and at 1 ohm a disable end point moved with a load that it does not see. The pad to p2c delays of that edge pair moved by 0.004 ps with 0.3 ohm against no resistor, and the level-0 gate holds every arc class through the wrappers to 0.1% of the fresh unit. The netlist goes to build/netlists/CORNER_sLEVEL/CELL.sp, and its header names the stress file, its SHA-256 and each type's shift. The sign-off is handed the same file. Because the netlist is expanded into every cache key, a changed ΔVth or ratio misses the cache (`ageing::tests::a_changed_shift_misses_the_cache`).
 
 ### Gates before the arcs
 
@@ -343,6 +353,8 @@ Ageing moves a table far less across its grid than the table itself moves, so an
 | pad to p2c | every point of its 13 by 8, as in a fresh unit | none |
 | disable | every slew, at the lightest load, as in a fresh unit | none |
 
+The plan filled the pad to p2c arc too, from slews 0, n/3, 2n/3 and n-1 by three loads. On InOut30mA at fast_1p65V_3p6V_m40C, 100% (runs cf4fddb640c3 on that subset and bfc2d074801d on the full grid), that fill missed the full-grid fall_transition by 0.80 of the 5% or 2 ps bound at 0.9 ns and 2 fF. At the lightest loads the p2c transition stays near 42 ps, the output stage's own speed, up to 0.6 ns of pad slew and follows the pad beyond it, and the two regimes age apart: aged over fresh is 1.075 at 0.6 ns and 0.979 at 0.9 ns. With src/fill.rs applied to the tables of the same two units for other subsets, none that leaves slews out held half the bound (the kit's seven slews by three loads 0.92, four slews by four loads 0.80), and one of all 13 slews needs a fill-gate point in each of its 36 cells, as many runs as it saves. The pad to p2c arc therefore runs at every point.
+
 A filled entry is the fresh unit's entry times the ratio aged over fresh, interpolated bilinearly from the points run, or plus the shift aged less fresh where the fresh table does not exceed 20 ps everywhere, the rule of the derate table. The change comes from the aged runs and the fresh Liberty, not from the derate table, and a missing or failed run at the subset fails the unit rather than leave a point unfilled.
 
 Two gates hold the fill. The fill gate runs each filled arc directly at one filled grid point in every cell of its subset, the point nearest the cell's centre in slew and load (0.17 and 1.26 ns by 2 and 7 pF, four points), and every table must lie there within 5% or 2 ps. It is an accuracy gate. The unseen points run as in a fresh unit. An arc that misses the fill gate, or any of whose unseen points uses more than half of its bound, runs again on the full grid once, from the cache where the subset already ran, and the report names it with the cause; an arc that still misses is left out. The derate table is always the written aged table over the fresh one, so it follows a rerun. Each aged Liberty names the indices run and the fresh run in its comment, and `--aged-grid full` runs every point.
@@ -359,19 +371,29 @@ The summary also sets the I_ON square law of Hardware Trojan Detection Using Con
 
 ### Cost
 
-A clean clone of commit 95e06e8 ran .ci/run on two pinned cores with nothing else running, with both workers on one unit at a time. The aged units have the fresh unit's jobs and analyses, and cost 1.5 times its ngspice seconds (TriOut16mA) and 1.36 times (InOut16mA). The figures were read from each unit's report as the run wrote it, before the audit's run from the cache wrote the fresh reports again.
+The subset was chosen, and its cost measured, on two units outside the CI sample, TriOut4mA at slow_1p08V_3p0V_125C and InOut30mA at fast_1p65V_3p6V_m40C at 100% of stress/example.txt, each run on the aged grid and on the full grid (`--aged-grid full`) from the same cached fresh unit. `ecpadwear compare --bound 0.5` of the two Liberty files gives the largest difference of each table as a share of the 5% or 2 ps bound. Every difference lies at a filled point, and none reaches half the bound. The disable and pad to p2c tables, run at every point on both grids, do not differ.
 
-| unit | run | jobs | analyses | ngspice seconds | wall seconds, two workers |
-|---|---|---|---|---|---|
-| TriOut16mA fresh | d3f57bef9c0a | 159 | 696 | 380.4 | 194.5 |
-| TriOut16mA at 50% | ef0c4386d3f7 | 159 | 696 | 582.2 | 314.9 |
-| TriOut16mA at 100% | fd3e3fe964e3 | 159 | 696 | 578.9 | 298.0 |
-| InOut16mA fresh | 871b9269a110 | 243 | 780 | 787.1 | 403.8 |
-| InOut16mA at 100% | 0c27c6bb72d5 | 243 | 780 | 1071.8 | 549.7 |
+| unit | aged grid, full grid | data cell_rise | rise_transition | cell_fall | fall_transition | enable cell_rise | rise_transition | cell_fall | fall_transition |
+|---|---|---|---|---|---|---|---|---|---|
+| TriOut4mA, slow_1p08V_3p0V_125C | ba7dd161b88a, 9aaed49294a7 | 0.110 | 0.016 | 0.195 | 0.004 | 0.114 | 0.017 | 0.214 | 0.005 |
+| InOut30mA, fast_1p65V_3p6V_m40C | 5d5dd00cf7c9, bfc2d074801d | 0.016 | 0.046 | 0.010 | 0.028 | 0.013 | 0.043 | 0.023 | 0.112 |
 
-Part of the aged cost is the wrappers' extra node and source on every transistor. One data transient at 0.1 ns and 5 pF over 30 ns took 1.94 s of analysis on the fresh netlist and 2.44 s on the level-0 aged netlist (ngspice 45 alone, one thread, the same deck and step), 1.26 times as long. The windows do not explain the rest: those of the 50% unit come from our fresh tables, whose delays at this corner lie 5% to 13% below the kit's that size the fresh unit's windows.
+Each pair of units below ran side by side, two workers each, from the same cached fresh unit, with other work on the machine, so the figures compare within a row better than between rows. The aged grid runs 45% of the jobs of a TriOut unit and 68% of an InOut unit, whose pad to p2c arc runs in full and takes most of its time.
 
-The set-up of an ageing run (four threshold sweeps, the gate-drive points, the level-0 jobs, the level shifters fresh and at each level, four device jobs per level) takes well under a minute. The whole CI run took 2918 s, within the 50 minutes that the plan allows on two cores but with less than the 10 minutes of headroom it keeps: install 6 s, build 280 s, tests 136 s, characterisation 1823 s, audit 22 s, Yosys 1 s, and the three sign-off runs 650 s. Of these, the faults of signoff/pads.toml took 310 s and those of signoff/ageing.toml (dvth_sign_flipped and one_level_derate) 285 s. Each fault's copy keeps the cache, so it rebuilds the crate and simulates only what its patch changes: the level-0 points and the aged device and shifter jobs for dvth_sign_flipped, nothing for one_level_derate.
+| unit at 100% | grid | run | jobs | analyses | ngspice seconds | wall seconds |
+|---|---|---|---|---|---|---|
+| TriOut4mA, slow | aged | ba7dd161b88a | 72 | 609 | 191.7 | 97.6 |
+| TriOut4mA, slow | full | 9aaed49294a7 | 159 | 696 | 334.7 | 169.2 |
+| TriOut16mA, slow | aged | 570db91ab419 | 72 | 609 | 130.3 | 68.5 |
+| TriOut16mA, slow | full | ae75fbf56530 | 159 | 696 | 268.7 | 140.1 |
+| InOut30mA, fast | aged | 5d5dd00cf7c9 | 183 | 894 | 496.1 | 258.1 |
+| InOut30mA, fast | full | bfc2d074801d | 270 | 981 | 628.8 | 324.1 |
+| InOut16mA, slow | aged | a4adb3a39480 | 183 | 720 | 585.0 | 296.3 |
+| InOut16mA, slow | full | 08ca7ca39072 | 270 | 807 | 764.8 | 387.5 |
+
+TriOut16mA ran with `--level 50,100`, as in CI; its 50% units took 229.9 s (4ecd404d3497) and 353.6 s (e2cde587f227) of ngspice. A capacitance set-up of six jobs costs 20 to 60 s of every unit on either grid.
+
+From these units an aged TriOut unit takes about 184 s of ngspice on the aged grid and 319 s on the full grid, and an aged InOut unit 541 s and 697 s. The 360 aged units of the release (180 of each kind) then need about 36 core-hours on the aged grid against 51 on the full grid, 18 hours against 25 on two cores, or 4.5 hours against 6.4 on eight. These units come from two of the six corners only.
 
 ### Results at slow_1p08V_3p0V_125C
 
