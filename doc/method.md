@@ -353,7 +353,7 @@ Ageing moves a table far less across its grid than the table itself moves, so an
 | pad to p2c | every point of its 13 by 8, as in a fresh unit | none |
 | disable | every slew, at the lightest load, as in a fresh unit | none |
 
-The plan filled the pad to p2c arc too, from slews 0, n/3, 2n/3 and n-1 by three loads. On InOut30mA at fast_1p65V_3p6V_m40C, 100% (runs cf4fddb640c3 on that subset and bfc2d074801d on the full grid), that fill missed the full-grid fall_transition by 0.80 of the 5% or 2 ps bound at 0.9 ns and 2 fF. At the lightest loads the p2c transition stays near 42 ps, the output stage's own speed, up to 0.6 ns of pad slew and follows the pad beyond it, and the two regimes age apart: aged over fresh is 1.075 at 0.6 ns and 0.979 at 0.9 ns. With src/fill.rs applied to the tables of the same two units for other subsets, none that leaves slews out held half the bound (the kit's seven slews by three loads 0.92, four slews by four loads 0.80), and one of all 13 slews needs a fill-gate point in each of its 36 cells, as many runs as it saves. The pad to p2c arc therefore runs at every point.
+The plan filled the pad to p2c arc too, from slews 0, n/3, 2n/3 and n-1 by three loads. On InOut30mA at fast_1p65V_3p6V_m40C, 100% (runs cf4fddb640c3 on that subset and bfc2d074801d on the full grid, made while the gate resistor below was 1 ohm), that fill missed the full-grid fall_transition by 0.80 of the 5% or 2 ps bound at 0.9 ns and 2 fF. At the lightest loads the p2c transition stays near 42 ps, the output stage's own speed, up to 0.6 ns of pad slew and follows the pad beyond it, and the two regimes age apart: aged over fresh is 1.075 at 0.6 ns and 0.979 at 0.9 ns. With src/fill.rs applied to the tables of the same two units for other subsets, none that leaves slews out held half the bound (the kit's seven slews by three loads 0.92, four slews by four loads 0.80), and one of all 13 slews needs a fill-gate point in each of its 36 cells, as many runs as it saves. The pad to p2c arc therefore runs at every point.
 
 A filled entry is the fresh unit's entry times the ratio aged over fresh, interpolated bilinearly from the points run, or plus the shift aged less fresh where the fresh table does not exceed 20 ps everywhere, the rule of the derate table. The change comes from the aged runs and the fresh Liberty, not from the derate table, and a missing or failed run at the subset fails the unit rather than leave a point unfilled.
 
@@ -375,25 +375,25 @@ The subset was chosen, and its cost measured, on two units outside the CI sample
 
 | unit | aged grid, full grid | data cell_rise | rise_transition | cell_fall | fall_transition | enable cell_rise | rise_transition | cell_fall | fall_transition |
 |---|---|---|---|---|---|---|---|---|---|
-| TriOut4mA, slow_1p08V_3p0V_125C | ba7dd161b88a, 9aaed49294a7 | 0.110 | 0.016 | 0.195 | 0.004 | 0.114 | 0.017 | 0.214 | 0.005 |
-| InOut30mA, fast_1p65V_3p6V_m40C | 5d5dd00cf7c9, bfc2d074801d | 0.016 | 0.046 | 0.010 | 0.028 | 0.013 | 0.043 | 0.023 | 0.112 |
+| TriOut4mA, slow_1p08V_3p0V_125C | 889f381657da, fd7fee649ca6 | 0.110 | 0.016 | 0.195 | 0.004 | 0.114 | 0.018 | 0.214 | 0.004 |
+| InOut30mA, fast_1p65V_3p6V_m40C | 05b9a185c0d0, 77f8897d99bf | 0.016 | 0.046 | 0.010 | 0.028 | 0.013 | 0.043 | 0.023 | 0.110 |
 
 Each pair of units below ran side by side, two workers each, from the same cached fresh unit, with other work on the machine, so the figures compare within a row better than between rows. The aged grid runs 45% of the jobs of a TriOut unit and 68% of an InOut unit, whose pad to p2c arc runs in full and takes most of its time.
 
 | unit at 100% | grid | run | jobs | analyses | ngspice seconds | wall seconds |
 |---|---|---|---|---|---|---|
-| TriOut4mA, slow | aged | ba7dd161b88a | 72 | 609 | 191.7 | 97.6 |
-| TriOut4mA, slow | full | 9aaed49294a7 | 159 | 696 | 334.7 | 169.2 |
-| TriOut16mA, slow | aged | 570db91ab419 | 72 | 609 | 130.3 | 68.5 |
-| TriOut16mA, slow | full | ae75fbf56530 | 159 | 696 | 268.7 | 140.1 |
-| InOut30mA, fast | aged | 5d5dd00cf7c9 | 183 | 894 | 496.1 | 258.1 |
-| InOut30mA, fast | full | bfc2d074801d | 270 | 981 | 628.8 | 324.1 |
-| InOut16mA, slow | aged | a4adb3a39480 | 183 | 720 | 585.0 | 296.3 |
-| InOut16mA, slow | full | 08ca7ca39072 | 270 | 807 | 764.8 | 387.5 |
+| TriOut4mA, slow | aged | 889f381657da | 72 | 609 | 137.0 | 70.3 |
+| TriOut4mA, slow | full | fd7fee649ca6 | 159 | 696 | 296.9 | 150.1 |
+| TriOut16mA, slow | aged | e2985d126476 | 72 | 609 | 169.1 | 91.3 |
+| TriOut16mA, slow | full | 5c3485fd484e | 159 | 696 | 395.5 | 205.2 |
+| InOut30mA, fast | aged | 05b9a185c0d0 | 183 | 894 | 509.8 | 262.8 |
+| InOut30mA, fast | full | 77f8897d99bf | 270 | 981 | 678.3 | 349.7 |
+| InOut16mA, slow | aged | 7059918f9cf2 | 183 | 720 | 517.7 | 266.6 |
+| InOut16mA, slow | full | 836f6002a2c7 | 270 | 807 | 705.2 | 360.1 |
 
-TriOut16mA ran with `--level 50,100`, as in CI; its 50% units took 229.9 s (4ecd404d3497) and 353.6 s (e2cde587f227) of ngspice. A capacitance set-up of six jobs costs 20 to 60 s of every unit on either grid.
+TriOut16mA ran with `--level 50,100`, as in CI; its 50% units took 182.1 s (89e3565b9e6a) and 315.8 s (5fe449076f64) of ngspice. The capacitance jobs (six per unit, on either grid) take 20 to 60 s of it.
 
-From these units an aged TriOut unit takes about 184 s of ngspice on the aged grid and 319 s on the full grid, and an aged InOut unit 541 s and 697 s. The 360 aged units of the release (180 of each kind) then need about 36 core-hours on the aged grid against 51 on the full grid, 18 hours against 25 on two cores, or 4.5 hours against 6.4 on eight. These units come from two of the six corners only.
+From these units an aged TriOut unit takes about 163 s of ngspice on the aged grid and 336 s on the full grid, and an aged InOut unit 514 s and 692 s. The 360 aged units of the release (180 of each kind) then need about 34 core-hours on the aged grid against 51 on the full grid, 17 hours against 26 on two cores, or 4.2 hours against 6.4 on eight. These units come from two of the six corners only.
 
 ### Results at slow_1p08V_3p0V_125C
 
