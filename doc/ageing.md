@@ -10,40 +10,62 @@ The figures are aged over fresh, interpolated in our Liberty at two points of th
 
 | arc | edge | TriOut16mA 50% | TriOut16mA 100% | InOut16mA 50% | InOut16mA 100% |
 |---|---|---|---|---|---|
-| c2p to pad, 0.1 ns, 1 pF | rise | 1.105 | 1.161 | 1.105 | 1.161 |
-| c2p to pad, 0.1 ns, 1 pF | fall | 1.149 | 1.227 | 1.149 | 1.227 |
-| c2p to pad, 2.5 ns, 10 pF | rise | 1.084 | 1.127 | 1.084 | 1.127 |
-| c2p to pad, 2.5 ns, 10 pF | fall | 1.108 | 1.163 | 1.108 | 1.163 |
-| enable, 0.1 ns, 1 pF | Z to 1 | 1.106 | 1.162 | 1.105 | 1.162 |
-| enable, 0.1 ns, 1 pF | Z to 0 | 1.166 | 1.253 | 1.166 | 1.253 |
-| enable, 2.5 ns, 10 pF | Z to 1 | 1.082 | 1.124 | 1.082 | 1.124 |
-| enable, 2.5 ns, 10 pF | Z to 0 | 1.112 | 1.169 | 1.111 | 1.168 |
-| disable, 0.1 ns, 1 pF | 0 to Z | 1.117 | 1.182 | 1.117 | 1.182 |
-| disable, 0.1 ns, 1 pF | 1 to Z | 1.121 | 1.186 | 1.121 | 1.186 |
-| disable, 2.5 ns, 10 pF | 0 to Z | 1.124 | 1.190 | 1.124 | 1.190 |
-| disable, 2.5 ns, 10 pF | 1 to Z | 1.123 | 1.187 | 1.123 | 1.187 |
+| c2p to pad, 0.1 ns, 1 pF | rise | 1.1051 | 1.1615 | 1.1050 | 1.1613 |
+| c2p to pad, 0.1 ns, 1 pF | fall | 1.1494 | 1.2277 | 1.1491 | 1.2274 |
+| c2p to pad, 2.5 ns, 10 pF | rise | 1.0842 | 1.1272 | 1.0842 | 1.1271 |
+| c2p to pad, 2.5 ns, 10 pF | fall | 1.1080 | 1.1628 | 1.1080 | 1.1627 |
+| enable, 0.1 ns, 1 pF | Z to 1 | 1.1058 | 1.1624 | 1.1056 | 1.1622 |
+| enable, 0.1 ns, 1 pF | Z to 0 | 1.1670 | 1.2544 | 1.1668 | 1.2541 |
+| enable, 2.5 ns, 10 pF | Z to 1 | 1.0819 | 1.1238 | 1.0819 | 1.1238 |
+| enable, 2.5 ns, 10 pF | Z to 0 | 1.1115 | 1.1685 | 1.1114 | 1.1684 |
+| disable, 0.1 ns, 1 pF | 0 to Z | 1.1171 | 1.1822 | 1.1171 | 1.1822 |
+| disable, 0.1 ns, 1 pF | 1 to Z | 1.1211 | 1.1857 | 1.1211 | 1.1857 |
+| disable, 2.5 ns, 10 pF | 0 to Z | 1.1239 | 1.1902 | 1.1239 | 1.1902 |
+| disable, 2.5 ns, 10 pF | 1 to Z | 1.1230 | 1.1869 | 1.1230 | 1.1869 |
 
 At 100% the fresh c2p to pad delays of 2.40 ns (0.1 ns, 1 pF) and 4.24 to 4.28 ns (2.5 ns, 10 pF) grow by 0.39 to 0.55 ns and by 0.54 to 0.70 ns. The enable arc Z to 0 grows most, by 25% at the light load. A bus turnaround that relies on the disable arc gets 18% to 19% later at every slew and load. Our disable delay does not depend on the load (doc/method.md, Disable arcs), so it ages alike at both points.
 
 The pad to p2c arc of InOut16mA is measured on its own grid, up to 3.5 ns of pad slew and 0.24 pF on p2c, so the two board points above lie outside it. At its fastest pad edge (0.12 ns) into 0.24 pF the falling delay grows to 1.148 (50%) and 1.221 (100%) of fresh. Its rising delay changes sign inside the grid, so its table carries a shift: it grows by 34.6 ps (50%) and 50.7 ps (100%) at that point, and by at most 80.1 ps and 115.1 ps anywhere on the grid.
 
-Both pads age alike on their shared arcs, within 0.001 of each other, since they share the driver and the gate decoder. No arc of either pad is faster than fresh at any grid point of any level.
+Both pads age alike on their shared arcs, within 0.0003 of each other, since they share the driver and the gate decoder. No arc of either pad is faster than fresh at any grid point of any level.
+
+## A board loop
+
+The pad ring of doc/method.md (Pad ring) closes both pads into a loop: a flop launches c2p or c2p_en through an sg13g2_buf_4, the TriOut pad drives a board net of 1.5 pF beside both pad pins, and the InOut pad's p2c reaches the capturing flop's D pin through an sg13g2_buf_1. OpenSTA times it from the kit's standard-cell Liberty and our pad Liberty of each level, and at every level each path lies within 2% of the same ring in ngspice at transistor level.
+
+| path | fresh (ns) | 100% (ns) | OpenSTA against ngspice, fresh and 100% | standard cells' share, fresh |
+|---|---|---|---|---|
+| data_rise (c2p rising) | 3.188 | 3.612 | +1.44%, +1.57% | 19.0% |
+| data_fall (c2p falling) | 4.163 | 4.887 | +0.33%, +0.12% | 14.2% |
+| enable_rise (c2p_en rising, Z to 1) | 3.157 | 3.580 | +1.07%, +1.24% | 18.9% |
+| enable_fall (c2p_en rising, Z to 0) | 3.999 | 4.732 | +1.97%, +1.43% | 15.9% |
+
+With a 5 ns clock (200 MHz) and the capturing flop's setup time, the slack falls with the stress level as follows (ns):
+
+| path | 0% | 10% | 20% | 30% | 40% | 50% | 60% | 70% | 80% | 90% | 100% | first failing level |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| data_rise | 1.636 | 1.523 | 1.472 | 1.430 | 1.393 | 1.359 | 1.327 | 1.297 | 1.268 | 1.239 | 1.212 | none up to 100% |
+| data_fall | 0.675 | 0.480 | 0.391 | 0.319 | 0.256 | 0.198 | 0.144 | 0.094 | 0.044 | -0.004 | -0.049 | 90% |
+| enable_rise | 1.667 | 1.554 | 1.503 | 1.461 | 1.424 | 1.390 | 1.359 | 1.329 | 1.300 | 1.271 | 1.244 | none up to 100% |
+| enable_fall | 0.840 | 0.641 | 0.552 | 0.479 | 0.415 | 0.356 | 0.302 | 0.251 | 0.200 | 0.152 | 0.106 | none up to 100% |
+
+A loop timed with fresh tables meets 200 MHz with 0.68 ns to spare on its slowest path, the falling data path, and loses it at 90% of stress. The path fails, as Hardware Trojan Detection Using Controlled Circuit Aging, section Transistor Aging, puts it, once its summed aged delay exceeds the clock period, and the falling path gives up 0.72 ns of slack between 0% and 100%, 0.2 ns of it in the first 10%.
 
 ## What it means for a board
 
 - **Output timing budget:** at 100% stress the pad adds up to a quarter to its fresh delay at light loads and about a sixth at heavy ones. The square law gives 1.23 for the level shifters' hv_nmos input pair at 1.08 V against 1.06 and 1.10 for the output clamps at 3.0 V (doc/derate/). That fits the light-load corner, where the core and level-shifter path weighs most in the delay, ageing most.
 - **Bus turnaround:** at 100% the enable arcs age by 12% to 25% and the disable arcs by 18% to 19%. A shared bus whose dead time is sized from fresh tables needs that margin, or it sees two drivers at once late in life.
 - **Input path:** the pad to p2c falling delay ages like the output path, and the rising one moves later by up to about 0.1 ns.
+- **A whole loop:** with the falling data path of the ring at 200 MHz, fresh tables leave 0.68 ns of slack, and the aged tables show that it is gone at 90% of stress. Time the loop with the Liberty of the level the product must survive.
 
 ## Runs
 
 | unit | run |
 |---|---|
 | TriOut16mA fresh | d3f57bef9c0a |
-| TriOut16mA at 50% and 100% | ef0c4386d3f7, fd3e3fe964e3 (`--level 50,100`, as in CI) |
-| InOut16mA fresh | 871b9269a110 |
-| InOut16mA at 50% | 909779f1feef (`--level all`) |
-| InOut16mA at 100% | 0c27c6bb72d5 (`--level 100`, as in CI) |
-| pad to p2c figures, InOut16mA at 50% and 100% | 909779f1feef and f6c3a513837c (`--level all`, doc/derate/) |
+| InOut16mA fresh | 4a2f8a3405ec |
+| TriOut16mA, 10% to 100% (`--level all`) | 63da27d83d0c, 8c9367726a1a, 58d44a54ffff, 529cc15018c4, cb40968cddce, 06188c9dcb0e, 2402de761ba1, d9ae63bce29a, 60c0efdb3b69, 96ba05b9bb95 |
+| InOut16mA, 50% and 100% (`--level all`) | 1b167c4966a7, 91a78ff9d478 |
+| pad ring, ngspice at 0% to 100% (`ecpadwear ring --level all`) | 6853a84d0d4f, 6d0ed66df711, 97d20032dc88, a728bf6886c2, 3ef59d690716, 634355f7f3d0, 2528510b3131, f598d3a3ecda, 62602ba8ca9e, 569eeb8695f1, 680d6435378f |
 
-The figures in the tables were read from each unit's report (build/reports/slow_1p08V_3p0V_125C_sLEVEL/CELL.txt, section "Fresh and aged"). Every gate of ours passed on every unit, and the derate table of every level met its playback at the unseen points.
+The aged figures were read from each unit's report (build/reports/slow_1p08V_3p0V_125C_sLEVEL/CELL.txt, section "Fresh and aged"), the pad to p2c figures from the derate table of the InOut16mA command (doc/derate/), and the loop from build/reports/ring/slow_1p08V_3p0V_125C.md of `ecpadwear ring --stress stress/example.txt --level all` on the Liberty of those two commands. Every gate of ours passed on every unit and every level of the ring, and the derate table of every level met its playback at the unseen points. The aged units ran on the aged grid of doc/method.md.

@@ -395,24 +395,26 @@ TriOut16mA ran with `--level 50,100`, as in CI; its 50% units took 182.1 s (89e3
 
 From these units an aged TriOut unit takes about 163 s of ngspice on the aged grid and 336 s on the full grid, and an aged InOut unit 514 s and 692 s. The 360 aged units of the release (180 of each kind) then need about 34 core-hours on the aged grid against 51 on the full grid, 17 hours against 26 on two cores, or 4.2 hours against 6.4 on eight. These units come from two of the six corners only.
 
+A clean clone of commit e4f564d ran .ci/run on two pinned cores, with other runs on the machine's other cores, in 1669 s: install 3 s, build 233 s, tests 105 s, characterisation of the CI sample 879 s, audit 12 s, Yosys 2 s, the pad ring at 0% and 100% 87 s, and the three sign-off runs 347 s, of which the faults took 167 s (signoff/pads.toml) and 152 s (signoff/ageing.toml). Its aged units took 169.3 s (50%, run 89e3565b9e6a) and 168.5 s (100%, e2985d126476) of ngspice for TriOut16mA and 484.2 s (100%, 7059918f9cf2) for InOut16mA. Each fault's copy keeps the cache, so it rebuilds the crate and simulates only what its patch changes.
+
 ### Results at slow_1p08V_3p0V_125C
 
-`ecpadwear run --cell sg13g2_IOPadTriOut16mA --corner slow_1p08V_3p0V_125C --stress stress/example.txt --level all` characterised all ten levels, and every gate passed at every level. The same command for sg13g2_IOPadInOut16mA did too (runs b6616c0582fb to f6c3a513837c, doc/derate/). The table gives TriOut16mA at 100% against fresh at 0.1 ns and 1 pF, from runs d3f57bef9c0a (fresh) and fd3e3fe964e3 (100%, windows from the 50% unit of run ef0c4386d3f7, as in CI).
+`ecpadwear run --cell sg13g2_IOPadTriOut16mA --corner slow_1p08V_3p0V_125C --stress stress/example.txt --level all` characterised all ten levels on the aged grid, and every gate passed at every level. The same command for sg13g2_IOPadInOut16mA did too (runs 1b167c4966a7 at 50% and 91a78ff9d478 at 100%, doc/derate/). The table gives TriOut16mA at 100% against fresh at 0.1 ns and 1 pF, from runs d3f57bef9c0a (fresh) and e2985d126476 (100%, windows from the 50% unit of run 89e3565b9e6a, as in CI and lib/).
 
 | arc | table | fresh (ns) | 100% (ns) | aged over fresh |
 |---|---|---|---|---|
-| c2p to pad | cell_rise | 2.3998 | 2.7863 | 1.161 |
-| c2p to pad | cell_fall | 2.3999 | 2.9457 | 1.227 |
-| c2p to pad | rise_transition | 0.7091 | 0.7422 | 1.047 |
+| c2p to pad | cell_rise | 2.3998 | 2.7873 | 1.161 |
+| c2p to pad | cell_fall | 2.3999 | 2.9462 | 1.228 |
+| c2p to pad | rise_transition | 0.7091 | 0.7421 | 1.047 |
 | c2p to pad | fall_transition | 0.8250 | 0.8362 | 1.014 |
-| c2p_en to pad, enable | cell_rise (Z to 1) | 2.3794 | 2.7651 | 1.162 |
-| c2p_en to pad, enable | cell_fall (Z to 0) | 2.1730 | 2.7230 | 1.253 |
-| c2p_en to pad, enable | rise_transition | 0.7261 | 0.7578 | 1.044 |
-| c2p_en to pad, enable | fall_transition | 0.5770 | 0.6049 | 1.048 |
+| c2p_en to pad, enable | cell_rise (Z to 1) | 2.3794 | 2.7657 | 1.162 |
+| c2p_en to pad, enable | cell_fall (Z to 0) | 2.1730 | 2.7258 | 1.254 |
+| c2p_en to pad, enable | rise_transition | 0.7261 | 0.7579 | 1.044 |
+| c2p_en to pad, enable | fall_transition | 0.5770 | 0.6048 | 1.048 |
 | c2p_en to pad, disable | cell_rise (0 to Z) | 1.8572 | 2.1955 | 1.182 |
 | c2p_en to pad, disable | cell_fall (1 to Z) | 2.7325 | 3.2399 | 1.186 |
 
-The delays grow by 16% to 25% and the transitions, which the output stage sets, by 1% to 5%. Falling pad edges lose more than rising ones in the data and enable arcs. At 0.1 ns and 1 pF the c2p to pad cell_fall grows with the level as 1.061, 1.088, 1.111, 1.131, 1.149, 1.166, 1.182, 1.198, 1.213 and 1.227 of fresh from 10% to 100% (runs 2002d05aad83, 5035f9c2f3cd, 66619d87f774, 02dd88672276, 50f3bf12c271, 9476b4d4ba74, 30fa2d1fa6bf, be0b771b8b64, ad90106347f1 and 1bf586dc4ef7).
+The delays grow by 16% to 25% and the transitions, which the output stage sets, by 1% to 5%. Falling pad edges lose more than rising ones in the data and enable arcs. At 0.1 ns and 1 pF the c2p to pad cell_fall grows with the level as 1.061, 1.089, 1.111, 1.131, 1.149, 1.166, 1.182, 1.198, 1.213 and 1.228 of fresh from 10% to 100% (runs 63da27d83d0c, 8c9367726a1a, 58d44a54ffff, 529cc15018c4, cb40968cddce, 06188c9dcb0e, 2402de761ba1, d9ae63bce29a, 60c0efdb3b69 and 96ba05b9bb95). 0.1 ns is a filled slew of the aged grid there.
 
 ## Pad ring
 
@@ -436,6 +438,19 @@ The second method for the path figure is a hand sum. For every arc of every path
 ### ngspice
 
 The same ring runs at transistor level. Its SPICE instances are made from sta/pad_ring.v and the port order of each subckt, the kit's sg13g2_stdcell.spice for the standard cells and our pad netlist of the level (both pads in one netlist, from the same rewrite as their units', build/netlists/CORNER_sLEVEL/pad_ring.sp), so OpenSTA and ngspice time one netlist. The flops start reset. A first clock edge sets their outputs, and the second, one window later, launches the path. The board net starts at the rail the path leaves (low, or high for enable_fall), where the enable paths find the pad high-impedance. The clock ramps over 0.1 ns between the standard cells' 20% and 80%. Each path is measured from the clock's second 50% crossing to the first 50% crossing of D after it, with the entry pin, the board net and p2c on the way, by ngspice's own `meas` commands, at the 5 ps largest step of the pad to p2c arc. The window is twice the slowest OpenSTA path of the level plus 2 ns. Each OpenSTA path must lie within 10% of ngspice. This gate, like the kit median and the unseen points, never stands on signoff/pending.
+
+### Results at slow_1p08V_3p0V_125C
+
+`ecpadwear ring --corner slow_1p08V_3p0V_125C --stress stress/example.txt --level all` ran the ring on the fresh Liberty of both 16 mA pads and on each of their ten aged levels (the units of doc/ageing.md). Every gate passed at every level: no warning from OpenSTA, every SDF path within 0.001 ps of its Liberty path, every arc of the hand sum within 0.002 ps of OpenSTA, and every OpenSTA path between 0.12% and 1.97% above ngspice. The paths lie between 3.16 and 4.89 ns, and the standard cells take 12% to 19% of them in OpenSTA and 11% to 18% in ngspice, so the pads set most of each loop.
+
+| path | fresh, OpenSTA (ns) | fresh, ngspice (ns) | 100%, OpenSTA (ns) | 100%, ngspice (ns) |
+|---|---|---|---|---|
+| data_rise | 3.1879 | 3.1428 | 3.6117 | 3.5560 |
+| data_fall | 4.1633 | 4.1495 | 4.8869 | 4.8810 |
+| enable_rise | 3.1572 | 3.1237 | 3.5799 | 3.5359 |
+| enable_fall | 3.9986 | 3.9214 | 4.7318 | 4.6652 |
+
+The ngspice runs of the fresh ring and of the 100% ring are 6853a84d0d4f and 680d6435378f. The slack at the 5 ns clock of every level, and the level at which the falling data path fails (90%), are in doc/ageing.md.
 
 ## Audit
 
