@@ -339,7 +339,7 @@ A stress file that passes the overdrive guard can still stop the pad. Each aged 
 
 An aged unit uses the unseen points and every gate of a fresh unit except the kit median, because the kit ships no aged tables, on the aged grid below. Its windows are sized from the measured tables of the level run before it in the same command, the fresh unit for the first, and the settle check of every edge still fails a window that is too short. The report names the Liberty whose tables sized the windows. The Liberty goes to build/lib/CORNER_sLEVEL/CELL.lib. Its library and operating-conditions names carry the corner and level (ecpadwear_sg13g2_io_slow_1p08V_3p0V_125C_s50), and its voltage_map and nom_voltage give both supplies, because the same ΔVth costs more at a lower vdd. Its comment names the stress file, its SHA-256 and the level.
 
-The windows depend on which level ran before, so one level may come out slightly differently from two commands. At 50% and 100%, the units of `--level all` (runs 50f3bf12c271 and 1bf586dc4ef7) and of `--level 50,100` (runs ef0c4386d3f7 and fd3e3fe964e3) differ by at most 0.007 of the 5% or 2 ps budget (`ecpadwear compare`).
+The windows depend on which level ran before, so one level may come out slightly differently from two commands. At 50% and 100%, the units of `--level all` (runs cb40968cddce and 96ba05b9bb95) and of `--level 50,100` (runs 89e3565b9e6a and e2985d126476) differ by at most 0.002 and 0.007 of the 5% or 2 ps budget (`ecpadwear compare`).
 
 The unit report gives aged over fresh at the four corners of every table, and fresh and aged at 0.1 ns and 1 pF interpolated bilinearly as a timing tool does. An arc that ages faster than fresh at any grid point is a finding. It stays in the Liberty, and the report names the point where it gains most. No arc of TriOut16mA at slow_1p08V_3p0V_125C aged faster than fresh at any level of stress/example.txt.
 
