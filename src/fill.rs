@@ -205,13 +205,7 @@ mod tests {
 
     // a 5 by 5 table whose entries all differ, with the subset of rows and columns 0, 2 and 4, so
     // that [1][1] lies in the first interval of both axes and [3][3] in the last
-    const FRESH: [[f64; 5]; 5] = [
-        [0.10, 0.14, 0.20, 0.30, 0.50],
-        [0.15, 0.20, 0.27, 0.38, 0.60],
-        [0.25, 0.31, 0.40, 0.52, 0.80],
-        [0.32, 0.39, 0.49, 0.63, 0.95],
-        [0.40, 0.48, 0.60, 0.75, 1.10],
-    ];
+    use crate::testing::FIVE_BY_FIVE as FRESH;
     const SUBSET: [usize; 3] = [0, 2, 4];
 
     fn fresh(first: f64) -> Table {

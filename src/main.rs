@@ -180,7 +180,7 @@ fn run(cli: Cli) -> Result<ExitCode> {
             Ok(if outcome.released() { ExitCode::SUCCESS } else { ExitCode::from(1) })
         }
         Command::Ring { corner, stress, level, jobs, build } => {
-            let levels = ecpadwear::ring::parse_levels(&level)?;
+            let levels = ecpadwear::stress::parse_levels(&level)?;
             let outcome = ecpadwear::ring::run(&ecpadwear::ring::Options { corner, stress, levels, build, jobs })?;
             print!("{}", ecpadwear::ring::summary(&outcome));
             Ok(if outcome.passed() { ExitCode::SUCCESS } else { ExitCode::from(1) })

@@ -593,23 +593,6 @@ impl Outcome {
     }
 }
 
-/// `all`, or a comma-separated list of levels from 0 (fresh) to 100 in steps of 10.
-pub fn parse_levels(text: &str) -> Result<Vec<u32>> {
-    let mut levels: Vec<u32> = if text.trim() == "all" {
-        (0..=10).map(|step| step * 10).collect()
-    } else {
-        text.split(',')
-            .map(|word| word.trim().parse::<u32>().map_err(|_| anyhow!("--level {text}: '{word}' is not a stress level (0 to 100 in steps of 10, or all)")))
-            .collect::<Result<_>>()?
-    };
-    if let Some(level) = levels.iter().find(|level| **level > 100 || *level % 10 != 0) {
-        bail!("--level {text}: {level} is not a stress level (0 to 100 in steps of 10, or all)");
-    }
-    levels.sort();
-    levels.dedup();
-    Ok(levels)
-}
-
 /// The pad Liberty of one level must exist, and an aged one must name the stress file and level.
 fn pad_liberty(build: &Path, folder: &str, cell: &str, stress: Option<&Stress>, level: u32) -> Result<PathBuf> {
     let path = build.join("lib").join(folder).join(format!("{cell}.lib"));
@@ -1017,13 +1000,6 @@ mod tests {
         assert_eq!(first_failing(&[(0, 0.5), (50, -0.1), (100, 0.2)]), Some(50));
         assert_eq!(first_failing(&[(0, 0.5), (100, 0.0)]), None);
         assert_eq!(first_failing(&[]), None);
-    }
-
-    #[test]
-    fn levels_from_fresh() {
-        assert_eq!(parse_levels("100,0").unwrap(), vec![0, 100]);
-        assert_eq!(parse_levels("all").unwrap().len(), 11);
-        assert!(parse_levels("55").is_err() && parse_levels("110").is_err() && parse_levels("x").is_err());
     }
 
     #[test]

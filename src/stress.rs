@@ -249,6 +249,23 @@ fn parse_number(word: &str) -> Option<f64> {
 
 // OVERDRIVE GUARD
 
+/// `all` (0 to 100), or a comma-separated list of stress levels, sorted and each once; 0 is fresh.
+pub fn parse_levels(text: &str) -> Result<Vec<u32>> {
+    let mut levels: Vec<u32> = if text.trim() == "all" {
+        (0..=LEVEL_MAX / LEVEL_STEP).map(|step| step * LEVEL_STEP).collect()
+    } else {
+        text.split(',')
+            .map(|word| word.trim().parse::<u32>().map_err(|_| anyhow!("--level {text}: '{word}' is not a stress level (0 to {LEVEL_MAX} in steps of {LEVEL_STEP}, or all)")))
+            .collect::<Result<_>>()?
+    };
+    if let Some(level) = levels.iter().find(|level| **level > LEVEL_MAX || *level % LEVEL_STEP != 0) {
+        bail!("--level {text}: {level} is not a stress level (0 to {LEVEL_MAX} in steps of {LEVEL_STEP}, or all)");
+    }
+    levels.sort();
+    levels.dedup();
+    Ok(levels)
+}
+
 /// Volts rounded to whole nanovolts. The measured figures mean far less than a nanovolt, and the
 /// stress file's are decimals, so the overdrive compares exactly at its bound.
 fn nanovolts(volts: f64) -> i64 {
@@ -640,6 +657,13 @@ mod tests {
                 "mobility ratio of hv_pmos rises from 0.964 at level 50 (line 34) to 0.9641 at level 60",
             ],
         );
+    }
+
+    #[test]
+    fn levels_from_fresh_as_a_user_writes_them() {
+        assert_eq!(parse_levels("100,0,0").unwrap(), vec![0, 100]);
+        assert_eq!(parse_levels("all").unwrap().len(), 11);
+        assert!(parse_levels("55").is_err() && parse_levels("110").is_err() && parse_levels("x").unwrap_err().to_string().contains("'x'"));
     }
 
     // OVERDRIVE GUARD

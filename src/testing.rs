@@ -47,6 +47,15 @@ pub fn conditions() -> Conditions {
     }
 }
 
+/// A 5 by 5 table (ns) whose entries all differ, rising along both axes, for the fill's tests.
+pub const FIVE_BY_FIVE: [[f64; 5]; 5] = [
+    [0.10, 0.14, 0.20, 0.30, 0.50],
+    [0.15, 0.20, 0.27, 0.38, 0.60],
+    [0.25, 0.31, 0.40, 0.52, 0.80],
+    [0.32, 0.39, 0.49, 0.63, 0.95],
+    [0.40, 0.48, 0.60, 0.75, 1.10],
+];
+
 /// A core-side output pin with no arcs and no limits, for tests that build a cell by hand.
 pub fn output_pin(name: &str, function: Option<&str>) -> Pin {
     Pin {

@@ -62,23 +62,10 @@ impl Outcome {
     }
 }
 
-/// `all`, or a comma-separated list of levels; level 0 is the fresh unit, which always runs.
+/// The aged levels of `all` or a comma-separated list; level 0 is the fresh unit, which always runs.
 pub fn parse_levels(text: &str) -> Result<Vec<u32>> {
-    let mut levels: Vec<u32> = if text.trim() == "all" {
-        (1..=10).map(|step| step * 10).collect()
-    } else {
-        text.split(',')
-            .map(|word| word.trim().parse::<u32>().map_err(|_| anyhow!("--level {text}: '{word}' is not a stress level (0 to 100 in steps of 10, or all)")))
-            .collect::<Result<_>>()?
-    };
-    for level in &levels {
-        if *level > 100 || level % 10 != 0 {
-            bail!("--level {text}: {level} is not a stress level (0 to 100 in steps of 10, or all)");
-        }
-    }
+    let mut levels = crate::stress::parse_levels(text)?;
     levels.retain(|level| *level > 0);
-    levels.sort();
-    levels.dedup();
     Ok(levels)
 }
 

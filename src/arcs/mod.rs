@@ -614,13 +614,7 @@ mod tests {
 
     const SLEWS: [f64; 5] = [0.1, 0.5, 1.0, 1.5, 2.0];
     const LOADS: [f64; 5] = [1.0, 2.0, 4.0, 7.0, 10.0];
-    const FRESH: [[f64; 5]; 5] = [
-        [0.10, 0.14, 0.20, 0.30, 0.50],
-        [0.15, 0.20, 0.27, 0.38, 0.60],
-        [0.25, 0.31, 0.40, 0.52, 0.80],
-        [0.32, 0.39, 0.49, 0.63, 0.95],
-        [0.40, 0.48, 0.60, 0.75, 1.10],
-    ];
+    use crate::testing::FIVE_BY_FIVE as FRESH;
 
     /// The fresh arc of FRESH scaled by `scale`, the transitions at 0.8 of the delays.
     fn fresh_arc(scale: f64) -> Arc {
