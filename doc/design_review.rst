@@ -222,7 +222,7 @@ Findings of the review of the ageing plan
      - The CI pad ring needs an aged InOut16mA library that CI never builds.
      - high
      - The CI sample moves to slow_1p08V_3p0V_125C, with InOut16mA at 100% beside TriOut16mA at 50% and 100%.
-     - .ci/run characterises both 16 mA pads fresh, TriOut16mA at 50% and 100% and InOut16mA at 100% at slow_1p08V_3p0V_125C, runs the pad ring on the fresh and the 100% Liberty of both pads (`ecpadwear ring --level 0,100`), runs signoff/ageing.toml once per variant (ageing-triout, ageing-inout), and prints each step's seconds.
+     - .ci/run characterises both 16 mA pads fresh and at 50% and 100% at slow_1p08V_3p0V_125C, runs the pad ring on the Liberty of both pads at those levels (`ecpadwear ring --level 0,50,100`), runs signoff/ageing.toml once per variant (ageing-triout, ageing-inout), and prints each step's seconds. InOut16mA at 50% joined the sample so that the SDF of every aged level of the sample is read back in CI.
    * - 15
      - A stress file that the guard accepts stops the LevelUp at 1.08 V, and windows sized from the kit fail late without naming a line.
      - high

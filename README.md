@@ -31,7 +31,7 @@ After the levels, the command writes build/reports/derate/CORNER/CELL.csv, the c
 
 `ecpadwear release` runs the audit at each of the kit's six corners, which characterises and gates every selected pad there, then runs the sign-off of each unit through signoff/release.toml (`signoff run signoff/release.toml -D cell=CELL -D corner=CORNER`). A unit without its own results, with a gate of ours missed or with a sign-off verdict other than PASS or OPEN is left out and named. The command writes build/release/summary.md (doc/release.md is that of the last run) and copies the Liberty of each unit that stays in to build/release/lib/CORNER/. It calls its output a release, and exits with 0, only when signoff/pending holds no row and every unit is in; otherwise it names the rows and units that stop it and exits with 1. A killed release resumes from the cache.
 
-Other cells and corners are chosen with `ecpadwear run --cell NAME --corner NAME --jobs N` (the CI sample runs both 16 mA pads fresh at slow_1p08V_3p0V_125C, TriOut16mA there at 50% and 100% of stress/example.txt, InOut16mA at 100%, and the pad ring fresh and at 100%), and `ecpadwear pads` lists the pads found in the kit netlist. `--temperature T` characterises a kit corner at another temperature, under the corner's name with that temperature (`typ_1p2V_3p3V_150C`); outside -40 to 125 C, the range of the kit's corners, the Liberty comment and the report flag every table as extrapolated. `ecpadwear step-study` compares the corner points of every arc at several time steps with a 2.5 ps reference, and `ecpadwear compare FIRST SECOND` gives the largest difference in each table of one cell between two Liberty files, as a share of the 5% or 2 ps budget (`--bound` sets the share that passes). A run shows its progress per job, and a finished run is never simulated again while its deck, netlist, kit files and measurement code are unchanged. The command exits with 1 when one of our gates is missed and with 2 on an error, which names the file and line, or the deck of the failed run.
+Other cells and corners are chosen with `ecpadwear run --cell NAME --corner NAME --jobs N` (the CI sample runs both 16 mA pads fresh and at 50% and 100% of stress/example.txt at slow_1p08V_3p0V_125C, and the pad ring at those three levels), and `ecpadwear pads` lists the pads found in the kit netlist. `--temperature T` characterises a kit corner at another temperature, under the corner's name with that temperature (`typ_1p2V_3p3V_150C`); outside -40 to 125 C, the range of the kit's corners, the Liberty comment and the report flag every table as extrapolated. `ecpadwear step-study` compares the corner points of every arc at several time steps with a 2.5 ps reference, and `ecpadwear compare FIRST SECOND` gives the largest difference in each table of one cell between two Liberty files, as a share of the 5% or 2 ps budget (`--bound` sets the share that passes). A run shows its progress per job, and a finished run is never simulated again while its deck, netlist, kit files and measurement code are unchanged. The command exits with 1 when one of our gates is missed and with 2 on an error, which names the file and line, or the deck of the failed run.
 
 ## Tools the project needs
 
@@ -75,4 +75,4 @@ The kit's Liberty files are read with our own small group and attribute reader i
 | signoff/ | sign-off configuration, the locked limits files and the pending list |
 | tests/ | tests; own inputs in tests/cases/, OpenSTA's output on the ring in tests/fixtures/, fault patches for the sign-off in tests/faults/ |
 | doc/ | method notes, the design review table, the short audit at typ with its histograms, the summary of the last release run (release.md), the ageing note for board designers (ageing.md) and the derate summaries (derate/) |
-| lib/ | the Liberty of each pad at typ_1p2V_3p3V_25C, slow_1p08V_3p0V_125C and fast_1p65V_3p6V_m40C, and of TriOut16mA at 50% and 100% and InOut16mA at 100% of stress/example.txt at slow_1p08V_3p0V_125C, each naming its generator and run; the sign-off compares the CI sample (these five units) with a fresh build |
+| lib/ | the Liberty of each pad at typ_1p2V_3p3V_25C, slow_1p08V_3p0V_125C and fast_1p65V_3p6V_m40C, and of both 16 mA pads at 50% and 100% of stress/example.txt at slow_1p08V_3p0V_125C, each naming its generator and run; the sign-off compares the CI sample (these six units) with a fresh build |
