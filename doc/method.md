@@ -395,7 +395,7 @@ TriOut16mA ran with `--level 50,100`, as in CI; its 50% units took 182.1 s (89e3
 
 From these units an aged TriOut unit takes about 163 s of ngspice on the aged grid and 336 s on the full grid, and an aged InOut unit 514 s and 692 s. The 360 aged units of the release (180 of each kind) then need about 34 core-hours on the aged grid against 51 on the full grid, 17 hours against 26 on two cores, or 4.2 hours against 6.4 on eight. These units come from two of the six corners only.
 
-A clean clone of commit e4f564d ran .ci/run on two pinned cores, with other runs on the machine's other cores, in 1669 s: install 3 s, build 233 s, tests 105 s, characterisation of the CI sample 879 s, audit 12 s, Yosys 2 s, the pad ring at 0% and 100% 87 s, and the three sign-off runs 347 s, of which the faults took 167 s (signoff/pads.toml) and 152 s (signoff/ageing.toml). Its aged units took 169.3 s (50%, run 89e3565b9e6a) and 168.5 s (100%, e2985d126476) of ngspice for TriOut16mA and 484.2 s (100%, 7059918f9cf2) for InOut16mA. Each fault's copy keeps the cache, so it rebuilds the crate and simulates only what its patch changes.
+A clean clone of commit 872fd3a ran .ci/run on two pinned cores with nothing else running, in 2377 s: install 4 s, build 219 s, tests 110 s, characterisation of the CI sample 1454 s, audit 17 s, Yosys 2 s, the pad ring at 0%, 50% and 100% 144 s, and the three sign-off runs 427 s, of which the faults took 230 s (signoff/pads.toml) and 158 s (signoff/ageing.toml). Its aged units took 152.3 s (50%, run 89e3565b9e6a) and 176.9 s (100%, e2985d126476) of ngspice for TriOut16mA, and 660.4 s (50%, bae588ed897a) and 741.7 s (100%, a015d6ce525a) for InOut16mA, more than the same InOut unit took beside other work in the table above. Each fault's copy keeps the cache, so it rebuilds the crate and simulates only what its patch changes.
 
 ### Results at slow_1p08V_3p0V_125C
 
