@@ -945,6 +945,15 @@ mod tests {
             off.arrival += error;
             assert_eq!(hand_sum("nokit", &off, &arcs).unwrap().0.passed, passed, "{error}");
         }
+        // of two arcs off, the larger is named, in either order
+        for (buffer, pad, worst) in [(0.0005, 0.0008, "driver/c2p to pad"), (0.0008, 0.0005, "buffer/A to X")] {
+            let mut off = report.clone();
+            off.points[1].delay += buffer;
+            off.points[3].delay += pad;
+            off.arrival += buffer + pad;
+            let (gate, _) = hand_sum("nokit", &off, &arcs).unwrap();
+            assert!(gate.line.contains(&format!("worst arc {worst}")), "{}", gate.line);
+        }
         // an arc the Liberty lacks, or a load beyond its table, is an error
         let mut unknown = report.clone();
         unknown.points[0].cell = "nokit_other".into();

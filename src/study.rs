@@ -233,6 +233,13 @@ mod tests {
         assert_eq!(table, "c2p to pad (combinational) cell_rise, most at 0.02 ns, 1 pF");
         let (reverse, _) = worst(&changed, &path);
         assert!((reverse - 2.4 / 2.62).abs() < 1e-6, "{reverse}");
+        // two entries of one table changed, the larger named whichever it is: 2.4 ps on 50 ps
+        // (0.96) against 10 ps on 360 ps (0.556), and 0.4 ps on 50 ps (0.16) against it
+        for (first, second, most) in [("0.0524", "0.37", "0.02 ns, 1 pF"), ("0.0504", "0.37", "0.1 ns, 1 pF")] {
+            fs::write(&changed, text.replacen("\"0.05, 0.097, 0.144, 0.191\"", &format!("\"{first}, 0.097, 0.144, 0.191\""), 1).replacen("\"0.36, 0.4071", &format!("\"{second}, 0.4071"), 1)).unwrap();
+            let (_, table) = worst(&path, &changed);
+            assert!(table.ends_with(&format!("most at {most}")), "{table}");
+        }
         fs::remove_file(&changed).ok();
         assert!(compare_libraries(&path, Path::new("nokit.lib"), cell).is_err());
     }
