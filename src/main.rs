@@ -155,14 +155,15 @@ fn run(cli: Cli) -> Result<ExitCode> {
             Ok(ExitCode::SUCCESS)
         }
         Command::Compare { cell, bound, first, second } => {
-            if !(bound > 0.0 && bound <= 1.0) {
-                anyhow::bail!("--bound {bound}: a share of the budget above 0 and at most 1");
-            }
+            ecpadwear::study::within_bound(0.0, bound)?;
             let arcs = ecpadwear::study::compare_libraries(&first, &second, &cell)?;
+            let mut passed = true;
             for (share, table) in &arcs {
-                println!("{} {cell} {table}: largest difference {share:.3} of the 5% or 2 ps budget (bound {bound})", if *share <= bound { "PASS" } else { "MISS" });
+                let within = ecpadwear::study::within_bound(*share, bound)?;
+                passed &= within;
+                println!("{} {cell} {table}: largest difference {share:.3} of the 5% or 2 ps budget (bound {bound})", if within { "PASS" } else { "MISS" });
             }
-            Ok(if arcs.iter().all(|(share, _)| *share <= bound) { ExitCode::SUCCESS } else { ExitCode::from(1) })
+            Ok(if passed { ExitCode::SUCCESS } else { ExitCode::from(1) })
         }
         Command::Audit { corner, cells, jobs, build } => {
             let outcome = ecpadwear::audit::corner::run(&ecpadwear::audit::corner::Options { corner, cells, build, jobs })?;

@@ -36,6 +36,17 @@ pub fn budget_used(value: f64, reference: f64) -> f64 {
     (value - reference).abs() / budget
 }
 
+/// Whether a share of the budget lies within `bound`, itself a share above 0 and at most 1.
+pub fn within_bound(share: f64, bound: f64) -> Result<bool> {
+    if !(bound > 0.0 && bound <= 1.0) {
+        bail!("--bound {bound}: a share of the budget above 0 and at most 1");
+    }
+    if !share.is_finite() {
+        bail!("a share of {share} of the budget is not a number");
+    }
+    Ok(share <= bound)
+}
+
 /// The largest step whose every figure stays within BUDGET_SHARE of the budget, from the
 /// worst share of each step in STEPS order. A step that misses stops the search, so no
 /// step beyond a missing one is chosen.
@@ -215,6 +226,17 @@ mod tests {
         assert_eq!(choose(&steps([0.01, 0.101, 0.05])), Some(Some(10e-12)));
         assert_eq!(choose(&steps([0.2, 0.01, 0.01])), None);
         assert_eq!(choose(&steps([0.01, f64::NAN, 0.01])), Some(Some(10e-12)));
+    }
+
+    #[test]
+    fn a_share_just_past_its_bound_misses() {
+        assert!(within_bound(0.4999, 0.5).unwrap() && within_bound(0.5, 0.5).unwrap());
+        assert!(!within_bound(0.5001, 0.5).unwrap());
+        assert!(!within_bound(0.1001, BUDGET_SHARE).unwrap());
+        for bound in [0.0, -0.5, 1.0001, f64::NAN] {
+            assert!(within_bound(0.1, bound).is_err(), "{bound}");
+        }
+        assert!(within_bound(f64::NAN, 0.5).is_err());
     }
 
     #[test]
