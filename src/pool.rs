@@ -68,6 +68,10 @@ pub struct Tally {
     pub cached: usize,
     pub analyses: usize,
     pub solve_seconds: f64,
+    /// ngspice seconds that the cached jobs took when they were simulated, as their entries record
+    pub cached_seconds: f64,
+    /// cached jobs whose entries record no ngspice seconds (written before entries kept them)
+    pub cached_untimed: usize,
     /// jobs rerun at half the largest step after ngspice stopped on "timestep too small"
     pub rerun: Vec<String>,
     /// simulated jobs and their ngspice seconds by the first word of their label (data, enable,
@@ -82,6 +86,17 @@ pub fn kind(label: &str) -> &str {
 
 /// Marks cached figures that came from the rerun at half the step.
 const RERUN_MARK: &str = "rerun_at_half_step";
+
+/// The ngspice seconds of the run that gave a cache entry's figures, kept beside them so that a
+/// resumed run can still state what its units cost.
+const SECONDS_MARK: &str = "ngspice_seconds";
+
+/// Takes the ngspice seconds out of a cache entry's figures, or None where the entry has none.
+fn take_seconds(figures: &mut Figures) -> Option<f64> {
+    let seconds = figures.iter().find(|(name, _)| name == SECONDS_MARK).map(|(_, value)| *value);
+    figures.retain(|(name, _)| name != SECONDS_MARK);
+    seconds
+}
 
 /// The job with the largest step of every transient halved, or None when it has no transient.
 pub fn at_half_step(job: &Job) -> Option<Job> {
@@ -207,6 +222,10 @@ impl Pool {
                     if let Some(mut figures) = self.cache.get(&key)? {
                         let mut counts = counts.lock().unwrap();
                         counts.cached += 1;
+                        match take_seconds(&mut figures) {
+                            Some(seconds) => counts.cached_seconds += seconds,
+                            None => counts.cached_untimed += 1,
+                        }
                         if figures.iter().any(|(name, _)| name == RERUN_MARK) {
                             figures.retain(|(name, _)| name != RERUN_MARK);
                             counts.rerun.push(job.label.clone());
@@ -233,6 +252,7 @@ impl Pool {
                     if rerun {
                         stored.push((RERUN_MARK.to_string(), 1.0));
                     }
+                    stored.push((SECONDS_MARK.to_string(), seconds));
                     self.cache.put(&key, &stored)?;
                     {
                         let mut counts = counts.lock().unwrap();
@@ -256,6 +276,8 @@ impl Pool {
         let counts = counts.into_inner().unwrap();
         tally.simulated += counts.simulated;
         tally.cached += counts.cached;
+        tally.cached_seconds += counts.cached_seconds;
+        tally.cached_untimed += counts.cached_untimed;
         tally.analyses += counts.analyses;
         tally.solve_seconds += counts.solve_seconds;
         tally.rerun.extend(counts.rerun);
@@ -303,6 +325,16 @@ mod tests {
         assert_eq!(kind("pad_to_core-0.12ns-0.002pF"), "pad_to_core");
         assert_eq!(kind("capacitance-ac-pad"), "capacitance");
         assert_eq!(kind("logic"), "logic");
+    }
+
+    #[test]
+    fn an_entry_gives_up_its_seconds_and_keeps_its_figures() {
+        let mut figures: Figures = vec![("delay".into(), 1.5e-9), (SECONDS_MARK.into(), 12.25), ("transition".into(), 2.5e-9)];
+        assert_eq!(take_seconds(&mut figures), Some(12.25));
+        assert_eq!(figures, vec![("delay".to_string(), 1.5e-9), ("transition".to_string(), 2.5e-9)]);
+        // an entry written before entries kept their seconds
+        assert_eq!(take_seconds(&mut figures), None);
+        assert_eq!(figures.len(), 2);
     }
 
     #[test]
