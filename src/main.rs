@@ -82,8 +82,10 @@ enum Command {
         #[arg(long, default_value = "build")]
         build: PathBuf,
     },
-    /// Characterise, gate, sign off and audit every output-enabled pad at every kit corner; a release only with an empty pending list
+    /// Characterise, gate, sign off and audit every output-enabled pad at every kit corner, and with
+    /// --stress age each at its levels; a release only with an empty pending list
     Release {
+        /// ngspice workers, shared by every unit; as many cells are aged at once
         #[arg(long, default_value_t = 2)]
         jobs: usize,
         /// sign-off runs at once
@@ -91,6 +93,18 @@ enum Command {
         signoff_jobs: usize,
         #[arg(long, default_value = "build")]
         build: PathBuf,
+        /// a pad to run (repeatable); every selected pad when none is given
+        #[arg(long = "cell")]
+        cells: Vec<String>,
+        /// a kit corner to run (repeatable); all six when none is given
+        #[arg(long = "corner")]
+        corners: Vec<String>,
+        /// a BTI stress file: each pad is aged at its levels after its fresh unit
+        #[arg(long)]
+        stress: Option<PathBuf>,
+        /// the stress levels with --stress: a list such as 50,100, or all (10 to 100)
+        #[arg(long)]
+        level: Option<String>,
     },
     /// Time the pad ring of sta/pad_ring.v in OpenSTA from our Liberty and its SDF, and its loop paths in ngspice
     Ring {
@@ -174,10 +188,17 @@ fn run(cli: Cli) -> Result<ExitCode> {
             println!("audit: {} findings, {} of {} gates pass; report {}, short copy {}", outcome.findings, outcome.gates.len() - missed.len(), outcome.gates.len(), outcome.report.display(), outcome.short.display());
             Ok(if missed.is_empty() { ExitCode::SUCCESS } else { ExitCode::from(1) })
         }
-        Command::Release { jobs, signoff_jobs, build } => {
-            let outcome = ecpadwear::release::run(&ecpadwear::release::Options { build, jobs, signoff_jobs })?;
+        Command::Release { jobs, signoff_jobs, build, cells, corners, stress, level } => {
+            let levels = match (&stress, level) {
+                (Some(_), Some(level)) => ecpadwear::ageing::parse_levels(&level)?,
+                (Some(_), None) => ecpadwear::ageing::parse_levels("all")?,
+                (None, Some(_)) => anyhow::bail!("--level needs --stress FILE"),
+                (None, None) => Vec::new(),
+            };
+            let outcome = ecpadwear::release::run(&ecpadwear::release::Options { build, jobs, signoff_jobs, cells, corners, stress, levels })?;
             print!("{}", ecpadwear::release::summary(&outcome)?);
-            eprintln!("summary written to {}", outcome.summary.display());
+            let (simulated, cached) = outcome.units.iter().fold((0, 0), |(simulated, cached), unit| (simulated + unit.cost.tally.simulated, cached + unit.cost.tally.cached));
+            eprintln!("release: {simulated} jobs simulated, {cached} from the cache; summary written to {}", outcome.summary.display());
             Ok(if outcome.released() { ExitCode::SUCCESS } else { ExitCode::from(1) })
         }
         Command::Ring { corner, stress, level, jobs, build } => {

@@ -79,6 +79,24 @@ pub struct Tally {
     pub by_kind: std::collections::BTreeMap<String, (usize, f64)>,
 }
 
+impl Tally {
+    /// Adds the counts of another run of the same unit.
+    pub fn add(&mut self, other: &Tally) {
+        self.simulated += other.simulated;
+        self.cached += other.cached;
+        self.analyses += other.analyses;
+        self.solve_seconds += other.solve_seconds;
+        self.cached_seconds += other.cached_seconds;
+        self.cached_untimed += other.cached_untimed;
+        self.rerun.extend(other.rerun.iter().cloned());
+        for (name, (jobs, seconds)) in &other.by_kind {
+            let entry = self.by_kind.entry(name.clone()).or_default();
+            entry.0 += jobs;
+            entry.1 += seconds;
+        }
+    }
+}
+
 /// The kind of a job, the first word of its label.
 pub fn kind(label: &str) -> &str {
     label.split('-').next().unwrap_or(label)
@@ -273,19 +291,7 @@ impl Pool {
         });
         bar.finish();
 
-        let counts = counts.into_inner().unwrap();
-        tally.simulated += counts.simulated;
-        tally.cached += counts.cached;
-        tally.cached_seconds += counts.cached_seconds;
-        tally.cached_untimed += counts.cached_untimed;
-        tally.analyses += counts.analyses;
-        tally.solve_seconds += counts.solve_seconds;
-        tally.rerun.extend(counts.rerun);
-        for (name, (jobs, seconds)) in counts.by_kind {
-            let entry = tally.by_kind.entry(name).or_default();
-            entry.0 += jobs;
-            entry.1 += seconds;
-        }
+        tally.add(&counts.into_inner().unwrap());
         results.into_iter().collect()
     }
 }

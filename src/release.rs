@@ -1,29 +1,150 @@
 use crate::audit::corner::{self, UnitResult};
 use crate::kit::Corner;
+use crate::netlist::NetlistName;
+use crate::pool::Tally;
 use anyhow::{Context, Result, bail};
 use std::fmt::Write as _;
 use std::fs;
 use std::path::{Path, PathBuf};
 use std::process::Command;
+use std::sync::Mutex;
+use std::sync::atomic::{AtomicUsize, Ordering};
 
-/// The sign-off configuration of one release unit, run with -D cell=CELL -D corner=CORNER.
+/// The sign-off configuration of one release unit, run with -D cell=CELL -D corner=CORNER, where
+/// an aged unit's corner is CORNER_sLEVEL.
 pub const SIGNOFF_CONFIG: &str = "signoff/release.toml";
+/// The corner configuration that signoff/release.toml includes for each unit's corner.
+pub const SIGNOFF_CORNERS: &str = "signoff/corners";
 pub const PENDING: &str = "signoff/pending";
 
 pub struct Options {
     pub build: PathBuf,
+    /// ngspice workers, shared by every unit; as many cells are aged at once
     pub jobs: usize,
     /// sign-off runs at once
     pub signoff_jobs: usize,
+    /// the pads to run; every selected pad when empty
+    pub cells: Vec<String>,
+    /// the kit corners to run; all of them when empty
+    pub corners: Vec<String>,
+    /// the stress file of the aged units; none runs without it
+    pub stress: Option<PathBuf>,
+    /// the stress levels above 0 to age each pad to
+    pub levels: Vec<u32>,
+}
+
+/// What a unit's jobs cost.
+#[derive(Clone, Debug, Default)]
+pub struct Cost {
+    pub tally: Tally,
+    /// seconds from the unit's start to its end in this run
+    pub wall_seconds: f64,
+}
+
+impl Cost {
+    /// ngspice seconds of every job of the unit: those simulated now, and those that the cache
+    /// entries of the cached jobs record.
+    pub fn ngspice_seconds(&self) -> f64 {
+        self.tally.solve_seconds + self.tally.cached_seconds
+    }
 }
 
 /// One unit of the release and what was decided about it.
 pub struct Unit {
+    pub cell: String,
+    /// the kit corner
     pub corner: String,
-    pub result: UnitResult,
+    /// the stress level, 0 for the fresh unit
+    pub level: u32,
+    pub run_id: Option<String>,
+    pub kit_median_pct: Option<f64>,
+    pub worst_unseen: Option<(String, f64, f64, f64)>,
+    /// the fill gate's point nearest its bound on an aged unit: arc and table, share
+    pub worst_fill: Option<(String, f64)>,
+    /// our gates: passed, and run
+    pub gates: (usize, usize),
+    pub passed: bool,
+    pub liberty: Option<PathBuf>,
+    pub cost: Cost,
+    /// why the unit has no results
+    pub problem: Option<String>,
+    /// findings about the pad at this level (a level shifter that stops, arcs faster than fresh)
+    pub findings: Vec<String>,
     pub signoff: Option<String>,
     /// why the unit is left out, if it is
     pub left_out: Option<String>,
+}
+
+impl Unit {
+    /// The corner as the sign-off and build/lib name it: CORNER, or CORNER_sLEVEL when aged.
+    pub fn corner_name(&self) -> String {
+        NetlistName::new(&self.corner, self.level).folder()
+    }
+
+    fn fresh(corner: &str, result: UnitResult) -> Unit {
+        Unit {
+            cell: result.cell,
+            corner: corner.to_string(),
+            level: 0,
+            run_id: result.run_id,
+            kit_median_pct: result.kit_median_pct,
+            worst_unseen: result.worst_unseen,
+            worst_fill: None,
+            gates: result.gates,
+            passed: result.passed,
+            liberty: result.liberty,
+            cost: Cost { tally: result.tally, wall_seconds: 0.0 },
+            problem: result.problem,
+            findings: Vec::new(),
+            signoff: None,
+            left_out: None,
+        }
+    }
+
+    fn aged(cell: &str, corner: &str, level: &crate::ageing::Level, wall_seconds: f64) -> Unit {
+        let mut tally = level.pre_run.clone();
+        let mut unit = Unit {
+            cell: cell.to_string(),
+            corner: corner.to_string(),
+            level: level.level,
+            run_id: None,
+            kit_median_pct: None,
+            worst_unseen: None,
+            worst_fill: None,
+            gates: (level.gates.iter().filter(|gate| gate.passed).count(), level.gates.len()),
+            passed: false,
+            liberty: None,
+            cost: Cost::default(),
+            problem: None,
+            findings: level.findings.clone(),
+            signoff: None,
+            left_out: None,
+        };
+        match &level.outcome {
+            Some(outcome) => {
+                tally.add(&outcome.tally);
+                unit.run_id = Some(outcome.run_id.clone());
+                unit.worst_unseen = outcome.worst_unseen.clone();
+                unit.worst_fill = outcome.worst_fill.clone();
+                unit.gates.0 += outcome.gates.iter().filter(|gate| gate.passed).count();
+                unit.gates.1 += outcome.gates.len();
+                unit.passed = unit.gates.0 == unit.gates.1;
+                unit.liberty = Some(outcome.liberty.clone());
+            }
+            None => {
+                let cause = level.findings.first().map(String::as_str).unwrap_or("a device gate was missed");
+                unit.problem = Some(format!("not characterised: {cause} ({})", level.report.display()));
+            }
+        }
+        unit.cost = Cost { tally, wall_seconds };
+        unit
+    }
+
+    fn not_run(cell: &str, corner: &str, level: u32, problem: String) -> Unit {
+        let mut unit = Unit::aged(cell, corner, &crate::ageing::Level { level, outcome: None, gates: Vec::new(), findings: Vec::new(), report: PathBuf::new(), pre_run: Tally::default() }, 0.0);
+        unit.problem = Some(problem);
+        unit
+    }
 }
 
 pub struct Outcome {
@@ -31,7 +152,9 @@ pub struct Outcome {
     /// pending rows that stop the release
     pub pending: Vec<String>,
     pub wall_seconds: f64,
-    pub solve_seconds: f64,
+    pub workers: usize,
+    /// the command as run, for the summary's first line
+    pub command: String,
     pub summary: PathBuf,
 }
 
@@ -64,14 +187,14 @@ pub fn open_rows(text: &str, path: &Path) -> Result<Vec<String>> {
 
 /// Why a unit is left out: no results, a gate of ours missed, or a sign-off verdict other than
 /// PASS or OPEN (OPEN: every failure stands on the pending list, which then stops the release).
-pub fn left_out(result: &UnitResult, signoff: Option<&str>) -> Option<String> {
-    if let Some(problem) = &result.problem {
+pub fn left_out(unit: &Unit) -> Option<String> {
+    if let Some(problem) = &unit.problem {
         return Some(format!("no results: {problem}"));
     }
-    if !result.passed {
+    if !unit.passed {
         return Some("a gate of ours was missed".into());
     }
-    match signoff {
+    match unit.signoff.as_deref() {
         None => Some("no sign-off run".into()),
         Some(line) if line.starts_with("SIGNOFF PASS") || line.starts_with("SIGNOFF OPEN") => None,
         Some(line) => Some(format!("sign-off: {line}")),
@@ -88,38 +211,178 @@ fn signoff(cell: &str, corner: &str) -> Result<String> {
     Ok(text.lines().rev().find(|line| !line.trim().is_empty()).unwrap_or("signoff printed nothing").trim().to_string())
 }
 
+/// The sign-off corner file of every corner name that the release will sign off, each of which
+/// must exist before anything runs.
+pub fn missing_signoff_corners(folder: &Path, corners: &[Corner], levels: &[u32]) -> Vec<PathBuf> {
+    let mut missing = Vec::new();
+    for corner in corners {
+        for level in std::iter::once(0).chain(levels.iter().copied()) {
+            let path = folder.join(format!("{}.toml", NetlistName::new(&corner.name, level).folder()));
+            if !path.is_file() {
+                missing.push(path);
+            }
+        }
+    }
+    missing
+}
+
+/// The corners and cells of the options, each checked against the kit.
+fn selection(options: &Options, kit: &crate::kit::Kit) -> Result<(Vec<Corner>, Vec<String>)> {
+    let corners = if options.corners.is_empty() { Corner::all() } else { options.corners.iter().map(|name| Corner::parse(name)).collect::<Result<_>>()? };
+    let pads = kit.pads()?;
+    for cell in &options.cells {
+        if !pads.iter().any(|pad| pad.name == *cell) {
+            bail!("{cell} is not an output-enabled pad of {}", kit.io_spice().display());
+        }
+    }
+    Ok((corners, options.cells.clone()))
+}
+
+/// Progress in units: a line as each unit ends, with the units still to run.
+struct Progress {
+    total: AtomicUsize,
+    done: AtomicUsize,
+}
+
+impl Progress {
+    fn ended(&self, unit: &Unit) {
+        let done = self.done.fetch_add(1, Ordering::Relaxed) + 1;
+        let total = self.total.load(Ordering::Relaxed).max(done);
+        let tally = &unit.cost.tally;
+        eprintln!(
+            "release: {done} of {} units done, {} to run; {} at {}: {} jobs simulated, {} from the cache{}",
+            total,
+            total - done,
+            unit.cell,
+            unit.corner_name(),
+            tally.simulated,
+            tally.cached,
+            if unit.problem.is_some() || !unit.passed { ", not in" } else { "" }
+        );
+    }
+}
+
 pub fn run(options: &Options) -> Result<Outcome> {
     let started = std::time::Instant::now();
     let pending_text = fs::read_to_string(PENDING).with_context(|| format!("cannot read {PENDING}"))?;
     let pending = open_rows(&pending_text, Path::new(PENDING))?;
-
-    // UNITS AND AUDITS
-    // One pool serves every corner, because a process can open its workers' library copies once.
     let kit = crate::kit::Kit::locate()?;
+    let (corners, cells) = selection(options, &kit)?;
+    if options.stress.is_none() && !options.levels.is_empty() {
+        bail!("--level needs --stress FILE");
+    }
+    if let Some(path) = &options.stress {
+        let stress = crate::stress::Stress::read(path)?;
+        for level in &options.levels {
+            stress.shift(*level, crate::stress::DeviceType::LvNmos)?;
+        }
+    }
+    let missing = missing_signoff_corners(Path::new(SIGNOFF_CORNERS), &corners, &options.levels);
+    if !missing.is_empty() {
+        bail!("{SIGNOFF_CONFIG} includes a corner file for each unit, and these are missing: {}", missing.iter().map(|path| path.display().to_string()).collect::<Vec<_>>().join(", "));
+    }
+    let command = format!(
+        "ecpadwear release{}{}{}",
+        cells.iter().map(|cell| format!(" --cell {cell}")).collect::<String>(),
+        options.corners.iter().map(|corner| format!(" --corner {corner}")).collect::<String>(),
+        options.stress.as_ref().map(|path| format!(" --stress {} --level {}", path.display(), options.levels.iter().map(u32::to_string).collect::<Vec<_>>().join(","))).unwrap_or_default()
+    );
+
+    // FRESH UNITS AND AUDITS
+    // One pool serves every corner and cell, because a process can open its workers' library
+    // copies once.
     let pool = crate::unit::pool(&kit, &crate::unit::Options { cell: String::new(), corner: String::new(), temperature: None, build: options.build.clone(), jobs: options.jobs })?;
+    let pads = if cells.is_empty() { kit.pads()?.len() } else { cells.len() };
+    // an estimate until the audits have selected their pads
+    let progress = Progress { total: AtomicUsize::new(corners.len() * pads * (1 + options.levels.len())), done: AtomicUsize::new(0) };
     let mut units = Vec::new();
-    let mut solve_seconds = 0.0;
-    for corner in Corner::all() {
+    for corner in &corners {
         eprintln!("release: audit at {}", corner.name);
-        let outcome = corner::run_in(&corner::Options { corner: corner.name.clone(), cells: Vec::new(), build: options.build.clone(), jobs: options.jobs }, &pool)?;
+        let audit_start = std::time::Instant::now();
+        let outcome = corner::run_in(&corner::Options { corner: corner.name.clone(), cells: cells.clone(), build: options.build.clone(), jobs: options.jobs }, &pool)?;
+        let count = outcome.units.len().max(1) as f64;
         for result in outcome.units {
-            solve_seconds += result.solve_seconds;
-            units.push(Unit { corner: corner.name.clone(), result, signoff: None, left_out: None });
+            let mut unit = Unit::fresh(&corner.name, result);
+            // the audit runs its units one after another, and its wall time is shared out evenly
+            unit.cost.wall_seconds = audit_start.elapsed().as_secs_f64() / count;
+            progress.ended(&unit);
+            units.push(unit);
         }
     }
 
+    progress.total.store(units.len() * (1 + options.levels.len()), Ordering::Relaxed);
+
+    // AGED UNITS
+    // Each cell at each corner runs its levels in order, because each level's windows come from
+    // the level below; as many cells run at once as the pool has workers, so that one cell's
+    // serial steps leave no worker idle.
+    if let Some(stress) = &options.stress {
+        let chains: Vec<(String, String)> = units.iter().filter(|unit| unit.problem.is_none()).map(|unit| (unit.cell.clone(), unit.corner.clone())).collect();
+        let unrun: Vec<Unit> = units
+            .iter()
+            .filter(|unit| unit.problem.is_some())
+            .flat_map(|unit| options.levels.iter().map(|level| Unit::not_run(&unit.cell, &unit.corner, *level, format!("its fresh unit has no results: {}", unit.problem.as_deref().unwrap_or_default()))))
+            .collect();
+        for unit in &unrun {
+            progress.ended(unit);
+        }
+        units.extend(unrun);
+        let aged = Mutex::new(Vec::new());
+        let next = AtomicUsize::new(0);
+        std::thread::scope(|scope| {
+            for _ in 0..options.jobs.min(chains.len()) {
+                scope.spawn(|| {
+                    while let Some((cell, corner)) = chains.get(next.fetch_add(1, Ordering::Relaxed)) {
+                        let ageing = crate::ageing::Options {
+                            unit: crate::unit::Options { cell: cell.clone(), corner: corner.clone(), temperature: None, build: options.build.clone(), jobs: options.jobs },
+                            stress: stress.clone(),
+                            levels: options.levels.clone(),
+                            aged_grid: crate::fill::AgedGrid::Subset,
+                        };
+                        let level_start = Mutex::new(std::time::Instant::now());
+                        let ended = |level: &crate::ageing::Level| {
+                            let mut start = level_start.lock().unwrap();
+                            let unit = Unit::aged(cell, corner, level, start.elapsed().as_secs_f64());
+                            *start = std::time::Instant::now();
+                            progress.ended(&unit);
+                            aged.lock().unwrap().push(unit);
+                        };
+                        let result = crate::ageing::run_in(&ageing, &pool, &ended);
+                        if let Err(error) = result {
+                            // the levels that did not end have no results, and the others still run
+                            let mut aged = aged.lock().unwrap();
+                            for level in &options.levels {
+                                if !aged.iter().any(|unit: &Unit| unit.cell == *cell && unit.corner == *corner && unit.level == *level) {
+                                    let unit = Unit::not_run(cell, corner, *level, format!("{error:#}"));
+                                    progress.ended(&unit);
+                                    aged.push(unit);
+                                }
+                            }
+                        }
+                    }
+                });
+            }
+        });
+        units.extend(aged.into_inner().unwrap());
+    }
+    units.sort_by(|first, second| (first.corner.as_str(), first.level, first.cell.as_str()).cmp(&(second.corner.as_str(), second.level, second.cell.as_str())));
+
     // SIGN-OFF
     // Each unit has its own folder below build/signoff, so several run at once.
-    let ready: Vec<usize> = (0..units.len()).filter(|index| units[*index].result.passed).collect();
+    let ready: Vec<usize> = (0..units.len()).filter(|index| units[*index].passed && units[*index].problem.is_none()).collect();
     let threads = rayon::ThreadPoolBuilder::new().num_threads(options.signoff_jobs.max(1)).build()?;
+    let signed = AtomicUsize::new(0);
     let verdicts: Vec<(usize, Result<String>)> = threads.install(|| {
         use rayon::prelude::*;
         ready
             .par_iter()
+            .with_max_len(1)
             .map(|index| {
                 let unit = &units[*index];
-                eprintln!("release: signoff of {} at {}", unit.result.cell, unit.corner);
-                (*index, signoff(&unit.result.cell, &unit.corner))
+                let verdict = signoff(&unit.cell, &unit.corner_name());
+                let count = signed.fetch_add(1, Ordering::Relaxed) + 1;
+                eprintln!("release: sign-off {count} of {}, {} at {}: {}", ready.len(), unit.cell, unit.corner_name(), verdict.as_deref().unwrap_or("did not run"));
+                (*index, verdict)
             })
             .collect()
     });
@@ -127,21 +390,20 @@ pub fn run(options: &Options) -> Result<Outcome> {
         units[index].signoff = Some(verdict.unwrap_or_else(|error| format!("signoff did not run: {error:#}")));
     }
     for unit in units.iter_mut() {
-        unit.left_out = left_out(&unit.result, unit.signoff.as_deref());
+        unit.left_out = left_out(unit);
     }
 
     // OUTPUT
     let folder = options.build.join("release");
     fs::create_dir_all(&folder)?;
     for unit in units.iter().filter(|unit| unit.left_out.is_none()) {
-        if let Some(liberty) = &unit.result.liberty {
-            let target = folder.join("lib").join(&unit.corner).join(format!("{}.lib", unit.result.cell));
+        if let Some(liberty) = &unit.liberty {
+            let target = folder.join("lib").join(unit.corner_name()).join(format!("{}.lib", unit.cell));
             fs::create_dir_all(target.parent().unwrap())?;
             fs::copy(liberty, &target).with_context(|| format!("cannot copy {} to {}", liberty.display(), target.display()))?;
         }
     }
-    let wall_seconds = started.elapsed().as_secs_f64();
-    let outcome = Outcome { units, pending, wall_seconds, solve_seconds, summary: folder.join("summary.md") };
+    let outcome = Outcome { units, pending, wall_seconds: started.elapsed().as_secs_f64(), workers: options.jobs, command, summary: folder.join("summary.md") };
     fs::write(&outcome.summary, summary(&outcome)?)?;
     Ok(outcome)
 }
@@ -154,27 +416,71 @@ fn verdict(line: &str) -> &str {
     }
 }
 
-/// The release's summary: a row per unit, then what stops the release.
+/// The release's summary: a row per unit, the findings, what the units cost, and what stops the
+/// release.
 pub fn summary(outcome: &Outcome) -> Result<String> {
     let mut text = String::new();
-    writeln!(text, "# Release 1 units\n")?;
-    writeln!(text, "Generated by `ecpadwear release` (ecpadwear {}). {} units, {:.0} s wall, {:.0} s of ngspice in this run (cached jobs count none).\n", env!("CARGO_PKG_VERSION"), outcome.units.len(), outcome.wall_seconds, outcome.solve_seconds)?;
-    writeln!(text, "| corner | cell | run | kit median | worst unseen point (share of the bound) | sign-off | in the release |")?;
-    writeln!(text, "|---|---|---|---|---|---|---|")?;
+    let fresh = outcome.units.iter().filter(|unit| unit.level == 0).count();
+    writeln!(text, "# Release units\n")?;
+    writeln!(
+        text,
+        "Generated by `{}` (ecpadwear {}) on {} workers: {} units, {fresh} fresh and {} aged, {:.0} s wall.\n",
+        outcome.command,
+        env!("CARGO_PKG_VERSION"),
+        outcome.workers,
+        outcome.units.len(),
+        outcome.units.len() - fresh,
+        outcome.wall_seconds
+    )?;
+    writeln!(text, "Shares are of the 5% or 2 ps bound of each gate. ngspice seconds are those of every job of the unit, as recorded when it was simulated, whether in this run or in an earlier one whose cache entry this run read.\n")?;
+    writeln!(text, "| corner | level | cell | run | our gates | kit median | worst unseen point | worst fill point | ngspice s | sign-off | in the release |")?;
+    writeln!(text, "|---|---|---|---|---|---|---|---|---|---|---|")?;
     for unit in &outcome.units {
-        let result = &unit.result;
-        let worst = result.worst_unseen.as_ref().map(|(table, percent, picoseconds, share)| format!("{share:.2} ({table}, {percent:+.2}%, {picoseconds:+.2} ps)")).unwrap_or_else(|| "none".into());
+        let worst = unit.worst_unseen.as_ref().map(|(table, percent, picoseconds, share)| format!("{share:.2} ({table}, {percent:+.2}%, {picoseconds:+.2} ps)")).unwrap_or_else(|| "none".into());
+        let fill = unit.worst_fill.as_ref().map(|(table, share)| format!("{share:.2} ({table})")).unwrap_or_else(|| if unit.level == 0 { "fresh".into() } else { "none".into() });
         writeln!(
             text,
-            "| {} | {} | {} | {} | {worst} | {} | {} |",
+            "| {} | {}% | {} | {} | {} of {} | {} | {worst} | {fill} | {:.0}{} | {} | {} |",
             unit.corner,
-            result.cell,
-            result.run_id.as_deref().unwrap_or("none"),
-            result.kit_median_pct.map(|median| format!("{median:.1}%")).unwrap_or_else(|| "none".into()),
+            unit.level,
+            unit.cell,
+            unit.run_id.as_deref().unwrap_or("none"),
+            unit.gates.0,
+            unit.gates.1,
+            unit.kit_median_pct.map(|median| format!("{median:.1}%")).unwrap_or_else(|| if unit.level == 0 { "none".into() } else { "aged".into() }),
+            unit.cost.ngspice_seconds(),
+            if unit.cost.tally.cached_untimed > 0 { format!(" ({} jobs untimed)", unit.cost.tally.cached_untimed) } else { String::new() },
             unit.signoff.as_deref().map(verdict).unwrap_or("not run"),
             unit.left_out.as_deref().map(|reason| format!("no: {reason}")).unwrap_or_else(|| "yes".into())
         )?;
     }
+
+    let findings: Vec<(&Unit, &String)> = outcome.units.iter().flat_map(|unit| unit.findings.iter().map(move |finding| (unit, finding))).collect();
+    writeln!(text, "\n## Findings\n")?;
+    if findings.is_empty() {
+        writeln!(text, "None of the aged units reports a finding.")?;
+    }
+    for (unit, finding) in findings {
+        writeln!(text, "- {} at {}: {finding}", unit.cell, unit.corner_name())?;
+    }
+
+    writeln!(text, "\n## Cost\n")?;
+    writeln!(text, "| corner | cells | fresh units | fresh ngspice s | aged units | aged ngspice s | jobs simulated in this run | from the cache |")?;
+    writeln!(text, "|---|---|---|---|---|---|---|---|")?;
+    let mut corners: Vec<&str> = outcome.units.iter().map(|unit| unit.corner.as_str()).collect();
+    corners.dedup();
+    for corner in corners {
+        let of = |aged: bool| outcome.units.iter().filter(move |unit| unit.corner == corner && (unit.level > 0) == aged);
+        let cells = of(false).count();
+        let sum = |aged: bool| of(aged).map(|unit| unit.cost.ngspice_seconds()).sum::<f64>();
+        let jobs = |pick: fn(&Tally) -> usize| outcome.units.iter().filter(|unit| unit.corner == corner).map(|unit| pick(&unit.cost.tally)).sum::<usize>();
+        writeln!(text, "| {corner} | {cells} | {} | {:.0} | {} | {:.0} | {} | {} |", of(false).count(), sum(false), of(true).count(), sum(true), jobs(|tally| tally.simulated), jobs(|tally| tally.cached))?;
+    }
+    let untimed: usize = outcome.units.iter().map(|unit| unit.cost.tally.cached_untimed).sum();
+    if untimed > 0 {
+        writeln!(text, "\n{untimed} cached jobs come from entries written before entries recorded their ngspice seconds, and count none.")?;
+    }
+
     if outcome.released() {
         writeln!(text, "\nThe pending list is empty and every unit is in, so this is a release.")?;
     } else {
@@ -183,7 +489,7 @@ pub fn summary(outcome: &Outcome) -> Result<String> {
             writeln!(text, "- {row}")?;
         }
         for unit in outcome.units.iter().filter(|unit| unit.left_out.is_some()) {
-            writeln!(text, "- unit {} at {} left out: {}", unit.result.cell, unit.corner, unit.left_out.as_deref().unwrap_or_default())?;
+            writeln!(text, "- unit {} at {} left out: {}", unit.cell, unit.corner_name(), unit.left_out.as_deref().unwrap_or_default())?;
         }
     }
     Ok(text)
@@ -193,16 +499,23 @@ pub fn summary(outcome: &Outcome) -> Result<String> {
 mod tests {
     use super::*;
 
-    fn result(passed: bool, problem: Option<&str>) -> UnitResult {
-        UnitResult {
+    fn unit(level: u32, passed: bool, problem: Option<&str>, signoff: Option<&str>) -> Unit {
+        Unit {
             cell: "nokit_pad".into(),
+            corner: "typ_1p2V_3p3V_25C".into(),
+            level,
             run_id: Some("0123456789ab".into()),
             kit_median_pct: Some(8.0),
             worst_unseen: None,
+            worst_fill: None,
+            gates: (if passed { 3 } else { 2 }, 3),
             passed,
             liberty: None,
-            solve_seconds: 1.0,
+            cost: Cost::default(),
             problem: problem.map(str::to_string),
+            findings: Vec::new(),
+            signoff: signoff.map(str::to_string),
+            left_out: None,
         }
     }
 
@@ -217,24 +530,62 @@ mod tests {
 
     #[test]
     fn a_unit_is_left_out_for_each_missing_result() {
-        assert_eq!(left_out(&result(true, None), Some("SIGNOFF PASS nokit (signed off)")), None);
-        assert_eq!(left_out(&result(true, None), Some("SIGNOFF OPEN nokit")), None);
-        assert!(left_out(&result(true, None), Some("SIGNOFF FAIL nokit")).unwrap().starts_with("sign-off"));
-        assert!(left_out(&result(true, None), None).is_some());
-        assert!(left_out(&result(false, None), Some("SIGNOFF PASS nokit")).unwrap().contains("gate"));
-        assert!(left_out(&result(false, Some("timestep too small")), None).unwrap().contains("timestep too small"));
+        assert_eq!(left_out(&unit(0, true, None, Some("SIGNOFF PASS nokit (signed off)"))), None);
+        assert_eq!(left_out(&unit(0, true, None, Some("SIGNOFF OPEN nokit"))), None);
+        assert!(left_out(&unit(0, true, None, Some("SIGNOFF FAIL nokit"))).unwrap().starts_with("sign-off"));
+        assert!(left_out(&unit(0, true, None, None)).is_some());
+        assert!(left_out(&unit(0, false, None, Some("SIGNOFF PASS nokit"))).unwrap().contains("gate"));
+        assert!(left_out(&unit(0, false, Some("timestep too small"), None)).unwrap().contains("timestep too small"));
+    }
+
+    #[test]
+    fn an_aged_unit_is_named_by_its_level() {
+        assert_eq!(unit(0, true, None, None).corner_name(), "typ_1p2V_3p3V_25C");
+        assert_eq!(unit(40, true, None, None).corner_name(), "typ_1p2V_3p3V_25C_s40");
+    }
+
+    #[test]
+    fn a_level_that_was_not_characterised_is_left_out_with_its_finding() {
+        let stop = "nokit_pad at typ_1p2V_3p3V_25C, stress level 100%: the level shifter LevelUp does not switch";
+        let level = crate::ageing::Level { level: 100, outcome: None, gates: Vec::new(), findings: vec![stop.into()], report: PathBuf::from("build/reports/typ_1p2V_3p3V_25C_s100/nokit_pad.txt"), pre_run: Tally::default() };
+        let mut aged = Unit::aged("nokit_pad", "typ_1p2V_3p3V_25C", &level, 1.0);
+        aged.left_out = left_out(&aged);
+        assert_eq!(aged.left_out.as_deref(), Some(format!("no results: not characterised: {stop} (build/reports/typ_1p2V_3p3V_25C_s100/nokit_pad.txt)").as_str()));
+        let outcome = Outcome { units: vec![aged], pending: Vec::new(), wall_seconds: 1.0, workers: 2, command: "ecpadwear release".into(), summary: PathBuf::new() };
+        assert!(!outcome.released());
+        let text = summary(&outcome).unwrap();
+        assert!(text.contains(&format!("- nokit_pad at typ_1p2V_3p3V_25C_s100: {stop}")), "{text}");
+        assert!(text.contains("| typ_1p2V_3p3V_25C | 100% | nokit_pad | none |"), "{text}");
+    }
+
+    #[test]
+    fn every_corner_file_of_the_release_must_exist() {
+        let folder = std::env::temp_dir().join(format!("ecpadwear-corners-{}", std::process::id()));
+        fs::create_dir_all(&folder).unwrap();
+        fs::write(folder.join("typ_1p2V_3p3V_25C.toml"), "").unwrap();
+        fs::write(folder.join("typ_1p2V_3p3V_25C_s10.toml"), "").unwrap();
+        let corners = [Corner::parse("typ_1p2V_3p3V_25C").unwrap()];
+        assert!(missing_signoff_corners(&folder, &corners, &[10]).is_empty());
+        assert_eq!(missing_signoff_corners(&folder, &corners, &[10, 20]), [folder.join("typ_1p2V_3p3V_25C_s20.toml")]);
+        fs::remove_dir_all(&folder).ok();
     }
 
     #[test]
     fn a_release_needs_an_empty_list_and_every_unit() {
-        let unit = |left: Option<&str>| Unit { corner: "typ_1p2V_3p3V_25C".into(), result: result(true, None), signoff: Some("SIGNOFF PASS".into()), left_out: left.map(str::to_string) };
-        let outcome = |pending: Vec<String>, units: Vec<Unit>| Outcome { units, pending, wall_seconds: 1.0, solve_seconds: 1.0, summary: PathBuf::new() };
-        assert!(outcome(Vec::new(), vec![unit(None)]).released());
-        let stopped = outcome(vec!["release1:cells:nokit_pad".into()], vec![unit(None)]);
+        let signed = |left: Option<&str>| Unit { left_out: left.map(str::to_string), ..unit(0, true, None, Some("SIGNOFF PASS")) };
+        let outcome = |pending: Vec<String>, units: Vec<Unit>| Outcome { units, pending, wall_seconds: 1.0, workers: 2, command: "ecpadwear release".into(), summary: PathBuf::new() };
+        assert!(outcome(Vec::new(), vec![signed(None)]).released());
+        let stopped = outcome(vec!["release1:cells:nokit_pad".into()], vec![signed(None)]);
         assert!(!stopped.released());
         assert!(summary(&stopped).unwrap().contains("- release1:cells:nokit_pad"));
-        assert!(!outcome(Vec::new(), vec![unit(Some("a gate of ours was missed"))]).released());
+        assert!(!outcome(Vec::new(), vec![signed(Some("a gate of ours was missed"))]).released());
         assert_eq!(verdict("SIGNOFF OPEN release-nokit (not signed off): 3 passed"), "OPEN");
         assert_eq!(verdict("signoff did not run: no such file"), "signoff did not run: no such file");
+    }
+
+    #[test]
+    fn a_unit_costs_its_simulated_and_its_recorded_seconds() {
+        let tally = Tally { simulated: 2, cached: 3, solve_seconds: 10.0, cached_seconds: 32.5, ..Tally::default() };
+        assert_eq!(Cost { tally, wall_seconds: 4.0 }.ngspice_seconds(), 42.5);
     }
 }

@@ -48,6 +48,9 @@ pub struct Outcome {
     pub worst_unseen: Option<(String, f64, f64, f64)>,
     /// every direct run at an unseen point
     pub unseen_points: Vec<crate::arcs::UnseenPoint>,
+    /// on the aged grid: the fill gate's point nearest its bound, as (arc and table, share), over
+    /// the arcs written from the fill (an arc run again on the full grid fills nothing)
+    pub worst_fill: Option<(String, f64)>,
 }
 
 /// The electrical conditions of a kit corner, from its Liberty header.
@@ -260,6 +263,7 @@ pub fn run_in(setting: &Setting, pool: &Pool, options: &Options) -> Result<Outco
     let unseen: Vec<(String, f64, f64, f64)> = parts.iter().flat_map(|part| part.unseen.iter().cloned()).collect();
     let worst_unseen = crate::unseen::nearest_bound(&unseen).cloned();
     let unseen_points: Vec<crate::arcs::UnseenPoint> = parts.iter().flat_map(|part| part.unseen_points.iter().cloned()).collect();
+    let worst_fill = worst_share(parts.iter().filter_map(|part| part.worst_fill.clone()));
     for part in &parts {
         kit_entries.extend(part.kit_entries.iter().cloned());
         if keep_arcs {
@@ -352,9 +356,16 @@ pub fn run_in(setting: &Setting, pool: &Pool, options: &Options) -> Result<Outco
     fs::create_dir_all(report_path.parent().unwrap())?;
     fs::write(&report_path, &report)?;
 
-    Ok(Outcome { run_id, liberty: liberty_path, report: report_path, gates, tally, findings, kit_median_pct: median, kit_entries, capacitance, function, left_out, worst_unseen, unseen_points })
+    Ok(Outcome { run_id, liberty: liberty_path, report: report_path, gates, tally, findings, kit_median_pct: median, kit_entries, capacitance, function, left_out, worst_unseen, unseen_points, worst_fill })
 }
 
+/// The entry with the largest share of its bound; the first of equal shares.
+pub fn worst_share(entries: impl Iterator<Item = (String, f64)>) -> Option<(String, f64)> {
+    entries.fold(None, |worst, entry| match worst {
+        Some(worst) if worst.1 >= entry.1 => Some(worst),
+        _ => Some(entry),
+    })
+}
 
 /// Our library's header: the kit's, under our name, stating the unit's corner and temperature.
 /// The name ends with the cell, so that the files of several pads load into one timing tool.
@@ -387,6 +398,15 @@ pub fn default_build() -> PathBuf {
 mod tests {
     use super::*;
     use crate::testing::conditions;
+
+    #[test]
+    fn the_worst_fill_share_is_found_in_either_order() {
+        let shares = |list: &[(&str, f64)]| list.iter().map(|(name, share)| (name.to_string(), *share)).collect::<Vec<_>>();
+        let worst = Some(("enable cell_fall".to_string(), 0.41));
+        assert_eq!(worst_share(shares(&[("data cell_rise", 0.12), ("enable cell_fall", 0.41)]).into_iter()), worst);
+        assert_eq!(worst_share(shares(&[("enable cell_fall", 0.41), ("data cell_rise", 0.12)]).into_iter()), worst);
+        assert_eq!(worst_share(std::iter::empty()), None);
+    }
 
     #[test]
     fn our_header_states_a_changed_temperature() {

@@ -45,6 +45,8 @@ pub struct Level {
     pub gates: Vec<Gate>,
     pub findings: Vec<String>,
     pub report: PathBuf,
+    /// the jobs of the device gates and the level shifters, which run before the unit
+    pub pre_run: crate::pool::Tally,
 }
 
 pub struct Outcome {
@@ -340,6 +342,13 @@ fn read_cell(path: &Path, name: &str) -> Result<Cell> {
 // THE RUN
 
 pub fn run(options: &Options) -> Result<Outcome> {
+    let pool = unit::pool(&crate::kit::Kit::locate()?, &options.unit)?;
+    run_in(options, &pool, &|_| {})
+}
+
+/// The run in a pool that the caller opened, so that a release runs several cells at once in one;
+/// `on_level` hears of each level as it ends.
+pub fn run_in(options: &Options, pool: &crate::pool::Pool, on_level: &(dyn Fn(&Level) + Sync)) -> Result<Outcome> {
     let fresh_setting = Setting::read(&options.unit)?;
     if options.unit.temperature.is_some() {
         bail!("--temperature is not combined with --stress: an aged unit runs at its kit corner's temperature");
@@ -348,18 +357,17 @@ pub fn run(options: &Options) -> Result<Outcome> {
     for level in &options.levels {
         stress.shift(*level, DeviceType::LvNmos)?;
     }
-    let pool = fresh_setting.pool(&options.unit)?;
     let build = &options.unit.build;
     let cell = fresh_setting.pad.name.clone();
     let corner = fresh_setting.corner.name.clone();
 
     // FRESH
-    let fresh = unit::run_in(&fresh_setting, &pool, &options.unit)?;
+    let fresh = unit::run_in(&fresh_setting, pool, &options.unit)?;
     let fresh_cell = read_cell(&fresh.liberty, &cell)?;
 
     // DEVICE FIGURES AND THE OVERDRIVE GUARD
     let (_, fresh_flat) = flat_of(&fresh_setting.netlist_path, &fresh_setting)?;
-    let mut run = Run::new(&pool, &fresh_setting.conditions);
+    let mut run = Run::new(pool, &fresh_setting.conditions);
     let (vth, mut gates, vth_section) = thresholds(&mut run, &fresh_setting, &fresh_flat)?;
     let (drive, drive_section) = drives(&mut run, &fresh_setting, &fresh_flat)?;
     crate::stress::check_overdrive(&stress, &options.levels, &drive, &vth, &corner)?;
@@ -414,7 +422,7 @@ pub fn run(options: &Options) -> Result<Outcome> {
             level_gates.push(devices::read_back(&text, &staged.netlist_path, instance, &shifts[&device], level));
             device_jobs.push(devices::current_job(&staged.conditions, &staged.netlist_path, instance, &inner[&device], &shifts[&device], level)?);
         }
-        let mut level_run = Run::new(&pool, &staged.conditions);
+        let mut level_run = Run::new(pool, &staged.conditions);
         let figures = level_run.jobs(&device_jobs, &format!("{cell} level {level} device currents"))?;
         for (device, figures) in DeviceType::ALL.iter().zip(&figures) {
             let currents = devices::currents(figures, &inner[device])?;
@@ -461,7 +469,7 @@ pub fn run(options: &Options) -> Result<Outcome> {
                 grid: options.aged_grid,
             };
             staged.aged = Some(aged);
-            let result = unit::run_in(&staged, &pool, &options.unit)?;
+            let result = unit::run_in(&staged, pool, &options.unit)?;
             let aged_cell = read_cell(&result.liberty, &cell)?;
             section.push_str(&corner_ratios(&fresh_cell, &aged_cell, level));
 
@@ -497,7 +505,9 @@ pub fn run(options: &Options) -> Result<Outcome> {
             fs::create_dir_all(report.parent().unwrap())?;
             fs::write(&report, &section)?;
         }
-        levels.push(Level { level, outcome, gates: level_gates, findings, report });
+        let ended = Level { level, outcome, gates: level_gates, findings, report, pre_run: level_run.tally.clone() };
+        on_level(&ended);
+        levels.push(ended);
     }
     // DERATE FILES
     if !derate_levels.is_empty() {

@@ -83,6 +83,8 @@ pub struct Part {
     pub grid_note: Option<String>,
     /// on the aged grid: the fill gate missed or an unseen point used more than half its bound
     pub wants_full_grid: bool,
+    /// on the aged grid: the fill gate's worst table (arc and table) and its share of the bound
+    pub worst_fill: Option<(String, f64)>,
 }
 
 /// A direct run at an unseen point of one table of an arc, as the Liberty names them.
@@ -432,6 +434,7 @@ pub fn finish_tables(class: &Class, grid: &Grid, figures: &[Figures], per_point:
         if checks.iter().any(|check| !check.share().is_finite()) {
             bail!("{line}: a filled point is not a number");
         }
+        part.worst_fill = checks.iter().max_by(|first, second| first.share().total_cmp(&second.share())).map(|worst| (format!("{} {}", class.name, worst.table), worst.share()));
         part.gates.push(Gate { name: format!("fill:{}", class.name), passed: fill_passed, line });
         part.grid_note = Some(note);
     }

@@ -42,8 +42,10 @@ pub struct UnitResult {
     /// every gate of the unit and of its driver states passed
     pub passed: bool,
     pub liberty: Option<PathBuf>,
-    /// ngspice seconds of the unit and its driver states, as run now (cached jobs count none)
-    pub solve_seconds: f64,
+    /// our gates of the unit and of its driver states: passed, and run
+    pub gates: (usize, usize),
+    /// the jobs of the unit and of its driver states
+    pub tally: crate::pool::Tally,
     /// why the unit has no results
     pub problem: Option<String>,
 }
@@ -57,7 +59,7 @@ struct Audited {
     driver_run: String,
     second_method: Gate,
     states_hold: Gate,
-    driver_seconds: f64,
+    driver_tally: crate::pool::Tally,
     unit_iovdd: f64,
     kit_pad: Option<(f64, f64)>,
 }
@@ -152,12 +154,17 @@ pub fn run_in(options: &Options, pool: &crate::pool::Pool) -> Result<Outcome> {
             kit_median_pct: Some(pad.unit.kit_median_pct),
             worst_unseen: pad.unit.worst_unseen.clone(),
             passed: pad.unit.gates.iter().chain([&pad.second_method, &pad.states_hold]).all(|gate| gate.passed),
+            gates: (pad.unit.gates.iter().chain([&pad.second_method, &pad.states_hold]).filter(|gate| gate.passed).count(), pad.unit.gates.len() + 2),
             liberty: Some(pad.unit.liberty.clone()),
-            solve_seconds: pad.unit.tally.solve_seconds + pad.driver_seconds,
+            tally: {
+                let mut tally = pad.unit.tally.clone();
+                tally.add(&pad.driver_tally);
+                tally
+            },
             problem: None,
         })
         .collect();
-    units.extend(failed.iter().map(|(cell, error)| UnitResult { cell: cell.clone(), run_id: None, kit_median_pct: None, worst_unseen: None, passed: false, liberty: None, solve_seconds: 0.0, problem: Some(error.clone()) }));
+    units.extend(failed.iter().map(|(cell, error)| UnitResult { cell: cell.clone(), run_id: None, kit_median_pct: None, worst_unseen: None, passed: false, gates: (0, 0), liberty: None, tally: Default::default(), problem: Some(error.clone()) }));
     Ok(Outcome { report, short: short_path, gates, findings, units })
 }
 
@@ -176,7 +183,7 @@ fn driver_states(setting: &Setting, pool: &crate::pool::Pool, outcome: unit::Out
         kind: setting.pad.kind,
         kit_pad: unit.kit_pin("pad")?.capacitance,
         driver_run: run.id(),
-        driver_seconds: run.tally.solve_seconds,
+        driver_tally: run.tally.clone(),
         unit_iovdd: setting.conditions.iovdd,
         second_method: Gate { name: format!("driver_on_second_method:{}", setting.pad.name), passed, line },
         unit: outcome,
@@ -451,12 +458,13 @@ mod tests {
                 left_out: Vec::new(),
                 worst_unseen: None,
                 unseen_points: Vec::new(),
+                worst_fill: None,
             },
             driver: Measured { states, lock_in_ac: (150e-15, 1e-2), lock_in: (150e-15, 1e-2), leakage: (-1e-9, 2e-9) },
             driver_run: "ba9876543210".into(),
             second_method: gate("second"),
             states_hold: gate("states"),
-            driver_seconds: 0.0,
+            driver_tally: Default::default(),
             unit_iovdd: 3.3,
             kit_pad: Some((0.160, 0.300)),
         }
