@@ -276,3 +276,36 @@ Findings of the review of the aged grid
      - medium
      - The subsets are measured on full-grid TriOut4mA at slow_1p08V_3p0V_125C and InOut30mA at fast_1p65V_3p6V_m40C at 100%, with the p2c grid down to 2 fF.
      - doc/method.md, Aged grid, with the runs of both grids of those two units.
+
+Findings of the review of the aged release
+------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 7 30 37
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 23
+     - A resumed release reads its units from the cache and states 0 ngspice seconds for them, so a release run in parts cannot give what its units cost.
+     - medium
+     - Each cache entry also records the ngspice seconds of the run that made it, which a cached job adds to its unit's cost; an entry without them is counted as untimed, never as 0 s.
+     - ``pool::tests::an_entry_gives_up_its_seconds_and_keeps_its_figures`` and ``release::tests::a_unit_costs_its_simulated_and_its_recorded_seconds``; the release summary counts untimed jobs apart.
+   * - 24
+     - An aged unit cannot sign off: signoff/release.toml includes signoff/corners/$corner.toml, and no CORNER_sLEVEL file exists.
+     - high
+     - signoff/corners/aged.sh writes the 60 aged corner files from the six fresh ones, and the release refuses to start while one that it needs is missing.
+     - ``corners::the_aged_signoff_corners_are_those_their_generator_writes`` and ``release::tests::every_corner_file_of_the_release_must_exist``.
+   * - 25
+     - Ageing one pad at a time over the shared pool leaves workers idle during each level's serial steps (device gates, level shifters, the small gate batches).
+     - medium
+     - The release ages as many pads at once as the pool has workers, each pad's levels in order, since each level's windows come from the level below.
+     - No test, and the gain is not measured: the release run of doc/release.md aged eight pads at once from the cache, and the aged units were first simulated by `ecpadwear run --level all` in six folders of one worker each.
+   * - 26
+     - A level whose level shifter stops must not end the release, and must not pass unseen.
+     - high
+     - The level is a unit without results whose finding names the pad, corner and level; the release goes on, lists it and exits with 1.
+     - ``release::tests::a_level_that_was_not_characterised_is_left_out_with_its_finding``, and tests/release_resume.sh in CI, which runs the release on TriOut16mA at slow_1p08V_3p0V_125C with tests/cases/stress/levelup_stop.txt at 100%.

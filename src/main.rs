@@ -197,7 +197,8 @@ fn run(cli: Cli) -> Result<ExitCode> {
             };
             let outcome = ecpadwear::release::run(&ecpadwear::release::Options { build, jobs, signoff_jobs, cells, corners, stress, levels })?;
             print!("{}", ecpadwear::release::summary(&outcome)?);
-            let (simulated, cached) = outcome.units.iter().fold((0, 0), |(simulated, cached), unit| (simulated + unit.cost.tally.simulated, cached + unit.cost.tally.cached));
+            let tallies = outcome.units.iter().map(|unit| &unit.cost.tally).chain(outcome.setup.iter().map(|(_, tally)| tally));
+            let (simulated, cached) = tallies.fold((0, 0), |(simulated, cached), tally| (simulated + tally.simulated, cached + tally.cached));
             eprintln!("release: {simulated} jobs simulated, {cached} from the cache; summary written to {}", outcome.summary.display());
             Ok(if outcome.released() { ExitCode::SUCCESS } else { ExitCode::from(1) })
         }

@@ -147,8 +147,21 @@ impl Unit {
     }
 }
 
+/// Aged over fresh of one cell at one corner, at the highest level characterised.
+pub struct Change {
+    pub corner: String,
+    pub cell: String,
+    pub level: u32,
+    pub run: String,
+    pub rows: Vec<(String, &'static str, Vec<String>)>,
+}
+
 pub struct Outcome {
     pub units: Vec<Unit>,
+    /// per kit corner, the jobs that the aged levels of its cells share (thresholds, gate drives,
+    /// level 0 and the fresh level shifters), which belong to no one unit
+    pub setup: Vec<(String, Tally)>,
+    pub changes: Vec<Change>,
     /// pending rows that stop the release
     pub pending: Vec<String>,
     pub wall_seconds: f64,
@@ -296,6 +309,7 @@ pub fn run(options: &Options) -> Result<Outcome> {
     // an estimate until the audits have selected their pads
     let progress = Progress { total: AtomicUsize::new(corners.len() * pads * (1 + options.levels.len())), done: AtomicUsize::new(0) };
     let mut units = Vec::new();
+    let mut setup: Vec<(String, Tally)> = Vec::new();
     for corner in &corners {
         eprintln!("release: audit at {}", corner.name);
         let audit_start = std::time::Instant::now();
@@ -328,6 +342,7 @@ pub fn run(options: &Options) -> Result<Outcome> {
         }
         units.extend(unrun);
         let aged = Mutex::new(Vec::new());
+        let setups = Mutex::new(Vec::new());
         let next = AtomicUsize::new(0);
         std::thread::scope(|scope| {
             for _ in 0..options.jobs.min(chains.len()) {
@@ -348,6 +363,9 @@ pub fn run(options: &Options) -> Result<Outcome> {
                             aged.lock().unwrap().push(unit);
                         };
                         let result = crate::ageing::run_in(&ageing, &pool, &ended);
+                        if let Ok(outcome) = &result {
+                            setups.lock().unwrap().push((corner.clone(), outcome.setup.clone()));
+                        }
                         if let Err(error) = result {
                             // the levels that did not end have no results, and the others still run
                             let mut aged = aged.lock().unwrap();
@@ -364,8 +382,26 @@ pub fn run(options: &Options) -> Result<Outcome> {
             }
         });
         units.extend(aged.into_inner().unwrap());
+        for (corner, tally) in setups.into_inner().unwrap() {
+            match setup.iter_mut().find(|(known, _)| *known == corner) {
+                Some((_, sum)) => sum.add(&tally),
+                None => setup.push((corner, tally)),
+            }
+        }
     }
     units.sort_by(|first, second| (first.corner.as_str(), first.level, first.cell.as_str()).cmp(&(second.corner.as_str(), second.level, second.cell.as_str())));
+
+    // AGED OVER FRESH at the highest level that each cell passed at each corner
+    let mut changes = Vec::new();
+    for fresh in units.iter().filter(|unit| unit.level == 0) {
+        let highest = units.iter().filter(|unit| unit.level > 0 && unit.cell == fresh.cell && unit.corner == fresh.corner && unit.passed && unit.problem.is_none()).max_by_key(|unit| unit.level);
+        if let (Some(aged), Some(fresh_path)) = (highest, &fresh.liberty) {
+            let aged_path = aged.liberty.as_ref().context("an aged unit that passed has no Liberty")?;
+            let read = |path: &Path| crate::liberty::read::read_library(path).and_then(|library| library.cell(&fresh.cell));
+            let rows = aged_over_fresh(&read(fresh_path)?, &read(aged_path)?)?;
+            changes.push(Change { corner: fresh.corner.clone(), cell: fresh.cell.clone(), level: aged.level, run: aged.run_id.clone().unwrap_or_default(), rows });
+        }
+    }
 
     // SIGN-OFF
     // Each unit has its own folder below build/signoff, so several run at once.
@@ -403,9 +439,43 @@ pub fn run(options: &Options) -> Result<Outcome> {
             fs::copy(liberty, &target).with_context(|| format!("cannot copy {} to {}", liberty.display(), target.display()))?;
         }
     }
-    let outcome = Outcome { units, pending, wall_seconds: started.elapsed().as_secs_f64(), workers: options.jobs, command, summary: folder.join("summary.md") };
+    let outcome = Outcome { units, setup, changes, pending, wall_seconds: started.elapsed().as_secs_f64(), workers: options.jobs, command, summary: folder.join("summary.md") };
     fs::write(&outcome.summary, summary(&outcome)?)?;
     Ok(outcome)
+}
+
+/// The points at which the summary gives aged over fresh: the board designer's two points for
+/// the arcs that drive the pad, and the first and last grid point of the pad to p2c arc, whose
+/// load is a core input of a few fF.
+fn change_points(arc: &crate::liberty::Arc, table: &crate::table::Table) -> [(f64, f64); 2] {
+    if arc.related_pin == "pad" {
+        [(table.index_1[0], table.index_2[0]), (*table.index_1.last().unwrap(), *table.index_2.last().unwrap())]
+    } else {
+        [crate::ageing::READ_POINT, crate::ageing::HEAVY_POINT]
+    }
+}
+
+/// Aged over fresh of each delay table of every arc that both cells have, at two points:
+/// (arc, table, the two points with their change). A table whose fresh entries do not all exceed
+/// 20 ps gets aged less fresh in ps, as in the derate table.
+pub fn aged_over_fresh(fresh: &crate::liberty::Cell, aged: &crate::liberty::Cell) -> Result<Vec<(String, &'static str, Vec<String>)>> {
+    let mut rows = Vec::new();
+    for pin in &aged.pins {
+        for arc in &pin.arcs {
+            let fresh_arc = fresh.pin(&pin.name).and_then(|fresh_pin| fresh_pin.arc(&arc.related_pin, arc.timing_type)).with_context(|| format!("the fresh {} has no {} to {} arc", fresh.name, arc.related_pin, pin.name))?;
+            for name in ["cell_rise", "cell_fall"] {
+                let (Some(table), Some(fresh_table)) = (arc.table(name), fresh_arc.table(name)) else { continue };
+                let ratio = crate::derate::Kind::of(fresh_table) == crate::derate::Kind::Ratio;
+                let mut points = Vec::new();
+                for (slew, load) in change_points(arc, table) {
+                    let (before, after) = (fresh_table.interpolate(slew, load)?, table.interpolate(slew, load)?);
+                    points.push(if ratio { format!("{:.3} at {slew} ns, {load} pF", after / before) } else { format!("{:+.2} ps at {slew} ns, {load} pF", (after - before) * 1e3) });
+                }
+                rows.push((format!("{} to {} {}", arc.related_pin, pin.name, arc.timing_type.liberty_name()), name, points));
+            }
+        }
+    }
+    Ok(rows)
 }
 
 /// The verdict word of a sign-off's last line (PASS, OPEN, FAIL), or the line where it has none.
@@ -461,22 +531,42 @@ pub fn summary(outcome: &Outcome) -> Result<String> {
         writeln!(text, "None of the aged units reports a finding.")?;
     }
     for (unit, finding) in findings {
-        writeln!(text, "- {} at {}: {finding}", unit.cell, unit.corner_name())?;
+        // a level shifter's stop names its pad, corner and level; a faster arc only its level
+        if finding.starts_with(&unit.cell) {
+            writeln!(text, "- {finding}")?;
+        } else {
+            writeln!(text, "- {} at {}: {finding}", unit.cell, unit.corner_name())?;
+        }
+    }
+
+    writeln!(text, "\n## Aged over fresh\n")?;
+    writeln!(text, "Each cell's delay tables at the highest level that it passed, against its fresh unit: a ratio, or aged less fresh in ps where a fresh entry is not above 20 ps. The pad arcs at {} ns, {} pF and at {} ns, {} pF; the pad to p2c arc at the first and last point of its grid.\n", crate::ageing::READ_POINT.0, crate::ageing::READ_POINT.1, crate::ageing::HEAVY_POINT.0, crate::ageing::HEAVY_POINT.1)?;
+    if outcome.changes.is_empty() {
+        writeln!(text, "No aged unit passed.")?;
+    } else {
+        writeln!(text, "| corner | cell | level | run | arc | table | light | heavy |")?;
+        writeln!(text, "|---|---|---|---|---|---|---|---|")?;
+        for change in &outcome.changes {
+            for (arc, table, points) in &change.rows {
+                writeln!(text, "| {} | {} | {}% | {} | {arc} | {table} | {} |", change.corner, change.cell, change.level, change.run, points.join(" | "))?;
+            }
+        }
     }
 
     writeln!(text, "\n## Cost\n")?;
-    writeln!(text, "| corner | cells | fresh units | fresh ngspice s | aged units | aged ngspice s | jobs simulated in this run | from the cache |")?;
+    writeln!(text, "| corner | fresh units | fresh ngspice s | aged units | aged ngspice s | ageing set-up ngspice s | jobs simulated in this run | from the cache |")?;
     writeln!(text, "|---|---|---|---|---|---|---|---|")?;
     let mut corners: Vec<&str> = outcome.units.iter().map(|unit| unit.corner.as_str()).collect();
     corners.dedup();
     for corner in corners {
         let of = |aged: bool| outcome.units.iter().filter(move |unit| unit.corner == corner && (unit.level > 0) == aged);
-        let cells = of(false).count();
         let sum = |aged: bool| of(aged).map(|unit| unit.cost.ngspice_seconds()).sum::<f64>();
-        let jobs = |pick: fn(&Tally) -> usize| outcome.units.iter().filter(|unit| unit.corner == corner).map(|unit| pick(&unit.cost.tally)).sum::<usize>();
-        writeln!(text, "| {corner} | {cells} | {} | {:.0} | {} | {:.0} | {} | {} |", of(false).count(), sum(false), of(true).count(), sum(true), jobs(|tally| tally.simulated), jobs(|tally| tally.cached))?;
+        let setup = outcome.setup.iter().filter(|(known, _)| known == corner).map(|(_, tally)| tally);
+        let shared = setup.clone().map(|tally| tally.solve_seconds + tally.cached_seconds).sum::<f64>();
+        let jobs = |pick: fn(&Tally) -> usize| outcome.units.iter().filter(|unit| unit.corner == corner).map(|unit| pick(&unit.cost.tally)).chain(setup.clone().map(pick)).sum::<usize>();
+        writeln!(text, "| {corner} | {} | {:.0} | {} | {:.0} | {shared:.0} | {} | {} |", of(false).count(), sum(false), of(true).count(), sum(true), jobs(|tally| tally.simulated), jobs(|tally| tally.cached))?;
     }
-    let untimed: usize = outcome.units.iter().map(|unit| unit.cost.tally.cached_untimed).sum();
+    let untimed: usize = outcome.units.iter().map(|unit| unit.cost.tally.cached_untimed).chain(outcome.setup.iter().map(|(_, tally)| tally.cached_untimed)).sum();
     if untimed > 0 {
         writeln!(text, "\n{untimed} cached jobs come from entries written before entries recorded their ngspice seconds, and count none.")?;
     }
@@ -547,14 +637,16 @@ mod tests {
     #[test]
     fn a_level_that_was_not_characterised_is_left_out_with_its_finding() {
         let stop = "nokit_pad at typ_1p2V_3p3V_25C, stress level 100%: the level shifter LevelUp does not switch";
-        let level = crate::ageing::Level { level: 100, outcome: None, gates: Vec::new(), findings: vec![stop.into()], report: PathBuf::from("build/reports/typ_1p2V_3p3V_25C_s100/nokit_pad.txt"), pre_run: Tally::default() };
+        let faster = "level 100%: c2p_en to pad three_state_disable cell_fall is faster than fresh at 1 of 7 grid points";
+        let level = crate::ageing::Level { level: 100, outcome: None, gates: Vec::new(), findings: vec![stop.into(), faster.into()], report: PathBuf::from("build/reports/typ_1p2V_3p3V_25C_s100/nokit_pad.txt"), pre_run: Tally::default() };
         let mut aged = Unit::aged("nokit_pad", "typ_1p2V_3p3V_25C", &level, 1.0);
         aged.left_out = left_out(&aged);
         assert_eq!(aged.left_out.as_deref(), Some(format!("no results: not characterised: {stop} (build/reports/typ_1p2V_3p3V_25C_s100/nokit_pad.txt)").as_str()));
-        let outcome = Outcome { units: vec![aged], pending: Vec::new(), wall_seconds: 1.0, workers: 2, command: "ecpadwear release".into(), summary: PathBuf::new() };
+        let outcome = Outcome { units: vec![aged], setup: Vec::new(), changes: Vec::new(), pending: Vec::new(), wall_seconds: 1.0, workers: 2, command: "ecpadwear release".into(), summary: PathBuf::new() };
         assert!(!outcome.released());
         let text = summary(&outcome).unwrap();
-        assert!(text.contains(&format!("- nokit_pad at typ_1p2V_3p3V_25C_s100: {stop}")), "{text}");
+        assert!(text.contains(&format!("\n- {stop}\n")), "{text}");
+        assert!(text.contains(&format!("\n- nokit_pad at typ_1p2V_3p3V_25C_s100: {faster}\n")), "{text}");
         assert!(text.contains("| typ_1p2V_3p3V_25C | 100% | nokit_pad | none |"), "{text}");
     }
 
@@ -573,7 +665,7 @@ mod tests {
     #[test]
     fn a_release_needs_an_empty_list_and_every_unit() {
         let signed = |left: Option<&str>| Unit { left_out: left.map(str::to_string), ..unit(0, true, None, Some("SIGNOFF PASS")) };
-        let outcome = |pending: Vec<String>, units: Vec<Unit>| Outcome { units, pending, wall_seconds: 1.0, workers: 2, command: "ecpadwear release".into(), summary: PathBuf::new() };
+        let outcome = |pending: Vec<String>, units: Vec<Unit>| Outcome { units, setup: Vec::new(), changes: Vec::new(), pending, wall_seconds: 1.0, workers: 2, command: "ecpadwear release".into(), summary: PathBuf::new() };
         assert!(outcome(Vec::new(), vec![signed(None)]).released());
         let stopped = outcome(vec!["release1:cells:nokit_pad".into()], vec![signed(None)]);
         assert!(!stopped.released());
@@ -581,6 +673,26 @@ mod tests {
         assert!(!outcome(Vec::new(), vec![signed(Some("a gate of ours was missed"))]).released());
         assert_eq!(verdict("SIGNOFF OPEN release-nokit (not signed off): 3 passed"), "OPEN");
         assert_eq!(verdict("signoff did not run: no such file"), "signoff did not run: no such file");
+    }
+
+    #[test]
+    fn a_change_is_a_ratio_or_a_shift_at_the_two_points() {
+        use crate::table::Table;
+        let table = |values: [[f64; 3]; 3]| Table { index_1: vec![0.1, 0.5, 2.5], index_2: vec![1.0, 4.0, 10.0], values: values.iter().map(|row| row.to_vec()).collect() };
+        let fresh = [[1.0, 2.0, 4.0], [1.5, 2.5, 5.0], [2.0, 3.5, 7.0]];
+        // cell_fall crosses 20 ps at its first point, so it takes a shift
+        let low = [[0.01, 2.0, 4.0], [1.5, 2.5, 5.0], [2.0, 3.5, 7.0]];
+        let aged_rise = fresh.map(|row| row.map(|value| value * 1.2));
+        let aged_fall = low.map(|row| row.map(|value| value + 0.005));
+        let rows = aged_over_fresh(&crate::testing::data_arc_cell(table(fresh), table(low)), &crate::testing::data_arc_cell(table(aged_rise), table(aged_fall))).unwrap();
+        assert_eq!(rows.len(), 2);
+        assert_eq!(rows[0].0, "c2p to pad combinational");
+        assert_eq!((rows[0].1, rows[0].2.clone()), ("cell_rise", vec!["1.200 at 0.1 ns, 1 pF".to_string(), "1.200 at 2.5 ns, 10 pF".to_string()]));
+        assert_eq!((rows[1].1, rows[1].2.clone()), ("cell_fall", vec!["+5.00 ps at 0.1 ns, 1 pF".to_string(), "+5.00 ps at 2.5 ns, 10 pF".to_string()]));
+        // an aged arc that the fresh cell lacks is an error
+        let mut other = crate::testing::data_arc_cell(table(aged_rise), table(aged_fall));
+        other.pins[0].arcs[0].related_pin = "c2p_en".into();
+        assert!(aged_over_fresh(&crate::testing::data_arc_cell(table(fresh), table(low)), &other).is_err());
     }
 
     #[test]

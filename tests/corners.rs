@@ -45,3 +45,15 @@ fn a_header_of_another_corner_differs_in_both_orders() {
     changed.voltage_map.iter_mut().find(|(rail, _)| rail == "iovdd").unwrap().1 = 3.0;
     assert_eq!(header_differences(&changed, &own).len(), 1);
 }
+
+// Each release unit signs off with signoff/corners/CORNER.toml, an aged one with CORNER_sLEVEL.toml,
+// which signoff/corners/aged.sh writes from the fresh file; the committed files must be its output.
+#[test]
+fn the_aged_signoff_corners_are_those_their_generator_writes() {
+    let root = PathBuf::from(env!("CARGO_MANIFEST_DIR"));
+    let status = std::process::Command::new(root.join("signoff/corners/aged.sh")).arg("--check").status().unwrap();
+    assert!(status.success(), "signoff/corners/aged.sh --check failed");
+    let levels: Vec<u32> = (1..=10).map(|step| step * 10).collect();
+    let missing = ecpadwear::release::missing_signoff_corners(&root.join("signoff/corners"), &Corner::all(), &levels);
+    assert!(missing.is_empty(), "{missing:?}");
+}

@@ -17,13 +17,13 @@ ARGS=(release --cell "$CELL" --corner "$CORNER" --stress tests/cases/stress/leve
 LOG=build/release-resume
 fail() { echo "release_resume: $*" >&2; exit 1; }
 entries() { find build/cache -type f ! -name '*.partial' | wc -l; }
-mkdir -p "$LOG"
+mkdir -p "$LOG" build/cache
 
 # FIRST RUN, STOPPED BY COUNT: once the level's four device currents are done
 before=$(entries)
 setsid "$BIN" "${ARGS[@]}" > "$LOG/first.out" 2> "$LOG/first.err" &
 pid=$!
-until grep -q "level 100 device currents: 4/4 jobs" "$LOG/first.err"; do
+until grep -qs "level 100 device currents: 4/4 jobs" "$LOG/first.err"; do
     kill -0 "$pid" 2>/dev/null || fail "the first run ended before its level-100 device currents were done (see $LOG/first.err)"
     sleep 0.2
 done
@@ -45,6 +45,6 @@ echo "release_resume: the second run simulated $simulated jobs, added $added cac
 [ "$status" = 1 ] || fail "the second run exited with $status, not 1"
 [ "$simulated" = "$added" ] || fail "the second run simulated $simulated jobs but added $added cache entries, so it ran a finished job again"
 [ "$cached" -ge "$first" ] || fail "the second run read $cached jobs from the cache, fewer than the $first that the stopped run added"
-grep -q "^- $CELL at ${CORNER}_s100: .*LevelUp.* does not switch" "$LOG/second.out" || fail "the summary names no stopped level shifter at ${CORNER}_s100 (see $LOG/second.out)"
+grep -q "^- $CELL at $CORNER, stress level 100%: the level shifter .*LevelUp.* does not switch" "$LOG/second.out" || fail "the summary names no stopped level shifter at ${CORNER}_s100 (see $LOG/second.out)"
 grep -q "^- unit $CELL at ${CORNER}_s100 left out: no results: not characterised" "$LOG/second.out" || fail "the summary does not leave the unit at ${CORNER}_s100 out (see $LOG/second.out)"
 echo "release_resume: pass"

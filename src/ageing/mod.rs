@@ -53,6 +53,8 @@ pub struct Outcome {
     pub fresh: unit::Outcome,
     pub gates: Vec<Gate>,
     pub levels: Vec<Level>,
+    /// the jobs shared by the levels: thresholds, gate drives, level 0 and the fresh level shifters
+    pub setup: crate::pool::Tally,
 }
 
 impl Outcome {
@@ -522,7 +524,7 @@ pub fn run_in(options: &Options, pool: &crate::pool::Pool, on_level: &(dyn Fn(&L
         let (table, short) = derate::write(build, &corner, &cell, &kept, &summary)?;
         eprintln!("derate table of {cell} at {corner} written to {} and {}", table.display(), short.display());
     }
-    Ok(Outcome { fresh, gates, levels })
+    Ok(Outcome { fresh, gates, levels, setup: run.tally })
 }
 
 /// The square law of each stage's device type at its supply: the output stage on iovdd, the
