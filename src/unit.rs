@@ -295,7 +295,7 @@ pub fn run_in(setting: &Setting, pool: &Pool, options: &Options) -> Result<Outco
         cells: vec![our_cell],
     };
     liberty::write::check(&library)?;
-    let liberty_path = options.build.join("lib").join(netlist_name.folder()).join(format!("{cell_name}.lib"));
+    let liberty_path = liberty_path(&options.build, &netlist_name, &cell_name);
     fs::create_dir_all(liberty_path.parent().unwrap())?;
     fs::write(&liberty_path, liberty::write::write(&library))?;
 
@@ -357,6 +357,11 @@ pub fn run_in(setting: &Setting, pool: &Pool, options: &Options) -> Result<Outco
     fs::write(&report_path, &report)?;
 
     Ok(Outcome { run_id, liberty: liberty_path, report: report_path, gates, tally, findings, kit_median_pct: median, kit_entries, capacitance, function, left_out, worst_unseen, unseen_points, worst_fill })
+}
+
+/// build/lib/CORNER/CELL.lib, or CORNER_sLEVEL/ for an aged unit.
+pub fn liberty_path(build: &Path, name: &NetlistName, cell: &str) -> PathBuf {
+    build.join("lib").join(name.folder()).join(format!("{cell}.lib"))
 }
 
 /// The entry with the largest share of its bound; the first of equal shares.

@@ -7,7 +7,9 @@
 # - the second run simulates as many jobs as it adds cache entries, so it ran no job again that
 #   had finished, and reads from the cache at least the entries that the first run added;
 # - the second run names the stopped level shifter as a finding about the pad at that level,
-#   leaves the unit out, and exits with 1.
+#   leaves the unit out, and exits with 1;
+# - no Liberty of that level is left in build/lib: CI wrote one from stress/example.txt before,
+#   and it does not describe the netlist of this stress file.
 set -euo pipefail
 cd "$(dirname "$0")/.."
 BIN=${BIN:-./target/release/ecpadwear}
@@ -47,4 +49,5 @@ echo "release_resume: the second run simulated $simulated jobs, added $added cac
 [ "$cached" -ge "$first" ] || fail "the second run read $cached jobs from the cache, fewer than the $first that the stopped run added"
 grep -q "^- $CELL at $CORNER, stress level 100%: the level shifter .*LevelUp.* does not switch" "$LOG/second.out" || fail "the summary names no stopped level shifter at ${CORNER}_s100 (see $LOG/second.out)"
 grep -q "^- unit $CELL at ${CORNER}_s100 left out: no results: not characterised" "$LOG/second.out" || fail "the summary does not leave the unit at ${CORNER}_s100 out (see $LOG/second.out)"
+[ ! -e "build/lib/${CORNER}_s100/$CELL.lib" ] || fail "build/lib/${CORNER}_s100/$CELL.lib is left beside a netlist of another stress file"
 echo "release_resume: pass"

@@ -501,6 +501,13 @@ pub fn run_in(options: &Options, pool: &crate::pool::Pool, on_level: &(dyn Fn(&L
             outcome = Some(result);
         } else {
             writeln!(section, "\nNot characterised: {}", if devices_pass { "a level shifter does not switch" } else { "a device gate was missed" })?;
+            // a Liberty of this level from an earlier run (another stress file, say) would stand
+            // beside a netlist that it does not describe
+            let earlier = unit::liberty_path(build, &name, &cell);
+            if earlier.exists() {
+                fs::remove_file(&earlier).with_context(|| format!("cannot remove {}", earlier.display()))?;
+                writeln!(section, "The Liberty of this level left by an earlier run, {}, is removed.", earlier.display())?;
+            }
         }
         let report = build.join("reports").join(name.folder()).join(format!("{cell}.txt"));
         if outcome.is_none() {
