@@ -309,3 +309,8 @@ Findings of the review of the aged release
      - high
      - The level is a unit without results whose finding names the pad, corner and level; the release goes on, lists it and exits with 1.
      - ``release::tests::a_level_that_was_not_characterised_is_left_out_with_its_finding``, and tests/release_resume.sh in CI, which runs the release on TriOut16mA at slow_1p08V_3p0V_125C with tests/cases/stress/levelup_stop.txt at 100%.
+   * - 27
+     - A run with another stress file rewrites a level's netlist, and where that level is not characterised the Liberty of the earlier stress file stays beside it: in a CI run of 74ad23a, the release test (levelup_stop.txt at 100%, whose LevelUp stops) ran before the sign-off, which then re-simulated the 100% Liberty of stress/example.txt on the stopped netlist and failed 16 arcs items.
+     - high
+     - A level that is not characterised removes its Liberty left by an earlier run and says so in its report; CI runs the release test after the sign-off.
+     - tests/release_resume.sh fails when build/lib/slow_1p08V_3p0V_125C_s100/sg13g2_IOPadTriOut16mA.lib, which CI writes from stress/example.txt before, is still there after the release.
