@@ -153,7 +153,18 @@ pub struct Change {
     pub cell: String,
     pub level: u32,
     pub run: String,
-    pub rows: Vec<(String, &'static str, Vec<String>)>,
+    pub rows: Vec<ChangeRow>,
+}
+
+/// Aged over fresh of one delay table of one arc at one point.
+#[derive(Clone, Debug, PartialEq)]
+pub struct ChangeRow {
+    pub arc: String,
+    pub table: &'static str,
+    /// slew and load, as "0.1 ns, 1 pF"
+    pub point: String,
+    /// a ratio such as 1.162, or a shift such as +34.60 ps
+    pub value: String,
 }
 
 pub struct Outcome {
@@ -455,10 +466,9 @@ fn change_points(arc: &crate::liberty::Arc, table: &crate::table::Table) -> [(f6
     }
 }
 
-/// Aged over fresh of each delay table of every arc that both cells have, at two points:
-/// (arc, table, the two points with their change). A table whose fresh entries do not all exceed
-/// 20 ps gets aged less fresh in ps, as in the derate table.
-pub fn aged_over_fresh(fresh: &crate::liberty::Cell, aged: &crate::liberty::Cell) -> Result<Vec<(String, &'static str, Vec<String>)>> {
+/// Aged over fresh of each delay table of every arc that both cells have, at two points. A table
+/// whose fresh entries do not all exceed 20 ps gets aged less fresh in ps, as in the derate table.
+pub fn aged_over_fresh(fresh: &crate::liberty::Cell, aged: &crate::liberty::Cell) -> Result<Vec<ChangeRow>> {
     let mut rows = Vec::new();
     for pin in &aged.pins {
         for arc in &pin.arcs {
@@ -466,16 +476,44 @@ pub fn aged_over_fresh(fresh: &crate::liberty::Cell, aged: &crate::liberty::Cell
             for name in ["cell_rise", "cell_fall"] {
                 let (Some(table), Some(fresh_table)) = (arc.table(name), fresh_arc.table(name)) else { continue };
                 let ratio = crate::derate::Kind::of(fresh_table) == crate::derate::Kind::Ratio;
-                let mut points = Vec::new();
                 for (slew, load) in change_points(arc, table) {
                     let (before, after) = (fresh_table.interpolate(slew, load)?, table.interpolate(slew, load)?);
-                    points.push(if ratio { format!("{:.3} at {slew} ns, {load} pF", after / before) } else { format!("{:+.2} ps at {slew} ns, {load} pF", (after - before) * 1e3) });
+                    rows.push(ChangeRow {
+                        arc: format!("{} to {} {}", arc.related_pin, pin.name, arc.timing_type.liberty_name()),
+                        table: name,
+                        point: format!("{slew} ns, {load} pF"),
+                        value: if ratio { format!("{:.3}", after / before) } else { format!("{:+.2} ps", (after - before) * 1e3) },
+                    });
                 }
-                rows.push((format!("{} to {} {}", arc.related_pin, pin.name, arc.timing_type.liberty_name()), name, points));
             }
         }
     }
     Ok(rows)
+}
+
+/// One table per corner of aged over fresh, a column per cell and a row per arc, table and point.
+fn change_tables(changes: &[Change]) -> Result<String> {
+    let mut text = String::new();
+    let mut corners: Vec<&str> = changes.iter().map(|change| change.corner.as_str()).collect();
+    corners.dedup();
+    for corner in corners {
+        let columns: Vec<&Change> = changes.iter().filter(|change| change.corner == corner).collect();
+        let mut keys: Vec<(&str, &str, &str)> = Vec::new();
+        for row in columns.iter().flat_map(|change| &change.rows) {
+            let key = (row.arc.as_str(), row.table, row.point.as_str());
+            if !keys.contains(&key) {
+                keys.push(key);
+            }
+        }
+        writeln!(text, "\n### {corner}\n")?;
+        writeln!(text, "| arc | table | slew, load | {} |", columns.iter().map(|change| format!("{} {}% ({})", change.cell, change.level, change.run)).collect::<Vec<_>>().join(" | "))?;
+        writeln!(text, "|---|---|---|{}", "---|".repeat(columns.len()))?;
+        for (arc, table, point) in keys {
+            let values: Vec<&str> = columns.iter().map(|change| change.rows.iter().find(|row| (row.arc.as_str(), row.table, row.point.as_str()) == (arc, table, point)).map(|row| row.value.as_str()).unwrap_or("no arc")).collect();
+            writeln!(text, "| {arc} | {table} | {point} | {} |", values.join(" | "))?;
+        }
+    }
+    Ok(text)
 }
 
 /// The verdict word of a sign-off's last line (PASS, OPEN, FAIL), or the line where it has none.
@@ -540,17 +578,11 @@ pub fn summary(outcome: &Outcome) -> Result<String> {
     }
 
     writeln!(text, "\n## Aged over fresh\n")?;
-    writeln!(text, "Each cell's delay tables at the highest level that it passed, against its fresh unit: a ratio, or aged less fresh in ps where a fresh entry is not above 20 ps. The pad arcs at {} ns, {} pF and at {} ns, {} pF; the pad to p2c arc at the first and last point of its grid.\n", crate::ageing::READ_POINT.0, crate::ageing::READ_POINT.1, crate::ageing::HEAVY_POINT.0, crate::ageing::HEAVY_POINT.1)?;
+    writeln!(text, "Each cell's delay tables at the highest level that it passed, against its fresh unit: a ratio, or aged less fresh in ps where a fresh entry is not above 20 ps. The pad arcs at {} ns, {} pF and at {} ns, {} pF; the pad to p2c arc at the first and last point of its grid. A column names the cell, its level and the aged unit's run.\n", crate::ageing::READ_POINT.0, crate::ageing::READ_POINT.1, crate::ageing::HEAVY_POINT.0, crate::ageing::HEAVY_POINT.1)?;
     if outcome.changes.is_empty() {
         writeln!(text, "No aged unit passed.")?;
     } else {
-        writeln!(text, "| corner | cell | level | run | arc | table | light | heavy |")?;
-        writeln!(text, "|---|---|---|---|---|---|---|---|")?;
-        for change in &outcome.changes {
-            for (arc, table, points) in &change.rows {
-                writeln!(text, "| {} | {} | {}% | {} | {arc} | {table} | {} |", change.corner, change.cell, change.level, change.run, points.join(" | "))?;
-            }
-        }
+        text.push_str(&change_tables(&outcome.changes)?);
     }
 
     writeln!(text, "\n## Cost\n")?;
@@ -685,10 +717,14 @@ mod tests {
         let aged_rise = fresh.map(|row| row.map(|value| value * 1.2));
         let aged_fall = low.map(|row| row.map(|value| value + 0.005));
         let rows = aged_over_fresh(&crate::testing::data_arc_cell(table(fresh), table(low)), &crate::testing::data_arc_cell(table(aged_rise), table(aged_fall))).unwrap();
-        assert_eq!(rows.len(), 2);
-        assert_eq!(rows[0].0, "c2p to pad combinational");
-        assert_eq!((rows[0].1, rows[0].2.clone()), ("cell_rise", vec!["1.200 at 0.1 ns, 1 pF".to_string(), "1.200 at 2.5 ns, 10 pF".to_string()]));
-        assert_eq!((rows[1].1, rows[1].2.clone()), ("cell_fall", vec!["+5.00 ps at 0.1 ns, 1 pF".to_string(), "+5.00 ps at 2.5 ns, 10 pF".to_string()]));
+        let row = |table: &'static str, point: &str, value: &str| ChangeRow { arc: "c2p to pad combinational".into(), table, point: point.into(), value: value.into() };
+        assert_eq!(rows, [row("cell_rise", "0.1 ns, 1 pF", "1.200"), row("cell_rise", "2.5 ns, 10 pF", "1.200"), row("cell_fall", "0.1 ns, 1 pF", "+5.00 ps"), row("cell_fall", "2.5 ns, 10 pF", "+5.00 ps")]);
+        // one column per cell, and a cell without the arc says so
+        let change = |cell: &str, rows: Vec<ChangeRow>| Change { corner: "typ_1p2V_3p3V_25C".into(), cell: cell.into(), level: 100, run: "0123456789ab".into(), rows };
+        let text = change_tables(&[change("nokit_a", rows.clone()), change("nokit_b", rows[..2].to_vec())]).unwrap();
+        assert!(text.contains("| arc | table | slew, load | nokit_a 100% (0123456789ab) | nokit_b 100% (0123456789ab) |"), "{text}");
+        assert!(text.contains("| c2p to pad combinational | cell_rise | 0.1 ns, 1 pF | 1.200 | 1.200 |"), "{text}");
+        assert!(text.contains("| c2p to pad combinational | cell_fall | 2.5 ns, 10 pF | +5.00 ps | no arc |"), "{text}");
         // an aged arc that the fresh cell lacks is an error
         let mut other = crate::testing::data_arc_cell(table(aged_rise), table(aged_fall));
         other.pins[0].arcs[0].related_pin = "c2p_en".into();
