@@ -74,6 +74,8 @@ pub struct Tally {
     pub cached_untimed: usize,
     /// jobs rerun at half the largest step after ngspice stopped on "timestep too small"
     pub rerun: Vec<String>,
+    /// jobs without a transient rerun with source stepping after ngspice found no operating point
+    pub stepped: Vec<String>,
     /// simulated jobs and their ngspice seconds by the first word of their label (data, enable,
     /// capacitance and so on)
     pub by_kind: std::collections::BTreeMap<String, (usize, f64)>,
@@ -89,6 +91,7 @@ impl Tally {
         self.cached_seconds += other.cached_seconds;
         self.cached_untimed += other.cached_untimed;
         self.rerun.extend(other.rerun.iter().cloned());
+        self.stepped.extend(other.stepped.iter().cloned());
         for (name, (jobs, seconds)) in &other.by_kind {
             let entry = self.by_kind.entry(name.clone()).or_default();
             entry.0 += jobs;
@@ -104,6 +107,19 @@ pub fn kind(label: &str) -> &str {
 
 /// Marks cached figures that came from the rerun at half the step.
 const RERUN_MARK: &str = "rerun_at_half_step";
+
+/// Marks cached figures that came from the rerun with source stepping.
+const STEPPED_MARK: &str = "rerun_with_source_stepping";
+
+/// The source steps of that rerun. ngspice's default gives up on the operating point of an aged
+/// InOut4mA at typ_1p2V_3p3V_25C, level 60%, with c2p at 0.53 V, near its switching point; with
+/// 100 steps every point of that job converges, and the points that converged before do not move.
+pub const SOURCE_STEPS: usize = 100;
+
+/// ngspice found no operating point.
+pub fn no_operating_point(message: &str) -> bool {
+    message.contains("operating point could not be simulated") || message.contains("operating point failed")
+}
 
 /// The ngspice seconds of the run that gave a cache entry's figures, kept beside them so that a
 /// resumed run can still state what its units cost.
@@ -172,7 +188,9 @@ impl Pool {
         Ok(self.cache.key(&deck::expanded(&job.deck)?, &job.commands(), &job.definition(conditions)))
     }
 
-    fn simulate(&self, job: &Job, conditions: &Conditions) -> Result<(Figures, f64)> {
+    /// Runs one job on this thread's worker. `stepped` loads the deck afresh and sets source
+    /// stepping first, and the session is closed after it, so that no later job inherits the option.
+    fn simulate(&self, job: &Job, conditions: &Conditions, stepped: bool) -> Result<(Figures, f64)> {
         let worker = rayon::current_thread_index().unwrap_or(0) % self.workers;
         let mut slot = self.sessions[worker].lock().unwrap();
         let folder = self.run_folder.join(format!("worker-{worker}"));
@@ -182,9 +200,12 @@ impl Pool {
         let start = std::time::Instant::now();
         let result = (|| -> Result<Figures> {
             let (session, loaded) = slot.as_mut().unwrap();
-            if *loaded != job.deck {
+            if *loaded != job.deck || stepped {
                 session.load(&job.deck)?;
                 *loaded = job.deck.clone();
+            }
+            if stepped {
+                session.command(&format!("option srcsteps={SOURCE_STEPS}"))?;
             }
             let mut plots = Vec::new();
             for (alters, analysis) in &job.steps {
@@ -197,6 +218,9 @@ impl Pool {
             job::figures(job, &plots, conditions)
         })();
         let seconds = start.elapsed().as_secs_f64();
+        if stepped {
+            *slot = None;
+        }
         match result {
             Ok(figures) => Ok((figures, seconds)),
             Err(error) => {
@@ -248,6 +272,10 @@ impl Pool {
                             figures.retain(|(name, _)| name != RERUN_MARK);
                             counts.rerun.push(job.label.clone());
                         }
+                        if figures.iter().any(|(name, _)| name == STEPPED_MARK) {
+                            figures.retain(|(name, _)| name != STEPPED_MARK);
+                            counts.stepped.push(job.label.clone());
+                        }
                         drop(counts);
                         progress(&job.label);
                         return Ok(figures);
@@ -255,20 +283,28 @@ impl Pool {
                     // A transient that stops on "timestep too small" runs once more at half the step,
                     // which the time-step study shows to be no less accurate. The rerun's figures are
                     // cached under the first job's key with a mark, so a cached unit still reports it.
-                    let (figures, seconds, rerun) = match self.simulate(job, conditions) {
-                        Ok((figures, seconds)) => (figures, seconds, false),
-                        Err(error) if format!("{error:#}").contains("Timestep too small") => {
-                            let Some(finer) = at_half_step(job) else {
-                                return Err(error);
-                            };
-                            let (figures, seconds) = self.simulate(&finer, conditions).map_err(|again| again.context(format!("{:#}", error)))?;
-                            (figures, seconds, true)
+                    // A job without a transient whose operating point is not found runs once more,
+                    // from a fresh load of its deck, with source stepping in SOURCE_STEPS steps. Its
+                    // figures are cached with a mark of their own.
+                    let (figures, seconds, rerun, stepped) = match self.simulate(job, conditions, false) {
+                        Ok((figures, seconds)) => (figures, seconds, false, false),
+                        Err(error) if format!("{error:#}").contains("Timestep too small") && at_half_step(job).is_some() => {
+                            let finer = at_half_step(job).unwrap();
+                            let (figures, seconds) = self.simulate(&finer, conditions, false).map_err(|again| again.context(format!("{:#}", error)))?;
+                            (figures, seconds, true, false)
+                        }
+                        Err(error) if no_operating_point(&format!("{error:#}")) && at_half_step(job).is_none() => {
+                            let (figures, seconds) = self.simulate(job, conditions, true).map_err(|again| again.context(format!("{:#}", error)))?;
+                            (figures, seconds, false, true)
                         }
                         Err(error) => return Err(error),
                     };
                     let mut stored = figures.clone();
                     if rerun {
                         stored.push((RERUN_MARK.to_string(), 1.0));
+                    }
+                    if stepped {
+                        stored.push((STEPPED_MARK.to_string(), 1.0));
                     }
                     stored.push((SECONDS_MARK.to_string(), seconds));
                     self.cache.put(&key, &stored)?;
@@ -282,6 +318,9 @@ impl Pool {
                         entry.1 += seconds;
                         if rerun {
                             counts.rerun.push(job.label.clone());
+                        }
+                        if stepped {
+                            counts.stepped.push(job.label.clone());
                         }
                     }
                     progress(&job.label);
@@ -331,6 +370,15 @@ mod tests {
         assert_eq!(kind("pad_to_core-0.12ns-0.002pF"), "pad_to_core");
         assert_eq!(kind("capacitance-ac-pad"), "capacitance");
         assert_eq!(kind("logic"), "logic");
+    }
+
+    #[test]
+    fn an_operating_point_that_ngspice_did_not_find_is_told_from_other_failures() {
+        // as ngspice 45 printed them for the c2p capacitance of sg13g2_IOPadInOut4mA at typ_1p2V_3p3V_25C, level 60%
+        assert!(no_operating_point("stderr Error: Transient op failed, timestep too small | stderr Error: The operating point could not be simulated successfully. | stderr doAnalyses: AC:  Timestep too small"));
+        assert!(no_operating_point("AC operating point failed -"));
+        assert!(!no_operating_point("stderr doAnalyses: TRAN:  Timestep too small; time = 1.2e-09"));
+        assert!(!no_operating_point("vector pad not found"));
     }
 
     #[test]

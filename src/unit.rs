@@ -315,6 +315,9 @@ pub fn run_in(setting: &Setting, pool: &Pool, options: &Options) -> Result<Outco
         let kinds: Vec<String> = tally.by_kind.iter().map(|(name, (jobs, seconds))| format!("{name} {jobs} jobs {seconds:.1} s")).collect();
         writeln!(report, "simulated by kind: {}", kinds.join(", "))?;
     }
+    if !tally.stepped.is_empty() {
+        writeln!(report, "rerun with source stepping in {} steps after ngspice found no operating point: {}", crate::pool::SOURCE_STEPS, tally.stepped.join(", "))?;
+    }
     if !tally.rerun.is_empty() {
         writeln!(report, "rerun at half the largest step after ngspice stopped on \"timestep too small\": {}", tally.rerun.join(", "))?;
     }
