@@ -314,3 +314,8 @@ Findings of the review of the aged release
      - high
      - A level that is not characterised removes its Liberty left by an earlier run and says so in its report; CI runs the release test after the sign-off.
      - tests/release_resume.sh fails when build/lib/slow_1p08V_3p0V_125C_s100/sg13g2_IOPadTriOut16mA.lib, which CI writes from stress/example.txt before, is still there after the release.
+   * - 28
+     - An aged unit stops on a job without a transient whose operating point ngspice does not find, and the release loses that pad's remaining levels: the c2p capacitance (small-signal AC over the swing) of InOut4mA and of InOut30mA at typ_1p2V_3p3V_25C, level 60%, stopped at c2p = 0.53 V, near the input's switching point, after dynamic and true gmin stepping, source stepping and the transient operating point had all failed.
+     - high
+     - Such a job runs once more from a fresh load of its deck with source stepping in 100 steps (``pool::SOURCE_STEPS``), and is cached with a mark that the unit report names. The session is then closed, so no later job inherits the option.
+     - ``pool::tests::an_operating_point_that_ngspice_did_not_find_is_told_from_other_failures``. The rerun itself has no test of its own: the deck of the stopped InOut4mA job, run alone in ngspice with the option, converged at all 121 points, and its first 53 points, which converged without it, are the same to the six digits printed (doc/method.md, Pin capacitance).
