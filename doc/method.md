@@ -140,6 +140,8 @@ The pad's capacitance with the driver off is junction and overlap capacitance of
 
 The bidirectional pad's capacitance is taken the same way, with the driver off and p2c unloaded. Besides the clamps and ESD diodes of the three-state pad, the pad now sees the p2c input path: the secondary protection's 2 um rppd resistor with its substrate capacitance, the antenna diodes behind it, and the gate of the high-voltage input inverter. Both methods see all of these alike, the resistor too, because the charge is integrated over 10 ns and the AC point is at 100 kHz, both long against the resistor's time constant. Where they differ is the input inverter: the charge method takes its Miller charge as the inverter actually switches during the 100 ps ramp, and the AC method takes it at each DC level. In run 43211d80a563 the two differ by 0.07 fF on 178.1 fF. The input path adds 18.2 fF against the three-state pad with the same driver (run dc8b72a297f2). We keep 10 fF for this class too. It leaves room for the leakage of the clamps and the input path at 125 C, which is not yet measured, while a driver enabled during the charge run moved the three-state pad's value by 46071 fF in the capacitance_driver_enabled fault of the sign-off on commit 0056fdb.
 
+Each AC point starts its operating point from the solution of the point before it. On the aged InOut4mA and InOut30mA at typ_1p2V_3p3V_25C, level 60% of stress/example.txt, the c2p sweep found no operating point at 0.53 V, near the input's switching point: dynamic and true gmin stepping, source stepping and the transient operating point all failed, and the command stopped. The same deck run alone in ngspice 45 converged at 0.53 V from a fresh load but not at 0.56 V, and at 0.56 V it converged from a fresh load with source stepping in 100 steps, with a 1e15 ohm shunt on every node, and with a 10 uV voltage tolerance, all three giving an imaginary pin current of -9.4114e-8 A to five digits, between its neighbours at 0.55 and 0.57 V. With `option srcsteps=100` the whole sweep of 121 points converged, and its first 53 points, which converged without the option, were the same to the six digits that ngspice printed. A job without a transient whose operating point is not found therefore runs once more from a fresh load of its deck with source stepping in 100 steps; the unit report names it, and the cache keeps the mark. These standalone decks are not kept in the repository.
+
 ## Logic and three-state
 
 Eight operating points with a 10 kΩ pull on pad check the function and three-state condition that the Liberty states (`function : "c2p"`, `three_state : "c2p_en'"`). Each combination of c2p, c2p_en and pull rail is one point. With c2p_en high the pad must follow c2p against either pull, within 10% of a rail. With c2p_en low it must follow the pull to each rail. The pull stands for a driver outside the chip. Trying both pulls at every input tells a driven pad from a floating one at each enable level, so the run also gives the three_state and function that it shows (`c2p_en'` or `c2p_en`, `c2p` or `c2p'`), which the audit compares with the kit's. On a bidirectional pad the same points read p2c on the vdd rail. It must follow the pad at every point (positive_unate, `function : "pad"`) or invert it at every point (negative_unate), and the kit's function of p2c must say the same. The sign-off's own logic check cannot show this for these pads (see signoff/pending).
