@@ -63,6 +63,8 @@ pub struct Unit {
     pub worst_fill: Option<(String, f64)>,
     /// our gates: passed, and run
     pub gates: (usize, usize),
+    /// the line of each gate missed, with its measured figure
+    pub missed: Vec<String>,
     pub passed: bool,
     pub liberty: Option<PathBuf>,
     pub cost: Cost,
@@ -91,6 +93,7 @@ impl Unit {
             worst_unseen: result.worst_unseen,
             worst_fill: None,
             gates: result.gates,
+            missed: result.missed,
             passed: result.passed,
             liberty: result.liberty,
             cost: Cost { tally: result.tally, wall_seconds: 0.0 },
@@ -112,6 +115,7 @@ impl Unit {
             worst_unseen: None,
             worst_fill: None,
             gates: (level.gates.iter().filter(|gate| gate.passed).count(), level.gates.len()),
+            missed: level.gates.iter().filter(|gate| !gate.passed).map(|gate| gate.line.clone()).collect(),
             passed: false,
             liberty: None,
             cost: Cost::default(),
@@ -128,6 +132,7 @@ impl Unit {
                 unit.worst_fill = outcome.worst_fill.clone();
                 unit.gates.0 += outcome.gates.iter().filter(|gate| gate.passed).count();
                 unit.gates.1 += outcome.gates.len();
+                unit.missed.extend(outcome.gates.iter().filter(|gate| !gate.passed).map(|gate| gate.line.clone()));
                 unit.passed = unit.gates.0 == unit.gates.1;
                 unit.liberty = Some(outcome.liberty.clone());
             }
@@ -216,7 +221,7 @@ pub fn left_out(unit: &Unit) -> Option<String> {
         return Some(format!("no results: {problem}"));
     }
     if !unit.passed {
-        return Some("a gate of ours was missed".into());
+        return Some(if unit.missed.is_empty() { "a gate of ours was missed".into() } else { format!("a gate of ours was missed: {}", unit.missed.join("; ")) });
     }
     match unit.signoff.as_deref() {
         None => Some("no sign-off run".into()),
@@ -631,6 +636,7 @@ mod tests {
             worst_unseen: None,
             worst_fill: None,
             gates: (if passed { 3 } else { 2 }, 3),
+            missed: if passed { Vec::new() } else { vec!["disable against load: 0.02 ns: 10 pF against 1 pF differ by at most 0.3045 ps".into()] },
             passed,
             liberty: None,
             cost: Cost::default(),
@@ -656,7 +662,7 @@ mod tests {
         assert_eq!(left_out(&unit(0, true, None, Some("SIGNOFF OPEN nokit"))), None);
         assert!(left_out(&unit(0, true, None, Some("SIGNOFF FAIL nokit"))).unwrap().starts_with("sign-off"));
         assert!(left_out(&unit(0, true, None, None)).is_some());
-        assert!(left_out(&unit(0, false, None, Some("SIGNOFF PASS nokit"))).unwrap().contains("gate"));
+        assert_eq!(left_out(&unit(0, false, None, Some("SIGNOFF PASS nokit"))).unwrap(), "a gate of ours was missed: disable against load: 0.02 ns: 10 pF against 1 pF differ by at most 0.3045 ps");
         assert!(left_out(&unit(0, false, Some("timestep too small"), None)).unwrap().contains("timestep too small"));
     }
 

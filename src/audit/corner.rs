@@ -44,6 +44,8 @@ pub struct UnitResult {
     pub liberty: Option<PathBuf>,
     /// our gates of the unit and of its driver states: passed, and run
     pub gates: (usize, usize),
+    /// the line of each gate missed, with its measured figure
+    pub missed: Vec<String>,
     /// the jobs of the unit and of its driver states
     pub tally: crate::pool::Tally,
     /// why the unit has no results
@@ -155,6 +157,7 @@ pub fn run_in(options: &Options, pool: &crate::pool::Pool) -> Result<Outcome> {
             worst_unseen: pad.unit.worst_unseen.clone(),
             passed: pad.unit.gates.iter().chain([&pad.second_method, &pad.states_hold]).all(|gate| gate.passed),
             gates: (pad.unit.gates.iter().chain([&pad.second_method, &pad.states_hold]).filter(|gate| gate.passed).count(), pad.unit.gates.len() + 2),
+            missed: pad.unit.gates.iter().chain([&pad.second_method, &pad.states_hold]).filter(|gate| !gate.passed).map(|gate| gate.line.clone()).collect(),
             liberty: Some(pad.unit.liberty.clone()),
             tally: {
                 let mut tally = pad.unit.tally.clone();
@@ -164,7 +167,7 @@ pub fn run_in(options: &Options, pool: &crate::pool::Pool) -> Result<Outcome> {
             problem: None,
         })
         .collect();
-    units.extend(failed.iter().map(|(cell, error)| UnitResult { cell: cell.clone(), run_id: None, kit_median_pct: None, worst_unseen: None, passed: false, gates: (0, 0), liberty: None, tally: Default::default(), problem: Some(error.clone()) }));
+    units.extend(failed.iter().map(|(cell, error)| UnitResult { cell: cell.clone(), run_id: None, kit_median_pct: None, worst_unseen: None, passed: false, gates: (0, 0), missed: Vec::new(), liberty: None, tally: Default::default(), problem: Some(error.clone()) }));
     Ok(Outcome { report, short: short_path, gates, findings, units })
 }
 
