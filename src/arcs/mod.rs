@@ -434,7 +434,7 @@ pub fn finish_tables(class: &Class, grid: &Grid, figures: &[Figures], per_point:
         if checks.iter().any(|check| !check.share().is_finite()) {
             bail!("{line}: a filled point is not a number");
         }
-        part.worst_fill = checks.iter().max_by(|first, second| first.share().total_cmp(&second.share())).map(|worst| (format!("{} {}", class.name, worst.table), worst.share()));
+        part.worst_fill = checks.iter().max_by(|first, second| first.share().total_cmp(&second.share())).map(|worst| (worst.table.clone(), worst.share()));
         part.gates.push(Gate { name: format!("fill:{}", class.name), passed: fill_passed, line });
         part.grid_note = Some(note);
     }
