@@ -1,6 +1,6 @@
-# Ageing of the 16 mA pads at slow_1p08V_3p0V_125C
+# Ageing of the sg13g2_io pads
 
-This note tells a board designer how much slower sg13g2_IOPadTriOut16mA and sg13g2_IOPadInOut16mA become under bias stress at the kit's slow corner (1.08 V core, 3.0 V pad supply, 125 C), where ageing costs most. The stress is stress/example.txt, an example input and not a measured ageing model. Its threshold shift grows with the square root of the stress duty cycle to between 0.03 V (thin-oxide nMOS) and 0.06 V (thick-oxide pMOS) at 100%, with the mobility falling to between 0.98 and 0.955 of fresh. With a measured stress file the method is the same and the numbers are not.
+This note tells a board designer how much slower the six output-enabled pads become under bias stress: all six at the kit's slow corner (1.08 V core, 3.0 V pad supply, 125 C), where ageing costs most, and at typ (1.2 V core, 3.3 V pad supply, 25 C), and the two 16 mA pads in more detail at slow. The stress is stress/example.txt, an example input and not a measured ageing model. Its threshold shift grows with the square root of the stress duty cycle to between 0.03 V (thin-oxide nMOS) and 0.06 V (thick-oxide pMOS) at 100%, with the mobility falling to between 0.98 and 0.955 of fresh. With a measured stress file the method is the same and the numbers are not.
 
 We time with the aged Liberty of each level (build/lib/slow_1p08V_3p0V_125C_sLEVEL/), not with a factor. The derate tables (doc/derate/) show how each table moves over its whole grid.
 
@@ -28,6 +28,71 @@ At 100% the fresh c2p to pad delays of 2.40 ns (0.1 ns, 1 pF) and 4.24 to 4.28 n
 The pad to p2c arc of InOut16mA is measured on its own grid, up to 3.5 ns of pad slew and 0.24 pF on p2c, so the two board points above lie outside it. At its fastest pad edge (0.12 ns) into 0.24 pF the falling delay grows to 1.148 (50%) and 1.221 (100%) of fresh. Its rising delay changes sign inside the grid, so its table carries a shift: it grows by 34.6 ps (50%) and 50.7 ps (100%) at that point, and by at most 80.1 ps and 115.1 ps anywhere on the grid.
 
 Both pads age alike on their shared arcs, within 0.0003 of each other, since they share the driver and the gate decoder. No arc of either pad is faster than fresh at any grid point of any level.
+
+## All six pads at slow_1p08V_3p0V_125C and typ_1p2V_3p3V_25C
+
+The tables below are copied from doc/release.md (section Aged over fresh), the summary of the release run that aged all six pads at both corners over the ten levels of stress/example.txt. Each column gives one pad at 100% against its fresh unit, with the aged unit's run; InOut4mA at typ_1p2V_3p3V_25C is given at 90%, because its 100% unit is left out of the release (its disable end points at a 0.02 ns slew moved by 0.3045 ps with the load, over the 0.1 ps bound of the disable-against-load gate, so its disable arc is not written). The pad arcs are read at 0.1 ns, 1 pF and at 2.5 ns, 10 pF, the pad to p2c arc at the first and last point of its own grid. A ratio is aged over fresh; the rising pad to p2c delay crosses zero inside its grid, so it is given as aged less fresh.
+
+#### slow_1p08V_3p0V_125C
+
+| arc | table | slew, load | sg13g2_IOPadInOut16mA 100% (91a78ff9d478) | sg13g2_IOPadInOut30mA 100% (cace1911c30a) | sg13g2_IOPadInOut4mA 100% (c5b014ae6ff5) | sg13g2_IOPadTriOut16mA 100% (96ba05b9bb95) | sg13g2_IOPadTriOut30mA 100% (74b08ab64f6f) | sg13g2_IOPadTriOut4mA 100% (60804ab496d0) |
+|---|---|---|---|---|---|---|---|---|
+| c2p to pad combinational | cell_rise | 0.1 ns, 1 pF | 1.161 | 1.152 | 1.162 | 1.161 | 1.152 | 1.163 |
+| c2p to pad combinational | cell_rise | 2.5 ns, 10 pF | 1.127 | 1.127 | 1.102 | 1.127 | 1.127 | 1.102 |
+| c2p to pad combinational | cell_fall | 0.1 ns, 1 pF | 1.227 | 1.200 | 1.222 | 1.228 | 1.200 | 1.223 |
+| c2p to pad combinational | cell_fall | 2.5 ns, 10 pF | 1.163 | 1.165 | 1.101 | 1.163 | 1.165 | 1.102 |
+| c2p_en to pad three_state_enable | cell_rise | 0.1 ns, 1 pF | 1.162 | 1.156 | 1.163 | 1.162 | 1.156 | 1.163 |
+| c2p_en to pad three_state_enable | cell_rise | 2.5 ns, 10 pF | 1.124 | 1.124 | 1.100 | 1.124 | 1.124 | 1.100 |
+| c2p_en to pad three_state_enable | cell_fall | 0.1 ns, 1 pF | 1.254 | 1.248 | 1.226 | 1.254 | 1.248 | 1.227 |
+| c2p_en to pad three_state_enable | cell_fall | 2.5 ns, 10 pF | 1.168 | 1.186 | 1.099 | 1.169 | 1.186 | 1.099 |
+| c2p_en to pad three_state_disable | cell_rise | 0.1 ns, 1 pF | 1.182 | 1.159 | 1.214 | 1.182 | 1.159 | 1.214 |
+| c2p_en to pad three_state_disable | cell_rise | 2.5 ns, 10 pF | 1.190 | 1.169 | 1.219 | 1.190 | 1.169 | 1.219 |
+| c2p_en to pad three_state_disable | cell_fall | 0.1 ns, 1 pF | 1.186 | 1.135 | 1.274 | 1.186 | 1.135 | 1.274 |
+| c2p_en to pad three_state_disable | cell_fall | 2.5 ns, 10 pF | 1.187 | 1.141 | 1.260 | 1.187 | 1.141 | 1.260 |
+| pad to p2c combinational | cell_rise | 0.12 ns, 0.002 pF | +8.05 ps | +8.05 ps | +8.05 ps | no arc | no arc | no arc |
+| pad to p2c combinational | cell_rise | 3.5 ns, 0.24 pF | +115.08 ps | +115.08 ps | +115.08 ps | no arc | no arc | no arc |
+| pad to p2c combinational | cell_fall | 0.12 ns, 0.002 pF | 1.253 | 1.253 | 1.253 | no arc | no arc | no arc |
+| pad to p2c combinational | cell_fall | 3.5 ns, 0.24 pF | 1.075 | 1.075 | 1.075 | no arc | no arc | no arc |
+
+#### typ_1p2V_3p3V_25C
+
+| arc | table | slew, load | sg13g2_IOPadInOut16mA 100% (5ca8f994591d) | sg13g2_IOPadInOut30mA 100% (01ed3640ff09) | sg13g2_IOPadInOut4mA 90% (e3cfb85e057c) | sg13g2_IOPadTriOut16mA 100% (509e956429c0) | sg13g2_IOPadTriOut30mA 100% (433ecf8bba05) | sg13g2_IOPadTriOut4mA 100% (571cd217da18) |
+|---|---|---|---|---|---|---|---|---|
+| c2p to pad combinational | cell_rise | 0.1 ns, 1 pF | 1.075 | 1.073 | 1.074 | 1.075 | 1.073 | 1.079 |
+| c2p to pad combinational | cell_rise | 2.5 ns, 10 pF | 1.078 | 1.075 | 1.072 | 1.078 | 1.075 | 1.076 |
+| c2p to pad combinational | cell_fall | 0.1 ns, 1 pF | 1.122 | 1.105 | 1.114 | 1.122 | 1.106 | 1.122 |
+| c2p to pad combinational | cell_fall | 2.5 ns, 10 pF | 1.098 | 1.098 | 1.062 | 1.098 | 1.098 | 1.066 |
+| c2p_en to pad three_state_enable | cell_rise | 0.1 ns, 1 pF | 1.076 | 1.076 | 1.074 | 1.076 | 1.076 | 1.078 |
+| c2p_en to pad three_state_enable | cell_rise | 2.5 ns, 10 pF | 1.073 | 1.071 | 1.070 | 1.073 | 1.071 | 1.074 |
+| c2p_en to pad three_state_enable | cell_fall | 0.1 ns, 1 pF | 1.144 | 1.141 | 1.117 | 1.144 | 1.141 | 1.125 |
+| c2p_en to pad three_state_enable | cell_fall | 2.5 ns, 10 pF | 1.097 | 1.108 | 1.059 | 1.097 | 1.108 | 1.062 |
+| c2p_en to pad three_state_disable | cell_rise | 0.1 ns, 1 pF | 1.069 | 1.060 | 1.077 | 1.069 | 1.060 | 1.082 |
+| c2p_en to pad three_state_disable | cell_rise | 2.5 ns, 10 pF | 1.098 | 1.086 | 1.107 | 1.098 | 1.086 | 1.114 |
+| c2p_en to pad three_state_disable | cell_fall | 0.1 ns, 1 pF | 1.085 | 1.062 | 1.132 | 1.085 | 1.062 | 1.140 |
+| c2p_en to pad three_state_disable | cell_fall | 2.5 ns, 10 pF | 1.101 | 1.076 | 1.141 | 1.101 | 1.076 | 1.150 |
+| pad to p2c combinational | cell_rise | 0.12 ns, 0.002 pF | +5.40 ps | +5.40 ps | +5.11 ps | no arc | no arc | no arc |
+| pad to p2c combinational | cell_rise | 3.5 ns, 0.24 pF | +82.95 ps | +82.95 ps | +78.57 ps | no arc | no arc | no arc |
+| pad to p2c combinational | cell_fall | 0.12 ns, 0.002 pF | 1.211 | 1.211 | 1.198 | no arc | no arc | no arc |
+| pad to p2c combinational | cell_fall | 3.5 ns, 0.24 pF | 1.053 | 1.053 | 1.050 | no arc | no arc | no arc |
+
+What the tables show, from these runs:
+
+- **Drive strength, light load:** at 0.1 ns and 1 pF the three drive strengths age nearly alike, because the core gates and the level shifters set most of the delay there. At slow the c2p to pad fall grows to 1.222 (4 mA), 1.228 (16 mA) and 1.200 (30 mA) of fresh, and the enable Z to 0 to 1.226, 1.254 and 1.248.
+- **Drive strength, heavy load:** at 2.5 ns and 10 pF the 4 mA pads age least, 1.10 on every data and enable edge at slow against 1.12 to 1.19 for 16 and 30 mA. Into 10 pF the weak output stage slews for most of the delay, and its thick-oxide devices keep more of their overdrive on the 3.0 V pad supply than the core and level-shifter devices on 1.08 V (the square law of doc/derate/ gives 1.06 and 1.10 for the output clamps against 1.23 for the level shifters' input pair at slow). We have not split the delay by stage in ngspice, so this reading is the square law's and not a measurement.
+- **Disable:** the 4 mA pads' disable arcs age most, 1.21 to 1.27 at slow, and the 30 mA pads' least, 1.135 to 1.169. The sign-off does not re-simulate disable arcs; our own gates hold them.
+- **Pad to p2c:** the three InOut pads share the input path, and their p2c arcs age alike: the falling delay to 1.253 of fresh at the fastest pad edge into 2 fF at slow and 1.211 at typ, and the rising delay later by 8.05 ps there and by 115.08 ps at 3.5 ns into 0.24 pF at slow (5.40 and 82.95 ps at typ).
+- **TriOut and InOut** of one drive strength age alike on the arcs they share, within 0.001 of each other at slow.
+- **Supply:** at typ every arc ages about half as much as at slow: the 16 mA c2p to pad fall at 0.1 ns and 1 pF grows by 12.2% against 22.8%, and its enable Z to 0 by 14.4% against 25.4%. The core supply is 1.2 V against 1.08 V, but the process (typical against slow), the temperature (25 against 125 C) and the pad supply (3.3 against 3.0 V) differ as well, so these two corners do not separate the supply's share. The same ΔVth costs more overdrive at the lower supply, which is why each aged Liberty states its supplies.
+
+### Arcs that age faster than fresh
+
+These stay in the Liberty as findings; doc/release.md (section Findings) lists every level.
+
+- The c2p to pad fall_transition of TriOut30mA and InOut30mA at slow, at every level from 10% to 100%, at 7 or 8 of the 42 grid points, most at 0.33 ns and 1 pF: 1.2989 ns against 1.3058 ns fresh for TriOut30mA at 100% (0.5% faster), 1.2997 against 1.3065 ns for InOut30mA.
+- The same table of both 30 mA pads at typ, at every level, at 1 to 5 of the 42 points, by at most 1.2 ps (0.8920 against 0.8932 ns, TriOut30mA at 70%).
+- The pad to p2c rise_transition of the three InOut pads at typ, at levels 10% to 40%, at 1 to 3 of the 104 grid points, by at most 0.1 ps.
+
+No delay table of any pad is faster than fresh at any grid point of either corner.
 
 ## A board loop
 
@@ -67,5 +132,6 @@ A loop timed with fresh tables meets 200 MHz with 0.68 ns to spare on its slowes
 | TriOut16mA, 10% to 100% (`--level all`) | 63da27d83d0c, 8c9367726a1a, 58d44a54ffff, 529cc15018c4, cb40968cddce, 06188c9dcb0e, 2402de761ba1, d9ae63bce29a, 60c0efdb3b69, 96ba05b9bb95 |
 | InOut16mA, 50% and 100% (`--level all`) | 1b167c4966a7, 91a78ff9d478 |
 | pad ring, ngspice at 0% to 100% (`ecpadwear ring --level all`) | 6853a84d0d4f, 6d0ed66df711, 97d20032dc88, a728bf6886c2, 3ef59d690716, 634355f7f3d0, 2528510b3131, f598d3a3ecda, 62602ba8ca9e, 569eeb8695f1, 680d6435378f |
+| all six pads at slow_1p08V_3p0V_125C and typ_1p2V_3p3V_25C, fresh and 10% to 100% | the release run of doc/release.md, which names every unit's run |
 
 The aged figures were read from each unit's report (build/reports/slow_1p08V_3p0V_125C_sLEVEL/CELL.txt, section "Fresh and aged"), the pad to p2c figures from the derate table of the InOut16mA command (doc/derate/), and the loop from build/reports/ring/slow_1p08V_3p0V_125C.md of `ecpadwear ring --stress stress/example.txt --level all` on the Liberty of those two commands. Every gate of ours passed on every unit and every level of the ring, and the derate table of every level met its playback at the unseen points. The aged units ran on the aged grid of doc/method.md.

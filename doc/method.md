@@ -504,18 +504,27 @@ The 3,024 kit entries compared over the six pads give these medians against ours
 
 ## Release
 
-`ecpadwear release` runs the audit at each of the kit's six corners, so every selected pad is characterised and passes through every gate of ours there, and then the sign-off of each unit, `signoff run signoff/release.toml -D cell=CELL -D corner=CORNER`. The sign-off's [vars] reach only paths, so signoff/release.toml includes signoff/corners/CORNER.toml, which holds that corner's process, resistor section, supplies and temperature. A unit is left out and named when it has no results, when a gate of ours missed, or when its sign-off's verdict is neither PASS nor OPEN. The output goes below build/release/ (summary.md, and the Liberty of each unit that stays in), and it is a release only when no unit is left out and signoff/pending holds no row. The units run from the cache, so a killed release goes on where it stopped. Every audit and unit shares one worker pool, because a process can open its workers' library copies only once.
+`ecpadwear release` runs the audit at each of the kit's six corners, so every selected pad is characterised and passes through every gate of ours there, and then the sign-off of each unit, `signoff run signoff/release.toml -D cell=CELL -D corner=CORNER`. The sign-off's [vars] reach only paths, so signoff/release.toml includes signoff/corners/CORNER.toml, which holds that corner's process, resistor section, supplies and temperature. With `--stress FILE` the release then ages every pad at every corner over the levels of `--level` (10 to 100 by default) through the same run as `ecpadwear run --stress`, with its device gates, level-shifter pre-run, fill, unseen-point and playback gates and derate table, and signs off each aged unit as CORNER_sLEVEL. signoff/corners/aged.sh writes the 60 aged corner files from the six fresh ones (the same process, supplies, temperature and resistor section, the aged Liberty, and an `unlike_kit` reason), a test holds the committed files to its output, and the release refuses to start while a corner file that it needs is missing. A unit is left out and named when it has no results (a level whose level shifter stops, or a pad whose run stopped), when a gate of ours missed, with the line of each missed gate, or when its sign-off's verdict is neither PASS nor OPEN. The output goes below build/release/ (summary.md, and the Liberty of each unit that stays in), and it is a release only when no unit is left out and signoff/pending holds no row.
 
-doc/release.md is the summary of the last release run. All 36 units are in: every gate of ours passed on each, and each sign-off ended OPEN, failing only its logic check on the `tool:` row release-*:logic:*/liberty/pad. The run is no release, because signoff/pending still holds the rows of the ageing release, the sign-off's `tool:` rows and those of the next release. The kit median of the units lies between 4.8% and 8.5%, and the worst unseen point of any unit uses 0.49 of the bound (the disable fall_transition of TriOut4mA and InOut4mA at fast_1p65V_3p6V_m40C, +2.4%).
+One pool of `--jobs` workers serves every unit. The fresh units of a corner run one after another, each on every worker. The aged units of one pad at one corner run level by level, because each level's windows come from the level below, and as many pads are aged at once as the pool has workers, so that the serial steps of one pad (device gates, level shifters, small gate batches) leave no worker idle. A line as each unit ends gives the units done and still to run, beside each batch's progress in jobs.
 
-The units first ran here in the audits of the six corners, with six workers on a machine that other work shared, and the release then resumed every unit from the cache.
+The units run from the cache, so a stopped release goes on where it stopped. Each cache entry also records the ngspice seconds of the run that made it, so that a resumed release still states what its units cost. tests/release_resume.sh, which CI runs after the sign-off, starts a release of TriOut16mA at slow_1p08V_3p0V_125C at 100% of tests/cases/stress/levelup_stop.txt, stops it with SIGKILL once that level's four device currents are done, and runs it again: the second run must simulate exactly as many jobs as it adds cache entries, read at least the entries that the stopped run added, list the stopped LevelUp as a finding about the pad at that level, leave the unit out, remove the Liberty of that level that CI had written from stress/example.txt, and exit with 1. In the CI run of commit 402abfe (3563 s, on two cores shared with up to two other runs), the stopped run added 8 entries and the second run simulated 2 jobs, added 2 entries and read 332 from the cache.
+
+### Release of the aged units at slow_1p08V_3p0V_125C and typ_1p2V_3p3V_25C
+
+doc/release.md is the summary of `ecpadwear release --stress stress/example.txt --corner slow_1p08V_3p0V_125C --corner typ_1p2V_3p3V_25C --jobs 8 --signoff-jobs 4`: 132 units, the 12 fresh units and 120 aged ones. 131 units are in: every gate of ours passed on each, and each sign-off ended OPEN, failing only its logic check on the `tool:` row release-*:logic:*/liberty/pad. One is left out: InOut4mA at typ_1p2V_3p3V_25C, level 100%, whose disable end points at a 0.02 ns c2p_en slew differ by 0.3045 ps between 1 and 10 pF of load, over the gate's 0.1 ps; its unit leaves the disable arc out of its Liberty, and the release leaves the unit out. The gate is not eased, and the cause is not yet known. With a 1 ohm gate resistor a disable end point of InOut16mA moved by 0.41 ps in the same way (Aged netlist, above), and 0.3 ohm was shown to hold the gate only on the units run then; whether another resistor value or a finer step holds it here has not been run. The run is no release, because signoff/pending still holds rows, among them release2:liberty:aged for the four corners not yet aged.
+
+The aged units were first simulated by `ecpadwear run --stress stress/example.txt --level all`, one pad at one corner after another, in six clones of the repository with one worker each on six pinned cores. Two of them stopped at level 60% on the capacitance sweep that found no operating point (Pin capacitance, above) and, with the source-stepping rerun, ran again from their cache in two more clones, with TriOut30mA at typ in a third; from then until the end the machine ran up to nine simulations and a CI run on its eight cores. The release then read every job from the merged caches; it simulated only the 84 driver-state jobs of the audits, which `ecpadwear run` does not run.
 
 | figure | value |
 |---|---|
-| units | 36 (6 pads by 6 corners) |
-| first runs, wall | about 83 minutes in all, from the logs of the audit runs |
-| first runs, ngspice | 15016 s for the 25 units that ran whole in one process, 2812 s of their wall time; the reports of the other 11 units were written again by later runs from the cache, so their first ngspice seconds were not kept |
-| release run from the cache, wall | 130 s, most of it the 36 sign-off runs, three at a time |
-| release run from the cache, ngspice | 0 s |
+| units | 132: 6 pads by 2 corners, fresh and at ten levels |
+| first runs, wall | 2 hours 40 minutes, from the start of the first clone to the end of the last |
+| first runs, ngspice | 63870 s in all, as the cache entries recorded them: 6174 s for the 12 fresh units, 52014 s for the 120 aged units, 5682 s for the 12 ageing set-ups (thresholds, gate drives, level 0 and the fresh level shifters) |
+| aged unit, ngspice | 427 s on average at slow_1p08V_3p0V_125C and 440 s at typ_1p2V_3p3V_25C; per unit in doc/release.md |
+| aged unit, wall on one worker | TriOut pads 134 to 492 s a level, InOut pads 329 to 783 s a level, from the times of the level reports; the six pinned cores were shared with a seventh run from 04:47 on, and InOut4mA and InOut30mA at typ_1p2V_3p3V_25C, which stopped and ran again, are not counted |
+| release run from the cache, wall | 254 s on eight workers, most of it the 132 sign-off runs, four at a time |
 
-From the 25 whole units, a unit takes 600 s of ngspice on average, so the 36 fresh units need about 6 hours of ngspice, 3 hours on two cores.
+At the mean of the two corners, a corner costs about 32000 s of ngspice: 26000 s for its 60 aged units, 2800 s for its six set-ups and 3100 s for its six fresh units, which a new build runs again. The four corners not yet aged (typ_1p5V_3p3V_25C, slow_1p35V_3p0V_125C, fast_1p32V_3p6V_m40C and fast_1p65V_3p6V_m40C) would then take about 128000 s, 35.5 core-hours: 17.7 hours on two cores and 4.4 hours on this machine's eight, plus the sign-off runs. That projection assumes that the other corners cost what these two cost; the fast corners' shorter edges may well make them cheaper, and no unit at them has been timed on the aged grid apart from InOut30mA at fast_1p65V_3p6V_m40C, 100% (Aged grid, above).
+
+The release of release 1 (36 fresh units at six corners, all in) is the summary committed with doc/release.md at commit 1489ff3.
