@@ -286,18 +286,18 @@ impl Pool {
                     // A job without a transient whose operating point is not found runs once more,
                     // from a fresh load of its deck, with source stepping in SOURCE_STEPS steps. Its
                     // figures are cached with a mark of their own.
-                    let (figures, seconds, rerun, stepped) = match self.simulate(job, conditions, false) {
-                        Ok((figures, seconds)) => (figures, seconds, false, false),
-                        Err(error) if format!("{error:#}").contains("Timestep too small") && at_half_step(job).is_some() => {
-                            let finer = at_half_step(job).unwrap();
-                            let (figures, seconds) = self.simulate(&finer, conditions, false).map_err(|again| again.context(format!("{:#}", error)))?;
+                    let finer = at_half_step(job);
+                    let (figures, seconds, rerun, stepped) = match (self.simulate(job, conditions, false), &finer) {
+                        (Ok((figures, seconds)), _) => (figures, seconds, false, false),
+                        (Err(error), Some(finer)) if format!("{error:#}").contains("Timestep too small") => {
+                            let (figures, seconds) = self.simulate(finer, conditions, false).map_err(|again| again.context(format!("{:#}", error)))?;
                             (figures, seconds, true, false)
                         }
-                        Err(error) if no_operating_point(&format!("{error:#}")) && at_half_step(job).is_none() => {
+                        (Err(error), None) if no_operating_point(&format!("{error:#}")) => {
                             let (figures, seconds) = self.simulate(job, conditions, true).map_err(|again| again.context(format!("{:#}", error)))?;
                             (figures, seconds, false, true)
                         }
-                        Err(error) => return Err(error),
+                        (Err(error), _) => return Err(error),
                     };
                     let mut stored = figures.clone();
                     if rerun {

@@ -37,8 +37,6 @@ pub struct Options {
 #[derive(Clone, Debug, Default)]
 pub struct Cost {
     pub tally: Tally,
-    /// seconds from the unit's start to its end in this run
-    pub wall_seconds: f64,
 }
 
 impl Cost {
@@ -96,7 +94,7 @@ impl Unit {
             missed: result.missed,
             passed: result.passed,
             liberty: result.liberty,
-            cost: Cost { tally: result.tally, wall_seconds: 0.0 },
+            cost: Cost { tally: result.tally },
             problem: result.problem,
             findings: Vec::new(),
             signoff: None,
@@ -104,7 +102,7 @@ impl Unit {
         }
     }
 
-    fn aged(cell: &str, corner: &str, level: &crate::ageing::Level, wall_seconds: f64) -> Unit {
+    fn aged(cell: &str, corner: &str, level: &crate::ageing::Level) -> Unit {
         let mut tally = level.pre_run.clone();
         let mut unit = Unit {
             cell: cell.to_string(),
@@ -141,12 +139,12 @@ impl Unit {
                 unit.problem = Some(format!("not characterised: {cause} ({})", level.report.display()));
             }
         }
-        unit.cost = Cost { tally, wall_seconds };
+        unit.cost = Cost { tally };
         unit
     }
 
     fn not_run(cell: &str, corner: &str, level: u32, problem: String) -> Unit {
-        let mut unit = Unit::aged(cell, corner, &crate::ageing::Level { level, outcome: None, gates: Vec::new(), findings: Vec::new(), report: PathBuf::new(), pre_run: Tally::default() }, 0.0);
+        let mut unit = Unit::aged(cell, corner, &crate::ageing::Level { level, outcome: None, gates: Vec::new(), findings: Vec::new(), report: PathBuf::new(), pre_run: Tally::default() });
         unit.problem = Some(problem);
         unit
     }
@@ -328,13 +326,9 @@ pub fn run(options: &Options) -> Result<Outcome> {
     let mut setup: Vec<(String, Tally)> = Vec::new();
     for corner in &corners {
         eprintln!("release: audit at {}", corner.name);
-        let audit_start = std::time::Instant::now();
         let outcome = corner::run_in(&corner::Options { corner: corner.name.clone(), cells: cells.clone(), build: options.build.clone(), jobs: options.jobs }, &pool)?;
-        let count = outcome.units.len().max(1) as f64;
         for result in outcome.units {
-            let mut unit = Unit::fresh(&corner.name, result);
-            // the audit runs its units one after another, and its wall time is shared out evenly
-            unit.cost.wall_seconds = audit_start.elapsed().as_secs_f64() / count;
+            let unit = Unit::fresh(&corner.name, result);
             progress.ended(&unit);
             units.push(unit);
         }
@@ -370,11 +364,8 @@ pub fn run(options: &Options) -> Result<Outcome> {
                             levels: options.levels.clone(),
                             aged_grid: crate::fill::AgedGrid::Subset,
                         };
-                        let level_start = Mutex::new(std::time::Instant::now());
                         let ended = |level: &crate::ageing::Level| {
-                            let mut start = level_start.lock().unwrap();
-                            let unit = Unit::aged(cell, corner, level, start.elapsed().as_secs_f64());
-                            *start = std::time::Instant::now();
+                            let unit = Unit::aged(cell, corner, level);
                             progress.ended(&unit);
                             aged.lock().unwrap().push(unit);
                         };
@@ -677,7 +668,7 @@ mod tests {
         let stop = "nokit_pad at typ_1p2V_3p3V_25C, stress level 100%: the level shifter LevelUp does not switch";
         let faster = "level 100%: c2p_en to pad three_state_disable cell_fall is faster than fresh at 1 of 7 grid points";
         let level = crate::ageing::Level { level: 100, outcome: None, gates: Vec::new(), findings: vec![stop.into(), faster.into()], report: PathBuf::from("build/reports/typ_1p2V_3p3V_25C_s100/nokit_pad.txt"), pre_run: Tally::default() };
-        let mut aged = Unit::aged("nokit_pad", "typ_1p2V_3p3V_25C", &level, 1.0);
+        let mut aged = Unit::aged("nokit_pad", "typ_1p2V_3p3V_25C", &level);
         aged.left_out = left_out(&aged);
         assert_eq!(aged.left_out.as_deref(), Some(format!("no results: not characterised: {stop} (build/reports/typ_1p2V_3p3V_25C_s100/nokit_pad.txt)").as_str()));
         let outcome = Outcome { units: vec![aged], setup: Vec::new(), changes: Vec::new(), pending: Vec::new(), wall_seconds: 1.0, workers: 2, command: "ecpadwear release".into(), summary: PathBuf::new() };
@@ -740,6 +731,6 @@ mod tests {
     #[test]
     fn a_unit_costs_its_simulated_and_its_recorded_seconds() {
         let tally = Tally { simulated: 2, cached: 3, solve_seconds: 10.0, cached_seconds: 32.5, ..Tally::default() };
-        assert_eq!(Cost { tally, wall_seconds: 4.0 }.ngspice_seconds(), 42.5);
+        assert_eq!(Cost { tally }.ngspice_seconds(), 42.5);
     }
 }

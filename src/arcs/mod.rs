@@ -427,14 +427,15 @@ pub fn finish_tables(class: &Class, grid: &Grid, figures: &[Figures], per_point:
             writeln!(section, "{:<24} {:>7.4} ns {:>7.4} pF  ngspice {:>8.2} ps  filled {:>8.2} ps  {:+.2}%", check.table, check.slew, check.load, check.simulated * 1e12, check.interpolated * 1e12, check.error_pct())?;
         }
         fill_passed = checks.iter().all(Comparison::passes);
-        let line = match checks.iter().max_by(|first, second| first.share().total_cmp(&second.share())) {
+        let worst = checks.iter().max_by(|first, second| first.share().total_cmp(&second.share()));
+        let line = match worst {
             Some(worst) => format!("fill {}: worst {} {:+.2}% ({:+.2} ps) at {} ns, {} pF, {:.2} of the bound, over {} filled points", class.name, worst.table, worst.error_pct(), worst.error() * 1e12, worst.slew, worst.load, worst.share(), checks.len() / TABLES.len()),
             None => format!("fill {}: no cell of the subset holds a filled point", class.name),
         };
         if checks.iter().any(|check| !check.share().is_finite()) {
             bail!("{line}: a filled point is not a number");
         }
-        part.worst_fill = checks.iter().max_by(|first, second| first.share().total_cmp(&second.share())).map(|worst| (worst.table.clone(), worst.share()));
+        part.worst_fill = worst.map(|worst| (worst.table.clone(), worst.share()));
         part.gates.push(Gate { name: format!("fill:{}", class.name), passed: fill_passed, line });
         part.grid_note = Some(note);
     }
