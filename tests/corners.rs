@@ -53,6 +53,21 @@ fn the_aged_signoff_corners_are_those_their_generator_writes() {
     let root = PathBuf::from(env!("CARGO_MANIFEST_DIR"));
     let status = std::process::Command::new(root.join("signoff/corners/aged.sh")).arg("--check").status().unwrap();
     assert!(status.success(), "signoff/corners/aged.sh --check failed");
+    // a copy in which one aged file was edited by hand fails the check, naming that file
+    let copy = std::env::temp_dir().join(format!("ecpadwear-aged-corners-{}", std::process::id()));
+    std::fs::remove_dir_all(&copy).ok();
+    std::fs::create_dir_all(&copy).unwrap();
+    for entry in std::fs::read_dir(root.join("signoff/corners")).unwrap() {
+        let path = entry.unwrap().path();
+        std::fs::copy(&path, copy.join(path.file_name().unwrap())).unwrap();
+    }
+    let edited = copy.join("typ_1p2V_3p3V_25C_s40.toml");
+    let text = std::fs::read_to_string(&edited).unwrap().replace("vdd = 1.2", "vdd = 1.08");
+    std::fs::write(&edited, text).unwrap();
+    let output = std::process::Command::new(copy.join("aged.sh")).arg("--check").output().unwrap();
+    assert!(!output.status.success(), "an edited aged corner file passed the check");
+    assert!(String::from_utf8_lossy(&output.stderr).contains("typ_1p2V_3p3V_25C_s40.toml differs"), "{}", String::from_utf8_lossy(&output.stderr));
+    std::fs::remove_dir_all(&copy).ok();
     let levels: Vec<u32> = (1..=10).map(|step| step * 10).collect();
     let missing = ecpadwear::release::missing_signoff_corners(&root.join("signoff/corners"), &Corner::all(), &levels);
     assert!(missing.is_empty(), "{missing:?}");
