@@ -22,6 +22,7 @@ pub mod ring;
 pub mod session;
 pub mod stress;
 pub mod study;
+pub mod supply;
 pub mod table;
 pub mod unseen;
 pub mod vth;

@@ -121,6 +121,26 @@ enum Command {
         #[arg(long, default_value = "build")]
         build: PathBuf,
     },
+    /// How the supply sets the ageing: aged over fresh at 0.1 ns and 1 pF across the kit's corners,
+    /// the square law beside it, and each stage of the pad aged alone in ngspice; reads build/lib
+    Supply {
+        /// the stress file that the aged Liberty in build/lib was written from
+        #[arg(long)]
+        stress: PathBuf,
+        /// a pad to study (repeatable)
+        #[arg(long = "cell", default_values_t = ["sg13g2_IOPadTriOut16mA".to_string(), "sg13g2_IOPadInOut16mA".to_string()])]
+        cells: Vec<String>,
+        /// a kit corner (repeatable); all six when none is given
+        #[arg(long = "corner")]
+        corners: Vec<String>,
+        /// the stress levels: a list such as 50,100, or all
+        #[arg(long, default_value = "50,100")]
+        level: String,
+        #[arg(long, default_value_t = 2)]
+        jobs: usize,
+        #[arg(long, default_value = "build")]
+        build: PathBuf,
+    },
     /// List the output-enabled pads that the kit netlist holds
     Pads,
 }
@@ -207,6 +227,16 @@ fn run(cli: Cli) -> Result<ExitCode> {
             let outcome = ecpadwear::ring::run(&ecpadwear::ring::Options { corner, stress, levels, build, jobs })?;
             print!("{}", ecpadwear::ring::summary(&outcome));
             Ok(if outcome.passed() { ExitCode::SUCCESS } else { ExitCode::from(1) })
+        }
+        Command::Supply { stress, cells, corners, level, jobs, build } => {
+            let levels = ecpadwear::ageing::parse_levels(&level)?;
+            if levels.is_empty() {
+                anyhow::bail!("--level {level} names no aged level");
+            }
+            let study = ecpadwear::supply::run(&ecpadwear::supply::Options { stress, cells, corners, levels, build, jobs })?;
+            print!("{}", ecpadwear::supply::report(&study)?);
+            eprintln!("supply: {} jobs simulated, {} from the cache; report written to {}", study.tally.simulated, study.tally.cached, study.report.display());
+            Ok(if study.passed() { ExitCode::SUCCESS } else { ExitCode::from(1) })
         }
         Command::Pads => {
             let kit = ecpadwear::kit::Kit::locate()?;

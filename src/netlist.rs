@@ -157,6 +157,15 @@ pub struct Ageing<'a> {
     pub shifts: BTreeMap<DeviceType, Shift>,
     /// comment lines naming the stress file, its digest and the level
     pub note: String,
+    /// the subckts whose MOS devices are aged, by name in any case; None ages every one. A
+    /// stage of the pad is aged alone this way, and every other device stays the kit's.
+    pub only_in: Option<Vec<String>>,
+}
+
+impl Ageing<'_> {
+    fn ages(&self, subckt: &str) -> bool {
+        self.only_in.as_ref().is_none_or(|names| names.iter().any(|name| name.eq_ignore_ascii_case(subckt)))
+    }
 }
 
 /// The kit names the substrate as the global node sub! (the body of its rppd resistors) and
@@ -411,7 +420,7 @@ pub fn rewrite_cells(
         for line in &subckt.body {
             let line = tie_substrate(line, subckt, kit_spice_path)?;
             match instance(&line) {
-                Some(call) => text.push_str(&substitute(&line, &call, ageing)),
+                Some(call) => text.push_str(&substitute(&line, &call, ageing.filter(|ageing| ageing.ages(&subckt.name)))),
                 None => text.push_str(&line),
             }
             text.push('\n');
@@ -568,6 +577,43 @@ mod tests {
                 "{line} is not a kit line"
             );
         }
+    }
+
+    #[test]
+    fn a_stage_is_aged_alone() {
+        let (kit, path) = kit_netlist();
+        let shift = |dvth: f64| Shift { dvth, mobility_ratio: 0.9, line: 1 };
+        let shifts: BTreeMap<DeviceType, Shift> = DeviceType::ALL.iter().map(|device| (*device, shift(0.05))).collect();
+        let wrappers: Vec<wrapper::Wrapper> = DeviceType::ALL
+            .iter()
+            .map(|device| wrapper::Wrapper { device: *device, text: format!(".subckt {} d g s b\n.ends\n", wrapper::aged_name(*device)), inner: String::new() })
+            .collect();
+        let aged_in = |only_in: Option<Vec<String>>| {
+            let ageing = Ageing { wrappers: &wrappers, shifts: shifts.clone(), note: String::new(), only_in };
+            rewrite_cells(&kit, &path, COPY, &["sg13g2_IOPadTriOut16mA"], Some(&ageing)).unwrap()
+        };
+        // the subckt each aged call sits in
+        let aged_subckts = |text: &str| {
+            let mut current = String::new();
+            let mut found = Vec::new();
+            for line in text.lines() {
+                if let Some(rest) = line.strip_prefix(".subckt ") {
+                    current = rest.split_whitespace().next().unwrap().to_string();
+                } else if line.starts_with(['X', 'x']) && line.contains(&wrapper::aged_name(DeviceType::HvNmos)) && !found.contains(&current) {
+                    found.push(current.clone());
+                }
+            }
+            found
+        };
+        let all = aged_in(None);
+        assert_eq!(aged_subckts(&all), vec!["sg13g2_Clamp_N8N8D", "sg13g2_LevelUp"]);
+        // named in another case, the n clamp alone ages, and the level shifters keep the kit's devices
+        let clamp = aged_in(Some(vec!["SG13G2_CLAMP_N8N8D".into()]));
+        assert_eq!(aged_subckts(&clamp), vec!["sg13g2_Clamp_N8N8D"]);
+        assert_eq!(clamp.lines().filter(|line| line.starts_with(['X', 'x']) && line.contains("_aged ")).count(), 8, "the eight hv_nmos of the n clamp");
+        assert!(clamp.lines().filter(|line| line.starts_with(['X', 'x'])).count() == all.lines().filter(|line| line.starts_with(['X', 'x'])).count());
+        // a name that no subckt has ages nothing
+        assert!(aged_subckts(&aged_in(Some(vec!["nokit_stage".into()]))).is_empty());
     }
 
     #[test]

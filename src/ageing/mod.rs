@@ -74,7 +74,7 @@ pub fn parse_levels(text: &str) -> Result<Vec<u32>> {
 }
 
 /// The shift of every device type at one level.
-fn shifts(stress: &Stress, level: u32) -> Result<BTreeMap<DeviceType, Shift>> {
+pub(crate) fn shifts(stress: &Stress, level: u32) -> Result<BTreeMap<DeviceType, Shift>> {
     DeviceType::ALL.iter().map(|device| Ok((*device, stress.shift(level, *device)?.clone()))).collect()
 }
 
@@ -84,6 +84,12 @@ fn aged_text(setting: &Setting, stress: &Stress, level: u32, wrappers: &[wrapper
 
 /// The aged netlist of one or more cells at one level of a stress file.
 pub fn aged_netlist(kit: &crate::kit::Kit, stress: &Stress, level: u32, wrappers: &[wrapper::Wrapper], cells: &[&str]) -> Result<String> {
+    aged_netlist_in(kit, stress, level, wrappers, cells, None)
+}
+
+/// The aged netlist with the devices of the subckts `only_in` aged and every other device fresh,
+/// or every device aged where it is None.
+pub fn aged_netlist_in(kit: &crate::kit::Kit, stress: &Stress, level: u32, wrappers: &[wrapper::Wrapper], cells: &[&str], only_in: Option<Vec<String>>) -> Result<String> {
     let diodes_path = kit.models_dir().join("diodes.lib");
     let substitute = diodes::antenna_substitute(&fs::read_to_string(&diodes_path)?, &diodes_path)?;
     let spice_path = kit.io_spice();
@@ -92,11 +98,14 @@ pub fn aged_netlist(kit: &crate::kit::Kit, stress: &Stress, level: u32, wrappers
     for (device, shift) in &shifts {
         writeln!(note, "* {} dvth {} V, mobility ratio {} (line {})", device.name(), shift.dvth, shift.mobility_ratio, shift.line)?;
     }
-    let ageing = Ageing { wrappers, shifts, note };
+    if let Some(names) = &only_in {
+        writeln!(note, "* aged only in the subckts {}; every other device is fresh", names.join(", "))?;
+    }
+    let ageing = Ageing { wrappers, shifts, note, only_in };
     netlist::rewrite_cells(&fs::read_to_string(&spice_path)?, &spice_path, &substitute, cells, Some(&ageing))
 }
 
-fn flat_of(path: &Path, setting: &Setting) -> Result<(String, Flat)> {
+pub(crate) fn flat_of(path: &Path, setting: &Setting) -> Result<(String, Flat)> {
     let text = fs::read_to_string(path).with_context(|| format!("cannot read {}", path.display()))?;
     let flat = flatten(&text, path, &setting.pad.name, "xdut", &setting.pad.ports)?;
     Ok((text, flat))
@@ -106,7 +115,7 @@ fn flat_of(path: &Path, setting: &Setting) -> Result<(String, Flat)> {
 
 /// Vth of each device type at the corner, at the geometry of its widest instance in the cell, by
 /// the two methods of doc/method.md, with the gate that they agree.
-fn thresholds(run: &mut Run, setting: &Setting, flat: &Flat) -> Result<(BTreeMap<DeviceType, f64>, Vec<Gate>, String)> {
+pub(crate) fn thresholds(run: &mut Run, setting: &Setting, flat: &Flat) -> Result<(BTreeMap<DeviceType, f64>, Vec<Gate>, String)> {
     let widest = devices::widest(flat)?;
     let mut jobs = Vec::new();
     let mut order = Vec::new();
@@ -536,7 +545,7 @@ pub fn run_in(options: &Options, pool: &crate::pool::Pool, on_level: &(dyn Fn(&L
 
 /// The square law of each stage's device type at its supply: the output stage on iovdd, the
 /// level shifters' input pair and the core gates on vdd.
-fn predictions(vth: &BTreeMap<DeviceType, f64>, shifts: &BTreeMap<DeviceType, Shift>, conditions: &crate::conditions::Conditions) -> Result<Vec<derate::Predicted>> {
+pub(crate) fn predictions(vth: &BTreeMap<DeviceType, f64>, shifts: &BTreeMap<DeviceType, Shift>, conditions: &crate::conditions::Conditions) -> Result<Vec<derate::Predicted>> {
     let stages = [
         ("output stage", DeviceType::HvNmos, "iovdd", conditions.iovdd),
         ("output stage", DeviceType::HvPmos, "iovdd", conditions.iovdd),

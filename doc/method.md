@@ -371,6 +371,14 @@ The command writes build/reports/derate/CORNER/CELL.csv, one row per grid point 
 
 The summary also sets the I_ON square law of Hardware Trojan Detection Using Controlled Circuit Aging, section Transistor Aging, (μ/μ_aged)·((V − Vth)/(V − Vth − ΔVth))², beside the simulated slowdown, which is the median of each delay table's ratio. It is evaluated for the output stage's hv types at iovdd, the level shifters' hv_nmos input pair at vdd, and the core's lv types at vdd, with Vth as we measure it (Threshold voltage). It is printed only and gates nothing. `derate::tests::the_square_law_by_hand` holds the arithmetic to a hand calculation at two points, tightly enough that a swapped supply or type fails.
 
+### Supply study
+
+`ecpadwear supply --stress FILE` (src/supply.rs) asks which part of the pad sets its slowdown, and how that moves with the supplies. At each kit corner and level it reads the fresh and aged Liberty of TriOut16mA and InOut16mA (both by default) at 0.1 ns and 1 pF, a grid point of every table, and takes aged over fresh of the data, enable and disable delays (cell_rise and cell_fall). It never interpolates: a point off the grid is an error. Beside them it sets the square law of the Derate table section for each stage's device types at the corner's supplies, with Vth measured at that corner, printed only.
+
+The split by stage comes from runs. The pad's MOS devices sit in three groups of kit subckts: the core gates before the level shifters (sg13g2_io_inv, _nand2 and _nor2, lv devices on vdd), the level shifters (sg13g2_LevelUp, and sg13g2_LevelDown on the bidirectional pads, lv devices and an hv input pair on vdd and hv devices on iovdd), and the output clamps (sg13g2_Clamp_*, hv devices on iovdd). For each level the command writes four netlists below build/netlists/stages/CORNER_sLEVEL/: every device aged, and each stage aged alone with every other device the kit's (the aged netlist's rewrite takes the subckts to age; `netlist::tests::a_stage_is_aged_alone` shows on the kit's TriOut16mA that naming the n clamp ages its eight hv_nmos and nothing else). A subckt that holds aged devices and belongs to no stage stops the command, naming the file and line. Each netlist runs the data, enable and disable jobs of the study's point, with windows from the aged Liberty; the disable arc runs at the first load of its grid, which must be 1 pF. A stage's added delay is its run less the fresh Liberty's entry, and the stage that sets the slowdown is the one that adds the most over the six delays. The report also gives the three stages' added delays summed over the run with every device aged, which is 1 where the stages add up.
+
+The run with every device aged is a second simulation of the aged entry, which on the aged grid is filled from the fresh unit for the data and enable arcs (0.1 ns is not a slew of the subset), and it must lie within the 5% or 2 ps of the unseen-point gate; a miss makes the command exit with 1. The check caught a fault of the first version, which joined the figures of the three arc classes under their shared names cell_rise and cell_fall and so read the data arc's delays for the enable and disable arcs: the enable and disable direct runs were off by 150 to 600 ps. The command writes build/reports/supply.md; doc/ageing.md (How the supply sets the ageing) holds the run at all six corners.
+
 ### Cost
 
 The subset was chosen, and its cost measured, on two units outside the CI sample, TriOut4mA at slow_1p08V_3p0V_125C and InOut30mA at fast_1p65V_3p6V_m40C at 100% of stress/example.txt, each run on the aged grid and on the full grid (`--aged-grid full`) from the same cached fresh unit. `ecpadwear compare --bound 0.5` of the two Liberty files gives the largest difference of each table as a share of the 5% or 2 ps bound. Every difference lies at a filled point, and none reaches half the bound. The disable and pad to p2c tables, run at every point on both grids, do not differ.
