@@ -509,19 +509,8 @@ mod tests {
         assert!((found.ratio() - 1.15).abs() < 1e-12);
         assert!((found.added(Stage::LevelShifters).unwrap() - 0.2).abs() < 1e-12);
         assert!((found.added(Stage::Output).unwrap() - 0.04).abs() < 1e-12);
-        let row = Row {
-            cell: "nokit_pad".into(),
-            corner: "slow_1p08V_3p0V_125C".into(),
-            vdd: 1.08,
-            iovdd: 3.0,
-            temperature: 125.0,
-            level: 100,
-            fresh_run: "a".into(),
-            aged_run: "b".into(),
-            // the output stage adds most to the second delay, the level shifters over both
-            delays: vec![found, delay(1.0, 1.1, 1.1, [1.0, 1.01, 1.09])],
-            predicted: Vec::new(),
-        };
+        // the output stage adds most to the second delay, the level shifters over both
+        let row = row(vec![found, delay(1.0, 1.1, 1.1, [1.0, 1.01, 1.09])]);
         let added = row.added().unwrap();
         assert!((added[1].1 - 0.21).abs() < 1e-12 && (added[2].1 - 0.13).abs() < 1e-12, "{added:?}");
         assert_eq!(row.setter().unwrap(), Stage::LevelShifters);
@@ -536,6 +525,43 @@ mod tests {
         // below 40 ps the 2 ps floor holds
         assert!(delay(0.01, 0.02, 0.0219, [0.02; 3]).check().passes());
         assert!(!delay(0.01, 0.02, 0.0221, [0.02; 3]).check().passes());
+    }
+
+    fn row(delays: Vec<Delay>) -> Row {
+        Row {
+            cell: "nokit_pad".into(),
+            corner: "slow_1p08V_3p0V_125C".into(),
+            vdd: 1.08,
+            iovdd: 3.0,
+            temperature: 125.0,
+            level: 100,
+            fresh_run: "a".into(),
+            aged_run: "b".into(),
+            delays,
+            predicted: Vec::new(),
+        }
+    }
+
+    #[test]
+    fn the_gate_names_the_worst_delay_in_either_order() {
+        // 1% and 4% off a 2 ns aged entry: 0.2 and 0.8 of the bound, whichever comes first
+        let near = delay(1.8, 2.0, 2.0 / 1.01, [2.0; 3]);
+        let far = delay(1.8, 2.0, 2.0 / 1.04, [2.0; 3]);
+        for delays in [vec![near.clone(), far.clone()], vec![far.clone(), near.clone()]] {
+            let gate = row(delays).gate();
+            assert!(gate.passed && gate.line.contains("use 0.800 of"), "{}", gate.line);
+        }
+        // one delay past the bound fails the row and is named
+        let past = Delay { table: "cell_fall", ..delay(1.8, 2.0, 2.0 / 1.06, [2.0; 3]) };
+        let gate = row(vec![near, past]).gate();
+        assert!(!gate.passed && gate.line.contains("missed: data cell_fall"), "{}", gate.line);
+    }
+
+    #[test]
+    fn a_missing_or_garbled_liberty_is_named() {
+        let error = format!("{:#}", read_liberty(Path::new("tests/cases/nokit/missing.lib"), "nokit_pad").unwrap_err());
+        assert!(error.contains("tests/cases/nokit/missing.lib"), "{error}");
+        assert!(read_liberty(Path::new("tests/cases/supply/garbled.lib"), "nokit_pad").is_err());
     }
 
     fn table_cell() -> Cell {
