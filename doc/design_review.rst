@@ -319,3 +319,13 @@ Findings of the review of the aged release
      - high
      - Such a job runs once more from a fresh load of its deck with source stepping in 100 steps (``pool::SOURCE_STEPS``), and is cached with a mark that the unit report names. The session is then closed, so no later job inherits the option.
      - ``pool::tests::an_operating_point_that_ngspice_did_not_find_is_told_from_other_failures``. The rerun itself has no test of its own: the deck of the stopped InOut4mA job, run alone in ngspice with the option, converged at all 121 points, and its first 53 points, which converged without it, are the same to the six digits printed (doc/method.md, Pin capacitance).
+   * - 29
+     - Aged over fresh at several corners mixes the supplies, the process and the temperature, and the square law beside it says which stage ought to set the slowdown without showing which one does.
+     - medium
+     - ``ecpadwear supply`` ages one stage of the pad at a time (core gates, level shifters, output clamps), by the kit subckts that hold their devices, runs each at 0.1 ns and 1 pF, and names the stage that adds the most delay; a subckt with aged devices that belongs to no stage stops the command.
+     - ``netlist::tests::a_stage_is_aged_alone`` on the kit's TriOut16mA, ``supply::tests`` for the stages, the pick of the stage in either order and the arithmetic by hand. CI runs the command at slow_1p08V_3p0V_125C.
+   * - 30
+     - The direct runs of the supply study join the figures of three arc classes that name their delays alike (cell_rise, cell_fall), so a lookup by name reads one class's delay for another's.
+     - high
+     - Each class's figures are kept apart, and the run with every device aged must meet the aged Liberty within 5% or 2 ps at the point, or the command exits with 1. The first version had this fault: its enable and disable direct runs were 150 to 600 ps off the Liberty, and the gate failed on every row.
+     - ``supply::tests::the_direct_run_holds_the_aged_entry_to_five_percent`` just inside and past the bound on both sides, and ``the_gate_names_the_worst_delay_in_either_order``.
