@@ -194,6 +194,20 @@ impl Row {
         largest(&self.added()?)
     }
 
+    /// The delay that the run with every device aged adds, summed over the six (ns).
+    pub fn added_all(&self) -> f64 {
+        self.delays.iter().map(|delay| delay.all - delay.fresh).sum()
+    }
+
+    /// Each stage's added delay over the six as a share of what every device aged adds.
+    pub fn shares(&self) -> Result<Vec<(Stage, f64)>> {
+        let all = self.added_all();
+        if !(all.is_finite() && all.abs() > 0.0) {
+            bail!("{} at {}, {}%: ageing every device adds {all} ns, so no stage has a share of it", self.cell, self.corner, self.level);
+        }
+        Ok(self.added()?.into_iter().map(|(stage, value)| (stage, value / all)).collect())
+    }
+
     pub fn gate(&self) -> Gate {
         let failed: Vec<String> = self.delays.iter().map(Delay::check).filter(|check| !check.passes()).map(|check| format!("{} {:.2} ps off", check.table, check.error() * 1e12)).collect();
         let worst = self.delays.iter().map(|delay| delay.check().share()).fold(0.0, f64::max);
@@ -424,7 +438,17 @@ pub fn report(study: &Study) -> Result<String> {
             }
             writeln!(text)?;
         }
-        writeln!(text, "\nAdded delay in ps over fresh, from the direct runs: every device aged (all), and each stage aged alone. The stage that sets the slowdown adds the most summed over the six delays.\n")?;
+        writeln!(text, "\nThe six delays summed: what the run with every device aged adds to fresh, and each stage's share of it when aged alone. The stage that sets the slowdown adds the most.\n")?;
+        writeln!(text, "| corner | vdd (V) | iovdd (V) | T (C) | added, all aged (ps) | core gates | level shifters | output stage | sets it |")?;
+        writeln!(text, "|---|---|---|---|---|---|---|---|---|")?;
+        for row in &group {
+            write!(text, "| {} | {} | {} | {} | {:.1} |", row.corner, row.vdd, row.iovdd, row.temperature, row.added_all() * 1e3)?;
+            for (_, share) in row.shares()? {
+                write!(text, " {:.3} |", share)?;
+            }
+            writeln!(text, " {} |", row.setter()?.name())?;
+        }
+        writeln!(text, "\nAdded delay in ps over fresh, from the direct runs: every device aged (all), and each stage aged alone.\n")?;
         writeln!(text, "| corner | vdd (V) | iovdd (V) | delay | fresh (ns) | all | core gates | level shifters | output stage | stages summed over all | sets it |")?;
         writeln!(text, "|---|---|---|---|---|---|---|---|---|---|---|")?;
         for row in &group {
@@ -514,6 +538,13 @@ mod tests {
         let added = row.added().unwrap();
         assert!((added[1].1 - 0.21).abs() < 1e-12 && (added[2].1 - 0.13).abs() < 1e-12, "{added:?}");
         assert_eq!(row.setter().unwrap(), Stage::LevelShifters);
+        // every device aged adds 0.31 + 0.1 ns; the level shifters' 0.21 ns is 0.5122 of it
+        assert!((row.added_all() - 0.41).abs() < 1e-12);
+        let shares = row.shares().unwrap();
+        assert!((shares[1].1 - 0.21 / 0.41).abs() < 1e-12 && (shares[0].1 - 0.05 / 0.41).abs() < 1e-12, "{shares:?}");
+        // nothing added leaves no share
+        let still = Row { delays: vec![delay(1.0, 1.0, 1.0, [1.0; 3])], ..row };
+        assert!(still.shares().is_err());
     }
 
     #[test]
