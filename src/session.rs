@@ -357,7 +357,11 @@ impl Session {
 
     /// Loads a circuit and keeps its text in the run folder as deck.sp, so a failed run can be rerun by hand.
     pub fn load(&mut self, deck: &str) -> Result<()> {
-        // earlier circuits stay loaded beside the new one, which becomes the current circuit
+        // ngspice keeps every circuit it has loaded, and a worker that loads hundreds of decks
+        // (a release ages eight pads at once) grew to gigabytes, so the current one goes first
+        if self.loaded.take().is_some() {
+            self.command("remcirc")?;
+        }
         fs::write(self.folder.join("deck.sp"), deck)?;
         let lines: Vec<CString> = deck
             .lines()

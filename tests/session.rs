@@ -147,3 +147,27 @@ fn a_missing_crossing_fails_the_job() {
     assert!(error.contains("no-crossing failed; deck kept as"), "{error}");
     assert!(folder.join("run/worker-0/failed-no-crossing.sp").exists());
 }
+
+#[test]
+fn a_session_holds_one_circuit_however_many_it_loads() {
+    // a worker loads one deck after another; each load removes the circuit before it, so ngspice
+    // lists one circuit, and each run is the circuit last loaded
+    let folder = root().join("build/test-session/one-circuit");
+    let _ = std::fs::remove_dir_all(&folder);
+    let mut session = Session::open(&folder, &spiceinit()).unwrap();
+    for (resistance, tau) in [("1k", 1e-9), ("3k", 3e-9), ("1k", 1e-9), ("2k", 2e-9)] {
+        session.load(&rc_deck(resistance)).unwrap();
+        let plot = session.run("tran 1p 20n", &["time", "in", "out"]).unwrap();
+        let time = plot.real("time").unwrap();
+        let delay = measure::delay(time, plot.real("in").unwrap(), 1.0, Edge::Rise, plot.real("out").unwrap(), 1.0, Edge::Rise, &thresholds(), 0.0).unwrap();
+        assert!((delay - 2f64.ln() * tau).abs() < 0.005 * 2f64.ln() * tau, "{resistance}: delay {delay}");
+    }
+    session.command("setcirc").unwrap();
+    let log = std::fs::read_to_string(folder.join("ngspice.log")).unwrap();
+    let listing = &log[log.rfind("List of circuits loaded:").expect("setcirc lists the circuits")..];
+    // one line per circuit: its number and title after a tab each, "Current" before the current one
+    let numbered = |field: &str| field.trim().rsplit(' ').next().is_some_and(|number| number.parse::<u32>().is_ok());
+    let circuits: Vec<&str> = listing.lines().skip(1).filter(|line| line.split('\t').count() >= 2 && line.split('\t').take(2).any(numbered)).collect();
+    assert_eq!(circuits.len(), 1, "{listing}");
+    assert!(circuits[0].contains("Current"), "{listing}");
+}
