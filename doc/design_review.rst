@@ -329,3 +329,8 @@ Findings of the review of the aged release
      - high
      - Each class's figures are kept apart, and the run with every device aged must meet the aged Liberty within 5% or 2 ps at the point, or the command exits with 1. The first version had this fault: its enable and disable direct runs were 150 to 600 ps off the Liberty, and the gate failed on every row.
      - ``supply::tests::the_direct_run_holds_the_aged_entry_to_five_percent`` just inside and past the bound on both sides, and ``the_gate_names_the_worst_delay_in_either_order``.
+   * - 31
+     - ngspice keeps every circuit a session has loaded, and a worker loads a deck each time its next job comes from another arc or unit: a release that aged eight pads at once on eight workers grew to 21.6 GB in 110 minutes, and the machine stalled in page reclaim.
+     - high
+     - A session removes its current circuit (``remcirc``) before it loads the next deck. A fresh unit of TriOut16mA at typ_1p2V_3p3V_25C run with the change and no cache gave tables equal to those of lib/ to the last digit written.
+     - ``a_session_holds_one_circuit_however_many_it_loads`` in tests/session.rs loads four decks in one session, checks each run against its own RC by hand, and finds one circuit in ngspice's list; without the change it finds four.
