@@ -49,6 +49,7 @@ Two hazards of the shared library are handled in src/session.rs:
 
 - A library copy is never closed, because its OpenMP threads outlive `dlclose` and crash. A reopened session gets a fresh copy.
 - ngspice 45 crashes in `dlsym` when a second library copy loads an OSDI file that another copy has loaded, so each copy gets its own OSDI files.
+- ngspice keeps every circuit that a session has loaded. A worker loads a deck whenever its next job comes from another arc or unit, which in a release that ages eight pads at once is nearly every job, and such a release grew to 21.6 GB within 110 minutes. A session therefore removes its current circuit (`remcirc`) before it loads the next (tests/session.rs, `a_session_holds_one_circuit_however_many_it_loads`). The tables of a fresh TriOut16mA unit at typ_1p2V_3p3V_25C, run with the change and no cache, equal those of lib/ to the last digit written.
 
 ## Data path
 
