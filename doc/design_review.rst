@@ -334,3 +334,8 @@ Findings of the review of the aged release
      - high
      - A session removes its current circuit (``remcirc``) before it loads the next deck. A fresh unit of TriOut16mA at typ_1p2V_3p3V_25C run with the change and no cache gave tables equal to those of lib/ to the last digit written.
      - ``a_session_holds_one_circuit_however_many_it_loads`` in tests/session.rs loads four decks in one session, checks each run against its own RC by hand, and finds one circuit in ngspice's list; without the change it finds four.
+   * - 32
+     - The source-stepping rerun of finding 28 does not find the operating point of every point: the c2p sweep of the aged InOut16mA at fast_1p32V_3p6V_m40C, level 10%, and at fast_1p65V_3p6V_m40C, level 20%, stopped at 0.61 V with it, and the pads' levels above it were lost.
+     - high
+     - The rerun also raises ngspice's DC iteration limit from 100 to 2000 (``pool::DC_ITERATIONS``); run alone, the sweep then converged at all 133 points, and the points that converged without it did not move in six digits.
+     - The trigger test of finding 28 only; the rerun with the limit was shown on the standalone deck, which is not kept, and on the two units of the release run.

@@ -116,6 +116,12 @@ const STEPPED_MARK: &str = "rerun_with_source_stepping";
 /// 100 steps every point of that job converges, and the points that converged before do not move.
 pub const SOURCE_STEPS: usize = 100;
 
+/// The DC iteration limit (ngspice's itl1, 100 by default) of that rerun. The c2p sweep of an
+/// aged InOut16mA at fast_1p32V_3p6V_m40C, level 10%, found no operating point at 0.61 V with
+/// source stepping alone; with 2000 iterations all 133 points converge, and the 61 that
+/// converged without either option do not move in the six digits ngspice prints.
+pub const DC_ITERATIONS: usize = 2000;
+
 /// ngspice found no operating point.
 pub fn no_operating_point(message: &str) -> bool {
     message.contains("operating point could not be simulated") || message.contains("operating point failed")
@@ -189,7 +195,8 @@ impl Pool {
     }
 
     /// Runs one job on this thread's worker. `stepped` loads the deck afresh and sets source
-    /// stepping first, and the session is closed after it, so that no later job inherits the option.
+    /// stepping and the raised DC iteration limit first, and the session is closed after it, so
+    /// that no later job inherits the options.
     fn simulate(&self, job: &Job, conditions: &Conditions, stepped: bool) -> Result<(Figures, f64)> {
         let worker = rayon::current_thread_index().unwrap_or(0) % self.workers;
         let mut slot = self.sessions[worker].lock().unwrap();
@@ -205,7 +212,7 @@ impl Pool {
                 *loaded = job.deck.clone();
             }
             if stepped {
-                session.command(&format!("option srcsteps={SOURCE_STEPS}"))?;
+                session.command(&format!("option srcsteps={SOURCE_STEPS} itl1={DC_ITERATIONS}"))?;
             }
             let mut plots = Vec::new();
             for (alters, analysis) in &job.steps {
@@ -284,7 +291,8 @@ impl Pool {
                     // which the time-step study shows to be no less accurate. The rerun's figures are
                     // cached under the first job's key with a mark, so a cached unit still reports it.
                     // A job without a transient whose operating point is not found runs once more,
-                    // from a fresh load of its deck, with source stepping in SOURCE_STEPS steps. Its
+                    // from a fresh load of its deck, with source stepping in SOURCE_STEPS steps and
+                    // DC_ITERATIONS Newton iterations. Its
                     // figures are cached with a mark of their own.
                     let finer = at_half_step(job);
                     let (figures, seconds, rerun, stepped) = match (self.simulate(job, conditions, false), &finer) {

@@ -141,7 +141,7 @@ The pad's capacitance with the driver off is junction and overlap capacitance of
 
 The bidirectional pad's capacitance is taken the same way, with the driver off and p2c unloaded. Besides the clamps and ESD diodes of the three-state pad, the pad now sees the p2c input path: the secondary protection's 2 um rppd resistor with its substrate capacitance, the antenna diodes behind it, and the gate of the high-voltage input inverter. Both methods see all of these alike, the resistor too, because the charge is integrated over 10 ns and the AC point is at 100 kHz, both long against the resistor's time constant. Where they differ is the input inverter: the charge method takes its Miller charge as the inverter actually switches during the 100 ps ramp, and the AC method takes it at each DC level. In run 43211d80a563 the two differ by 0.07 fF on 178.1 fF. The input path adds 18.2 fF against the three-state pad with the same driver (run dc8b72a297f2). We keep 10 fF for this class too. It leaves room for the leakage of the clamps and the input path at 125 C, which is not yet measured, while a driver enabled during the charge run moved the three-state pad's value by 46071 fF in the capacitance_driver_enabled fault of the sign-off on commit 0056fdb.
 
-Each AC point starts its operating point from the solution of the point before it. On the aged InOut4mA and InOut30mA at typ_1p2V_3p3V_25C, level 60% of stress/example.txt, the c2p sweep found no operating point at 0.53 V, near the input's switching point: dynamic and true gmin stepping, source stepping and the transient operating point all failed, and the command stopped. The same deck run alone in ngspice 45 converged at 0.53 V from a fresh load but not at 0.56 V, and at 0.56 V it converged from a fresh load with source stepping in 100 steps, with a 1e15 ohm shunt on every node, and with a 10 uV voltage tolerance, all three giving an imaginary pin current of -9.4114e-8 A to five digits, between its neighbours at 0.55 and 0.57 V. With `option srcsteps=100` the whole sweep of 121 points converged, and its first 53 points, which converged without the option, were the same to the six digits that ngspice printed. A job without a transient whose operating point is not found therefore runs once more from a fresh load of its deck with source stepping in 100 steps; the unit report names it, and the cache keeps the mark. These standalone decks are not kept in the repository.
+Each AC point starts its operating point from the solution of the point before it. On the aged InOut4mA and InOut30mA at typ_1p2V_3p3V_25C, level 60% of stress/example.txt, the c2p sweep found no operating point at 0.53 V, near the input's switching point: dynamic and true gmin stepping, source stepping and the transient operating point all failed, and the command stopped. The same deck run alone in ngspice 45 converged at 0.53 V from a fresh load but not at 0.56 V, and at 0.56 V it converged from a fresh load with source stepping in 100 steps, with a 1e15 ohm shunt on every node, and with a 10 uV voltage tolerance, all three giving an imaginary pin current of -9.4114e-8 A to five digits, between its neighbours at 0.55 and 0.57 V. With `option srcsteps=100` the whole sweep of 121 points converged, and its first 53 points, which converged without the option, were the same to the six digits that ngspice printed. A job without a transient whose operating point is not found therefore runs once more from a fresh load of its deck with source stepping in 100 steps; the unit report names it, and the cache keeps the mark. On the aged InOut16mA at fast_1p32V_3p6V_m40C, level 10%, and at fast_1p65V_3p6V_m40C, level 20%, that rerun failed as well, at 0.61 V of the 0 to 1.32 V or 1.65 V sweep. Run alone, the fast_1p32V_3p6V_m40C deck converged at 0.61 V from a fresh load but not at 0.62 V, even with 1000 source steps or 1000 gmin steps; at 0.62 V a 1e15 ohm shunt or a DC iteration limit (itl1) of 2000 in place of ngspice's 100 converged, with the same imaginary pin current, -9.62667e-8 A, to the six digits printed. With `option srcsteps=100 itl1=2000` the whole sweep of 133 points converged in 11 s, and its first 61 points, which converged with neither option, were the same to those six digits. The rerun therefore also raises the iteration limit to 2000 (`pool::DC_ITERATIONS`), which changes no element of the circuit, where the shunt would. Reloading the deck before each point instead, with every alter up to it, was tried in the product first: it failed at 0.62 V in the same way. These standalone decks are not kept in the repository.
 
 ## Logic and three-state
 
