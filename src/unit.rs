@@ -316,7 +316,7 @@ pub fn run_in(setting: &Setting, pool: &Pool, options: &Options) -> Result<Outco
         writeln!(report, "simulated by kind: {}", kinds.join(", "))?;
     }
     if !tally.stepped.is_empty() {
-        writeln!(report, "rerun with source stepping in {} steps after ngspice found no operating point: {}", crate::pool::SOURCE_STEPS, tally.stepped.join(", "))?;
+        writeln!(report, "rerun with source stepping in {} steps and a DC iteration limit of {} after ngspice found no operating point: {}", crate::pool::SOURCE_STEPS, crate::pool::DC_ITERATIONS, tally.stepped.join(", "))?;
     }
     if !tally.rerun.is_empty() {
         writeln!(report, "rerun at half the largest step after ngspice stopped on \"timestep too small\": {}", tally.rerun.join(", "))?;
