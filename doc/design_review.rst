@@ -338,4 +338,4 @@ Findings of the review of the aged release
      - The source-stepping rerun of finding 28 does not find the operating point of every point: the c2p sweep of the aged InOut16mA at fast_1p32V_3p6V_m40C, level 10%, and at fast_1p65V_3p6V_m40C, level 20%, stopped at 0.61 V with it, and the pads' levels above it were lost.
      - high
      - The rerun also raises ngspice's DC iteration limit from 100 to 2000 (``pool::DC_ITERATIONS``); run alone, the sweep then converged at all 133 points, and the points that converged without it did not move in six digits.
-     - The trigger test of finding 28 only; the rerun with the limit was shown on the standalone deck, which is not kept, and on the two units of the release run.
+     - The trigger test of finding 28 only; the rerun with the limit was shown on the standalone deck, which is not kept, and on the two units, whose chains then ran on. The cache mark does not tell the two reruns apart, so the reports of InOut4mA and InOut30mA at typ_1p2V_3p3V_25C, 60%, whose entries were made with source stepping alone, now name the limit as well.
