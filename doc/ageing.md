@@ -1,6 +1,6 @@
 # Ageing of the sg13g2_io pads
 
-This note tells a board designer how much slower the six output-enabled pads become under bias stress: all six at the kit's slow corner (1.08 V core, 3.0 V pad supply, 125 C), where ageing costs most, and at typ (1.2 V core, 3.3 V pad supply, 25 C), and the two 16 mA pads in more detail at slow. The stress is stress/example.txt, an example input and not a measured ageing model. Its threshold shift grows with the square root of the stress duty cycle to between 0.03 V (thin-oxide nMOS) and 0.06 V (thick-oxide pMOS) at 100%, with the mobility falling to between 0.98 and 0.955 of fresh. With a measured stress file the method is the same and the numbers are not.
+This note tells a board designer how much slower the six output-enabled pads become under bias stress: all six at the kit's slow corner (1.08 V core, 3.0 V pad supply, 125 C), where ageing costs most, and at typ (1.2 V core, 3.3 V pad supply, 25 C), the two 16 mA pads in more detail at slow, and those two at all six kit corners, where a run that ages one stage of the pad at a time shows which stage sets the slowdown. The stress is stress/example.txt, an example input and not a measured ageing model. Its threshold shift grows with the square root of the stress duty cycle to between 0.03 V (thin-oxide nMOS) and 0.06 V (thick-oxide pMOS) at 100%, with the mobility falling to between 0.98 and 0.955 of fresh. With a measured stress file the method is the same and the numbers are not.
 
 We time with the aged Liberty of each level (build/lib/slow_1p08V_3p0V_125C_sLEVEL/), not with a factor. The derate tables (doc/derate/) show how each table moves over its whole grid.
 
@@ -78,11 +78,11 @@ The tables below are copied from doc/release.md (section Aged over fresh), the s
 What the tables show, from these runs:
 
 - **Drive strength, light load:** at 0.1 ns and 1 pF the three drive strengths age nearly alike, because the core gates and the level shifters set most of the delay there. At slow the c2p to pad fall grows to 1.222 (4 mA), 1.228 (16 mA) and 1.200 (30 mA) of fresh, and the enable Z to 0 to 1.226, 1.254 and 1.248.
-- **Drive strength, heavy load:** at 2.5 ns and 10 pF the 4 mA pads age least, 1.10 on every data and enable edge at slow against 1.12 to 1.19 for 16 and 30 mA. Into 10 pF the weak output stage slews for most of the delay, and its thick-oxide devices keep more of their overdrive on the 3.0 V pad supply than the core and level-shifter devices on 1.08 V (the square law of doc/derate/ gives 1.06 and 1.10 for the output clamps against 1.23 for the level shifters' input pair at slow). We have not split the delay by stage in ngspice, so this reading is the square law's and not a measurement.
+- **Drive strength, heavy load:** at 2.5 ns and 10 pF the 4 mA pads age least, 1.10 on every data and enable edge at slow against 1.12 to 1.19 for 16 and 30 mA. Into 10 pF the weak output stage slews for most of the delay, and its thick-oxide devices keep more of their overdrive on the 3.0 V pad supply than the core and level-shifter devices on 1.08 V (the square law of doc/derate/ gives 1.06 and 1.10 for the output clamps against 1.23 for the level shifters' input pair at slow). No stage was aged alone at 10 pF, so this reading is the square law's and not a measurement; at 0.1 ns and 1 pF the runs below split the delay by stage.
 - **Disable:** the 4 mA pads' disable arcs age most, 1.21 to 1.27 at slow, and the 30 mA pads' least, 1.135 to 1.169. The sign-off does not re-simulate disable arcs; our own gates hold them.
 - **Pad to p2c:** the three InOut pads share the input path, and their p2c arcs age alike: the falling delay to 1.253 of fresh at the fastest pad edge into 2 fF at slow and 1.211 at typ, and the rising delay later by 8.05 ps there and by 115.08 ps at 3.5 ns into 0.24 pF at slow (5.40 and 82.95 ps at typ).
 - **TriOut and InOut** of one drive strength age alike on the arcs they share, within 0.001 of each other at slow.
-- **Supply:** at typ every arc ages about half as much as at slow: the 16 mA c2p to pad fall at 0.1 ns and 1 pF grows by 12.2% against 22.8%, and its enable Z to 0 by 14.4% against 25.4%. The core supply is 1.2 V against 1.08 V, but the process (typical against slow), the temperature (25 against 125 C) and the pad supply (3.3 against 3.0 V) differ as well, so these two corners do not separate the supply's share. The same ΔVth costs more overdrive at the lower supply, which is why each aged Liberty states its supplies.
+- **Supply:** at typ every arc ages about half as much as at slow: the 16 mA c2p to pad fall at 0.1 ns and 1 pF grows by 12.2% against 22.8%, and its enable Z to 0 by 14.4% against 25.4%. The core supply is 1.2 V against 1.08 V, but the process (typical against slow), the temperature (25 against 125 C) and the pad supply (3.3 against 3.0 V) differ as well, so these two corners do not separate the supply's share; the next section compares the corners that differ in the core supply alone. The same ΔVth costs more overdrive at the lower supply, which is why each aged Liberty states its supplies.
 
 ### Arcs that age faster than fresh
 
@@ -93,6 +93,120 @@ These stay in the Liberty as findings; doc/release.md (section Findings) lists e
 - The pad to p2c rise_transition of the three InOut pads at typ, at levels 10% to 40%, at 1 to 3 of the 104 grid points, by at most 0.1 ps.
 
 No delay table of any pad is faster than fresh at any grid point of either corner.
+
+## How the supply sets the ageing
+
+The same shift of Vth costs more at a lower supply, because it takes a larger share of the overdrive. Hardware Trojan Detection Using Controlled Circuit Aging, section Transistor Aging, puts it through the I_ON square law and notes that the same ΔVth degrades a transistor much more once its supply is scaled down. stress/example.txt gives every corner the same shifts, so what follows is what one shift costs at each of the kit's six corners; the paper also notes that the shift itself grows with the supply, which a measured stress file would carry per corner.
+
+`ecpadwear supply --stress stress/example.txt` (doc/method.md, Supply study) reads TriOut16mA and InOut16mA at 50% and 100% from the Liberty of every corner at 0.1 ns and 1 pF, sets the square law of each stage's device types at the corner's supplies beside it, and runs each pad at that point with every device aged and with one stage aged alone. doc/supply.md is its whole report, with the fresh and aged run of every row; the tables below are copied from it. The Liberty it read at slow_1p08V_3p0V_125C and typ_1p2V_3p3V_25C is that of doc/release.md. At the other four corners it comes from two runs of `ecpadwear release --stress stress/example.txt --cell sg13g2_IOPadTriOut16mA --cell sg13g2_IOPadInOut16mA`, one over typ_1p5V_3p3V_25C and slow_1p35V_3p0V_125C and one over the two fast corners: 88 units, each with every gate of ours passed and its sign-off OPEN only on the `tool:` row release-*:logic:*/liberty/pad. The aged units at the fast corners were first simulated by `ecpadwear run --stress stress/example.txt --level all`, and the release read them from the cache.
+
+#### sg13g2_IOPadTriOut16mA, level 100%
+
+Aged over fresh from the Liberty at 0.1 ns and 1 pF, and the square law of each stage's device type at its supply (printed only):
+
+| corner | vdd (V) | iovdd (V) | T (C) | data cell_rise | data cell_fall | enable cell_rise | enable cell_fall | disable cell_rise | disable cell_fall | law: output stage hv_nmos on iovdd | law: output stage hv_pmos on iovdd | law: level shifter hv_nmos on vdd | law: core lv_nmos on vdd | law: core lv_pmos on vdd |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| slow_1p08V_3p0V_125C | 1.08 | 3 | 125 | 1.1615 | 1.2277 | 1.1624 | 1.2544 | 1.1822 | 1.1857 | 1.0580 | 1.1010 | 1.2290 | 1.1367 | 1.2237 |
+| typ_1p2V_3p3V_25C | 1.2 | 3.3 | 25 | 1.0751 | 1.1219 | 1.0756 | 1.1439 | 1.0690 | 1.0848 | 1.0546 | 1.0962 | 1.1903 | 1.1172 | 1.1925 |
+| fast_1p32V_3p6V_m40C | 1.32 | 3.6 | -40 | 1.0581 | 1.0769 | 1.0586 | 1.0945 | 1.0502 | 1.0495 | 1.0515 | 1.0912 | 1.1546 | 1.0998 | 1.1671 |
+| slow_1p35V_3p0V_125C | 1.35 | 3 | 125 | 1.0669 | 1.0784 | 1.0673 | 1.0979 | 1.0553 | 1.0463 | 1.0580 | 1.1010 | 1.1423 | 1.0973 | 1.1623 |
+| typ_1p5V_3p3V_25C | 1.5 | 3.3 | 25 | 1.0587 | 1.0606 | 1.0592 | 1.0770 | 1.0473 | 1.0357 | 1.0546 | 1.0962 | 1.1243 | 1.0861 | 1.1439 |
+| fast_1p65V_3p6V_m40C | 1.65 | 3.6 | -40 | 1.0528 | 1.0494 | 1.0534 | 1.0641 | 1.0396 | 1.0312 | 1.0515 | 1.0912 | 1.1075 | 1.0760 | 1.1286 |
+
+The six delays summed: what ageing every device adds in the direct runs, and each stage's share of it when aged alone:
+
+| corner | vdd (V) | iovdd (V) | T (C) | added, all aged (ps) | core gates | level shifters | output stage | sets it |
+|---|---|---|---|---|---|---|---|---|
+| slow_1p08V_3p0V_125C | 1.08 | 3 | 125 | 2714.0 | 0.036 | 0.962 | 0.003 | level shifters |
+| typ_1p2V_3p3V_25C | 1.2 | 3.3 | 25 | 717.7 | 0.082 | 0.915 | 0.004 | level shifters |
+| fast_1p32V_3p6V_m40C | 1.32 | 3.6 | -40 | 324.0 | 0.117 | 0.883 | 0.003 | level shifters |
+| slow_1p35V_3p0V_125C | 1.35 | 3 | 125 | 666.6 | 0.074 | 0.921 | 0.010 | level shifters |
+| typ_1p5V_3p3V_25C | 1.5 | 3.3 | 25 | 354.9 | 0.089 | 0.907 | 0.007 | level shifters |
+| fast_1p65V_3p6V_m40C | 1.65 | 3.6 | -40 | 221.5 | 0.095 | 0.912 | 0.000 | level shifters |
+
+#### sg13g2_IOPadInOut16mA, level 100%
+
+Aged over fresh from the Liberty at 0.1 ns and 1 pF, and the square law of each stage's device type at its supply (printed only):
+
+| corner | vdd (V) | iovdd (V) | T (C) | data cell_rise | data cell_fall | enable cell_rise | enable cell_fall | disable cell_rise | disable cell_fall | law: output stage hv_nmos on iovdd | law: output stage hv_pmos on iovdd | law: level shifter hv_nmos on vdd | law: core lv_nmos on vdd | law: core lv_pmos on vdd |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| slow_1p08V_3p0V_125C | 1.08 | 3 | 125 | 1.1613 | 1.2274 | 1.1622 | 1.2541 | 1.1822 | 1.1857 | 1.0580 | 1.1010 | 1.2290 | 1.1367 | 1.2237 |
+| typ_1p2V_3p3V_25C | 1.2 | 3.3 | 25 | 1.0751 | 1.1218 | 1.0755 | 1.1437 | 1.0690 | 1.0848 | 1.0546 | 1.0962 | 1.1903 | 1.1172 | 1.1925 |
+| fast_1p32V_3p6V_m40C | 1.32 | 3.6 | -40 | 1.0581 | 1.0770 | 1.0585 | 1.0944 | 1.0502 | 1.0495 | 1.0515 | 1.0912 | 1.1546 | 1.0998 | 1.1671 |
+| slow_1p35V_3p0V_125C | 1.35 | 3 | 125 | 1.0668 | 1.0783 | 1.0673 | 1.0978 | 1.0553 | 1.0463 | 1.0580 | 1.1010 | 1.1423 | 1.0973 | 1.1623 |
+| typ_1p5V_3p3V_25C | 1.5 | 3.3 | 25 | 1.0587 | 1.0606 | 1.0591 | 1.0769 | 1.0473 | 1.0357 | 1.0546 | 1.0962 | 1.1243 | 1.0861 | 1.1439 |
+| fast_1p65V_3p6V_m40C | 1.65 | 3.6 | -40 | 1.0528 | 1.0494 | 1.0534 | 1.0640 | 1.0396 | 1.0312 | 1.0515 | 1.0912 | 1.1075 | 1.0760 | 1.1286 |
+
+The six delays summed: what ageing every device adds in the direct runs, and each stage's share of it when aged alone:
+
+| corner | vdd (V) | iovdd (V) | T (C) | added, all aged (ps) | core gates | level shifters | output stage | sets it |
+|---|---|---|---|---|---|---|---|---|
+| slow_1p08V_3p0V_125C | 1.08 | 3 | 125 | 2714.3 | 0.036 | 0.962 | 0.003 | level shifters |
+| typ_1p2V_3p3V_25C | 1.2 | 3.3 | 25 | 718.3 | 0.082 | 0.915 | 0.004 | level shifters |
+| fast_1p32V_3p6V_m40C | 1.32 | 3.6 | -40 | 324.2 | 0.117 | 0.882 | 0.003 | level shifters |
+| slow_1p35V_3p0V_125C | 1.35 | 3 | 125 | 667.2 | 0.074 | 0.921 | 0.010 | level shifters |
+| typ_1p5V_3p3V_25C | 1.5 | 3.3 | 25 | 355.3 | 0.089 | 0.906 | 0.008 | level shifters |
+| fast_1p65V_3p6V_m40C | 1.65 | 3.6 | -40 | 221.7 | 0.095 | 0.912 | 0.001 | level shifters |
+
+#### sg13g2_IOPadTriOut16mA, level 50%
+
+Aged over fresh from the Liberty at 0.1 ns and 1 pF, and the square law of each stage's device type at its supply (printed only):
+
+| corner | vdd (V) | iovdd (V) | T (C) | data cell_rise | data cell_fall | enable cell_rise | enable cell_fall | disable cell_rise | disable cell_fall | law: output stage hv_nmos on iovdd | law: output stage hv_pmos on iovdd | law: level shifter hv_nmos on vdd | law: core lv_nmos on vdd | law: core lv_pmos on vdd |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| slow_1p08V_3p0V_125C | 1.08 | 3 | 125 | 1.1051 | 1.1494 | 1.1058 | 1.1670 | 1.1171 | 1.1211 | 1.0406 | 1.0700 | 1.1552 | 1.0940 | 1.1518 |
+| typ_1p2V_3p3V_25C | 1.2 | 3.3 | 25 | 1.0517 | 1.0828 | 1.0521 | 1.0975 | 1.0478 | 1.0574 | 1.0383 | 1.0667 | 1.1299 | 1.0809 | 1.1313 |
+| fast_1p32V_3p6V_m40C | 1.32 | 3.6 | -40 | 1.0405 | 1.0532 | 1.0407 | 1.0652 | 1.0344 | 1.0341 | 1.0361 | 1.0633 | 1.1063 | 1.0691 | 1.1146 |
+| slow_1p35V_3p0V_125C | 1.35 | 3 | 125 | 1.0465 | 1.0541 | 1.0468 | 1.0675 | 1.0385 | 1.0318 | 1.0406 | 1.0700 | 1.0981 | 1.0674 | 1.1113 |
+| typ_1p5V_3p3V_25C | 1.5 | 3.3 | 25 | 1.0409 | 1.0420 | 1.0412 | 1.0534 | 1.0324 | 1.0247 | 1.0383 | 1.0667 | 1.0860 | 1.0598 | 1.0990 |
+| fast_1p65V_3p6V_m40C | 1.65 | 3.6 | -40 | 1.0368 | 1.0345 | 1.0373 | 1.0446 | 1.0275 | 1.0208 | 1.0361 | 1.0633 | 1.0746 | 1.0529 | 1.0888 |
+
+The six delays summed: what ageing every device adds in the direct runs, and each stage's share of it when aged alone:
+
+| corner | vdd (V) | iovdd (V) | T (C) | added, all aged (ps) | core gates | level shifters | output stage | sets it |
+|---|---|---|---|---|---|---|---|---|
+| slow_1p08V_3p0V_125C | 1.08 | 3 | 125 | 1769.8 | 0.038 | 0.960 | 0.003 | level shifters |
+| typ_1p2V_3p3V_25C | 1.2 | 3.3 | 25 | 490.1 | 0.082 | 0.915 | 0.004 | level shifters |
+| fast_1p32V_3p6V_m40C | 1.32 | 3.6 | -40 | 224.2 | 0.119 | 0.884 | 0.000 | level shifters |
+| slow_1p35V_3p0V_125C | 1.35 | 3 | 125 | 461.4 | 0.074 | 0.922 | 0.009 | level shifters |
+| typ_1p5V_3p3V_25C | 1.5 | 3.3 | 25 | 246.3 | 0.091 | 0.911 | 0.004 | level shifters |
+| fast_1p65V_3p6V_m40C | 1.65 | 3.6 | -40 | 153.2 | 0.088 | 0.915 | 0.000 | level shifters |
+
+#### sg13g2_IOPadInOut16mA, level 50%
+
+Aged over fresh from the Liberty at 0.1 ns and 1 pF, and the square law of each stage's device type at its supply (printed only):
+
+| corner | vdd (V) | iovdd (V) | T (C) | data cell_rise | data cell_fall | enable cell_rise | enable cell_fall | disable cell_rise | disable cell_fall | law: output stage hv_nmos on iovdd | law: output stage hv_pmos on iovdd | law: level shifter hv_nmos on vdd | law: core lv_nmos on vdd | law: core lv_pmos on vdd |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| slow_1p08V_3p0V_125C | 1.08 | 3 | 125 | 1.1050 | 1.1491 | 1.1056 | 1.1668 | 1.1171 | 1.1211 | 1.0406 | 1.0700 | 1.1552 | 1.0940 | 1.1518 |
+| typ_1p2V_3p3V_25C | 1.2 | 3.3 | 25 | 1.0517 | 1.0828 | 1.0520 | 1.0974 | 1.0478 | 1.0574 | 1.0383 | 1.0667 | 1.1299 | 1.0809 | 1.1313 |
+| fast_1p32V_3p6V_m40C | 1.32 | 3.6 | -40 | 1.0404 | 1.0531 | 1.0407 | 1.0651 | 1.0344 | 1.0341 | 1.0361 | 1.0633 | 1.1063 | 1.0691 | 1.1146 |
+| slow_1p35V_3p0V_125C | 1.35 | 3 | 125 | 1.0464 | 1.0540 | 1.0467 | 1.0674 | 1.0385 | 1.0318 | 1.0406 | 1.0700 | 1.0981 | 1.0674 | 1.1113 |
+| typ_1p5V_3p3V_25C | 1.5 | 3.3 | 25 | 1.0409 | 1.0421 | 1.0412 | 1.0533 | 1.0324 | 1.0247 | 1.0383 | 1.0667 | 1.0860 | 1.0598 | 1.0990 |
+| fast_1p65V_3p6V_m40C | 1.65 | 3.6 | -40 | 1.0368 | 1.0344 | 1.0372 | 1.0446 | 1.0275 | 1.0208 | 1.0361 | 1.0633 | 1.0746 | 1.0529 | 1.0888 |
+
+The six delays summed: what ageing every device adds in the direct runs, and each stage's share of it when aged alone:
+
+| corner | vdd (V) | iovdd (V) | T (C) | added, all aged (ps) | core gates | level shifters | output stage | sets it |
+|---|---|---|---|---|---|---|---|---|
+| slow_1p08V_3p0V_125C | 1.08 | 3 | 125 | 1770.2 | 0.038 | 0.960 | 0.003 | level shifters |
+| typ_1p2V_3p3V_25C | 1.2 | 3.3 | 25 | 490.5 | 0.082 | 0.915 | 0.005 | level shifters |
+| fast_1p32V_3p6V_m40C | 1.32 | 3.6 | -40 | 224.3 | 0.118 | 0.884 | 0.000 | level shifters |
+| slow_1p35V_3p0V_125C | 1.35 | 3 | 125 | 462.0 | 0.074 | 0.921 | 0.009 | level shifters |
+| typ_1p5V_3p3V_25C | 1.5 | 3.3 | 25 | 246.6 | 0.090 | 0.909 | 0.005 | level shifters |
+| fast_1p65V_3p6V_m40C | 1.65 | 3.6 | -40 | 153.4 | 0.089 | 0.915 | 0.001 | level shifters |
+
+What the runs show:
+
+- **The level shifters set the slowdown at every corner.** Aged alone, they add 88% to 96% of the delay that ageing every device adds over the six delays, the core gates 4% to 12%, and the output clamps at most 1%. The three stages aged alone add up to the whole within 1% on every data and enable delay and within 6% on the disable delays (doc/supply.md, the column "stages summed over all"), so the split holds at this point.
+- **Only the core supply moves within a process corner.** The kit's corners come in three pairs that differ in vdd alone, with the same process, temperature and pad supply: slow at 1.08 and 1.35 V, typ at 1.2 and 1.5 V, and fast at 1.32 and 1.65 V. In each pair the higher vdd ages less, and most at slow, where the level shifters' thick-oxide input pair has the least overdrive: over the six delays of TriOut16mA at 100%, ageing adds 2714 ps at 1.08 V against 667 ps at 1.35 V, 718 against 355 ps at typ, and 324 against 222 ps at fast.
+- **The runs fall faster with vdd than the square law.** From 1.08 to 1.35 V at slow, the data fall of TriOut16mA at 100% goes from 1.228 to 1.078 of fresh, while the square law of the level shifters' hv_nmos on vdd goes only from 1.229 to 1.142. The LevelUp switches when its input pair on vdd overcomes the cross-coupled pMOS on iovdd, so its delay follows the difference of two currents, which a loss of input current shrinks by more than its own share. This reading comes from the circuit, not from a run that separates the two devices.
+- **The pad supply does not show.** iovdd changes with the process corner (3.0 V slow, 3.3 V typ, 3.6 V fast), so the corners cannot separate it from the process and the temperature. At this point it hardly matters: the output clamps on iovdd add at most 1% of the aged delay at every corner, and at 100% their square law (1.05 to 1.10) sits below that of the level shifters' input pair on vdd (1.11 to 1.23).
+- **The output stage alone makes the disable arcs earlier.** Aged alone, the clamps make both disable edges of both pads earlier at every corner and level, 1 to Z by 18 to 62 ps and 0 to Z by 3 to 11 ps: a clamp with a higher threshold stops conducting sooner as its gate is pulled off. The level shifters' added delay outweighs it, and every disable delay ages later.
+- **TriOut16mA and InOut16mA** age alike on every delay here, within 0.0003 of each other at every corner and level.
+- **For a board:** the slow corner at the lowest core supply is the one to time aged paths at. A design that can raise its core supply within the kit's corners (1.08 to 1.35 V at slow) takes about a quarter of the ageing there, since most of the ageing sits in the core-side level shifter and not in the pad-side driver.
+
+What was not run: the study reads one point, 0.1 ns and 1 pF, where the core path weighs most. At 10 pF the output stage slews for most of the delay, and no stage was aged alone there, so the heavy-load reading under "All six pads" above still rests on the square law. The shares are of the delay added, not of the fresh delay, and no stage was run at a supply between the kit's corners.
 
 ## A board loop
 
@@ -133,5 +247,6 @@ A loop timed with fresh tables meets 200 MHz with 0.68 ns to spare on its slowes
 | InOut16mA, 50% and 100% (`--level all`) | 1b167c4966a7, 91a78ff9d478 |
 | pad ring, ngspice at 0% to 100% (`ecpadwear ring --level all`) | 6853a84d0d4f, 6d0ed66df711, 97d20032dc88, a728bf6886c2, 3ef59d690716, 634355f7f3d0, 2528510b3131, f598d3a3ecda, 62602ba8ca9e, 569eeb8695f1, 680d6435378f |
 | all six pads at slow_1p08V_3p0V_125C and typ_1p2V_3p3V_25C, fresh and 10% to 100% | the release run of doc/release.md, which names every unit's run |
+| TriOut16mA and InOut16mA at all six corners, 50% and 100%, the supply study | doc/supply.md names the fresh and aged run of every row |
 
 The aged figures were read from each unit's report (build/reports/slow_1p08V_3p0V_125C_sLEVEL/CELL.txt, section "Fresh and aged"), the pad to p2c figures from the derate table of the InOut16mA command (doc/derate/), and the loop from build/reports/ring/slow_1p08V_3p0V_125C.md of `ecpadwear ring --stress stress/example.txt --level all` on the Liberty of those two commands. Every gate of ours passed on every unit and every level of the ring, and the derate table of every level met its playback at the unseen points. The aged units ran on the aged grid of doc/method.md.

@@ -536,4 +536,19 @@ The aged units were first simulated by `ecpadwear run --stress stress/example.tx
 
 At the mean of the two corners, a corner costs about 32000 s of ngspice: 26000 s for its 60 aged units, 2800 s for its six set-ups and 3100 s for its six fresh units, which a new build runs again. The four corners not yet aged (typ_1p5V_3p3V_25C, slow_1p35V_3p0V_125C, fast_1p32V_3p6V_m40C and fast_1p65V_3p6V_m40C) would then take about 128000 s, 35.5 core-hours: 17.7 hours on two cores and 4.4 hours on this machine's eight, plus the sign-off runs. That projection assumes that the other corners cost what these two cost; the fast corners' shorter edges may well make them cheaper, and no unit at them has been timed on the aged grid apart from InOut30mA at fast_1p65V_3p6V_m40C, 100% (Aged grid, above).
 
+### The other four corners, in progress
+
+Ageing typ_1p5V_3p3V_25C, slow_1p35V_3p0V_125C, fast_1p32V_3p6V_m40C and fast_1p65V_3p6V_m40C began with `ecpadwear release --stress stress/example.txt` over the four corners on eight workers. It ran the 24 fresh units and 26 aged ones in its first 110 minutes, while its process grew to 21.6 GB and the machine stalled in page reclaim: ngspice kept every circuit that a worker had loaded (Decks and sessions, above). It was stopped and run again from the cache after that was mended. The aged InOut16mA at both fast corners then stopped on the c2p capacitance sweep, which the source-stepping rerun did not save (Pin capacitance, above) until it also raised the DC iteration limit.
+
+To give the supply study (doc/ageing.md) its corners first, the two 16 mA pads ran ahead: `ecpadwear release --stress stress/example.txt --cell sg13g2_IOPadTriOut16mA --cell sg13g2_IOPadInOut16mA` over typ_1p5V_3p3V_25C and slow_1p35V_3p0V_125C (4 workers, 4012 s wall with up to seven other simulations on the machine), and over the fast corners from the cache of `ecpadwear run --stress stress/example.txt --level all` in clones of one to four workers each. All 88 units are in, each with every gate of ours passed and its sign-off OPEN only on the `tool:` row release-*:logic:*/liberty/pad. Their cost, from the cache entries as the two release summaries state it:
+
+| corner | fresh units, ngspice s | 20 aged units, ngspice s | ageing set-up, ngspice s | aged unit, mean |
+|---|---|---|---|---|
+| slow_1p35V_3p0V_125C | 1693 | 11381 | 1636 | 569 s |
+| typ_1p5V_3p3V_25C | 734 | 9931 | 752 | 497 s |
+| fast_1p32V_3p6V_m40C | 1155 | 12621 | 1068 | 631 s |
+| fast_1p65V_3p6V_m40C | 1209 | 12381 | 1094 | 619 s |
+
+The fast corners are not the cheaper ones: an aged 16 mA unit took 631 and 619 s of ngspice there against 569 s at slow_1p35V_3p0V_125C. The other four pads at these corners (160 aged units) were running in further clones, one pad at a corner after another, when this was written; their units and the release over all 396 are not done, and neither the whole release's cost nor its time on two cores is stated yet.
+
 The release of release 1 (36 fresh units at six corners, all in) is the summary committed with doc/release.md at commit 1489ff3.
