@@ -549,6 +549,6 @@ To give the supply study (doc/ageing.md) its corners first, the two 16 mA pads r
 | fast_1p32V_3p6V_m40C | 1155 | 12621 | 1068 | 631 s |
 | fast_1p65V_3p6V_m40C | 1209 | 12381 | 1094 | 619 s |
 
-The fast corners are not the cheaper ones: an aged 16 mA unit took 631 and 619 s of ngspice there against 569 s at slow_1p35V_3p0V_125C. The other four pads at these corners (160 aged units) were running in further clones, one pad at a corner after another, when this was written; their units and the release over all 396 are not done, and neither the whole release's cost nor its time on two cores is stated yet.
+The fast corners are not the cheaper ones: an aged 16 mA unit took 631 and 619 s of ngspice there against 569 s at slow_1p35V_3p0V_125C. lib/fast_1p65V_3p6V_m40C_s100/ holds the aged InOut30mA at 100% (run e4e06bc7febd), from `ecpadwear run --stress stress/example.txt --level all` in a clone with every gate of ours passed; no release has read it yet, and its fresh unit there is the committed lib/fast_1p65V_3p6V_m40C/ file to the byte. The other four pads at these corners (160 aged units, among them that one) were running in further clones, one pad at a corner after another, when this was written; their units and the release over all 396 are not done, and neither the whole release's cost nor its time on two cores is stated yet.
 
 The release of release 1 (36 fresh units at six corners, all in) is the summary committed with doc/release.md at commit 1489ff3.
