@@ -199,10 +199,10 @@ The six delays summed: what ageing every device adds in the direct runs, and eac
 What the runs show:
 
 - **The level shifters set the slowdown at every corner.** Aged alone, they add 88% to 96% of the delay that ageing every device adds over the six delays, the core gates 4% to 12%, and the output clamps at most 1%. The three stages aged alone add up to the whole within 1% on every data and enable delay and within 6% on the disable delays (doc/supply.md, the column "stages summed over all"), so the split holds at this point.
-- **Only the core supply moves within a process corner.** The kit's corners come in three pairs that differ in vdd alone, with the same process, temperature and pad supply: slow at 1.08 and 1.35 V, typ at 1.2 and 1.5 V, and fast at 1.32 and 1.65 V. In each pair the higher vdd ages less, and most at slow, where the level shifters' thick-oxide input pair has the least overdrive: over the six delays of TriOut16mA at 100%, ageing adds 2714 ps at 1.08 V against 667 ps at 1.35 V, 718 against 355 ps at typ, and 324 against 222 ps at fast.
+- **Only the core supply moves within a process corner.** The kit's corners come in three pairs that differ in vdd alone, with the same process, temperature and pad supply: slow at 1.08 and 1.35 V, typ at 1.2 and 1.5 V, and fast at 1.32 and 1.65 V. In each pair the higher vdd ages less, and the drop is largest at slow, where the square law gives the level shifters' thick-oxide input pair on vdd the least overdrive: over the six delays of TriOut16mA at 100%, ageing adds 2714 ps at 1.08 V against 667 ps at 1.35 V, 718 against 355 ps at typ, and 324 against 222 ps at fast.
 - **The runs fall faster with vdd than the square law.** From 1.08 to 1.35 V at slow, the data fall of TriOut16mA at 100% goes from 1.228 to 1.078 of fresh, while the square law of the level shifters' hv_nmos on vdd goes only from 1.229 to 1.142. The LevelUp switches when its input pair on vdd overcomes the cross-coupled pMOS on iovdd, so its delay follows the difference of two currents, which a loss of input current shrinks by more than its own share. This reading comes from the circuit, not from a run that separates the two devices.
 - **The pad supply does not show.** iovdd changes with the process corner (3.0 V slow, 3.3 V typ, 3.6 V fast), so the corners cannot separate it from the process and the temperature. At this point it hardly matters: the output clamps on iovdd add at most 1% of the aged delay at every corner, and at 100% their square law (1.05 to 1.10) sits below that of the level shifters' input pair on vdd (1.11 to 1.23).
-- **The output stage alone makes the disable arcs earlier.** Aged alone, the clamps make both disable edges of both pads earlier at every corner and level, 1 to Z by 18 to 62 ps and 0 to Z by 3 to 11 ps: a clamp with a higher threshold stops conducting sooner as its gate is pulled off. The level shifters' added delay outweighs it, and every disable delay ages later.
+- **The output stage alone makes the disable arcs earlier.** Aged alone, the clamps make both disable edges of both pads earlier at every corner and level, 1 to Z by 18 to 62 ps and 0 to Z by 3 to 11 ps. We read this as a clamp with a higher threshold ceasing to conduct sooner as its gate is pulled off; no run separates that. The level shifters' added delay outweighs it, and every disable delay ages later.
 - **TriOut16mA and InOut16mA** age alike on every delay here, within 0.0003 of each other at every corner and level.
 - **For a board:** the slow corner at the lowest core supply is the one to time aged paths at. A design that can raise its core supply within the kit's corners (1.08 to 1.35 V at slow) takes about a quarter of the ageing there, since most of the ageing sits in the core-side level shifter and not in the pad-side driver.
 
