@@ -31,7 +31,7 @@ After the levels, the command writes build/reports/derate/CORNER/CELL.csv, the c
 
 `ecpadwear release` runs the audit at each of the kit's six corners, which characterises and gates every selected pad there, then runs the sign-off of each unit through signoff/release.toml (`signoff run signoff/release.toml -D cell=CELL -D corner=CORNER`). With `--stress FILE` it then ages every pad at every corner to the levels of `--level` (all, 10 to 100, by default), as `ecpadwear run --stress` does, each level with its device gates, level-shifter pre-run, unseen-point, fill and playback gates and its derate table, and signs off each aged unit with `-D corner=CORNER_sLEVEL` (signoff/corners/aged.sh writes those corner files from the fresh ones). `--cell` and `--corner` (both repeatable) and `--level` narrow it, so a release can run a part at a time. `--jobs N` (default 2) sets the ngspice workers, which every unit shares, and as many pads are aged at once; `--signoff-jobs` sets the sign-off runs at once. It prints a line as each unit ends, with the units still to run, beside each batch's progress in jobs. A unit without its own results (a level whose level shifter stops is one, and its finding is listed), with a gate of ours missed or with a sign-off verdict other than PASS or OPEN is left out and named. The command writes build/release/summary.md (doc/release.md is that of the last release run): a row per unit with its run, our gates, the worst unseen and fill points as shares of their bound, ngspice seconds and sign-off verdict, the findings, each pad's aged over fresh at its highest level, the cost per corner and the rows that stop the release. It copies the Liberty of each unit that stays in to build/release/lib/CORNER/ or CORNER_sLEVEL/. It calls its output a release, and exits with 0, only when signoff/pending holds no row and every unit is in; otherwise it names the rows and units that stop it and exits with 1. A stopped release run again simulates nothing that finished: each cache entry also records the ngspice seconds of its run, so a resumed release still states what its units cost (tests/release_resume.sh, run by CI, stops one during an aged level and counts the cache entries).
 
-`ecpadwear supply --stress FILE` reads the fresh and aged Liberty of build/lib at every kit corner (`--corner` narrows it) for TriOut16mA and InOut16mA (`--cell` sets others) at `--level` (50,100 by default), and gives aged over fresh of the data, enable and disable delays at 0.1 ns and 1 pF against both supplies, with each stage's square law beside it. It then runs the pad at that point with every device aged and with one stage aged alone (core gates, level shifters, output stage), and names the stage that adds the most delay. The run with every device aged must meet the aged Liberty within 5% or 2 ps, or the command exits with 1. It writes build/reports/supply.md.
+`ecpadwear supply --stress FILE` reads the fresh and aged Liberty of build/lib at every kit corner (`--corner` narrows it) for TriOut16mA and InOut16mA (`--cell` sets others) at `--level` (50,100 by default), and gives aged over fresh of the data, enable and disable delays at 0.1 ns and 1 pF against both supplies, with each stage's square law beside it. It then runs the pad at that point with every device aged and with one stage aged alone (core gates, level shifters, output stage), and names the stage that adds the most delay. The run with every device aged must meet the aged Liberty within 5% or 2 ps, or the command exits with 1. It writes build/reports/supply.md; doc/supply.md is that report at all six corners, and doc/ageing.md reads it for a board.
 
 Other cells and corners are chosen with `ecpadwear run --cell NAME --corner NAME --jobs N` (the CI sample runs both 16 mA pads fresh and at 50% and 100% of stress/example.txt at slow_1p08V_3p0V_125C, and the pad ring at those three levels), and `ecpadwear pads` lists the pads found in the kit netlist. `--temperature T` characterises a kit corner at another temperature, under the corner's name with that temperature (`typ_1p2V_3p3V_150C`); outside -40 to 125 C, the range of the kit's corners, the Liberty comment and the report flag every table as extrapolated. `ecpadwear step-study` compares the corner points of every arc at several time steps with a 2.5 ps reference, and `ecpadwear compare FIRST SECOND` gives the largest difference in each table of one cell between two Liberty files, as a share of the 5% or 2 ps budget (`--bound` sets the share that passes). A run shows its progress per job, and a finished run is never simulated again while its deck, netlist, kit files and measurement code are unchanged. The command exits with 1 when one of our gates is missed and with 2 on an error, which names the file and line, or the deck of the failed run.
 
