@@ -257,10 +257,18 @@ pub fn run_of(text: &str, path: &Path) -> Result<String> {
     Ok(id)
 }
 
-fn read_liberty(path: &Path, cell: &str) -> Result<(Cell, String)> {
+/// An aged Liberty must come from the stress file whose shifts the study's runs apply.
+pub fn check_stress(text: &str, path: &Path, digest: &str) -> Result<()> {
+    if !text.contains(&format!("(SHA-256 {digest})")) {
+        bail!("{} was not written from the stress file of this study (SHA-256 {digest}); run the release or `ecpadwear run --level all` with that file first", path.display());
+    }
+    Ok(())
+}
+
+fn read_liberty(path: &Path, cell: &str) -> Result<(Cell, String, String)> {
     let text = fs::read_to_string(path).with_context(|| format!("cannot read {}; `ecpadwear release --stress FILE` or `ecpadwear run --stress FILE --level all` writes it", path.display()))?;
     let run = run_of(&text, path)?;
-    Ok((crate::liberty::read::read_library(path)?.cell(cell)?, run))
+    Ok((crate::liberty::read::read_library(path)?.cell(cell)?, run, text))
 }
 
 /// The jobs of `step` at the study's point, planned on `unit`: every job whose label names the
@@ -290,14 +298,16 @@ pub fn run(options: &Options) -> Result<Study> {
         for cell in &options.cells {
             let setting = Setting::read(&unit_options(cell, &corner.name))?;
             let fresh_path = unit::liberty_path(&options.build, &setting.netlist_name, cell);
-            let (fresh, fresh_run) = read_liberty(&fresh_path, cell)?;
+            let (fresh, fresh_run, _) = read_liberty(&fresh_path, cell)?;
             let (_, flat) = ageing::flat_of(&setting.netlist_path, &setting)?;
             let mut run = Run::new(&pool, &setting.conditions);
             let (vth, _, _) = ageing::thresholds(&mut run, &setting, &flat)?;
             tally.add(&run.tally);
             for level in &options.levels {
                 let name = NetlistName::new(&corner.name, *level);
-                let (aged, aged_run) = read_liberty(&unit::liberty_path(&options.build, &name, cell), cell)?;
+                let aged_path = unit::liberty_path(&options.build, &name, cell);
+                let (aged, aged_run, aged_text) = read_liberty(&aged_path, cell)?;
+                check_stress(&aged_text, &aged_path, &stress.digest)?;
                 let predicted = ageing::predictions(&vth, &ageing::shifts(&stress, *level)?, &setting.conditions)?;
                 let folder = options.build.join("netlists").join("stages").join(name.folder());
                 fs::create_dir_all(&folder).with_context(|| format!("cannot create {}", folder.display()))?;
@@ -608,6 +618,16 @@ mod tests {
         assert!(entry(&cell, "pad", "c2p", TimingType::Combinational, "cell_rise", (0.2, 1.0)).unwrap_err().to_string().contains("0.2 ns"));
         assert!(entry(&cell, "pad", "c2p", TimingType::Combinational, "cell_rise", (0.1, 2.0)).unwrap_err().to_string().contains("2 pF"));
         assert!(entry(&cell, "pad", "c2p_en", TimingType::ThreeStateDisable, "cell_rise", (0.1, 1.0)).is_err());
+    }
+
+    #[test]
+    fn an_aged_liberty_of_another_stress_file_is_refused() {
+        let text = " Aged at stress level 100% of stress/example.txt (SHA-256 f73a83c1), at vdd 1.08 V and iovdd 3 V.\n";
+        assert!(check_stress(text, Path::new("nokit.lib"), "f73a83c1").is_ok());
+        let error = check_stress(text, Path::new("nokit.lib"), "0badc0de").unwrap_err().to_string();
+        assert!(error.contains("nokit.lib") && error.contains("0badc0de"), "{error}");
+        // a digest that only begins the file's is not the file's
+        assert!(check_stress(text, Path::new("nokit.lib"), "f73a83").is_err());
     }
 
     #[test]
