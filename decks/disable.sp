@@ -21,5 +21,5 @@ ipull pad 0 1m
 chold pad 0 1u
 cload pad 0 1p
 
-.save c2p_en pad vsense#branch
+.save {{save}}
 .end

@@ -12,6 +12,7 @@ pub const CAPACITANCE_LOCKIN: (&str, &str) = ("decks/capacitance_lockin.sp", inc
 pub const RC: (&str, &str) = ("decks/rc.sp", include_str!("../decks/rc.sp"));
 pub const ENABLE: (&str, &str) = ("decks/enable.sp", include_str!("../decks/enable.sp"));
 pub const DISABLE: (&str, &str) = ("decks/disable.sp", include_str!("../decks/disable.sp"));
+pub const DISABLE_SWEEP: (&str, &str) = ("decks/disable_sweep.sp", include_str!("../decks/disable_sweep.sp"));
 pub const LOGIC: (&str, &str) = ("decks/logic.sp", include_str!("../decks/logic.sp"));
 pub const PAD_TO_CORE: (&str, &str) = ("decks/pad_to_core.sp", include_str!("../decks/pad_to_core.sp"));
 pub const PAD_TO_CORE_CHECK: (&str, &str) = ("decks/pad_to_core_check.sp", include_str!("../decks/pad_to_core_check.sp"));

@@ -73,6 +73,8 @@ pub struct Unit {
     pub signoff: Option<String>,
     /// why the unit is left out, if it is
     pub left_out: Option<String>,
+    /// arcs run otherwise than planned, with the figure that made them
+    pub notes: Vec<String>,
 }
 
 impl Unit {
@@ -99,6 +101,7 @@ impl Unit {
             findings: Vec::new(),
             signoff: None,
             left_out: None,
+            notes: result.notes,
         }
     }
 
@@ -121,6 +124,7 @@ impl Unit {
             findings: level.findings.clone(),
             signoff: None,
             left_out: None,
+            notes: Vec::new(),
         };
         match &level.outcome {
             Some(outcome) => {
@@ -133,6 +137,7 @@ impl Unit {
                 unit.missed.extend(outcome.gates.iter().filter(|gate| !gate.passed).map(|gate| gate.line.clone()));
                 unit.passed = unit.gates.0 == unit.gates.1;
                 unit.liberty = Some(outcome.liberty.clone());
+                unit.notes = outcome.notes.clone();
             }
             None => {
                 let cause = level.findings.first().map(String::as_str).unwrap_or("a device gate was missed");
@@ -573,6 +578,14 @@ pub fn summary(outcome: &Outcome) -> Result<String> {
         }
     }
 
+    let notes: Vec<(&Unit, &String)> = outcome.units.iter().flat_map(|unit| unit.notes.iter().map(move |note| (unit, note))).collect();
+    if !notes.is_empty() {
+        writeln!(text, "\n## Arcs run outside the plan\n")?;
+        for (unit, note) in notes {
+            writeln!(text, "- {} at {}: {note}", unit.cell, unit.corner_name())?;
+        }
+    }
+
     writeln!(text, "\n## Aged over fresh\n")?;
     writeln!(text, "Each cell's delay tables at the highest level that it passed, against its fresh unit: a ratio, or aged less fresh in ps where a fresh entry is not above 20 ps. The pad arcs at {} ns, {} pF and at {} ns, {} pF; the pad to p2c arc at the first and last point of its grid. A column names the cell, its level and the aged unit's run.\n", crate::ageing::READ_POINT.0, crate::ageing::READ_POINT.1, crate::ageing::HEAVY_POINT.0, crate::ageing::HEAVY_POINT.1)?;
     if outcome.changes.is_empty() {
@@ -635,7 +648,18 @@ mod tests {
             findings: Vec::new(),
             signoff: signoff.map(str::to_string),
             left_out: None,
+            notes: Vec::new(),
         }
+    }
+
+    #[test]
+    fn an_arc_run_at_every_load_is_named_with_its_figure() {
+        let mut aged = unit(100, true, None, Some("SIGNOFF OPEN nokit"));
+        let note = "the disable arc ran at every load of its grid (33 more jobs, 210 s of ngspice), because its load premise missed: 0.02 ns: 10 pF against 1 pF differ by at most 0.3045 ps";
+        aged.notes.push(note.into());
+        let outcome = Outcome { units: vec![aged], setup: Vec::new(), changes: Vec::new(), pending: Vec::new(), wall_seconds: 1.0, workers: 2, command: "ecpadwear release".into(), summary: PathBuf::new() };
+        let text = summary(&outcome).unwrap();
+        assert!(text.contains(&format!("## Arcs run outside the plan\n\n- nokit_pad at typ_1p2V_3p3V_25C_s100: {note}\n")), "{text}");
     }
 
     #[test]

@@ -85,6 +85,8 @@ pub struct Part {
     pub wants_full_grid: bool,
     /// on the aged grid: the fill gate's worst table (arc and table) and its share of the bound
     pub worst_fill: Option<(String, f64)>,
+    /// how an arc was run otherwise than planned, for the Liberty comment and the release summary
+    pub notes: Vec<String>,
 }
 
 /// A direct run at an unseen point of one table of an arc, as the Liberty names them.

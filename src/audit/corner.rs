@@ -50,6 +50,8 @@ pub struct UnitResult {
     pub tally: crate::pool::Tally,
     /// why the unit has no results
     pub problem: Option<String>,
+    /// arcs run otherwise than planned
+    pub notes: Vec<String>,
 }
 
 /// One characterised pad: its unit, its driver states and the second method.
@@ -165,9 +167,10 @@ pub fn run_in(options: &Options, pool: &crate::pool::Pool) -> Result<Outcome> {
                 tally
             },
             problem: None,
+            notes: pad.unit.notes.clone(),
         })
         .collect();
-    units.extend(failed.iter().map(|(cell, error)| UnitResult { cell: cell.clone(), run_id: None, kit_median_pct: None, worst_unseen: None, passed: false, gates: (0, 0), missed: Vec::new(), liberty: None, tally: Default::default(), problem: Some(error.clone()) }));
+    units.extend(failed.iter().map(|(cell, error)| UnitResult { cell: cell.clone(), run_id: None, kit_median_pct: None, worst_unseen: None, passed: false, gates: (0, 0), missed: Vec::new(), liberty: None, tally: Default::default(), problem: Some(error.clone()), notes: Vec::new() }));
     Ok(Outcome { report, short: short_path, gates, findings, units })
 }
 
@@ -462,6 +465,7 @@ mod tests {
                 worst_unseen: None,
                 unseen_points: Vec::new(),
                 worst_fill: None,
+                notes: Vec::new(),
             },
             driver: Measured { states, lock_in_ac: (150e-15, 1e-2), lock_in: (150e-15, 1e-2), leakage: (-1e-9, 2e-9) },
             driver_run: "ba9876543210".into(),
