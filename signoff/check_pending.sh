@@ -15,6 +15,15 @@ if [ -n "$garbled" ]; then
     exit 2
 fi
 
+# LEFT-OUT UNITS
+# A row that leaves a unit out names the cell, the corner, the level and the measured error.
+unnamed=$(awk '/left out/ && !(/sg13g2_[A-Za-z0-9]+/ && /(typ|slow|fast)_[0-9p]+V_[0-9p]+V_m?[0-9]+C/ && /level [0-9]+%/ && /(^|[^A-Za-z0-9_.])([-+][0-9.]+%|[0-9.]+ ?(ps|ns|fF|pF|mV|mA|uA)([^A-Za-z]|$))/) { print FILENAME ":" NR ": " $0 }' "$list")
+if [ -n "$unnamed" ]; then
+    echo "a row leaves a unit out without its cell, corner, level and measured error:" >&2
+    echo "$unnamed" >&2
+    exit 1
+fi
+
 # ACCURACY GATES
 gates=$(awk '{ count = split($1, part, ":"); for (i = 1; i <= count; i++) if (part[i] ~ /^(kit_median|unseen|timed_path|playback|fill)/) { print FILENAME ":" NR ": " $0; break } }' "$list")
 if [ -n "$gates" ]; then

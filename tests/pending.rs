@@ -39,6 +39,14 @@ fn hyphenated_configuration_names_are_keys() {
 }
 
 #[test]
+fn a_left_out_unit_needs_its_cell_corner_level_and_figure() {
+    assert_eq!(check(&case("left_out_named")), 0);
+    for name in ["left_out_without_figure", "left_out_without_level", "left_out_without_corner"] {
+        assert_eq!(check(&case(name)), 1, "{name}");
+    }
+}
+
+#[test]
 fn missing_or_garbled_lists_fail() {
     assert_eq!(check(&case("nokit_no_such_list")), 2);
     assert_eq!(check(&case("no_reason")), 2);
