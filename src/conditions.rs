@@ -1,4 +1,6 @@
 use crate::liberty::Header;
+use crate::liberty::read::KitLibrary;
+use anyhow::Result;
 
 /// Electrical conditions of one corner, all from the kit Liberty header.
 #[derive(Clone, Debug)]
@@ -98,6 +100,23 @@ impl Thresholds {
         }
     }
 
+    /// The delay and slew thresholds alone, as a library without our header's other groups (the
+    /// kit's standard cells) gives them.
+    pub fn from_library(library: &KitLibrary) -> Result<Thresholds> {
+        let share = |key: &str| -> Result<f64> { Ok(library.library_number(key)? / 100.0) };
+        Ok(Thresholds {
+            input_rise: share("input_threshold_pct_rise")?,
+            input_fall: share("input_threshold_pct_fall")?,
+            output_rise: share("output_threshold_pct_rise")?,
+            output_fall: share("output_threshold_pct_fall")?,
+            slew_lower_rise: share("slew_lower_threshold_pct_rise")?,
+            slew_upper_rise: share("slew_upper_threshold_pct_rise")?,
+            slew_lower_fall: share("slew_lower_threshold_pct_fall")?,
+            slew_upper_fall: share("slew_upper_threshold_pct_fall")?,
+            slew_derate: library.library_number("slew_derate_from_library")?,
+        })
+    }
+
     pub fn input(&self, edge: Edge) -> f64 {
         match edge {
             Edge::Rise => self.input_rise,
@@ -124,6 +143,17 @@ impl Thresholds {
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn a_library_gives_its_own_thresholds_and_a_missing_derate_fails() {
+        let (_, path) = crate::testing::kit_file("libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib");
+        let thresholds = Thresholds::from_library(&crate::liberty::read::read_library(&path).unwrap()).unwrap();
+        assert_eq!((thresholds.input_rise, thresholds.output_fall, thresholds.slew_derate), (0.5, 0.5, 1.0));
+        assert_eq!((thresholds.slew_lower_rise, thresholds.slew_upper_fall), (0.2, 0.8));
+        let (_, path) = crate::testing::case("kit/no_slew_derate.lib");
+        let error = Thresholds::from_library(&crate::liberty::read::read_library(&path).unwrap()).unwrap_err().to_string();
+        assert!(error.contains("slew_derate_from_library"), "{error}");
+    }
 
     #[test]
     fn temperatures_just_past_each_end_are_extrapolated() {

@@ -628,7 +628,7 @@ pub fn run(options: &Options) -> Result<Outcome> {
     let stdcells = liberty::read::read_library(&stdcell_liberty)?;
     let stdcell_spice = kit.stdcell_spice();
     let stdcell_text = fs::read_to_string(&stdcell_spice).with_context(|| format!("cannot read {}", stdcell_spice.display()))?;
-    let stdcell_thresholds = stdcells.thresholds()?;
+    let stdcell_thresholds = Thresholds::from_library(&stdcells)?;
     let diodes_path = kit.models_dir().join("diodes.lib");
     let substitute = crate::diodes::antenna_substitute(&fs::read_to_string(&diodes_path)?, &diodes_path)?;
     let spice_path = kit.io_spice();

@@ -157,22 +157,9 @@ impl KitLibrary {
         })
     }
 
-    /// The delay and slew thresholds alone, as a library without our header's other groups (the
-    /// kit's standard cells) gives them.
-    pub fn thresholds(&self) -> Result<crate::conditions::Thresholds> {
-        let library = self.scope(&self.outline);
-        let share = |key: &str| -> Result<f64> { Ok(library.number(key)? / 100.0) };
-        Ok(crate::conditions::Thresholds {
-            input_rise: share("input_threshold_pct_rise")?,
-            input_fall: share("input_threshold_pct_fall")?,
-            output_rise: share("output_threshold_pct_rise")?,
-            output_fall: share("output_threshold_pct_fall")?,
-            slew_lower_rise: share("slew_lower_threshold_pct_rise")?,
-            slew_upper_rise: share("slew_upper_threshold_pct_rise")?,
-            slew_lower_fall: share("slew_lower_threshold_pct_fall")?,
-            slew_upper_fall: share("slew_upper_threshold_pct_fall")?,
-            slew_derate: library.number("slew_derate_from_library")?,
-        })
+    /// A number attribute of the library group, with the file and line of a garbled one.
+    pub fn library_number(&self, key: &str) -> Result<f64> {
+        self.scope(&self.outline).number(key)
     }
 
     fn operating_conditions(&self) -> Result<OperatingConditions> {
