@@ -339,3 +339,34 @@ Findings of the review of the aged release
      - high
      - The rerun also raises ngspice's DC iteration limit from 100 to 2000 (``pool::DC_ITERATIONS``); run alone, the sweep then converged at all 133 points, and the points that converged without it did not move in six digits.
      - The trigger test of finding 28 only; the rerun with the limit was shown on the standalone deck, which is not kept, and on the two units, whose chains then ran on. The cache mark does not tell the two reruns apart, so the reports of InOut4mA and InOut30mA at typ_1p2V_3p3V_25C, 60%, whose entries were made with source stepping alone, now name the limit as well.
+
+Findings of the review of the next release's plan and of the release runs
+--------------------------------------------------------------------------
+
+The numbers 33 and 38 are those of the review of release 3's plan, whose other findings belong to parts not built yet (the HBT cells and the dose source).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 7 30 37
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 33
+     - A disable bench whose pull is not held: TriOut16mA at slow_1p08V_3p0V_125C, 1 pF, a 1.6 mA pull. Once the driver lets go, the pull drains the pad, the pad runs into its clamp diode, and the driver's current never falls to 10% of its held value.
+     - low
+     - decks/disable.sp holds the pad with 1 uF (``chold pad 0 1u``) and reads the driver's current through ``vsense`` in series with the pad pin, so the pull flows through the driver and not out of the load's charge. The plan's text now names the hold.
+     - The bench line itself, and ``measure::disable_tests::disable_current_just_above_the_end_point_fails`` (a current that stays above 10% at the end of the window fails the job). The premise below checks on every unit that the load does not move the end point.
+   * - 38
+     - The half-pull second route of the disable arc does not reach the table's end point: its 1 to Z delay is late by a nearly fixed 109 ps at typ and 190 to 200 ps at 125 C, while its bound follows the gap between the edges. On TriOut16mA at slow_1p35V_3p0V_125C it used 0.91 of the bound (run 8cab14300886) and 0.94 at 100% (run 2e9a83e3fb2c), so a correct table could fail its own cross-check where the edges lie closer.
+     - medium
+     - The second route reads the output devices' gate: a DC sweep of the held bench with both gates forced gives the level at which the driver carries 10% of its held current, and the table's transient gives the time at which the gate crosses it, both by ngspice ``meas``. The bound is unchanged. The route comes out early by the current that the gate edge couples through the gate-drain capacitance (doc/method.md, Disable arcs).
+     - ``arcs::disable::tests::a_table_off_by_a_factor_of_two_or_with_its_edges_swapped_fails``, ``the_gate_route_just_inside_and_past_its_bound_in_either_order_of_the_edges``, ``the_forced_gate_must_give_the_held_current`` and ``each_edge_sweeps_and_watches_its_own_gate``; the route's difference from the table on the units of doc/method.md.
+   * - 39
+     - The disable arc's load premise missed on a release unit: on InOut4mA at typ_1p2V_3p3V_25C, 100% (run 085d9d532222), the end points at a 0.02 ns slew differ by 0.3045 ps between 1 and 10 pF against the 0.1 ps bound, and the unit left its disable arc out, so the release left the unit out for a shortcut of ours and not for a fault of the pad.
+     - medium
+     - The premise chooses the run and no longer gates: where it misses, the unit runs the disable arc at every load of its grid once and writes what it measured, and the report, the Liberty comment and the release summary name the arc and the figure. The bound stays at 0.1 ps.
+     - ``arcs::disable::tests::a_premise_just_past_its_bound_runs_every_load_in_either_order``, ``a_premise_just_inside_its_bound_runs_nothing_more``, ``every_entry_comes_from_its_own_run_where_the_premise_failed`` and ``a_missing_or_garbled_run_at_every_load_fails``; the release of InOut4mA at typ_1p2V_3p3V_25C in doc/release.md.
+

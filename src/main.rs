@@ -120,6 +120,10 @@ enum Command {
         jobs: usize,
         #[arg(long, default_value = "build")]
         build: PathBuf,
+        /// largest ngspice step (s) in place of the ring's own, for a step study; the report takes
+        /// the step in its name
+        #[arg(long)]
+        time_step: Option<f64>,
     },
     /// How the supply sets the ageing: aged over fresh at 0.1 ns and 1 pF across the kit's corners,
     /// the square law beside it, and each stage of the pad aged alone in ngspice; reads build/lib
@@ -222,9 +226,9 @@ fn run(cli: Cli) -> Result<ExitCode> {
             eprintln!("release: {simulated} jobs simulated, {cached} from the cache; summary written to {}", outcome.summary.display());
             Ok(if outcome.released() { ExitCode::SUCCESS } else { ExitCode::from(1) })
         }
-        Command::Ring { corner, stress, level, jobs, build } => {
+        Command::Ring { corner, stress, level, jobs, build, time_step } => {
             let levels = ecpadwear::stress::parse_levels(&level)?;
-            let outcome = ecpadwear::ring::run(&ecpadwear::ring::Options { corner, stress, levels, build, jobs })?;
+            let outcome = ecpadwear::ring::run(&ecpadwear::ring::Options { corner, stress, levels, build, jobs, time_step })?;
             print!("{}", ecpadwear::ring::summary(&outcome));
             Ok(if outcome.passed() { ExitCode::SUCCESS } else { ExitCode::from(1) })
         }

@@ -25,7 +25,7 @@ The first command writes, below `build/`:
 
 After the levels, the command writes build/reports/derate/CORNER/CELL.csv, the change of every Liberty table from fresh at each grid point (a ratio aged over fresh where every fresh entry exceeds 20 ps, else a shift in ns), and a summary CELL.md beside it with each table's spread, the square-law prediction beside the simulated slowdown, and the findings per level. Each level's table is applied to the fresh tables at the aged unit's unseen points and must meet its direct runs within 5% or 2 ps, or it is left out. The command exits with 1 when a gate is missed or a level is not characterised. doc/derate/ holds the summaries of both 16 mA pads at slow_1p08V_3p0V_125C over all ten levels, and doc/ageing.md what they mean for a board.
 
-`ecpadwear ring --corner NAME --stress FILE --level LEVELS` times the pad ring of sta/pad_ring.v, one TriOut16mA and one InOut16mA on a shared board net with kit standard cells, at each level (0 is fresh). OpenSTA (sta/sdf.tcl) reads the kit's standard-cell Liberty of the corner and our pad Liberty of the level from build/lib, reports four loop paths from a launching flop's clock pin through the TriOut pad, the board net and the InOut pad to the capturing flop's D pin (c2p rising and falling, c2p_en enabling to 1 and to 0), writes SDF, reads it back and reports them again. The same ring runs in ngspice at transistor level, from the kit's standard-cell netlist and our pad netlists of the level. Each path from the SDF must equal the one from the Liberty within 1 ps with no warning from OpenSTA, each OpenSTA path must lie within 10% of ngspice, and each arc of every path is recomputed by our own interpolation of its Liberty table within 1 ps. The command writes build/reports/ring/CORNER.md with each path's delays, the standard cells' share, the slack at the clock period of sta/pad_ring.sdc at every level and the first level at which a path fails, keeps the SDF and OpenSTA's log in build/ring/CORNER_sLEVEL/, and exits with 1 when a gate is missed.
+`ecpadwear ring --corner NAME --stress FILE --level LEVELS` times the pad ring of sta/pad_ring.v, one TriOut16mA and one InOut16mA on a shared board net with kit standard cells, at each level (0 is fresh). OpenSTA (sta/sdf.tcl) reads the kit's standard-cell Liberty of the corner and our pad Liberty of the level from build/lib, reports four loop paths from a launching flop's clock pin through the TriOut pad, the board net and the InOut pad to the capturing flop's D pin (c2p rising and falling, c2p_en enabling to 1 and to 0), writes SDF, reads it back and reports them again. The same ring runs in ngspice at transistor level, from the kit's standard-cell netlist and our pad netlists of the level. Each path from the SDF must equal the one from the Liberty within 1 ps with no warning from OpenSTA, each OpenSTA path must lie within 10% of ngspice, and each arc of every path is recomputed by our own interpolation of its Liberty table within 1 ps. The command writes build/reports/ring/CORNER.md with each path's delays, the standard cells' share, the slack at the clock period of sta/pad_ring.sdc at every level and the first level at which a path fails, keeps the SDF and OpenSTA's log in build/ring/CORNER_sLEVEL/, and exits with 1 when a gate is missed. `--time-step S` runs the ngspice ring at a largest step of S seconds in place of its own 5 ps, for a step study, and writes build/reports/ring/CORNER_stepXps.md.
 
 `ecpadwear audit --corner NAME` audits the kit's output-enabled pads at one corner: it selects them from the kit netlist and Liberty, checks the kit's tri-state arcs against Liberty's rules and our logic run, runs the unit of each selected pad (from the cache where it has run), compares the kit's values with ours per arc class, and tests the kit's pad capacitance against the driver's states. It writes build/reports/CORNER/audit.md, a short copy audit_short.md and a PNG histogram per arc class beside them, and exits with 1 when a gate of ours is missed. `--cell NAME` (repeatable) limits the characterisation to the named pads, as CI does with its sample. doc/audit/typ_1p2V_3p3V_25C/ holds the short copy at typ with its images.
 
@@ -46,7 +46,7 @@ Other cells and corners are chosen with `ecpadwear run --cell NAME --corner NAME
 | `signoff` | the project's sign-off, run by CI as `signoff run signoff/pads.toml` (fresh units) and `signoff run signoff/ageing.toml` once per variant (the aged TriOut16mA, and `-D variant=inout` the aged InOut16mA), and by the release once per unit through signoff/release.toml |
 | DejaVu Sans (Debian's fonts-dejavu-core) | the text of the audit's PNG histograms, read from /usr/share/fonts/truetype/dejavu/DejaVuSans.ttf; `.ci/run` installs it |
 
-No documented key lets the sign-off drive the pad, so it does not re-simulate the pad to p2c arc. Nor does it re-simulate the enable arcs of the bidirectional pad, because under its step-scaled pull the floating pad never comes within 10% of a rail. That gap stands on signoff/pending as a `tool:` row, and our own unseen-point gate re-simulates every table at four points. The sign-off also simulates no three_state_disable entry on any pad, which stands there as a `tool:` row of its own.
+No documented key lets the sign-off drive the pad, so it does not re-simulate the pad to p2c arc. Nor does it re-simulate the enable arcs of the bidirectional pad, because under its step-scaled pull the floating pad never comes within 10% of a rail. That gap stands on signoff/pending as a `tool:` row, and our own unseen-point gate re-simulates every table at four points. The sign-off also simulates no three_state_disable entry on any pad, which stands there as a `tool:` row of its own. Our own second route checks each disable table at one point per edge through the output devices' gate: a DC sweep of the held bench gives the gate level at which the driver carries 10% of its held current, and the table's transient gives the time at which the gate crosses it (doc/method.md, Disable arcs).
 
 Only a last line of SIGNOFF PASS from `signoff` is signed off. SIGNOFF OPEN means that every failure stands on `signoff/pending`, which CI prints, and no release is cut while that list holds a row. The first word of a row's key says what it holds:
 

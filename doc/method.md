@@ -85,9 +85,17 @@ The end point of a disable edge is the driver's current, not the pad voltage. Be
 
 The disable arc is negative_unate, so cell_rise is 0 to Z. The transition tables hold the fall time of the driver's current, which a timing tool uses only as the slew of an output going to Z. They are never a copy of the delay. Each edge is its own transient, because each needs its own DC state. A job fails if the driver still carries more than 10% of its held current at the end of the window.
 
-The disable delay does not move with load, because the pad voltage is held and the end point is the driver's own current. In run 1806da74b613, which simulated every grid point, the 1 to Z delay was the same to within 1 fs at every load from 1 to 10 pF and rose with input slew from 1.557 ns (0.02 ns) to 1.895 ns (2.5 ns). The 0 to Z delay rose from 1.057 ns to 1.307 ns, and the current fall times were 0.732 ns (1 to Z) and 0.294 ns (0 to Z) at every point. Each slew is therefore simulated at the lightest load only, and every load of the table takes its figures. Each unit checks this at the heaviest load for the fastest and the slowest slew, where every figure must lie within 0.1 ps of the lightest load's. In runs dc8b72a297f2 and 43211d80a563 they differ by at most 0.0017 ps. The unseen points, at loads of their own, are simulated as before.
+The disable delay does not move with load, because the pad voltage is held and the end point is the driver's own current. In run 1806da74b613, which simulated every grid point, the 1 to Z delay was the same to within 1 fs at every load from 1 to 10 pF and rose with input slew from 1.557 ns (0.02 ns) to 1.895 ns (2.5 ns). The 0 to Z delay rose from 1.057 ns to 1.307 ns, and the current fall times were 0.732 ns (1 to Z) and 0.294 ns (0 to Z) at every point. Each slew is therefore simulated at the lightest load only, and every load of the table takes its figures. This is a shortcut, and each unit checks its premise at the heaviest load for the fastest and the slowest slew, where every figure must lie within 0.1 ps of the lightest load's. In runs dc8b72a297f2 and 43211d80a563 they differ by at most 0.0017 ps. Where the premise misses, the unit runs the disable arc at every load of its grid once, from the cache where a point has run, and writes what it measured there. The report and the Liberty comment then name the arc, the figure that missed and the cost of the extra runs, and the release summary lists the unit under "Arcs run outside the plan". The unseen points, at loads of their own, are simulated as before, and the unseen-point gate and the cross-check below hold a table run at every load as any other.
 
-The sign-off does not re-simulate disable arcs, so a second simulation checks them at one point per edge, the grid point where the two edges differ most. It halves the pull current. With the pad held, the output devices work in their linear region, where the share of the held current set by the gate voltage does not depend on the drain voltage, so both routes reach 10% of their own held current at nearly the same time. Each edge must agree within the smaller of 25% of its own delay and half the gap between the two edges, so that a table off by a factor of 2 or an exchanged edge fails.
+The sign-off does not re-simulate disable arcs, so a second simulation checks them at one point per edge, the grid point where the two edges differ most. It reaches the same end point through another quantity, the gate voltage of the output devices (pgate of the pull-up clamp for 1 to Z, ngate of the pull-down clamp for 0 to Z, each shared by every finger of its clamp):
+
+1. An operating point of the disable deck before the edge gives the pad voltage and the driver's current under the pull.
+2. decks/disable_sweep.sp holds the pad at that voltage with a source, forces both output gates from outside, and sweeps the releasing gate from on to off in 5 mV steps, the other gate held off. ngspice `meas` gives the gate level at which the driver carries 10% of its held current, and the current with the gate fully on, which must lie within 1% of the held current, so that the sweep is taken on the held state.
+3. The transient of the table's point, with both gates saved, gives the time from c2p_en at its input threshold to the releasing gate crossing that level, again by `meas`.
+
+The pad is held by 1 uF during the edge, so the drain voltage of the output devices stays where the sweep held it, and the static current at the gate's voltage follows the gate. The two routes differ by the current that the gate's edge couples into the pad through the devices' gate-drain capacitance, which the pin current carries and the channel does not, so the gate route comes out slightly early. Each edge must agree within the smaller of 25% of its own delay and half the gap between the two edges, so that a table off by a factor of 2 or an exchanged edge fails (`arcs::disable::tests::a_table_off_by_a_factor_of_two_or_with_its_edges_swapped_fails`, and the bound just inside and past in either order of the edges).
+
+The first route halved the pull current. It did not reach the same end point: its 1 to Z delay came out late by a nearly fixed 109 ps at typ and 190 to 200 ps at 125 C, while the bound follows the gap between the edges, which shrinks as vdd rises, so it used 0.91 of the bound on TriOut16mA at slow_1p35V_3p0V_125C (run 8cab14300886) and 0.94 at 100% (run 2e9a83e3fb2c), where a correct table could miss it. The gate route replaced it, and its difference from the table is given below.
 
 ## Pad to core
 
@@ -164,9 +172,9 @@ Each limit is the end of the grid that we characterised, so that no table is rea
 |---|---|---|
 | kit median: median of the absolute relative error of our delay and transition entries against the kit's, same indices, all arcs of the unit | 25% | specification, plain netlists |
 | unseen points: bilinear interpolation of every table against a direct run at off-grid points (seed 20261219, four points per arc, the last in the last interval of both axes) | 5% or 2 ps, whichever is larger | specification |
-| disable cross-check: the table against the half-pull run, one point per edge | the smaller of 25% of the delay and half the gap between the edges | above |
+| disable cross-check: the table against the output devices' gate crossing its 10% level from a DC sweep, one point per edge | the smaller of 25% of the delay and half the gap between the edges; the forced gate within 1% of the held current | above |
 | pad to p2c cross-check: the table against single-edge runs measured by ngspice `meas`, one point per edge | delays as the disable cross-check, transitions 5% or 2 ps | above |
-| disable against load: the heaviest load against the lightest at the fastest and slowest slews, every figure | 0.1 ps | above |
+| disable load premise: the heaviest load against the lightest at the fastest and slowest slews, every figure; a miss runs the arc at every load and gates nothing | 0.1 ps | above |
 | pin capacitance: charge over swing against the AC integral | 2 fF (core inputs), 10 fF (three-state and bidirectional pad, driver off) | above |
 | logic: function and three-state condition, and p2c against the pad | within 10% of a rail | sign-off's rule for outputs |
 | audit, driver states: pad conductance of each driver state | above 1 mS with the driver on, below 1 uS with it off | below |
