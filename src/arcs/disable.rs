@@ -159,7 +159,7 @@ impl Step for Disable {
         let held = run.jobs(&[held_job(&self.deck, unit.conditions, self.pull)], "disable cross-check: held state")?.remove(0);
         let sweep_deck = sweep_deck(unit)?;
         let mut sweeps = Vec::new();
-        for edge in Release::BOTH {
+        for edge in DisableEdge::BOTH {
             let (voltage, current) = (figure(&held, &format!("{}:pad", edge.point()))?, figure(&held, &format!("{}:vsense#branch", edge.point()))?);
             sweeps.push((voltage, current, sweep_job(&sweep_deck, unit.conditions, edge, voltage, current)));
         }
@@ -167,7 +167,7 @@ impl Step for Disable {
         let levels = run.jobs(&jobs, "disable cross-check: gate sweeps")?;
         let gate_deck = gate_deck(unit)?;
         let mut jobs = Vec::new();
-        for (edge, levels) in Release::BOTH.into_iter().zip(&levels) {
+        for (edge, levels) in DisableEdge::BOTH.into_iter().zip(&levels) {
             jobs.push(gate_job(&gate_deck, unit.conditions, edge, slew, load, window, self.pull, figure(levels, "gate_level")?));
         }
         let crossings = run.jobs(&jobs, "disable cross-check: gate crossings")?;
@@ -182,7 +182,7 @@ impl Step for Disable {
         let gap = (table[0] - table[1]).abs();
         let mut passed = true;
         let mut lines = Vec::new();
-        for (index, edge) in Release::BOTH.into_iter().enumerate() {
+        for (index, edge) in DisableEdge::BOTH.into_iter().enumerate() {
             let (voltage, current, _) = &sweeps[index];
             let (level, on) = (figure(&levels[index], "gate_level")?, figure(&levels[index], "gate_on")?);
             let bench = forced_gate_agrees(*current, on)?;
@@ -266,57 +266,57 @@ pub fn entries(grid: &Grid, light: &[Figures], heavy: &[Figures], every: Option<
 
 /// The two disable edges, in the order the disable job runs them.
 #[derive(Clone, Copy, Debug, PartialEq)]
-pub enum Release {
+pub enum DisableEdge {
     /// c2p high, the pad held high by the pull-up device: cell_fall
     OneToZ,
     /// c2p low, the pad held low by the pull-down device: cell_rise
     ZeroToZ,
 }
 
-impl Release {
-    pub const BOTH: [Release; 2] = [Release::OneToZ, Release::ZeroToZ];
+impl DisableEdge {
+    pub const BOTH: [DisableEdge; 2] = [DisableEdge::OneToZ, DisableEdge::ZeroToZ];
 
     pub fn name(self) -> &'static str {
         match self {
-            Release::OneToZ => "1 to Z",
-            Release::ZeroToZ => "0 to Z",
+            DisableEdge::OneToZ => "1 to Z",
+            DisableEdge::ZeroToZ => "0 to Z",
         }
     }
 
     fn point(self) -> &'static str {
         match self {
-            Release::OneToZ => "one_to_z",
-            Release::ZeroToZ => "zero_to_z",
+            DisableEdge::OneToZ => "one_to_z",
+            DisableEdge::ZeroToZ => "zero_to_z",
         }
     }
 
     /// the output devices' gate node below the deck's instance, and its edge when the driver lets go
     pub fn gate(self) -> &'static str {
         match self {
-            Release::OneToZ => "xdut.pgate",
-            Release::ZeroToZ => "xdut.ngate",
+            DisableEdge::OneToZ => "xdut.pgate",
+            DisableEdge::ZeroToZ => "xdut.ngate",
         }
     }
 
     fn gate_edge(self) -> Edge {
         match self {
-            Release::OneToZ => Edge::Rise,
-            Release::ZeroToZ => Edge::Fall,
+            DisableEdge::OneToZ => Edge::Rise,
+            DisableEdge::ZeroToZ => Edge::Fall,
         }
     }
 
     fn data(self, conditions: &Conditions) -> f64 {
         match self {
-            Release::OneToZ => conditions.vdd,
-            Release::ZeroToZ => 0.0,
+            DisableEdge::OneToZ => conditions.vdd,
+            DisableEdge::ZeroToZ => 0.0,
         }
     }
 
     /// the pull as the deck's ipull carries it: out of the pad for 1 to Z, into it for 0 to Z
     fn pull(self, pull: f64) -> f64 {
         match self {
-            Release::OneToZ => pull,
-            Release::ZeroToZ => -pull,
+            DisableEdge::OneToZ => pull,
+            DisableEdge::ZeroToZ => -pull,
         }
     }
 }
@@ -368,7 +368,7 @@ pub fn deck(unit: &Unit) -> Result<String> {
 /// The disable deck that also saves both output gates, for the cross-check's transients.
 pub fn gate_deck(unit: &Unit) -> Result<String> {
     let mut values = sensed_values(unit);
-    values.insert("save", format!("{SAVED} {} {}", Release::OneToZ.gate(), Release::ZeroToZ.gate()));
+    values.insert("save", format!("{SAVED} {} {}", DisableEdge::OneToZ.gate(), DisableEdge::ZeroToZ.gate()));
     deck::render(deck::DISABLE, &values)
 }
 
@@ -379,7 +379,7 @@ pub fn sweep_deck(unit: &Unit) -> Result<String> {
 /// The operating point of the disable deck before the edge, with the driver on and carrying the
 /// pull: the pad's voltage and the driver's current, for each edge.
 pub fn held_job(deck_text: &str, conditions: &Conditions, pull: f64) -> Job {
-    let steps = Release::BOTH
+    let steps = DisableEdge::BOTH
         .iter()
         .map(|edge| {
             (
@@ -393,7 +393,7 @@ pub fn held_job(deck_text: &str, conditions: &Conditions, pull: f64) -> Job {
         deck: deck_text.to_string(),
         steps,
         vectors: vec!["pad".into(), "vsense#branch".into()],
-        measurement: Measurement::Levels { points: Release::BOTH.iter().map(|edge| edge.point().to_string()).collect() },
+        measurement: Measurement::Levels { points: DisableEdge::BOTH.iter().map(|edge| edge.point().to_string()).collect() },
     }
 }
 
@@ -402,15 +402,16 @@ pub const SWEEP_STEP: f64 = 5e-3;
 
 /// A DC sweep of the releasing device's gate from on to off with the pad held at `voltage`, the
 /// other device held off: the gate level at which the driver carries a tenth of `current` (A, as
-/// vsense carries it), and the current with the gate fully on.
-pub fn sweep_job(deck_text: &str, conditions: &Conditions, edge: Release, voltage: f64, current: f64) -> Job {
+/// vsense carries it), and the current with the gate fully on, the sweep's largest.
+pub fn sweep_job(deck_text: &str, conditions: &Conditions, edge: DisableEdge, voltage: f64, current: f64) -> Job {
     let iovdd = conditions.iovdd;
     let (sweep, other, other_off, from, to) = match edge {
-        Release::OneToZ => ("vpgate", "vngate", 0.0, 0.0, iovdd),
-        Release::ZeroToZ => ("vngate", "vpgate", iovdd, iovdd, 0.0),
+        DisableEdge::OneToZ => ("vpgate", "vngate", 0.0, 0.0, iovdd),
+        DisableEdge::ZeroToZ => ("vngate", "vpgate", iovdd, iovdd, 0.0),
     };
-    // the current's magnitude falls as the gate turns the device off
-    let direction = if current > 0.0 { "FALL" } else { "RISE" };
+    // the current's magnitude falls as the gate turns the device off, so it is largest at the
+    // sweep's on end; MAX or MIN finds it there, where AT on the sweep's last value can miss
+    let (direction, extreme) = if current > 0.0 { ("FALL", "MAX") } else { ("RISE", "MIN") };
     let step = if to > from { SWEEP_STEP } else { -SWEEP_STEP };
     Job {
         label: format!("disable-sweep-{}", edge.point()),
@@ -427,7 +428,7 @@ pub fn sweep_job(deck_text: &str, conditions: &Conditions, edge: Release, voltag
         measurement: Measurement::Meas {
             commands: vec![
                 format!("meas dc gate_level WHEN vsense#branch={} {direction}=1", deck::number(crate::measure::DISABLE_END * current)),
-                format!("meas dc gate_on FIND vsense#branch AT={}", deck::number(from)),
+                format!("meas dc gate_on {extreme} vsense#branch"),
             ],
         },
     }
@@ -436,9 +437,9 @@ pub fn sweep_job(deck_text: &str, conditions: &Conditions, edge: Release, voltag
 /// One disable edge as the table runs it, timed from c2p_en at its input threshold to the
 /// releasing device's gate crossing `level` (V).
 #[allow(clippy::too_many_arguments)]
-pub fn gate_job(deck_text: &str, conditions: &Conditions, edge: Release, slew: f64, load: f64, window: f64, pull: f64, level: f64) -> Job {
+pub fn gate_job(deck_text: &str, conditions: &Conditions, edge: DisableEdge, slew: f64, load: f64, window: f64, pull: f64, level: f64) -> Job {
     let mut table = job(String::new(), deck_text, conditions, slew, load, window, pull);
-    let index = Release::BOTH.iter().position(|known| *known == edge).unwrap_or(0);
+    let index = DisableEdge::BOTH.iter().position(|known| *known == edge).unwrap_or(0);
     let keyword = |edge: Edge| if edge == Edge::Rise { "RISE" } else { "FALL" };
     Job {
         label: format!("disable-gate-{}-{slew}ns-{load}pF", edge.point()),
@@ -652,20 +653,22 @@ mod tests {
     #[test]
     fn each_edge_sweeps_and_watches_its_own_gate() {
         let conditions = crate::testing::conditions();
-        let one = sweep_job("* deck\n.end\n", &conditions, Release::OneToZ, 2.534, 4e-3);
+        let one = sweep_job("* deck\n.end\n", &conditions, DisableEdge::OneToZ, 2.534, 4e-3);
         assert_eq!(one.steps[0].1, "dc vpgate 0.000000e0 3.300000e0 5.000000e-3");
         assert!(one.steps[0].0.contains(&"alter vngate dc = 0.000000e0".to_string()));
         let Measurement::Meas { commands } = &one.measurement else { panic!() };
         assert_eq!(commands[0], "meas dc gate_level WHEN vsense#branch=4.000000e-4 FALL=1");
-        let zero = sweep_job("* deck\n.end\n", &conditions, Release::ZeroToZ, 0.391, -4e-3);
+        assert_eq!(commands[1], "meas dc gate_on MAX vsense#branch");
+        let zero = sweep_job("* deck\n.end\n", &conditions, DisableEdge::ZeroToZ, 0.391, -4e-3);
         assert_eq!(zero.steps[0].1, "dc vngate 3.300000e0 0.000000e0 -5.000000e-3");
         assert!(zero.steps[0].0.contains(&"alter vpgate dc = 3.300000e0".to_string()));
         let Measurement::Meas { commands } = &zero.measurement else { panic!() };
         assert_eq!(commands[0], "meas dc gate_level WHEN vsense#branch=-4.000000e-4 RISE=1");
+        assert_eq!(commands[1], "meas dc gate_on MIN vsense#branch");
 
         // the crossing runs the table's own edge: data high and the pull out of the pad for 1 to Z
         let table = job("disable-2.5ns-1pF".into(), "* deck\n.end\n", &conditions, 2.5, 1.0, 8e-9, 4e-3);
-        for (index, edge) in Release::BOTH.into_iter().enumerate() {
+        for (index, edge) in DisableEdge::BOTH.into_iter().enumerate() {
             let crossing = gate_job("* deck\n.end\n", &conditions, edge, 2.5, 1.0, 8e-9, 4e-3, 1.5);
             assert_eq!(crossing.steps, vec![table.steps[index].clone()]);
             let Measurement::Meas { commands } = &crossing.measurement else { panic!() };
