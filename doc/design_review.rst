@@ -343,7 +343,7 @@ Findings of the review of the aged release
 Findings of the review of the next release's plan and of the release runs
 --------------------------------------------------------------------------
 
-The numbers 33 and 38 are those of the review of release 3's plan, whose other findings belong to parts not built yet (the HBT cells and the dose source).
+The numbers 33, 34 and 38 are those of the review of release 3's plan. Its findings 35 to 37 belong to parts not built yet (the dose source, the HBT cells' sign-off and the CI sample).
 
 .. list-table::
    :header-rows: 1
@@ -359,6 +359,11 @@ The numbers 33 and 38 are those of the review of release 3's plan, whose other f
      - low
      - decks/disable.sp holds the pad with 1 uF (``chold pad 0 1u``) and reads the driver's current through ``vsense`` in series with the pad pin, so the pull flows through the driver and not out of the load's charge. The plan's text now names the hold.
      - The bench line itself, and ``measure::disable_tests::disable_current_just_above_the_end_point_fails`` (a current that stays above 10% at the end of the window fails the job). The premise below checks on every unit that the load does not move the end point.
+   * - 34
+     - cml_to_cmos as first planned, an npn13G2 pair on an lv pMOS mirror load, saturates its output HBT (Vce 0.013 to 0.015 V at every corner), and no sizing reached 0.3 V at slow.
+     - high
+     - Every HBT sits on an rppd load and the conversion to CMOS is done in MOS devices after the pair. The operating-point gate holds each conducting HBT at 0.3 V of Vce, with the tails, the MOS stage's inputs and the outputs, at all six corners before any path is built on the cells.
+     - ``hbt::tests::each_gate_just_inside_and_past_its_limit``, ``the_conducting_device_is_picked_in_either_order`` and ``a_missing_or_garbled_figure_fails``; ``ecpadwear hbt``, run in CI at all six corners (doc/hbt.md gives the figures and runs).
    * - 38
      - The half-pull second route of the disable arc does not reach the table's end point: its 1 to Z delay is late by a nearly fixed 109 ps at typ and 190 to 200 ps at 125 C, while its bound follows the gap between the edges. On TriOut16mA at slow_1p35V_3p0V_125C it used 0.91 of the bound (run 8cab14300886) and 0.94 at 100% (run 2e9a83e3fb2c), so a correct table could fail its own cross-check where the edges lie closer.
      - medium
@@ -369,4 +374,8 @@ The numbers 33 and 38 are those of the review of release 3's plan, whose other f
      - medium
      - The premise chooses the run and no longer gates: where it misses, the unit runs the disable arc at every load of its grid once and writes what it measured, and the report, the Liberty comment and the release summary name the arc and the figure. The bound stays at 0.1 ps.
      - ``arcs::disable::tests::a_premise_just_past_its_bound_runs_every_load_in_either_order``, ``a_premise_just_inside_its_bound_runs_nothing_more``, ``every_entry_comes_from_its_own_run_where_the_premise_failed`` and ``a_missing_or_garbled_run_at_every_load_fails``; the release of InOut4mA at typ_1p2V_3p3V_25C in doc/release.md.
-
+   * - 40
+     - The MOS stage of cml_to_cmos on a pMOS mirror, as the plan drew it, puts its output-side input nMOS into triode whenever it pulls the stage low (Vds 0.042 V against a Vdsat of 0.246 V at typ_1p2V_3p3V_25C, and alike at every corner), so the gate that holds the MOS stage's inputs in saturation leaves the cell out at every corner.
+     - high
+     - The stage is a differential pair on rhigh loads that swings about half a volt below vdd, and a skewed inverter restores it to a full swing. Its thinnest margin, 71 mV between the stage's low level and the inverter's switching point at fast_1p32V_3p6V_m40C, is not gated yet, and the cell's delay (3.7 ns rising at typ in a standalone deck) leaves its design open.
+     - ``ecpadwear hbt`` on the mirror-loaded cell missed the gate at typ_1p2V_3p3V_25C and slow_1p08V_3p0V_125C; the cell on resistor loads passes it at all six corners (doc/hbt.md).

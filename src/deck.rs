@@ -20,6 +20,8 @@ pub const VTH: (&str, &str) = ("decks/vth.sp", include_str!("../decks/vth.sp"));
 pub const DEVICE: (&str, &str) = ("decks/device.sp", include_str!("../decks/device.sp"));
 pub const LEVEL_SHIFTER: (&str, &str) = ("decks/level_shifter.sp", include_str!("../decks/level_shifter.sp"));
 pub const RING: (&str, &str) = ("decks/ring.sp", include_str!("../decks/ring.sp"));
+pub const HBT_OP_CML: (&str, &str) = ("decks/hbt_op_cml.sp", include_str!("../decks/hbt_op_cml.sp"));
+pub const HBT_OP_CMOS: (&str, &str) = ("decks/hbt_op_cmos.sp", include_str!("../decks/hbt_op_cmos.sp"));
 
 /// Solver options of every pad deck.
 pub const SPICE_OPTIONS: &str = "reltol=1e-4";

@@ -67,6 +67,15 @@ impl Corner {
         }
     }
 
+    /// The HBT section of cornerHBT.lib that follows the process.
+    pub fn hbt_section(&self) -> &'static str {
+        match self.process {
+            Process::Typ => "hbt_typ",
+            Process::Slow => "hbt_wcs",
+            Process::Fast => "hbt_bcs",
+        }
+    }
+
     pub fn res_section(&self) -> &'static str {
         match self.process {
             Process::Typ => "res_typ",

@@ -10,6 +10,7 @@ pub mod derate;
 pub mod diodes;
 pub mod fill;
 pub mod gates;
+pub mod hbt;
 pub mod job;
 pub mod kit;
 pub mod lef;

@@ -145,6 +145,17 @@ enum Command {
         #[arg(long, default_value = "build")]
         build: PathBuf,
     },
+    /// Run the operating point of the HBT cells of cells/hbt at each input state and gate it,
+    /// and write build/reports/hbt/operating_point.md
+    Hbt {
+        /// a kit corner (repeatable); all six when none is given
+        #[arg(long = "corner")]
+        corners: Vec<String>,
+        #[arg(long, default_value_t = 2)]
+        jobs: usize,
+        #[arg(long, default_value = "build")]
+        build: PathBuf,
+    },
     /// List the output-enabled pads that the kit netlist holds
     Pads,
 }
@@ -241,6 +252,16 @@ fn run(cli: Cli) -> Result<ExitCode> {
             print!("{}", ecpadwear::supply::report(&study)?);
             eprintln!("supply: {} jobs simulated, {} from the cache; report written to {}", study.tally.simulated, study.tally.cached, study.report.display());
             Ok(if study.passed() { ExitCode::SUCCESS } else { ExitCode::from(1) })
+        }
+        Command::Hbt { corners, jobs, build } => {
+            let (checked, report) = ecpadwear::hbt::run(&ecpadwear::hbt::Options { corners, build, jobs })?;
+            let mut passed = true;
+            for gate in checked.iter().flat_map(|checked| checked.gates.iter()).filter(|gate| !gate.passed) {
+                println!("MISS {}", gate.line);
+                passed = false;
+            }
+            println!("report {}", report.display());
+            Ok(gate_exit(passed, &report))
         }
         Command::Pads => {
             let kit = ecpadwear::kit::Kit::locate()?;

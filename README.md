@@ -33,6 +33,8 @@ After the levels, the command writes build/reports/derate/CORNER/CELL.csv, the c
 
 `ecpadwear supply --stress FILE` reads the fresh and aged Liberty of build/lib at every kit corner (`--corner` narrows it) for TriOut16mA and InOut16mA (`--cell` sets others) at `--level` (50,100 by default), and gives aged over fresh of the data, enable and disable delays at 0.1 ns and 1 pF against both supplies, with each stage's square law beside it. It then runs the pad at that point with every device aged and with one stage aged alone (core gates, level shifters, output stage), and names the stage that adds the most delay. The run with every device aged must meet the aged Liberty within 5% or 2 ps, or the command exits with 1. It writes build/reports/supply.md; doc/supply.md is that report at all six corners, and doc/ageing.md reads it for a board.
 
+`ecpadwear hbt` runs the DC operating point of our three CML cells of cells/hbt (cml_buffer, cml_to_cmos and cmos_to_cml, built from the kit's npn13G2 and lv devices, doc/hbt.md) at both input states at every kit corner (`--corner` narrows it), and gates each conducting HBT's Vce and collector current, every tail's headroom, the MOS stage's inputs, and each output's swing or rail. It writes build/reports/hbt/operating_point.md and exits with 1 when a gate is missed. The cells are not characterised yet.
+
 Other cells and corners are chosen with `ecpadwear run --cell NAME --corner NAME --jobs N` (the CI sample runs both 16 mA pads fresh and at 50% and 100% of stress/example.txt at slow_1p08V_3p0V_125C, and the pad ring at those three levels), and `ecpadwear pads` lists the pads found in the kit netlist. `--temperature T` characterises a kit corner at another temperature, under the corner's name with that temperature (`typ_1p2V_3p3V_150C`); outside -40 to 125 C, the range of the kit's corners, the Liberty comment and the report flag every table as extrapolated. `ecpadwear step-study` compares the corner points of every arc at several time steps with a 2.5 ps reference, and `ecpadwear compare FIRST SECOND` gives the largest difference in each table of one cell between two Liberty files, as a share of the 5% or 2 ps budget (`--bound` sets the share that passes). A run shows its progress per job, and a finished run is never simulated again while its deck, netlist, kit files and measurement code are unchanged. The command exits with 1 when one of our gates is missed and with 2 on an error, which names the file and line, or the deck of the failed run.
 
 ## Tools the project needs
@@ -72,6 +74,7 @@ The kit's Liberty files are read with our own small group and attribute reader i
 | stress/ | the example stress file |
 | src/arcs/ | one step per arc class (data, enable, disable, pad to core), the pin capacitances and the logic run; each plans its jobs, builds its tables and runs its gates |
 | decks/ | SPICE deck templates, rendered per cell, corner and point |
+| cells/hbt/ | our CML cells: a SPICE subcircuit and a Verilog view each |
 | sta/ | the pad ring's Verilog and SDC and the OpenSTA script that times it and writes and reads its SDF |
 | synth/ | the Yosys script and its small design with one pad of each kind |
 | signoff/ | sign-off configuration, the locked limits files, the pending list, and the corner of each release unit (signoff/corners/, the aged ones written by aged.sh) |
