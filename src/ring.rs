@@ -458,7 +458,9 @@ pub fn timing_type(stage: &Stage) -> TimingType {
 /// Each arc of a path by our own interpolation of its Liberty table at OpenSTA's input slew and
 /// load, the rise or fall table by the output's edge, against OpenSTA's delay. `arc` finds the
 /// arc's tables by cell, output pin, input pin and timing type.
-pub fn hand_sum(name: &str, report: &Report, arc: &dyn Fn(&str, &str, &str, TimingType) -> Result<liberty::Arc>) -> Result<(Gate, String)> {
+/// A kit standard cell's table that OpenSTA reads beyond its grid is continued as OpenSTA does,
+/// and the line says so; a pad's never is.
+pub fn hand_sum(name: &str, report: &Report, arc: &dyn Fn(&str, &str, &str, TimingType) -> Result<liberty::Arc>, pads: &[&str]) -> Result<(Gate, String)> {
     let mut lines = String::new();
     let mut sum = 0.0;
     let mut worst: (f64, String) = (0.0, String::new());
@@ -466,10 +468,12 @@ pub fn hand_sum(name: &str, report: &Report, arc: &dyn Fn(&str, &str, &str, Timi
         let found = arc(&stage.cell, &stage.to, &stage.from, timing_type(&stage))?;
         let table_name = if stage.output_rise { "cell_rise" } else { "cell_fall" };
         let table = found.table(table_name).ok_or_else(|| anyhow!("{} {}: no {table_name} table from {}", stage.cell, stage.to, stage.from))?;
-        let ours = table.interpolate(stage.slew, stage.cap).with_context(|| format!("{name}: {} {} to {}", stage.cell, stage.from, stage.to))?;
+        let beyond = !table.holds(stage.slew, stage.cap) && !pads.contains(&stage.cell.as_str());
+        let ours = if beyond { table.extrapolate(stage.slew, stage.cap) } else { table.interpolate(stage.slew, stage.cap) }.with_context(|| format!("{name}: {} {} to {}", stage.cell, stage.from, stage.to))?;
         sum += ours;
         let difference = ours - stage.delay;
-        writeln!(lines, "{name} {}/{} to {} ({} {table_name}) at {} ns, {} pF: ours {ours:.6} ns, OpenSTA {:.6} ns", stage.instance, stage.from, stage.to, stage.cell, stage.slew, stage.cap, stage.delay)?;
+        writeln!(lines, "{name} {}/{} to {} ({} {table_name}) at {} ns, {} pF: ours {ours:.6} ns, OpenSTA {:.6} ns{}", stage.instance, stage.from, stage.to, stage.cell, stage.slew, stage.cap, stage.delay,
+            if beyond { format!(", beyond the kit's table (slew {} to {} ns, load {} to {} pF)", table.index_1[0], table.index_1[table.index_1.len() - 1], table.index_2[0], table.index_2[table.index_2.len() - 1]) } else { String::new() })?;
         if difference.abs() >= worst.0 {
             worst = (difference.abs(), format!("{}/{} to {}", stage.instance, stage.from, stage.to));
         }
@@ -734,7 +738,7 @@ pub fn run(options: &Options) -> Result<Outcome> {
             let [to_entry, _, to_p2c, to_d] = spice_figures(figures)?;
             gates.push(sdf_gate(path.name, liberty_report.arrival, sdf_report.arrival));
             gates.push(path_gate(path.name, liberty_report.arrival, to_d));
-            let (gate, lines) = hand_sum(path.name, liberty_report, &lookup)?;
+            let (gate, lines) = hand_sum(path.name, liberty_report, &lookup, &pads)?;
             gates.push(gate);
             hand_lines.push_str(&lines);
             let sta_share = standard_cell_share(liberty_report, &pads)?;
@@ -904,6 +908,8 @@ mod tests {
         assert!(sdf_gate("data_fall", 4.0, 4.00099).passed && !sdf_gate("data_fall", 4.0, 4.00101).passed && !sdf_gate("data_fall", 4.0, 3.99899).passed);
     }
 
+    const PADS: [&str; 1] = ["nokit_pad"];
+
     /// One arc of a standard cell and one of a pad, with unequal rise and fall tables whose
     /// corners all differ.
     fn arcs(cell: &str, pin: &str, related: &str, timing_type: TimingType) -> Result<liberty::Arc> {
@@ -954,12 +960,12 @@ mod tests {
     #[test]
     fn the_hand_sum_meets_a_hand_calculation_and_catches_a_swapped_edge() {
         let report = falling_path();
-        let (gate, lines) = hand_sum("nokit", &report, &arcs).unwrap();
+        let (gate, lines) = hand_sum("nokit", &report, &arcs, &PADS).unwrap();
         assert!(gate.passed, "{}\n{lines}", gate.line);
         // the pad's delay read from its rise table, as for a swapped edge, is 0.3 ns off
         let mut swapped = report.clone();
         swapped.points[3].rise = true;
-        let (gate, _) = hand_sum("nokit", &swapped, &arcs).unwrap();
+        let (gate, _) = hand_sum("nokit", &swapped, &arcs, &PADS).unwrap();
         assert!(!gate.passed && gate.line.contains("driver/c2p to pad"), "{}", gate.line);
         // one arc 1.1 ps off fails, 0.9 ps passes
         for (error, passed) in [(0.0009, true), (0.0011, false), (-0.0011, false)] {
@@ -969,7 +975,7 @@ mod tests {
             off.points[2].time += error;
             off.points[3].time += error;
             off.arrival += error;
-            assert_eq!(hand_sum("nokit", &off, &arcs).unwrap().0.passed, passed, "{error}");
+            assert_eq!(hand_sum("nokit", &off, &arcs, &PADS).unwrap().0.passed, passed, "{error}");
         }
         // of two arcs off, the larger is named, in either order
         for (buffer, pad, worst) in [(0.0005, 0.0008, "driver/c2p to pad"), (0.0008, 0.0005, "buffer/A to X")] {
@@ -977,17 +983,41 @@ mod tests {
             off.points[1].delay += buffer;
             off.points[3].delay += pad;
             off.arrival += buffer + pad;
-            let (gate, _) = hand_sum("nokit", &off, &arcs).unwrap();
+            let (gate, _) = hand_sum("nokit", &off, &arcs, &PADS).unwrap();
             assert!(gate.line.contains(&format!("worst arc {worst}")), "{}", gate.line);
         }
         // an arc the Liberty lacks, or a load beyond its table, is an error
         let mut unknown = report.clone();
         unknown.points[0].cell = "nokit_other".into();
         unknown.points[1].cell = "nokit_other".into();
-        assert!(hand_sum("nokit", &unknown, &arcs).is_err());
+        assert!(hand_sum("nokit", &unknown, &arcs, &PADS).is_err());
         let mut beyond = report.clone();
         beyond.points[3].cap = Some(3.5);
-        assert!(hand_sum("nokit", &beyond, &arcs).is_err());
+        assert!(hand_sum("nokit", &beyond, &arcs, &PADS).is_err());
+    }
+
+    #[test]
+    fn a_standard_cell_read_below_its_table_is_continued_and_named() {
+        // the buffer's input slew 0.03 ns lies below its 0.05 ns; by hand, its falling table at
+        // -0.02/0.45 of the slew axis and 1.499/2.999 of the load axis, from 0.4, 0.7, 0.5, 1.0
+        let along_2 = 1.499 / 2.999;
+        let (low, high) = (0.4 + along_2 * 0.3, 0.5 + along_2 * 0.5);
+        let buffer = low - 0.02 / 0.45 * (high - low);
+        let mut report = falling_path();
+        report.points[0].slew = 0.03;
+        let shift = buffer - report.points[1].delay;
+        report.points[1].delay = buffer;
+        for point in &mut report.points[1..] {
+            point.time += shift;
+        }
+        report.arrival += shift;
+        let (gate, lines) = hand_sum("nokit", &report, &arcs, &PADS).unwrap();
+        assert!(gate.passed, "{}\n{lines}", gate.line);
+        assert!(lines.contains("buffer/A to X (nokit_buf cell_fall) at 0.03 ns, 1.5 pF: ours 0.541063 ns, OpenSTA 0.541063 ns, beyond the kit's table (slew 0.05 to 0.5 ns, load 0.001 to 3 pF)"), "{lines}");
+        // the same slew on the pad is an error, because no pad table is read beyond its grid
+        let mut pad = falling_path();
+        pad.points[2].slew = 0.03;
+        assert!(hand_sum("nokit", &pad, &arcs, &PADS).is_err());
     }
 
     /// The fixture was written by OpenSTA from the committed Liberty of both 16 mA pads at
@@ -1009,14 +1039,14 @@ mod tests {
         };
         let (reports, _) = parse_sta(&fixture(), "fixture").unwrap();
         for ((path, _), report) in &reports {
-            let (gate, lines) = hand_sum(path, report, &lookup).unwrap();
+            let (gate, lines) = hand_sum(path, report, &lookup, &["sg13g2_IOPadTriOut16mA", "sg13g2_IOPadInOut16mA"]).unwrap();
             assert!(gate.passed, "{}\n{lines}", gate.line);
         }
         // the p2c arc of the falling data path read from its rising table
         let mut swapped = reports[&("data_fall".to_string(), "liberty".to_string())].clone();
         let p2c = swapped.points.iter().position(|point| point.pin == "p2c").unwrap();
         swapped.points[p2c].rise = true;
-        assert!(!hand_sum("data_fall", &swapped, &lookup).unwrap().0.passed);
+        assert!(!hand_sum("data_fall", &swapped, &lookup, &["sg13g2_IOPadTriOut16mA", "sg13g2_IOPadInOut16mA"]).unwrap().0.passed);
     }
 
     #[test]

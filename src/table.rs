@@ -86,6 +86,41 @@ impl Table {
     }
 }
 
+impl Table {
+    /// Bilinear in the grid cell nearest the point, continued linearly past either end of an
+    /// index as a timer does. The ring's hand sum uses it only where OpenSTA reads a kit standard
+    /// cell's table beyond its grid.
+    pub fn extrapolate(&self, x: f64, y: f64) -> anyhow::Result<f64> {
+        self.validate()?;
+        if !(x.is_finite() && y.is_finite()) {
+            anyhow::bail!("cannot extrapolate a table to ({x}, {y})");
+        }
+        let (row, along_1) = edge_bracket(&self.index_1, x);
+        let (column, along_2) = edge_bracket(&self.index_2, y);
+        let next_row = (row + 1).min(self.index_1.len() - 1);
+        let next_column = (column + 1).min(self.index_2.len() - 1);
+        let low = lerp(self.values[row][column], self.values[row][next_column], along_2);
+        let high = lerp(self.values[next_row][column], self.values[next_row][next_column], along_2);
+        Ok(lerp(low, high, along_1))
+    }
+
+    /// Whether a point lies inside both index ranges.
+    pub fn holds(&self, x: f64, y: f64) -> bool {
+        let inside = |index: &[f64], point: f64| !index.is_empty() && point >= index[0] && point <= index[index.len() - 1];
+        inside(&self.index_1, x) && inside(&self.index_2, y)
+    }
+}
+
+/// The interval of `index` that holds `point`, or the first or last one beyond the ends, and the
+/// weight of its upper point, below 0 or above 1 outside the index.
+fn edge_bracket(index: &[f64], point: f64) -> (usize, f64) {
+    if index.len() == 1 {
+        return (0, 0.0);
+    }
+    let lower = index.partition_point(|value| *value <= point).saturating_sub(1).min(index.len() - 2);
+    (lower, (point - index[lower]) / (index[lower + 1] - index[lower]))
+}
+
 fn lerp(start: f64, end: f64, weight: f64) -> f64 {
     start + (end - start) * weight
 }
@@ -147,6 +182,21 @@ mod tests {
 
     fn close(value: f64, expected: f64) -> bool {
         (value - expected).abs() < 1e-12
+    }
+
+    #[test]
+    fn extrapolation_continues_the_edge_cells_in_both_axes() {
+        let table = table();
+        // inside, it is the interpolation
+        assert!(close(table.extrapolate(1.25, 6.0).unwrap(), 16.0625));
+        assert!(table.holds(1.25, 6.0) && !table.holds(0.05, 2.0) && !table.holds(1.0, 8.0));
+        // x = 0.05 is -0.125 of 0.1..0.5, y = 2 half of 1..3: rows 1.5 and 4, 1.5 - 0.125 * 2.5
+        assert!(close(table.extrapolate(0.05, 2.0).unwrap(), 1.1875));
+        // x = 1.0 half of 0.5..1.5 (last), y = 9 is 1.5 of 3..7 (last): rows 14 and 23.5, 18.75
+        assert!(close(table.extrapolate(1.0, 9.0).unwrap(), 18.75));
+        // below both: x = 0.0 is -0.25, y = 0.0 is -0.5: rows 0.5 and 2, 0.5 - 0.25 * 1.5
+        assert!(close(table.extrapolate(0.0, 0.0).unwrap(), 0.125));
+        assert!(table.extrapolate(f64::NAN, 1.0).is_err());
     }
 
     #[test]
