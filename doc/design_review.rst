@@ -367,8 +367,8 @@ The numbers 33, 34 and 38 are those of the review of release 3's plan. Its findi
    * - 38
      - The half-pull second route of the disable arc does not reach the table's end point: its 1 to Z delay is late by a nearly fixed 109 ps at typ and 190 to 200 ps at 125 C, while its bound follows the gap between the edges. On TriOut16mA at slow_1p35V_3p0V_125C it used 0.91 of the bound (run 8cab14300886) and 0.94 at 100% (run 2e9a83e3fb2c), so a correct table could fail its own cross-check where the edges lie closer.
      - medium
-     - The second route reads the output devices' gate: a DC sweep of the held bench with both gates forced gives the level at which the driver carries 10% of its held current, and the table's transient gives the time at which the gate crosses it, both by ngspice ``meas``. The bound is unchanged. The route comes out early by the current that the gate edge couples through the gate-drain capacitance (doc/method.md, Disable arcs).
-     - ``arcs::disable::tests::a_table_off_by_a_factor_of_two_or_with_its_edges_swapped_fails``, ``the_gate_route_just_inside_and_past_its_bound_in_either_order_of_the_edges``, ``the_forced_gate_must_give_the_held_current`` and ``each_edge_sweeps_and_watches_its_own_gate``; the route's difference from the table on the units of doc/method.md.
+     - The second route reads the output devices' gate: on the held bench with both gates forced, a ramp of the releasing gate at the slope it has in the table's transient gives the level at which the pin current falls to 10% of its held value, and the table's transient gives the time at which the gate crosses it, all by ngspice ``meas``. A static DC level alone left the route early by the current that the gate's edge couples into the pad, 39.4 ps (0.60 of the bound) on TriOut4mA at fast_1p65V_3p6V_m40C, so the ramp takes that current in. The bound is unchanged (doc/method.md, Disable arcs).
+     - ``arcs::disable::tests::a_table_off_by_a_factor_of_two_or_with_its_edges_swapped_fails``, ``the_gate_route_just_inside_and_past_its_bound_in_either_order_of_the_edges``, ``the_forced_gate_must_give_the_held_current``, ``each_edge_sweeps_and_watches_its_own_gate``, ``the_gate_slope_comes_from_the_levels_about_its_static_level`` and ``the_forced_ramp_runs_the_releasing_gate_at_the_gate_slope``; the route's difference from the table on the units of doc/method.md.
    * - 39
      - The disable arc's load premise missed on a release unit: on InOut4mA at typ_1p2V_3p3V_25C, 100% (run 085d9d532222), the end points at a 0.02 ns slew differ by 0.3045 ps between 1 and 10 pF against the 0.1 ps bound, and the unit left its disable arc out, so the release left the unit out for a shortcut of ours and not for a fault of the pad.
      - medium

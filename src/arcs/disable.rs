@@ -148,9 +148,11 @@ impl Step for Disable {
         }
 
         // CROSS-CHECK
-        // The second route reads the output devices' gate. A DC sweep of each gate, with the pad
-        // held at the voltage it held under the pull, gives the gate level at which the driver
-        // carries 10% of its held current, and the same transient as the table's, with the gates
+        // The second route reads the output devices' gate. With the pad held at the voltage it
+        // held under the pull and both gates forced, a DC sweep gives the gate level at which the
+        // driver carries 10% of its held current. The gate's edge also couples current into the
+        // pad, which the pin carries, so the level is taken again on a forced ramp of the slope
+        // that the gate has there in the table's transient, and that transient, with the gates
         // saved, gives the time at which the gate crosses it.
         let (rise, fall) = (tables.table("cell_rise")?, tables.table("cell_fall")?);
         let widest = gates::widest_gap(rise, fall)?;
@@ -168,7 +170,20 @@ impl Step for Disable {
         let gate_deck = gate_deck(unit)?;
         let mut jobs = Vec::new();
         for (edge, levels) in DisableEdge::BOTH.into_iter().zip(&levels) {
-            jobs.push(gate_job(&gate_deck, unit.conditions, edge, slew, load, window, self.pull, figure(levels, "gate_level")?));
+            jobs.push(gate_job(&gate_deck, unit.conditions, edge, slew, load, window, self.pull, &slope_levels(edge, figure(levels, "gate_level")?)));
+        }
+        let crossings = run.jobs(&jobs, "disable cross-check: gate slopes")?;
+        let mut slopes = Vec::new();
+        let mut jobs = Vec::new();
+        for ((edge, crossing), (voltage, current, _)) in DisableEdge::BOTH.into_iter().zip(&crossings).zip(&sweeps) {
+            let slope = slope(figure(crossing, "gate_early")?, figure(crossing, "gate_late")?)?;
+            jobs.push(ramp_job(&sweep_deck, unit.conditions, edge, *voltage, *current, slope));
+            slopes.push(slope);
+        }
+        let ramps = run.jobs(&jobs, "disable cross-check: forced ramps")?;
+        let mut jobs = Vec::new();
+        for (edge, ramp) in DisableEdge::BOTH.into_iter().zip(&ramps) {
+            jobs.push(gate_job(&gate_deck, unit.conditions, edge, slew, load, window, self.pull, &[("gate_delay", figure(ramp, "ramp_level")?)]));
         }
         let crossings = run.jobs(&jobs, "disable cross-check: gate crossings")?;
 
@@ -188,12 +203,12 @@ impl Step for Disable {
             let bench = forced_gate_agrees(*current, on)?;
             let (ok, bound) = verdicts[index];
             passed &= ok && bench;
+            let ramped = figure(&ramps[index], "ramp_level")?;
             let line = format!(
-                "{}: {:.1} ps by the table, {:.1} ps by {} crossing {level:.4} V, {:+.1} ps apart (bound {:.1} ps, the smaller of 25% and half the {:.1} ps gap); pad held at {voltage:.4} V with {:.3} mA, {:.3} mA with the gate forced on{}",
+                "{}: {:.1} ps by the table, {:.1} ps by {} crossing {ramped:.4} V, {:+.1} ps apart (bound {:.1} ps, the smaller of 25% and half the {:.1} ps gap); pad held at {voltage:.4} V with {:.3} mA, {:.3} mA with the gate forced on; 10% of it at {level:.4} V with the gate still and at {ramped:.4} V on a ramp of {:.2} V/ns",
                 edge.name(), table[index] * 1e3, route[index] * 1e3, edge.gate(), (route[index] - table[index]) * 1e3, bound * 1e3, gap * 1e3,
-                current.abs() * 1e3, on.abs() * 1e3,
-                if bench { "" } else { ", which is not the held state" }
-            );
+                current.abs() * 1e3, on.abs() * 1e3, slopes[index] * 1e-9
+            ) + if bench { "" } else { ", which is not the held state" };
             writeln!(part.section, "{line}")?;
             lines.push(line);
         }
@@ -435,25 +450,75 @@ pub fn sweep_job(deck_text: &str, conditions: &Conditions, edge: DisableEdge, vo
 }
 
 /// One disable edge as the table runs it, timed from c2p_en at its input threshold to the
-/// releasing device's gate crossing `level` (V).
+/// releasing device's gate crossing each of `levels` (name, V).
 #[allow(clippy::too_many_arguments)]
-pub fn gate_job(deck_text: &str, conditions: &Conditions, edge: DisableEdge, slew: f64, load: f64, window: f64, pull: f64, level: f64) -> Job {
+pub fn gate_job(deck_text: &str, conditions: &Conditions, edge: DisableEdge, slew: f64, load: f64, window: f64, pull: f64, levels: &[(&str, f64)]) -> Job {
     let mut table = job(String::new(), deck_text, conditions, slew, load, window, pull);
     let index = DisableEdge::BOTH.iter().position(|known| *known == edge).unwrap_or(0);
-    let keyword = |edge: Edge| if edge == Edge::Rise { "RISE" } else { "FALL" };
+    let start = deck::number(conditions.thresholds.input(Edge::Fall) * conditions.vdd);
+    let keyword = if edge.gate_edge() == Edge::Rise { "RISE" } else { "FALL" };
     Job {
         label: format!("disable-gate-{}-{slew}ns-{load}pF", edge.point()),
         deck: deck_text.to_string(),
         steps: vec![table.steps.swap_remove(index)],
-        vectors: vec!["gate_delay".into()],
+        vectors: levels.iter().map(|(name, _)| name.to_string()).collect(),
         measurement: Measurement::Meas {
-            commands: vec![format!(
-                "meas tran gate_delay TRIG v(c2p_en) VAL={} FALL=1 TARG v({}) VAL={} {}=1",
-                deck::number(conditions.thresholds.input(Edge::Fall) * conditions.vdd),
-                edge.gate(),
-                deck::number(level),
-                keyword(edge.gate_edge())
-            )],
+            commands: levels
+                .iter()
+                .map(|(name, level)| format!("meas tran {name} TRIG v(c2p_en) VAL={start} FALL=1 TARG v({}) VAL={} {keyword}=1", edge.gate(), deck::number(*level)))
+                .collect(),
+        },
+    }
+}
+
+/// Half the gate step (V) over which the gate's slope is read about its static 10% level.
+pub const SLOPE_STEP: f64 = 0.05;
+
+/// The levels about `level` that the gate crosses first and last, for its slope there.
+pub fn slope_levels(edge: DisableEdge, level: f64) -> [(&'static str, f64); 2] {
+    match edge.gate_edge() {
+        Edge::Rise => [("gate_early", level - SLOPE_STEP), ("gate_late", level + SLOPE_STEP)],
+        Edge::Fall => [("gate_early", level + SLOPE_STEP), ("gate_late", level - SLOPE_STEP)],
+    }
+}
+
+/// The gate's slope (V/s) from the times at which it crosses the two slope levels.
+pub fn slope(early: f64, late: f64) -> Result<f64> {
+    if !(early.is_finite() && late.is_finite()) || late <= early {
+        bail!("the gate crosses its slope levels at {early:.4e} and {late:.4e} s, not one after the other");
+    }
+    Ok(2.0 * SLOPE_STEP / (late - early))
+}
+
+/// The releasing gate forced along a ramp of `slope` (V/s) from on to off, the pad held at
+/// `voltage` and the other gate off: the gate level at which the pin current, the device's own
+/// and what the gate's edge couples into the pad, has fallen to a tenth of `current`.
+pub fn ramp_job(deck_text: &str, conditions: &Conditions, edge: DisableEdge, voltage: f64, current: f64, slope: f64) -> Job {
+    let iovdd = conditions.iovdd;
+    let (ramped, other, other_off, from, to) = match edge {
+        DisableEdge::OneToZ => ("vpgate", "vngate", 0.0, 0.0, iovdd),
+        DisableEdge::ZeroToZ => ("vngate", "vpgate", iovdd, iovdd, 0.0),
+    };
+    let first = 0.1e-9;
+    let span = iovdd / slope;
+    let stop = first + span + 0.1e-9;
+    let direction = if current > 0.0 { "FALL" } else { "RISE" };
+    let step = (span / 200.0).min(CLASS.max_step);
+    Job {
+        label: format!("disable-ramp-{}", edge.point()),
+        deck: deck_text.to_string(),
+        steps: vec![(
+            vec![
+                format!("alter vdata dc = {}", deck::number(edge.data(conditions))),
+                format!("alter vhold dc = {}", deck::number(voltage)),
+                format!("alter @{other}[pwl] = {}", deck::pwl(&[(0.0, other_off), (stop, other_off)])),
+                format!("alter @{ramped}[pwl] = {}", deck::pwl(&[(0.0, from), (first, from), (first + span, to), (stop, to)])),
+            ],
+            format!("tran {} {}", deck::number(step), deck::number(stop)),
+        )],
+        vectors: vec!["ramp_level".into()],
+        measurement: Measurement::Meas {
+            commands: vec![format!("meas tran ramp_level FIND v({}) WHEN vsense#branch={} {direction}=1", edge.gate(), deck::number(crate::measure::DISABLE_END * current))],
         },
     }
 }
@@ -639,6 +704,33 @@ mod tests {
     }
 
     #[test]
+    fn the_gate_slope_comes_from_the_levels_about_its_static_level() {
+        // a rising gate crosses 1.95 V and then 2.05 V, a falling one the other way round
+        assert_eq!(slope_levels(DisableEdge::OneToZ, 2.0), [("gate_early", 1.95), ("gate_late", 2.05)]);
+        assert_eq!(slope_levels(DisableEdge::ZeroToZ, 1.0), [("gate_early", 1.05), ("gate_late", 0.95)]);
+        // 0.1 V in 50 ps is 2 V/ns
+        assert!((slope(1.0e-9, 1.05e-9).unwrap() - 2e9).abs() < 1.0);
+        assert!(slope(1.05e-9, 1.0e-9).is_err() && slope(1.0e-9, 1.0e-9).is_err() && slope(f64::NAN, 1.0e-9).is_err());
+    }
+
+    #[test]
+    fn the_forced_ramp_runs_the_releasing_gate_at_the_gate_slope() {
+        let conditions = crate::testing::conditions();
+        // 3.3 V at 10 V/ns takes 0.33 ns after the first 0.1 ns
+        let one = ramp_job("* deck\n.end\n", &conditions, DisableEdge::OneToZ, 2.534, 4e-3, 10e9);
+        let alters = &one.steps[0].0;
+        assert_eq!(alters[2], "alter @vngate[pwl] = [ 0.000000e0 0.000000e0 5.300000e-10 0.000000e0 ]");
+        assert_eq!(alters[3], "alter @vpgate[pwl] = [ 0.000000e0 0.000000e0 1.000000e-10 0.000000e0 4.300000e-10 3.300000e0 5.300000e-10 3.300000e0 ]");
+        assert_eq!(one.steps[0].1, "tran 1.650000e-12 5.300000e-10");
+        let Measurement::Meas { commands } = &one.measurement else { panic!() };
+        assert_eq!(commands[0], "meas tran ramp_level FIND v(xdut.pgate) WHEN vsense#branch=4.000000e-4 FALL=1");
+        let zero = ramp_job("* deck\n.end\n", &conditions, DisableEdge::ZeroToZ, 0.391, -4e-3, 10e9);
+        assert!(zero.steps[0].0[3].starts_with("alter @vngate[pwl] = [ 0.000000e0 3.300000e0 1.000000e-10 3.300000e0 4.300000e-10 0.000000e0"));
+        let Measurement::Meas { commands } = &zero.measurement else { panic!() };
+        assert_eq!(commands[0], "meas tran ramp_level FIND v(xdut.ngate) WHEN vsense#branch=-4.000000e-4 RISE=1");
+    }
+
+    #[test]
     fn the_forced_gate_must_give_the_held_current() {
         for held in [4e-3, -4e-3] {
             assert!(forced_gate_agrees(held, 1.0099 * held).unwrap());
@@ -669,7 +761,7 @@ mod tests {
         // the crossing runs the table's own edge: data high and the pull out of the pad for 1 to Z
         let table = job("disable-2.5ns-1pF".into(), "* deck\n.end\n", &conditions, 2.5, 1.0, 8e-9, 4e-3);
         for (index, edge) in DisableEdge::BOTH.into_iter().enumerate() {
-            let crossing = gate_job("* deck\n.end\n", &conditions, edge, 2.5, 1.0, 8e-9, 4e-3, 1.5);
+            let crossing = gate_job("* deck\n.end\n", &conditions, edge, 2.5, 1.0, 8e-9, 4e-3, &[("gate_delay", 1.5)]);
             assert_eq!(crossing.steps, vec![table.steps[index].clone()]);
             let Measurement::Meas { commands } = &crossing.measurement else { panic!() };
             let watched = if index == 0 { "TARG v(xdut.pgate) VAL=1.500000e0 RISE=1" } else { "TARG v(xdut.ngate) VAL=1.500000e0 FALL=1" };

@@ -48,7 +48,7 @@ Other cells and corners are chosen with `ecpadwear run --cell NAME --corner NAME
 | `signoff` | the project's sign-off, run by CI as `signoff run signoff/pads.toml` (fresh units) and `signoff run signoff/ageing.toml` once per variant (the aged TriOut16mA, and `-D variant=inout` the aged InOut16mA), and by the release once per unit through signoff/release.toml |
 | DejaVu Sans (Debian's fonts-dejavu-core) | the text of the audit's PNG histograms, read from /usr/share/fonts/truetype/dejavu/DejaVuSans.ttf; `.ci/run` installs it |
 
-No documented key lets the sign-off drive the pad, so it does not re-simulate the pad to p2c arc. Nor does it re-simulate the enable arcs of the bidirectional pad, because under its step-scaled pull the floating pad never comes within 10% of a rail. That gap stands on signoff/pending as a `tool:` row, and our own unseen-point gate re-simulates every table at four points. The sign-off also simulates no three_state_disable entry on any pad, which stands there as a `tool:` row of its own. Our own second route checks each disable table at one point per edge through the output devices' gate: a DC sweep of the held bench gives the gate level at which the driver carries 10% of its held current, and the table's transient gives the time at which the gate crosses it (doc/method.md, Disable arcs).
+No documented key lets the sign-off drive the pad, so it does not re-simulate the pad to p2c arc. Nor does it re-simulate the enable arcs of the bidirectional pad, because under its step-scaled pull the floating pad never comes within 10% of a rail. That gap stands on signoff/pending as a `tool:` row, and our own unseen-point gate re-simulates every table at four points. The sign-off also simulates no three_state_disable entry on any pad, which stands there as a `tool:` row of its own. Our own second route checks each disable table at one point per edge through the output devices' gate: on the held bench with the gates forced, a ramp of the releasing gate at its own slope gives the gate level at which the pin current falls to 10% of its held value, and the table's transient gives the time at which the gate crosses it (doc/method.md, Disable arcs).
 
 Only a last line of SIGNOFF PASS from `signoff` is signed off. SIGNOFF OPEN means that every failure stands on `signoff/pending`, which CI prints, and no release is cut while that list holds a row. The first word of a row's key says what it holds:
 

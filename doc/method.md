@@ -90,10 +90,12 @@ The disable delay does not move with load, because the pad voltage is held and t
 The sign-off does not re-simulate disable arcs, so a second simulation checks them at one point per edge, the grid point where the two edges differ most. It reaches the same end point through another quantity, the gate voltage of the output devices (pgate of the pull-up clamp for 1 to Z, ngate of the pull-down clamp for 0 to Z, each shared by every finger of its clamp):
 
 1. An operating point of the disable deck before the edge gives the pad voltage and the driver's current under the pull.
-2. decks/disable_sweep.sp holds the pad at that voltage with a source, forces both output gates from outside, and sweeps the releasing gate from on to off in 5 mV steps, the other gate held off. ngspice `meas` gives the gate level at which the driver carries 10% of its held current, and the current with the gate fully on, which must lie within 1% of the held current, so that the sweep is taken on the held state.
-3. The transient of the table's point, with both gates saved, gives the time from c2p_en at its input threshold to the releasing gate crossing that level, again by `meas`.
+2. decks/disable_sweep.sp holds the pad at that voltage with a source and forces both output gates from outside. A DC sweep of the releasing gate from on to off in 5 mV steps, the other gate held off, gives the static gate level at which the driver carries 10% of its held current, and the current with the gate fully on, which must lie within 1% of the held current, so that the bench is the held state.
+3. The transient of the table's point, with both gates saved, gives the gate's slope at that level, from the times at which it crosses 50 mV either side of it.
+4. The same forced bench ramps the releasing gate from on to off at that slope. The pin then carries the device's own current and the current that the gate's edge couples into the pad through the devices' gate-drain capacitance, as it does in the table's transient, and `meas` gives the gate level at which the pin current has fallen to 10%.
+5. The table's transient gives the time from c2p_en at its input threshold to the gate crossing that level.
 
-The pad is held by 1 uF during the edge, so the drain voltage of the output devices stays where the sweep held it, and the static current at the gate's voltage follows the gate. The two routes differ by the current that the gate's edge couples into the pad through the devices' gate-drain capacitance, which the pin current carries and the channel does not, so the gate route comes out slightly early. Each edge must agree within the smaller of 25% of its own delay and half the gap between the two edges, so that a table off by a factor of 2 or an exchanged edge fails (`arcs::disable::tests::a_table_off_by_a_factor_of_two_or_with_its_edges_swapped_fails`, and the bound just inside and past in either order of the edges).
+Every figure comes from ngspice's own `meas`, not from our crossing code. Without step 4 the route came out early by the coupled current: on TriOut16mA by 53 to 60 ps for 1 to Z and 24 to 27 ps for 0 to Z at every corner, and on TriOut4mA at fast_1p65V_3p6V_m40C, where the gate rises at 11 V/ns, by 39.4 ps, 10% of its 391.0 ps and 0.60 of the bound (run dca0b4da74e8), because the static level there (2.61 V) is crossed while the pin still carries 0.42 mA against the 0.1 mA end point. With the ramp that unit's route lies 4.2 ps and 4.5 ps from the table (run c107b6ba5ec4). Each edge must agree within the smaller of 25% of its own delay and half the gap between the two edges, so that a table off by a factor of 2 or an exchanged edge fails (`arcs::disable::tests::a_table_off_by_a_factor_of_two_or_with_its_edges_swapped_fails`, and the bound just inside and past in either order of the edges).
 
 The first route halved the pull current. It did not reach the same end point: its 1 to Z delay came out late by a nearly fixed 109 ps at typ and 190 to 200 ps at 125 C, while the bound follows the gap between the edges, which shrinks as vdd rises, so it used 0.91 of the bound on TriOut16mA at slow_1p35V_3p0V_125C (run 8cab14300886) and 0.94 at 100% (run 2e9a83e3fb2c), where a correct table could miss it. The gate route replaced it, and its difference from the table is given below.
 
@@ -172,7 +174,7 @@ Each limit is the end of the grid that we characterised, so that no table is rea
 |---|---|---|
 | kit median: median of the absolute relative error of our delay and transition entries against the kit's, same indices, all arcs of the unit | 25% | specification, plain netlists |
 | unseen points: bilinear interpolation of every table against a direct run at off-grid points (seed 20261219, four points per arc, the last in the last interval of both axes) | 5% or 2 ps, whichever is larger | specification |
-| disable cross-check: the table against the output devices' gate crossing its 10% level from a DC sweep, one point per edge | the smaller of 25% of the delay and half the gap between the edges; the forced gate within 1% of the held current | above |
+| disable cross-check: the table against the output devices' gate crossing the level at which a forced ramp of its own slope leaves 10% of the held current, one point per edge | the smaller of 25% of the delay and half the gap between the edges; the forced gate within 1% of the held current | above |
 | pad to p2c cross-check: the table against single-edge runs measured by ngspice `meas`, one point per edge | delays as the disable cross-check, transitions 5% or 2 ps | above |
 | disable load premise: the heaviest load against the lightest at the fastest and slowest slews, every figure; a miss runs the arc at every load and gates nothing | 0.1 ps | above |
 | pin capacitance: charge over swing against the AC integral | 2 fF (core inputs), 10 fF (three-state and bidirectional pad, driver off) | above |
