@@ -230,6 +230,20 @@ With a 5 ns clock (200 MHz) and the capturing flop's setup time, the slack falls
 
 A loop timed with fresh tables meets 200 MHz with 0.68 ns to spare on its slowest path, the falling data path, and loses it at 90% of stress. The path fails, as Hardware Trojan Detection Using Controlled Circuit Aging, section Transistor Aging, puts it, once its summed aged delay exceeds the clock period, and the falling path gives up 0.72 ns of slack between 0% and 100%, 0.2 ns of it in the first 10%.
 
+### The loop at the other corners
+
+The same ring ran fresh and at 100% at the kit's other five corners (doc/method.md, Pad ring, gives the paths and runs). At the 5 ns clock no path fails at either level at any of them. The slack in ns, fresh and at 100%:
+
+| corner | data_rise | data_fall | enable_rise | enable_fall | first failing level |
+|---|---|---|---|---|---|
+| typ_1p2V_3p3V_25C | 3.016, 2.894 | 2.517, 2.268 | 3.035, 2.914 | 2.636, 2.382 | none up to 100% |
+| typ_1p5V_3p3V_25C | 3.269, 3.179 | 3.172, 3.072 | 3.284, 3.194 | 3.319, 3.217 | none up to 100% |
+| slow_1p35V_3p0V_125C | 2.289, 2.126 | 2.148, 1.960 | 2.312, 2.149 | 2.358, 2.164 | none up to 100% |
+| fast_1p32V_3p6V_m40C | 3.645, 3.580 | 3.401, 3.290 | 3.659, 3.593 | 3.506, 3.393 | none up to 100% |
+| fast_1p65V_3p6V_m40C | 3.773, 3.716 | 3.726, 3.667 | 3.784, 3.727 | left out, 3.787 | none up to 100% |
+
+Only slow_1p08V_3p0V_125C, the lowest core supply at the hottest corner, comes near the clock: its falling data path loses 0.72 ns of slack to 100% of stress and fails at 90%. Raising vdd at the same process and temperature (slow_1p35V_3p0V_125C) keeps 1.96 ns at 100%, and the loop there loses 0.19 ns to ageing against 0.72 ns. The fresh enable_fall path at fast_1p65V_3p6V_m40C is left out: OpenSTA times it 10.06% slower than ngspice, past our 10% bound, so its slack is not one of our figures until that miss is resolved.
+
 ## What it means for a board
 
 - **Output timing budget:** at 100% stress the pad adds up to a quarter to its fresh delay at light loads and about a sixth at heavy ones. The square law gives 1.23 for the level shifters' hv_nmos input pair at 1.08 V against 1.06 and 1.10 for the output clamps at 3.0 V (doc/derate/). That fits the light-load corner, where the core and level-shifter path weighs most in the delay, ageing most.

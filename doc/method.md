@@ -99,6 +99,29 @@ Every figure comes from ngspice's own `meas`, not from our crossing code. Withou
 
 The first route halved the pull current. It did not reach the same end point: its 1 to Z delay came out late by a nearly fixed 109 ps at typ and 190 to 200 ps at 125 C, while the bound follows the gap between the edges, which shrinks as vdd rises, so it used 0.91 of the bound on TriOut16mA at slow_1p35V_3p0V_125C (run 8cab14300886) and 0.94 at 100% (run 2e9a83e3fb2c), where a correct table could miss it. The gate route replaced it, and its difference from the table is given below.
 
+The gate route against the table at the widest-gap point of each unit, 1 to Z and then 0 to Z, as the table's figure, the route's, their difference and its share of the bound. The CI sample (both 16 mA pads at slow_1p08V_3p0V_125C, fresh, 50% and 100%) and TriOut16mA at the other corners, fresh and at 100%, ran with the ramp. InOut16mA gives the same figures to 0.1 ps at every corner, as its output stage and predriver are TriOut16mA's, and its own runs are named beside.
+
+| unit | run | 1 to Z (ps) | 0 to Z (ps) |
+|---|---|---|---|
+| TriOut16mA, slow_1p08V_3p0V_125C | ef94cb9e033b | 3139.6 and 3140.6, +1.0 (0.00) | 2159.7 and 2158.7, -1.0 (0.00) |
+| TriOut16mA, slow_1p08V_3p0V_125C, 50% | 54eeaedfe2ea | 3525.6 and 3526.5, +0.9 (0.00) | 2427.3 and 2426.3, -0.9 (0.00) |
+| TriOut16mA, slow_1p08V_3p0V_125C, 100% | 374d2f508d98 | 3726.4 and 3727.2, +0.8 (0.00) | 2570.4 and 2569.7, -0.7 (0.00) |
+| InOut16mA, slow_1p08V_3p0V_125C, fresh, 50%, 100% | 397abfcea52a, 439791e117ed, a15f2f553b21 | as TriOut16mA | as TriOut16mA |
+| TriOut16mA, typ_1p2V_3p3V_25C | 631bb7377583 | 1894.9 and 1895.5, +0.6 (0.00) | 1306.5 and 1305.2, -1.3 (0.00) |
+| TriOut16mA, typ_1p2V_3p3V_25C, 100% | 5818b0243e45 | 2086.1 and 2086.2, +0.1 (0.00) | 1434.4 and 1433.0, -1.4 (0.00) |
+| TriOut16mA, typ_1p5V_3p3V_25C | ac88cdb009a8 | 1530.9 and 1531.3, +0.5 (0.00) | 1178.6 and 1176.5, -2.1 (0.01) |
+| TriOut16mA, typ_1p5V_3p3V_25C, 100% | 0da3826fcd89 | 1602.2 and 1602.3, +0.1 (0.00) | 1245.3 and 1243.4, -1.9 (0.01) |
+| TriOut16mA, slow_1p35V_3p0V_125C | fe2644893e8f | 2141.7 and 2142.7, +1.0 (0.00) | 1716.9 and 1716.0, -0.9 (0.00) |
+| TriOut16mA, slow_1p35V_3p0V_125C, 100% | 818e4440234e | 2260.8 and 2261.6, +0.8 (0.00) | 1832.2 and 1831.2, -1.0 (0.00) |
+| TriOut16mA, fast_1p32V_3p6V_m40C | ede6506c961b | 1332.4 and 1332.3, -0.1 (0.00) | 948.7 and 944.7, -4.0 (0.02) |
+| TriOut16mA, fast_1p32V_3p6V_m40C, 100% | 5b2eb77bdc43 | 1424.3 and 1423.6, -0.7 (0.00) | 1018.5 and 1014.4, -4.2 (0.02) |
+| TriOut16mA, fast_1p65V_3p6V_m40C | d94f318945f2 | 1164.8 and 1164.6, -0.2 (0.00) | 904.2 and 900.3, -4.0 (0.03) |
+| TriOut16mA, fast_1p65V_3p6V_m40C, 100% | 67d00c1b5f1b | 1218.5 and 1217.7, -0.8 (0.01) | 948.8 and 945.0, -3.8 (0.03) |
+| TriOut4mA, fast_1p32V_3p6V_m40C | d9d6eaee3412 | 521.3 and 516.4, -5.0 (0.28) | 556.6 and 551.0, -5.6 (0.32) |
+| TriOut4mA, fast_1p65V_3p6V_m40C | c107b6ba5ec4 | 391.0 and 386.8, -4.2 (0.06) | 522.6 and 518.1, -4.5 (0.07) |
+
+The 16 mA pads' point is 2.5 ns and 1 pF at every corner. The 4 mA pad's is 0.02 ns and 1 pF, where its two edges lie only 35.2 ps apart at fast_1p32V_3p6V_m40C, so its bound is 17.6 ps. There the static level alone missed by 40.9 ps and left the disable arc out (run f37471de6e43). The half-pull route was not run on the 4 mA pad. Runs d72d24ec17bf, d3f57bef9c0a, 8cab14300886 and 2e9a83e3fb2c, which gave the half-pull figures above, hold the same 1 to Z entries at this point as the runs of the table at their corners; the run ids changed with the cross-check's jobs. The aged units of the other four pads at the four corners not yet released have not run this route, because they have not run at all.
+
 ## Pad to core
 
 The bidirectional pads (InOut) add the arc from pad to p2c. The driver is off (c2p_en and c2p low), an ideal source ramps the pad between the iovss and iovdd rails, and the load capacitor sits on p2c. The ramp spans the iovdd swing in slew/0.8. One transient carries both edges, as for the data path, with the same window rule and the same check that p2c sits within 1% of its rail before and after each edge. The largest time step is 5 ps, for the short p2c edges (see Time step).
@@ -454,7 +477,7 @@ Each path runs from the launching flop's clock pin to the capturing flop's D pin
 
 `ecpadwear ring` runs sta/sdf.tcl once per stress level. It reads the kit's sg13g2_stdcell Liberty of the corner and our two pad Liberty files of the level, links the ring, reports the four paths, writes SDF with six digits, reads it back onto the same netlist and reports the paths again. Each path from the SDF must equal the one from the Liberty within 1 ps, and OpenSTA must print no warning. Our Liberty files carry the cell in their library name (ecpadwear_sg13g2_io_slow_1p08V_3p0V_125C_sg13g2_IOPadTriOut16mA), because OpenSTA warns when two files of one corner share a name. OpenSTA writes the c2p_en to pad IOPATH with the enable arc's two delays only, so the SDF holds no 0Z or 1Z delay for a simulator.
 
-The second method for the path figure is a hand sum. For every arc of every path the command looks up the arc's Liberty table itself, cell_rise or cell_fall by the output's edge, the kit's standard-cell tables by our Liberty reader, interpolates it at OpenSTA's input slew and load, and holds each arc and the sum to OpenSTA's within 1 ps. OpenSTA converts the standard cells' 20% to 80% slews to the pads' 10% to 90% at the pad pins, and the hand sum takes the slew it reports there. `ring::tests::the_hand_sum_meets_a_hand_calculation_and_catches_a_swapped_edge` holds the sum to a hand calculation and shows that reading one pad arc from the other edge's table fails it.
+The second method for the path figure is a hand sum. For every arc of every path the command looks up the arc's Liberty table itself, cell_rise or cell_fall by the output's edge, the kit's standard-cell tables by our Liberty reader, interpolates it at OpenSTA's input slew and load, and holds each arc and the sum to OpenSTA's within 1 ps. OpenSTA converts the standard cells' 20% to 80% slews to the pads' 10% to 90% at the pad pins, and the hand sum takes the slew it reports there. At typ_1p5V_3p3V_25C and both fast corners the flop's output edge (14 to 18 ps) is faster than the first slew index of sg13g2_buf_4 (18.6 ps), and OpenSTA continues the kit's table linearly beyond it. The hand sum then does the same for that standard cell, names the arc as read beyond the kit's table, and still holds it to 1 ps (`ring::tests::a_standard_cell_read_below_its_table_is_continued_and_named`). A pad table is never read beyond its grid, and such a point is an error. `ring::tests::the_hand_sum_meets_a_hand_calculation_and_catches_a_swapped_edge` holds the sum to a hand calculation and shows that reading one pad arc from the other edge's table fails it.
 
 ### ngspice
 
@@ -472,6 +495,39 @@ The same ring runs at transistor level. Its SPICE instances are made from sta/pa
 | enable_fall | 3.9986 | 3.9214 | 4.7318 | 4.6652 |
 
 The ngspice runs of the fresh ring and of the 100% ring are 6853a84d0d4f and 680d6435378f. The slack at the 5 ns clock of every level, and the level at which the falling data path fails (90%), are in doc/ageing.md.
+
+### Results at the other five corners
+
+`ecpadwear ring --corner CORNER --stress stress/example.txt --level 0,100` ran at each of the other five corners on the Liberty of both 16 mA pads, fresh and at 100% (`ecpadwear run --level 100`, whose windows come from the fresh unit, and whose gates all passed). At every corner OpenSTA printed no warning, every SDF path met its Liberty path within 0.002 ps and every arc of the hand sum met OpenSTA within 0.002 ps. OpenSTA against ngspice:
+
+| corner | path | 0%, OpenSTA and ngspice (ns) | 0%, against ngspice | 100%, OpenSTA and ngspice (ns) | 100%, against ngspice |
+|---|---|---|---|---|---|
+| typ_1p2V_3p3V_25C | data_rise | 1.8838, 1.8617 | +1.19% | 2.0052, 1.9799 | +1.28% |
+| | data_fall | 2.3884, 2.3545 | +1.44% | 2.6369, 2.6098 | +1.04% |
+| | enable_rise | 1.8647, 1.8501 | +0.79% | 1.9860, 1.9684 | +0.89% |
+| | enable_fall | 2.2692, 2.1811 | +4.04% | 2.5232, 2.4433 | +3.27% |
+| typ_1p5V_3p3V_25C | data_rise | 1.6693, 1.6550 | +0.86% | 1.7594, 1.7428 | +0.96% |
+| | data_fall | 1.7697, 1.7084 | +3.59% | 1.8697, 1.8147 | +3.03% |
+| | enable_rise | 1.6542, 1.6447 | +0.58% | 1.7446, 1.7326 | +0.69% |
+| | enable_fall | 1.6224, 1.5057 | +7.75% | 1.7244, 1.6136 | +6.87% |
+| slow_1p35V_3p0V_125C | data_rise | 2.6126, 2.5822 | +1.17% | 2.7752, 2.7394 | +1.31% |
+| | data_fall | 2.7621, 2.6998 | +2.31% | 2.9503, 2.9037 | +1.61% |
+| | enable_rise | 2.5896, 2.5662 | +0.91% | 2.7522, 2.7234 | +1.05% |
+| | enable_fall | 2.5526, 2.4200 | +5.48% | 2.7459, 2.6297 | +4.42% |
+| fast_1p32V_3p6V_m40C | data_rise | 1.2916, 1.2795 | +0.94% | 1.3571, 1.3438 | +0.99% |
+| | data_fall | 1.5469, 1.5134 | +2.22% | 1.6577, 1.6282 | +1.81% |
+| | enable_rise | 1.2781, 1.2703 | +0.61% | 1.3438, 1.3349 | +0.67% |
+| | enable_fall | 1.4420, 1.3605 | +5.99% | 1.5550, 1.4774 | +5.25% |
+| fast_1p65V_3p6V_m40C | data_rise | 1.1833, 1.1755 | +0.67% | 1.2402, 1.2313 | +0.72% |
+| | data_fall | 1.2376, 1.1810 | +4.79% | 1.2963, 1.2419 | +4.38% |
+| | enable_rise | 1.1723, 1.1668 | +0.47% | 1.2297, 1.2231 | +0.54% |
+| | enable_fall | 1.1172, 1.0151 | **+10.06%, missed** | 1.1766, 1.0757 | +9.38% |
+
+The ngspice runs are 8ea5d208f21a and ddc53f687d18 (typ_1p2V_3p3V_25C, fresh and 100%), eaf68e0c7171 and dff503c02feb (typ_1p5V_3p3V_25C), 4ae3508508a8 and e9df50f17405 (slow_1p35V_3p0V_125C), 8506eb245992 and f530973bccec (fast_1p32V_3p6V_m40C), and c6e7508894ac and a7b30d9dea30 (fast_1p65V_3p6V_m40C). The paths are shorter than at slow_1p08V_3p0V_125C, 1.0 to 3.0 ns, and the standard cells take 13% to 21% of them.
+
+The fresh ring at fast_1p65V_3p6V_m40C misses the 10% bound on enable_fall by 0.06%, and stands on signoff/pending with that figure. The falling paths are the ones that OpenSTA overestimates, and the enable_fall path most, the faster the corner. Taken stage by stage from the ngspice run's own crossings, that path's pad to p2c stage takes 304.9 ps in ngspice against 380.4 ps in OpenSTA, while the clock to c2p_en stage takes 152.7 against 161.9 ps and the c2p_en to board stage 527.3 against 542.5 ps. OpenSTA reads the p2c table, which was made with a linear ramp on the pad, at the enable arc's own fall_transition, 0.536 ns from 10% to 90%. How the enable edge on the board differs from that ramp has not been run, so the edge's shape is a likely cause and not a shown one. The bound is not eased.
+
+The window rule and the 5 ps step were checked once at fast_1p65V_3p6V_m40C, the corner with the fastest edges, with `--time-step 2.5e-12` (runs a54749b3731d fresh and 6d126c305898 at 100%): every ngspice path moved by 0.5 to 0.8 ps, at most 0.07%, and the enable_fall miss stayed (+10.12%). The windows were not lengthened.
 
 ## Audit
 
