@@ -303,7 +303,7 @@ Findings of the review of the aged release
      - Ageing one pad at a time over the shared pool leaves workers idle during each level's serial steps (device gates, level shifters, the small gate batches).
      - medium
      - The release ages as many pads at once as the pool has workers, each pad's levels in order, since each level's windows come from the level below.
-     - No test, and the gain is not measured: the release run of doc/release.md aged eight pads at once from the cache, and the aged units were first simulated by `ecpadwear run --level all` in six folders of one worker each.
+     - No test, and the gain is not measured: the release run of doc/release.md at commit d420ae3 aged eight pads at once from the cache, and the aged units were first simulated by `ecpadwear run --level all` in six folders of one worker each.
    * - 26
      - A level whose level shifter stops must not end the release, and must not pass unseen.
      - high

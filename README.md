@@ -79,5 +79,5 @@ The kit's Liberty files are read with our own small group and attribute reader i
 | synth/ | the Yosys script and its small design with one pad of each kind |
 | signoff/ | sign-off configuration, the locked limits files, the pending list, and the corner of each release unit (signoff/corners/, the aged ones written by aged.sh) |
 | tests/ | tests; own inputs in tests/cases/, OpenSTA's output on the ring in tests/fixtures/, fault patches for the sign-off in tests/faults/ |
-| doc/ | method notes, the design review table, the short audit at typ with its histograms, the summary of the last release run (release.md), the ageing note for board designers (ageing.md) and the derate summaries (derate/) |
+| doc/ | method notes, the design review table, the short audit at typ with its histograms, the summary of the last release run (release.md), the ageing note for board designers (ageing.md), the derate summaries (derate/) and the design of the HBT cells (hbt.md) |
 | lib/ | the Liberty of each pad at typ_1p2V_3p3V_25C, slow_1p08V_3p0V_125C and fast_1p65V_3p6V_m40C, of both 16 mA pads at 50% and 100% of stress/example.txt at slow_1p08V_3p0V_125C, and of TriOut4mA at 100% there from the release run of doc/release.md, each naming its generator and run; the sign-off compares the CI sample (the two 16 mA pads fresh, at 50% and at 100%) with a fresh build |

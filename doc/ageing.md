@@ -31,7 +31,7 @@ Both pads age alike on their shared arcs, within 0.0003 of each other, since the
 
 ## All six pads at slow_1p08V_3p0V_125C and typ_1p2V_3p3V_25C
 
-The tables below are copied from doc/release.md (section Aged over fresh), the summary of the release run that aged all six pads at both corners over the ten levels of stress/example.txt. Each column gives one pad at 100% against its fresh unit, with the aged unit's run; InOut4mA at typ_1p2V_3p3V_25C is given at 90%, because its 100% unit is left out of the release (its disable end points at a 0.02 ns slew moved by 0.3045 ps with the load, over the 0.1 ps bound of the disable-against-load gate, so its disable arc is not written). The pad arcs are read at 0.1 ns, 1 pF and at 2.5 ns, 10 pF, the pad to p2c arc at the first and last point of its own grid. A ratio is aged over fresh; the rising pad to p2c delay crosses zero inside its grid, so it is given as aged less fresh.
+The tables below are copied from the summary of the release run that aged all six pads at both corners over the ten levels of stress/example.txt (doc/release.md at commit d420ae3, section Aged over fresh). Each column gives one pad at 100% against its fresh unit, with the aged unit's run. That run left InOut4mA at typ_1p2V_3p3V_25C, 100%, out, because its disable end points at a 0.02 ns slew moved by 0.3045 ps with the load, over the 0.1 ps of the load premise. Its column comes from the release run of that pad alone in doc/release.md, where the unit ran its disable arc at every load and is in. The pad arcs are read at 0.1 ns, 1 pF and at 2.5 ns, 10 pF, the pad to p2c arc at the first and last point of its own grid. A ratio is aged over fresh; the rising pad to p2c delay crosses zero inside its grid, so it is given as aged less fresh.
 
 #### slow_1p08V_3p0V_125C
 
@@ -56,24 +56,24 @@ The tables below are copied from doc/release.md (section Aged over fresh), the s
 
 #### typ_1p2V_3p3V_25C
 
-| arc | table | slew, load | sg13g2_IOPadInOut16mA 100% (5ca8f994591d) | sg13g2_IOPadInOut30mA 100% (01ed3640ff09) | sg13g2_IOPadInOut4mA 90% (e3cfb85e057c) | sg13g2_IOPadTriOut16mA 100% (509e956429c0) | sg13g2_IOPadTriOut30mA 100% (433ecf8bba05) | sg13g2_IOPadTriOut4mA 100% (571cd217da18) |
+| arc | table | slew, load | sg13g2_IOPadInOut16mA 100% (5ca8f994591d) | sg13g2_IOPadInOut30mA 100% (01ed3640ff09) | sg13g2_IOPadInOut4mA 100% (8daf43f5a088) | sg13g2_IOPadTriOut16mA 100% (509e956429c0) | sg13g2_IOPadTriOut30mA 100% (433ecf8bba05) | sg13g2_IOPadTriOut4mA 100% (571cd217da18) |
 |---|---|---|---|---|---|---|---|---|
-| c2p to pad combinational | cell_rise | 0.1 ns, 1 pF | 1.075 | 1.073 | 1.074 | 1.075 | 1.073 | 1.079 |
-| c2p to pad combinational | cell_rise | 2.5 ns, 10 pF | 1.078 | 1.075 | 1.072 | 1.078 | 1.075 | 1.076 |
-| c2p to pad combinational | cell_fall | 0.1 ns, 1 pF | 1.122 | 1.105 | 1.114 | 1.122 | 1.106 | 1.122 |
-| c2p to pad combinational | cell_fall | 2.5 ns, 10 pF | 1.098 | 1.098 | 1.062 | 1.098 | 1.098 | 1.066 |
-| c2p_en to pad three_state_enable | cell_rise | 0.1 ns, 1 pF | 1.076 | 1.076 | 1.074 | 1.076 | 1.076 | 1.078 |
-| c2p_en to pad three_state_enable | cell_rise | 2.5 ns, 10 pF | 1.073 | 1.071 | 1.070 | 1.073 | 1.071 | 1.074 |
-| c2p_en to pad three_state_enable | cell_fall | 0.1 ns, 1 pF | 1.144 | 1.141 | 1.117 | 1.144 | 1.141 | 1.125 |
-| c2p_en to pad three_state_enable | cell_fall | 2.5 ns, 10 pF | 1.097 | 1.108 | 1.059 | 1.097 | 1.108 | 1.062 |
-| c2p_en to pad three_state_disable | cell_rise | 0.1 ns, 1 pF | 1.069 | 1.060 | 1.077 | 1.069 | 1.060 | 1.082 |
-| c2p_en to pad three_state_disable | cell_rise | 2.5 ns, 10 pF | 1.098 | 1.086 | 1.107 | 1.098 | 1.086 | 1.114 |
-| c2p_en to pad three_state_disable | cell_fall | 0.1 ns, 1 pF | 1.085 | 1.062 | 1.132 | 1.085 | 1.062 | 1.140 |
-| c2p_en to pad three_state_disable | cell_fall | 2.5 ns, 10 pF | 1.101 | 1.076 | 1.141 | 1.101 | 1.076 | 1.150 |
-| pad to p2c combinational | cell_rise | 0.12 ns, 0.002 pF | +5.40 ps | +5.40 ps | +5.11 ps | no arc | no arc | no arc |
-| pad to p2c combinational | cell_rise | 3.5 ns, 0.24 pF | +82.95 ps | +82.95 ps | +78.57 ps | no arc | no arc | no arc |
-| pad to p2c combinational | cell_fall | 0.12 ns, 0.002 pF | 1.211 | 1.211 | 1.198 | no arc | no arc | no arc |
-| pad to p2c combinational | cell_fall | 3.5 ns, 0.24 pF | 1.053 | 1.053 | 1.050 | no arc | no arc | no arc |
+| c2p to pad combinational | cell_rise | 0.1 ns, 1 pF | 1.075 | 1.073 | 1.079 | 1.075 | 1.073 | 1.079 |
+| c2p to pad combinational | cell_rise | 2.5 ns, 10 pF | 1.078 | 1.075 | 1.076 | 1.078 | 1.075 | 1.076 |
+| c2p to pad combinational | cell_fall | 0.1 ns, 1 pF | 1.122 | 1.105 | 1.121 | 1.122 | 1.106 | 1.122 |
+| c2p to pad combinational | cell_fall | 2.5 ns, 10 pF | 1.098 | 1.098 | 1.066 | 1.098 | 1.098 | 1.066 |
+| c2p_en to pad three_state_enable | cell_rise | 0.1 ns, 1 pF | 1.076 | 1.076 | 1.078 | 1.076 | 1.076 | 1.078 |
+| c2p_en to pad three_state_enable | cell_rise | 2.5 ns, 10 pF | 1.073 | 1.071 | 1.074 | 1.073 | 1.071 | 1.074 |
+| c2p_en to pad three_state_enable | cell_fall | 0.1 ns, 1 pF | 1.144 | 1.141 | 1.124 | 1.144 | 1.141 | 1.125 |
+| c2p_en to pad three_state_enable | cell_fall | 2.5 ns, 10 pF | 1.097 | 1.108 | 1.062 | 1.097 | 1.108 | 1.062 |
+| c2p_en to pad three_state_disable | cell_rise | 0.1 ns, 1 pF | 1.069 | 1.060 | 1.082 | 1.069 | 1.060 | 1.082 |
+| c2p_en to pad three_state_disable | cell_rise | 2.5 ns, 10 pF | 1.098 | 1.086 | 1.114 | 1.098 | 1.086 | 1.114 |
+| c2p_en to pad three_state_disable | cell_fall | 0.1 ns, 1 pF | 1.085 | 1.062 | 1.140 | 1.085 | 1.062 | 1.140 |
+| c2p_en to pad three_state_disable | cell_fall | 2.5 ns, 10 pF | 1.101 | 1.076 | 1.150 | 1.101 | 1.076 | 1.150 |
+| pad to p2c combinational | cell_rise | 0.12 ns, 0.002 pF | +5.40 ps | +5.40 ps | +5.40 ps | no arc | no arc | no arc |
+| pad to p2c combinational | cell_rise | 3.5 ns, 0.24 pF | +82.95 ps | +82.95 ps | +82.95 ps | no arc | no arc | no arc |
+| pad to p2c combinational | cell_fall | 0.12 ns, 0.002 pF | 1.211 | 1.211 | 1.211 | no arc | no arc | no arc |
+| pad to p2c combinational | cell_fall | 3.5 ns, 0.24 pF | 1.053 | 1.053 | 1.053 | no arc | no arc | no arc |
 
 What the tables show, from these runs:
 
@@ -86,7 +86,7 @@ What the tables show, from these runs:
 
 ### Arcs that age faster than fresh
 
-These stay in the Liberty as findings; doc/release.md (section Findings) lists every level.
+These stay in the Liberty as findings; the summary of that release (doc/release.md at commit d420ae3, section Findings) lists every level.
 
 - The c2p to pad fall_transition of TriOut30mA and InOut30mA at slow, at every level from 10% to 100%, at 7 or 8 of the 42 grid points, most at 0.33 ns and 1 pF: 1.2989 ns against 1.3058 ns fresh for TriOut30mA at 100% (0.5% faster), 1.2997 against 1.3065 ns for InOut30mA.
 - The same table of both 30 mA pads at typ, at every level, at 1 to 5 of the 42 points, by at most 1.2 ps (0.8920 against 0.8932 ns, TriOut30mA at 70%).
@@ -260,7 +260,7 @@ Only slow_1p08V_3p0V_125C, the lowest core supply at the hottest corner, comes n
 | TriOut16mA, 10% to 100% (`--level all`) | 63da27d83d0c, 8c9367726a1a, 58d44a54ffff, 529cc15018c4, cb40968cddce, 06188c9dcb0e, 2402de761ba1, d9ae63bce29a, 60c0efdb3b69, 96ba05b9bb95 |
 | InOut16mA, 50% and 100% (`--level all`) | 1b167c4966a7, 91a78ff9d478 |
 | pad ring, ngspice at 0% to 100% (`ecpadwear ring --level all`) | 6853a84d0d4f, 6d0ed66df711, 97d20032dc88, a728bf6886c2, 3ef59d690716, 634355f7f3d0, 2528510b3131, f598d3a3ecda, 62602ba8ca9e, 569eeb8695f1, 680d6435378f |
-| all six pads at slow_1p08V_3p0V_125C and typ_1p2V_3p3V_25C, fresh and 10% to 100% | the release run of doc/release.md, which names every unit's run |
+| all six pads at slow_1p08V_3p0V_125C and typ_1p2V_3p3V_25C, fresh and 10% to 100% | the release run of doc/release.md at commit d420ae3, which names every unit's run, and for InOut4mA at typ_1p2V_3p3V_25C the release run of doc/release.md |
 | TriOut16mA and InOut16mA at all six corners, 50% and 100%, the supply study | doc/supply.md names the fresh and aged run of every row |
 
 The aged figures were read from each unit's report (build/reports/slow_1p08V_3p0V_125C_sLEVEL/CELL.txt, section "Fresh and aged"), the pad to p2c figures from the derate table of the InOut16mA command (doc/derate/), and the loop from build/reports/ring/slow_1p08V_3p0V_125C.md of `ecpadwear ring --stress stress/example.txt --level all` on the Liberty of those two commands. Every gate of ours passed on every unit and every level of the ring, and the derate table of every level met its playback at the unseen points. The aged units ran on the aged grid of doc/method.md.

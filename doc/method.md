@@ -87,6 +87,8 @@ The disable arc is negative_unate, so cell_rise is 0 to Z. The transition tables
 
 The disable delay does not move with load, because the pad voltage is held and the end point is the driver's own current. In run 1806da74b613, which simulated every grid point, the 1 to Z delay was the same to within 1 fs at every load from 1 to 10 pF and rose with input slew from 1.557 ns (0.02 ns) to 1.895 ns (2.5 ns). The 0 to Z delay rose from 1.057 ns to 1.307 ns, and the current fall times were 0.732 ns (1 to Z) and 0.294 ns (0 to Z) at every point. Each slew is therefore simulated at the lightest load only, and every load of the table takes its figures. This is a shortcut, and each unit checks its premise at the heaviest load for the fastest and the slowest slew, where every figure must lie within 0.1 ps of the lightest load's. In runs dc8b72a297f2 and 43211d80a563 they differ by at most 0.0017 ps. Where the premise misses, the unit runs the disable arc at every load of its grid once, from the cache where a point has run, and writes what it measured there. The report and the Liberty comment then name the arc, the figure that missed and the cost of the extra runs, and the release summary lists the unit under "Arcs run outside the plan". The unseen points, at loads of their own, are simulated as before, and the unseen-point gate and the cross-check below hold a table run at every load as any other.
 
+The premise missed once so far, on InOut4mA at typ_1p2V_3p3V_25C, 100%, which therefore ran at every load (run 8daf43f5a088, 33 more jobs and 77 s of ngspice). At a 0.02 ns slew its 1 to Z end point came out at 992.676, 992.575, 992.676, 992.575, 992.676 and 992.656 ps at 1, 2, 3, 4, 7 and 10 pF, and the current's fall time at 184.786, 184.674, 184.785, 184.675, 184.784 and 185.090 ps, while the 0 to Z end point stayed at 879.779 ps at every load to 1 fs. The load moves the end point in no direction. The figures alternate by 0.1 ps between neighbouring loads, and the fall time at 10 pF lies 0.30 ps above the rest, which is the figure that missed the 0.1 ps bound. At 2.5 ns the point at 2 pF lies 0.9 ps below the others in the 1 to Z delay and its fall time, where the premise's own check at 10 pF differs by 0.0004 ps. Steps of this size look like ngspice's choice of time points under the 20 ps largest step rather than an effect of the load, which the held pad keeps off the driver, but no run at a smaller step has shown that.
+
 The sign-off does not re-simulate disable arcs, so a second simulation checks them at one point per edge, the grid point where the two edges differ most. It reaches the same end point through another quantity, the gate voltage of the output devices (pgate of the pull-up clamp for 1 to Z, ngate of the pull-down clamp for 0 to Z, each shared by every finger of its clamp):
 
 1. An operating point of the disable deck before the edge gives the pad voltage and the driver's current under the pull.
@@ -587,7 +589,9 @@ The units run from the cache, so a stopped release goes on where it stopped. Eac
 
 ### Release of the aged units at slow_1p08V_3p0V_125C and typ_1p2V_3p3V_25C
 
-doc/release.md is the summary of `ecpadwear release --stress stress/example.txt --corner slow_1p08V_3p0V_125C --corner typ_1p2V_3p3V_25C --jobs 8 --signoff-jobs 4`: 132 units, the 12 fresh units and 120 aged ones. 131 units are in: every gate of ours passed on each, and each sign-off ended OPEN, failing only its logic check on the `tool:` row release-*:logic:*/liberty/pad. One is left out: InOut4mA at typ_1p2V_3p3V_25C, level 100%, whose disable end points at a 0.02 ns c2p_en slew differ by 0.3045 ps between 1 and 10 pF of load, over the gate's 0.1 ps; its unit leaves the disable arc out of its Liberty, and the release leaves the unit out. The gate is not eased, and the cause is not yet known. With a 1 ohm gate resistor a disable end point of InOut16mA moved by 0.41 ps in the same way (Aged netlist, above), and 0.3 ohm was shown to hold the gate only on the units run then; whether another resistor value or a finer step holds it here has not been run. The run is no release, because signoff/pending still holds rows, among them release2:liberty:aged for the four corners not yet aged.
+The summary of `ecpadwear release --stress stress/example.txt --corner slow_1p08V_3p0V_125C --corner typ_1p2V_3p3V_25C --jobs 8 --signoff-jobs 4` is doc/release.md at commit d420ae3: 132 units, the 12 fresh units and 120 aged ones. 131 units are in: every gate of ours passed on each, and each sign-off ended OPEN, failing only its logic check on the `tool:` row release-*:logic:*/liberty/pad. One was left out: InOut4mA at typ_1p2V_3p3V_25C, level 100%, whose disable end points at a 0.02 ns c2p_en slew differ by 0.3045 ps between 1 and 10 pF of load, over the 0.1 ps of the load premise, which then gated the arc. The run is no release, because signoff/pending still holds rows, among them release2:liberty:aged for the four corners not yet aged.
+
+Since the premise chooses the run instead (Disable arcs, above), `ecpadwear release --stress stress/example.txt --cell sg13g2_IOPadInOut4mA --corner typ_1p2V_3p3V_25C --jobs 3` ran that pad again at that corner over all ten levels, so that its 100% level takes its windows from 90% as before. doc/release.md is its summary: all 11 units are in, and the unit at 100% (run 8daf43f5a088) names the 0.3045 ps that triggered its run at every load, 33 more jobs and 77 s of ngspice, beside 1178 s for the whole unit. Its first pass through the release simulated 2267 jobs from no cache on three workers in 4159 s of wall time, beside other runs on the machine's eight cores. It ran with the static gate level of the cross-check, and the second pass, whose summary is committed, simulated the 88 cross-check jobs that the ramp added and read the rest from the cache.
 
 The aged units were first simulated by `ecpadwear run --stress stress/example.txt --level all`, one pad at one corner after another, in six clones of the repository with one worker each on six pinned cores. Two of them stopped at level 60% on the capacitance sweep that found no operating point (Pin capacitance, above) and, with the source-stepping rerun, ran again from their cache in two more clones, with TriOut30mA at typ in a third; from then until the end the machine ran up to nine simulations and a CI run on its eight cores. The release then read every job from the merged caches; it simulated only the 84 driver-state jobs of the audits, which `ecpadwear run` does not run.
 
@@ -596,7 +600,7 @@ The aged units were first simulated by `ecpadwear run --stress stress/example.tx
 | units | 132: 6 pads by 2 corners, fresh and at ten levels |
 | first runs, wall | 2 hours 40 minutes, from the start of the first clone to the end of the last |
 | first runs, ngspice | 63870 s in all, as the cache entries recorded them: 6174 s for the 12 fresh units, 52014 s for the 120 aged units, 5682 s for the 12 ageing set-ups (thresholds, gate drives, level 0 and the fresh level shifters) |
-| aged unit, ngspice | 427 s on average at slow_1p08V_3p0V_125C and 440 s at typ_1p2V_3p3V_25C; per unit in doc/release.md |
+| aged unit, ngspice | 427 s on average at slow_1p08V_3p0V_125C and 440 s at typ_1p2V_3p3V_25C; per unit in doc/release.md at commit d420ae3 |
 | aged unit, wall on one worker | TriOut pads 134 to 492 s a level, InOut pads 329 to 783 s a level, from the times of the level reports; the six pinned cores were shared with a seventh run from 04:47 on, and InOut4mA and InOut30mA at typ_1p2V_3p3V_25C, which stopped and ran again, are not counted |
 | release run from the cache, wall | 254 s on eight workers, most of it the 132 sign-off runs, four at a time |
 
