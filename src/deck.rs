@@ -22,6 +22,7 @@ pub const LEVEL_SHIFTER: (&str, &str) = ("decks/level_shifter.sp", include_str!(
 pub const RING: (&str, &str) = ("decks/ring.sp", include_str!("../decks/ring.sp"));
 pub const HBT_OP_CML: (&str, &str) = ("decks/hbt_op_cml.sp", include_str!("../decks/hbt_op_cml.sp"));
 pub const HBT_OP_CMOS: (&str, &str) = ("decks/hbt_op_cmos.sp", include_str!("../decks/hbt_op_cmos.sp"));
+pub const HBT_LOAD: (&str, &str) = ("decks/hbt_load.sp", include_str!("../decks/hbt_load.sp"));
 
 /// Solver options of every pad deck.
 pub const SPICE_OPTIONS: &str = "reltol=1e-4";

@@ -64,16 +64,20 @@ pub enum Role {
     Tail,
     /// an lv nMOS input of cml_to_cmos's MOS stage (xinput*)
     Input,
+    /// a resistor from vdd (xload*), whose other end may be an HBT's collector
+    Load,
 }
 
-/// A gated device: its instance, role, nodes as ngspice names them (collector and emitter, or
-/// drain and source) and, for an HBT, its Nx.
+/// A gated device: its instance, role, nodes as ngspice names them (collector and emitter,
+/// drain and source, or the load's two ends), for an HBT its Nx, and for a load its subckt and
+/// parameters as the cell writes them.
 #[derive(Clone, Debug, PartialEq)]
 pub struct Device {
     pub name: String,
     pub role: Role,
     pub nodes: [String; 2],
     pub nx: f64,
+    pub model: String,
 }
 
 impl Device {
@@ -81,7 +85,7 @@ impl Device {
     fn parameter(&self, name: &str) -> String {
         match self.role {
             Role::Pair => format!("@q.xdut.{}.qnpn13g2[{name}]", self.name),
-            Role::Tail | Role::Input => format!("@n.xdut.{}.nsg13_lv_nmos[{name}]", self.name),
+            Role::Tail | Role::Input | Role::Load => format!("@n.xdut.{}.nsg13_lv_nmos[{name}]", self.name),
         }
     }
 
@@ -90,6 +94,7 @@ impl Device {
         match self.role {
             Role::Pair => vectors.push(self.parameter("ic")),
             Role::Tail | Role::Input => vectors.extend([self.parameter("vdss"), self.parameter("ids")]),
+            Role::Load => vectors.truncate(0),
         }
         vectors
     }
@@ -115,20 +120,26 @@ pub fn devices(text: &str, path: &Path, cell: &str) -> Result<Vec<Device>> {
             Role::Tail
         } else if instance.starts_with("xinput") {
             Role::Input
+        } else if instance.starts_with("xload") && words.get(1).is_some_and(|first| first.eq_ignore_ascii_case("vdd")) {
+            Role::Load
         } else {
             continue;
         };
-        let expected = if role == Role::Pair { "npn13g2" } else { "sg13_lv_nmos" };
-        if model != expected || position != 5 {
-            bail!("{}: {instance} of {cell} must be an {expected} with four nodes, not '{card}'", path.display());
+        let (expected, count) = match role {
+            Role::Pair => ("npn13g2", 5),
+            Role::Load => ("rppd", 4),
+            _ => ("sg13_lv_nmos", 5),
+        };
+        if (model != expected && !(role == Role::Load && model == "rhigh")) || position != count {
+            bail!("{}: {instance} of {cell} must be an {expected} with {} nodes, not '{card}'", path.display(), count - 1);
         }
-        // collector, base, emitter or drain, gate, source
-        let nodes = [node(words[1]), node(words[3])];
+        // collector, base, emitter or drain, gate, source, or the load's ends
+        let nodes = if role == Role::Load { [node(words[1]), node(words[2])] } else { [node(words[1]), node(words[3])] };
         let nx = match role {
             Role::Pair => words.iter().find_map(|word| word.to_ascii_lowercase().strip_prefix("nx=").map(str::to_string)).map_or(Ok(1.0), |value| value.parse::<f64>().map_err(|_| anyhow!("{}: {instance} has Nx={value}", path.display())))?,
             _ => 1.0,
         };
-        found.push(Device { name: instance, role, nodes, nx });
+        found.push(Device { name: instance, role, nodes, nx, model: words[position..].join(" ") });
     }
     if found.iter().filter(|device| device.role == Role::Pair).count() != 2 || !found.iter().any(|device| device.role == Role::Tail) {
         bail!("{}: {cell} needs two xpair HBTs and a xtail nMOS for its operating-point gate", path.display());
@@ -217,6 +228,9 @@ pub struct Point {
     pub input: Option<(String, f64, f64)>,
     /// z less z_n for a CML output, y for a CMOS one (V)
     pub output: f64,
+    /// the off HBT's collector less the conducting one's (V), and the load on the conducting one
+    pub pair_swing: f64,
+    pub load: String,
 }
 
 /// The figures of each state from a cell's operating-point job.
@@ -234,12 +248,21 @@ pub fn points(cell: &HbtCell, devices: &[Device], figures: &Figures) -> Result<V
 
         // the device of a pair that carries the more current conducts
         let mut hbt: Option<(String, f64, f64, f64)> = None;
+        let mut collectors = (f64::NAN, f64::NAN, String::new());
         for device in devices.iter().filter(|device| device.role == Role::Pair) {
             let current = read(&device.parameter("ic"))?;
+            let collector = read(&device.nodes[0])?;
             if hbt.as_ref().is_none_or(|(_, _, best, _)| current > *best) {
                 hbt = Some((device.name.clone(), across(device)?, current, device.nx));
+                collectors = (collector, collectors.0, device.nodes[0].clone());
+            } else {
+                collectors.1 = collector;
             }
         }
+        let load = devices
+            .iter()
+            .find(|device| device.role == Role::Load && device.nodes[1] == collectors.2)
+            .ok_or_else(|| anyhow!("{}: no xload from vdd to the collector {} of the conducting HBT", cell.name, collectors.2))?;
         let mut tails = Vec::new();
         for device in devices.iter().filter(|device| device.role == Role::Tail) {
             tails.push((device.name.clone(), across(device)?, read(&device.parameter("vdss"))?));
@@ -258,6 +281,8 @@ pub fn points(cell: &HbtCell, devices: &[Device], figures: &Figures) -> Result<V
             tails,
             input: input.map(|(name, vds, vdsat, _)| (name, vds, vdsat)),
             output,
+            pair_swing: collectors.1 - collectors.0,
+            load: load.name.clone(),
         });
     }
     Ok(points)
@@ -292,6 +317,38 @@ pub fn judge(cell: &HbtCell, corner: &str, vdd: f64, collector_limit: f64, point
         }
     }
     gates
+}
+
+/// Largest share by which the pair's swing may differ from the conducting HBT's collector
+/// current times its load, taken alone at that current.
+pub const HAND_SHARE: f64 = 0.02;
+
+/// The load on a state's conducting collector, alone, carrying `current` (A): its voltage.
+pub fn load_job(cell: &HbtCell, setting: &Setting, load: &Device, current: f64) -> Result<Job> {
+    let conditions = &setting.conditions;
+    let mut values = std::collections::BTreeMap::new();
+    values.insert("cell", cell.name.to_string());
+    values.insert("corner", conditions.corner.clone());
+    values.insert("res", conditions.res.clone());
+    values.insert("temperature", format!("{}", conditions.temperature));
+    values.insert("options", deck::SPICE_OPTIONS.to_string());
+    values.insert("load", load.model.clone());
+    Ok(Job {
+        label: format!("hbt_load-{}-{}", cell.name, load.name),
+        deck: deck::render(deck::HBT_LOAD, &values)?,
+        steps: vec![(vec![format!("alter iload dc = {}", deck::number(current))], "op".to_string())],
+        vectors: vec!["top".into()],
+        measurement: Measurement::Levels { points: vec!["op".into()] },
+    })
+}
+
+/// The pair's swing against the collector current times the load's resistance at that current,
+/// the load's voltage alone (V): whether it lies within HAND_SHARE, and the figure by hand.
+pub fn swing_by_hand(pair_swing: f64, load_voltage: f64) -> Result<(bool, f64)> {
+    if !(pair_swing.is_finite() && load_voltage.is_finite()) || load_voltage <= 0.0 {
+        bail!("the pair swing {pair_swing} V and the load's {load_voltage} V cannot be compared");
+    }
+    Ok(((pair_swing - load_voltage).abs() <= HAND_SHARE * load_voltage, load_voltage))
 }
 
 pub struct Options {
@@ -332,9 +389,29 @@ pub fn run(options: &Options) -> Result<(Vec<Checked>, PathBuf)> {
         }
         let mut run = Run::new(&pool, &setting.conditions);
         let figures = run.jobs(&jobs, &format!("HBT cells at {}", corner.name))?;
+        let mut cells = Vec::new();
+        let mut jobs = Vec::new();
         for ((cell, devices), figures) in CELLS.iter().zip(&found).zip(&figures) {
             let points = points(cell, devices, figures)?;
-            let gates = judge(cell, &corner.name, setting.conditions.vdd, limit, &points);
+            for point in &points {
+                let load = devices.iter().find(|device| device.name == point.load).ok_or_else(|| anyhow!("{}: no load {}", cell.name, point.load))?;
+                jobs.push(load_job(cell, &setting, load, point.hbt.2)?);
+            }
+            cells.push((cell, points));
+        }
+        let loads = run.jobs(&jobs, &format!("HBT loads at {}", corner.name))?;
+        let mut loads = loads.iter();
+        for (cell, points) in cells {
+            let mut gates = judge(cell, &corner.name, setting.conditions.vdd, limit, &points);
+            for point in &points {
+                let voltage = figure(loads.next().ok_or_else(|| anyhow!("a load run is missing"))?, "op:top")?;
+                let (passed, by_hand) = swing_by_hand(point.pair_swing, voltage)?;
+                gates.push(Gate {
+                    name: "hbt_op:swing_by_hand".into(),
+                    passed,
+                    line: format!("{} at {}, {}: pair swing {:.1} mV against {:.1} uA through {} alone, {:.1} mV (within {:.0}%)", cell.name, corner.name, point.state, point.pair_swing * 1e3, point.hbt.2 * 1e6, point.load, by_hand * 1e3, 100.0 * HAND_SHARE),
+                });
+            }
             checked.push(Checked { cell: cell.name, corner: corner.name.clone(), run: run.id(), points, gates });
         }
     }
@@ -364,6 +441,11 @@ pub fn report(checked: &[Checked], limit: f64) -> Result<String> {
         }
         writeln!(text)?;
     }
+    writeln!(text, "## Swing by hand\n\nThe pair's swing against the conducting HBT's collector current through its load alone, run at that current at the corner.\n")?;
+    for gate in checked.iter().flat_map(|checked| checked.gates.iter()).filter(|gate| gate.name == "hbt_op:swing_by_hand") {
+        writeln!(text, "- {} {}", if gate.passed { "PASS" } else { "MISS" }, gate.line)?;
+    }
+    writeln!(text)?;
     let missed: Vec<&Gate> = checked.iter().flat_map(|checked| checked.gates.iter()).filter(|gate| !gate.passed).collect();
     writeln!(text, "## Gates missed\n")?;
     if missed.is_empty() {
@@ -453,10 +535,11 @@ mod tests {
     }
 
     fn to_cmos() -> Vec<Device> {
-        let text = ".subckt cml_to_cmos a a_n y ib vdd vss\nxpair_a out_n a tail vss npn13G2 Nx=1\nxpair_a_n out a_n tail vss npn13G2 Nx=1\nxtail tail ib tail_source vss sg13_lv_nmos w=1u l=1u\nxtail_mos common ib common_source vss sg13_lv_nmos w=1u l=1u\nxinput_mirror mirror out common vss sg13_lv_nmos w=2u l=0.13u\nxinput_stage stage out_n common vss sg13_lv_nmos w=2u l=0.13u\n.ends\n";
+        let text = ".subckt cml_to_cmos a a_n y ib vdd vss\nxload_out vdd out vss rppd w=1u l=3.6u\nxload_out_n vdd out_n vss rppd w=1u l=3.6u\nxpair_a out_n a tail vss npn13G2 Nx=1\nxpair_a_n out a_n tail vss npn13G2 Nx=1\nxtail tail ib tail_source vss sg13_lv_nmos w=1u l=1u\nxtail_mos common ib common_source vss sg13_lv_nmos w=1u l=1u\nxinput_mirror mirror out common vss sg13_lv_nmos w=2u l=0.13u\nxinput_stage stage out_n common vss sg13_lv_nmos w=2u l=0.13u\n.ends\n";
         let devices = devices(text, Path::new("nokit.sp"), "cml_to_cmos").unwrap();
         // out and out_n are inner nodes here, as they are in the cell
-        assert_eq!(devices[0].nodes[0], "xdut.out_n");
+        assert_eq!(devices[2].nodes[0], "xdut.out_n");
+        assert_eq!((devices[0].role, devices[0].model.as_str()), (Role::Load, "rppd w=1u l=3.6u"));
         devices
     }
 
@@ -473,6 +556,10 @@ mod tests {
             let points = points(cell, &to_cmos(), &all).unwrap();
             assert_eq!(points[0].hbt.0, hbt);
             assert_eq!(points[0].input.as_ref().unwrap().0, input);
+            // the load on the conducting collector, and the other collector less that one
+            let (load, swing) = if hbt == "xpair_a" { ("xload_out_n", 1.2 - 0.9) } else { ("xload_out", 0.9 - 1.2) };
+            assert_eq!(points[0].load, load);
+            assert!((points[0].pair_swing - swing).abs() < 1e-12);
             let vce = if hbt == "xpair_a" { 0.9 - 0.32 } else { 1.2 - 0.32 };
             assert!((points[0].hbt.1 - vce).abs() < 1e-12);
         }
@@ -491,7 +578,7 @@ mod tests {
     }
 
     fn point(state: &'static str, vce: f64, ic: f64, headroom: f64, input: (f64, f64), output: f64) -> Point {
-        Point { state, hbt: ("xpair_a".into(), vce, ic, 1.0), tails: vec![("xtail".into(), 0.15 + headroom, 0.15)], input: Some(("xinput_stage".into(), input.0, input.1)), output }
+        Point { state, hbt: ("xpair_a".into(), vce, ic, 1.0), tails: vec![("xtail".into(), 0.15 + headroom, 0.15)], input: Some(("xinput_stage".into(), input.0, input.1)), output, pair_swing: 0.3, load: "xload_z_n".into() }
     }
 
     fn missed(cell: &str, points: &[Point]) -> Vec<String> {
@@ -517,6 +604,24 @@ mod tests {
         for (state, output, passed) in [("a_high", 1.081, true), ("a_high", 1.079, false), ("a_low", 0.119, true), ("a_low", 0.121, false)] {
             assert_eq!(missed("cml_to_cmos", &[point(state, 0.5, 3e-4, 0.1, (0.2, 0.1), output)]).is_empty(), passed, "{state} {output}");
         }
+    }
+
+    #[test]
+    fn the_swing_by_hand_just_inside_and_past_two_percent() {
+        // 300 uA through 1 kohm is 300 mV
+        for (swing, passed) in [(0.3059, true), (0.3061, false), (0.2941, true), (0.2939, false), (0.15, false), (0.6, false), (-0.3, false)] {
+            assert_eq!(swing_by_hand(swing, 0.3).unwrap(), (passed, 0.3), "{swing}");
+        }
+        assert!(swing_by_hand(f64::NAN, 0.3).is_err() && swing_by_hand(0.3, 0.0).is_err());
+    }
+
+    #[test]
+    fn a_load_runs_alone_at_its_collector_current() {
+        let setting = Setting { conditions: crate::testing::conditions(), hbt: "hbt_typ" };
+        let load = &to_cmos()[0];
+        let job = load_job(HbtCell::find("cml_to_cmos").unwrap(), &setting, load, 301e-6).unwrap();
+        assert!(job.deck.contains("xload top 0 0 rppd w=1u l=3.6u") && job.deck.contains(".lib cornerRES.lib res_typ"));
+        assert_eq!(job.steps[0].0, ["alter iload dc = 3.010000e-4"]);
     }
 
     #[test]

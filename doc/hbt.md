@@ -42,8 +42,9 @@ The first cml_to_cmos put its MOS stage on a pMOS mirror. Its output-side input 
 | the conducting input of cml_to_cmos's MOS stage | Vds at least its Vdsat |
 | a CML output's swing | within 20% of the 300 mV design, with the sense of the state |
 | y | within 10% of vdd of the rail the state sets |
+| the pair's swing by hand | within 2% of the conducting HBT's collector current times its load, run alone at that current at the corner |
 
-Every cell passes every gate at all six corners, in runs 87866410adcd (typ_1p2V_3p3V_25C), f15d750996be (typ_1p5V_3p3V_25C), d05947464478 (slow_1p08V_3p0V_125C), 0c7a9fd7d2be (slow_1p35V_3p0V_125C), c3545fb9734c (fast_1p32V_3p6V_m40C) and e7278bf24e2b (fast_1p65V_3p6V_m40C). The worst figure of each gate:
+Every cell passes every gate at all six corners, in runs 7e5c5909af72 (typ_1p2V_3p3V_25C), f1829b1eece2 (typ_1p5V_3p3V_25C), 9507306dc53e (slow_1p08V_3p0V_125C), d4e3c88ba96f (slow_1p35V_3p0V_125C), 14334236be7f (fast_1p32V_3p6V_m40C) and 496d4727e930 (fast_1p65V_3p6V_m40C). The worst figure of each gate:
 
 | gate | worst figure | corner |
 |---|---|---|
@@ -54,6 +55,7 @@ Every cell passes every gate at all six corners, in runs 87866410adcd (typ_1p2V_
 | MOS input in saturation | Vds 0.288 V against Vdsat 0.243 V | typ_1p2V_3p3V_25C |
 | CML swing | 279.1 mV (-7.0%) and 350.0 mV (+16.7%) | fast_1p32V_3p6V_m40C, slow_1p35V_3p0V_125C |
 | y | at 0.000 V and at vdd | every corner |
+| swing by hand | within 0.1 mV of the collector current through the load alone | every corner |
 
 The lowest Vce, 0.403 V at slow_1p35V_3p0V_125C where the swing is largest, sits at the lower edge of the range over which the model was measured (0.4 to 2 V in its header), although well above the 0.3 V gate. The MOS stage's restoring inverter switches 71 mV above the stage's low level at fast_1p32V_3p6V_m40C, from a DC sweep of that inverter alone, which is the cell's thinnest margin. The gate does not hold that margin yet.
 
