@@ -89,14 +89,14 @@ impl Device {
         }
     }
 
+    /// What the operating point reads of the device; a load is read in a run of its own.
     fn vectors(&self) -> Vec<String> {
-        let mut vectors = self.nodes.to_vec();
+        let [first, second] = self.nodes.clone();
         match self.role {
-            Role::Pair => vectors.push(self.parameter("ic")),
-            Role::Tail | Role::Input => vectors.extend([self.parameter("vdss"), self.parameter("ids")]),
-            Role::Load => vectors.truncate(0),
+            Role::Pair => vec![first, second, self.parameter("ic")],
+            Role::Tail | Role::Input => vec![first, second, self.parameter("vdss"), self.parameter("ids")],
+            Role::Load => Vec::new(),
         }
-        vectors
     }
 }
 
