@@ -35,7 +35,7 @@ After the levels, the command writes build/reports/derate/CORNER/CELL.csv, the c
 
 `ecpadwear hbt` runs the DC operating point of our three CML cells of cells/hbt (cml_buffer, cml_to_cmos and cmos_to_cml, built from the kit's npn13G2 and lv devices, doc/hbt.md) at both input states at every kit corner (`--corner` narrows it), and gates each conducting HBT's Vce and collector current, every tail's headroom, the MOS stage's inputs, and each output's swing or rail. It writes build/reports/hbt/operating_point.md and exits with 1 when a gate is missed. The cells are not characterised yet.
 
-Other cells and corners are chosen with `ecpadwear run --cell NAME --corner NAME --jobs N` (the CI sample runs both 16 mA pads fresh and at 50% and 100% of stress/example.txt at slow_1p08V_3p0V_125C, and the pad ring at those three levels), and `ecpadwear pads` lists the pads found in the kit netlist. `--temperature T` characterises a kit corner at another temperature, under the corner's name with that temperature (`typ_1p2V_3p3V_150C`); outside -40 to 125 C, the range of the kit's corners, the Liberty comment and the report flag every table as extrapolated. `ecpadwear step-study` compares the corner points of every arc at several time steps with a 2.5 ps reference, and `ecpadwear compare FIRST SECOND` gives the largest difference in each table of one cell between two Liberty files, as a share of the 5% or 2 ps budget (`--bound` sets the share that passes). A run shows its progress per job, and a finished run is never simulated again while its deck, netlist, kit files and measurement code are unchanged. The command exits with 1 when one of our gates is missed and with 2 on an error, which names the file and line, or the deck of the failed run.
+Other cells and corners are chosen with `ecpadwear run --cell NAME --corner NAME --jobs N` (the CI sample runs both 16 mA pads fresh, TriOut16mA at 50% and 100% and InOut16mA at 100% of stress/example.txt at slow_1p08V_3p0V_125C, and the pad ring fresh and at 100%), and `ecpadwear pads` lists the pads found in the kit netlist. `--temperature T` characterises a kit corner at another temperature, under the corner's name with that temperature (`typ_1p2V_3p3V_150C`); outside -40 to 125 C, the range of the kit's corners, the Liberty comment and the report flag every table as extrapolated. `ecpadwear step-study` compares the corner points of every arc at several time steps with a 2.5 ps reference, and `ecpadwear compare FIRST SECOND` gives the largest difference in each table of one cell between two Liberty files, as a share of the 5% or 2 ps budget (`--bound` sets the share that passes). A run shows its progress per job, and a finished run is never simulated again while its deck, netlist, kit files and measurement code are unchanged. The command exits with 1 when one of our gates is missed and with 2 on an error, which names the file and line, or the deck of the failed run.
 
 ## Tools the project needs
 
@@ -80,4 +80,4 @@ The kit's Liberty files are read with our own small group and attribute reader i
 | signoff/ | sign-off configuration, the locked limits files, the pending list, and the corner of each release unit (signoff/corners/, the aged ones written by aged.sh) |
 | tests/ | tests; own inputs in tests/cases/, OpenSTA's output on the ring in tests/fixtures/, fault patches for the sign-off in tests/faults/ |
 | doc/ | method notes, the design review table, the short audit at typ with its histograms, the summary of the last release run (release.md), the ageing note for board designers (ageing.md), the derate summaries (derate/) and the design of the HBT cells (hbt.md) |
-| lib/ | the Liberty of each pad at typ_1p2V_3p3V_25C, slow_1p08V_3p0V_125C and fast_1p65V_3p6V_m40C, of both 16 mA pads at 50% and 100% of stress/example.txt at slow_1p08V_3p0V_125C, and of TriOut4mA at 100% there from the release run of doc/release.md, each naming its generator and run; the sign-off compares the CI sample (the two 16 mA pads fresh, at 50% and at 100%) with a fresh build |
+| lib/ | the Liberty of each pad at typ_1p2V_3p3V_25C, slow_1p08V_3p0V_125C and fast_1p65V_3p6V_m40C, of both 16 mA pads at 50% and 100% of stress/example.txt at slow_1p08V_3p0V_125C, and of TriOut4mA at 100% there from the release run of doc/release.md, each naming its generator and run; the sign-off compares the CI sample (the two 16 mA pads fresh and at 100%, and TriOut16mA at 50%) with a fresh build |

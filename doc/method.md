@@ -441,7 +441,7 @@ TriOut16mA ran with `--level 50,100`, as in CI; its 50% units took 182.1 s (89e3
 
 From these units an aged TriOut unit takes about 163 s of ngspice on the aged grid and 336 s on the full grid, and an aged InOut unit 514 s and 692 s. The 360 aged units of the release (180 of each kind) then need about 34 core-hours on the aged grid against 51 on the full grid, 17 hours against 26 on two cores, or 4.2 hours against 6.4 on eight. These units come from two of the six corners only.
 
-A clean clone of commit 872fd3a ran .ci/run on two pinned cores with nothing else running, in 2377 s: install 4 s, build 219 s, tests 110 s, characterisation of the CI sample 1454 s, audit 17 s, Yosys 2 s, the pad ring at 0%, 50% and 100% 144 s, and the three sign-off runs 427 s, of which the faults took 230 s (signoff/pads.toml) and 158 s (signoff/ageing.toml). Its aged units took 152.3 s (50%, run 89e3565b9e6a) and 176.9 s (100%, e2985d126476) of ngspice for TriOut16mA, and 660.4 s (50%, bae588ed897a) and 741.7 s (100%, a015d6ce525a) for InOut16mA, more than the same InOut unit took beside other work in the table above. Each fault's copy keeps the cache, so it rebuilds the crate and simulates only what its patch changes.
+A clean clone of commit 872fd3a ran .ci/run on two pinned cores with nothing else running, in 2377 s: install 4 s, build 219 s, tests 110 s, characterisation of the CI sample 1454 s, audit 17 s, Yosys 2 s, the pad ring at 0%, 50% and 100% 144 s, and the three sign-off runs 427 s, of which the faults took 230 s (signoff/pads.toml) and 158 s (signoff/ageing.toml). Its aged units took 152.3 s (50%, run 89e3565b9e6a) and 176.9 s (100%, e2985d126476) of ngspice for TriOut16mA, and 660.4 s (50%, bae588ed897a) and 741.7 s (100%, a015d6ce525a) for InOut16mA, more than the same InOut unit took beside other work in the table above. Each fault's copy keeps the cache, so it rebuilds the crate and simulates only what its patch changes. A clean clone of commit ff36e3e, which added the disable cross-check's ramp (about 20 s of ngspice per unit) and the HBT cells' operating point (4 s), ran .ci/run in 3548 s on two pinned cores while other runs used the machine's other cores (characterisation 2251 s, sign-off 511 s), past the 50-minute target. The sample therefore shrank as planned: InOut16mA at 50% left it, so its 100% unit takes its windows from the fresh unit, signoff/ageing.toml's inout variant judges 100% alone, and the ring runs fresh and at 100%. TriOut16mA keeps its 50% level, which the derate fault needs.
 
 ### Results at slow_1p08V_3p0V_125C
 
