@@ -343,7 +343,7 @@ Findings of the review of the aged release
 Findings of the review of the next release's plan and of the release runs
 --------------------------------------------------------------------------
 
-The numbers 33, 34 and 38 are those of the review of release 3's plan. Its findings 35 to 37 belong to parts not built yet (the dose source, the HBT cells' sign-off and the CI sample).
+The numbers 33 to 38 are those of the review of release 3's plan. Its findings 35 and 37 belong to parts not built yet (the dose source and the CI sample with a dose unit).
 
 .. list-table::
    :header-rows: 1
@@ -364,6 +364,11 @@ The numbers 33, 34 and 38 are those of the review of release 3's plan. Its findi
      - high
      - Every HBT sits on an rppd load and the conversion to CMOS is done in MOS devices after the pair. The operating-point gate holds each conducting HBT at 0.3 V of Vce, with the tails, the MOS stage's inputs and the outputs, at all six corners before any path is built on the cells.
      - ``hbt::tests::each_gate_just_inside_and_past_its_limit``, ``the_conducting_device_is_picked_in_either_order`` and ``a_missing_or_garbled_figure_fails``; ``ecpadwear hbt``, run in CI at all six corners (doc/hbt.md gives the figures and runs).
+   * - 36
+     - The sign-off judges every cell at every corner of one run, and ``levels`` is a key of a cell or of the library, not of a corner. Put into signoff/pads.toml at typ, the HBT cells would make the run judge both pads at typ, which CI does not characterise, and put into signoff/ageing.toml they would be judged at the pads' aged corners, while their swing differs by corner (8.2% more at slow).
+     - medium
+     - signoff/hbt.toml runs once per corner through ``-D corner=NAME`` and includes that corner's file (its ``hbt`` key, and at slow the CML-swap fault) and the levels that ``ecpadwear hbt --write-levels`` writes from the operating point. Its limits file holds the kind and kit as the pads' does.
+     - CI's two runs of signoff/hbt.toml, both SIGNOFF PASS, the slow one with tests/faults/cml_pair_swapped.patch caught by the logic check; ``tests/hbt.rs`` checks both levels files against a fresh operating point, and ``cml::tests::signoff_levels_give_drive_levels_and_a_tenth_inside_each_output`` their form.
    * - 38
      - The half-pull second route of the disable arc does not reach the table's end point: its 1 to Z delay is late by a nearly fixed 109 ps at typ and 190 to 200 ps at 125 C, while its bound follows the gap between the edges. On TriOut16mA at slow_1p35V_3p0V_125C it used 0.91 of the bound (run 8cab14300886) and 0.94 at 100% (run 2e9a83e3fb2c), so a correct table could fail its own cross-check where the edges lie closer.
      - medium
@@ -377,5 +382,20 @@ The numbers 33, 34 and 38 are those of the review of release 3's plan. Its findi
    * - 40
      - The MOS stage of cml_to_cmos on a pMOS mirror, as the plan drew it, puts its output-side input nMOS into triode whenever it pulls the stage low (Vds 0.042 V against a Vdsat of 0.246 V at typ_1p2V_3p3V_25C, and alike at every corner), so the gate that holds the MOS stage's inputs in saturation leaves the cell out at every corner.
      - high
-     - The stage is a differential pair on rhigh loads that swings about half a volt below vdd, and a skewed inverter restores it to a full swing. Its thinnest margin, 71 mV between the stage's low level and the inverter's switching point at fast_1p32V_3p6V_m40C, is not gated yet, and the cell's delay (3.7 ns rising at typ in a standalone deck) leaves its design open.
-     - ``ecpadwear hbt`` on the mirror-loaded cell missed the gate at typ_1p2V_3p3V_25C and slow_1p08V_3p0V_125C; the cell on resistor loads passes it at all six corners (doc/hbt.md).
+     - The stage is a differential pair on rhigh loads that swings about half a volt below vdd. A skewed inverter first restored it to a full swing, 71 mV from the stage's low level at fast_1p32V_3p6V_m40C, and took 3.7 ns to raise y at typ. A second nMOS pair on pMOS diodes, whose mirrored currents pull the restored node both ways, replaced it: y now rises in 302 ps at typ with 20 fF, and the switching point lies at least 185 mV from either level of the stage at every corner. That margin is still not gated.
+     - ``ecpadwear hbt`` on the mirror-loaded cell missed the gate at typ_1p2V_3p3V_25C and slow_1p08V_3p0V_125C; the cell on resistor loads with the second pair passes it at all six corners, and its tables meet the unseen points and the sign-off at both characterised corners (doc/hbt.md).
+   * - 41
+     - A CML delay taken to the crossing of z and z_n, as the plan defined it, is not what Liberty's output threshold means: a timer and the sign-off take each pin at its own 50% level, and the legs of cml_buffer at typ with 20 fF and a 20 ps slew cross theirs 9.6 and 16.8 ps after the input's crossing, so no single table can meet the sign-off's 2 ps on both pins.
+     - high
+     - Each pin's table holds its own leg's delay and transition between its own levels, the input still measured at the pair's crossing. The report gives the pair's crossing at one point beside the tables.
+     - ``measure::switching_tests::own_edge_gives_the_delay_and_transition_of_a_known_leg``; the sign-off's arcs check at both corners (doc/hbt.md).
+   * - 42
+     - The plan's budget of a 7 by 7 grid per HBT cell does not hold the 5% or 2 ps bound between points. At the input's crossing the pair's common emitter drops by about 100 mV, and its recovery through the conducting HBT charges the 144 um tail device, so a CML leg's transition is far from linear in slew and load: on 13 slews by 9 loads at typ, 24 of 768 centre entries of cml_buffer and 21 of 704 of cmos_to_cml lay past the bound, up to 9.7 times it.
+     - medium
+     - One round of centre runs at both corners added the midpoints of every interval whose centre missed, and the grids hold the union (cml_buffer 21 by 21, cmos_to_cml 21 by 18, cml_to_cmos 13 by 9). Each slew runs all its loads from one deck, so both corners cost about four minutes on two workers. A tail device with less drain capacitance would straighten the tables, and is not tried yet.
+     - ``ecpadwear hbt --centres`` (the reports list the centres that still miss); the unseen-point gate and the sign-off's point between points at both corners.
+   * - 43
+     - A second capacitance method by AC at a low frequency disagrees with the charge on a CML input by a quarter: in cml_buffer at slow_1p08V_3p0V_125C the base reads 17.6 fF at 1 MHz and 14.3 fF from 100 MHz to 1 GHz, because below about 30 MHz the pair's thermal response adds to it, which no edge of the tables sees.
+     - medium
+     - The CML class is taken at 300 MHz and the CMOS class, whose inverter's Miller charge needs the quasi-static point, at 1 MHz. The two methods then differ by at most 0.44 fF against the CML class's 1 fF bound and by 0.02 fF against the CMOS class's 0.5 fF.
+     - ``cml::tests::the_two_capacitance_methods_just_inside_and_past_the_class_bound``; the capacitance table of doc/hbt.md at both corners.

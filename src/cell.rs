@@ -49,7 +49,7 @@ pub fn build(kit_cell: &Cell, area: f64, arcs: &[(String, Arc)], capacitance: &[
     }
     let lines = limits.iter().map(Limit::line).collect();
     let findings = limits.iter().filter_map(Limit::finding).collect();
-    Ok((Cell { name: kit_cell.name.clone(), area, pg_pins: kit_cell.pg_pins.clone(), pins }, lines, findings))
+    Ok((Cell { name: kit_cell.name.clone(), area, pad_cell: true, pg_pins: kit_cell.pg_pins.clone(), pins, leakage: Vec::new() }, lines, findings))
 }
 
 fn kit_grid<'a>(kit_cell: &'a Cell, pin: &str, related_pin: &str, timing_type: TimingType) -> Result<&'a Table> {

@@ -23,6 +23,9 @@ pub const RING: (&str, &str) = ("decks/ring.sp", include_str!("../decks/ring.sp"
 pub const HBT_OP_CML: (&str, &str) = ("decks/hbt_op_cml.sp", include_str!("../decks/hbt_op_cml.sp"));
 pub const HBT_OP_CMOS: (&str, &str) = ("decks/hbt_op_cmos.sp", include_str!("../decks/hbt_op_cmos.sp"));
 pub const HBT_LOAD: (&str, &str) = ("decks/hbt_load.sp", include_str!("../decks/hbt_load.sp"));
+pub const HBT_TRAN: (&str, &str) = ("decks/hbt_tran.sp", include_str!("../decks/hbt_tran.sp"));
+pub const HBT_AC: (&str, &str) = ("decks/hbt_ac.sp", include_str!("../decks/hbt_ac.sp"));
+pub const HBT_STATIC: (&str, &str) = ("decks/hbt_static.sp", include_str!("../decks/hbt_static.sp"));
 
 /// Solver options of every pad deck.
 pub const SPICE_OPTIONS: &str = "reltol=1e-4";

@@ -228,6 +228,8 @@ pub struct Point {
     pub input: Option<(String, f64, f64)>,
     /// z less z_n for a CML output, y for a CMOS one (V)
     pub output: f64,
+    /// each output's own voltage (V)
+    pub voltages: Vec<(String, f64)>,
     /// the off HBT's collector less the conducting one's (V), and the load on the conducting one
     pub pair_swing: f64,
     pub load: String,
@@ -275,12 +277,15 @@ pub fn points(cell: &HbtCell, devices: &[Device], figures: &Figures) -> Result<V
             }
         }
         let output = if cell.cml_output { read("z")? - read("z_n")? } else { read("y")? };
+        let outputs: &[&str] = if cell.cml_output { &["z", "z_n"] } else { &["y"] };
+        let voltages = outputs.iter().map(|name| Ok((name.to_string(), read(name)?))).collect::<Result<Vec<_>>>()?;
         points.push(Point {
             state,
             hbt: hbt.ok_or_else(|| anyhow!("{} has no HBT pair", cell.name))?,
             tails,
             input: input.map(|(name, vds, vdsat, _)| (name, vds, vdsat)),
             output,
+            voltages,
             pair_swing: collectors.1 - collectors.0,
             load: load.name.clone(),
         });
@@ -366,13 +371,18 @@ pub struct Checked {
     pub gates: Vec<Gate>,
 }
 
+/// The pool of a build folder for the HBT cells.
+pub fn pool(options: &Options) -> Result<crate::pool::Pool> {
+    let kit = Kit::locate()?;
+    let unit_options = crate::unit::Options { cell: String::new(), corner: String::new(), temperature: None, build: options.build.clone(), jobs: options.jobs };
+    crate::unit::pool(&kit, &unit_options)
+}
+
 /// Runs the operating point of every cell at each corner and writes build/reports/hbt/operating_point.md.
-pub fn run(options: &Options) -> Result<(Vec<Checked>, PathBuf)> {
+pub fn run(options: &Options, pool: &crate::pool::Pool) -> Result<(Vec<Checked>, PathBuf)> {
     let kit = Kit::locate()?;
     let corners: Vec<Corner> = if options.corners.is_empty() { Corner::all() } else { options.corners.iter().map(|name| Corner::parse(name)).collect::<Result<_>>()? };
     let limit = collector_limit(&kit.models_dir().join("sg13g2_hbt_mod.lib"))?;
-    let unit_options = crate::unit::Options { cell: String::new(), corner: String::new(), temperature: None, build: options.build.clone(), jobs: options.jobs };
-    let pool = crate::unit::pool(&kit, &unit_options)?;
     let mut checked = Vec::new();
     for corner in &corners {
         let header = crate::liberty::read::read_library(&kit.io_liberty(corner))?.header()?;
@@ -387,7 +397,7 @@ pub fn run(options: &Options) -> Result<(Vec<Checked>, PathBuf)> {
             jobs.push(op_job(cell, &setting, &devices)?);
             found.push(devices);
         }
-        let mut run = Run::new(&pool, &setting.conditions);
+        let mut run = Run::new(pool, &setting.conditions);
         let figures = run.jobs(&jobs, &format!("HBT cells at {}", corner.name))?;
         let mut cells = Vec::new();
         let mut jobs = Vec::new();
@@ -578,7 +588,7 @@ mod tests {
     }
 
     fn point(state: &'static str, vce: f64, ic: f64, headroom: f64, input: (f64, f64), output: f64) -> Point {
-        Point { state, hbt: ("xpair_a".into(), vce, ic, 1.0), tails: vec![("xtail".into(), 0.15 + headroom, 0.15)], input: Some(("xinput_stage".into(), input.0, input.1)), output, pair_swing: 0.3, load: "xload_z_n".into() }
+        Point { state, hbt: ("xpair_a".into(), vce, ic, 1.0), tails: vec![("xtail".into(), 0.15 + headroom, 0.15)], input: Some(("xinput_stage".into(), input.0, input.1)), output, voltages: Vec::new(), pair_swing: 0.3, load: "xload_z_n".into() }
     }
 
     fn missed(cell: &str, points: &[Point]) -> Vec<String> {

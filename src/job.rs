@@ -1,5 +1,5 @@
 use crate::conditions::{Conditions, Edge, Thresholds};
-use crate::measure::{charge, delay, disable_edge, lock_in, settled, switching, transition};
+use crate::measure::{charge, crossing, delay, disable_edge, edge_charge, lock_in, own_edge, settled, switching, transition};
 use crate::session::Plot;
 use anyhow::{Result, anyhow, bail};
 
@@ -43,6 +43,12 @@ pub enum Measurement {
     Switching { input_rail: f64, output_rail: f64, first: f64, second: f64, window: f64 },
     /// hand-calculation deck: RC step and 1 pF ramp
     HandCheck,
+    /// a current-mode cell's input rises at `first` in one transient and falls at `first` in the
+    /// next, each from its operating point, at each load in turn: a CML pair (`inputs` a and a_n, crossing each other)
+    /// or one CMOS input crossing half of `rail`. Each output (name, rises with the input) is
+    /// measured between the two states' levels, and each input source's charge over each edge,
+    /// less its static current
+    Pair { inputs: Vec<String>, rail: f64, outputs: Vec<(String, bool)>, first: f64, least: f64 },
     /// a gate sweep of one MOS at |Vds| = `drain` from its source at `source`: the extrapolated
     /// threshold from the drain current, and from the own ids and gm of its PSP instance `device`
     Threshold { pmos: bool, source: f64, drain: f64, device: String },
@@ -279,6 +285,47 @@ pub fn figures(job: &Job, plots: &[Plot], conditions: &Conditions) -> Result<Fig
                 bail!("a switching job needs one transient, not {}", plots.len());
             };
             switching(plot.real("time")?, plot.real("in")?, *input_rail, plot.real("out")?, *output_rail, thresholds, *first, *second, *window)
+        }
+        Measurement::Pair { inputs, rail, outputs, first, least } => {
+            if plots.is_empty() || plots.len() % 2 != 0 {
+                bail!("a pair job needs the input rising and falling at each load, not {} transients", plots.len());
+            }
+            let mut figures = Vec::new();
+            for (load, pair) in plots.chunks(2).enumerate() {
+                let (rising, falling) = (&pair[0], &pair[1]);
+                for (plot, input_edge, other) in [(rising, Edge::Rise, falling), (falling, Edge::Fall, rising)] {
+                    let time = plot.real("time")?;
+                    let (input, level): (Vec<f64>, f64) = match inputs.as_slice() {
+                        [single] => (plot.real(single)?.to_vec(), 0.5 * rail),
+                        [true_input, complement] => (plot.real(true_input)?.iter().zip(plot.real(complement)?).map(|(a, a_n)| a - a_n).collect(), 0.0),
+                        _ => bail!("a pair job drives one or two inputs, not {}", inputs.len()),
+                    };
+                    let crossing_time = crossing(time, &input, level, input_edge, *first)?;
+                    for (output, positive) in outputs {
+                        // each transient starts at the operating point of the state it leaves, and
+                        // the other one's start is that of the state it enters
+                        let values = plot.real(output)?;
+                        let to = *other.real(output)?.first().ok_or_else(|| anyhow!("{output} is empty"))?;
+                        let (delay, transition) = own_edge(time, values, crossing_time, values[0], to, thresholds, *first, *least).map_err(|error| anyhow!("{output} at load {load}, input {}: {error}", input_edge.name()))?;
+                        let output_edge = if *positive == (input_edge == Edge::Rise) { Edge::Rise } else { Edge::Fall };
+                        figures.push((format!("{output}_{load}:cell_{}", output_edge.name()), delay));
+                        figures.push((format!("{output}_{load}:{}_transition", output_edge.name()), transition));
+                    }
+                    let order = if input_edge == Edge::Rise { "first" } else { "second" };
+                    if let [(first_output, rises), (second_output, _)] = outputs.as_slice() {
+                        let difference: Vec<f64> = plot.real(first_output)?.iter().zip(plot.real(second_output)?).map(|(one, other)| one - other).collect();
+                        let edge = if *rises == (input_edge == Edge::Rise) { Edge::Rise } else { Edge::Fall };
+                        figures.push((format!("pair_{load}:{order}"), crossing(time, &difference, 0.0, edge, *first)? - crossing_time));
+                    }
+                    let end = time[time.len() - 1];
+                    for name in inputs {
+                        // the source's branch current flows into its positive node, so the pin's is its negative
+                        let current: Vec<f64> = plot.real(&format!("v{name}#branch"))?.iter().map(|i| -i).collect();
+                        figures.push((format!("{name}_{load}:{order}_charge"), edge_charge(time, &current, 0.5 * first, crossing_time, end)?));
+                    }
+                }
+            }
+            Ok(figures)
         }
         Measurement::HandCheck => {
             let plot = &plots[0];

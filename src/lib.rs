@@ -3,6 +3,7 @@ pub mod arcs;
 pub mod audit;
 pub mod cache;
 pub mod cell;
+pub mod cml;
 pub mod compare;
 pub mod conditions;
 pub mod deck;

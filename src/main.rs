@@ -146,11 +146,24 @@ enum Command {
         build: PathBuf,
     },
     /// Run the operating point of the HBT cells of cells/hbt at each input state and gate it,
-    /// and write build/reports/hbt/operating_point.md
+    /// and write build/reports/hbt/operating_point.md; characterise the cells that pass and write
+    /// build/lib/CORNER/ecpadwear_hbt.lib
     Hbt {
         /// a kit corner (repeatable); all six when none is given
         #[arg(long = "corner")]
         corners: Vec<String>,
+        /// characterise each cell that passes its operating point, and write its Liberty
+        #[arg(long)]
+        characterise: bool,
+        /// also run the centre of every cell of each grid, and report how the tables meet them
+        #[arg(long)]
+        centres: bool,
+        /// with --centres, rounds that split every interval whose centre misses the bound
+        #[arg(long, default_value_t = 0)]
+        refine: usize,
+        /// write the sign-off's corner file of each corner (levels of every CML pin) into this folder
+        #[arg(long, value_name = "FOLDER")]
+        write_levels: Option<PathBuf>,
         #[arg(long, default_value_t = 2)]
         jobs: usize,
         #[arg(long, default_value = "build")]
@@ -253,14 +266,33 @@ fn run(cli: Cli) -> Result<ExitCode> {
             eprintln!("supply: {} jobs simulated, {} from the cache; report written to {}", study.tally.simulated, study.tally.cached, study.report.display());
             Ok(if study.passed() { ExitCode::SUCCESS } else { ExitCode::from(1) })
         }
-        Command::Hbt { corners, jobs, build } => {
-            let (checked, report) = ecpadwear::hbt::run(&ecpadwear::hbt::Options { corners, build, jobs })?;
+        Command::Hbt { corners, characterise, centres, refine, write_levels, jobs, build } => {
+            let options = ecpadwear::hbt::Options { corners: corners.clone(), build: build.clone(), jobs };
+            let pool = ecpadwear::hbt::pool(&options)?;
+            let (checked, report) = ecpadwear::hbt::run(&options, &pool)?;
             let mut passed = true;
             for gate in checked.iter().flat_map(|checked| checked.gates.iter()).filter(|gate| !gate.passed) {
                 println!("MISS {}", gate.line);
                 passed = false;
             }
             println!("report {}", report.display());
+            let corners: Vec<String> = if corners.is_empty() { ecpadwear::kit::Corner::all().into_iter().map(|corner| corner.name).collect() } else { corners };
+            if let Some(folder) = write_levels {
+                for path in ecpadwear::cml::write_levels(&checked, &corners, &folder)? {
+                    println!("levels {}", path.display());
+                }
+            }
+            if characterise {
+                let outcomes = ecpadwear::cml::run(&ecpadwear::cml::Options { corners, build, jobs, centres, refine }, &checked, &pool)?;
+                for outcome in &outcomes {
+                    for line in &outcome.left_out {
+                        println!("MISS {line}");
+                        passed = false;
+                    }
+                    println!("library {} (run {})", outcome.library.display(), outcome.run);
+                    println!("report {}", outcome.report.display());
+                }
+            }
             Ok(gate_exit(passed, &report))
         }
         Command::Pads => {

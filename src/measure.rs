@@ -117,6 +117,54 @@ pub fn settled(time: &[f64], values: &[f64], target: f64, tolerance: f64, at: f6
     Ok(())
 }
 
+/// Least share of its swing by which an output must have reached its new level at the end of
+/// its transient. The pair's common emitter couples each edge into its mirror's gate, whose
+/// recovery keeps the level up to 1.7% of the swing short for about 3 ns after the edge
+/// (cml_buffer at typ_1p2V_3p3V_25C), which the operating point of the new state leaves out.
+pub const END_SHARE: f64 = 0.03;
+
+/// One edge of an output of a current-mode cell, from its level `from` (the operating point of
+/// the state it leaves) to `to` (that of the state it enters), after an input crossing at
+/// `crossing_time`: the delay to the output's own threshold and its transition, both taken
+/// between these two levels. The output must swing by at least `least` volts, start at `from`
+/// within 1% of its swing at `after`, and end within END_SHARE of its swing of `to`.
+#[allow(clippy::too_many_arguments)]
+pub fn own_edge(time: &[f64], output: &[f64], crossing_time: f64, from: f64, to: f64, thresholds: &Thresholds, after: f64, least: f64) -> Result<(f64, f64)> {
+    check_waveform(time, output)?;
+    let swing = (to - from).abs();
+    if !(swing >= least) {
+        bail!("the output swings by {:.1} mV between its states, less than {:.1} mV", swing * 1e3, least * 1e3);
+    }
+    settled(time, output, from, 0.01 * swing, after)?;
+    let end = output[output.len() - 1];
+    if (end - to).abs() > END_SHARE * swing {
+        bail!("the output ends at {end:.4} V, not within {:.0}% of its swing of {to:.4} V", 100.0 * END_SHARE);
+    }
+    let edge = if to > from { Edge::Rise } else { Edge::Fall };
+    let (low, high) = (from.min(to), from.max(to));
+    let level = |share: f64| low + share * (high - low);
+    let reached = crossing(time, output, level(thresholds.output(edge)), edge, after)?;
+    let (first, second) = match edge {
+        Edge::Rise => (thresholds.slew_lower_rise, thresholds.slew_upper_rise),
+        Edge::Fall => (thresholds.slew_upper_fall, thresholds.slew_lower_fall),
+    };
+    let start = crossing(time, output, level(first), edge, after)?;
+    let stop = crossing(time, output, level(second), edge, start)?;
+    Ok((reached - crossing_time, (stop - start) * thresholds.slew_derate))
+}
+
+/// Charge that a source delivers over a window across one input edge, less its static current
+/// before and after the edge's crossing time, so that a base current is not counted as charge.
+pub fn edge_charge(time: &[f64], current: &[f64], from: f64, crossing_time: f64, to: f64) -> Result<f64> {
+    if !(from < crossing_time && crossing_time < to) {
+        bail!("the crossing at {crossing_time:.4e} s lies outside the charge window {from:.4e} to {to:.4e} s");
+    }
+    let total = charge(time, current, from, to)?;
+    let static_before = value_at(time, current, from)?;
+    let static_after = value_at(time, current, to)?;
+    Ok(total - static_before * (crossing_time - from) - static_after * (to - crossing_time))
+}
+
 /// Delays of an output that follows its input through a rising edge at `first` and a falling
 /// one at `second`, each counted only if the output crosses its threshold within `window` of the
 /// input's. A missed crossing is a figure (switched 0), not an error, because a level shifter
@@ -629,5 +677,73 @@ mod switching_tests {
         let mut broken = output.clone();
         broken[5] = f64::NAN;
         assert!(switching(&time, &input, 1.08, &broken, 3.0, &thresholds(), 1e-9, 21e-9, 5e-9).is_err());
+    }
+
+    /// A CML leg from `from` to `to`, a straight ramp of `ramp` starting at `start`, sampled every
+    /// 0.1 ps over 2 ns.
+    fn leg(from: f64, to: f64, start: f64, ramp: f64) -> (Vec<f64>, Vec<f64>) {
+        let time: Vec<f64> = (0..=20000).map(|index| index as f64 * 0.1e-12).collect();
+        let values = time.iter().map(|&t| from + (to - from) * ((t - start) / ramp).clamp(0.0, 1.0)).collect();
+        (time, values)
+    }
+
+    #[test]
+    fn own_edge_gives_the_delay_and_transition_of_a_known_leg() {
+        // a 300 mV leg whose edge starts 10 ps after the input's crossing and takes 50 ps, so it
+        // crosses its middle 35 ps after the crossing and spends 40 ps between 10% and 90%
+        let (time, z) = leg(0.9, 1.2, 0.11e-9, 50e-12);
+        let (delay, transition) = own_edge(&time, &z, 0.1e-9, 0.9, 1.2, &thresholds(), 0.05e-9, 0.05).unwrap();
+        assert!((delay - 35e-12).abs() < 0.01e-12 && (transition - 40e-12).abs() < 0.01e-12, "{delay} {transition}");
+        // the complement falls, and a slower edge gives its own figures
+        let (time, z_n) = leg(1.2, 0.9, 0.11e-9, 100e-12);
+        let (delay, transition) = own_edge(&time, &z_n, 0.1e-9, 1.2, 0.9, &thresholds(), 0.05e-9, 0.05).unwrap();
+        assert!((delay - 60e-12).abs() < 0.01e-12 && (transition - 80e-12).abs() < 0.01e-12, "{delay} {transition}");
+        // the thresholds follow the given levels, not the waveform's ends: a level 8.9 mV higher
+        // moves the middle by 0.74 ps on a 300 mV, 50 ps edge
+        let (time, z) = leg(0.9, 1.2, 0.11e-9, 50e-12);
+        let (delay, _) = own_edge(&time, &z, 0.1e-9, 0.9, 1.2 + 0.0089, &thresholds(), 0.05e-9, 0.05).unwrap();
+        assert!((delay - 35.74e-12).abs() < 0.01e-12, "{delay}");
+    }
+
+    #[test]
+    fn own_edge_refuses_a_leg_against_its_levels_unsettled_or_too_small() {
+        let (time, z) = leg(0.9, 1.2, 0.11e-9, 50e-12);
+        let run = |values: &[f64], from: f64, to: f64, least: f64| own_edge(&time, values, 0.1e-9, from, to, &thresholds(), 0.05e-9, least);
+        // the levels of the other sense
+        assert!(run(&z, 1.2, 0.9, 0.05).is_err());
+        // 300 mV just past and just inside the least swing
+        assert!(run(&z, 0.9, 1.2, 0.3001).is_err());
+        assert!(run(&z, 0.9, 1.2, 0.2999).is_ok());
+        // an end 3% of the swing short of the new level, just past and just inside
+        assert!(run(&z, 0.9, 1.2 + 0.00929, 0.05).is_err());
+        assert!(run(&z, 0.9, 1.2 + 0.00927, 0.05).is_ok());
+        // a start 1% of the swing off the old level, just past and just inside
+        assert!(run(&z, 0.9 - 0.00304, 1.2, 0.05).is_err());
+        assert!(run(&z, 0.9 - 0.00302, 1.2, 0.05).is_ok());
+        let mut broken = z.clone();
+        broken[100] = f64::NAN;
+        assert!(run(&broken, 0.9, 1.2, 0.05).is_err());
+        // an edge that never reaches its 90% level within the window
+        let (time, slow) = leg(0.9, 1.2, 0.11e-9, 5e-9);
+        assert!(own_edge(&time, &slow, 0.1e-9, 0.9, 1.2, &thresholds(), 0.05e-9, 0.05).is_err());
+    }
+
+    #[test]
+    fn edge_charge_leaves_the_static_current_out() {
+        // 1 uA before the edge and 3 uA after it, with a 10 fC triangle of 0.2 ns at the crossing
+        let time: Vec<f64> = (0..=20000).map(|index| index as f64 * 0.1e-12).collect();
+        let current: Vec<f64> = time
+            .iter()
+            .map(|&t| {
+                let base = if t < 1e-9 { 1e-6 } else { 3e-6 };
+                let triangle = (1.0 - ((t - 1e-9) / 0.1e-9).abs()).max(0.0) * 100e-6;
+                base + triangle
+            })
+            .collect();
+        let charge = edge_charge(&time, &current, 0.2e-9, 1e-9, 1.9e-9).unwrap();
+        assert!((charge - 10e-15).abs() < 0.01e-15, "{charge}");
+        // a crossing outside the window is refused
+        assert!(edge_charge(&time, &current, 0.2e-9, 1.95e-9, 1.9e-9).is_err());
+        assert!(edge_charge(&time, &current, 0.2e-9, 1e-9, 3e-9).is_err());
     }
 }

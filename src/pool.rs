@@ -144,10 +144,18 @@ pub fn at_half_step(job: &Job) -> Option<Job> {
     let mut changed = false;
     for (_, analysis) in finer.steps.iter_mut() {
         let words: Vec<&str> = analysis.split_whitespace().collect();
-        if let ["tran", step, stop] = words.as_slice() {
-            let step: f64 = step.parse().ok()?;
-            *analysis = format!("tran {} {stop}", deck::number(step / 2.0));
-            changed = true;
+        match words.as_slice() {
+            ["tran", step, stop] => {
+                let step: f64 = step.parse().ok()?;
+                *analysis = format!("tran {} {stop}", deck::number(step / 2.0));
+                changed = true;
+            }
+            ["tran", step, stop, start, largest] => {
+                let (step, largest): (f64, f64) = (step.parse().ok()?, largest.parse().ok()?);
+                *analysis = format!("tran {} {stop} {start} {}", deck::number(step / 2.0), deck::number(largest / 2.0));
+                changed = true;
+            }
+            _ => {}
         }
     }
     finer.label = format!("{}-half-step", job.label);
@@ -414,6 +422,9 @@ mod tests {
         assert_eq!(finer.label, "nokit-half-step");
         let operating_point = Job { steps: vec![(Vec::new(), "op".into())], ..job.clone() };
         assert!(at_half_step(&operating_point).is_none());
+        // a largest step is halved with the step, and the start time is kept
+        let bounded = Job { steps: vec![(Vec::new(), "tran 2.000000e-12 1.373800e-8 0 2.000000e-12".into())], ..job.clone() };
+        assert_eq!(at_half_step(&bounded).unwrap().steps[0].1, "tran 1.000000e-12 1.373800e-8 0 1.000000e-12");
         let garbled = Job { steps: vec![(Vec::new(), "tran fast 1e-9".into())], ..job };
         assert!(at_half_step(&garbled).is_none());
     }

@@ -88,5 +88,5 @@ pub fn data_arc_cell(cell_rise: crate::table::Table, others: crate::table::Table
         rise_transition: Some(others.clone()),
         fall_transition: Some(others),
     });
-    crate::liberty::Cell { name: "nokit_pad".into(), area: 1.0, pg_pins: Vec::new(), pins: vec![pin] }
+    crate::liberty::Cell { name: "nokit_pad".into(), area: 1.0, pad_cell: true, pg_pins: Vec::new(), pins: vec![pin], leakage: Vec::new() }
 }

@@ -20,6 +20,14 @@ fn committed_liberty_states_the_kit_header_of_its_corner() {
         let kit_header = read_library(&kit.io_liberty(&corner)).unwrap().header().unwrap();
         for file in std::fs::read_dir(&folder).unwrap() {
             let path = file.unwrap().path();
+            // the HBT library has the core supply alone, so its voltage and temperature are the kit's
+            if path.file_name().is_some_and(|name| name == "ecpadwear_hbt.lib") {
+                let library = read_library(&path).unwrap();
+                assert_eq!(library.library_number("nom_voltage").unwrap(), kit_header.nom_voltage, "{}", path.display());
+                assert_eq!(library.library_number("nom_temperature").unwrap(), kit_header.nom_temperature, "{}", path.display());
+                files += 1;
+                continue;
+            }
             let ours = read_library(&path).unwrap().header().unwrap();
             assert_eq!(header_differences(&ours, &kit_header), Vec::<String>::new(), "{}", path.display());
             files += 1;

@@ -1,4 +1,5 @@
 // CML buffer: z follows the pair a, a_n, and z_n is its complement.
+`timescale 1ns / 1ps
 module cml_buffer (
     input  wire a,
     input  wire a_n,
@@ -11,5 +12,13 @@ module cml_buffer (
 
     assign z   = a & !a_n;
     assign z_n = a_n & !a;
+
+    // typ_1p2V_3p3V_25C at 0.02 ns and 0.01 pF
+    specify
+        (a => z) = (0.002, 0.014);
+        (a_n => z) = (0.002, 0.014);
+        (a => z_n) = (0.002, 0.014);
+        (a_n => z_n) = (0.002, 0.014);
+    endspecify
 
 endmodule

@@ -172,7 +172,7 @@ mod tests {
     use std::path::Path;
 
     fn check(kind: PadKind, p2c_function: &str, levels: [(f64, f64); 8]) -> Result<(Part, Function)> {
-        let cell = Cell { name: "nokit_pad".into(), area: 1.0, pg_pins: Vec::new(), pins: vec![pin("pad", Some("c2p")), pin("p2c", Some(p2c_function))] };
+        let cell = Cell { name: "nokit_pad".into(), area: 1.0, pad_cell: true, pg_pins: Vec::new(), pins: vec![pin("pad", Some("c2p")), pin("p2c", Some(p2c_function))], leakage: Vec::new() };
         let conditions = conditions();
         let ports = Vec::new();
         let unit = Unit { cell: "nokit_pad", kind, ports: &ports, kit_cell: &cell, conditions: &conditions, netlist: Path::new("nokit.sp"), reference: None, fill_from: None };
@@ -251,7 +251,7 @@ mod tests {
 
     #[test]
     fn missing_level_fails() {
-        let cell = Cell { name: "nokit_pad".into(), area: 1.0, pg_pins: Vec::new(), pins: vec![pin("pad", Some("c2p")), pin("p2c", Some("pad"))] };
+        let cell = Cell { name: "nokit_pad".into(), area: 1.0, pad_cell: true, pg_pins: Vec::new(), pins: vec![pin("pad", Some("c2p")), pin("p2c", Some("pad"))], leakage: Vec::new() };
         let conditions = conditions();
         let ports = Vec::new();
         let unit = Unit { cell: "nokit_pad", kind: PadKind::InOut, ports: &ports, kit_cell: &cell, conditions: &conditions, netlist: Path::new("nokit.sp"), reference: None, fill_from: None };

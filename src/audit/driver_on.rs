@@ -241,7 +241,7 @@ mod tests {
     #[test]
     fn jobs_come_in_the_order_that_read_takes() {
         let conditions = crate::testing::conditions();
-        let cell = crate::liberty::Cell { name: "nokit_pad".into(), area: 1.0, pg_pins: Vec::new(), pins: Vec::new() };
+        let cell = crate::liberty::Cell { name: "nokit_pad".into(), area: 1.0, pad_cell: true, pg_pins: Vec::new(), pins: Vec::new(), leakage: Vec::new() };
         let ports = vec!["vss".to_string(), "vdd".into(), "iovss".into(), "iovdd".into(), "c2p".into(), "c2p_en".into(), "pad".into()];
         let unit = Unit { cell: "nokit_pad", kind: crate::kit::PadKind::TriOut, ports: &ports, kit_cell: &cell, conditions: &conditions, netlist: std::path::Path::new("nokit.sp"), reference: None, fill_from: None };
         let jobs = jobs(&unit).unwrap();
@@ -267,7 +267,7 @@ mod tests {
     #[test]
     fn lock_in_just_past_the_pad_bound_fails() {
         let conditions = crate::testing::conditions();
-        let cell = crate::liberty::Cell { name: "nokit_pad".into(), area: 1.0, pg_pins: Vec::new(), pins: Vec::new() };
+        let cell = crate::liberty::Cell { name: "nokit_pad".into(), area: 1.0, pad_cell: true, pg_pins: Vec::new(), pins: Vec::new(), leakage: Vec::new() };
         let unit = Unit { cell: "nokit_pad", kind: crate::kit::PadKind::TriOut, ports: &[], kit_cell: &cell, conditions: &conditions, netlist: std::path::Path::new("nokit.sp"), reference: None, fill_from: None };
         let with = |lock_in: f64, ac: f64| Measured { lock_in: (lock_in, 1e-2), lock_in_ac: (ac, 1e-2), ..measured([1e-9, 1e-9, 4e-3, 4e-3]) };
         // the three-state pad's bound is 10 fF, in both orders

@@ -127,8 +127,19 @@ pub struct PgPin {
 pub struct Cell {
     pub name: String,
     pub area: f64,
+    /// a pad of the kit's IO ring, written as pad_cell, dont_touch and dont_use
+    pub pad_cell: bool,
     pub pg_pins: Vec<PgPin>,
     pub pins: Vec<Pin>,
+    pub leakage: Vec<Leakage>,
+}
+
+/// One `leakage_power` group: the static power in one input state.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Leakage {
+    pub when: String,
+    /// in the library's leakage_power_unit
+    pub value: f64,
 }
 
 impl Cell {

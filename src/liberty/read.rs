@@ -241,8 +241,10 @@ impl KitLibrary {
         Ok(Cell {
             name: name.to_string(),
             area: self.scope(group).number("area")?,
+            pad_cell: self.scope(group).text("pad_cell").is_ok_and(|value| value == "true"),
             pg_pins,
             pins,
+            leakage: Vec::new(),
         })
     }
 

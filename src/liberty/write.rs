@@ -62,6 +62,9 @@ pub fn check(lib: &Library) -> Result<()> {
 
 fn check_cell(cell: &Cell, header: &Header) -> Result<()> {
     finite(cell.area).context("area")?;
+    for leakage in &cell.leakage {
+        finite(leakage.value).with_context(|| format!("leakage_power when {}", leakage.when))?;
+    }
     for pin in &cell.pins {
         for supply in [&pin.related_power_pin, &pin.related_ground_pin] {
             if !cell.pg_pins.iter().any(|pg_pin| &pg_pin.name == supply) {
@@ -337,14 +340,24 @@ impl Templates {
 
 fn write_cell(text: &mut String, cell: &Cell, templates: &Templates) -> fmt::Result {
     writeln!(text, "  cell ({}) {{", cell.name)?;
-    writeln!(text, "    pad_cell : true;")?;
+    if cell.pad_cell {
+        writeln!(text, "    pad_cell : true;")?;
+    }
     writeln!(text, "    area : {};", number(cell.area))?;
-    writeln!(text, "    dont_touch : true;")?;
-    writeln!(text, "    dont_use : true;")?;
+    if cell.pad_cell {
+        writeln!(text, "    dont_touch : true;")?;
+        writeln!(text, "    dont_use : true;")?;
+    }
     for pg_pin in &cell.pg_pins {
         writeln!(text, "    pg_pin ({}) {{", pg_pin.name)?;
         writeln!(text, "      pg_type : {};", pg_pin.pg_type)?;
         writeln!(text, "      voltage_name : \"{}\";", pg_pin.voltage_name)?;
+        writeln!(text, "    }}")?;
+    }
+    for leakage in &cell.leakage {
+        writeln!(text, "    leakage_power () {{")?;
+        writeln!(text, "      when : \"{}\";", leakage.when)?;
+        writeln!(text, "      value : {};", number(leakage.value))?;
         writeln!(text, "    }}")?;
     }
     for pin in &cell.pins {
@@ -689,12 +702,14 @@ mod tests {
         let tri_out = Cell {
             name: "sg13g2_IOPadTriOut16mA".to_string(),
             area: 14400.0,
+            pad_cell: true,
             pg_pins: pg_pins(),
             pins: vec![
                 pad_pin(Direction::Output, 0),
                 core_input("c2p", (0.0271, 0.0263)),
                 core_input("c2p_en", (0.0258, 0.0262)),
             ],
+            leakage: Vec::new(),
         };
 
         let mut p2c = core_input("p2c", (0.0, 0.0));
@@ -713,6 +728,7 @@ mod tests {
         let in_out = Cell {
             name: "sg13g2_IOPadInOut16mA".to_string(),
             area: 14400.0,
+            pad_cell: true,
             pg_pins: pg_pins(),
             pins: vec![
                 pad_pin(Direction::Inout, 20),
@@ -720,6 +736,7 @@ mod tests {
                 core_input("c2p_en", (0.0259, 0.0257)),
                 p2c,
             ],
+            leakage: Vec::new(),
         };
 
         Library {

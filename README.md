@@ -33,7 +33,7 @@ After the levels, the command writes build/reports/derate/CORNER/CELL.csv, the c
 
 `ecpadwear supply --stress FILE` reads the fresh and aged Liberty of build/lib at every kit corner (`--corner` narrows it) for TriOut16mA and InOut16mA (`--cell` sets others) at `--level` (50,100 by default), and gives aged over fresh of the data, enable and disable delays at 0.1 ns and 1 pF against both supplies, with each stage's square law beside it. It then runs the pad at that point with every device aged and with one stage aged alone (core gates, level shifters, output stage), and names the stage that adds the most delay. The run with every device aged must meet the aged Liberty within 5% or 2 ps, or the command exits with 1. It writes build/reports/supply.md; doc/supply.md is that report at all six corners, and doc/ageing.md reads it for a board.
 
-`ecpadwear hbt` runs the DC operating point of our three CML cells of cells/hbt (cml_buffer, cml_to_cmos and cmos_to_cml, built from the kit's npn13G2 and lv devices, doc/hbt.md) at both input states at every kit corner (`--corner` narrows it), and gates each conducting HBT's Vce and collector current, every tail's headroom, the MOS stage's inputs, and each output's swing or rail. It writes build/reports/hbt/operating_point.md and exits with 1 when a gate is missed. The cells are not characterised yet.
+`ecpadwear hbt` runs the DC operating point of our three CML cells of cells/hbt (cml_buffer, cml_to_cmos and cmos_to_cml, built from the kit's npn13G2 and lv devices, doc/hbt.md) at both input states at every kit corner (`--corner` narrows it), and gates each conducting HBT's Vce and collector current, every tail's headroom, the MOS stage's inputs, and each output's swing or rail. It writes build/reports/hbt/operating_point.md. With `--characterise` it then characterises each cell that passed at each corner given: delay and transition tables of both legs of every CML pair, pin capacitance by two methods and leakage_power per input state, held at four unseen points per cell. It writes build/lib/CORNER/ecpadwear_hbt.lib and build/reports/hbt/CORNER.md, and leaves out, with its figure, a cell that misses. `--write-levels signoff/hbt` writes the sign-off's levels of each corner from the operating point, and `--centres` also runs the centre of every grid cell for the report. The command exits with 1 when a gate is missed.
 
 Other cells and corners are chosen with `ecpadwear run --cell NAME --corner NAME --jobs N` (the CI sample runs both 16 mA pads fresh, TriOut16mA at 50% and 100% and InOut16mA at 100% of stress/example.txt at slow_1p08V_3p0V_125C, and the pad ring fresh and at 100%), and `ecpadwear pads` lists the pads found in the kit netlist. `--temperature T` characterises a kit corner at another temperature, under the corner's name with that temperature (`typ_1p2V_3p3V_150C`); outside -40 to 125 C, the range of the kit's corners, the Liberty comment and the report flag every table as extrapolated. `ecpadwear step-study` compares the corner points of every arc at several time steps with a 2.5 ps reference, and `ecpadwear compare FIRST SECOND` gives the largest difference in each table of one cell between two Liberty files, as a share of the 5% or 2 ps budget (`--bound` sets the share that passes). A run shows its progress per job, and a finished run is never simulated again while its deck, netlist, kit files and measurement code are unchanged. The command exits with 1 when one of our gates is missed and with 2 on an error, which names the file and line, or the deck of the failed run.
 
@@ -44,8 +44,8 @@ Other cells and corners are chosen with `ecpadwear run --cell NAME --corner NAME
 | ngspice 45 and libngspice.so | every simulation, through the shared API (`NGSPICE_LIBRARY` can name another copy) |
 | the ihp-sg13g2 kit in `$PDK_ROOT` | netlists, device models, Liberty headers and grids, LEF areas |
 | OpenSTA (`sta`) | reads every Liberty we write in the tests, and times the pad ring from our Liberty and its SDF (sta/sdf.tcl) |
-| Yosys | `synth/run.sh` maps a small design with the pads, and the pad ring, with the kit's standard cells |
-| `signoff` | the project's sign-off, run by CI as `signoff run signoff/pads.toml` (fresh units) and `signoff run signoff/ageing.toml` once per variant (the aged TriOut16mA, and `-D variant=inout` the aged InOut16mA), and by the release once per unit through signoff/release.toml |
+| Yosys | `synth/run.sh` maps a small design with the pads, and the pad ring, with the kit's standard cells; `synth/read_hbt.sh` reads each HBT Liberty with no warning |
+| `signoff` | the project's sign-off, run by CI as `signoff run signoff/pads.toml` (fresh units), `signoff run signoff/ageing.toml` once per variant (the aged TriOut16mA, and `-D variant=inout` the aged InOut16mA) and `signoff run signoff/hbt.toml` once per corner (`-D corner=typ_1p2V_3p3V_25C` and `-D corner=slow_1p08V_3p0V_125C`, the HBT cells), and by the release once per unit through signoff/release.toml |
 | DejaVu Sans (Debian's fonts-dejavu-core) | the text of the audit's PNG histograms, read from /usr/share/fonts/truetype/dejavu/DejaVuSans.ttf; `.ci/run` installs it |
 
 No documented key lets the sign-off drive the pad, so it does not re-simulate the pad to p2c arc. Nor does it re-simulate the enable arcs of the bidirectional pad, because under its step-scaled pull the floating pad never comes within 10% of a rail. That gap stands on signoff/pending as a `tool:` row, and our own unseen-point gate re-simulates every table at four points. The sign-off also simulates no three_state_disable entry on any pad, which stands there as a `tool:` row of its own. Our own second route checks each disable table at one point per edge through the output devices' gate: on the held bench with the gates forced, a ramp of the releasing gate at its own slope gives the gate level at which the pin current falls to 10% of its held value, and the table's transient gives the time at which the gate crosses it (doc/method.md, Disable arcs).
@@ -57,7 +57,8 @@ Only a last line of SIGNOFF PASS from `signoff` is signed off. SIGNOFF OPEN mean
 | pads: | items of the fresh CI sample, each with its measured error or reason |
 | ageing: | items of the ageing CI sample, each with its measured error or reason |
 | release-CELL-CORNER: | items of a release unit, each with its measured error or reason |
-| release1:, release2:, next: | parts of the fresh audit, the ageing release and the next release that are not built yet |
+| hbt: | items of the HBT cells' CI runs, each with its measured error or reason |
+| release1:, release2:, release3: | parts of the fresh audit, the ageing release and release 3 (the HBT cells and the dose source) that are not built yet |
 
 `signoff/check_pending.sh` fails on a row that names one of our accuracy gates (kit median, unseen points, timed paths, playback, fill), because such a miss leaves the part out of the Liberty instead.
 

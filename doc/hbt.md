@@ -5,7 +5,7 @@ The kit ships no cell built on its npn13G2 HBT, so we design three small current
 | cell | inputs | outputs | circuit |
 |---|---|---|---|
 | cml_buffer | a, a_n (CML) | z, z_n (CML) | the core |
-| cml_to_cmos | a, a_n (CML) | y (CMOS) | the core, an lv nMOS differential stage on resistor loads with its own tail, and two inverters to y |
+| cml_to_cmos | a, a_n (CML) | y (CMOS) | the core, an lv nMOS differential stage on resistor loads with its own tail, a second nMOS pair on pMOS diodes whose mirrored currents restore a full swing, and an inverter to y |
 | cmos_to_cml | a (CMOS) | z, z_n (CML) | two inverters make a and its complement, which steer the core |
 
 Every cell also has ib (50 uA sunk into the cell from a fixture source), vdd and vss. A CML pin switches with its complement, and z is a & !a_n in each view.
@@ -22,13 +22,19 @@ Every cell also has ib (50 uA sunk into the cell from a fixture source), vdd and
 | xtail_mos, xtail_mos_degeneration (cml_to_cmos) | sg13_lv_nmos, rppd | as the reference, m = 1 | a 50 uA copy for the MOS stage |
 | xinput_out, xinput_out_n (cml_to_cmos) | sg13_lv_nmos | w = 1.25 um, l = 0.13 um | short and narrow, for the most room before the conducting input leaves saturation |
 | xload_stage, xload_stage_n (cml_to_cmos) | rhigh | w = 0.5 um, l = 2.8 um | a stage swing of 0.42 to 0.49 V; rhigh moves less over the corners than rppd |
-| restoring inverter (cml_to_cmos) | lv nMOS, lv pMOS | 0.15/5 um, 16/0.13 um with ng = 2 | skewed hard to the pMOS, so it switches inside the stage's half volt below vdd |
+| xtail_second, xtail_second_degeneration (cml_to_cmos) | sg13_lv_nmos, rppd | as the reference, m = 1 | a 50 uA copy for the restoring stage, gated as a tail |
+| xsecond_down, xsecond_up (cml_to_cmos) | sg13_lv_nmos | w = 2.5 um, l = 0.13 um | the narrowest pair that keeps xtail_second 50 mV above its Vdsat at slow_1p08V_3p0V_125C (1.5 um left 22 mV) |
+| xdiode_down, xdiode_up (cml_to_cmos) | sg13_lv_pmos | w = 2 um, l = 0.13 um | 1.5 um was faster but took the second tail's headroom to 30 mV, 4 um was slower |
+| xcopy_up (cml_to_cmos) | sg13_lv_pmos | w = 4 um | 2:1 of its diode, for more pull-up at no static cost, since it carries nothing at rest |
+| xcopy_down, xmirror, xpull_down (cml_to_cmos) | lv pMOS, lv nMOS, lv nMOS | 2 um, 0.5 um and 1.5 um | 1:1 into a 1:3 nMOS mirror: a strong pull-down while the branch that flows at rest stays near 50 uA |
 | driving inverter (cml_to_cmos) | lv nMOS, lv pMOS | 1.48/0.13 um, 2.24/0.13 um | drives y |
 | input inverters (cmos_to_cml) | lv nMOS, lv pMOS | 0.74/0.13 um, 1.12/0.13 um | the size of sg13g2_inv_1; each base draws about 0.4 uA |
 
 A tail whose lv nMOS ran at l = 0.5 um without degeneration moved its current by 15% between the two typical supplies, and the swing at slow_1p35V_3p0V_125C reached +21.8% of the design. l = 1 um with 51 mV of degeneration on both sides of the mirror brings the supply's effect down to 8%. More degeneration would take the tail's headroom at slow_1p08V_3p0V_125C below its 50 mV. The rest of the swing's spread follows the rppd corner, which a fixed reference cannot cancel.
 
-The first cml_to_cmos put its MOS stage on a pMOS mirror. Its output-side input falls into triode whenever it pulls the stage low (Vds 0.042 V against a Vdsat of 0.246 V at typ_1p2V_3p3V_25C, and the same at every corner), as any mirror-loaded stage that swings to a rail does, so it missed the gate below. The stage therefore sits on resistor loads and swings only about half a volt below vdd, and a skewed inverter restores it.
+The first cml_to_cmos put its MOS stage on a pMOS mirror. Its output-side input falls into triode whenever it pulls the stage low (Vds 0.042 V against a Vdsat of 0.246 V at typ_1p2V_3p3V_25C, and the same at every corner), as any mirror-loaded stage that swings to a rail does, so it missed the gate below. The stage therefore sits on resistor loads and swings only about half a volt below vdd.
+
+A skewed inverter (nMOS 0.15/5 um, pMOS 16/0.13 um) first restored that swing. It switched only 71 mV above the stage's low level at fast_1p32V_3p6V_m40C, and its weak nMOS made y rise in 3.7 ns at typ_1p2V_3p3V_25C and 6.7 ns at slow_1p08V_3p0V_125C with 20 fF on y. A second nMOS pair on pMOS diodes replaced it. Each diode's current is copied onto the restored node, one side pulling it up directly and the other through an nMOS mirror pulling it down, so it switches where the two copies balance, near the middle of the stage's swing. With 0.1 ns input edges and 20 fF on y it rises in 302 ps and falls in 329 ps at typ_1p2V_3p3V_25C (338 and 374 ps at slow_1p08V_3p0V_125C), and its switching point lies 185 to 275 mV from either level of the stage at every corner, from standalone decks that are not kept. It costs up to 96 uA more at typ. The conducting device of the second pair works in triode on its diode, like a switch, and the gate does not read it. Its tail stays in saturation and is gated.
 
 ## Operating point
 
@@ -44,21 +50,92 @@ The first cml_to_cmos put its MOS stage on a pMOS mirror. Its output-side input 
 | y | within 10% of vdd of the rail the state sets |
 | the pair's swing by hand | within 2% of the conducting HBT's collector current times its load, run alone at that current at the corner |
 
-Every cell passes every gate at all six corners, in runs 7e5c5909af72 (typ_1p2V_3p3V_25C), f1829b1eece2 (typ_1p5V_3p3V_25C), 9507306dc53e (slow_1p08V_3p0V_125C), d4e3c88ba96f (slow_1p35V_3p0V_125C), 14334236be7f (fast_1p32V_3p6V_m40C) and 496d4727e930 (fast_1p65V_3p6V_m40C). The worst figure of each gate:
+Every cell passes every gate at all six corners, in runs cd7577045369 (typ_1p2V_3p3V_25C), dea560daf1aa (typ_1p5V_3p3V_25C), 2f6f45283023 (slow_1p08V_3p0V_125C), c5935b4f5853 (slow_1p35V_3p0V_125C), aa5906614469 (fast_1p32V_3p6V_m40C) and e9229c8f81d9 (fast_1p65V_3p6V_m40C). The worst figure of each gate:
 
 | gate | worst figure | corner |
 |---|---|---|
 | HBT Vce | 0.403 V (cml_buffer, cml_to_cmos) | slow_1p35V_3p0V_125C |
 | HBT Ic | 336.4 uA against 3 mA | fast_1p65V_3p6V_m40C |
 | HBT tail headroom | 80 mV (cmos_to_cml) | slow_1p08V_3p0V_125C |
-| MOS tail headroom | 71 mV | slow_1p08V_3p0V_125C |
+| MOS tail headroom | 61 mV (xtail_second of cml_to_cmos) | slow_1p08V_3p0V_125C |
 | MOS input in saturation | Vds 0.288 V against Vdsat 0.243 V | typ_1p2V_3p3V_25C |
 | CML swing | 279.1 mV (-7.0%) and 350.0 mV (+16.7%) | fast_1p32V_3p6V_m40C, slow_1p35V_3p0V_125C |
 | y | at 0.000 V and at vdd | every corner |
 | swing by hand | within 0.1 mV of the collector current through the load alone | every corner |
 
-The lowest Vce, 0.403 V at slow_1p35V_3p0V_125C where the swing is largest, sits at the lower edge of the range over which the model was measured (0.4 to 2 V in its header), although well above the 0.3 V gate. The MOS stage's restoring inverter switches 71 mV above the stage's low level at fast_1p32V_3p6V_m40C, from a DC sweep of that inverter alone, which is the cell's thinnest margin. The gate does not hold that margin yet.
+The lowest Vce, 0.403 V at slow_1p35V_3p0V_125C where the swing is largest, sits at the lower edge of the range over which the model was measured (0.4 to 2 V in its header), although well above the 0.3 V gate. The restoring stage's margin is not gated.
+
+## Characterisation
+
+`ecpadwear hbt --characterise` characterises every cell that passed its operating point at each corner given, and writes build/lib/CORNER/ecpadwear_hbt.lib with the three cells and build/reports/hbt/CORNER.md. CI runs it at typ_1p2V_3p3V_25C and slow_1p08V_3p0V_125C. lib/typ_1p2V_3p3V_25C/ecpadwear_hbt.lib is the typical library of run dae6669deb6d.
+
+- **Inputs.** A CML input is driven by two complementary straight ramps between cml_buffer's own output levels at the corner (0.9002 to 1.2000 V at typ, 0.7533 to 1.0799 V at slow), a CMOS input by one ramp between the rails. A slew of the table is the ramp's time from 10% to 90%.
+- **Edges.** Each grid point runs two transients, the input rising and then falling, each from the operating point of the state it leaves. All loads of one slew run from one deck, and every output carries the load.
+- **Figures.** A delay runs from the crossing of a and a_n (or 50% of vdd at a CMOS input) to each output pin's own 50% level, and a transition is 10% to 90% of the pin's own swing. Both levels of a pin are its operating points in the two states. The output must start within 1% of its swing of the old level and end within 3% of the new one.
+- **Liberty.** Both legs of a pair are pins with their own arcs and senses (a to z positive_unate, a_n to z negative_unate, and so on), and the functions name both pins of the pair (z = "a & !a_n"). The comment gives each CML pin's levels, the 50 uA into ib and that the HBTs are neither aged nor dosed. ib is an input with its direction alone. The area is 0 because no layout is drawn.
+
+The crossing of z and z_n is not a Liberty threshold. The sign-off, like any timer, measures each pin at its own 50% level, and the two legs of a pair cross theirs apart. In cml_buffer at typ with 20 fF on each leg and a 20 ps slew, z rises through its middle 9.6 ps after the input's crossing and z_n falls through it 16.8 ps after (a standalone deck, not kept, which the sign-off's own run matched within 0.3 ps). No single time meets both legs within the sign-off's 2 ps, so the tables hold each leg's own figure, and the report gives the pair's crossing at one point beside them.
+
+### Grids
+
+The grids are ours. The slews span the edges that the cells themselves produce into their loads: a CML output's transitions run from about 6 ps to 230 ps, and y's up to 0.50 ns at slow_1p08V_3p0V_125C with 100 fF. The loads run from one CML input (about 7 fF) down to 5 fF and up to 100 fF of wire, and from a standard cell's input (2 fF) on y.
+
+| cell | slews (ns) | loads (pF) |
+|---|---|---|
+| cml_buffer | 21, 0.005 to 0.32 | 21, 0.005 to 0.1 |
+| cml_to_cmos | 13, 0.005 to 0.32 | 9, 0.002 to 0.1 |
+| cmos_to_cml | 21, 0.01 to 0.64 | 18, 0.005 to 0.1 |
+
+A CML output's transition is far from linear in either axis. At the crossing both bases sit half a swing below the high level, so the common emitter drops by about 100 mV and recovers after it. The recovery charges the tail's 144 um mirror device through the conducting HBT, which drives the falling leg with more than the tail current. In cml_buffer at typ with 62.5 fF, the fall transition comes out at 142 ps for a 5 ps input slew, 51 ps for 80 to 100 ps and 127 ps for 320 ps (a standalone deck, not kept). On a first grid of 13 slews by 9 loads, 24 of the 768 table entries at the centres of cml_buffer's cells and 21 of 704 of cmos_to_cml's lay past the 5% or 2 ps bound at typ, up to 9.7 times it (cmos_to_cml z_n fall_transition at 0.1 ns and 82.5 fF). We ran every cell's centre (`--centres`) and added the midpoints of each interval whose centre missed (`--refine 1`) at both corners, and the table above holds the union of what that added.
+
+On these grids some centres still miss (`--centres`, runs 8a2c5189bcef at typ and 462637f67e5d at slow, whose only difference from the tables' runs is the centres added):
+
+| corner | cell | centre entries past the bound | worst |
+|---|---|---|---|
+| typ_1p2V_3p3V_25C | cml_buffer | 30 of 3200 | z_n fall_transition at 0.055 ns and 50 fF, 43.97 ps against 40.11 ps, 1.93 of the bound |
+| | cml_to_cmos | 0 of 384 | 0.09 of the bound |
+| | cmos_to_cml | 7 of 2720 | z rise_transition at 0.18 ns and 5.6 fF, 69.91 ps against 53.52 ps, 6.13 of the bound |
+| slow_1p08V_3p0V_125C | cml_buffer | 2 of 3200 | z_n fall_transition at 0.09 ns and 60 fF, 1.22 of the bound |
+| | cml_to_cmos | 0 of 384 | 0.11 of the bound |
+| | cmos_to_cml | 3 of 2720 | z rise_transition at 0.18 ns and 6.9 fF, 1.55 of the bound |
+
+A timer that reads cmos_to_cml's z rise_transition at typ between 0.16 and 0.2 ns and below 7.5 fF can be 16 ps off. The gate itself runs four unseen points per cell, off the grid in both axes with the last in the last interval, and every table of every cell meets them at both corners: the worst is cmos_to_cml's z fall_transition at typ_1p2V_3p3V_25C (0.36 of the bound). The sign-off re-simulates each table at a grid point and at one point between points, and passes both corners. No further round was run, because CI runs every grid point at both corners and has no time left for a larger grid.
+
+### Capacitance and static power
+
+- **Capacitance.** Each input's rise and fall capacitance is the charge that its source delivers over its edge, less its static base current, divided by the swing, in the transient at the grid's middle slew and lightest load. The second method integrates one AC point per DC level over the swing in 10 mV steps, with a CML pair's complement moving the other way in DC and in AC.
+- **The AC frequency.** Below about 30 MHz a CML input carries the pair's thermal response. In cml_buffer at slow_1p08V_3p0V_125C at mid-swing the capacitance is 17.6 fF at 1 MHz and 14.3 fF from 100 MHz to 1 GHz, and no edge of the tables sees the slow part. The CML class is therefore taken at 300 MHz. A CMOS input's charge includes its inverter's Miller charge, which needs the quasi-static point, so that class is taken at 1 MHz. At 300 MHz the CMOS input of cmos_to_cml read 3.37 fF against 3.75 fF by charge.
+- **Bounds.** The CML class is held to 1 fF and the CMOS class to 0.5 fF. The methods differ by 0.24 to 0.44 fF on the CML inputs and by 0.02 fF on the CMOS input (table below). A CML input carries about 7 to 8 fF and a CMOS input about 3.6 fF, so either bound catches a factor of 2 or a measurement on the other class's pin.
+- **Static power.** leakage_power per input state is what vdd, which also feeds the 50 uA reference into ib, and the input sources deliver, from DC operating points with the inputs at their levels. A CML cell draws it in every state. The sign-off compares it within its factor of 1.35.
+
+| corner, run | cell | pin | charge, rise and fall (fF) | AC (fF) |
+|---|---|---|---|---|
+| typ_1p2V_3p3V_25C, dae6669deb6d | cml_buffer | a, a_n | 6.810, 6.781 | 7.052 |
+| | cml_to_cmos | a, a_n | 6.786, 6.714 | 7.000 |
+| | cmos_to_cml | a | 3.773, 3.773 | 3.750 |
+| slow_1p08V_3p0V_125C, e4eed1946634 | cml_buffer | a, a_n | 7.935, 7.929 | 8.361 |
+| | cml_to_cmos | a, a_n | 7.883, 7.855 | 8.297 |
+| | cmos_to_cml | a | 3.580, 3.579 | 3.556 |
+
+| corner | cml_buffer | cml_to_cmos, y high and low | cmos_to_cml |
+|---|---|---|---|
+| typ_1p2V_3p3V_25C | 422.1 uW | 598.6 and 546.1 uW | 422.1 uW |
+| slow_1p08V_3p0V_125C | 375.6 uW | 523.7 and 486.1 uW | 375.4 uW |
+
+### Checks by hand
+
+The swing is held by hand at every corner (the operating point above). A delay or transition is held against synthetic legs of known shape in `measure::switching_tests::own_edge_gives_the_delay_and_transition_of_a_known_leg`, which catches a factor of 2 and an exchanged leg, and the charge against a known pulse in `edge_charge_leaves_the_static_current_out`. The Verilog views give each arc's delay as the typical table's entry at a point that their comment names, checked by `tests/hbt.rs`. cmos_to_cml's point, 0.24 ns and 20 fF, also lies inside the slow tables' range, which the sign-off requires of every Verilog delay.
+
+### Sign-off
+
+signoff/hbt.toml runs once per corner (`-D corner=NAME`). Each run includes signoff/hbt/CORNER.toml (the corner with its `hbt` key, and the CML-swap fault at slow) and signoff/hbt/CORNER.levels.toml, which `ecpadwear hbt --write-levels signoff/hbt` writes from the operating point: each CML input's drive levels and `legal = "(a ^ a_n)"`, and each CML output's highest 0 and lowest 1, a tenth of its swing inside its own levels. `tests/hbt.rs` runs the operating point and checks both files against it. The ib fixture is a 50 uA source from vdd. signoff/hbt.limits.toml holds the kind and kit as signoff/pads.limits.toml does. The shared lock holds no copy of it yet, and the sign-off notes that its limits are its own.
+
+The fault tests/faults/cml_pair_swapped.patch exchanges the collectors of cml_buffer's pair on a copy. The sign-off's logic check fails it on z's value against the function, and the fault passes. Both corners end SIGNOFF PASS.
+
+### Cost
+
+On two workers, both corners take about four minutes on a fresh build folder (`ecpadwear hbt --corner typ_1p2V_3p3V_25C --corner slow_1p08V_3p0V_125C --characterise --jobs 2`, 241 s). The CI figure is in the closing note of the issue.
 
 ## Not built yet
 
-The cells are not characterised: they have no transient tables, no pin capacitance, no leakage_power, no Liberty, no sign-off configuration and no CML-swap fault, and the CML path does not exist. A first transient of cml_to_cmos at typ_1p2V_3p3V_25C, from a standalone deck that is not kept, with 0.1 ns input edges and 20 fF on y, took 3.7 ns to raise y and 1.5 ns to lower it, nearly all of it in the skewed inverter's weak nMOS. cml_buffer's own delay in the same kind of deck was 17 ps, so the conversion sets any CML path's delay, and its design is not settled. signoff/pending lists what remains.
+The other four corners, the aged and dosed cells and the CML path. signoff/pending lists them.
