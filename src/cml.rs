@@ -495,6 +495,14 @@ pub struct Characterised {
     pub missed: Vec<String>,
 }
 
+/// The comparison furthest into (or past) its bound; the first on a tie.
+pub fn furthest(comparisons: &[Comparison]) -> Option<&Comparison> {
+    comparisons.iter().fold(None, |worst: Option<&Comparison>, comparison| match worst {
+        Some(worst) if worst.share() >= comparison.share() => Some(worst),
+        _ => Some(comparison),
+    })
+}
+
 /// Characterises a cell on its grid: one run per slew at every load and one per unseen point,
 /// and with `centres` one per centre slew at the centre loads, which the report gives.
 pub fn characterise(cell: &'static HbtCell, setting: &Setting, checked: &Checked, drive: Levels, centres: bool, refine: usize, run: &mut Run) -> Result<Characterised> {
@@ -575,10 +583,7 @@ pub fn characterise(cell: &'static HbtCell, setting: &Setting, checked: &Checked
         }
         let leakage = static_power(cell, figures.last().ok_or_else(|| anyhow!("no static run"))?, vdd, drive)?;
         let pair_delay = if cell.cml_output { Some((figure(charge_figures, "pair_0:first")?, figure(charge_figures, "pair_0:second")?)) } else { None };
-        let centre = centre_comparisons.iter().fold(None, |worst: Option<&Comparison>, comparison| match worst {
-            Some(worst) if worst.share() >= comparison.share() => Some(worst),
-            _ => Some(comparison),
-        });
+        let centre = furthest(&centre_comparisons);
         let centres_past = centre_comparisons.iter().filter(|comparison| !comparison.passes()).count();
         return Ok(Characterised { cell: cell.name, grid, tables, comparisons, centre: centre.cloned(), centres: (centres_past, centre_comparisons.len()), capacitance, leakage, input, output: output_levels(checked)?, pair_delay, missed: missed_lines });
     }
@@ -883,6 +888,9 @@ mod tests {
         assert_eq!(levels[0], ("z".to_string(), Levels { low: 0.9002, high: 1.2 }));
         assert_eq!(drive_levels(&corner(), "typ_1p2V_3p3V_25C").unwrap(), Levels { low: 0.9002, high: 1.2 });
         assert!(drive_levels(&corner(), "slow_1p08V_3p0V_125C").is_err());
+        // the states in the other order give the same levels
+        let reversed = checked("cml_buffer", &[("z", 0.90019), ("z_n", 1.2)], &[("z", 1.19999), ("z_n", 0.90021)]);
+        assert_eq!(output_levels(&reversed).unwrap()[0].1, Levels { low: 0.9002, high: 1.2 });
         // an output that does not switch, and one whose voltage is missing
         assert!(output_levels(&checked("cml_buffer", &[("z", 1.2)], &[("z", 1.16)])).is_err());
         assert!(output_levels(&checked("cml_buffer", &[("z", 1.2)], &[("z_n", 0.9)])).is_err());
@@ -1056,5 +1064,14 @@ mod tests {
         let text = crate::liberty::write::write(&library("typ_1p2V_3p3V_25C", 1.2, 25.0, &[characterised], "nokit", &[]).unwrap());
         assert!(text.contains("leakage_power () {\n      when : \"a & !a_n\";\n      value : 422000;") && !text.contains("pad_cell"), "{text}");
         assert!(text.contains("not aged or dosed"));
+    }
+
+    #[test]
+    fn the_furthest_centre_is_picked_in_either_order() {
+        let comparison = |simulated: f64| Comparison { table: "z cell_rise".into(), slew: 0.03, load: 0.0075, simulated, interpolated: 20e-12 };
+        let (near, far) = (comparison(19e-12), comparison(16e-12));
+        assert_eq!(furthest(&[near.clone(), far.clone()]), Some(&far));
+        assert_eq!(furthest(&[far.clone(), near.clone()]), Some(&far));
+        assert_eq!(furthest(&[]), None);
     }
 }

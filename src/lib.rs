@@ -9,6 +9,7 @@ pub mod conditions;
 pub mod deck;
 pub mod derate;
 pub mod diodes;
+pub mod dose;
 pub mod fill;
 pub mod gates;
 pub mod hbt;

@@ -243,7 +243,7 @@ fn parse_level(word: &str) -> Option<u32> {
 }
 
 /// A finite number. Rust reads "nan" and "inf" as numbers, which a stress file must not hold.
-fn parse_number(word: &str) -> Option<f64> {
+pub(crate) fn parse_number(word: &str) -> Option<f64> {
     word.parse::<f64>().ok().filter(|value| value.is_finite())
 }
 

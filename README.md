@@ -72,7 +72,7 @@ The kit's Liberty files are read with our own small group and attribute reader i
 |---|---|
 | src/ | kit reading, netlist rewrite and the aged wrappers, sessions, worker pool and cache, measurement, Liberty reading and writing, the aged grid's fill (fill.rs), the pad ring (ring.rs) |
 | src/ageing/ | aged netlists, the flattened cell, the device gates, the level-shifter pre-run and the run over stress levels |
-| stress/ | the example stress file |
+| stress/ | the example stress file, and the example dose file that src/dose.rs reads (no command takes it yet) |
 | src/arcs/ | one step per arc class (data, enable, disable, pad to core), the pin capacitances and the logic run; each plans its jobs, builds its tables and runs its gates |
 | decks/ | SPICE deck templates, rendered per cell, corner and point |
 | cells/hbt/ | our CML cells: a SPICE subcircuit and a Verilog view each |
