@@ -395,7 +395,7 @@ The numbers 33 to 38 are those of the review of release 3's plan. Its findings 3
      - One round of centre runs at both corners added the midpoints of every interval whose centre missed, and the grids hold the union (cml_buffer 21 by 21, cmos_to_cml 21 by 18, cml_to_cmos 13 by 9). Each slew runs all its loads from one deck, so both corners cost about four minutes on two workers. A tail device with less drain capacitance would straighten the tables, and is not tried yet.
      - ``ecpadwear hbt --centres`` (the reports list the centres that still miss); the unseen-point gate and the sign-off's point between points at both corners.
    * - 43
-     - A second capacitance method by AC at a low frequency disagrees with the charge on a CML input by a quarter: in cml_buffer at slow_1p08V_3p0V_125C the base reads 17.6 fF at 1 MHz and 14.3 fF from 100 MHz to 1 GHz, because below about 30 MHz the pair's thermal response adds to it, which no edge of the tables sees.
+     - A second capacitance method by AC at a low frequency disagrees with the charge on a CML input by a quarter: in cml_buffer at slow_1p08V_3p0V_125C the base reads 17.6 fF at 1 MHz and 14.3 fF from 100 MHz to 1 GHz (a standalone AC sweep, not kept), because below about 30 MHz the pair's thermal response adds to it, which no edge of the tables sees.
      - medium
      - The CML class is taken at 300 MHz and the CMOS class, whose inverter's Miller charge needs the quasi-static point, at 1 MHz. The two methods then differ by at most 0.44 fF against the CML class's 1 fF bound and by 0.02 fF against the CMOS class's 0.5 fF.
      - ``cml::tests::the_two_capacitance_methods_just_inside_and_past_the_class_bound``; the capacitance table of doc/hbt.md at both corners.

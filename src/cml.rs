@@ -323,10 +323,9 @@ pub fn compare(cell: &HbtCell, tables: &[(String, String, Table)], points: &[(f6
 
 // CAPACITANCE
 
-/// The grid point whose transient gives the pins' charge: the middle slew of the grid and the
-/// lightest load.
-pub fn charge_point(grid: &Grid) -> (usize, usize) {
-    (grid.slews.len() / 2, 0)
+/// The slew of the grid whose run gives the pins' charge, at its first and lightest load.
+pub fn charge_row(grid: &Grid) -> usize {
+    grid.slews.len() / 2
 }
 
 /// A pin's rise and fall capacitance (pF) from the charge of its source over each edge, the
@@ -566,16 +565,16 @@ pub fn characterise(cell: &'static HbtCell, setting: &Setting, checked: &Checked
 
         // CAPACITANCE
         let input = input_levels(cell, drive, vdd);
-        let (row, column) = charge_point(&grid);
-        let mut jobs = vec![transient_job(cell, setting, drive, grid.slews[row], &[grid.loads[column]])?];
+        // the grid's own run at the middle slew gives the charge, at its lightest load (copy 0)
+        let charge_figures = &grid_figures[charge_row(&grid)];
+        let mut jobs = Vec::new();
         for pin in inputs(cell) {
             jobs.push(small_signal_job(cell, setting, drive, &pin)?);
         }
         jobs.push(static_job(cell, setting, drive)?);
         let figures = run.jobs(&jobs, &format!("{} at {}, capacitance and static power", cell.name, setting.conditions.corner))?;
-        let (charge_figures, figures) = figures.split_first().ok_or_else(|| anyhow!("no charge run"))?;
         let mut capacitance = Vec::new();
-        for (pin, figures) in inputs(cell).into_iter().zip(figures) {
+        for (pin, figures) in inputs(cell).into_iter().zip(&figures) {
             let charge = charge_capacitance(charge_figures, &pin, input.swing())?;
             let small_signal = figure(figures, "capacitance")? * 1e12;
             missed_lines.extend(capacitance_misses(cell, &pin, charge, small_signal));
@@ -638,36 +637,18 @@ pub fn function(cell: &HbtCell, output: &str) -> String {
     }
 }
 
-fn pin(name: &str, direction: Direction) -> Pin {
-    Pin {
-        name: name.into(),
-        direction,
-        function: None,
-        three_state: None,
-        is_pad: false,
-        drive_current: None,
-        related_power_pin: "vdd".into(),
-        related_ground_pin: "vss".into(),
-        voltage_group: None,
-        capacitance: None,
-        max_transition: None,
-        max_capacitance: None,
-        arcs: Vec::new(),
-    }
-}
-
 /// A cell's Liberty: every input with its capacitance, ib with its direction alone, and each
 /// output with an arc from each pin of the input pair, its own sense and the same tables.
 pub fn cell_of(cell: &HbtCell, characterised: &Characterised) -> Result<Cell> {
     let mut pins = Vec::new();
     for (name, (rise, fall), _) in &characterised.capacitance {
-        let mut input = pin(name, Direction::Input);
+        let mut input = Pin::core(name, Direction::Input);
         input.capacitance = Some((*rise, *fall));
         pins.push(input);
     }
-    pins.push(pin("ib", Direction::Input));
+    pins.push(Pin::core("ib", Direction::Input));
     for (output, positive) in outputs(cell) {
-        let mut pin = pin(&output, Direction::Output);
+        let mut pin = Pin::core(&output, Direction::Output);
         pin.function = Some(function(cell, &output));
         for related in inputs(cell) {
             let follows = positive == (related == "a");

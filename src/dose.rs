@@ -4,7 +4,7 @@ use std::fs;
 use std::path::{Path, PathBuf};
 
 use crate::cache;
-use crate::stress::{DVTH_MAX_V, DeviceType, RATIO_MAX, RATIO_MIN, Shift, parse_number};
+use crate::stress::{DVTH_MAX_V, DeviceType, RATIO_MAX, RATIO_MIN, Shift, rows};
 
 /// A dose file: the signed shift of every device type at every total ionising dose (krad(SiO2)).
 /// A positive dvth weakens the device as in the stress file, a negative one strengthens it.
@@ -29,20 +29,8 @@ impl Dose {
         let mut doses: Vec<u32> = Vec::new();
 
         // ROWS
-        for (index, raw) in text.lines().enumerate() {
-            let line = index + 1;
-            let content = raw.split('#').next().unwrap_or("");
-            let fields: Vec<&str> = content.split_whitespace().collect();
-            if fields.is_empty() {
-                continue;
-            }
-            let [dose, device, dvth, ratio] = fields[..] else {
-                bail!("{file}:{line}: expected 'dose device dvth_V mobility_ratio', found {} fields", fields.len());
-            };
+        for (line, dose, device, dvth, ratio) in rows(text, path, "dose")? {
             let dose: u32 = dose.parse().map_err(|_| anyhow!("{file}:{line}: dose '{dose}' is not a whole number of krad(SiO2)"))?;
-            let device = DeviceType::parse(device).ok_or_else(|| anyhow!("{file}:{line}: unknown device type '{device}' (expected one of {})", DeviceType::ALL.map(DeviceType::name).join(", ")))?;
-            let dvth = parse_number(dvth).ok_or_else(|| anyhow!("{file}:{line}: dvth '{dvth}' is not a number"))?;
-            let ratio = parse_number(ratio).ok_or_else(|| anyhow!("{file}:{line}: mobility ratio '{ratio}' is not a number"))?;
 
             // a dose may move Vth either way, so the bound is on its size
             if dvth.abs() > DVTH_MAX_V {

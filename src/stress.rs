@@ -110,33 +110,9 @@ impl Stress {
         let mut shifts: BTreeMap<(u32, DeviceType), Shift> = BTreeMap::new();
 
         // ROWS
-        for (index, raw) in text.lines().enumerate() {
-            let line = index + 1;
-            let content = raw.split('#').next().unwrap_or("");
-            let fields: Vec<&str> = content.split_whitespace().collect();
-            if fields.is_empty() {
-                continue;
-            }
-            let [level, device, dvth, ratio] = fields[..] else {
-                bail!(
-                    "{file}:{line}: expected 'level device dvth_V mobility_ratio', found {} fields",
-                    fields.len()
-                );
-            };
-
+        for (line, level, device, dvth, ratio) in rows(text, path, "level")? {
             let level = parse_level(level).ok_or_else(|| {
                 anyhow!("{file}:{line}: level '{level}' is not one of 0 to {LEVEL_MAX} in steps of {LEVEL_STEP}")
-            })?;
-            let device = DeviceType::parse(device).ok_or_else(|| {
-                anyhow!(
-                    "{file}:{line}: unknown device type '{device}' (expected one of {})",
-                    DeviceType::ALL.map(DeviceType::name).join(", ")
-                )
-            })?;
-            let dvth = parse_number(dvth)
-                .ok_or_else(|| anyhow!("{file}:{line}: dvth '{dvth}' is not a number"))?;
-            let ratio = parse_number(ratio).ok_or_else(|| {
-                anyhow!("{file}:{line}: mobility ratio '{ratio}' is not a number")
             })?;
 
             if !(0.0..=DVTH_MAX_V).contains(&dvth) {
@@ -242,8 +218,32 @@ fn parse_level(word: &str) -> Option<u32> {
     (level <= LEVEL_MAX && level.is_multiple_of(LEVEL_STEP)).then_some(level)
 }
 
+/// The rows of a stress or dose file, `KEY device dvth_V mobility_ratio`, each with its line and
+/// its key unread, skipping comments and blank lines. A row of another form, an unknown type or a
+/// number that is not finite is an error naming the file and line.
+pub(crate) fn rows<'a>(text: &'a str, path: &Path, key: &str) -> Result<Vec<(usize, &'a str, DeviceType, f64, f64)>> {
+    let file = path.display();
+    let mut rows = Vec::new();
+    for (index, raw) in text.lines().enumerate() {
+        let line = index + 1;
+        let content = raw.split('#').next().unwrap_or("");
+        let fields: Vec<&str> = content.split_whitespace().collect();
+        if fields.is_empty() {
+            continue;
+        }
+        let [first, device, dvth, ratio] = fields[..] else {
+            bail!("{file}:{line}: expected '{key} device dvth_V mobility_ratio', found {} fields", fields.len());
+        };
+        let device = DeviceType::parse(device).ok_or_else(|| anyhow!("{file}:{line}: unknown device type '{device}' (expected one of {})", DeviceType::ALL.map(DeviceType::name).join(", ")))?;
+        let dvth = parse_number(dvth).ok_or_else(|| anyhow!("{file}:{line}: dvth '{dvth}' is not a number"))?;
+        let ratio = parse_number(ratio).ok_or_else(|| anyhow!("{file}:{line}: mobility ratio '{ratio}' is not a number"))?;
+        rows.push((line, first, device, dvth, ratio));
+    }
+    Ok(rows)
+}
+
 /// A finite number. Rust reads "nan" and "inf" as numbers, which a stress file must not hold.
-pub(crate) fn parse_number(word: &str) -> Option<f64> {
+fn parse_number(word: &str) -> Option<f64> {
     word.parse::<f64>().ok().filter(|value| value.is_finite())
 }
 

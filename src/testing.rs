@@ -58,21 +58,7 @@ pub const FIVE_BY_FIVE: [[f64; 5]; 5] = [
 
 /// A core-side output pin with no arcs and no limits, for tests that build a cell by hand.
 pub fn output_pin(name: &str, function: Option<&str>) -> Pin {
-    Pin {
-        name: name.into(),
-        direction: Direction::Output,
-        function: function.map(str::to_string),
-        three_state: None,
-        is_pad: false,
-        drive_current: None,
-        related_power_pin: "vdd".into(),
-        related_ground_pin: "vss".into(),
-        voltage_group: None,
-        capacitance: None,
-        max_transition: None,
-        max_capacitance: None,
-        arcs: Vec::new(),
-    }
+    Pin { function: function.map(str::to_string), ..Pin::core(name, Direction::Output) }
 }
 
 /// A pad cell with one c2p to pad arc, its cell_rise table and one table for the other three.

@@ -162,6 +162,25 @@ impl Arc {
 }
 
 impl Pin {
+    /// A pin on the core supply (vdd, vss) with no function, capacitance, limit or arc.
+    pub fn core(name: &str, direction: Direction) -> Pin {
+        Pin {
+            name: name.into(),
+            direction,
+            function: None,
+            three_state: None,
+            is_pad: false,
+            drive_current: None,
+            related_power_pin: "vdd".into(),
+            related_ground_pin: "vss".into(),
+            voltage_group: None,
+            capacitance: None,
+            max_transition: None,
+            max_capacitance: None,
+            arcs: Vec::new(),
+        }
+    }
+
     pub fn arc(&self, related_pin: &str, timing_type: TimingType) -> Option<&Arc> {
         self.arcs
             .iter()

@@ -67,7 +67,7 @@ The lowest Vce, 0.403 V at slow_1p35V_3p0V_125C where the swing is largest, sits
 
 ## Characterisation
 
-`ecpadwear hbt --characterise` characterises every cell that passed its operating point at each corner given, and writes build/lib/CORNER/ecpadwear_hbt.lib with the three cells and build/reports/hbt/CORNER.md. CI runs it at typ_1p2V_3p3V_25C and slow_1p08V_3p0V_125C. lib/typ_1p2V_3p3V_25C/ecpadwear_hbt.lib is the typical library of run dae6669deb6d.
+`ecpadwear hbt --characterise` characterises every cell that passed its operating point at each corner given, and writes build/lib/CORNER/ecpadwear_hbt.lib with the three cells and build/reports/hbt/CORNER.md. CI runs it at typ_1p2V_3p3V_25C and slow_1p08V_3p0V_125C. lib/typ_1p2V_3p3V_25C/ecpadwear_hbt.lib is the typical library of run 3f64d37555f2.
 
 - **Inputs.** A CML input is driven by two complementary straight ramps between cml_buffer's own output levels at the corner (0.9002 to 1.2000 V at typ, 0.7533 to 1.0799 V at slow), a CMOS input by one ramp between the rails. A slew of the table is the ramp's time from 10% to 90%.
 - **Edges.** Each grid point runs two transients, the input rising and then falling, each from the operating point of the state it leaves. All loads of one slew run from one deck, and every output carries the load.
@@ -88,7 +88,7 @@ The grids are ours. The slews span the edges that the cells themselves produce i
 
 A CML output's transition is far from linear in either axis. At the crossing both bases sit half a swing below the high level, so the common emitter drops by about 100 mV and recovers after it. The recovery charges the tail's 144 um mirror device through the conducting HBT, which drives the falling leg with more than the tail current. In cml_buffer at typ with 62.5 fF, the fall transition comes out at 142 ps for a 5 ps input slew, 51 ps for 80 to 100 ps and 127 ps for 320 ps (a standalone deck, not kept). On a first grid of 13 slews by 9 loads, 24 of the 768 table entries at the centres of cml_buffer's cells and 21 of 704 of cmos_to_cml's lay past the 5% or 2 ps bound at typ, up to 9.7 times it (cmos_to_cml z_n fall_transition at 0.1 ns and 82.5 fF). We ran every cell's centre (`--centres`) and added the midpoints of each interval whose centre missed (`--refine 1`) at both corners, and the table above holds the union of what that added.
 
-On these grids some centres still miss (`--centres`, runs 8a2c5189bcef at typ and 462637f67e5d at slow, whose only difference from the tables' runs is the centres added):
+On these grids some centres still miss (`--centres`, runs 737499b233b6 at typ and d2f60ccf1513 at slow, whose only difference from the tables' runs is the centres added):
 
 | corner | cell | centre entries past the bound | worst |
 |---|---|---|---|
@@ -104,16 +104,16 @@ A timer that reads cmos_to_cml's z rise_transition at typ between 0.16 and 0.2 n
 ### Capacitance and static power
 
 - **Capacitance.** Each input's rise and fall capacitance is the charge that its source delivers over its edge, less its static base current, divided by the swing, in the transient at the grid's middle slew and lightest load. The second method integrates one AC point per DC level over the swing in 10 mV steps, with a CML pair's complement moving the other way in DC and in AC.
-- **The AC frequency.** Below about 30 MHz a CML input carries the pair's thermal response. In cml_buffer at slow_1p08V_3p0V_125C at mid-swing the capacitance is 17.6 fF at 1 MHz and 14.3 fF from 100 MHz to 1 GHz, and no edge of the tables sees the slow part. The CML class is therefore taken at 300 MHz. A CMOS input's charge includes its inverter's Miller charge, which needs the quasi-static point, so that class is taken at 1 MHz. At 300 MHz the CMOS input of cmos_to_cml read 3.37 fF against 3.75 fF by charge.
+- **The AC frequency.** Below about 30 MHz a CML input carries the pair's thermal response. In cml_buffer at slow_1p08V_3p0V_125C at mid-swing the capacitance is 17.6 fF at 1 MHz and 14.3 fF from 100 MHz to 1 GHz (a standalone AC sweep, not kept), and no edge of the tables sees the slow part. The CML class is therefore taken at 300 MHz. A CMOS input's charge includes its inverter's Miller charge, which needs the quasi-static point, so that class is taken at 1 MHz. At 300 MHz the CMOS input of cmos_to_cml read 3.37 fF against 3.75 fF by charge (a trial run of the command at that frequency, not kept).
 - **Bounds.** The CML class is held to 1 fF and the CMOS class to 0.5 fF. The methods differ by 0.24 to 0.44 fF on the CML inputs and by 0.02 fF on the CMOS input (table below). A CML input carries about 7 to 8 fF and a CMOS input about 3.6 fF, so either bound catches a factor of 2 or a measurement on the other class's pin.
 - **Static power.** leakage_power per input state is what vdd, which also feeds the 50 uA reference into ib, and the input sources deliver, from DC operating points with the inputs at their levels. A CML cell draws it in every state. The sign-off compares it within its factor of 1.35.
 
 | corner, run | cell | pin | charge, rise and fall (fF) | AC (fF) |
 |---|---|---|---|---|
-| typ_1p2V_3p3V_25C, dae6669deb6d | cml_buffer | a, a_n | 6.810, 6.781 | 7.052 |
+| typ_1p2V_3p3V_25C, 3f64d37555f2 | cml_buffer | a, a_n | 6.810, 6.781 | 7.052 |
 | | cml_to_cmos | a, a_n | 6.786, 6.714 | 7.000 |
 | | cmos_to_cml | a | 3.773, 3.773 | 3.750 |
-| slow_1p08V_3p0V_125C, e4eed1946634 | cml_buffer | a, a_n | 7.935, 7.929 | 8.361 |
+| slow_1p08V_3p0V_125C, 75bb523e2050 | cml_buffer | a, a_n | 7.935, 7.929 | 8.361 |
 | | cml_to_cmos | a, a_n | 7.883, 7.855 | 8.297 |
 | | cmos_to_cml | a | 3.580, 3.579 | 3.556 |
 
@@ -134,7 +134,7 @@ The fault tests/faults/cml_pair_swapped.patch exchanges the collectors of cml_bu
 
 ### Cost
 
-On two workers, both corners take about four minutes on a fresh build folder (`ecpadwear hbt --corner typ_1p2V_3p3V_25C --corner slow_1p08V_3p0V_125C --characterise --jobs 2`, 241 s). The CI figure is in the closing note of the issue.
+On two workers, both corners took 241 s on a fresh build folder (`ecpadwear hbt --corner typ_1p2V_3p3V_25C --corner slow_1p08V_3p0V_125C --characterise --jobs 2`, at commit efed189, which still ran the charge point a second time). The CI figure is in the closing note of the issue.
 
 ## Not built yet
 
