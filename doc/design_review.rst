@@ -343,7 +343,7 @@ Findings of the review of the aged release
 Findings of the review of the next release's plan and of the release runs
 --------------------------------------------------------------------------
 
-The numbers 33 to 38 are those of the review of release 3's plan. Its findings 35 and 37 belong to parts not built yet (the dose source and the CI sample with a dose unit).
+The numbers 33 to 38 are those of the review of release 3's plan.
 
 .. list-table::
    :header-rows: 1
@@ -364,11 +364,21 @@ The numbers 33 to 38 are those of the review of release 3's plan. Its findings 3
      - high
      - Every HBT sits on an rppd load and the conversion to CMOS is done in MOS devices after the pair. The operating-point gate holds each conducting HBT at 0.3 V of Vce, with the tails, the MOS stage's inputs and the outputs, at all six corners before any path is built on the cells.
      - ``hbt::tests::each_gate_just_inside_and_past_its_limit``, ``the_conducting_device_is_picked_in_either_order`` and ``a_missing_or_garbled_figure_fails``; ``ecpadwear hbt``, run in CI at all six corners (doc/hbt.md gives the figures and runs).
+   * - 35
+     - A device-current gate that wants the whole current to rise for a negative shift fails physical rows: the hv nMOS of 10/0.45 um at slow_1p08V_3p0V_125C, with 3.0 V of gate drive and 50 mV across the channel, at -0.0155 V and a ratio of 0.995 carries 229.775 uA against 229.788 uA fresh (-0.006%), less than the two routes differ, because the shift's gain and the mobility loss cancel.
+     - high
+     - Each type's gate runs the instance from the written netlist twice more, with its dvth alone (mobility 1) and with its ratio alone (dvth 0), against the kit's device aged through delvto and factuo one part at a time. The dvth part must fall for a positive dvth and rise for a negative one, the ratio part must fall for a ratio below 1, each within a tenth of the route's change, and a part without a shift within 0.1% of fresh. At -0.0155 V the dvth part gains 0.3729% against the route's 0.3759% (0.08 of its bound), and the ratio part loses 0.3773% on both routes. The same gate runs at stress levels, doses and combined points.
+     - ``ageing::tests::an_hv_nmos_near_cancellation_passes_by_its_parts`` (ngspice, the row above passes and the same row written without its sign fails by 20 times the bound), ``ageing::devices::tests::each_part_holds_a_tenth_of_its_own_change``, ``each_part_is_signed_by_its_cause``, ``an_unshifted_part_matches_fresh_within_a_tenth_of_a_percent``, ``ngspice_must_hold_the_files_shift`` and ``the_worst_type_is_the_larger_share_in_either_order``; the CI dose unit at 300 krad, where the hv nMOS shift is most negative, and its fault tests/faults/dose_sign_dropped.patch in the ageing-dose sign-off.
    * - 36
      - The sign-off judges every cell at every corner of one run, and ``levels`` is a key of a cell or of the library, not of a corner. Put into signoff/pads.toml at typ, the HBT cells would make the run judge both pads at typ, which CI does not characterise, and put into signoff/ageing.toml they would be judged at the pads' aged corners, while their swing differs by corner (8.2% more at slow).
      - medium
      - signoff/hbt.toml runs once per corner through ``-D corner=NAME`` and includes that corner's file (its ``hbt`` key, and at slow the CML-swap fault) and the levels that ``ecpadwear hbt --write-levels`` writes from the operating point. Its limits file holds the kind and kit as the pads' does.
      - CI's two runs of signoff/hbt.toml, both SIGNOFF PASS, the slow one with tests/faults/cml_pair_swapped.patch caught by the logic check; ``tests/hbt.rs`` checks both levels files against a fresh operating point, and ``cml::tests::signoff_levels_give_drive_levels_and_a_tenth_inside_each_output`` their form.
+   * - 37
+     - The CI sample as planned for release 3 (both 16 mA pads fresh, TriOut16mA at 50% and 100%, InOut16mA at 50% and 100%, a dose unit, a combined unit, the HBT cells) came to about 36 minutes of characterisation before the sign-off and the paths, and the plan's rule for a sample that outgrows its time dropped the 50% level first, the level that the derate fault needs.
+     - medium
+     - InOut16mA at 50% left the sample first, the ring runs at 0% and 100%, and TriOut16mA's 50% level stays. The dose unit is TriOut16mA at 300 krad, and the combined point (100% with 1000 krad) is written and passes its read-back and device-current gates in CI (``ecpadwear run --gates-only``) and is characterised only in a release.
+     - .ci/run and its step times in the closing note of the commit that added the dose unit; the derate fault (tests/faults/one_level_derate.patch) still fails on TriOut16mA's 50% level beside a 100% level that passes, in the ageing-triout sign-off.
    * - 38
      - The half-pull second route of the disable arc does not reach the table's end point: its 1 to Z delay is late by a nearly fixed 109 ps at typ and 190 to 200 ps at 125 C, while its bound follows the gap between the edges. On TriOut16mA at slow_1p35V_3p0V_125C it used 0.91 of the bound (run 8cab14300886) and 0.94 at 100% (run 2e9a83e3fb2c), so a correct table could fail its own cross-check where the edges lie closer.
      - medium

@@ -1,5 +1,6 @@
 use crate::arcs::{Gate, TABLES, UnseenPoint};
 use crate::liberty::{Cell, TimingType};
+use crate::point::Point;
 use crate::table::Table;
 use crate::unseen::Comparison;
 use anyhow::{Context, Result, anyhow, bail};
@@ -9,14 +10,14 @@ use std::path::{Path, PathBuf};
 
 pub use crate::fill::{Kind, RATIO_FLOOR_NS};
 
-/// The change of one Liberty table from fresh to one stress level, on the table's own indices.
+/// The change of one Liberty table from fresh to one stress point, on the table's own indices.
 #[derive(Clone, Debug, PartialEq)]
 pub struct Derate {
     pub pin: String,
     pub related_pin: String,
     pub timing_type: TimingType,
     pub table: &'static str,
-    pub level: u32,
+    pub point: Point,
     pub kind: Kind,
     pub fresh: Table,
     pub aged: Table,
@@ -40,30 +41,30 @@ impl Derate {
 pub struct Source {
     pub cell: String,
     pub corner: String,
-    pub level: u32,
-    /// SHA-256 of the stress file, for an aged unit
-    pub stress: Option<String>,
+    pub point: Point,
+    /// SHA-256 of the stress or dose files, for an aged unit
+    pub digest: Option<String>,
 }
 
-/// The fresh unit must be the level-0 unit of the same cell and corner, and every aged unit one
-/// level of one stress file.
+/// The fresh unit must be the fresh unit of the same cell and corner, and every aged unit one
+/// point of the same files.
 pub fn check_sources(fresh: Option<&Source>, aged: &[Source]) -> Result<()> {
     let fresh = fresh.ok_or_else(|| anyhow!("the derate table needs the fresh unit, and there is none"))?;
-    if fresh.level != 0 || fresh.stress.is_some() {
-        bail!("the derate table's fresh unit is level {} of a stress file, not the fresh unit", fresh.level);
+    if !fresh.point.is_fresh() || fresh.digest.is_some() {
+        bail!("the derate table's fresh unit is {} of a stress or dose file, not the fresh unit", fresh.point);
     }
-    let mut stress: Option<&String> = None;
+    let mut files: Option<&String> = None;
     for source in aged {
         if source.cell != fresh.cell || source.corner != fresh.corner {
-            bail!("the derate table of {} at {} was given {} at {} (level {})", fresh.cell, fresh.corner, source.cell, source.corner, source.level);
+            bail!("the derate table of {} at {} was given {} at {} ({})", fresh.cell, fresh.corner, source.cell, source.corner, source.point);
         }
-        let digest = source.stress.as_ref().ok_or_else(|| anyhow!("level {} of {} names no stress file", source.level, source.cell))?;
-        if source.level == 0 {
-            bail!("level 0 of {} is the fresh unit, not an aged one", source.cell);
+        let digest = source.digest.as_ref().ok_or_else(|| anyhow!("{} of {} names no stress or dose file", source.point, source.cell))?;
+        if source.point.is_fresh() {
+            bail!("{} of {} is the fresh unit, not an aged one", source.point, source.cell);
         }
-        match stress {
-            Some(first) if first != digest => bail!("level {} comes from stress file {digest}, another than the {first} of the levels before it", source.level),
-            _ => stress = Some(digest),
+        match files {
+            Some(first) if first != digest => bail!("{} comes from the files {digest}, others than the {first} of the points before it", source.point),
+            _ => files = Some(digest),
         }
     }
     Ok(())
@@ -71,7 +72,7 @@ pub fn check_sources(fresh: Option<&Source>, aged: &[Source]) -> Result<()> {
 
 /// The change of every table of every aged arc from its fresh arc. Both cells must hold the
 /// same arcs on the same indices.
-pub fn derate(fresh: &Cell, aged: &Cell, level: u32) -> Result<Vec<Derate>> {
+pub fn derate(fresh: &Cell, aged: &Cell, point: Point) -> Result<Vec<Derate>> {
     let mut found = Vec::new();
     for pin in &aged.pins {
         for arc in &pin.arcs {
@@ -83,7 +84,7 @@ pub fn derate(fresh: &Cell, aged: &Cell, level: u32) -> Result<Vec<Derate>> {
                 let (Some(aged_table), Some(fresh_table)) = (arc.table(name), fresh_arc.table(name)) else {
                     bail!("{}: {} to {} {name} is missing fresh or aged", aged.name, arc.related_pin, pin.name);
                 };
-                found.push(change(&pin.name, &arc.related_pin, arc.timing_type, name, level, fresh_table, aged_table)?);
+                found.push(change(&pin.name, &arc.related_pin, arc.timing_type, name, point, fresh_table, aged_table)?);
             }
         }
     }
@@ -93,7 +94,7 @@ pub fn derate(fresh: &Cell, aged: &Cell, level: u32) -> Result<Vec<Derate>> {
     Ok(found)
 }
 
-fn change(pin: &str, related_pin: &str, timing_type: TimingType, table: &'static str, level: u32, fresh: &Table, aged: &Table) -> Result<Derate> {
+fn change(pin: &str, related_pin: &str, timing_type: TimingType, table: &'static str, point: Point, fresh: &Table, aged: &Table) -> Result<Derate> {
     if fresh.index_1 != aged.index_1 || fresh.index_2 != aged.index_2 {
         bail!("{related_pin} to {pin} {table}: the fresh and aged tables have other indices");
     }
@@ -104,12 +105,12 @@ fn change(pin: &str, related_pin: &str, timing_type: TimingType, table: &'static
     let kind = Kind::of(fresh);
     let values = fresh.values.iter().zip(&aged.values).map(|(fresh_row, aged_row)| fresh_row.iter().zip(aged_row).map(|(before, after)| kind.change(*before, *after)).collect()).collect();
     let change = Table { index_1: fresh.index_1.clone(), index_2: fresh.index_2.clone(), values };
-    Ok(Derate { pin: pin.into(), related_pin: related_pin.into(), timing_type, table, level, kind, fresh: fresh.clone(), aged: aged.clone(), change })
+    Ok(Derate { pin: pin.into(), related_pin: related_pin.into(), timing_type, table, point, kind, fresh: fresh.clone(), aged: aged.clone(), change })
 }
 
 // PLAYBACK
 
-/// The derate tables of one level applied to the fresh tables at the aged unit's unseen points,
+/// The derate tables of one point applied to the fresh tables at the aged unit's unseen points,
 /// against the direct aged runs there, within 5% or 2 ps as every unseen point.
 pub fn playback(derates: &[Derate], points: &[UnseenPoint]) -> Result<Vec<Comparison>> {
     if points.is_empty() {
@@ -143,9 +144,9 @@ pub fn spread(derate: &Derate) -> (f64, f64, f64) {
     (values[0], median, values[values.len() - 1])
 }
 
-/// One row per grid point: cell, pin, related_pin, timing_type, table, level, index_1, index_2, fresh, aged, kind, value.
+/// One row per grid point: cell, pin, related_pin, timing_type, table, point, index_1, index_2, fresh, aged, kind, value.
 pub fn csv(cell: &str, derates: &[Derate]) -> String {
-    let mut text = String::from("cell,pin,related_pin,timing_type,table,level,index_1,index_2,fresh,aged,kind,value\n");
+    let mut text = String::from("cell,pin,related_pin,timing_type,table,point,index_1,index_2,fresh,aged,kind,value\n");
     for derate in derates {
         for (row, slew) in derate.change.index_1.iter().enumerate() {
             for (column, load) in derate.change.index_2.iter().enumerate() {
@@ -156,7 +157,7 @@ pub fn csv(cell: &str, derates: &[Derate]) -> String {
                     derate.related_pin,
                     derate.timing_type.liberty_name(),
                     derate.table,
-                    derate.level,
+                    derate.point.key(),
                     derate.fresh.values[row][column],
                     derate.aged.values[row][column],
                     derate.kind.name(),
@@ -168,13 +169,13 @@ pub fn csv(cell: &str, derates: &[Derate]) -> String {
     text
 }
 
-/// Writes build/reports/derate/CORNER/CELL.csv and the summary beside it.
-pub fn write(build: &Path, corner: &str, cell: &str, derates: &[Derate], summary: &str) -> Result<(PathBuf, PathBuf)> {
+/// Writes build/reports/derate/CORNER/NAME.csv and the summary beside it.
+pub fn write(build: &Path, corner: &str, cell: &str, name: &str, derates: &[Derate], summary: &str) -> Result<(PathBuf, PathBuf)> {
     let folder = build.join("reports").join("derate").join(corner);
     fs::create_dir_all(&folder).with_context(|| format!("cannot create {}", folder.display()))?;
-    let table = folder.join(format!("{cell}.csv"));
+    let table = folder.join(format!("{name}.csv"));
     fs::write(&table, csv(cell, derates)).with_context(|| format!("cannot write {}", table.display()))?;
-    let short = folder.join(format!("{cell}.md"));
+    let short = folder.join(format!("{name}.md"));
     fs::write(&short, summary).with_context(|| format!("cannot write {}", short.display()))?;
     Ok((table, short))
 }
@@ -190,18 +191,18 @@ pub fn square_law(supply: f64, vth: f64, dvth: f64, mobility_ratio: f64) -> Resu
 
 // REPORT
 
-/// The playback gate of one level: every comparison within 5% or 2 ps, and the worst named.
-pub fn playback_gate(level: u32, comparisons: &[Comparison]) -> Gate {
-    let name = format!("playback:{level}");
+/// The playback gate of one point: every comparison within 5% or 2 ps, and the worst named.
+pub fn playback_gate(point: Point, comparisons: &[Comparison]) -> Gate {
+    let name = format!("playback:{}", point.key());
     let Some(worst) = comparisons.iter().max_by(|first, second| first.share().total_cmp(&second.share())) else {
-        return Gate { name, passed: false, line: format!("playback of the level {level}% derate table: no point was compared") };
+        return Gate { name, passed: false, line: format!("playback of the {point} derate table: no point was compared") };
     };
     let passed = comparisons.iter().all(Comparison::passes);
     Gate {
         name,
         passed,
         line: format!(
-            "playback of the level {level}% derate table on the fresh tables at {} unseen points: worst {} {:+.2}% ({:+.2} ps) at {:.4} ns, {:.4} pF, {:.2} of the 5% or 2 ps bound",
+            "playback of the {point} derate table on the fresh tables at {} unseen points: worst {} {:+.2}% ({:+.2} ps) at {:.4} ns, {:.4} pF, {:.2} of the 5% or 2 ps bound",
             comparisons.len(), worst.table, worst.error_pct(), worst.error() * 1e12, worst.slew, worst.load, worst.share()
         ),
     }
@@ -218,7 +219,7 @@ pub fn nearest(index: &[f64], value: f64) -> usize {
     best
 }
 
-/// One device type's square-law figure at one level.
+/// One device type's square-law figure at one point.
 #[derive(Clone, Debug, PartialEq)]
 pub struct Predicted {
     pub stage: &'static str,
@@ -231,82 +232,88 @@ pub struct Predicted {
     pub slowdown: f64,
 }
 
-/// What one level gives the derate report.
-pub struct LevelTables {
-    pub level: u32,
+/// What one point gives the derate report.
+#[derive(Clone)]
+pub struct PointTables {
+    pub point: Point,
     pub run: String,
     pub derates: Vec<Derate>,
     pub playback: Gate,
     pub predicted: Vec<Predicted>,
 }
 
-/// The short summary beside the table: per arc and level the spread of each change, its value at
-/// the grid point nearest `point`, the playback, the square law and the findings. Nothing in it gates.
-pub fn summary(cell: &str, corner: &str, heading: &str, levels: &[LevelTables], point: (f64, f64)) -> String {
+/// The short summary beside the table: per arc and point the spread of each change, its value at
+/// the grid point nearest `at`, the playback, the square law and the findings. Nothing in it gates.
+pub fn summary(cell: &str, corner: &str, heading: &str, points: &[PointTables], at: (f64, f64)) -> String {
     let mut text = format!("# Derate table of {cell} at {corner}\n\n{heading}\n\n");
     text.push_str("A table whose fresh entries all exceed 20 ps carries the ratio aged over fresh at each grid point; any other carries the shift aged less fresh in ns. Interpolate the change and the fresh table bilinearly, as a timing tool interpolates Liberty, and then multiply or add. The minimum, median and maximum below gate nothing.\n\n");
-    writeln!(text, "| level | run | arc | table | kind | minimum | median | maximum | nearest {} ns, {} pF |", point.0, point.1).ok();
+    writeln!(text, "| point | run | arc | table | kind | minimum | median | maximum | nearest {} ns, {} pF |", at.0, at.1).ok();
     text.push_str("|---|---|---|---|---|---|---|---|---|\n");
-    for level in levels.iter().filter(|level| level.playback.passed) {
-        for derate in &level.derates {
+    for tables in points.iter().filter(|tables| tables.playback.passed) {
+        for derate in &tables.derates {
             let (least, median, most) = spread(derate);
-            let (row, column) = (nearest(&derate.change.index_1, point.0), nearest(&derate.change.index_2, point.1));
+            let (row, column) = (nearest(&derate.change.index_1, at.0), nearest(&derate.change.index_2, at.1));
             writeln!(
                 text,
                 "| {} | {} | {} | {} | {} | {least:.4} | {median:.4} | {most:.4} | {:.4} at {} ns, {} pF |",
-                level.level, level.run, derate.arc_name(), derate.table, derate.kind.name(), derate.change.values[row][column], derate.change.index_1[row], derate.change.index_2[column]
+                tables.point, tables.run, derate.arc_name(), derate.table, derate.kind.name(), derate.change.values[row][column], derate.change.index_1[row], derate.change.index_2[column]
             )
             .ok();
         }
     }
     text.push_str("\n## Playback at the aged units' unseen points\n\n");
-    for level in levels {
-        writeln!(text, "- {} {}{}", if level.playback.passed { "PASS" } else { "MISS" }, level.playback.line, if level.playback.passed { "" } else { "; this level's table is left out" }).ok();
+    for tables in points {
+        writeln!(text, "- {} {}{}", if tables.playback.passed { "PASS" } else { "MISS" }, tables.playback.line, if tables.playback.passed { "" } else { "; this point's table is left out" }).ok();
     }
     text.push_str("\n## Square law against the simulated slowdown (printed only)\n\nThe I_ON square law predicts (mu/mu_aged)·((V − Vth)/(V − Vth − ΔVth))² for each stage's device type at its supply, with Vth as we measure it. The simulated slowdown is the median of each delay table's ratio over its grid.\n\n");
-    text.push_str("| level | stage | device | supply | Vth (V) | ΔVth (V) | mobility ratio | square law |\n|---|---|---|---|---|---|---|---|\n");
-    for level in levels {
-        for predicted in &level.predicted {
+    text.push_str("| point | stage | device | supply | Vth (V) | ΔVth (V) | mobility ratio | square law |\n|---|---|---|---|---|---|---|---|\n");
+    for tables in points {
+        for predicted in &tables.predicted {
             writeln!(
                 text,
                 "| {} | {} | {} | {} {} V | {:.4} | {} | {} | {:.4} |",
-                level.level, predicted.stage, predicted.device, predicted.supply_name, predicted.supply, predicted.vth, predicted.dvth, predicted.mobility_ratio, predicted.slowdown
+                tables.point, predicted.stage, predicted.device, predicted.supply_name, predicted.supply, predicted.vth, predicted.dvth, predicted.mobility_ratio, predicted.slowdown
             )
             .ok();
         }
     }
-    text.push_str("\n| level | arc | table | simulated median | simulated nearest the point |\n|---|---|---|---|---|\n");
-    for level in levels {
-        for derate in level.derates.iter().filter(|derate| derate.table.starts_with("cell_") && derate.kind == Kind::Ratio) {
+    text.push_str("\n| point | arc | table | simulated median | simulated nearest the point |\n|---|---|---|---|---|\n");
+    for tables in points {
+        for derate in tables.derates.iter().filter(|derate| derate.table.starts_with("cell_") && derate.kind == Kind::Ratio) {
             let (_, median, _) = spread(derate);
-            let (row, column) = (nearest(&derate.change.index_1, point.0), nearest(&derate.change.index_2, point.1));
-            writeln!(text, "| {} | {} | {} | {median:.4} | {:.4} |", level.level, derate.arc_name(), derate.table, derate.change.values[row][column]).ok();
+            let (row, column) = (nearest(&derate.change.index_1, at.0), nearest(&derate.change.index_2, at.1));
+            writeln!(text, "| {} | {} | {} | {median:.4} | {:.4} |", tables.point, derate.arc_name(), derate.table, derate.change.values[row][column]).ok();
         }
     }
     text.push_str("\n## Findings\n\n");
-    for level in levels {
-        for line in findings(level) {
+    for tables in points {
+        for line in findings(tables) {
             writeln!(text, "- {line}").ok();
         }
     }
     text
 }
 
-/// Per level: the delay that grew most, and every table that aged faster than fresh somewhere.
-pub fn findings(level: &LevelTables) -> Vec<String> {
+/// Per point: the delay that grew most, and every table that aged faster than fresh somewhere.
+pub fn findings(tables: &PointTables) -> Vec<String> {
     let mut found = Vec::new();
-    let delays: Vec<(&Derate, f64)> = level.derates.iter().filter(|derate| derate.table.starts_with("cell_") && derate.kind == Kind::Ratio).map(|derate| (derate, spread(derate).1)).collect();
+    let delays: Vec<(&Derate, f64)> = tables.derates.iter().filter(|derate| derate.table.starts_with("cell_") && derate.kind == Kind::Ratio).map(|derate| (derate, spread(derate).1)).collect();
     if let Some((derate, median)) = delays.iter().max_by(|first, second| first.1.total_cmp(&second.1)) {
-        found.push(format!("level {}%: the delay that grew most is {} {}, {median:.4} times fresh at the median of its grid", level.level, derate.arc_name(), derate.table));
+        found.push(format!("{}: the delay that grew most is {} {}, {median:.4} times fresh at the median of its grid", tables.point, derate.arc_name(), derate.table));
     }
-    found.extend(faster(level));
+    found.extend(faster(tables));
     found
 }
 
 /// Every table that aged faster than fresh somewhere, with the point of largest gain.
-pub fn faster(level: &LevelTables) -> Vec<String> {
+pub fn faster(tables: &PointTables) -> Vec<String> {
+    faster_in(tables.point, &tables.derates)
+}
+
+/// The tables of one point's derates that aged faster than fresh somewhere.
+pub fn faster_in(point: Point, derates: &[Derate]) -> Vec<String> {
     let mut found = Vec::new();
-    for derate in &level.derates {
+    for derate in derates {
         let (fresh, aged) = (&derate.fresh, &derate.aged);
         let faster: Vec<(usize, usize)> = (0..fresh.index_1.len())
             .flat_map(|row| (0..fresh.index_2.len()).map(move |column| (row, column)))
@@ -315,8 +322,8 @@ pub fn faster(level: &LevelTables) -> Vec<String> {
         let gain = |(row, column): &(usize, usize)| fresh.values[*row][*column] - aged.values[*row][*column];
         if let Some((row, column)) = faster.iter().max_by(|first, second| gain(first).total_cmp(&gain(second))) {
             found.push(format!(
-                "level {}%: {} {} is faster than fresh at {} of {} grid points, most at {} ns and {} pF ({:.4} ns against {:.4} ns fresh)",
-                level.level, derate.arc_name(), derate.table, faster.len(), fresh.index_1.len() * fresh.index_2.len(),
+                "{}: {} {} is faster than fresh at {} of {} grid points, most at {} ns and {} pF ({:.4} ns against {:.4} ns fresh)",
+                point, derate.arc_name(), derate.table, faster.len(), fresh.index_1.len() * fresh.index_2.len(),
                 fresh.index_1[*row], fresh.index_2[*column], aged.values[*row][*column], fresh.values[*row][*column]
             ));
         }
@@ -344,16 +351,16 @@ mod tests {
         let mut low = FRESH;
         low[0][0] = 0.0201;
         let aged = cell(FRESH.map(|row| row.map(|value| value * 1.1)), FRESH);
-        let derates = derate(&cell(low, FRESH), &aged, 50).unwrap();
+        let derates = derate(&cell(low, FRESH), &aged, Point::level(50)).unwrap();
         assert_eq!(derates[0].kind, Kind::Ratio);
         assert!((derates[0].change.values[0][1] - 1.1).abs() < 1e-12);
         // 20 ps exactly is not above the floor
         low[0][0] = 0.020;
-        assert_eq!(derate(&cell(low, FRESH), &aged, 50).unwrap()[0].kind, Kind::Shift);
+        assert_eq!(derate(&cell(low, FRESH), &aged, Point::level(50)).unwrap()[0].kind, Kind::Shift);
         // the rising pad to p2c delay changes sign inside its grid
         let crossing = [[-0.0021, 0.004, 0.01], [0.001, 0.02, 0.05], [0.03, 0.06, 0.1]];
         let shifted = crossing.map(|row| row.map(|value| value + 0.005));
-        let derates = derate(&cell(crossing, FRESH), &cell(shifted, FRESH), 100).unwrap();
+        let derates = derate(&cell(crossing, FRESH), &cell(shifted, FRESH), Point::level(100)).unwrap();
         assert_eq!(derates[0].kind, Kind::Shift);
         assert!(derates[0].change.values.iter().flatten().all(|value| (value - 0.005).abs() < 1e-12));
         // the other tables of the arc stay ratios
@@ -366,7 +373,7 @@ mod tests {
         // both axes, fresh is 1.75 and the change 1.075; (1.5, 7.0) lies in the last interval of both
         let change = [[1.0, 1.1, 1.2], [1.05, 1.15, 1.25], [1.1, 1.2, 1.3]];
         let aged: [[f64; 3]; 3] = std::array::from_fn(|row| std::array::from_fn(|column| FRESH[row][column] * change[row][column]));
-        let derates = derate(&cell(FRESH, FRESH), &cell(aged, FRESH), 50).unwrap();
+        let derates = derate(&cell(FRESH, FRESH), &cell(aged, FRESH), Point::level(50)).unwrap();
         let predicted = derates[0].predict(0.3, 2.5).unwrap();
         assert!((predicted - 1.75 * 1.075).abs() < 1e-12, "{predicted}");
         let last = derates[0].predict(1.5, 7.0).unwrap();
@@ -379,7 +386,7 @@ mod tests {
         low[0][0] = 0.01;
         let mut low_aged = shifted;
         low_aged[0][0] = 0.01;
-        let derates = derate(&cell(low, FRESH), &cell(low_aged, FRESH), 50).unwrap();
+        let derates = derate(&cell(low, FRESH), &cell(low_aged, FRESH), Point::level(50)).unwrap();
         assert_eq!(derates[0].kind, Kind::Shift);
         let fresh = derates[0].fresh.interpolate(1.5, 7.0).unwrap();
         assert!((derates[0].predict(1.5, 7.0).unwrap() - (fresh + factor - 1.0)).abs() < 1e-12);
@@ -392,7 +399,7 @@ mod tests {
     #[test]
     fn playback_just_past_five_percent_fails_either_side() {
         let aged = FRESH.map(|row| row.map(|value| value * 1.2));
-        let derates = derate(&cell(FRESH, FRESH), &cell(aged, FRESH), 50).unwrap();
+        let derates = derate(&cell(FRESH, FRESH), &cell(aged, FRESH), Point::level(50)).unwrap();
         // the prediction at (0.3, 2.5) is 1.75 · 1.2 = 2.1 ns, and 5% of a direct run is the bound
         for (direct, passed) in [(2.1 / 1.0499, true), (2.1 / 0.9501, true), (2.1 / 1.0501, false), (2.1 / 0.9499, false)] {
             let found = playback(&derates, &[point(direct)]).unwrap();
@@ -410,25 +417,25 @@ mod tests {
 
     #[test]
     fn missing_or_garbled_inputs_fail() {
-        let derates = derate(&cell(FRESH, FRESH), &cell(FRESH, FRESH), 50).unwrap();
+        let derates = derate(&cell(FRESH, FRESH), &cell(FRESH, FRESH), Point::level(50)).unwrap();
         assert!(playback(&derates, &[]).is_err());
         let mut other = point(1.75);
         other.table = "nokit_table";
         assert!(playback(&derates, &[other]).is_err());
         let mut garbled = FRESH;
         garbled[1][1] = f64::NAN;
-        assert!(derate(&cell(FRESH, FRESH), &cell(garbled, FRESH), 50).is_err());
+        assert!(derate(&cell(FRESH, FRESH), &cell(garbled, FRESH), Point::level(50)).is_err());
         let mut no_arcs = cell(FRESH, FRESH);
         no_arcs.pins[0].arcs.clear();
-        assert!(derate(&no_arcs, &cell(FRESH, FRESH), 50).is_err());
-        assert!(derate(&cell(FRESH, FRESH), &no_arcs, 50).is_err());
+        assert!(derate(&no_arcs, &cell(FRESH, FRESH), Point::level(50)).is_err());
+        assert!(derate(&cell(FRESH, FRESH), &no_arcs, Point::level(50)).is_err());
         let mut moved = cell(FRESH, FRESH);
         moved.pins[0].arcs[0].cell_rise.as_mut().unwrap().index_1[1] = 0.6;
-        assert!(derate(&cell(FRESH, FRESH), &moved, 50).is_err());
+        assert!(derate(&cell(FRESH, FRESH), &moved, Point::level(50)).is_err());
     }
 
-    fn source(corner: &str, level: u32, stress: Option<&str>) -> Source {
-        Source { cell: "nokit_pad".into(), corner: corner.into(), level, stress: stress.map(str::to_string) }
+    fn source(corner: &str, level: u32, digest: Option<&str>) -> Source {
+        Source { cell: "nokit_pad".into(), corner: corner.into(), point: Point::level(level), digest: digest.map(str::to_string) }
     }
 
     #[test]
@@ -440,7 +447,7 @@ mod tests {
         let other_corner = source("typ_1p2V_3p3V_25C", 0, None);
         assert!(check_sources(Some(&other_corner), &aged).is_err());
         let other_file = [source("slow_1p08V_3p0V_125C", 50, Some("aaaa")), source("slow_1p08V_3p0V_125C", 100, Some("bbbb"))];
-        assert!(check_sources(Some(&fresh), &other_file).unwrap_err().to_string().contains("another than"));
+        assert!(check_sources(Some(&fresh), &other_file).unwrap_err().to_string().contains("others than"));
         assert!(check_sources(Some(&source("slow_1p08V_3p0V_125C", 50, Some("aaaa"))), &aged).is_err());
         assert!(check_sources(Some(&fresh), &[source("slow_1p08V_3p0V_125C", 50, None)]).is_err());
     }
@@ -448,12 +455,12 @@ mod tests {
     #[test]
     fn the_playback_gate_names_its_worst_point_and_fails_when_empty() {
         let aged = FRESH.map(|row| row.map(|value| value * 1.2));
-        let derates = derate(&cell(FRESH, FRESH), &cell(aged, FRESH), 50).unwrap();
+        let derates = derate(&cell(FRESH, FRESH), &cell(aged, FRESH), Point::level(50)).unwrap();
         let found = playback(&derates, &[point(2.1), point(2.1 / 1.0501)]).unwrap();
-        let gate = playback_gate(50, &found);
+        let gate = playback_gate(Point::level(50), &found);
         assert!(!gate.passed && gate.line.contains("+5.01%"), "{}", gate.line);
-        assert!(playback_gate(50, &found[..1]).passed);
-        assert!(!playback_gate(50, &[]).passed);
+        assert!(playback_gate(Point::level(50), &found[..1]).passed);
+        assert!(!playback_gate(Point::level(50), &[]).passed);
     }
 
     #[test]
@@ -471,8 +478,8 @@ mod tests {
     fn findings_name_the_largest_growth_and_faster_points() {
         let mut aged = FRESH.map(|row| row.map(|value| value * 1.2));
         aged[2][2] = 6.9;
-        let derates = derate(&cell(FRESH, FRESH), &cell(aged, FRESH.map(|row| row.map(|value| value * 1.3))), 100).unwrap();
-        let level = LevelTables { level: 100, run: "0123456789ab".into(), derates, playback: playback_gate(100, &[]), predicted: Vec::new() };
+        let derates = derate(&cell(FRESH, FRESH), &cell(aged, FRESH.map(|row| row.map(|value| value * 1.3))), Point::level(100)).unwrap();
+        let level = PointTables { point: Point::level(100), run: "0123456789ab".into(), derates, playback: playback_gate(Point::level(100), &[]), predicted: Vec::new() };
         let found = findings(&level);
         assert!(found[0].contains("c2p to pad combinational cell_fall, 1.3000 times"), "{found:?}");
         assert!(found.iter().any(|line| line.contains("cell_rise is faster than fresh at 1 of 9 grid points, most at 2.5 ns and 10 pF (6.9000 ns against 7.0000 ns fresh)")), "{found:?}");
@@ -480,14 +487,14 @@ mod tests {
         for (first, second, most) in [(0.9, 6.95, "0.1 ns and 1 pF"), (0.98, 6.9, "2.5 ns and 10 pF")] {
             let mut aged = FRESH;
             (aged[0][0], aged[2][2]) = (first, second);
-            let derates = derate(&cell(FRESH, FRESH), &cell(aged, FRESH), 100).unwrap();
-            let level = LevelTables { level: 100, run: "0123456789ab".into(), derates, playback: playback_gate(100, &[]), predicted: Vec::new() };
+            let derates = derate(&cell(FRESH, FRESH), &cell(aged, FRESH), Point::level(100)).unwrap();
+            let level = PointTables { point: Point::level(100), run: "0123456789ab".into(), derates, playback: playback_gate(Point::level(100), &[]), predicted: Vec::new() };
             let found = findings(&level);
             assert!(found.iter().any(|line| line.contains(&format!("cell_rise is faster than fresh at 2 of 9 grid points, most at {most}"))), "{found:?}");
         }
         // the other way round, cell_rise grows most
-        let derates = derate(&cell(FRESH, FRESH), &cell(FRESH.map(|row| row.map(|value| value * 1.4)), FRESH.map(|row| row.map(|value| value * 1.3))), 100).unwrap();
-        let level = LevelTables { level: 100, run: "0123456789ab".into(), derates, playback: playback_gate(100, &[]), predicted: Vec::new() };
+        let derates = derate(&cell(FRESH, FRESH), &cell(FRESH.map(|row| row.map(|value| value * 1.4)), FRESH.map(|row| row.map(|value| value * 1.3))), Point::level(100)).unwrap();
+        let level = PointTables { point: Point::level(100), run: "0123456789ab".into(), derates, playback: playback_gate(Point::level(100), &[]), predicted: Vec::new() };
         assert!(findings(&level)[0].contains("c2p to pad combinational cell_rise, 1.4000 times"), "{:?}", findings(&level));
     }
 
@@ -513,11 +520,11 @@ mod tests {
     #[test]
     fn spread_and_rows() {
         let aged = FRESH.map(|row| row.map(|value| value * 1.1));
-        let derates = derate(&cell(FRESH, FRESH), &cell(aged, FRESH), 50).unwrap();
+        let derates = derate(&cell(FRESH, FRESH), &cell(aged, FRESH), Point::level(50)).unwrap();
         let (least, median, most) = spread(&derates[0]);
         assert!((least - 1.1).abs() < 1e-12 && (median - 1.1).abs() < 1e-12 && (most - 1.1).abs() < 1e-12);
         let rows = csv("nokit_pad", &derates[..1]);
         assert_eq!(rows.lines().count(), 10);
-        assert!(rows.lines().nth(1).unwrap().starts_with("nokit_pad,pad,c2p,combinational,cell_rise,50,0.1,1,1,1.1"), "{rows}");
+        assert!(rows.lines().nth(1).unwrap().starts_with("nokit_pad,pad,c2p,combinational,cell_rise,s50,0.1,1,1,1.1"), "{rows}");
     }
 }

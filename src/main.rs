@@ -32,6 +32,20 @@ struct UnitArgs {
     /// stress levels to characterise after the fresh unit: a list such as 50,100, or all
     #[arg(long)]
     level: Option<String>,
+    /// a total ionising dose file (dose in krad(SiO2), device type, signed dvth in V, mobility
+    /// ratio); the dose units follow the fresh unit, at every dose of the file unless --dose-at
+    #[arg(long)]
+    dose: Option<PathBuf>,
+    /// the doses to characterise: a list such as 100,300, or all
+    #[arg(long)]
+    dose_at: Option<String>,
+    /// combined points of a level and a dose, each LEVEL:DOSE (for example 100:1000); each
+    /// device type takes the sum of the two dvth and the product of the two ratios
+    #[arg(long)]
+    combined: Option<String>,
+    /// write each stress point's netlist and run its read-back and device-current gates only
+    #[arg(long)]
+    gates_only: bool,
     /// subset: an aged unit runs its data, enable and pad to p2c arcs at a subset of the grid and
     /// fills the rest from the fresh unit; full: every grid point
     #[arg(long, default_value = "subset")]
@@ -125,6 +139,26 @@ enum Command {
         #[arg(long)]
         time_step: Option<f64>,
     },
+    /// The note on dose for a mission designer: every arc against dose, the arcs that get faster,
+    /// the disabled pad's leakage and the combined points against BTI alone; reads build/lib
+    DoseNote {
+        /// the dose file that the dosed Liberty in build/lib was written from
+        #[arg(long)]
+        dose: PathBuf,
+        /// the stress file of the combined points
+        #[arg(long)]
+        stress: Option<PathBuf>,
+        /// combined points, each LEVEL:DOSE (for example 100:1000)
+        #[arg(long)]
+        combined: Option<String>,
+        /// a pad (repeatable)
+        #[arg(long = "cell", default_values_t = ["sg13g2_IOPadTriOut16mA".to_string(), "sg13g2_IOPadInOut16mA".to_string()])]
+        cells: Vec<String>,
+        #[arg(long, default_value = "slow_1p08V_3p0V_125C")]
+        corner: String,
+        #[arg(long, default_value = "build")]
+        build: PathBuf,
+    },
     /// How the supply sets the ageing: aged over fresh at 0.1 ns and 1 pF across the kit's corners,
     /// the square law beside it, and each stage of the pad aged alone in ngspice; reads build/lib
     Supply {
@@ -192,25 +226,48 @@ fn run(cli: Cli) -> Result<ExitCode> {
         build: unit::default_build(),
         stress: None,
         level: None,
+        dose: None,
+        dose_at: None,
+        combined: None,
+        gates_only: false,
         aged_grid: ecpadwear::fill::AgedGrid::Subset,
     }));
     match command {
-        Command::Run(mut args) => match (args.stress.take(), args.level.take()) {
-            (None, None) => {
+        Command::Run(mut args) => {
+            let (stress, level, dose, dose_at, combined) = (args.stress.take(), args.level.take(), args.dose.take(), args.dose_at.take(), args.combined.take());
+            if stress.is_none() && dose.is_none() {
+                if level.is_some() || dose_at.is_some() || combined.is_some() || args.gates_only {
+                    anyhow::bail!("--level and --combined need --stress FILE, --dose-at and --combined need --dose FILE");
+                }
                 let outcome = unit::run(&args.options())?;
                 print!("{}", unit::summary(&outcome));
-                Ok(gate_exit(outcome.gates.iter().all(|gate| gate.passed), &outcome.report))
+                return Ok(gate_exit(outcome.gates.iter().all(|gate| gate.passed), &outcome.report));
             }
-            (Some(stress), Some(level)) => {
-                let levels = ecpadwear::ageing::parse_levels(&level)?;
-                let aged_grid = args.aged_grid;
-                let outcome = ecpadwear::ageing::run(&ecpadwear::ageing::Options { unit: args.options(), stress, levels, aged_grid })?;
-                print!("{}", ecpadwear::ageing::summary(&outcome));
-                Ok(gate_exit(outcome.passed(), &outcome.fresh.report))
-            }
-            (Some(_), None) => anyhow::bail!("--stress needs --level (for example --level 50,100 or --level all)"),
-            (None, Some(_)) => anyhow::bail!("--level needs --stress FILE"),
-        },
+            let levels = match (&stress, level) {
+                (Some(_), Some(level)) => ecpadwear::ageing::parse_levels(&level)?,
+                (Some(_), None) if combined.is_none() && dose.is_none() => anyhow::bail!("--stress needs --level (for example --level 50,100 or --level all)"),
+                (None, Some(_)) => anyhow::bail!("--level needs --stress FILE"),
+                _ => Vec::new(),
+            };
+            let doses = match (&dose, dose_at) {
+                (Some(path), Some(at)) => ecpadwear::point::parse_doses(&at, &ecpadwear::dose::Dose::read(path)?)?,
+                // with --combined and no --dose-at, the dose file gives the combined points only
+                (Some(_), None) if combined.is_some() => Vec::new(),
+                (Some(path), None) => ecpadwear::point::parse_doses("all", &ecpadwear::dose::Dose::read(path)?)?,
+                (None, Some(_)) => anyhow::bail!("--dose-at needs --dose FILE"),
+                (None, None) => Vec::new(),
+            };
+            let pairs = match &combined {
+                Some(text) if stress.is_some() && dose.is_some() => ecpadwear::point::parse_combined(text)?,
+                Some(_) => anyhow::bail!("--combined needs --stress FILE and --dose FILE"),
+                None => Vec::new(),
+            };
+            let points = ecpadwear::point::Point::list(&levels, &doses, &pairs);
+            let (aged_grid, gates_only) = (args.aged_grid, args.gates_only);
+            let outcome = ecpadwear::ageing::run(&ecpadwear::ageing::Options { unit: args.options(), stress, dose, points, aged_grid, gates_only })?;
+            print!("{}", ecpadwear::ageing::summary(&outcome));
+            Ok(gate_exit(outcome.passed(), &outcome.fresh.report))
+        }
         Command::StepStudy(args) => {
             let report = ecpadwear::study::run(&args.options())?;
             eprintln!("study written to {}", report.display());
@@ -255,6 +312,12 @@ fn run(cli: Cli) -> Result<ExitCode> {
             let outcome = ecpadwear::ring::run(&ecpadwear::ring::Options { corner, stress, levels, build, jobs, time_step })?;
             print!("{}", ecpadwear::ring::summary(&outcome));
             Ok(if outcome.passed() { ExitCode::SUCCESS } else { ExitCode::from(1) })
+        }
+        Command::DoseNote { dose, stress, combined, cells, corner, build } => {
+            let combined = combined.as_deref().map(ecpadwear::point::parse_combined).transpose()?.unwrap_or_default();
+            let path = ecpadwear::dose_note::write(&ecpadwear::dose_note::Options { corner, cells, dose, stress, combined, build })?;
+            println!("dose note written to {}", path.display());
+            Ok(ExitCode::SUCCESS)
         }
         Command::Supply { stress, cells, corners, level, jobs, build } => {
             let levels = ecpadwear::ageing::parse_levels(&level)?;

@@ -4,6 +4,7 @@ use std::fs;
 use std::ops::Range;
 use std::path::{Path, PathBuf};
 
+use crate::point::Point;
 use crate::wrapper;
 use crate::diodes;
 use crate::kit::{Subckt, parse_subckts};
@@ -21,40 +22,34 @@ pub const KIT_DEVICES: [&str; 7] = [
     "dpantenna",
 ];
 
-/// Where one netlist belongs: the fresh library of a corner or one stress level of it.
+/// Where one netlist belongs: the fresh library of a corner or one stress point of it.
 #[derive(Clone, Debug, PartialEq, Eq, Hash)]
 pub enum NetlistName {
     Fresh { corner: String },
-    Aged { corner: String, level: u32 },
+    Aged { corner: String, point: Point },
 }
 
 impl NetlistName {
     /// Level 0 is the fresh library, so it shares the fresh folder.
     pub fn new(corner: &str, level: u32) -> NetlistName {
-        if level == 0 {
-            NetlistName::Fresh {
-                corner: corner.to_string(),
-            }
+        NetlistName::at(corner, Point::level(level))
+    }
+
+    /// The fresh point shares the fresh folder.
+    pub fn at(corner: &str, point: Point) -> NetlistName {
+        if point.is_fresh() {
+            NetlistName::Fresh { corner: corner.to_string() }
         } else {
-            NetlistName::Aged {
-                corner: corner.to_string(),
-                level,
-            }
+            NetlistName::Aged { corner: corner.to_string(), point }
         }
     }
 
-    /// The name back from its folder: a kit corner, or a corner with `_sLEVEL` after it.
+    /// The name back from its folder: a kit corner, or a corner with a point's key after it.
     pub fn parse(folder: &str) -> Result<NetlistName> {
-        match folder.rsplit_once("_s") {
-            Some((corner, level)) if !level.is_empty() && level.chars().all(|digit| digit.is_ascii_digit()) => {
-                let level: u32 = level.parse().map_err(|_| anyhow!("folder {folder}: level {level} is not a number"))?;
-                if level > 100 || level % 10 != 0 {
-                    bail!("folder {folder}: level {level} is not a stress level (0 to 100 in steps of 10)");
-                }
-                Ok(NetlistName::Aged { corner: corner.to_string(), level })
-            }
-            _ => Ok(NetlistName::Fresh { corner: folder.to_string() }),
-        }
+        Ok(match Point::parse(folder)? {
+            Some((corner, point)) => NetlistName::Aged { corner: corner.to_string(), point },
+            None => NetlistName::Fresh { corner: folder.to_string() },
+        })
     }
 
     pub fn corner(&self) -> &str {
@@ -63,10 +58,17 @@ impl NetlistName {
         }
     }
 
+    pub fn point(&self) -> Point {
+        match self {
+            NetlistName::Fresh { .. } => Point::FRESH,
+            NetlistName::Aged { point, .. } => *point,
+        }
+    }
+
     pub fn folder(&self) -> String {
         match self {
             NetlistName::Fresh { corner } => corner.clone(),
-            NetlistName::Aged { corner, level } => format!("{corner}_s{level}"),
+            NetlistName::Aged { corner, point } => format!("{corner}_{}", point.key()),
         }
     }
 }
@@ -762,7 +764,7 @@ mod tests {
         };
         let aged = NetlistName::Aged {
             corner: "slow_1p08V_3p0V_125C".into(),
-            level: 50,
+            point: Point::level(50),
         };
         assert_eq!(fresh.folder(), "slow_1p08V_3p0V_125C");
         assert_eq!(aged.folder(), "slow_1p08V_3p0V_125C_s50");
@@ -772,7 +774,7 @@ mod tests {
 
     #[test]
     fn folders_read_back_as_names() {
-        for name in [NetlistName::new("slow_1p08V_3p0V_125C", 0), NetlistName::new("slow_1p08V_3p0V_125C", 50), NetlistName::Aged { corner: "slow_1p08V_3p0V_125C".into(), level: 0 }] {
+        for name in [NetlistName::new("slow_1p08V_3p0V_125C", 0), NetlistName::new("slow_1p08V_3p0V_125C", 50), NetlistName::Aged { corner: "slow_1p08V_3p0V_125C".into(), point: Point::FRESH }, NetlistName::at("slow_1p08V_3p0V_125C", Point::dose(300)), NetlistName::at("slow_1p08V_3p0V_125C", Point { level: 100, dose: 1000 })] {
             assert_eq!(NetlistName::parse(&name.folder()).unwrap(), name);
         }
         assert_eq!(NetlistName::parse("slow_1p08V_3p0V_125C_s100").unwrap().corner(), "slow_1p08V_3p0V_125C");

@@ -1,6 +1,7 @@
 use crate::audit::corner::{self, UnitResult};
 use crate::kit::Corner;
 use crate::netlist::NetlistName;
+use crate::point::Point;
 use crate::pool::Tally;
 use anyhow::{Context, Result, bail};
 use std::fmt::Write as _;
@@ -52,8 +53,8 @@ pub struct Unit {
     pub cell: String,
     /// the kit corner
     pub corner: String,
-    /// the stress level, 0 for the fresh unit
-    pub level: u32,
+    /// the stress point, fresh for the fresh unit
+    pub point: Point,
     pub run_id: Option<String>,
     pub kit_median_pct: Option<f64>,
     pub worst_unseen: Option<(String, f64, f64, f64)>,
@@ -80,14 +81,14 @@ pub struct Unit {
 impl Unit {
     /// The corner as the sign-off and build/lib name it: CORNER, or CORNER_sLEVEL when aged.
     pub fn corner_name(&self) -> String {
-        NetlistName::new(&self.corner, self.level).folder()
+        NetlistName::at(&self.corner, self.point).folder()
     }
 
     fn fresh(corner: &str, result: UnitResult) -> Unit {
         Unit {
             cell: result.cell,
             corner: corner.to_string(),
-            level: 0,
+            point: Point::FRESH,
             run_id: result.run_id,
             kit_median_pct: result.kit_median_pct,
             worst_unseen: result.worst_unseen,
@@ -105,28 +106,28 @@ impl Unit {
         }
     }
 
-    fn aged(cell: &str, corner: &str, level: &crate::ageing::Level) -> Unit {
-        let mut tally = level.pre_run.clone();
+    fn aged(cell: &str, corner: &str, stressed: &crate::ageing::Stressed) -> Unit {
+        let mut tally = stressed.pre_run.clone();
         let mut unit = Unit {
             cell: cell.to_string(),
             corner: corner.to_string(),
-            level: level.level,
+            point: stressed.point,
             run_id: None,
             kit_median_pct: None,
             worst_unseen: None,
             worst_fill: None,
-            gates: (level.gates.iter().filter(|gate| gate.passed).count(), level.gates.len()),
-            missed: level.gates.iter().filter(|gate| !gate.passed).map(|gate| gate.line.clone()).collect(),
+            gates: (stressed.gates.iter().filter(|gate| gate.passed).count(), stressed.gates.len()),
+            missed: stressed.gates.iter().filter(|gate| !gate.passed).map(|gate| gate.line.clone()).collect(),
             passed: false,
             liberty: None,
             cost: Cost::default(),
             problem: None,
-            findings: level.findings.clone(),
+            findings: stressed.findings.clone(),
             signoff: None,
             left_out: None,
             notes: Vec::new(),
         };
-        match &level.outcome {
+        match &stressed.outcome {
             Some(outcome) => {
                 tally.add(&outcome.tally);
                 unit.run_id = Some(outcome.run_id.clone());
@@ -140,16 +141,16 @@ impl Unit {
                 unit.notes = outcome.notes.clone();
             }
             None => {
-                let cause = level.findings.first().map(String::as_str).unwrap_or("a device gate was missed");
-                unit.problem = Some(format!("not characterised: {cause} ({})", level.report.display()));
+                let cause = stressed.findings.first().map(String::as_str).unwrap_or("a device gate was missed");
+                unit.problem = Some(format!("not characterised: {cause} ({})", stressed.report.display()));
             }
         }
         unit.cost = Cost { tally };
         unit
     }
 
-    fn not_run(cell: &str, corner: &str, level: u32, problem: String) -> Unit {
-        let mut unit = Unit::aged(cell, corner, &crate::ageing::Level { level, outcome: None, gates: Vec::new(), findings: Vec::new(), report: PathBuf::new(), pre_run: Tally::default() });
+    fn not_run(cell: &str, corner: &str, point: Point, problem: String) -> Unit {
+        let mut unit = Unit::aged(cell, corner, &crate::ageing::Stressed { point, outcome: None, gates: Vec::new(), findings: Vec::new(), report: PathBuf::new(), pre_run: Tally::default() });
         unit.problem = Some(problem);
         unit
     }
@@ -159,7 +160,7 @@ impl Unit {
 pub struct Change {
     pub corner: String,
     pub cell: String,
-    pub level: u32,
+    pub point: Point,
     pub run: String,
     pub rows: Vec<ChangeRow>,
 }
@@ -350,7 +351,7 @@ pub fn run(options: &Options) -> Result<Outcome> {
         let unrun: Vec<Unit> = units
             .iter()
             .filter(|unit| unit.problem.is_some())
-            .flat_map(|unit| options.levels.iter().map(|level| Unit::not_run(&unit.cell, &unit.corner, *level, format!("its fresh unit has no results: {}", unit.problem.as_deref().unwrap_or_default()))))
+            .flat_map(|unit| options.levels.iter().map(|level| Unit::not_run(&unit.cell, &unit.corner, Point::level(*level), format!("its fresh unit has no results: {}", unit.problem.as_deref().unwrap_or_default()))))
             .collect();
         for unit in &unrun {
             progress.ended(unit);
@@ -365,12 +366,14 @@ pub fn run(options: &Options) -> Result<Outcome> {
                     while let Some((cell, corner)) = chains.get(next.fetch_add(1, Ordering::Relaxed)) {
                         let ageing = crate::ageing::Options {
                             unit: crate::unit::Options { cell: cell.clone(), corner: corner.clone(), temperature: None, build: options.build.clone(), jobs: options.jobs },
-                            stress: stress.clone(),
-                            levels: options.levels.clone(),
+                            stress: Some(stress.clone()),
+                            dose: None,
+                            points: options.levels.iter().map(|level| Point::level(*level)).collect(),
                             aged_grid: crate::fill::AgedGrid::Subset,
+                            gates_only: false,
                         };
-                        let ended = |level: &crate::ageing::Level| {
-                            let unit = Unit::aged(cell, corner, level);
+                        let ended = |stressed: &crate::ageing::Stressed| {
+                            let unit = Unit::aged(cell, corner, stressed);
                             progress.ended(&unit);
                             aged.lock().unwrap().push(unit);
                         };
@@ -382,8 +385,8 @@ pub fn run(options: &Options) -> Result<Outcome> {
                             // the levels that did not end have no results, and the others still run
                             let mut aged = aged.lock().unwrap();
                             for level in &options.levels {
-                                if !aged.iter().any(|unit: &Unit| unit.cell == *cell && unit.corner == *corner && unit.level == *level) {
-                                    let unit = Unit::not_run(cell, corner, *level, format!("{error:#}"));
+                                if !aged.iter().any(|unit: &Unit| unit.cell == *cell && unit.corner == *corner && unit.point == Point::level(*level)) {
+                                    let unit = Unit::not_run(cell, corner, Point::level(*level), format!("{error:#}"));
                                     progress.ended(&unit);
                                     aged.push(unit);
                                 }
@@ -401,17 +404,17 @@ pub fn run(options: &Options) -> Result<Outcome> {
             }
         }
     }
-    units.sort_by(|first, second| (first.corner.as_str(), first.level, first.cell.as_str()).cmp(&(second.corner.as_str(), second.level, second.cell.as_str())));
+    units.sort_by(|first, second| (first.corner.as_str(), first.point, first.cell.as_str()).cmp(&(second.corner.as_str(), second.point, second.cell.as_str())));
 
     // AGED OVER FRESH at the highest level that each cell passed at each corner
     let mut changes = Vec::new();
-    for fresh in units.iter().filter(|unit| unit.level == 0) {
-        let highest = units.iter().filter(|unit| unit.level > 0 && unit.cell == fresh.cell && unit.corner == fresh.corner && unit.passed && unit.problem.is_none()).max_by_key(|unit| unit.level);
+    for fresh in units.iter().filter(|unit| unit.point.is_fresh()) {
+        let highest = units.iter().filter(|unit| unit.point.dose == 0 && unit.point.level > 0 && unit.cell == fresh.cell && unit.corner == fresh.corner && unit.passed && unit.problem.is_none()).max_by_key(|unit| unit.point.level);
         if let (Some(aged), Some(fresh_path)) = (highest, &fresh.liberty) {
             let aged_path = aged.liberty.as_ref().context("an aged unit that passed has no Liberty")?;
             let read = |path: &Path| crate::liberty::read::read_library(path).and_then(|library| library.cell(&fresh.cell));
             let rows = aged_over_fresh(&read(fresh_path)?, &read(aged_path)?)?;
-            changes.push(Change { corner: fresh.corner.clone(), cell: fresh.cell.clone(), level: aged.level, run: aged.run_id.clone().unwrap_or_default(), rows });
+            changes.push(Change { corner: fresh.corner.clone(), cell: fresh.cell.clone(), point: aged.point, run: aged.run_id.clone().unwrap_or_default(), rows });
         }
     }
 
@@ -493,7 +496,7 @@ pub fn aged_over_fresh(fresh: &crate::liberty::Cell, aged: &crate::liberty::Cell
 }
 
 /// One table per corner of aged over fresh, a column per cell and a row per arc, table and point.
-fn change_tables(changes: &[Change]) -> Result<String> {
+pub(crate) fn change_tables(changes: &[Change]) -> Result<String> {
     let mut text = String::new();
     let mut corners: Vec<&str> = changes.iter().map(|change| change.corner.as_str()).collect();
     corners.dedup();
@@ -507,7 +510,7 @@ fn change_tables(changes: &[Change]) -> Result<String> {
             }
         }
         writeln!(text, "\n### {corner}\n")?;
-        writeln!(text, "| arc | table | slew, load | {} |", columns.iter().map(|change| format!("{} {}% ({})", change.cell, change.level, change.run)).collect::<Vec<_>>().join(" | "))?;
+        writeln!(text, "| arc | table | slew, load | {} |", columns.iter().map(|change| format!("{} {} ({})", change.cell, change.point, change.run)).collect::<Vec<_>>().join(" | "))?;
         writeln!(text, "|---|---|---|{}", "---|".repeat(columns.len()))?;
         for (arc, table, point) in keys {
             let values: Vec<&str> = columns.iter().map(|change| change.rows.iter().find(|row| (row.arc.as_str(), row.table, row.point.as_str()) == (arc, table, point)).map(|row| row.value.as_str()).unwrap_or("no arc")).collect();
@@ -529,7 +532,7 @@ fn verdict(line: &str) -> &str {
 /// release.
 pub fn summary(outcome: &Outcome) -> Result<String> {
     let mut text = String::new();
-    let fresh = outcome.units.iter().filter(|unit| unit.level == 0).count();
+    let fresh = outcome.units.iter().filter(|unit| unit.point.is_fresh()).count();
     writeln!(text, "# Release units\n")?;
     writeln!(
         text,
@@ -542,21 +545,21 @@ pub fn summary(outcome: &Outcome) -> Result<String> {
         outcome.wall_seconds
     )?;
     writeln!(text, "Shares are of the 5% or 2 ps bound of each gate. ngspice seconds are those of every job of the unit, as recorded when it was simulated, whether in this run or in an earlier one whose cache entry this run read.\n")?;
-    writeln!(text, "| corner | level | cell | run | our gates | kit median | worst unseen point | worst fill point | ngspice s | sign-off | in the release |")?;
+    writeln!(text, "| corner | point | cell | run | our gates | kit median | worst unseen point | worst fill point | ngspice s | sign-off | in the release |")?;
     writeln!(text, "|---|---|---|---|---|---|---|---|---|---|---|")?;
     for unit in &outcome.units {
         let worst = unit.worst_unseen.as_ref().map(|(table, percent, picoseconds, share)| format!("{share:.2} ({table}, {percent:+.2}%, {picoseconds:+.2} ps)")).unwrap_or_else(|| "none".into());
-        let fill = unit.worst_fill.as_ref().map(|(table, share)| format!("{share:.2} ({table})")).unwrap_or_else(|| if unit.level == 0 { "fresh".into() } else { "none".into() });
+        let fill = unit.worst_fill.as_ref().map(|(table, share)| format!("{share:.2} ({table})")).unwrap_or_else(|| if unit.point.is_fresh() { "fresh".into() } else { "none".into() });
         writeln!(
             text,
-            "| {} | {}% | {} | {} | {} of {} | {} | {worst} | {fill} | {:.0}{} | {} | {} |",
+            "| {} | {} | {} | {} | {} of {} | {} | {worst} | {fill} | {:.0}{} | {} | {} |",
             unit.corner,
-            unit.level,
+            if unit.point.is_fresh() { "fresh".to_string() } else { unit.point.to_string() },
             unit.cell,
             unit.run_id.as_deref().unwrap_or("none"),
             unit.gates.0,
             unit.gates.1,
-            unit.kit_median_pct.map(|median| format!("{median:.1}%")).unwrap_or_else(|| if unit.level == 0 { "none".into() } else { "aged".into() }),
+            unit.kit_median_pct.map(|median| format!("{median:.1}%")).unwrap_or_else(|| if unit.point.is_fresh() { "none".into() } else { "aged".into() }),
             unit.cost.ngspice_seconds(),
             if unit.cost.tally.cached_untimed > 0 { format!(" ({} jobs untimed)", unit.cost.tally.cached_untimed) } else { String::new() },
             unit.signoff.as_deref().map(verdict).unwrap_or("not run"),
@@ -600,7 +603,7 @@ pub fn summary(outcome: &Outcome) -> Result<String> {
     let mut corners: Vec<&str> = outcome.units.iter().map(|unit| unit.corner.as_str()).collect();
     corners.dedup();
     for corner in corners {
-        let of = |aged: bool| outcome.units.iter().filter(move |unit| unit.corner == corner && (unit.level > 0) == aged);
+        let of = |aged: bool| outcome.units.iter().filter(move |unit| unit.corner == corner && !unit.point.is_fresh() == aged);
         let sum = |aged: bool| of(aged).map(|unit| unit.cost.ngspice_seconds()).sum::<f64>();
         let setup = outcome.setup.iter().filter(|(known, _)| known == corner).map(|(_, tally)| tally);
         let shared = setup.clone().map(|tally| tally.solve_seconds + tally.cached_seconds).sum::<f64>();
@@ -634,7 +637,7 @@ mod tests {
         Unit {
             cell: "nokit_pad".into(),
             corner: "typ_1p2V_3p3V_25C".into(),
-            level,
+            point: Point::level(level),
             run_id: Some("0123456789ab".into()),
             kit_median_pct: Some(8.0),
             worst_unseen: None,
@@ -691,7 +694,7 @@ mod tests {
     fn a_level_that_was_not_characterised_is_left_out_with_its_finding() {
         let stop = "nokit_pad at typ_1p2V_3p3V_25C, stress level 100%: the level shifter LevelUp does not switch";
         let faster = "level 100%: c2p_en to pad three_state_disable cell_fall is faster than fresh at 1 of 7 grid points";
-        let level = crate::ageing::Level { level: 100, outcome: None, gates: Vec::new(), findings: vec![stop.into(), faster.into()], report: PathBuf::from("build/reports/typ_1p2V_3p3V_25C_s100/nokit_pad.txt"), pre_run: Tally::default() };
+        let level = crate::ageing::Stressed { point: Point::level(100), outcome: None, gates: Vec::new(), findings: vec![stop.into(), faster.into()], report: PathBuf::from("build/reports/typ_1p2V_3p3V_25C_s100/nokit_pad.txt"), pre_run: Tally::default() };
         let mut aged = Unit::aged("nokit_pad", "typ_1p2V_3p3V_25C", &level);
         aged.left_out = left_out(&aged);
         assert_eq!(aged.left_out.as_deref(), Some(format!("no results: not characterised: {stop} (build/reports/typ_1p2V_3p3V_25C_s100/nokit_pad.txt)").as_str()));
@@ -700,7 +703,7 @@ mod tests {
         let text = summary(&outcome).unwrap();
         assert!(text.contains(&format!("\n- {stop}\n")), "{text}");
         assert!(text.contains(&format!("\n- nokit_pad at typ_1p2V_3p3V_25C_s100: {faster}\n")), "{text}");
-        assert!(text.contains("| typ_1p2V_3p3V_25C | 100% | nokit_pad | none |"), "{text}");
+        assert!(text.contains("| typ_1p2V_3p3V_25C | level 100% | nokit_pad | none |"), "{text}");
     }
 
     #[test]
@@ -741,9 +744,9 @@ mod tests {
         let row = |table: &'static str, point: &str, value: &str| ChangeRow { arc: "c2p to pad combinational".into(), table, point: point.into(), value: value.into() };
         assert_eq!(rows, [row("cell_rise", "0.1 ns, 1 pF", "1.200"), row("cell_rise", "2.5 ns, 10 pF", "1.200"), row("cell_fall", "0.1 ns, 1 pF", "+5.00 ps"), row("cell_fall", "2.5 ns, 10 pF", "+5.00 ps")]);
         // one column per cell, and a cell without the arc says so
-        let change = |cell: &str, rows: Vec<ChangeRow>| Change { corner: "typ_1p2V_3p3V_25C".into(), cell: cell.into(), level: 100, run: "0123456789ab".into(), rows };
+        let change = |cell: &str, rows: Vec<ChangeRow>| Change { corner: "typ_1p2V_3p3V_25C".into(), cell: cell.into(), point: Point::level(100), run: "0123456789ab".into(), rows };
         let text = change_tables(&[change("nokit_a", rows.clone()), change("nokit_b", rows[..2].to_vec())]).unwrap();
-        assert!(text.contains("| arc | table | slew, load | nokit_a 100% (0123456789ab) | nokit_b 100% (0123456789ab) |"), "{text}");
+        assert!(text.contains("| arc | table | slew, load | nokit_a level 100% (0123456789ab) | nokit_b level 100% (0123456789ab) |"), "{text}");
         assert!(text.contains("| c2p to pad combinational | cell_rise | 0.1 ns, 1 pF | 1.200 | 1.200 |"), "{text}");
         assert!(text.contains("| c2p to pad combinational | cell_fall | 2.5 ns, 10 pF | +5.00 ps | no arc |"), "{text}");
         // an aged arc that the fresh cell lacks is an error

@@ -692,7 +692,7 @@ pub fn run(options: &Options) -> Result<Outcome> {
         // NGSPICE
         let pad_libraries: Vec<liberty::Cell> = pads.iter().zip(&libraries).map(|(cell, path)| liberty::read::read_library(path)?.cell(cell)).collect::<Result<_>>()?;
         let netlist_text = match (&stress, level) {
-            (Some(stress), level) if level > 0 => crate::ageing::aged_netlist(&kit, stress, level, &wrappers, &pads)?,
+            (Some(stress), level) if level > 0 => crate::ageing::aged_netlist(&kit, &crate::point::Sources::of_stress(stress.clone()), crate::point::Point::level(level), &wrappers, &pads)?,
             _ => netlist::rewrite_cells(&kit_spice, &spice_path, &substitute, &pads, None)?,
         };
         let netlist_path = netlist::write_netlist(&options.build, &name, "pad_ring", &netlist_text)?;

@@ -266,70 +266,10 @@ pub fn parse_levels(text: &str) -> Result<Vec<u32>> {
     Ok(levels)
 }
 
-/// Volts rounded to whole nanovolts. The measured figures mean far less than a nanovolt, and the
-/// stress file's are decimals, so the overdrive compares exactly at its bound.
-fn nanovolts(volts: f64) -> i64 {
-    (volts * 1e9).round() as i64
-}
-
-/// Holds every listed level and type to OVERDRIVE_MIN_V of gate overdrive after ageing.
-/// `drive` is the lowest gate drive (largest |Vgs|) that the type sees in the cell and `vth` its measured |Vth| at the corner (V).
-pub fn check_overdrive(
-    stress: &Stress,
-    levels: &[u32],
-    drive: &BTreeMap<DeviceType, f64>,
-    vth: &BTreeMap<DeviceType, f64>,
-    corner: &str,
-) -> Result<()> {
-    let file = stress.path.display();
-    let mut failures = Vec::new();
-    let known = stress.levels();
-    for level in levels.iter().filter(|level| !known.contains(level)) {
-        failures.push(format!(
-            "{file}: no stress level {level} (levels are 0 to {LEVEL_MAX} in steps of {LEVEL_STEP})"
-        ));
-    }
-
-    for device in DeviceType::ALL {
-        let name = device.name();
-        let (Some(&drive), Some(&vth)) = (drive.get(&device), vth.get(&device)) else {
-            let absent: Vec<&str> = [("gate drive", drive), ("measured vth", vth)]
-                .into_iter()
-                .filter(|(_, figures)| !figures.contains_key(&device))
-                .map(|(what, _)| what)
-                .collect();
-            failures.push(format!(
-                "{file}: {name} at corner {corner} has no {}, so its overdrive cannot be checked",
-                absent.join(" and ")
-            ));
-            continue;
-        };
-        for &level in levels.iter().filter(|level| known.contains(level)) {
-            let shift = stress.shift(level, device)?;
-            let left = drive - (vth + shift.dvth);
-
-            // in whole nanovolts, so that a row exactly at the bound is not lost to rounding
-            let figures = [drive, vth, shift.dvth];
-            let short = figures.iter().any(|value| !value.is_finite())
-                || nanovolts(drive) - nanovolts(vth) - nanovolts(shift.dvth) < nanovolts(OVERDRIVE_MIN_V);
-            if short {
-                failures.push(format!(
-                    "{file}:{}: {name} at level {level}, corner {corner}: drive {drive} V less vth {vth} V and dvth {} V \
-                     leaves {left:.4} V of overdrive, below {OVERDRIVE_MIN_V} V",
-                    shift.line, shift.dvth
-                ));
-            }
-        }
-    }
-    if !failures.is_empty() {
-        bail!("{}", failures.join("\n"));
-    }
-    Ok(())
-}
-
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::point::{Point, Sources};
 
     fn case(name: &str) -> (String, PathBuf) {
         crate::testing::case(&format!("stress/{name}"))
@@ -668,6 +608,11 @@ mod tests {
 
     // OVERDRIVE GUARD
 
+    fn check_overdrive(stress: &Stress, levels: &[u32], drive: &BTreeMap<DeviceType, f64>, vth: &BTreeMap<DeviceType, f64>, corner: &str) -> Result<()> {
+        let points: Vec<Point> = levels.iter().map(|level| Point::level(*level)).collect();
+        crate::point::check_overdrive(&Sources::of_stress(stress.clone()), &points, drive, vth, corner)
+    }
+
     fn figures(values: [f64; 4]) -> BTreeMap<DeviceType, f64> {
         DeviceType::ALL.into_iter().zip(values).collect()
     }
@@ -739,7 +684,7 @@ mod tests {
             assert_eq!(error.lines().count(), names.len(), "{error}");
             for name in names {
                 assert!(
-                    error.contains(&format!("{name} at level 100, corner slow_1p08V_3p0V_125C")),
+                    error.contains(&format!("{name} at level 100%, corner slow_1p08V_3p0V_125C")),
                     "{error}"
                 );
             }
@@ -756,7 +701,7 @@ mod tests {
         .to_string();
         assert!(
             error.contains(
-                "good.txt:47: lv_nmos at level 100, corner typ: drive 0.5209 V less vth 0.4 V and dvth 0.021 V \
+                "good.txt:47: lv_nmos at level 100%, corner typ: drive 0.5209 V less vth 0.4 V and dvth 0.021 V \
                  leaves 0.0999 V of overdrive, below 0.1 V"
             ),
             "{error}"
@@ -823,7 +768,7 @@ mod tests {
             .unwrap_err()
             .to_string();
         assert!(
-            error.contains("lv_pmos at level 10, corner typ: drive NaN V"),
+            error.contains("lv_pmos at level 10%, corner typ: drive NaN V"),
             "{error}"
         );
 

@@ -12,6 +12,7 @@ use crate::job::{Figures, Job, figure};
 use crate::kit::Corner;
 use crate::liberty::{Cell, TimingType};
 use crate::netlist::NetlistName;
+use crate::point::{Point, Sources};
 use crate::pool::{Run, Tally};
 use crate::stress::Stress;
 use crate::unit::{self, Setting};
@@ -265,7 +266,7 @@ pub fn check_stress(text: &str, path: &Path, digest: &str) -> Result<()> {
     Ok(())
 }
 
-fn read_liberty(path: &Path, cell: &str) -> Result<(Cell, String, String)> {
+pub(crate) fn read_liberty(path: &Path, cell: &str) -> Result<(Cell, String, String)> {
     let text = fs::read_to_string(path).with_context(|| format!("cannot read {}; `ecpadwear release --stress FILE` or `ecpadwear run --stress FILE --level all` writes it", path.display()))?;
     let run = run_of(&text, path)?;
     Ok((crate::liberty::read::read_library(path)?.cell(cell)?, run, text))
@@ -285,6 +286,7 @@ fn point_jobs(step: &mut dyn Step, unit: &Unit, class: &str, load: f64) -> Resul
 pub fn run(options: &Options) -> Result<Study> {
     let kit = crate::kit::Kit::locate()?;
     let stress = Stress::read(&options.stress)?;
+    let sources = Sources::of_stress(stress.clone());
     for level in &options.levels {
         stress.shift(*level, crate::stress::DeviceType::LvNmos)?;
     }
@@ -308,10 +310,11 @@ pub fn run(options: &Options) -> Result<Study> {
                 let aged_path = unit::liberty_path(&options.build, &name, cell);
                 let (aged, aged_run, aged_text) = read_liberty(&aged_path, cell)?;
                 check_stress(&aged_text, &aged_path, &stress.digest)?;
-                let predicted = ageing::predictions(&vth, &ageing::shifts(&stress, *level)?, &setting.conditions)?;
+                let point = Point::level(*level);
+                let predicted = ageing::predictions(&vth, &sources.shifts(point)?, &setting.conditions)?;
                 let folder = options.build.join("netlists").join("stages").join(name.folder());
                 fs::create_dir_all(&folder).with_context(|| format!("cannot create {}", folder.display()))?;
-                let full = ageing::aged_netlist(&kit, &stress, *level, &wrappers, &[cell])?;
+                let full = ageing::aged_netlist(&kit, &sources, point, &wrappers, &[cell])?;
                 let stages = stages_of(&full, &folder.join(format!("{cell}.sp")))?;
                 // every device aged, then each stage alone
                 let mut variants: Vec<(Option<Stage>, PathBuf)> = Vec::new();
@@ -320,7 +323,7 @@ pub fn run(options: &Options) -> Result<Study> {
                         None => (full.clone(), "all"),
                         Some(stage) => {
                             let names = stages.get(&stage).ok_or_else(|| anyhow!("{cell}: no subckt of the {} holds an aged device", stage.name()))?;
-                            (ageing::aged_netlist_in(&kit, &stress, *level, &wrappers, &[cell], Some(names.clone()))?, stage.tag())
+                            (ageing::aged_netlist_in(&kit, &sources, point, &wrappers, &[cell], Some(names.clone()))?, stage.tag())
                         }
                     };
                     let path = folder.join(format!("{cell}_{tag}.sp"));

@@ -4,6 +4,7 @@ use crate::arcs::Gate;
 use crate::conditions::Conditions;
 use crate::deck;
 use crate::job::{Figures, Job, Measurement, figure};
+use crate::point::Point;
 use crate::stress::{DeviceType, Shift};
 use anyhow::{Result, anyhow, bail};
 use std::collections::BTreeMap;
@@ -87,7 +88,7 @@ pub fn wrapper_carries_shift(netlist: &str, device: DeviceType) -> Result<()> {
 
 /// The read-back gate of one device type: the instance from the written netlist must carry the
 /// stress file's shift, and its wrapper must pass it on.
-pub fn read_back(netlist: &str, netlist_path: &Path, device: &Device, shift: &Shift, level: u32) -> Gate {
+pub fn read_back(netlist: &str, netlist_path: &Path, device: &Device, shift: &Shift, point: Point) -> Gate {
     let name = format!("read_back:{}", device.device.name());
     let found = (|| -> Result<(f64, f64)> {
         if !device.subckt.eq_ignore_ascii_case(&wrapper::aged_name(device.device)) {
@@ -105,7 +106,7 @@ pub fn read_back(netlist: &str, netlist_path: &Path, device: &Device, shift: &Sh
                 name,
                 passed,
                 line: format!(
-                    "read-back {} ({}) in {}: dvth {dvth} V and mobility ratio {mobility} against the stress file's {} V and {} at level {level}",
+                    "read-back {} ({}) in {}: dvth {dvth} V and mobility ratio {mobility} against the file's {} V and {} at {point}",
                     device.device.name(), device.path, netlist_path.display(), shift.dvth, shift.mobility_ratio
                 ),
             }
@@ -127,9 +128,17 @@ fn kit_parameters(device: &Device) -> String {
         .join(" ")
 }
 
-/// One operating point of the aged instance, the kit's device, and the kit's device with delvto
-/// and factuo set by alter on its inner PSP instance, at full gate drive and 50 mV drain bias.
-pub fn current_job(conditions: &Conditions, netlist: &Path, device: &Device, inner: &str, shift: &Shift, level: u32) -> Result<Job> {
+/// The instance's call with one of its aged parameters replaced.
+fn call_with(device: &Device, key: &str, value: &str) -> String {
+    let parameters: Vec<String> = device.parameters.iter().map(|(name, old)| if name.eq_ignore_ascii_case(key) { format!("{name}={value}") } else { format!("{name}={old}") }).collect();
+    format!("{} {}", device.subckt, parameters.join(" "))
+}
+
+/// Operating points of the aged instance whole, with its shift alone (mobility 1) and with its
+/// ratio alone (dvth 0), the kit's device, and the kit's device with delvto and factuo set by
+/// alter on its inner PSP instance one part at a time, at full gate drive and 50 mV drain bias.
+/// The parts come from the instance as the netlist writes it, so a wrong sign there shows.
+pub fn current_job(conditions: &Conditions, netlist: &Path, device: &Device, inner: &str, shift: &Shift, point: Point) -> Result<Job> {
     let rail = rail(device.device, conditions);
     let (gate, source, drain) = if device.device.is_pmos() { (0.0, rail, rail - DRAIN_BIAS) } else { (rail, 0.0, DRAIN_BIAS) };
     let aged = format!("{} {}", device.subckt, device.parameters.iter().map(|(key, value)| format!("{key}={value}")).collect::<Vec<_>>().join(" "));
@@ -145,48 +154,64 @@ pub fn current_job(conditions: &Conditions, netlist: &Path, device: &Device, inn
     values.insert("source", deck::number(source));
     values.insert("drain", deck::number(drain));
     values.insert("aged", aged);
+    values.insert("shift", call_with(device, MOBILITY_PARAMETER, "1"));
+    values.insert("ratio", call_with(device, DVTH_PARAMETER, "0"));
     values.insert("kit", kit);
     let inner = inner.to_ascii_lowercase();
+
     // a positive delvto weakens both types in the compiled PSP model
-    let alters = vec![
-        format!("alter @n.xroute.{inner}[delvto] = {}", shift.dvth),
-        format!("alter @n.xroute.{inner}[factuo] = {}", shift.mobility_ratio),
-    ];
+    let route = |dvth: f64, ratio: f64| vec![format!("alter @n.xroute.{inner}[delvto] = {dvth}"), format!("alter @n.xroute.{inner}[factuo] = {ratio}")];
     Ok(Job {
-        label: format!("device-{}-s{level}", device.device.name()),
+        label: format!("device-{}-{}", device.device.name(), point.key()),
         deck: deck::render(deck::DEVICE, &values)?,
-        steps: vec![(alters, "op".into())],
+        steps: vec![(route(shift.dvth, 1.0), "op".into()), (route(0.0, shift.mobility_ratio), "op".into())],
         vectors: vec![
             "vaged#branch".into(),
+            "vshift#branch".into(),
+            "vratio#branch".into(),
             "vfresh#branch".into(),
             "vroute#branch".into(),
             format!("@v.xaged.{SHIFT_SOURCE}[dc]"),
             format!("@n.xaged.{inner}[factuo]"),
         ],
-        measurement: Measurement::Levels { points: vec!["op".into()] },
+        measurement: Measurement::Levels { points: PARTS.iter().map(|part| part.to_string()).collect() },
     })
+}
+
+/// The two parts of the gate, in the order of the job's steps.
+const PARTS: [&str; 2] = ["shift", "ratio"];
+
+/// One part of a type's shift: the aged instance with that part alone, and the delvto route.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Part {
+    pub aged: f64,
+    pub route: f64,
 }
 
 /// Drain current magnitudes (A) of one device job, and the shift ngspice elaborated.
 #[derive(Clone, Copy, Debug, PartialEq)]
 pub struct Currents {
-    pub aged: f64,
     pub fresh: f64,
-    pub route: f64,
+    pub whole: f64, // both parts together, which may cancel, so it is printed only
+    pub shift: Part,
+    pub ratio: Part,
     pub dvth: f64,
     pub factuo: f64,
 }
 
 pub fn currents(figures: &Figures, inner: &str) -> Result<Currents> {
-    let read = |name: &str| figure(figures, &format!("op:{name}"));
+    let read = |point: &str, name: &str| figure(figures, &format!("{point}:{name}"));
+    let part = |point: &str, aged: &str| -> Result<Part> { Ok(Part { aged: read(point, aged)?.abs(), route: read(point, "vroute#branch")?.abs() }) };
     let currents = Currents {
-        aged: read("vaged#branch")?.abs(),
-        fresh: read("vfresh#branch")?.abs(),
-        route: read("vroute#branch")?.abs(),
-        dvth: read(&format!("@v.xaged.{SHIFT_SOURCE}[dc]"))?,
-        factuo: read(&format!("@n.xaged.{}[factuo]", inner.to_ascii_lowercase()))?,
+        fresh: read(PARTS[0], "vfresh#branch")?.abs(),
+        whole: read(PARTS[0], "vaged#branch")?.abs(),
+        shift: part(PARTS[0], "vshift#branch")?,
+        ratio: part(PARTS[1], "vratio#branch")?,
+        dvth: read(PARTS[0], &format!("@v.xaged.{SHIFT_SOURCE}[dc]"))?,
+        factuo: read(PARTS[0], &format!("@n.xaged.{}[factuo]", inner.to_ascii_lowercase()))?,
     };
-    if [currents.aged, currents.fresh, currents.route, currents.dvth, currents.factuo].iter().any(|value| !value.is_finite()) {
+    let all = [currents.fresh, currents.whole, currents.shift.aged, currents.shift.route, currents.ratio.aged, currents.ratio.route, currents.dvth, currents.factuo];
+    if all.iter().any(|value| !value.is_finite()) {
         bail!("device job gave a value that is not a number: {currents:?}");
     }
     if currents.fresh <= 0.0 {
@@ -195,29 +220,63 @@ pub fn currents(figures: &Figures, inner: &str) -> Result<Currents> {
     Ok(currents)
 }
 
-/// The device-current gate of one type: below fresh where the type is shifted, and the change
-/// within a tenth of itself of the delvto route's. ngspice's elaborated shift must be the file's.
-pub fn current_gate(device: DeviceType, shift: &Shift, currents: &Currents) -> Gate {
-    let change = currents.fresh - currents.aged;
-    let route = currents.fresh - currents.route;
-    let shifted = shift.dvth > 0.0 || shift.mobility_ratio < 1.0;
-    let below = !shifted || currents.aged < currents.fresh;
-    let agrees = (change - route).abs() <= ROUTE_SHARE * route.abs();
-    let elaborated = (currents.dvth - shift.dvth).abs() <= READ_BACK_TOLERANCE && (currents.factuo - shift.mobility_ratio).abs() <= READ_BACK_TOLERANCE;
-    let mut line = format!(
-        "device current {}: fresh {:.3} uA, aged {:.3} uA, delvto route {:.3} uA; change {:+.3} uA against the route's {:+.3} uA (bound {:.3} uA); ngspice holds dvth {} V, factuo {}",
-        device.name(), currents.fresh * 1e6, currents.aged * 1e6, currents.route * 1e6, -change * 1e6, -route * 1e6, ROUTE_SHARE * route.abs() * 1e6, currents.dvth, currents.factuo
-    );
-    if !below {
-        line.push_str("; the aged current is not below fresh");
+/// A part without a shift (dvth 0, or ratio 1) must match fresh this closely.
+pub const UNSHIFTED_SHARE: f64 = 1e-3;
+
+/// The verdict of one part: its sign, its agreement with the route, and its share of the bound.
+struct Verdict {
+    passed: bool,
+    share: f64,
+    line: String,
+}
+
+/// One part against fresh. `sense` is the sign the change must have: -1 to fall, +1 to rise, 0
+/// for no shift. A shifted part must move that way and lie within ROUTE_SHARE of the route's
+/// change; an unshifted one within UNSHIFTED_SHARE of fresh.
+fn judge(name: &str, sense: i32, fresh: f64, part: Part) -> Verdict {
+    let change = part.aged - fresh;
+    let route = part.route - fresh;
+    let mut line = format!("{name} alone {:.3} uA against the route's {:.3} uA, change {:+.4}% against {:+.4}%", part.aged * 1e6, part.route * 1e6, 100.0 * change / fresh, 100.0 * route / fresh);
+    if sense == 0 {
+        let bound = UNSHIFTED_SHARE * fresh;
+        let share = change.abs() / bound;
+        line.push_str(&format!(" (no shift, bound {:.4}% of fresh)", 100.0 * UNSHIFTED_SHARE));
+        return Verdict { passed: share <= 1.0, share, line };
     }
-    if !agrees {
+    let bound = ROUTE_SHARE * route.abs();
+    let share = if bound > 0.0 { (change - route).abs() / bound } else { f64::INFINITY };
+    let signed = if sense < 0 { change < 0.0 } else { change > 0.0 };
+    line.push_str(&format!(" (bound {:.4} uA, {share:.2} of it)", bound * 1e6));
+    if !signed {
+        line.push_str(if sense < 0 { "; it does not fall, though it must" } else { "; it does not rise, though it must" });
+    }
+    if share > 1.0 {
         line.push_str("; the two routes disagree");
     }
+    Verdict { passed: signed && share <= 1.0, share, line }
+}
+
+fn sense(value: f64, neutral: f64) -> i32 {
+    if value > neutral { 1 } else if value < neutral { -1 } else { 0 }
+}
+
+/// The device-current gate of one type, in two parts because a shift and a ratio can cancel:
+/// the dvth alone must fall for a positive dvth and rise for a negative one, the ratio alone must
+/// fall for a ratio below 1, and each within a tenth of the delvto route's change. ngspice's
+/// elaborated shift must be the file's. The share is the worse part's share of its bound.
+pub fn current_gate(device: DeviceType, shift: &Shift, currents: &Currents) -> (Gate, f64) {
+    let dvth = judge("dvth", -sense(shift.dvth, 0.0), currents.fresh, currents.shift);
+    let ratio = judge("ratio", sense(shift.mobility_ratio, 1.0), currents.fresh, currents.ratio);
+    let elaborated = (currents.dvth - shift.dvth).abs() <= READ_BACK_TOLERANCE && (currents.factuo - shift.mobility_ratio).abs() <= READ_BACK_TOLERANCE;
+    let mut line = format!(
+        "device current {} (dvth {} V, ratio {}): fresh {:.3} uA, both together {:.3} uA; {}; {}; ngspice holds dvth {} V, factuo {}",
+        device.name(), shift.dvth, shift.mobility_ratio, currents.fresh * 1e6, currents.whole * 1e6, dvth.line, ratio.line, currents.dvth, currents.factuo
+    );
     if !elaborated {
-        line.push_str(&format!("; ngspice's shift differs from the stress file's {} V and {}", shift.dvth, shift.mobility_ratio));
+        line.push_str(&format!("; ngspice's shift differs from the file's {} V and {}", shift.dvth, shift.mobility_ratio));
     }
-    Gate { name: format!("device_current:{}", device.name()), passed: below && agrees && elaborated, line }
+    let share = dvth.share.max(ratio.share);
+    (Gate { name: format!("device_current:{}", device.name()), passed: dvth.passed && ratio.passed && elaborated, line }, share)
 }
 
 // GATE DRIVE
@@ -283,28 +342,81 @@ mod tests {
         Shift { dvth, mobility_ratio, line: 1 }
     }
 
-    fn currents(aged: f64, route: f64) -> Currents {
-        Currents { aged, fresh: 50e-6, route, dvth: 0.05, factuo: 0.98 }
+    /// Currents with the dvth part at `shift` and the ratio part at `ratio` (aged, route), fresh 50 uA.
+    fn currents(shift: (f64, f64), ratio: (f64, f64), dvth: f64, factuo: f64) -> Currents {
+        let part = |(aged, route): (f64, f64)| Part { aged, route };
+        Currents { fresh: 50e-6, whole: shift.0 + ratio.0 - 50e-6, shift: part(shift), ratio: part(ratio), dvth, factuo }
     }
 
     #[test]
-    fn the_current_gate_holds_a_tenth_of_the_change() {
+    fn each_part_holds_a_tenth_of_its_own_change() {
         let stress = shift(0.05, 0.98);
-        // the route loses 3 uA; the aged netlist 3.29 and 2.71 uA pass, 3.31 and 2.69 uA do not
+        // the dvth route loses 3 uA: 3.29 and 2.71 uA pass, 3.31 and 2.69 uA do not
         for (aged, passed) in [(46.71e-6, true), (47.29e-6, true), (46.69e-6, false), (47.31e-6, false)] {
-            let gate = current_gate(DeviceType::LvPmos, &stress, &currents(aged, 47e-6));
+            let (gate, _) = current_gate(DeviceType::LvPmos, &stress, &currents((aged, 47e-6), (49e-6, 49e-6), 0.05, 0.98));
             assert_eq!(gate.passed, passed, "{}", gate.line);
         }
-        // a flipped sign raises the current, which fails however the route moves
-        let gate = current_gate(DeviceType::LvNmos, &stress, &currents(53e-6, 53e-6));
-        assert!(!gate.passed && gate.line.contains("not below fresh"), "{}", gate.line);
-        // ngspice's elaborated factuo must be the file's
-        let mut dropped = currents(47e-6, 47e-6);
-        dropped.factuo = 1.0;
-        assert!(!current_gate(DeviceType::HvNmos, &stress, &dropped).passed);
-        // a type without a shift needs no fall, only the same current on both routes
-        let fresh = Currents { aged: 50e-6, fresh: 50e-6, route: 50e-6, dvth: 0.0, factuo: 1.0 };
-        assert!(current_gate(DeviceType::HvPmos, &shift(0.0, 1.0), &fresh).passed);
+        // the ratio route loses 1 uA: 1.09 and 0.91 uA pass, 1.11 and 0.89 uA do not
+        for (aged, passed) in [(48.91e-6, true), (49.09e-6, true), (48.89e-6, false), (49.11e-6, false)] {
+            let (gate, _) = current_gate(DeviceType::LvPmos, &stress, &currents((47e-6, 47e-6), (aged, 49e-6), 0.05, 0.98));
+            assert_eq!(gate.passed, passed, "{}", gate.line);
+        }
+    }
+
+    #[test]
+    fn each_part_is_signed_by_its_cause() {
+        // a positive dvth must lower the current and a negative one raise it, whatever the route does
+        let (gate, _) = current_gate(DeviceType::LvNmos, &shift(0.05, 0.98), &currents((53e-6, 53e-6), (49e-6, 49e-6), 0.05, 0.98));
+        assert!(!gate.passed && gate.line.contains("does not fall"), "{}", gate.line);
+        let (gate, _) = current_gate(DeviceType::HvNmos, &shift(-0.024, 0.99), &currents((52e-6, 52e-6), (49.5e-6, 49.5e-6), -0.024, 0.99));
+        assert!(gate.passed, "{}", gate.line);
+        // the sign dropped: the netlist holds +0.024 V, so the dvth part falls where it must rise
+        let (gate, _) = current_gate(DeviceType::HvNmos, &shift(-0.024, 0.99), &currents((48e-6, 52e-6), (49.5e-6, 49.5e-6), 0.024, 0.99));
+        assert!(!gate.passed && gate.line.contains("does not rise"), "{}", gate.line);
+        // a ratio below 1 must lower the current
+        let (gate, _) = current_gate(DeviceType::HvPmos, &shift(0.05, 0.98), &currents((47e-6, 47e-6), (50.5e-6, 50.5e-6), 0.05, 0.98));
+        assert!(!gate.passed && gate.line.contains("does not fall"), "{}", gate.line);
+    }
+
+    #[test]
+    fn a_row_near_cancellation_passes_by_its_parts() {
+        // hv_nmos at -0.0155 V and 0.995: the whole moves -0.006%, less than the routes differ,
+        // but each part moves far more than its bound
+        let whole = currents((50.145e-6, 50.1455e-6), (49.8e-6, 49.8e-6), -0.0155, 0.995);
+        let (gate, _) = current_gate(DeviceType::HvNmos, &shift(-0.0155, 0.995), &whole);
+        assert!(gate.passed, "{}", gate.line);
+    }
+
+    #[test]
+    fn an_unshifted_part_matches_fresh_within_a_tenth_of_a_percent() {
+        for (aged, passed) in [(50.0499e-6, true), (49.9501e-6, true), (50.0501e-6, false), (49.9499e-6, false)] {
+            let (gate, _) = current_gate(DeviceType::HvPmos, &shift(0.0, 0.98), &currents((aged, 50e-6), (49e-6, 49e-6), 0.0, 0.98));
+            assert_eq!(gate.passed, passed, "dvth part {aged}: {}", gate.line);
+            let (gate, _) = current_gate(DeviceType::HvPmos, &shift(0.05, 1.0), &currents((47e-6, 47e-6), (aged, 50e-6), 0.05, 1.0));
+            assert_eq!(gate.passed, passed, "ratio part {aged}: {}", gate.line);
+        }
+        let fresh = currents((50e-6, 50e-6), (50e-6, 50e-6), 0.0, 1.0);
+        assert!(current_gate(DeviceType::HvPmos, &shift(0.0, 1.0), &fresh).0.passed);
+    }
+
+    #[test]
+    fn ngspice_must_hold_the_files_shift() {
+        let stress = shift(0.05, 0.98);
+        assert!(current_gate(DeviceType::HvNmos, &stress, &currents((47e-6, 47e-6), (49e-6, 49e-6), 0.05, 0.98)).0.passed);
+        assert!(!current_gate(DeviceType::HvNmos, &stress, &currents((47e-6, 47e-6), (49e-6, 49e-6), 0.05, 1.0)).0.passed);
+        assert!(!current_gate(DeviceType::HvNmos, &stress, &currents((47e-6, 47e-6), (49e-6, 49e-6), -0.05, 0.98)).0.passed);
+    }
+
+    #[test]
+    fn the_worst_type_is_the_larger_share_in_either_order() {
+        let stress = shift(0.05, 0.98);
+        let (_, small) = current_gate(DeviceType::LvNmos, &stress, &currents((47.1e-6, 47e-6), (49e-6, 49e-6), 0.05, 0.98));
+        let (_, large) = current_gate(DeviceType::HvNmos, &stress, &currents((47.2e-6, 47e-6), (49e-6, 49e-6), 0.05, 0.98));
+        assert!(large > small);
+        for order in [vec![("lv_nmos", small), ("hv_nmos", large)], vec![("hv_nmos", large), ("lv_nmos", small)]] {
+            let (worst, share) = crate::unit::worst_share(order.into_iter().map(|(name, share)| (name.to_string(), share))).unwrap();
+            assert_eq!((worst.as_str(), share), ("hv_nmos", large));
+        }
     }
 
     const NETLIST: &str = "\
@@ -334,7 +446,7 @@ Xp y a vdd vdd sg13_lv_pmos_aged l=0.13um w=4um dvth=0.043 mobility=0.977
         let nets: Vec<String> = ["vdd", "vss", "a", "y"].iter().map(|net| net.to_string()).collect();
         let flat = flatten(netlist, Path::new("nokit.sp"), "cell", "xdut", &nets).unwrap();
         let widest = widest(&flat).unwrap();
-        read_back(netlist, Path::new("nokit.sp"), widest[&device], shift, 50)
+        read_back(netlist, Path::new("nokit.sp"), widest[&device], shift, Point::level(50))
     }
 
     #[test]
@@ -369,20 +481,23 @@ Xp y a vdd vdd sg13_lv_pmos_aged l=0.13um w=4um dvth=0.043 mobility=0.977
         for (dvth, passed) in [(0.0210000000005, true), (0.0209999999995, true), (0.021000000002, false), (0.020999999998, false)] {
             assert_eq!(read(NETLIST, DeviceType::LvNmos, &shift(dvth, 0.991)).passed, passed, "{dvth}");
         }
-        let figures: Figures = vec![
-            ("op:vaged#branch".into(), 45e-6),
-            ("op:vfresh#branch".into(), 50e-6),
-            ("op:vroute#branch".into(), 45e-6),
-            ("op:@v.xaged.vdvth[dc]".into(), 0.021),
-            ("op:@n.xaged.nsg13_lv_nmos[factuo]".into(), 0.991),
-        ];
+        let mut figures: Figures = Vec::new();
+        for (point, route) in [("shift", 46e-6), ("ratio", 49e-6)] {
+            figures.push((format!("{point}:vfresh#branch"), 50e-6));
+            figures.push((format!("{point}:vaged#branch"), 45e-6));
+            figures.push((format!("{point}:vshift#branch"), 46e-6));
+            figures.push((format!("{point}:vratio#branch"), 49e-6));
+            figures.push((format!("{point}:vroute#branch"), route));
+            figures.push((format!("{point}:@v.xaged.vdvth[dc]"), 0.021));
+            figures.push((format!("{point}:@n.xaged.nsg13_lv_nmos[factuo]"), 0.991));
+        }
         assert!(super::currents(&figures, "Nsg13_lv_nmos").is_ok());
         let mut garbled = figures.clone();
         garbled[0].1 = f64::NAN;
         assert!(super::currents(&garbled, "Nsg13_lv_nmos").is_err());
         assert!(super::currents(&figures[1..].to_vec(), "Nsg13_lv_nmos").is_err());
         let mut dead = figures.clone();
-        dead[1].1 = 0.0;
+        dead[0].1 = 0.0;
         assert!(super::currents(&dead, "Nsg13_lv_nmos").is_err());
     }
 

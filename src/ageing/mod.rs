@@ -15,7 +15,8 @@ use crate::kit::PadKind;
 use crate::liberty::{self, Cell};
 use crate::netlist::{self, Ageing, NetlistName};
 use crate::pool::Run;
-use crate::stress::{DeviceType, Shift, Stress};
+use crate::point::{Point, Sources};
+use crate::stress::{DeviceType, Shift};
 use crate::unit::{self, Aged, Setting};
 use crate::vth;
 use crate::wrapper;
@@ -31,15 +32,18 @@ pub const LEVEL_ZERO_LIMIT: f64 = 1e-3;
 
 pub struct Options {
     pub unit: unit::Options,
-    pub stress: PathBuf,
-    /// stress levels to characterise, above 0
-    pub levels: Vec<u32>,
+    pub stress: Option<PathBuf>,
+    pub dose: Option<PathBuf>,
+    /// stress points to characterise, none of them fresh
+    pub points: Vec<Point>,
     pub aged_grid: crate::fill::AgedGrid,
+    /// write each point's netlist and run its device gates, and characterise nothing
+    pub gates_only: bool,
 }
 
-/// What one stress level came to.
-pub struct Level {
-    pub level: u32,
+/// What one stress point came to.
+pub struct Stressed {
+    pub point: Point,
     /// the unit's outcome, where its device gates and level shifters let it run
     pub outcome: Option<unit::Outcome>,
     pub gates: Vec<Gate>,
@@ -52,16 +56,18 @@ pub struct Level {
 pub struct Outcome {
     pub fresh: unit::Outcome,
     pub gates: Vec<Gate>,
-    pub levels: Vec<Level>,
-    /// the jobs shared by the levels: thresholds, gate drives, level 0 and the fresh level shifters
+    pub points: Vec<Stressed>,
+    /// the points ran their device gates only
+    pub gates_only: bool,
+    /// the jobs shared by the points: thresholds, gate drives, level 0 and the fresh level shifters
     pub setup: crate::pool::Tally,
 }
 
 impl Outcome {
     pub fn passed(&self) -> bool {
         self.fresh.gates.iter().chain(&self.gates).all(|gate| gate.passed)
-            && self.levels.iter().all(|level| {
-                level.gates.iter().all(|gate| gate.passed) && level.outcome.as_ref().is_some_and(|outcome| outcome.gates.iter().all(|gate| gate.passed))
+            && self.points.iter().all(|stressed| {
+                stressed.gates.iter().all(|gate| gate.passed) && (self.gates_only || stressed.outcome.as_ref().is_some_and(|outcome| outcome.gates.iter().all(|gate| gate.passed)))
             })
     }
 }
@@ -73,30 +79,26 @@ pub fn parse_levels(text: &str) -> Result<Vec<u32>> {
     Ok(levels)
 }
 
-/// The shift of every device type at one level.
-pub(crate) fn shifts(stress: &Stress, level: u32) -> Result<BTreeMap<DeviceType, Shift>> {
-    DeviceType::ALL.iter().map(|device| Ok((*device, stress.shift(level, *device)?.clone()))).collect()
+fn aged_text(setting: &Setting, sources: &Sources, point: Point, wrappers: &[wrapper::Wrapper]) -> Result<String> {
+    aged_netlist(&setting.kit, sources, point, wrappers, &[&setting.pad.name])
 }
 
-fn aged_text(setting: &Setting, stress: &Stress, level: u32, wrappers: &[wrapper::Wrapper]) -> Result<String> {
-    aged_netlist(&setting.kit, stress, level, wrappers, &[&setting.pad.name])
-}
-
-/// The aged netlist of one or more cells at one level of a stress file.
-pub fn aged_netlist(kit: &crate::kit::Kit, stress: &Stress, level: u32, wrappers: &[wrapper::Wrapper], cells: &[&str]) -> Result<String> {
-    aged_netlist_in(kit, stress, level, wrappers, cells, None)
+/// The aged netlist of one or more cells at one stress point.
+pub fn aged_netlist(kit: &crate::kit::Kit, sources: &Sources, point: Point, wrappers: &[wrapper::Wrapper], cells: &[&str]) -> Result<String> {
+    aged_netlist_in(kit, sources, point, wrappers, cells, None)
 }
 
 /// The aged netlist with the devices of the subckts `only_in` aged and every other device fresh,
 /// or every device aged where it is None.
-pub fn aged_netlist_in(kit: &crate::kit::Kit, stress: &Stress, level: u32, wrappers: &[wrapper::Wrapper], cells: &[&str], only_in: Option<Vec<String>>) -> Result<String> {
+pub fn aged_netlist_in(kit: &crate::kit::Kit, sources: &Sources, point: Point, wrappers: &[wrapper::Wrapper], cells: &[&str], only_in: Option<Vec<String>>) -> Result<String> {
     let diodes_path = kit.models_dir().join("diodes.lib");
     let substitute = diodes::antenna_substitute(&fs::read_to_string(&diodes_path)?, &diodes_path)?;
     let spice_path = kit.io_spice();
-    let shifts = shifts(stress, level)?;
-    let mut note = format!("* aged at stress level {level}% of {} (SHA-256 {})\n", stress.path.display(), stress.digest);
+    let shifts = sources.shifts(point)?;
+    let mut note = format!("* aged at {}\n", sources.describe(point)?);
     for (device, shift) in &shifts {
-        writeln!(note, "* {} dvth {} V, mobility ratio {} (line {})", device.name(), shift.dvth, shift.mobility_ratio, shift.line)?;
+        let origin = if point.dose == 0 { format!("line {}", shift.line) } else { sources.origin(point, *device)? };
+        writeln!(note, "* {} dvth {} V, mobility ratio {} ({origin})", device.name(), shift.dvth, shift.mobility_ratio)?;
     }
     if let Some(names) = &only_in {
         writeln!(note, "* aged only in the subckts {}; every other device is fresh", names.join(", "))?;
@@ -301,8 +303,8 @@ pub const HEAVY_POINT: (f64, f64) = (2.5, 10.0);
 /// aged over fresh at the four corners of every table of every arc both cells have (aged less
 /// fresh where the derate table takes a shift), and at
 /// READ_POINT, interpolated in both tables as a timing tool does.
-fn corner_ratios(fresh: &Cell, aged: &Cell, level: u32) -> String {
-    let mut section = format!("\n## Aged over fresh at the table corners, level {level}%\n");
+fn corner_ratios(fresh: &Cell, aged: &Cell, point: Point) -> String {
+    let mut section = format!("\n## Aged over fresh at the table corners, {point}\n");
     let mut read = String::new();
     for pin in &aged.pins {
         for arc in &pin.arcs {
@@ -333,17 +335,24 @@ fn corner_ratios(fresh: &Cell, aged: &Cell, level: u32) -> String {
             }
         }
     }
-    let _ = write!(section, "\n## Fresh and aged at {} ns and {} pF and at {} ns and {} pF, level {level}%\n{read}", READ_POINT.0, READ_POINT.1, HEAVY_POINT.0, HEAVY_POINT.1);
+    let _ = write!(section, "\n## Fresh and aged at {} ns and {} pF and at {} ns and {} pF, {point}\n{read}", READ_POINT.0, READ_POINT.1, HEAVY_POINT.0, HEAVY_POINT.1);
     section
 }
 
-/// The tables that size the next level's windows: a level's own where it was characterised and
-/// passed every gate of its unit, else the source it was given.
-fn next_window_source(below: (Cell, String), level: u32, characterised: Option<(&Cell, &Path, bool)>) -> (Cell, String) {
-    match characterised {
-        Some((cell, liberty, true)) => (cell.clone(), format!("level {level}% ({})", liberty.display())),
-        _ => below,
-    }
+/// The tables that size a point's windows: those of the nearest point below it of the same kind
+/// (a level below a level, a dose below a dose) that was characterised and passed every gate of
+/// its unit, the level of a combined point, or else the fresh unit's.
+fn window_source<'a>(point: Point, passed: &'a BTreeMap<Point, (Cell, String)>, fresh: &'a (Cell, String)) -> &'a (Cell, String) {
+    let below = passed.range(..point).rev().find(|(other, _)| {
+        if point.is_combined() {
+            **other == Point::level(point.level)
+        } else if point.dose == 0 {
+            other.dose == 0
+        } else {
+            other.level == 0
+        }
+    });
+    below.map(|(_, source)| source).unwrap_or(fresh)
 }
 
 fn read_cell(path: &Path, name: &str) -> Result<Cell> {
@@ -358,16 +367,14 @@ pub fn run(options: &Options) -> Result<Outcome> {
 }
 
 /// The run in a pool that the caller opened, so that a release runs several cells at once in one;
-/// `on_level` hears of each level as it ends.
-pub fn run_in(options: &Options, pool: &crate::pool::Pool, on_level: &(dyn Fn(&Level) + Sync)) -> Result<Outcome> {
+/// `on_point` hears of each point as it ends.
+pub fn run_in(options: &Options, pool: &crate::pool::Pool, on_point: &(dyn Fn(&Stressed) + Sync)) -> Result<Outcome> {
     let fresh_setting = Setting::read(&options.unit)?;
     if options.unit.temperature.is_some() {
-        bail!("--temperature is not combined with --stress: an aged unit runs at its kit corner's temperature");
+        bail!("--temperature is not combined with --stress or --dose: an aged unit runs at its kit corner's temperature");
     }
-    let stress = Stress::read(&options.stress)?;
-    for level in &options.levels {
-        stress.shift(*level, DeviceType::LvNmos)?;
-    }
+    let sources = Sources::read(options.stress.as_deref(), options.dose.as_deref())?;
+    sources.check(&options.points)?;
     let build = &options.unit.build;
     let cell = fresh_setting.pad.name.clone();
     let corner = fresh_setting.corner.name.clone();
@@ -381,14 +388,21 @@ pub fn run_in(options: &Options, pool: &crate::pool::Pool, on_level: &(dyn Fn(&L
     let mut run = Run::new(pool, &fresh_setting.conditions);
     let (vth, mut gates, vth_section) = thresholds(&mut run, &fresh_setting, &fresh_flat)?;
     let (drive, drive_section) = drives(&mut run, &fresh_setting, &fresh_flat)?;
-    crate::stress::check_overdrive(&stress, &options.levels, &drive, &vth, &corner)?;
-    let mut common = format!("ecpadwear ageing of {cell} at {corner}, stress file {} (SHA-256 {})\n{vth_section}{drive_section}", stress.path.display(), stress.digest);
+    crate::point::check_overdrive(&sources, &options.points, &drive, &vth, &corner)?;
+    let files: Vec<String> = [
+        sources.stress.as_ref().map(|stress| format!("stress file {} (SHA-256 {})", stress.path.display(), stress.digest)),
+        sources.dose.as_ref().map(|dose| format!("dose file {} (SHA-256 {})", dose.path.display(), dose.digest)),
+    ]
+    .into_iter()
+    .flatten()
+    .collect();
+    let mut common = format!("ecpadwear ageing of {cell} at {corner}, {}\n{vth_section}{drive_section}", files.join(", "));
 
     // LEVEL 0 THROUGH THE WRAPPERS
     let wrappers = wrapper::aged_wrappers(&fresh_setting.kit.models_dir())?;
     let inner: BTreeMap<DeviceType, String> = wrappers.iter().map(|wrapper| (wrapper.device, wrapper.inner.clone())).collect();
-    let zero_name = NetlistName::Aged { corner: corner.clone(), level: 0 };
-    let zero = fresh_setting.at_level(build, zero_name, &aged_text(&fresh_setting, &stress, 0, &wrappers)?, None)?;
+    let zero_name = NetlistName::Aged { corner: corner.clone(), point: Point::FRESH };
+    let zero = fresh_setting.at_level(build, zero_name, &aged_text(&fresh_setting, &sources, Point::FRESH, &wrappers)?, None)?;
     let (zero_gate, zero_section) = level_zero(&mut run, &fresh_setting, &zero, fresh.function.p2c_sense)?;
     common.push_str(&zero_section);
     gates.push(zero_gate);
@@ -399,7 +413,7 @@ pub fn run_in(options: &Options, pool: &crate::pool::Pool, on_level: &(dyn Fn(&L
     let fresh_delays: Vec<f64> = found.iter().zip(&figures).map(|(found, figures)| shifter::fresh_delay(found, figures)).collect::<Result<_>>()?;
     writeln!(common, "\n## Level shifters alone, fresh")?;
     for (found, delay) in found.iter().zip(&fresh_delays) {
-        writeln!(common, "{}: slower delay {:.4} ns; an aged level must switch within {} times it", found.name(), delay * 1e9, shifter::SWITCH_MULTIPLE)?;
+        writeln!(common, "{}: slower delay {:.4} ns; an aged point must switch within {} times it", found.name(), delay * 1e9, shifter::SWITCH_MULTIPLE)?;
     }
     writeln!(common, "\n## Gates")?;
     for gate in &gates {
@@ -410,39 +424,89 @@ pub fn run_in(options: &Options, pool: &crate::pool::Pool, on_level: &(dyn Fn(&L
     fs::write(&common_path, &common)?;
     eprintln!("ageing set-up of {cell} at {corner} written to {}", common_path.display());
 
-    // LEVELS
-    let mut levels = Vec::new();
-    let mut derate_levels = Vec::new();
-    let mut below = (fresh_cell.clone(), format!("the fresh unit ({})", fresh.liberty.display()));
-    for level in &options.levels {
-        let level = *level;
-        let name = NetlistName::new(&corner, level);
-        let text = aged_text(&fresh_setting, &stress, level, &wrappers)?;
+    // FRESH LEAKAGE
+    // the disabled pad's leakage is what a dose changes most on a shared bus
+    let fresh_leakage = if options.points.iter().any(|point| point.dose > 0) {
+        let measured = crate::leakage::measure(pool, &fresh_setting.conditions, &fresh_setting.netlist_path, &cell, &fresh_setting.pad.ports, "fresh")?;
+        gates.push(Gate { name: "leakage:route:fresh".into(), passed: measured.gate.passed, line: format!("fresh {}", measured.gate.line) });
+        Some(measured)
+    } else {
+        None
+    };
+
+    // POINTS
+    let mut stressed_points = Vec::new();
+    let mut point_tables = Vec::new();
+    let fresh_source = (fresh_cell.clone(), format!("the fresh unit ({})", fresh.liberty.display()));
+    let mut passed: BTreeMap<Point, (Cell, String)> = BTreeMap::new();
+    for point in &options.points {
+        let point = *point;
+        let key = point.key();
+        let name = NetlistName::at(&corner, point);
+        let text = aged_text(&fresh_setting, &sources, point, &wrappers)?;
         let mut staged = fresh_setting.at_level(build, name.clone(), &text, None)?;
         let (text, flat) = flat_of(&staged.netlist_path, &staged)?;
-        let shifts = shifts(&stress, level)?;
-        let mut level_gates = Vec::new();
+        let shifts = sources.shifts(point)?;
+        let mut point_gates = Vec::new();
         let mut findings = Vec::new();
-        let mut section = format!("ecpadwear ageing gates: {cell} at {corner}, level {level}% of {}\n\n## Device gates (widest instance of each type)\n", stress.path.display());
+        let mut section = format!("ecpadwear ageing gates: {cell} at {corner}, {}\n", sources.describe(point)?);
+        let notes = sources.notes(point);
+        if !notes.is_empty() {
+            writeln!(section, "{notes}")?;
+        }
+        writeln!(section, "\n## Device gates (widest instance of each type)")?;
 
         // READ-BACK AND DEVICE CURRENT
         let widest = devices::widest(&flat)?;
         let mut device_jobs = Vec::new();
         for device in DeviceType::ALL {
             let instance = widest.get(&device).ok_or_else(|| anyhow!("{} holds no {}", staged.netlist_path.display(), device.name()))?;
-            level_gates.push(devices::read_back(&text, &staged.netlist_path, instance, &shifts[&device], level));
-            device_jobs.push(devices::current_job(&staged.conditions, &staged.netlist_path, instance, &inner[&device], &shifts[&device], level)?);
+            point_gates.push(devices::read_back(&text, &staged.netlist_path, instance, &shifts[&device], point));
+            device_jobs.push(devices::current_job(&staged.conditions, &staged.netlist_path, instance, &inner[&device], &shifts[&device], point)?);
         }
-        let mut level_run = Run::new(pool, &staged.conditions);
-        let figures = level_run.jobs(&device_jobs, &format!("{cell} level {level} device currents"))?;
+        let mut point_run = Run::new(pool, &staged.conditions);
+        let figures = point_run.jobs(&device_jobs, &format!("{cell} {point} device currents"))?;
+        let mut shares = Vec::new();
         for (device, figures) in DeviceType::ALL.iter().zip(&figures) {
             let currents = devices::currents(figures, &inner[device])?;
-            level_gates.push(devices::current_gate(*device, &shifts[device], &currents));
+            let (gate, share) = devices::current_gate(*device, &shifts[device], &currents);
+            point_gates.push(gate);
+            shares.push((device.name().to_string(), share));
+        }
+        if let Some((worst, share)) = unit::worst_share(shares.into_iter()) {
+            writeln!(section, "Device currents: the worst part is {worst}'s, {share:.2} of its bound")?;
+        }
+
+        if options.gates_only {
+            for gate in &point_gates {
+                writeln!(section, "{} {}", if gate.passed { "PASS" } else { "MISS" }, gate.line)?;
+            }
+            writeln!(section, "\nNot characterised: --gates-only runs the device gates alone")?;
+            let report = build.join("reports").join(name.folder()).join(format!("{cell}_gates.txt"));
+            fs::create_dir_all(report.parent().unwrap())?;
+            fs::write(&report, &section)?;
+            let ended = Stressed { point, outcome: None, gates: point_gates, findings, report, pre_run: point_run.tally.clone() };
+            on_point(&ended);
+            stressed_points.push(ended);
+            continue;
+        }
+
+        // DISABLED PAD LEAKAGE
+        if let (Some(fresh_leakage), true) = (&fresh_leakage, point.dose > 0) {
+            let measured = crate::leakage::measure(pool, &staged.conditions, &staged.netlist_path, &cell, &staged.pad.ports, &key)?;
+            let route = Gate { name: measured.gate.name.clone(), passed: measured.gate.passed, line: format!("dosed {}", measured.gate.line) };
+            section.push_str(&crate::leakage::section(&fresh_leakage.leakage, &measured.leakage, std::slice::from_ref(&route)));
+            let path = crate::dose_note::leakage_path(build, &corner, point, &cell);
+            fs::create_dir_all(path.parent().unwrap())?;
+            let rows = [(measured.leakage.iovdd, fresh_leakage.leakage.at_iovdd, measured.leakage.at_iovdd), (0.0, fresh_leakage.leakage.at_ground, measured.leakage.at_ground)];
+            let text: String = std::iter::once("held_v,fresh_a,stressed_a\n".to_string()).chain(rows.iter().map(|(held, fresh, dosed)| format!("{held},{fresh:e},{dosed:e}\n"))).collect();
+            fs::write(&path, text).with_context(|| format!("cannot write {}", path.display()))?;
+            point_gates.push(route);
         }
 
         // LEVEL SHIFTERS
-        let (found, jobs) = shifter_jobs(&staged, &flat, |index| shifter::SWITCH_MULTIPLE * fresh_delays[index], &format!("shifter-s{level}"))?;
-        let figures = level_run.jobs(&jobs, &format!("{cell} level {level} level shifters"))?;
+        let (found, jobs) = shifter_jobs(&staged, &flat, |index| shifter::SWITCH_MULTIPLE * fresh_delays[index], &format!("shifter-{key}"))?;
+        let figures = point_run.jobs(&jobs, &format!("{cell} {point} level shifters"))?;
         let mut shifters_switch = true;
         writeln!(section, "\n## Level shifters alone")?;
         for ((found, figures), fresh_delay) in found.iter().zip(&figures).zip(&fresh_delays) {
@@ -451,14 +515,14 @@ pub fn run_in(options: &Options, pool: &crate::pool::Pool, on_level: &(dyn Fn(&L
             writeln!(section, "{}: {} {}", found.name(), if switched { "switches" } else { "does not switch" }, shown.join(", "))?;
             if !switched {
                 shifters_switch = false;
-                let shifted: Vec<String> = shifts.iter().filter(|(_, shift)| shift.dvth > 0.0 || shift.mobility_ratio < 1.0).map(|(device, shift)| format!("{} {} V and {}", device.name(), shift.dvth, shift.mobility_ratio)).collect();
+                let shifted: Vec<String> = shifts.iter().filter(|(_, shift)| !shift.is_fresh()).map(|(device, shift)| format!("{} {} V and {}", device.name(), shift.dvth, shift.mobility_ratio)).collect();
                 findings.push(format!(
-                    "{cell} at {corner}, stress level {level}%: the level shifter {} does not switch within {} times its fresh delay of {:.3} ns, so the pad stops working at this level and is not characterised (shifted types: {})",
+                    "{cell} at {corner}, {point}: the level shifter {} does not switch within {} times its fresh delay of {:.3} ns, so the pad stops working at this point and is not characterised (shifted types: {})",
                     found.name(), shifter::SWITCH_MULTIPLE, fresh_delay * 1e9, shifted.join("; ")
                 ));
             }
         }
-        for gate in &level_gates {
+        for gate in &point_gates {
             writeln!(section, "{} {}", if gate.passed { "PASS" } else { "MISS" }, gate.line)?;
         }
         for finding in &findings {
@@ -466,14 +530,16 @@ pub fn run_in(options: &Options, pool: &crate::pool::Pool, on_level: &(dyn Fn(&L
         }
 
         // THE AGED UNIT
-        let devices_pass = level_gates.iter().all(|gate| gate.passed);
+        let devices_pass = point_gates.iter().all(|gate| gate.passed);
         let mut outcome = None;
         if devices_pass && shifters_switch {
+            let (reference, reference_name) = window_source(point, &passed, &fresh_source).clone();
             let aged = Aged {
-                level,
-                stress: format!("{} (SHA-256 {})", stress.path.display(), stress.digest),
-                reference: below.0.clone(),
-                reference_name: below.1.clone(),
+                point,
+                source: sources.describe(point)?,
+                notes: notes.clone(),
+                reference,
+                reference_name,
                 fresh: fresh_cell.clone(),
                 fresh_run: fresh.run_id.clone(),
                 fresh_report: fresh.report.clone(),
@@ -482,27 +548,29 @@ pub fn run_in(options: &Options, pool: &crate::pool::Pool, on_level: &(dyn Fn(&L
             staged.aged = Some(aged);
             let result = unit::run_in(&staged, pool, &options.unit)?;
             let aged_cell = read_cell(&result.liberty, &cell)?;
-            section.push_str(&corner_ratios(&fresh_cell, &aged_cell, level));
+            section.push_str(&corner_ratios(&fresh_cell, &aged_cell, point));
 
             // DERATE TABLE AND ITS PLAYBACK
-            let derates = derate::derate(&fresh_cell, &aged_cell, level)?;
+            let derates = derate::derate(&fresh_cell, &aged_cell, point)?;
             let points: Vec<UnseenPoint> = result
                 .unseen_points
                 .iter()
-                .filter(|point| derates.iter().any(|derate| derate.pin == point.pin && derate.related_pin == point.related_pin && derate.timing_type == point.timing_type))
+                .filter(|unseen| derates.iter().any(|derate| derate.pin == unseen.pin && derate.related_pin == unseen.related_pin && derate.timing_type == unseen.timing_type))
                 .cloned()
                 .collect();
-            let playback = derate::playback_gate(level, &derate::playback(&derates, &points)?);
+            let playback = derate::playback_gate(point, &derate::playback(&derates, &points)?);
             writeln!(section, "\n## Derate table\n{} {}", if playback.passed { "PASS" } else { "MISS" }, playback.line)?;
-            level_gates.push(Gate { name: playback.name.clone(), passed: playback.passed, line: playback.line.clone() });
+            point_gates.push(Gate { name: playback.name.clone(), passed: playback.passed, line: playback.line.clone() });
             let predicted = predictions(&vth, &shifts, &staged.conditions)?;
-            let tables = derate::LevelTables { level, run: result.run_id.clone(), derates, playback, predicted };
+            let tables = derate::PointTables { point, run: result.run_id.clone(), derates, playback, predicted };
             for line in derate::findings(&tables) {
                 writeln!(section, "finding: {line}")?;
             }
             findings.extend(derate::faster(&tables));
-            derate_levels.push(tables);
-            below = next_window_source(below, level, Some((&aged_cell, &result.liberty, result.gates.iter().all(|gate| gate.passed))));
+            point_tables.push(tables);
+            if result.gates.iter().all(|gate| gate.passed) {
+                passed.insert(point, (aged_cell.clone(), format!("{point} ({})", result.liberty.display())));
+            }
             let mut report = fs::read_to_string(&result.report)?;
             report.push('\n');
             report.push_str(&section);
@@ -510,12 +578,12 @@ pub fn run_in(options: &Options, pool: &crate::pool::Pool, on_level: &(dyn Fn(&L
             outcome = Some(result);
         } else {
             writeln!(section, "\nNot characterised: {}", if devices_pass { "a level shifter does not switch" } else { "a device gate was missed" })?;
-            // a Liberty of this level from an earlier run (another stress file, say) would stand
+            // a Liberty of this point from an earlier run (another stress file, say) would stand
             // beside a netlist that it does not describe
             let earlier = unit::liberty_path(build, &name, &cell);
             if earlier.exists() {
                 fs::remove_file(&earlier).with_context(|| format!("cannot remove {}", earlier.display()))?;
-                writeln!(section, "The Liberty of this level left by an earlier run, {}, is removed.", earlier.display())?;
+                writeln!(section, "The Liberty of this point left by an earlier run, {}, is removed.", earlier.display())?;
             }
         }
         let report = build.join("reports").join(name.folder()).join(format!("{cell}.txt"));
@@ -523,24 +591,81 @@ pub fn run_in(options: &Options, pool: &crate::pool::Pool, on_level: &(dyn Fn(&L
             fs::create_dir_all(report.parent().unwrap())?;
             fs::write(&report, &section)?;
         }
-        let ended = Level { level, outcome, gates: level_gates, findings, report, pre_run: level_run.tally.clone() };
-        on_level(&ended);
-        levels.push(ended);
+        let ended = Stressed { point, outcome, gates: point_gates, findings, report, pre_run: point_run.tally.clone() };
+        on_point(&ended);
+        stressed_points.push(ended);
     }
+
     // DERATE FILES
-    if !derate_levels.is_empty() {
-        let source = |level: u32, stress: Option<String>| derate::Source { cell: cell.clone(), corner: corner.clone(), level, stress };
-        let aged: Vec<derate::Source> = derate_levels.iter().map(|tables| source(tables.level, Some(stress.digest.clone()))).collect();
-        derate::check_sources(Some(&source(0, None)), &aged)?;
-        let heading = format!("Generated by ecpadwear {} (`ecpadwear run --cell {cell} --corner {corner} --stress {} --level {}`) from its own runs. Stress file {} (SHA-256 {}), fresh unit run {}, aged runs {}.",
-            env!("CARGO_PKG_VERSION"), stress.path.display(), options.levels.iter().map(u32::to_string).collect::<Vec<_>>().join(","), stress.path.display(), stress.digest, fresh.run_id,
-            derate_levels.iter().map(|tables| format!("{}% {}", tables.level, tables.run)).collect::<Vec<_>>().join(", "));
-        let kept: Vec<derate::Derate> = derate_levels.iter().filter(|tables| tables.playback.passed).flat_map(|tables| tables.derates.iter().cloned()).collect();
-        let summary = derate::summary(&cell, &corner, &heading, &derate_levels, READ_POINT);
-        let (table, short) = derate::write(build, &corner, &cell, &kept, &summary)?;
+    // one pair of files per kind of point, so that a dose run leaves the levels' table standing
+    for (kind, suffix) in [(Kind::Level, ""), (Kind::Dose, "_dose"), (Kind::Combined, "_combined")] {
+        let tables: Vec<&derate::PointTables> = point_tables.iter().filter(|tables| Kind::of(tables.point) == kind).collect();
+        if tables.is_empty() {
+            continue;
+        }
+        let source = |point: Point| derate::Source { cell: cell.clone(), corner: corner.clone(), point, digest: (!point.is_fresh()).then(|| sources.digest(point)) };
+        let aged: Vec<derate::Source> = tables.iter().map(|tables| source(tables.point)).collect();
+        derate::check_sources(Some(&source(Point::FRESH)), &aged)?;
+        let heading = format!(
+            "Generated by ecpadwear {} (`{}`) from its own runs. {}, fresh unit run {}, aged runs {}.",
+            env!("CARGO_PKG_VERSION"), command(&cell, &corner, &sources, &options.points), capitalised(&files.join(", ")), fresh.run_id,
+            tables.iter().map(|tables| format!("{} {}", tables.point, tables.run)).collect::<Vec<_>>().join(", ")
+        );
+        let kept: Vec<derate::Derate> = tables.iter().filter(|tables| tables.playback.passed).flat_map(|tables| tables.derates.iter().cloned()).collect();
+        let owned: Vec<derate::PointTables> = tables.iter().map(|tables| (*tables).clone()).collect();
+        let summary = derate::summary(&cell, &corner, &heading, &owned, READ_POINT);
+        let (table, short) = derate::write(build, &corner, &cell, &format!("{cell}{suffix}"), &kept, &summary)?;
         eprintln!("derate table of {cell} at {corner} written to {} and {}", table.display(), short.display());
     }
-    Ok(Outcome { fresh, gates, levels, setup: run.tally })
+    Ok(Outcome { fresh, gates, points: stressed_points, gates_only: options.gates_only, setup: run.tally })
+}
+
+/// The kinds of stress point, each with a derate table of its own.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+enum Kind {
+    Level,
+    Dose,
+    Combined,
+}
+
+impl Kind {
+    fn of(point: Point) -> Kind {
+        match (point.level, point.dose) {
+            (_, 0) => Kind::Level,
+            (0, _) => Kind::Dose,
+            _ => Kind::Combined,
+        }
+    }
+}
+
+fn capitalised(text: &str) -> String {
+    let mut characters = text.chars();
+    characters.next().map(|first| first.to_uppercase().chain(characters).collect()).unwrap_or_default()
+}
+
+/// The command line that runs these points again.
+fn command(cell: &str, corner: &str, sources: &Sources, points: &[Point]) -> String {
+    let mut line = format!("ecpadwear run --cell {cell} --corner {corner}");
+    let list = |values: Vec<String>| values.join(",");
+    let levels: Vec<String> = points.iter().filter(|point| point.dose == 0).map(|point| point.level.to_string()).collect();
+    let doses: Vec<String> = points.iter().filter(|point| point.level == 0).map(|point| point.dose.to_string()).collect();
+    let combined: Vec<String> = points.iter().filter(|point| point.is_combined()).map(|point| format!("{}:{}", point.level, point.dose)).collect();
+    if let Some(stress) = &sources.stress {
+        line.push_str(&format!(" --stress {}", stress.path.display()));
+    }
+    if !levels.is_empty() {
+        line.push_str(&format!(" --level {}", list(levels)));
+    }
+    if let Some(dose) = &sources.dose {
+        line.push_str(&format!(" --dose {}", dose.path.display()));
+    }
+    if !doses.is_empty() {
+        line.push_str(&format!(" --dose-at {}", list(doses)));
+    }
+    if !combined.is_empty() {
+        line.push_str(&format!(" --combined {}", list(combined)));
+    }
+    line
 }
 
 /// The square law of each stage's device type at its supply: the output stage on iovdd, the
@@ -577,17 +702,17 @@ pub fn summary(outcome: &Outcome) -> String {
     for gate in &outcome.gates {
         let _ = writeln!(text, "{} {}", if gate.passed { "PASS" } else { "MISS" }, gate.line);
     }
-    for level in &outcome.levels {
-        for gate in &level.gates {
-            let _ = writeln!(text, "{} level {}%: {}", if gate.passed { "PASS" } else { "MISS" }, level.level, gate.line);
+    for stressed in &outcome.points {
+        for gate in &stressed.gates {
+            let _ = writeln!(text, "{} {}: {}", if gate.passed { "PASS" } else { "MISS" }, stressed.point, gate.line);
         }
-        for finding in &level.findings {
+        for finding in &stressed.findings {
             let _ = writeln!(text, "finding: {finding}");
         }
-        match &level.outcome {
+        match &stressed.outcome {
             Some(outcome) => text.push_str(&unit::summary(outcome)),
             None => {
-                let _ = writeln!(text, "level {}%: not characterised; report {}", level.level, level.report.display());
+                let _ = writeln!(text, "{}: not characterised; report {}", stressed.point, stressed.report.display());
             }
         }
     }
@@ -597,6 +722,7 @@ pub fn summary(outcome: &Outcome) -> String {
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::conditions::Conditions;
 
     #[test]
     fn levels_are_read_as_a_user_writes_them() {
@@ -617,27 +743,36 @@ mod tests {
     fn ratios_at_the_four_corners() {
         let fresh = cell([[1.0, 2.0], [3.0, 4.0]]);
         let aged = cell([[1.1, 2.4], [2.7, 4.8]]);
-        let section = corner_ratios(&fresh, &aged, 50);
+        let section = corner_ratios(&fresh, &aged, Point::level(50));
         assert!(section.contains("[0.1 ns, 1 pF] 1.1000 [0.1 ns, 10 pF] 1.2000 [2.5 ns, 1 pF] 0.9000 [2.5 ns, 10 pF] 1.2000"), "{section}");
         // the read point is the tables' first corner here, 1.1 ns against 1.0 ns
         assert!(section.contains("c2p to pad combinational cell_fall at 0.1 ns, 1 pF: fresh 1.0000 ns, aged 1.1000 ns, 1.1000 of fresh"), "{section}");
         assert!(section.contains("c2p to pad combinational cell_fall at 2.5 ns, 10 pF: fresh 4.0000 ns, aged 4.8000 ns, 1.2000 of fresh"), "{section}");
         // a table that crosses zero gets shifts, in ns
-        let section = corner_ratios(&cell([[-0.05, 2.0], [3.0, 4.0]]), &cell([[-0.02, 2.1], [3.0, 4.0]]), 50);
+        let section = corner_ratios(&cell([[-0.05, 2.0], [3.0, 4.0]]), &cell([[-0.02, 2.1], [3.0, 4.0]]), Point::level(50));
         assert!(section.contains("cell_rise, aged less fresh in ns: [0.1 ns, 1 pF] 0.0300 [0.1 ns, 10 pF] 0.1000"), "{section}");
     }
 
     #[test]
-    fn windows_come_from_the_nearest_lower_level_that_passed() {
-        // --level 50,100: the 50% unit takes the fresh tables and the 100% unit the 50% tables
+    fn windows_come_from_the_nearest_point_below_of_the_same_kind_that_passed() {
         let fresh = (cell([[1.0, 2.0], [3.0, 4.0]]), "the fresh unit".to_string());
-        let fifty = cell([[1.1, 2.2], [3.3, 4.4]]);
-        let liberty = Path::new("build/lib/slow_1p08V_3p0V_125C_s50/nokit_pad.lib");
-        let (source, name) = next_window_source(fresh.clone(), 50, Some((&fifty, liberty, true)));
-        assert_eq!((source, name.as_str()), (fifty.clone(), "level 50% (build/lib/slow_1p08V_3p0V_125C_s50/nokit_pad.lib)"));
-        // a 50% unit that missed a gate, or was not characterised, leaves the fresh tables
-        assert_eq!(next_window_source(fresh.clone(), 50, Some((&fifty, liberty, false))), fresh);
-        assert_eq!(next_window_source(fresh.clone(), 50, None), fresh);
+        let unit = |scale: f64, name: &str| (cell([[scale, 2.0 * scale], [3.0 * scale, 4.0 * scale]]), name.to_string());
+        let mut passed = BTreeMap::new();
+        // --level 50,100: the 50% unit takes the fresh tables and the 100% unit the 50% tables
+        assert_eq!(window_source(Point::level(50), &passed, &fresh), &fresh);
+        passed.insert(Point::level(50), unit(1.1, "level 50%"));
+        assert_eq!(window_source(Point::level(100), &passed, &fresh).1, "level 50%");
+        // a dose takes the dose below it, never a level, and the fresh tables first
+        assert_eq!(window_source(Point::dose(30), &passed, &fresh), &fresh);
+        passed.insert(Point::dose(30), unit(0.99, "dose 30 krad"));
+        passed.insert(Point::dose(300), unit(0.98, "dose 300 krad"));
+        assert_eq!(window_source(Point::dose(100), &passed, &fresh).1, "dose 30 krad");
+        assert_eq!(window_source(Point::dose(1000), &passed, &fresh).1, "dose 300 krad");
+        // a combined point takes its own level alone, or the fresh tables where that did not pass
+        let combined = Point { level: 100, dose: 1000 };
+        assert_eq!(window_source(combined, &passed, &fresh), &fresh);
+        passed.insert(Point::level(100), unit(1.2, "level 100%"));
+        assert_eq!(window_source(combined, &passed, &fresh).1, "level 100%");
     }
 
     fn point(label: &str, fresh: f64, zero: f64) -> (String, Figures, Figures) {
@@ -712,6 +847,11 @@ mod tests {
     /// A one-transistor cell in an aged netlist: the kit's lv pMOS of 2/0.13 um through the aged
     /// wrapper, with the wrapper's source as generated or flipped.
     fn one_pmos(build: &Path, flipped: bool) -> (PathBuf, flatten::Device, String) {
+        let call = "Xp y a vdd vdd sg13_lv_pmos_aged l=0.13um w=2um dvth=0.05 mobility=1";
+        one_device(build, if flipped { "flipped" } else { "one" }, DeviceType::LvPmos, call, flipped)
+    }
+
+    fn one_device(build: &Path, name: &str, device: DeviceType, call: &str, flipped: bool) -> (PathBuf, flatten::Device, String) {
         let models = crate::kit::Kit::locate().unwrap().models_dir();
         let mut wrappers = wrapper::aged_wrappers(&models).unwrap();
         if flipped {
@@ -720,13 +860,13 @@ mod tests {
             }
         }
         let mut text: String = wrappers.iter().map(|wrapper| wrapper.text.clone()).collect();
-        text.push_str(".subckt one vdd y a\nXp y a vdd vdd sg13_lv_pmos_aged l=0.13um w=2um dvth=0.05 mobility=1\n.ends one\n");
+        text.push_str(&format!(".subckt one vdd y a\n{call}\n.ends one\n"));
         fs::create_dir_all(build).unwrap();
-        let path = build.join(if flipped { "flipped.sp" } else { "one.sp" });
+        let path = build.join(format!("{name}.sp"));
         fs::write(&path, &text).unwrap();
         let nets: Vec<String> = ["vdd", "y", "a"].iter().map(|net| net.to_string()).collect();
         let flat = flatten(&text, &path, "one", "xdut", &nets).unwrap();
-        let inner = wrappers.iter().find(|wrapper| wrapper.device == DeviceType::LvPmos).unwrap().inner.clone();
+        let inner = wrappers.iter().find(|wrapper| wrapper.device == device).unwrap().inner.clone();
         (path, flat.devices[0].clone(), inner)
     }
 
@@ -747,21 +887,50 @@ mod tests {
         let mut results = Vec::new();
         for flipped in [false, true] {
             let (path, device, inner) = one_pmos(&build, flipped);
-            let job = devices::current_job(&conditions, &path, &device, &inner, &shift, 100).unwrap();
+            let job = devices::current_job(&conditions, &path, &device, &inner, &shift, Point::level(100)).unwrap();
             let figures = run.jobs(&[job], "one pMOS").unwrap().remove(0);
             let currents = devices::currents(&figures, &inner).unwrap();
-            results.push((currents, devices::current_gate(DeviceType::LvPmos, &shift, &currents)));
+            results.push((currents, devices::current_gate(DeviceType::LvPmos, &shift, &currents).0));
         }
         // 2/0.13 um at tt, 1.2 V across the gate and 50 mV across the channel: the gate source
         // and a delvto of +50 mV both take about 5% of the current
         let (good, gate) = &results[0];
         assert!(gate.passed, "{}", gate.line);
-        assert!(good.aged < 0.96 * good.fresh && good.route < 0.96 * good.fresh, "{good:?}");
+        assert!(good.shift.aged < 0.96 * good.fresh && good.shift.route < 0.96 * good.fresh, "{good:?}");
         assert!(good.fresh > 40e-6 && good.fresh < 60e-6, "{good:?}");
         // the source flipped raises the current, and the gate fails on that value
         let (flipped, gate) = &results[1];
-        assert!(flipped.aged > flipped.fresh, "{flipped:?}");
-        assert!(!gate.passed && gate.line.contains("not below fresh"), "{}", gate.line);
+        assert!(flipped.shift.aged > flipped.fresh, "{flipped:?}");
+        assert!(!gate.passed && gate.line.contains("does not fall"), "{}", gate.line);
+    }
+
+    /// The hv nMOS of 10/0.45 um at slow, 3.0 V of gate drive, at -0.0155 V and 0.995, where the
+    /// two parts nearly cancel: the parts pass, and the same row written without its sign fails.
+    #[test]
+    fn an_hv_nmos_near_cancellation_passes_by_its_parts() {
+        let build = root().join("build/test-ageing/cancellation");
+        let _ = fs::remove_dir_all(&build);
+        let pool = pool(&build);
+        let conditions = Conditions { mos: "mos_ss".into(), vdd: 1.08, iovdd: 3.0, temperature: 125.0, ..crate::testing::conditions() };
+        let shift = Shift { dvth: -0.0155, mobility_ratio: 0.995, line: 1 };
+        let mut run = Run::new(&pool, &conditions);
+        let mut results = Vec::new();
+        for (name, written) in [("signed", "-0.0155"), ("dropped", "0.0155")] {
+            let call = format!("Xn y a vdd vdd sg13_hv_nmos_aged l=0.45um w=10um dvth={written} mobility=0.995");
+            let (path, device, inner) = one_device(&build, name, DeviceType::HvNmos, &call, false);
+            let job = devices::current_job(&conditions, &path, &device, &inner, &shift, Point::dose(100)).unwrap();
+            let figures = run.jobs(&[job], "one hv nMOS").unwrap().remove(0);
+            let currents = devices::currents(&figures, &inner).unwrap();
+            results.push((currents, devices::current_gate(DeviceType::HvNmos, &shift, &currents).0));
+        }
+        let (signed, gate) = &results[0];
+        assert!(gate.passed, "{}", gate.line);
+        assert!(signed.shift.aged > signed.fresh && signed.ratio.aged < signed.fresh, "{signed:?}");
+        // both parts move far more than the whole, which is what cancels
+        let whole = (signed.whole - signed.fresh).abs();
+        assert!(whole < 0.2 * (signed.shift.aged - signed.fresh).abs(), "{signed:?}");
+        let (_, gate) = &results[1];
+        assert!(!gate.passed && gate.line.contains("does not rise"), "{}", gate.line);
     }
 
     #[test]
@@ -772,7 +941,7 @@ mod tests {
         let conditions = crate::testing::conditions();
         let (path, device, inner) = one_pmos(&build, false);
         let shift = Shift { dvth: 0.05, mobility_ratio: 1.0, line: 1 };
-        let key = || pool.key(&devices::current_job(&conditions, &path, &device, &inner, &shift, 100).unwrap(), &conditions).unwrap();
+        let key = || pool.key(&devices::current_job(&conditions, &path, &device, &inner, &shift, Point::level(100)).unwrap(), &conditions).unwrap();
         let first = key();
         assert_eq!(key(), first);
         let text = fs::read_to_string(&path).unwrap();
@@ -795,9 +964,9 @@ mod tests {
         let _ = fs::remove_dir_all(&options.build);
         let setting = Setting::read(&options).unwrap();
         let pool = setting.pool(&options).unwrap();
-        let stress = Stress::read(&root().join("stress/example.txt")).unwrap();
+        let sources = Sources::read(Some(&root().join("stress/example.txt")), None).unwrap();
         let wrappers = wrapper::aged_wrappers(&setting.kit.models_dir()).unwrap();
-        let aged = setting.at_level(&options.build, NetlistName::new(&setting.corner.name, 100), &aged_text(&setting, &stress, 100, &wrappers).unwrap(), None).unwrap();
+        let aged = setting.at_level(&options.build, NetlistName::new(&setting.corner.name, 100), &aged_text(&setting, &sources, Point::level(100), &wrappers).unwrap(), None).unwrap();
         let deck = crate::arcs::disable::deck(&aged.unit(&aged.conditions)).unwrap();
         let job = crate::arcs::disable::job("disable-0.64ns-1pF".into(), &deck, &aged.conditions, 0.64, 1.0, 7.71648e-9, 1e-3);
         let mut run = Run::new(&pool, &aged.conditions);
@@ -814,13 +983,13 @@ mod tests {
         let setting = Setting::read(&options).unwrap();
         let pool = setting.pool(&options).unwrap();
         let mut run = Run::new(&pool, &setting.conditions);
-        let stress = Stress::read(stress_file).unwrap();
+        let sources = Sources::read(Some(stress_file), None).unwrap();
         let (_, flat) = flat_of(&setting.netlist_path, &setting).unwrap();
         let (found, jobs) = shifter_jobs(&setting, &flat, |_| shifter::FRESH_WINDOW, "fresh").unwrap();
         let figures = run.jobs(&jobs, "fresh").unwrap();
         let fresh: Vec<f64> = found.iter().zip(&figures).map(|(found, figures)| shifter::fresh_delay(found, figures).unwrap()).collect();
         let wrappers = wrapper::aged_wrappers(&setting.kit.models_dir()).unwrap();
-        let aged = setting.at_level(&options.build, NetlistName::new(&setting.corner.name, 100), &aged_text(&setting, &stress, 100, &wrappers).unwrap(), None).unwrap();
+        let aged = setting.at_level(&options.build, NetlistName::new(&setting.corner.name, 100), &aged_text(&setting, &sources, Point::level(100), &wrappers).unwrap(), None).unwrap();
         let (_, flat) = flat_of(&aged.netlist_path, &aged).unwrap();
         let (_, jobs) = shifter_jobs(&aged, &flat, |index| shifter::SWITCH_MULTIPLE * fresh[index], "aged").unwrap();
         let figures = run.jobs(&jobs, "aged").unwrap();

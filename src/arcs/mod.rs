@@ -54,6 +54,7 @@ impl Unit<'_> {
 }
 
 /// A gate of our own: its name, whether it passed, and the line printed for it.
+#[derive(Clone, Debug)]
 pub struct Gate {
     pub name: String,
     pub passed: bool,
@@ -813,7 +814,7 @@ mod tests {
         aged_cell.pins[0].arcs[0] = tables.arc().unwrap();
         let mut fresh_cell = kit_cell.clone();
         fresh_cell.pins[0].arcs[0] = fresh.clone();
-        for derate in crate::derate::derate(&fresh_cell, &aged_cell, 100).unwrap() {
+        for derate in crate::derate::derate(&fresh_cell, &aged_cell, crate::point::Point::level(100)).unwrap() {
             assert_eq!(derate.kind, fill::Kind::Ratio);
             assert!(derate.change.values.iter().flatten().all(|value| (value - 1.2).abs() < 1e-12), "{} {:?}", derate.table, derate.change.values);
         }

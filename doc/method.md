@@ -360,14 +360,14 @@ Before any arc of an aged unit, the following run on the unit's cell and corner.
 | gate | what | bound |
 |---|---|---|
 | threshold methods | Vth of each type at its widest instance, by both methods of Threshold voltage | 3 mV |
-| overdrive guard | lowest gate drive of each type less (Vth + ΔVth), every requested level | at least 0.1 V, an error naming the file and line |
+| overdrive guard | lowest gate drive of each type less (Vth + ΔVth), every requested point; and Vth + ΔVth where ΔVth is below zero | at least 0.1 V each, an error naming the file and line (both files at a combined point) |
 | level 0 | every edge of one grid point of each arc class, through the aged wrappers at ΔVth 0 and ratio 1 (build/netlists/CORNER_s0), against the fresh unit; the point is the one nearest the middle of the class's plan whose delays all exceed 20 ps in size, because a relative difference of a delay near zero means nothing | 0.1% |
 | read-back | the widest instance of each type in the written aged netlist: its dvth and mobility parameters, a wrapper that carries them (the source with the right orientation, factuo on every PSP instance), and the values ngspice elaborates (`@v.xaged.vdvth[dc]`, the inner instance's factuo) | equal to the stress file's, to 1e-12 |
-| device current | the same instance alone at full gate drive (vdd for lv, iovdd for hv) and 50 mV drain bias, against the kit's device, and against the kit's device with `delvto` = +ΔVth and `factuo` = ratio set by alter on its inner PSP instance | below fresh where the type is shifted, and the change within a tenth of the delvto route's change |
+| device current | the same instance at full gate drive (vdd for lv, iovdd for hv) and 50 mV drain bias, in two parts: with its ΔVth alone (mobility 1) and with its ratio alone (ΔVth 0), each against the kit's device and against the kit's device with `delvto` and `factuo` of that part set by alter on its inner PSP instance | the ΔVth part below fresh for a positive ΔVth and above it for a negative one, the ratio part below fresh for a ratio below 1, each change within a tenth of its route's change, and a part without a shift within 0.1% of fresh |
 
 The lowest gate drive of a type is measured, not assumed. The logic run's eight operating points are repeated with every MOS drain, gate and source node of the flattened cell saved. An instance's drive is the largest gate-source voltage it sees at any point, its source being the lower of its two channel nodes for an nMOS and the higher for a pMOS. So the hv pMOS of the LevelDown, whose gate swings to iovdd but whose source sits on vdd, counts with vdd. An instance whose drive stays below a tenth of vdd never switches (a tied gate) and does not count. In the ageing set-up report (build/reports/CORNER/CELL_ageing.txt) of the commands that made runs fd3e3fe964e3 and 0c27c6bb72d5, TriOut16mA at slow_1p08V_3p0V_125C gives 1.08 V for lv_nmos, lv_pmos and hv_nmos (the hv_nmos input pair of the LevelUp) and 3.0 V for hv_pmos, and in InOut16mA 1.08 V for all four types.
 
-A positive `delvto` weakens both types in the compiled PSP model, so the second route sets +ΔVth for every type. `ageing::tests::one_pmos_by_both_routes` runs an lv pMOS of 2/0.13 um at typ conditions with 50 mV through both routes and shows that the flipped source fails the gate on its current.
+A positive `delvto` weakens both types in the compiled PSP model, so the second route sets +ΔVth for every type. The gate runs the parts apart because a shift and a mobility loss can cancel. The hv nMOS of 10/0.45 um at slow_1p08V_3p0V_125C at -0.0155 V and 0.995 loses 0.006% of its current as a whole, less than the two routes differ, while its ΔVth part gains 0.3729% against the route's 0.3759% and its ratio part loses 0.3773% on both routes (``ageing::tests::an_hv_nmos_near_cancellation_passes_by_its_parts``). `ageing::tests::one_pmos_by_both_routes` runs an lv pMOS of 2/0.13 um at typ conditions with 50 mV through both routes and shows that the flipped source fails the gate on its current.
 
 ### Level shifters
 
@@ -461,6 +461,12 @@ A clean clone of commit 872fd3a ran .ci/run on two pinned cores with nothing els
 | c2p_en to pad, disable | cell_fall (1 to Z) | 2.7325 | 3.2399 | 1.186 |
 
 The delays grow by 16% to 25% and the transitions, which the output stage sets, by 1% to 5%. Falling pad edges lose more than rising ones in the data and enable arcs. At 0.1 ns and 1 pF the c2p to pad cell_fall grows with the level as 1.061, 1.089, 1.111, 1.131, 1.149, 1.166, 1.182, 1.198, 1.213 and 1.228 of fresh from 10% to 100% (runs 63da27d83d0c, 8c9367726a1a, 58d44a54ffff, 529cc15018c4, cb40968cddce, 06188c9dcb0e, 2402de761ba1, d9ae63bce29a, 60c0efdb3b69 and 96ba05b9bb95). 0.1 ns is a filled slew of the aged grid there.
+
+### Dose
+
+A dose file gives each device type a signed ΔVth and a mobility ratio at each total ionising dose, and a unit is named by its stress point: CORNER_sLEVEL, CORNER_dDOSE, or CORNER_sLEVEL_dDOSE for a combined point, where each type takes the sum of the two ΔVth and the product of the two ratios. The dose unit reuses the aged wrapper of every MOS instance, every gate above and the aged grid, and its windows come from the dose below it (the level alone for a combined point). The npn13G2 devices of the HBT cells are not shifted by dose, because an HBT's dose damage raises its base current and is not a Vth shift.
+
+A disabled pad's leakage is what a dose changes most on a shared bus. Each dose and combined unit holds the pad by a source at iovdd and at 0 V with c2p_en and c2p low, in two operating points of the fresh and the dosed netlist (decks/leakage.sp). The iovdd figure is held at one point by a second route (decks/leakage_route.sp): the pad is tied to iovdd through a resistor chosen to drop 1 mV at the DC current, charged from 0 V for 20 time constants of that resistor with 2 pF (eight times the pad's own), and the drop over the resistor is read by ngspice `meas` at 0.9 and 1.0 of the run. The drop must have moved less than 0.1% of itself between the two, and the route's current must lie within a tenth of the DC figure. A 10 mV drop read 4.8% low on the fresh TriOut16mA at slow_1p08V_3p0V_125C, because 10 mV below iovdd the pad's diode and off pMOS already feed current back into the pad (1 − exp(−drop/(kT/q)) of theirs, about a quarter at 125 C), so a strengthened pMOS could fail a correct unit. Below 100 pA the route would need more than 10 Mohm, and it refuses. The fresh TriOut16mA there carries +4.402 nA at iovdd and −1.486 nA at 0 V, and the route gives 4.377 nA through 227 kohm (``tests/leakage.rs``). doc/dose.md gives the figures of each dose.
 
 ## Pad ring
 
