@@ -692,7 +692,7 @@ mod tests {
 
     #[test]
     fn a_level_that_was_not_characterised_is_left_out_with_its_finding() {
-        let stop = "nokit_pad at typ_1p2V_3p3V_25C, stress level 100%: the level shifter LevelUp does not switch";
+        let stop = "nokit_pad at typ_1p2V_3p3V_25C, level 100%: the level shifter LevelUp does not switch";
         let faster = "level 100%: c2p_en to pad three_state_disable cell_fall is faster than fresh at 1 of 7 grid points";
         let level = crate::ageing::Stressed { point: Point::level(100), outcome: None, gates: Vec::new(), findings: vec![stop.into(), faster.into()], report: PathBuf::from("build/reports/typ_1p2V_3p3V_25C_s100/nokit_pad.txt"), pre_run: Tally::default() };
         let mut aged = Unit::aged("nokit_pad", "typ_1p2V_3p3V_25C", &level);

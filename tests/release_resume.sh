@@ -25,7 +25,7 @@ mkdir -p "$LOG" build/cache
 before=$(entries)
 setsid "$BIN" "${ARGS[@]}" > "$LOG/first.out" 2> "$LOG/first.err" &
 pid=$!
-until grep -qs "level 100 device currents: 4/4 jobs" "$LOG/first.err"; do
+until grep -qs "level 100% device currents: 4/4 jobs" "$LOG/first.err"; do
     kill -0 "$pid" 2>/dev/null || fail "the first run ended before its level-100 device currents were done (see $LOG/first.err)"
     sleep 0.2
 done
@@ -47,7 +47,7 @@ echo "release_resume: the second run simulated $simulated jobs, added $added cac
 [ "$status" = 1 ] || fail "the second run exited with $status, not 1"
 [ "$simulated" = "$added" ] || fail "the second run simulated $simulated jobs but added $added cache entries, so it ran a finished job again"
 [ "$cached" -ge "$first" ] || fail "the second run read $cached jobs from the cache, fewer than the $first that the stopped run added"
-grep -q "^- $CELL at $CORNER, stress level 100%: the level shifter .*LevelUp.* does not switch" "$LOG/second.out" || fail "the summary names no stopped level shifter at ${CORNER}_s100 (see $LOG/second.out)"
+grep -q "^- $CELL at $CORNER, level 100%: the level shifter .*LevelUp.* does not switch" "$LOG/second.out" || fail "the summary names no stopped level shifter at ${CORNER}_s100 (see $LOG/second.out)"
 grep -q "^- unit $CELL at ${CORNER}_s100 left out: no results: not characterised" "$LOG/second.out" || fail "the summary does not leave the unit at ${CORNER}_s100 out (see $LOG/second.out)"
 [ ! -e "build/lib/${CORNER}_s100/$CELL.lib" ] || fail "build/lib/${CORNER}_s100/$CELL.lib is left beside a netlist of another stress file"
 echo "release_resume: pass"
