@@ -2,6 +2,10 @@ use anyhow::{Context, Result, bail};
 use sha2::{Digest, Sha256};
 use std::fs;
 use std::path::{Path, PathBuf};
+use std::sync::atomic::{AtomicUsize, Ordering};
+
+/// Cache entries written by this process, which names each entry's partial file.
+static WRITES: AtomicUsize = AtomicUsize::new(0);
 
 /// Measured figures of finished runs under build/cache, one small text file per key.
 pub struct Cache {
@@ -88,9 +92,14 @@ impl Cache {
         let path = self.path(key);
         fs::create_dir_all(path.parent().unwrap())?;
         let text: String = figures.iter().map(|(name, value)| format!("{name} {value:e}\n")).collect();
-        let partial = path.with_extension("partial");
-        fs::write(&partial, text)?;
-        fs::rename(&partial, &path)?;
+
+        // two workers can finish the same deck at once (two cells or states with one operating
+        // point), so each writes a file of its own and the second rename replaces the first
+        let writer = WRITES.fetch_add(1, Ordering::Relaxed);
+        let name = path.file_name().and_then(|name| name.to_str()).unwrap_or("entry");
+        let partial = path.with_file_name(format!("{name}.{}-{writer}.partial", std::process::id()));
+        fs::write(&partial, text).with_context(|| format!("cannot write {}", partial.display()))?;
+        fs::rename(&partial, &path).with_context(|| format!("cannot rename {} to {}", partial.display(), path.display()))?;
         Ok(())
     }
 }
@@ -103,6 +112,25 @@ mod tests {
         let folder = PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("build/test-cache").join(name);
         let _ = fs::remove_dir_all(&folder);
         Cache::new(&folder, "ngspice-45 kit abc".to_string()).unwrap()
+    }
+
+    #[test]
+    fn the_same_entry_written_at_once_by_several_workers_is_kept_whole() {
+        let cache = cache("same-entry");
+        let key = cache.key("* deck\nr1 a b 1k\n.end\n", &["op".to_string()], "levels");
+        let figures = vec![("op:v(a)".to_string(), 1.5)];
+        std::thread::scope(|scope| {
+            for _ in 0..8 {
+                scope.spawn(|| {
+                    for _ in 0..50 {
+                        cache.put(&key, &figures).unwrap();
+                    }
+                });
+            }
+        });
+        assert_eq!(cache.get(&key).unwrap(), Some(figures));
+        let left: Vec<_> = fs::read_dir(cache.path(&key).parent().unwrap()).unwrap().filter_map(|entry| entry.ok()).filter(|entry| entry.file_name().to_string_lossy().ends_with(".partial")).collect();
+        assert!(left.is_empty(), "{} partial files left", left.len());
     }
 
     #[test]

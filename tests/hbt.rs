@@ -7,7 +7,7 @@ fn root() -> PathBuf {
     PathBuf::from(env!("CARGO_MANIFEST_DIR"))
 }
 
-const CORNERS: [&str; 2] = ["typ_1p2V_3p3V_25C", "slow_1p08V_3p0V_125C"];
+const CORNERS: [&str; 6] = ["typ_1p2V_3p3V_25C", "typ_1p5V_3p3V_25C", "slow_1p08V_3p0V_125C", "slow_1p35V_3p0V_125C", "fast_1p32V_3p6V_m40C", "fast_1p65V_3p6V_m40C"];
 
 /// Everything but the first line, which names the run.
 fn body(text: &str) -> String {

@@ -128,9 +128,22 @@ The swing is held by hand at every corner (the operating point above). A delay o
 
 ### Sign-off
 
-signoff/hbt.toml runs once per corner (`-D corner=NAME`). Each run includes signoff/hbt/CORNER.toml (the corner with its `hbt` key, and the CML-swap fault at slow) and signoff/hbt/CORNER.levels.toml, which `ecpadwear hbt --write-levels signoff/hbt` writes from the operating point: each CML input's drive levels and `legal = "(a ^ a_n)"`, and each CML output's highest 0 and lowest 1, a tenth of its swing inside its own levels. `tests/hbt.rs` runs the operating point and checks both files against it. The ib fixture is a 50 uA source from vdd. signoff/hbt.limits.toml holds the kind and kit as signoff/pads.limits.toml does. The shared lock holds no copy of it yet, and the sign-off notes that its limits are its own.
+signoff/hbt.toml runs once per corner (`-D corner=NAME`). Each run includes signoff/hbt/CORNER.toml (the corner with its `hbt` key, and the CML-swap fault at slow) and signoff/hbt/CORNER.levels.toml, which `ecpadwear hbt --write-levels signoff/hbt` writes from the operating point: each CML input's drive levels and `legal = "(a ^ a_n)"`, and each CML output's highest 0 and lowest 1, a tenth of its swing inside its own levels. `tests/hbt.rs` runs the operating point at all six corners and checks every levels file against it. The ib fixture is a 50 uA source from vdd. signoff/hbt.limits.toml holds the kind and kit as signoff/pads.limits.toml does. The shared lock holds no copy of it yet, and the sign-off notes that its limits are its own.
 
 The fault tests/faults/cml_pair_swapped.patch exchanges the collectors of cml_buffer's pair on a copy. The sign-off's logic check fails it on z's value against the function, and the fault passes. Both corners end SIGNOFF PASS.
+
+### The other four corners
+
+`ecpadwear hbt --corner typ_1p5V_3p3V_25C --corner slow_1p35V_3p0V_125C --corner fast_1p32V_3p6V_m40C --corner fast_1p65V_3p6V_m40C --characterise --write-levels signoff/hbt --jobs 4` characterised the cells on the same fixed grids, and `signoff run signoff/hbt.toml -D corner=NAME` signed off each corner outside CI. Their libraries are not committed.
+
+| corner | run | cells in the library | worst unseen point (share of bound) | sign-off |
+|---|---|---|---|---|
+| typ_1p5V_3p3V_25C | d8ccf2b7b200 | all three | 0.38 | SIGNOFF PASS, 117 arcs items |
+| slow_1p35V_3p0V_125C | f2733d8d3e82 | all three | 0.36 | SIGNOFF PASS, 105 arcs items |
+| fast_1p32V_3p6V_m40C | 972b41d952f0 | all three | 0.52 | SIGNOFF PASS, 141 arcs items |
+| fast_1p65V_3p6V_m40C | aa23ab34fb02 | cml_buffer, cml_to_cmos | 1.06 (cmos_to_cml, left out) | SIGNOFF FAIL on the liberty check alone, which finds no cmos_to_cml; 104 arcs items pass |
+
+cmos_to_cml misses at fast_1p65V_3p6V_m40C: z fall_transition at 0.3674 ns and 0.0699 pF is 52.05 ps by the table against 49.44 ps in ngspice, +5.30% and 1.06 of the 5% or 2 ps bound. The cell is left out of that corner's library until a grid holds it. The grids were set by centre runs at typ_1p2V_3p3V_25C and slow_1p08V_3p0V_125C only, and the fast corner's edges are the shortest, so a refining round there would be the next step.
 
 ### Cost
 
@@ -138,4 +151,4 @@ On two workers, both corners took 241 s on a fresh build folder (`ecpadwear hbt 
 
 ## Not built yet
 
-The other four corners, the aged and dosed cells and the CML path. signoff/pending lists them.
+cmos_to_cml at fast_1p65V_3p6V_m40C, the aged and dosed cells and the CML path. signoff/pending lists them.
