@@ -72,8 +72,8 @@ impl Point {
         let mut points: Vec<Point> = levels.iter().map(|level| Point::level(*level)).collect();
         points.extend(doses.iter().map(|dose| Point::dose(*dose)));
         points.extend(combined.iter().map(|(level, dose)| Point { level: *level, dose: *dose }));
-        points.retain(|point| !point.is_fresh());
-        points.dedup();
+        let mut seen = std::collections::BTreeSet::new();
+        points.retain(|point| !point.is_fresh() && seen.insert(*point));
         points
     }
 }
@@ -351,6 +351,7 @@ mod tests {
         assert_eq!(parse_doses("300,30,30", &dose).unwrap(), vec![30, 300]);
         assert!(parse_doses("301", &dose).unwrap_err().to_string().contains("no dose 301"));
         assert_eq!(Point::list(&[50], &[300], &[(100, 1000)]), vec![Point::level(50), Point::dose(300), Point { level: 100, dose: 1000 }]);
+        assert_eq!(Point::list(&[], &[], &[(100, 1000), (50, 300), (100, 1000)]), vec![Point { level: 100, dose: 1000 }, Point { level: 50, dose: 300 }]);
     }
 
     fn figures(values: [f64; 4]) -> BTreeMap<DeviceType, f64> {

@@ -149,9 +149,9 @@ impl Setting {
         Ok(Setting { kit, corner, pad, header, kit_cell, conditions, area, netlist_name, netlist_path, aged: None })
     }
 
-    /// The same cell at a stress level: the aged netlist is written under its level's folder,
+    /// The same cell at a stress point: the aged netlist is written under the point's folder,
     /// and the unit is named after it.
-    pub fn at_level(&self, build: &Path, netlist_name: NetlistName, text: &str, aged: Option<Aged>) -> Result<Setting> {
+    pub fn at_point(&self, build: &Path, netlist_name: NetlistName, text: &str, aged: Option<Aged>) -> Result<Setting> {
         let netlist_path = netlist::write_netlist(build, &netlist_name, &self.pad.name, text)?;
         let mut conditions = self.conditions.clone();
         conditions.corner = netlist_name.folder();

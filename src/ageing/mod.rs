@@ -402,7 +402,7 @@ pub fn run_in(options: &Options, pool: &crate::pool::Pool, on_point: &(dyn Fn(&S
     let wrappers = wrapper::aged_wrappers(&fresh_setting.kit.models_dir())?;
     let inner: BTreeMap<DeviceType, String> = wrappers.iter().map(|wrapper| (wrapper.device, wrapper.inner.clone())).collect();
     let zero_name = NetlistName::Aged { corner: corner.clone(), point: Point::FRESH };
-    let zero = fresh_setting.at_level(build, zero_name, &aged_text(&fresh_setting, &sources, Point::FRESH, &wrappers)?, None)?;
+    let zero = fresh_setting.at_point(build, zero_name, &aged_text(&fresh_setting, &sources, Point::FRESH, &wrappers)?, None)?;
     let (zero_gate, zero_section) = level_zero(&mut run, &fresh_setting, &zero, fresh.function.p2c_sense)?;
     common.push_str(&zero_section);
     gates.push(zero_gate);
@@ -444,7 +444,7 @@ pub fn run_in(options: &Options, pool: &crate::pool::Pool, on_point: &(dyn Fn(&S
         let key = point.key();
         let name = NetlistName::at(&corner, point);
         let text = aged_text(&fresh_setting, &sources, point, &wrappers)?;
-        let mut staged = fresh_setting.at_level(build, name.clone(), &text, None)?;
+        let mut staged = fresh_setting.at_point(build, name.clone(), &text, None)?;
         let (text, flat) = flat_of(&staged.netlist_path, &staged)?;
         let shifts = sources.shifts(point)?;
         let mut point_gates = Vec::new();
@@ -966,7 +966,7 @@ mod tests {
         let pool = setting.pool(&options).unwrap();
         let sources = Sources::read(Some(&root().join("stress/example.txt")), None).unwrap();
         let wrappers = wrapper::aged_wrappers(&setting.kit.models_dir()).unwrap();
-        let aged = setting.at_level(&options.build, NetlistName::new(&setting.corner.name, 100), &aged_text(&setting, &sources, Point::level(100), &wrappers).unwrap(), None).unwrap();
+        let aged = setting.at_point(&options.build, NetlistName::new(&setting.corner.name, 100), &aged_text(&setting, &sources, Point::level(100), &wrappers).unwrap(), None).unwrap();
         let deck = crate::arcs::disable::deck(&aged.unit(&aged.conditions)).unwrap();
         let job = crate::arcs::disable::job("disable-0.64ns-1pF".into(), &deck, &aged.conditions, 0.64, 1.0, 7.71648e-9, 1e-3);
         let mut run = Run::new(&pool, &aged.conditions);
@@ -989,7 +989,7 @@ mod tests {
         let figures = run.jobs(&jobs, "fresh").unwrap();
         let fresh: Vec<f64> = found.iter().zip(&figures).map(|(found, figures)| shifter::fresh_delay(found, figures).unwrap()).collect();
         let wrappers = wrapper::aged_wrappers(&setting.kit.models_dir()).unwrap();
-        let aged = setting.at_level(&options.build, NetlistName::new(&setting.corner.name, 100), &aged_text(&setting, &sources, Point::level(100), &wrappers).unwrap(), None).unwrap();
+        let aged = setting.at_point(&options.build, NetlistName::new(&setting.corner.name, 100), &aged_text(&setting, &sources, Point::level(100), &wrappers).unwrap(), None).unwrap();
         let (_, flat) = flat_of(&aged.netlist_path, &aged).unwrap();
         let (_, jobs) = shifter_jobs(&aged, &flat, |index| shifter::SWITCH_MULTIPLE * fresh[index], "aged").unwrap();
         let figures = run.jobs(&jobs, "aged").unwrap();
