@@ -5,7 +5,7 @@ use std::path::{Path, PathBuf};
 
 use crate::netlist::NetlistName;
 use crate::point::{COMBINED_NOTE, DOSE_NOTE, Point, Sources};
-use crate::release::{Change, aged_over_fresh, change_tables};
+use crate::release::{Change, aged_over_fresh, change_table};
 use crate::supply::read_liberty;
 
 pub struct Options {
@@ -76,9 +76,9 @@ pub fn note(options: &Options) -> Result<String> {
             let dosed = read(&options.build, corner, point, cell)?;
             let derates = crate::derate::derate(&fresh.cell, &dosed.cell, point)?;
             faster.extend(crate::derate::faster_in(point, &derates).into_iter().map(|line| format!("{cell}, {line}")));
-            changes.push(Change { corner: format!("{cell} (fresh run {})", fresh.run), cell: cell.clone(), point, run: dosed.run, rows: aged_over_fresh(&fresh.cell, &dosed.cell)? });
+            changes.push(Change { corner: corner.clone(), cell: cell.clone(), point, run: dosed.run, rows: aged_over_fresh(&fresh.cell, &dosed.cell)? });
         }
-        text.push_str(&change_tables(&changes)?);
+        text.push_str(&change_table(&format!("{cell} (fresh run {})", fresh.run), &changes.iter().collect::<Vec<_>>())?);
         changes_by_cell.push(changes);
     }
 
@@ -133,10 +133,10 @@ pub fn note(options: &Options) -> Result<String> {
             for (level, value) in &options.combined {
                 for point in [Point::level(*level), Point { level: *level, dose: *value }] {
                     let aged = read(&options.build, corner, point, cell)?;
-                    changes.push(Change { corner: format!("{cell} (fresh run {})", fresh.run), cell: cell.clone(), point, run: aged.run, rows: aged_over_fresh(&fresh.cell, &aged.cell)? });
+                    changes.push(Change { corner: corner.clone(), cell: cell.clone(), point, run: aged.run, rows: aged_over_fresh(&fresh.cell, &aged.cell)? });
                 }
             }
-            text.push_str(&change_tables(&changes)?);
+            text.push_str(&change_table(&format!("{cell} (fresh run {})", fresh.run), &changes.iter().collect::<Vec<_>>())?);
         }
     }
     Ok(text)

@@ -2,7 +2,7 @@ use crate::arcs::Gate;
 use crate::conditions::Conditions;
 use crate::deck;
 use crate::job::{Figures, Job, Measurement, figure};
-use crate::pool::{Pool, Run};
+use crate::pool::Run;
 use anyhow::{Result, bail};
 use std::fmt::Write as _;
 use std::path::Path;
@@ -194,10 +194,10 @@ pub struct Measured {
     pub gate: Gate,
 }
 
-/// Both figures of one netlist (fresh or dosed) and the route. A current too small for the
-/// route gives a failing gate with the reason, and the DC figures are still returned.
-pub fn measure(pool: &Pool, conditions: &Conditions, netlist: &Path, cell: &str, ports: &[String], prefix: &str) -> Result<Measured> {
-    let mut run = Run::new(pool, conditions);
+/// Both figures of one netlist (fresh or dosed) and the route, in the caller's run so that its
+/// tally counts them. A current too small for the route gives a failing gate with the reason,
+/// and the DC figures are still returned.
+pub fn measure(run: &mut Run, conditions: &Conditions, netlist: &Path, cell: &str, ports: &[String], prefix: &str) -> Result<Measured> {
     let figures = run.jobs(&jobs(conditions, netlist, cell, ports, prefix)?, &format!("{cell} {prefix} leakage"))?;
     let leakage = leakage(&figures[0], conditions)?;
     if route(&leakage).is_err() {

@@ -496,26 +496,33 @@ pub fn aged_over_fresh(fresh: &crate::liberty::Cell, aged: &crate::liberty::Cell
 }
 
 /// One table per corner of aged over fresh, a column per cell and a row per arc, table and point.
-pub(crate) fn change_tables(changes: &[Change]) -> Result<String> {
+fn change_tables(changes: &[Change]) -> Result<String> {
     let mut text = String::new();
     let mut corners: Vec<&str> = changes.iter().map(|change| change.corner.as_str()).collect();
     corners.dedup();
     for corner in corners {
         let columns: Vec<&Change> = changes.iter().filter(|change| change.corner == corner).collect();
-        let mut keys: Vec<(&str, &str, &str)> = Vec::new();
-        for row in columns.iter().flat_map(|change| &change.rows) {
-            let key = (row.arc.as_str(), row.table, row.point.as_str());
-            if !keys.contains(&key) {
-                keys.push(key);
-            }
+        text.push_str(&change_table(corner, &columns)?);
+    }
+    Ok(text)
+}
+
+/// One table under its heading, a column per change and a row per arc, table and point.
+pub(crate) fn change_table(heading: &str, columns: &[&Change]) -> Result<String> {
+    let mut text = String::new();
+    let mut keys: Vec<(&str, &str, &str)> = Vec::new();
+    for row in columns.iter().flat_map(|change| &change.rows) {
+        let key = (row.arc.as_str(), row.table, row.point.as_str());
+        if !keys.contains(&key) {
+            keys.push(key);
         }
-        writeln!(text, "\n### {corner}\n")?;
-        writeln!(text, "| arc | table | slew, load | {} |", columns.iter().map(|change| format!("{} {} ({})", change.cell, change.point, change.run)).collect::<Vec<_>>().join(" | "))?;
-        writeln!(text, "|---|---|---|{}", "---|".repeat(columns.len()))?;
-        for (arc, table, point) in keys {
-            let values: Vec<&str> = columns.iter().map(|change| change.rows.iter().find(|row| (row.arc.as_str(), row.table, row.point.as_str()) == (arc, table, point)).map(|row| row.value.as_str()).unwrap_or("no arc")).collect();
-            writeln!(text, "| {arc} | {table} | {point} | {} |", values.join(" | "))?;
-        }
+    }
+    writeln!(text, "\n### {heading}\n")?;
+    writeln!(text, "| arc | table | slew, load | {} |", columns.iter().map(|change| format!("{} {} ({})", change.cell, change.point, change.run)).collect::<Vec<_>>().join(" | "))?;
+    writeln!(text, "|---|---|---|{}", "---|".repeat(columns.len()))?;
+    for (arc, table, point) in keys {
+        let values: Vec<&str> = columns.iter().map(|change| change.rows.iter().find(|row| (row.arc.as_str(), row.table, row.point.as_str()) == (arc, table, point)).map(|row| row.value.as_str()).unwrap_or("no arc")).collect();
+        writeln!(text, "| {arc} | {table} | {point} | {} |", values.join(" | "))?;
     }
     Ok(text)
 }

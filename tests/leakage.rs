@@ -1,7 +1,7 @@
 use ecpadwear::cache::Cache;
 use ecpadwear::kit::Kit;
 use ecpadwear::leakage::{self, Leakage};
-use ecpadwear::pool::Pool;
+use ecpadwear::pool::{Pool, Run};
 use ecpadwear::testing;
 use ecpadwear::unit::{self, Setting};
 use std::fs;
@@ -27,7 +27,7 @@ fn leakage_of_a_resistive_pad_by_hand() {
     let pool = pool(&root().join("build/test-leakage/hand"));
     let conditions = testing::conditions();
     let (_, netlist) = testing::case("leakage/nokit_pad.sp");
-    let measured = leakage::measure(&pool, &conditions, &netlist, "nokit_pad", &ports(), "hand").unwrap();
+    let measured = leakage::measure(&mut Run::new(&pool, &conditions), &conditions, &netlist, "nokit_pad", &ports(), "hand").unwrap();
     let (dc, gate) = (measured.leakage, measured.gate);
 
     // 3.3 V over 30 Mohm flows in, 3.3 V over 60 Mohm flows out at ground
@@ -50,7 +50,7 @@ fn leakage_of_a_pad_far_above_the_capacitance_bound_does_not_settle() {
     let pool = pool(&root().join("build/test-leakage/slow"));
     let conditions = testing::conditions();
     let (_, netlist) = testing::case("leakage/nokit_pad.sp");
-    let gate = leakage::measure(&pool, &conditions, &netlist, "nokit_slow_pad", &ports(), "slow").unwrap().gate;
+    let gate = leakage::measure(&mut Run::new(&pool, &conditions), &conditions, &netlist, "nokit_slow_pad", &ports(), "slow").unwrap().gate;
     assert!(!gate.passed && gate.line.contains("did not settle"), "{}", gate.line);
 }
 
@@ -58,7 +58,7 @@ fn leakage_of_a_pad_far_above_the_capacitance_bound_does_not_settle() {
 fn leakage_below_the_floor_fails_the_route_and_keeps_the_dc_figure() {
     let pool = pool(&root().join("build/test-leakage/tight"));
     let (_, netlist) = testing::case("leakage/nokit_pad.sp");
-    let measured = leakage::measure(&pool, &testing::conditions(), &netlist, "nokit_tight_pad", &ports(), "tight").unwrap();
+    let measured = leakage::measure(&mut Run::new(&pool, &testing::conditions()), &testing::conditions(), &netlist, "nokit_tight_pad", &ports(), "tight").unwrap();
     assert!((measured.leakage.at_iovdd - 3.3e-12).abs() < 0.01 * 3.3e-12, "{:?}", measured.leakage);
     assert!(measured.route.is_none());
     assert!(!measured.gate.passed && measured.gate.line.contains("cannot confirm"), "{}", measured.gate.line);
@@ -68,7 +68,7 @@ fn leakage_below_the_floor_fails_the_route_and_keeps_the_dc_figure() {
 fn leakage_of_a_missing_netlist_fails() {
     let pool = pool(&root().join("build/test-leakage/missing"));
     let missing = root().join("tests/cases/leakage/nokit_missing.sp");
-    assert!(leakage::measure(&pool, &testing::conditions(), &missing, "nokit_pad", &ports(), "missing").is_err());
+    assert!(leakage::measure(&mut Run::new(&pool, &testing::conditions()), &testing::conditions(), &missing, "nokit_pad", &ports(), "missing").is_err());
 }
 
 /// The fresh TriOut16mA at the slow corner, where the leakage is largest, by both routes.
@@ -84,7 +84,7 @@ fn leakage_of_the_fresh_tri_out_16ma_at_slow_by_both_routes() {
     let _ = fs::remove_dir_all(&options.build);
     let setting = Setting::read(&options).unwrap();
     let pool = setting.pool(&options).unwrap();
-    let measured = leakage::measure(&pool, &setting.conditions, &setting.netlist_path, &setting.pad.name, &setting.pad.ports, "fresh").unwrap();
+    let measured = leakage::measure(&mut Run::new(&pool, &setting.conditions), &setting.conditions, &setting.netlist_path, &setting.pad.name, &setting.pad.ports, "fresh").unwrap();
     let (dc, gate) = (measured.leakage, measured.gate);
     eprintln!("route {:?}\n{}", measured.route, leakage::section(&dc, &dc, std::slice::from_ref(&gate)));
 

@@ -427,7 +427,7 @@ pub fn run_in(options: &Options, pool: &crate::pool::Pool, on_point: &(dyn Fn(&S
     // FRESH LEAKAGE
     // the disabled pad's leakage is what a dose changes most on a shared bus
     let fresh_leakage = if options.points.iter().any(|point| point.dose > 0) {
-        let measured = crate::leakage::measure(pool, &fresh_setting.conditions, &fresh_setting.netlist_path, &cell, &fresh_setting.pad.ports, "fresh")?;
+        let measured = crate::leakage::measure(&mut run, &fresh_setting.conditions, &fresh_setting.netlist_path, &cell, &fresh_setting.pad.ports, "fresh")?;
         gates.push(Gate { name: "leakage:route:fresh".into(), passed: measured.gate.passed, line: format!("fresh {}", measured.gate.line) });
         Some(measured)
     } else {
@@ -493,7 +493,7 @@ pub fn run_in(options: &Options, pool: &crate::pool::Pool, on_point: &(dyn Fn(&S
 
         // DISABLED PAD LEAKAGE
         if let (Some(fresh_leakage), true) = (&fresh_leakage, point.dose > 0) {
-            let measured = crate::leakage::measure(pool, &staged.conditions, &staged.netlist_path, &cell, &staged.pad.ports, &key)?;
+            let measured = crate::leakage::measure(&mut point_run, &staged.conditions, &staged.netlist_path, &cell, &staged.pad.ports, &key)?;
             let route = Gate { name: measured.gate.name.clone(), passed: measured.gate.passed, line: format!("dosed {}", measured.gate.line) };
             section.push_str(&crate::leakage::section(&fresh_leakage.leakage, &measured.leakage, std::slice::from_ref(&route)));
             let path = crate::dose_note::leakage_path(build, &corner, point, &cell);

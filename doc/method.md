@@ -466,7 +466,7 @@ The delays grow by 16% to 25% and the transitions, which the output stage sets, 
 
 A dose file gives each device type a signed ΔVth and a mobility ratio at each total ionising dose, and a unit is named by its stress point: CORNER_sLEVEL, CORNER_dDOSE, or CORNER_sLEVEL_dDOSE for a combined point, where each type takes the sum of the two ΔVth and the product of the two ratios. The dose unit reuses the aged wrapper of every MOS instance, every gate above and the aged grid, and its windows come from the dose below it (the level alone for a combined point). The npn13G2 devices of the HBT cells are not shifted by dose, because an HBT's dose damage raises its base current and is not a Vth shift.
 
-A disabled pad's leakage is what a dose changes most on a shared bus. Each dose and combined unit holds the pad by a source at iovdd and at 0 V with c2p_en and c2p low, in two operating points of the fresh and the dosed netlist (decks/leakage.sp). The iovdd figure is held at one point by a second route (decks/leakage_route.sp): the pad is tied to iovdd through a resistor chosen to drop 1 mV at the DC current, charged from 0 V for 20 time constants of that resistor with 2 pF (eight times the pad's own), and the drop over the resistor is read by ngspice `meas` at 0.9 and 1.0 of the run. The drop must have moved less than 0.1% of itself between the two, and the route's current must lie within a tenth of the DC figure. A 10 mV drop read 4.8% low on the fresh TriOut16mA at slow_1p08V_3p0V_125C, because 10 mV below iovdd the pad's diode and off pMOS already feed current back into the pad (1 − exp(−drop/(kT/q)) of theirs, about a quarter at 125 C), so a strengthened pMOS could fail a correct unit. Below 100 pA the route would need more than 10 Mohm, and it refuses. The fresh TriOut16mA there carries +4.402 nA at iovdd and −1.486 nA at 0 V, and the route gives 4.377 nA through 227 kohm (``tests/leakage.rs``). doc/dose.md gives the figures of each dose.
+A disabled pad's leakage is what a dose changes most on a shared bus. Each dose and combined unit holds the pad by a source at iovdd and at 0 V with c2p_en and c2p low, in two operating points of the fresh and the dosed netlist (decks/leakage.sp). The iovdd figure is held at one point by a second route (decks/leakage_route.sp): the pad is tied to iovdd through a resistor chosen to drop 1 mV at the DC current, charged from 0 V for 20 time constants of that resistor with 2 pF (eight times the pad's own), and the drop over the resistor is read by ngspice `meas` at 0.9 and 1.0 of the run. The drop must have moved less than 0.1% of itself between the two, and the route's current must lie within a tenth of the DC figure. A 10 mV drop read 4.8% low on the fresh TriOut16mA at slow_1p08V_3p0V_125C (a standalone run while the route was designed, not kept), because 10 mV below iovdd the pad's diode and off pMOS already feed current back into the pad (1 − exp(−drop/(kT/q)) of theirs, about a quarter at 125 C), so a strengthened pMOS could fail a correct unit. Below 100 pA the route would need more than 10 Mohm, and it refuses. The fresh TriOut16mA there carries +4.402 nA at iovdd and −1.486 nA at 0 V, and the route gives 4.377 nA through 227 kohm, in the set-up of the dose runs whose units doc/dose.md names (fresh unit run 140ca48d0adb, report build/reports/slow_1p08V_3p0V_125C/sg13g2_IOPadTriOut16mA.txt); ``tests/leakage.rs`` checks the same pad's figures by both routes. doc/dose.md gives the figures of each dose.
 
 ## Pad ring
 
