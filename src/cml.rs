@@ -1,3 +1,4 @@
+use crate::cml_grid::{self, GatedPoint, Grid};
 use crate::conditions::{Edge, Thresholds};
 use crate::deck;
 use crate::hbt::{CELLS, Checked, HbtCell, REFERENCE, Setting};
@@ -110,11 +111,6 @@ pub const FROM_CMOS_LOADS: [f64; 18] = [0.005, 0.00625, 0.0075, 0.00875, 0.01, 0
 /// Unseen points per cell, the last in the last interval of both axes.
 pub const UNSEEN_POINTS: usize = 4;
 
-#[derive(Clone, Debug, PartialEq)]
-pub struct Grid {
-    pub slews: Vec<f64>,
-    pub loads: Vec<f64>,
-}
 
 pub fn grid(cell: &HbtCell) -> Grid {
     let (slews, loads): (&[f64], &[f64]) = match (cell.cml_input, cell.cml_output) {
@@ -480,9 +476,10 @@ pub struct Characterised {
     /// (output, table name, table in ns)
     pub tables: Vec<(String, String, Table)>,
     pub comparisons: Vec<Comparison>,
-    /// the worst centre of a grid cell, where they were run, and how many of how many lie past the bound
-    pub centre: Option<Comparison>,
-    pub centres: (usize, usize),
+    /// every table at the centre of every cell of the grid, where they were run
+    pub centres: Vec<Comparison>,
+    /// points of cells/hbt/gated_points.txt, run beside the unseen points
+    pub gated: Vec<(f64, f64)>,
     /// (pin, charge rise and fall, small signal) in pF
     pub capacitance: Vec<(String, (f64, f64), f64)>,
     pub leakage: Vec<(String, f64)>,
@@ -502,16 +499,19 @@ pub fn furthest(comparisons: &[Comparison]) -> Option<&Comparison> {
     })
 }
 
-/// Characterises a cell on its grid: one run per slew at every load and one per unseen point,
-/// and with `centres` one per centre slew at the centre loads, which the report gives.
-pub fn characterise(cell: &'static HbtCell, setting: &Setting, checked: &Checked, drive: Levels, centres: bool, refine: usize, run: &mut Run) -> Result<Characterised> {
+/// Characterises a cell on its grid: one run per slew at every load and one per unseen or gated
+/// point, and with `centres` one per centre slew at the centre loads, which the report gives.
+#[allow(clippy::too_many_arguments)]
+pub fn characterise(cell: &'static HbtCell, setting: &Setting, checked: &Checked, drive: Levels, gated_points: &[GatedPoint], centres: bool, refine: usize, run: &mut Run) -> Result<Characterised> {
     let vdd = setting.conditions.vdd;
     let mut grid = grid(cell);
     let mut rounds = 0;
     loop {
         let centre_slews: Vec<f64> = if centres { grid.slews.windows(2).map(|pair| 0.5 * (pair[0] + pair[1])).collect() } else { Vec::new() };
         let centre_loads: Vec<f64> = grid.loads.windows(2).map(|pair| 0.5 * (pair[0] + pair[1])).collect();
-        let points = unseen::points(&grid.slews, &grid.loads, UNSEEN_POINTS, unseen::SEED)?;
+        let gated = cml_grid::gated(gated_points, Path::new(cml_grid::GATED_POINTS), &setting.conditions.corner, cell.name, &grid)?;
+        let mut points = unseen::points(&grid.slews, &grid.loads, UNSEEN_POINTS, unseen::SEED)?;
+        points.extend(gated.iter().copied());
         let mut jobs = Vec::new();
         for slew in &grid.slews {
             jobs.push(transient_job(cell, setting, drive, *slew, &grid.loads)?);
@@ -582,9 +582,7 @@ pub fn characterise(cell: &'static HbtCell, setting: &Setting, checked: &Checked
         }
         let leakage = static_power(cell, figures.last().ok_or_else(|| anyhow!("no static run"))?, vdd, drive)?;
         let pair_delay = if cell.cml_output { Some((figure(charge_figures, "pair_0:first")?, figure(charge_figures, "pair_0:second")?)) } else { None };
-        let centre = furthest(&centre_comparisons);
-        let centres_past = centre_comparisons.iter().filter(|comparison| !comparison.passes()).count();
-        return Ok(Characterised { cell: cell.name, grid, tables, comparisons, centre: centre.cloned(), centres: (centres_past, centre_comparisons.len()), capacitance, leakage, input, output: output_levels(checked)?, pair_delay, missed: missed_lines });
+        return Ok(Characterised { cell: cell.name, grid, tables, comparisons, centres: centre_comparisons, gated, capacitance, leakage, input, output: output_levels(checked)?, pair_delay, missed: missed_lines });
     }
 }
 
@@ -740,6 +738,7 @@ pub fn run(options: &Options, checked: &[Checked], pool: &crate::pool::Pool) -> 
         let setting = Setting { conditions, hbt: corner.hbt_section() };
         let drive = drive_levels(checked, name)?;
         let mut run = Run::new(pool, &setting.conditions);
+        let gated_points = cml_grid::read_points(Path::new(cml_grid::GATED_POINTS))?;
         let mut characterised = Vec::new();
         let mut left_out = Vec::new();
         for cell in &CELLS {
@@ -749,7 +748,7 @@ pub fn run(options: &Options, checked: &[Checked], pool: &crate::pool::Pool) -> 
                 left_out.extend(missed.iter().map(|gate| format!("{} (operating point)", gate.line)));
                 continue;
             }
-            let result = characterise(cell, &setting, own, drive, options.centres, options.refine, &mut run).with_context(|| format!("{} at {name}", cell.name))?;
+            let result = characterise(cell, &setting, own, drive, &gated_points, options.centres, options.refine, &mut run).with_context(|| format!("{} at {name}", cell.name))?;
             left_out.extend(result.missed.iter().cloned());
             characterised.push(result);
         }
@@ -761,6 +760,9 @@ pub fn run(options: &Options, checked: &[Checked], pool: &crate::pool::Pool) -> 
         let report_path = options.build.join("reports").join("hbt").join(format!("{name}.md"));
         std::fs::create_dir_all(report_path.parent().unwrap())?;
         std::fs::write(&report_path, report(name, &run_id, &characterised, &left_out)?)?;
+        if options.centres {
+            std::fs::write(report_path.with_file_name(format!("{name}_centres.csv")), centres_csv(&characterised)?)?;
+        }
         outcomes.push(Outcome { corner: name.clone(), run: run_id, characterised, left_out, library: path, report: report_path });
     }
     Ok(outcomes)
@@ -775,8 +777,13 @@ pub fn report(corner: &str, run: &str, characterised: &[Characterised], left_out
         writeln!(text, "## {}\n", characterised.cell)?;
         writeln!(text, "- Grid: {} slews ({:?} ns) by {} loads ({:?} pF).", characterised.grid.slews.len(), characterised.grid.slews, characterised.grid.loads.len(), characterised.grid.loads)?;
         writeln!(text, "- Input levels {:.4} to {:.4} V.", characterised.input.low, characterised.input.high)?;
-        if let Some(centre) = &characterised.centre {
-            writeln!(text, "- Centres of the grid's cells: {} of {} table entries lie past the bound; the worst is {} at {:.4} ns, {:.4} pF, table {:.2} ps against ngspice {:.2} ps, {:.2} of the bound.", characterised.centres.0, characterised.centres.1, centre.table, centre.slew, centre.load, centre.interpolated * 1e12, centre.simulated * 1e12, centre.share())?;
+        if let Some(centre) = furthest(&characterised.centres) {
+            let past = characterised.centres.iter().filter(|comparison| !comparison.passes()).count();
+            writeln!(text, "- Centres of the grid's cells: {past} of {} table entries lie past the bound; the worst is {} at {:.4} ns, {:.4} pF, table {:.2} ps against ngspice {:.2} ps, {:.2} of the bound.", characterised.centres.len(), centre.table, centre.slew, centre.load, centre.interpolated * 1e12, centre.simulated * 1e12, centre.share())?;
+        }
+        let gated: Vec<Comparison> = characterised.comparisons.iter().filter(|comparison| characterised.gated.contains(&(comparison.slew, comparison.load))).cloned().collect();
+        if let Some(worst) = furthest(&gated) {
+            writeln!(text, "- Gated points of {}: {}, the furthest {} at {:.4} ns, {:.4} pF, {:.2} of the bound.", cml_grid::GATED_POINTS, characterised.gated.len(), worst.table, worst.slew, worst.load, worst.share())?;
         }
         for (pin, levels) in &characterised.output {
             writeln!(text, "- {pin} from {:.4} to {:.4} V in the operating point ({:.1} mV).", levels.low, levels.high, levels.swing() * 1e3)?;
@@ -814,6 +821,17 @@ pub fn report(corner: &str, run: &str, characterised: &[Characterised], left_out
     }
     for line in left_out {
         writeln!(text, "- {line}")?;
+    }
+    Ok(text)
+}
+
+/// Every centre's comparison of every cell, a row each.
+pub fn centres_csv(characterised: &[Characterised]) -> Result<String> {
+    let mut text = String::from("cell,table,slew_ns,load_pf,table_ps,ngspice_ps,share_of_bound\n");
+    for characterised in characterised {
+        for centre in &characterised.centres {
+            writeln!(text, "{},{},{},{},{:.3},{:.3},{:.3}", characterised.cell, centre.table, centre.slew, centre.load, centre.interpolated * 1e12, centre.simulated * 1e12, centre.share())?;
+        }
     }
     Ok(text)
 }
@@ -1019,8 +1037,8 @@ mod tests {
             grid,
             tables,
             comparisons: Vec::new(),
-            centre: None,
-            centres: (0, 0),
+            centres: Vec::new(),
+            gated: Vec::new(),
             capacitance: vec![("a".into(), (0.0068, 0.0069), 0.007), ("a_n".into(), (0.0067, 0.0068), 0.007)],
             leakage: vec![("a & !a_n".into(), 422e-6), ("!a & a_n".into(), 421e-6)],
             input: Levels { low: 0.9, high: 1.2 },

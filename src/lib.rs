@@ -4,6 +4,7 @@ pub mod audit;
 pub mod cache;
 pub mod cell;
 pub mod cml;
+pub mod cml_grid;
 pub mod compare;
 pub mod conditions;
 pub mod deck;
