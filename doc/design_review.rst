@@ -402,10 +402,15 @@ The numbers 33 to 38 are those of the review of release 3's plan.
    * - 42
      - The plan's budget of a 7 by 7 grid per HBT cell does not hold the 5% or 2 ps bound between points. At the input's crossing the pair's common emitter drops by about 100 mV, and its recovery through the conducting HBT charges the 144 um tail device, so a CML leg's transition is far from linear in slew and load: on 13 slews by 9 loads at typ, 24 of 768 centre entries of cml_buffer and 21 of 704 of cmos_to_cml lay past the bound, up to 9.7 times it.
      - medium
-     - One round of centre runs at both corners added the midpoints of every interval whose centre missed, and the grids hold the union (cml_buffer 21 by 21, cmos_to_cml 21 by 18, cml_to_cmos 13 by 9). Each slew runs all its loads from one deck, so both corners cost about four minutes on two workers. A tail device with less drain capacitance would straighten the tables, and is not tried yet.
-     - ``ecpadwear hbt --centres`` (the reports list the centres that still miss); the unseen-point gate and the sign-off's point between points at both corners.
+     - Each cell has a grid of its own at each corner, refined until every midpoint meets the bound (finding 44, doc/hbt.md, Grids). A tail device with less drain capacitance would straighten the tables, and is not tried yet.
+     - ``ecpadwear hbt --midpoints``; the unseen-point gate and the sign-off's point between points at both CI corners.
    * - 43
      - A second capacitance method by AC at a low frequency disagrees with the charge on a CML input by a quarter: in cml_buffer at slow_1p08V_3p0V_125C the base reads 17.6 fF at 1 MHz and 14.3 fF from 100 MHz to 1 GHz (a standalone AC sweep, not kept), because below about 30 MHz the pair's thermal response adds to it, which no edge of the tables sees.
      - medium
      - The CML class is taken at 300 MHz and the CMOS class, whose inverter's Miller charge needs the quasi-static point, at 1 MHz. The two methods then differ by at most 0.44 fF against the CML class's 1 fF bound and by 0.02 fF against the CMOS class's 0.5 fF.
      - ``cml::tests::the_two_capacitance_methods_just_inside_and_past_the_class_bound``; the capacitance table of doc/hbt.md at both corners.
+   * - 44
+     - HBT centre runs found tables up to 6.1 times past the bound, but gated nothing.
+     - high
+     - Midpoints gate and refine per-corner grids; 20% to 80% slews; cmos_to_cml left out at three corners.
+     - ``cml_grid::tests``; cells/hbt/gated_points.txt.

@@ -16,8 +16,12 @@ if [ -n "$garbled" ]; then
 fi
 
 # LEFT-OUT UNITS
-# A row that leaves a unit out names the cell, the corner, the level and the measured error.
-unnamed=$(awk '/left out/ && !(/sg13g2_[A-Za-z0-9]+/ && /(typ|slow|fast)_[0-9p]+V_[0-9p]+V_m?[0-9]+C/ && /level [0-9]+%/ && /(^|[^A-Za-z0-9_.])([-+][0-9.]+%|[0-9.]+ ?(ps|ns|fF|pF|mV|mA|uA)([^A-Za-z]|$))/) { print FILENAME ":" NR ": " $0 }' "$list")
+# A row that leaves a unit out names the cell, the corner and the measured error, and for a pad
+# the level too; the HBT cells are characterised fresh alone.
+unnamed=$(awk '
+    function figure() { return $0 ~ /(^|[^A-Za-z0-9_.])([-+][0-9.]+%|[0-9.]+ ?(ps|ns|fF|pF|mV|mA|uA)([^A-Za-z]|$))/ }
+    function corner() { return $0 ~ /(typ|slow|fast)_[0-9p]+V_[0-9p]+V_m?[0-9]+C/ }
+    /left out/ && !(corner() && figure() && ((/sg13g2_[A-Za-z0-9]+/ && /level [0-9]+%/) || /(cml_buffer|cml_to_cmos|cmos_to_cml)/)) { print FILENAME ":" NR ": " $0 }' "$list")
 if [ -n "$unnamed" ]; then
     echo "a row leaves a unit out without its cell, corner, level and measured error:" >&2
     echo "$unnamed" >&2

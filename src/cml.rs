@@ -96,49 +96,8 @@ pub fn signoff_levels(checked: &[Checked], corner: &str, runs: &str) -> Result<S
 
 // GRID
 
-/// Input transitions (ns): those the cells themselves produce into their loads. A CML input sees
-/// a pair's own edges, a CMOS input a converter's or a standard cell's. Loads (pF) run from one
-/// CML input to a wire of about 100 fF, and from a standard cell's input on a CMOS output. The
-/// CML grids carry the points that one round of `--centres --refine 1` added at typ_1p2V_3p3V_25C
-/// and slow_1p08V_3p0V_125C where a cell's centre missed the bound (doc/hbt.md).
-pub const BUFFER_SLEWS: [f64; 21] = [0.005, 0.0075, 0.01, 0.015, 0.02, 0.025, 0.03, 0.035, 0.04, 0.05, 0.06, 0.07, 0.08, 0.1, 0.12, 0.14, 0.16, 0.2, 0.24, 0.28, 0.32];
-pub const BUFFER_LOADS: [f64; 21] = [0.005, 0.00625, 0.0075, 0.00875, 0.01, 0.0125, 0.015, 0.0175, 0.02, 0.025, 0.03, 0.0375, 0.045, 0.055, 0.065, 0.0725, 0.08, 0.085, 0.09, 0.095, 0.1];
-pub const TO_CMOS_SLEWS: [f64; 13] = [0.005, 0.0075, 0.01, 0.015, 0.02, 0.03, 0.04, 0.06, 0.08, 0.12, 0.16, 0.24, 0.32];
-pub const TO_CMOS_LOADS: [f64; 9] = [0.002, 0.005, 0.0075, 0.01, 0.015, 0.02, 0.03, 0.05, 0.1];
-pub const FROM_CMOS_SLEWS: [f64; 21] = [0.01, 0.015, 0.02, 0.03, 0.04, 0.06, 0.08, 0.1, 0.12, 0.14, 0.16, 0.2, 0.24, 0.28, 0.32, 0.36, 0.4, 0.48, 0.56, 0.6, 0.64];
-pub const FROM_CMOS_LOADS: [f64; 18] = [0.005, 0.00625, 0.0075, 0.00875, 0.01, 0.0125, 0.015, 0.02, 0.03, 0.045, 0.055, 0.065, 0.0725, 0.08, 0.085, 0.09, 0.095, 0.1];
-
 /// Unseen points per cell, the last in the last interval of both axes.
 pub const UNSEEN_POINTS: usize = 4;
-
-
-pub fn grid(cell: &HbtCell) -> Grid {
-    let (slews, loads): (&[f64], &[f64]) = match (cell.cml_input, cell.cml_output) {
-        (true, true) => (&BUFFER_SLEWS, &BUFFER_LOADS),
-        (true, false) => (&TO_CMOS_SLEWS, &TO_CMOS_LOADS),
-        _ => (&FROM_CMOS_SLEWS, &FROM_CMOS_LOADS),
-    };
-    Grid { slews: slews.to_vec(), loads: loads.to_vec() }
-}
-
-/// The grid with the midpoints of the intervals that hold each point added in both axes.
-pub fn refined(grid: &Grid, points: &[(f64, f64)]) -> Result<Grid> {
-    let add = |index: &[f64], values: &[f64]| -> Result<Vec<f64>> {
-        let mut out = index.to_vec();
-        for value in values {
-            let interval = index.windows(2).position(|pair| pair[0] < *value && *value < pair[1]).ok_or_else(|| anyhow!("{value} lies in no interval of {index:?}"))?;
-            let middle = 0.5 * (index[interval] + index[interval + 1]);
-            if !out.contains(&middle) {
-                out.push(middle);
-            }
-        }
-        out.sort_by(f64::total_cmp);
-        Ok(out)
-    };
-    let slews: Vec<f64> = points.iter().map(|point| point.0).collect();
-    let loads: Vec<f64> = points.iter().map(|point| point.1).collect();
-    Ok(Grid { slews: add(&grid.slews, &slews)?, loads: add(&grid.loads, &loads)? })
-}
 
 // TRANSIENTS
 
@@ -353,7 +312,7 @@ pub fn ac_frequency(cell: &HbtCell) -> f64 {
 /// The second method: the quasi-static capacitance of `pin` from one AC point per DC level across
 /// its swing, integrated over the swing. A CML pair's complement moves the other way, in DC and in
 /// AC, as it does in the transient.
-pub fn small_signal_job(cell: &HbtCell, setting: &Setting, drive: Levels, pin: &str) -> Result<Job> {
+pub fn small_signal_job(cell: &HbtCell, setting: &Setting, drive: Levels, pin: &str, load: f64) -> Result<Job> {
     let levels = input_levels(cell, drive, setting.conditions.vdd);
     let mut sources = vec![format!("vpin {pin} 0 dc {} ac 1", deck::number(levels.low))];
     let other = if pin == "a" { "a_n" } else { "a" };
@@ -363,7 +322,7 @@ pub fn small_signal_job(cell: &HbtCell, setting: &Setting, drive: Levels, pin: &
     let mut values = values(cell, setting);
     values.insert("pin", pin.to_string());
     values.insert("sources", sources.join("\n"));
-    values.insert("loads", loads(cell, grid(cell).loads[0]));
+    values.insert("loads", loads(cell, load));
     let count = ((levels.swing() / AC_LEVEL_STEP).round() as usize).max(2);
     let points: Vec<f64> = (0..=count).map(|step| levels.low + levels.swing() * step as f64 / count as f64).collect();
     let steps = points
@@ -476,10 +435,14 @@ pub struct Characterised {
     /// (output, table name, table in ns)
     pub tables: Vec<(String, String, Table)>,
     pub comparisons: Vec<Comparison>,
-    /// every table at the centre of every cell of the grid, where they were run
-    pub centres: Vec<Comparison>,
+    /// every table at every midpoint of the grid, where they were run
+    pub midpoints: Vec<Comparison>,
     /// points of cells/hbt/gated_points.txt, run beside the unseen points
     pub gated: Vec<(f64, f64)>,
+    /// rounds of refinement that made the grid
+    pub rounds: usize,
+    /// whether refinement stopped because a round did not reduce the midpoints past the bound
+    pub stalled: bool,
     /// (pin, charge rise and fall, small signal) in pF
     pub capacitance: Vec<(String, (f64, f64), f64)>,
     pub leakage: Vec<(String, f64)>,
@@ -500,56 +463,84 @@ pub fn furthest(comparisons: &[Comparison]) -> Option<&Comparison> {
 }
 
 /// Characterises a cell on its grid: one run per slew at every load and one per unseen or gated
-/// point, and with `centres` one per centre slew at the centre loads, which the report gives.
+/// point. With `midpoints`, each midpoint of the grid is run too, the centre of every cell and
+/// the middle of every edge in both axes, and gates as an unseen point does. With `refine`, the
+/// intervals whose midpoints miss are cut into thirds for up to that many rounds (`cml_grid::cuts`),
+/// and the cell is run again on the finer grid.
 #[allow(clippy::too_many_arguments)]
-pub fn characterise(cell: &'static HbtCell, setting: &Setting, checked: &Checked, drive: Levels, gated_points: &[GatedPoint], centres: bool, refine: usize, run: &mut Run) -> Result<Characterised> {
+pub fn characterise(cell: &'static HbtCell, setting: &Setting, checked: &Checked, drive: Levels, mut grid: Grid, gated_points: &[GatedPoint], midpoints: bool, refine: usize, run: &mut Run) -> Result<Characterised> {
     let vdd = setting.conditions.vdd;
-    let mut grid = grid(cell);
     let mut rounds = 0;
+    let mut before: Option<(Grid, usize)> = None;
+    let mut stalled = false;
     loop {
-        let centre_slews: Vec<f64> = if centres { grid.slews.windows(2).map(|pair| 0.5 * (pair[0] + pair[1])).collect() } else { Vec::new() };
-        let centre_loads: Vec<f64> = grid.loads.windows(2).map(|pair| 0.5 * (pair[0] + pair[1])).collect();
+        let (centre_slews, centre_loads) = if midpoints { grid.centres() } else { (Vec::new(), Vec::new()) };
         let gated = cml_grid::gated(gated_points, Path::new(cml_grid::GATED_POINTS), &setting.conditions.corner, cell.name, &grid)?;
         let mut points = unseen::points(&grid.slews, &grid.loads, UNSEEN_POINTS, unseen::SEED)?;
         points.extend(gated.iter().copied());
+
+        // the grid, then each centre slew at the centre loads and the grid's loads, then each
+        // grid slew at the centre loads, then the unseen and gated points
+        let across: Vec<f64> = centre_loads.iter().chain(&grid.loads).copied().collect();
         let mut jobs = Vec::new();
         for slew in &grid.slews {
             jobs.push(transient_job(cell, setting, drive, *slew, &grid.loads)?);
         }
         for slew in &centre_slews {
-            jobs.push(transient_job(cell, setting, drive, *slew, &centre_loads)?);
+            jobs.push(transient_job(cell, setting, drive, *slew, &across)?);
+        }
+        if midpoints {
+            for slew in &grid.slews {
+                jobs.push(transient_job(cell, setting, drive, *slew, &centre_loads)?);
+            }
         }
         for (slew, load) in &points {
             jobs.push(transient_job(cell, setting, drive, *slew, &[*load])?);
         }
         let figures = run.jobs(&jobs, &format!("{} at {}, {} by {} grid", cell.name, setting.conditions.corner, grid.slews.len(), grid.loads.len()))?;
         let (grid_figures, rest) = figures.split_at(grid.slews.len());
-        let (centre_figures, unseen_runs) = rest.split_at(centre_slews.len());
+        let (centre_figures, rest) = rest.split_at(centre_slews.len());
+        let (edge_figures, unseen_runs) = rest.split_at(if midpoints { grid.slews.len() } else { 0 });
         let mut tables = Vec::new();
         for (output, _) in outputs(cell) {
             for (name, _) in TABLES {
                 tables.push((output.clone(), name.to_string(), table(&grid, grid_figures, &output, name)?));
             }
         }
-        let mut centre_points = Vec::new();
-        let mut centre_runs = Vec::new();
+        let mut midpoint_points = Vec::new();
+        let mut midpoint_runs = Vec::new();
         for (row, slew) in centre_slews.iter().enumerate() {
-            for (column, load) in centre_loads.iter().enumerate() {
-                centre_points.push((*slew, *load));
-                centre_runs.push((&centre_figures[row], column));
+            for (column, load) in across.iter().enumerate() {
+                midpoint_points.push((*slew, *load));
+                midpoint_runs.push((&centre_figures[row], column));
             }
         }
-        let centre_comparisons = compare(cell, &tables, &centre_points, &centre_runs)?;
-        let coarse: Vec<(f64, f64)> = centre_comparisons.iter().filter(|comparison| !comparison.passes()).map(|comparison| (comparison.slew, comparison.load)).collect();
-        if !coarse.is_empty() && rounds < refine {
-            grid = refined(&grid, &coarse)?;
+        for (row, slew) in grid.slews.iter().enumerate().take(edge_figures.len()) {
+            for (column, load) in centre_loads.iter().enumerate() {
+                midpoint_points.push((*slew, *load));
+                midpoint_runs.push((&edge_figures[row], column));
+            }
+        }
+        let midpoint_comparisons = compare(cell, &tables, &midpoint_points, &midpoint_runs)?;
+        let past = midpoint_comparisons.iter().filter(|comparison| !comparison.passes()).count();
+        if !stalled && rounds < refine && past > 0 {
+            if let Some((coarser, past_before)) = before.take().filter(|(_, past_before)| cml_grid::stalls(past, *past_before)) {
+                eprintln!("{} at {}: round {rounds} left {past} midpoint entries past the bound against {past_before} before it, so refinement stops on the grid before", cell.name, setting.conditions.corner);
+                grid = coarser;
+                rounds -= 1;
+                stalled = true;
+                continue;
+            }
+            before = Some((grid.clone(), past));
+            let (slews, loads) = cml_grid::cuts(&grid, &midpoint_comparisons)?;
+            grid = cml_grid::cut(&grid, &slews, &loads)?;
             rounds += 1;
             continue;
         }
         let unseen_runs: Vec<(&Figures, usize)> = unseen_runs.iter().map(|figures| (figures, 0)).collect();
         let comparisons = compare(cell, &tables, &points, &unseen_runs)?;
         let mut missed_lines = Vec::new();
-        for comparison in comparisons.iter().filter(|comparison| !comparison.passes()) {
+        for comparison in comparisons.iter().chain(&midpoint_comparisons).filter(|comparison| !comparison.passes()) {
             missed_lines.push(format!(
                 "{} {} at {:.4} ns, {:.4} pF: table {:.2} ps, ngspice {:.2} ps ({:+.2}%, {:.2} of the bound)",
                 cell.name,
@@ -569,7 +560,7 @@ pub fn characterise(cell: &'static HbtCell, setting: &Setting, checked: &Checked
         let charge_figures = &grid_figures[charge_row(&grid)];
         let mut jobs = Vec::new();
         for pin in inputs(cell) {
-            jobs.push(small_signal_job(cell, setting, drive, &pin)?);
+            jobs.push(small_signal_job(cell, setting, drive, &pin, grid.loads[0])?);
         }
         jobs.push(static_job(cell, setting, drive)?);
         let figures = run.jobs(&jobs, &format!("{} at {}, capacitance and static power", cell.name, setting.conditions.corner))?;
@@ -582,7 +573,7 @@ pub fn characterise(cell: &'static HbtCell, setting: &Setting, checked: &Checked
         }
         let leakage = static_power(cell, figures.last().ok_or_else(|| anyhow!("no static run"))?, vdd, drive)?;
         let pair_delay = if cell.cml_output { Some((figure(charge_figures, "pair_0:first")?, figure(charge_figures, "pair_0:second")?)) } else { None };
-        return Ok(Characterised { cell: cell.name, grid, tables, comparisons, centres: centre_comparisons, gated, capacitance, leakage, input, output: output_levels(checked)?, pair_delay, missed: missed_lines });
+        return Ok(Characterised { cell: cell.name, grid, tables, comparisons, midpoints: midpoint_comparisons, gated, rounds, stalled, capacitance, leakage, input, output: output_levels(checked)?, pair_delay, missed: missed_lines });
     }
 }
 
@@ -590,9 +581,11 @@ pub fn characterise(cell: &'static HbtCell, setting: &Setting, checked: &Checked
 
 pub const LIBRARY_NAME: &str = "ecpadwear_hbt";
 
-/// Thresholds of the HBT library: 50% delays, 10% to 90% transitions, of each pin's own swing.
+/// Thresholds of the HBT library: 50% delays and 20% to 80% transitions of each pin's own swing,
+/// as in the kit's standard cells. cmos_to_cml's rising legs pause between 74% and 95% of their
+/// swing at light loads, and a 10% to 90% figure steps where the pause lies at 90% (doc/hbt.md).
 pub fn thresholds() -> Thresholds {
-    Thresholds { input_rise: 0.5, input_fall: 0.5, output_rise: 0.5, output_fall: 0.5, slew_lower_rise: 0.1, slew_upper_rise: 0.9, slew_lower_fall: 0.1, slew_upper_fall: 0.9, slew_derate: 1.0 }
+    Thresholds { input_rise: 0.5, input_fall: 0.5, output_rise: 0.5, output_fall: 0.5, slew_lower_rise: 0.2, slew_upper_rise: 0.8, slew_lower_fall: 0.2, slew_upper_fall: 0.8, slew_derate: 1.0 }
 }
 
 fn header(corner: &str, vdd: f64, temperature: f64) -> Header {
@@ -711,10 +704,12 @@ pub struct Options {
     pub corners: Vec<String>,
     pub build: std::path::PathBuf,
     pub jobs: usize,
-    /// run the centre of every grid cell too, for the report
-    pub centres: bool,
-    /// rounds that add the midpoints of each interval whose centre misses the bound (with centres)
+    /// run every midpoint of the grid too, which gates as an unseen point does
+    pub midpoints: bool,
+    /// rounds that cut the intervals whose midpoints miss the bound into thirds (with midpoints)
     pub refine: usize,
+    /// write each cell's final grid at each corner run into this grid file
+    pub write_grids: Option<std::path::PathBuf>,
 }
 
 /// One corner's outcome: what was characterised, the library's path and the report's.
@@ -739,6 +734,8 @@ pub fn run(options: &Options, checked: &[Checked], pool: &crate::pool::Pool) -> 
         let drive = drive_levels(checked, name)?;
         let mut run = Run::new(pool, &setting.conditions);
         let gated_points = cml_grid::read_points(Path::new(cml_grid::GATED_POINTS))?;
+        let grids_path = Path::new(cml_grid::GRIDS);
+        let grids = cml_grid::read_grids(grids_path)?;
         let mut characterised = Vec::new();
         let mut left_out = Vec::new();
         for cell in &CELLS {
@@ -748,7 +745,8 @@ pub fn run(options: &Options, checked: &[Checked], pool: &crate::pool::Pool) -> 
                 left_out.extend(missed.iter().map(|gate| format!("{} (operating point)", gate.line)));
                 continue;
             }
-            let result = characterise(cell, &setting, own, drive, &gated_points, options.centres, options.refine, &mut run).with_context(|| format!("{} at {name}", cell.name))?;
+            let grid = cml_grid::grid(&grids, grids_path, name, cell.name)?;
+            let result = characterise(cell, &setting, own, drive, grid, &gated_points, options.midpoints, options.refine, &mut run).with_context(|| format!("{} at {name}", cell.name))?;
             left_out.extend(result.missed.iter().cloned());
             characterised.push(result);
         }
@@ -760,12 +758,32 @@ pub fn run(options: &Options, checked: &[Checked], pool: &crate::pool::Pool) -> 
         let report_path = options.build.join("reports").join("hbt").join(format!("{name}.md"));
         std::fs::create_dir_all(report_path.parent().unwrap())?;
         std::fs::write(&report_path, report(name, &run_id, &characterised, &left_out)?)?;
-        if options.centres {
-            std::fs::write(report_path.with_file_name(format!("{name}_centres.csv")), centres_csv(&characterised)?)?;
+        if options.midpoints {
+            std::fs::write(report_path.with_file_name(format!("{name}_midpoints.csv")), midpoints_csv(&characterised)?)?;
+        }
+        if let Some(file) = &options.write_grids {
+            write_grids(file, name, &run_id, &characterised)?;
         }
         outcomes.push(Outcome { corner: name.clone(), run: run_id, characterised, left_out, library: path, report: report_path });
     }
     Ok(outcomes)
+}
+
+fn rounds(count: usize) -> String {
+    format!("{count} {} of refinement", if count == 1 { "round" } else { "rounds" })
+}
+
+/// Puts the grid that each cell ended on at `corner` into the grid file, beside its other corners.
+fn write_grids(file: &Path, corner: &str, run: &str, characterised: &[Characterised]) -> Result<()> {
+    let mut grids = if file.exists() { cml_grid::read_grids(file)? } else { cml_grid::Grids::new() };
+    for characterised in characterised {
+        let past = characterised.midpoints.iter().filter(|comparison| !comparison.passes()).count();
+        let stop = if characterised.stalled { " (the next round did not reduce them)" } else { "" };
+        let made = format!("run {run}, {}, {past} of {} midpoint entries past the bound{stop}", rounds(characterised.rounds), characterised.midpoints.len());
+        grids.entry(corner.to_string()).or_default().insert(characterised.cell.to_string(), cml_grid::Written { grid: characterised.grid.clone(), made });
+    }
+    let header = "Generated by `ecpadwear hbt --characterise --midpoints --refine N --write-grids cells/hbt/grids.toml`.\nEach cell's grid at each corner, slews in ns and loads in pF. A refining run starts from the\ngrid here and cuts each interval whose midpoints miss the 5% or 2 ps bound into thirds.";
+    std::fs::write(file, cml_grid::write_grids(&grids, header)?).with_context(|| format!("writing {}", file.display()))
 }
 
 /// The characterisation of one corner as markdown.
@@ -777,9 +795,12 @@ pub fn report(corner: &str, run: &str, characterised: &[Characterised], left_out
         writeln!(text, "## {}\n", characterised.cell)?;
         writeln!(text, "- Grid: {} slews ({:?} ns) by {} loads ({:?} pF).", characterised.grid.slews.len(), characterised.grid.slews, characterised.grid.loads.len(), characterised.grid.loads)?;
         writeln!(text, "- Input levels {:.4} to {:.4} V.", characterised.input.low, characterised.input.high)?;
-        if let Some(centre) = furthest(&characterised.centres) {
-            let past = characterised.centres.iter().filter(|comparison| !comparison.passes()).count();
-            writeln!(text, "- Centres of the grid's cells: {past} of {} table entries lie past the bound; the worst is {} at {:.4} ns, {:.4} pF, table {:.2} ps against ngspice {:.2} ps, {:.2} of the bound.", characterised.centres.len(), centre.table, centre.slew, centre.load, centre.interpolated * 1e12, centre.simulated * 1e12, centre.share())?;
+        if let Some(worst) = furthest(&characterised.midpoints) {
+            let past = characterised.midpoints.iter().filter(|comparison| !comparison.passes()).count();
+            writeln!(text, "- Midpoints of the grid's cells and edges, after {}: {past} of {} table entries lie past the bound; the worst is {} at {:.4} ns, {:.4} pF, table {:.2} ps against ngspice {:.2} ps, {:.2} of the bound.", rounds(characterised.rounds), characterised.midpoints.len(), worst.table, worst.slew, worst.load, worst.interpolated * 1e12, worst.simulated * 1e12, worst.share())?;
+            if characterised.stalled {
+                writeln!(text, "- Refinement stopped on this grid, because the next round left as many midpoint entries past the bound or more.")?;
+            }
         }
         let gated: Vec<Comparison> = characterised.comparisons.iter().filter(|comparison| characterised.gated.contains(&(comparison.slew, comparison.load))).cloned().collect();
         if let Some(worst) = furthest(&gated) {
@@ -825,12 +846,12 @@ pub fn report(corner: &str, run: &str, characterised: &[Characterised], left_out
     Ok(text)
 }
 
-/// Every centre's comparison of every cell, a row each.
-pub fn centres_csv(characterised: &[Characterised]) -> Result<String> {
+/// Every midpoint's comparison of every cell, a row each.
+pub fn midpoints_csv(characterised: &[Characterised]) -> Result<String> {
     let mut text = String::from("cell,table,slew_ns,load_pf,table_ps,ngspice_ps,share_of_bound\n");
     for characterised in characterised {
-        for centre in &characterised.centres {
-            writeln!(text, "{},{},{},{},{:.3},{:.3},{:.3}", characterised.cell, centre.table, centre.slew, centre.load, centre.interpolated * 1e12, centre.simulated * 1e12, centre.share())?;
+        for midpoint in &characterised.midpoints {
+            writeln!(text, "{},{},{},{},{:.3},{:.3},{:.3}", characterised.cell, midpoint.table, midpoint.slew, midpoint.load, midpoint.interpolated * 1e12, midpoint.simulated * 1e12, midpoint.share())?;
         }
     }
     Ok(text)
@@ -906,16 +927,6 @@ mod tests {
         let mut missing = corner();
         missing.pop();
         assert!(signoff_levels(&missing, "typ_1p2V_3p3V_25C", "nokit").is_err());
-    }
-
-    #[test]
-    fn refinement_splits_the_cells_of_its_points_in_both_axes() {
-        let grid = Grid { slews: vec![0.01, 0.02, 0.04], loads: vec![0.005, 0.01, 0.1] };
-        let finer = refined(&grid, &[(0.03, 0.055), (0.03, 0.055)]).unwrap();
-        assert_eq!(finer, Grid { slews: vec![0.01, 0.02, 0.03, 0.04], loads: vec![0.005, 0.01, 0.055, 0.1] });
-        // a point on a grid line or outside the grid lies in no interval
-        assert!(refined(&grid, &[(0.02, 0.0075)]).is_err());
-        assert!(refined(&grid, &[(0.05, 0.0075)]).is_err());
     }
 
     fn figures(grid: &Grid) -> Vec<Figures> {
@@ -1037,8 +1048,10 @@ mod tests {
             grid,
             tables,
             comparisons: Vec::new(),
-            centres: Vec::new(),
+            midpoints: Vec::new(),
             gated: Vec::new(),
+            rounds: 0,
+            stalled: false,
             capacitance: vec![("a".into(), (0.0068, 0.0069), 0.007), ("a_n".into(), (0.0067, 0.0068), 0.007)],
             leakage: vec![("a & !a_n".into(), 422e-6), ("!a & a_n".into(), 421e-6)],
             input: Levels { low: 0.9, high: 1.2 },

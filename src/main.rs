@@ -189,12 +189,16 @@ enum Command {
         /// characterise each cell that passes its operating point, and write its Liberty
         #[arg(long)]
         characterise: bool,
-        /// also run the centre of every cell of each grid, and report how the tables meet them
+        /// also run every midpoint of each grid, the centres of its cells and the middles of its
+        /// edges, which gate as unseen points do
         #[arg(long)]
-        centres: bool,
-        /// with --centres, rounds that split every interval whose centre misses the bound
-        #[arg(long, default_value_t = 0)]
+        midpoints: bool,
+        /// with --midpoints, rounds that cut every interval whose midpoints miss the bound into thirds
+        #[arg(long, default_value_t = 0, requires = "midpoints")]
         refine: usize,
+        /// with --midpoints, put each cell's final grid at each corner run into this grid file
+        #[arg(long, value_name = "FILE", requires = "midpoints")]
+        write_grids: Option<PathBuf>,
         /// write the sign-off's corner file of each corner (levels of every CML pin) into this folder
         #[arg(long, value_name = "FOLDER")]
         write_levels: Option<PathBuf>,
@@ -329,7 +333,7 @@ fn run(cli: Cli) -> Result<ExitCode> {
             eprintln!("supply: {} jobs simulated, {} from the cache; report written to {}", study.tally.simulated, study.tally.cached, study.report.display());
             Ok(if study.passed() { ExitCode::SUCCESS } else { ExitCode::from(1) })
         }
-        Command::Hbt { corners, characterise, centres, refine, write_levels, jobs, build } => {
+        Command::Hbt { corners, characterise, midpoints, refine, write_grids, write_levels, jobs, build } => {
             let options = ecpadwear::hbt::Options { corners: corners.clone(), build: build.clone(), jobs };
             let pool = ecpadwear::hbt::pool(&options)?;
             let (checked, report) = ecpadwear::hbt::run(&options, &pool)?;
@@ -346,7 +350,7 @@ fn run(cli: Cli) -> Result<ExitCode> {
                 }
             }
             if characterise {
-                let outcomes = ecpadwear::cml::run(&ecpadwear::cml::Options { corners, build, jobs, centres, refine }, &checked, &pool)?;
+                let outcomes = ecpadwear::cml::run(&ecpadwear::cml::Options { corners, build, jobs, midpoints, refine, write_grids }, &checked, &pool)?;
                 for outcome in &outcomes {
                     for line in &outcome.left_out {
                         println!("MISS {line}");

@@ -41,7 +41,9 @@ fn hyphenated_configuration_names_are_keys() {
 #[test]
 fn a_left_out_unit_needs_its_cell_corner_level_and_figure() {
     assert_eq!(check(&case("left_out_named")), 0);
-    for name in ["left_out_without_figure", "left_out_without_level", "left_out_without_corner"] {
+    // an HBT cell is characterised fresh alone, so it needs no level
+    assert_eq!(check(&case("left_out_hbt_named")), 0);
+    for name in ["left_out_without_figure", "left_out_without_level", "left_out_without_corner", "left_out_hbt_without_figure"] {
         assert_eq!(check(&case(name)), 1, "{name}");
     }
 }

@@ -13,12 +13,12 @@ module cml_buffer (
     assign z   = a & !a_n;
     assign z_n = a_n & !a;
 
-    // typ_1p2V_3p3V_25C at 0.02 ns and 0.01 pF
+    // typ_1p2V_3p3V_25C at 0.01 ns and 0.02 pF
     specify
-        (a => z) = (0.002, 0.014);
-        (a_n => z) = (0.002, 0.014);
-        (a => z_n) = (0.002, 0.014);
-        (a_n => z_n) = (0.002, 0.014);
+        (a => z) = (0.013, 0.016);
+        (a_n => z) = (0.013, 0.016);
+        (a => z_n) = (0.013, 0.016);
+        (a_n => z_n) = (0.013, 0.016);
     endspecify
 
 endmodule

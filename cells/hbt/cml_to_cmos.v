@@ -13,8 +13,8 @@ module cml_to_cmos (
 
     // typ_1p2V_3p3V_25C at 0.02 ns and 0.005 pF
     specify
-        (a => y) = (0.275, 0.301);
-        (a_n => y) = (0.275, 0.301);
+        (a => y) = (0.275, 0.300);
+        (a_n => y) = (0.275, 0.300);
     endspecify
 
 endmodule

@@ -14,8 +14,8 @@ module cmos_to_cml (
 
     // typ_1p2V_3p3V_25C at 0.24 ns and 0.02 pF, which also lies in the slow_1p08V_3p0V_125C tables' range
     specify
-        (a => z) = (0.042, 0.168);
-        (a => z_n) = (0.126, 0.157);
+        (a => z) = (0.044, 0.187);
+        (a => z_n) = (0.138, 0.173);
     endspecify
 
 endmodule

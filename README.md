@@ -35,7 +35,7 @@ After the levels, the command writes build/reports/derate/CORNER/CELL.csv, the c
 
 `ecpadwear supply --stress FILE` reads the fresh and aged Liberty of build/lib at every kit corner (`--corner` narrows it) for TriOut16mA and InOut16mA (`--cell` sets others) at `--level` (50,100 by default), and gives aged over fresh of the data, enable and disable delays at 0.1 ns and 1 pF against both supplies, with each stage's square law beside it. It then runs the pad at that point with every device aged and with one stage aged alone (core gates, level shifters, output stage), and names the stage that adds the most delay. The run with every device aged must meet the aged Liberty within 5% or 2 ps, or the command exits with 1. It writes build/reports/supply.md; doc/supply.md is that report at all six corners, and doc/ageing.md reads it for a board.
 
-`ecpadwear hbt` runs the DC operating point of our three CML cells of cells/hbt (cml_buffer, cml_to_cmos and cmos_to_cml, built from the kit's npn13G2 and lv devices, doc/hbt.md) at both input states at every kit corner (`--corner` narrows it), and gates each conducting HBT's Vce and collector current, every tail's headroom, the MOS stage's inputs, and each output's swing or rail. It writes build/reports/hbt/operating_point.md. With `--characterise` it then characterises each cell that passed at each corner given: delay and transition tables of both legs of every CML pair, pin capacitance by two methods and leakage_power per input state, held at four unseen points per cell. It writes build/lib/CORNER/ecpadwear_hbt.lib and build/reports/hbt/CORNER.md, and leaves out, with its figure, a cell that misses. `--write-levels signoff/hbt` writes the sign-off's levels of each corner from the operating point, and `--centres` also runs the centre of every grid cell for the report. The command exits with 1 when a gate is missed.
+`ecpadwear hbt` runs the DC operating point of our three CML cells of cells/hbt (cml_buffer, cml_to_cmos and cmos_to_cml, built from the kit's npn13G2 and lv devices, doc/hbt.md) at both input states at every kit corner (`--corner` narrows it), and gates each conducting HBT's Vce and collector current, every tail's headroom, the MOS stage's inputs, and each output's swing or rail. It writes build/reports/hbt/operating_point.md. With `--characterise` it then characterises each cell that passed at each corner given: delay and transition tables of both legs of every CML pair, pin capacitance by two methods and leakage_power per input state, held at four unseen points per cell and at the points of cells/hbt/gated_points.txt, on each cell's grid of cells/hbt/grids.toml. It writes build/lib/CORNER/ecpadwear_hbt.lib and build/reports/hbt/CORNER.md, and leaves out, with its figure, a cell that misses. `--write-levels signoff/hbt` writes the sign-off's levels of each corner from the operating point, and `--midpoints` also runs the centre of every grid cell and the middle of every edge, which gate as unseen points do; with `--refine N --write-grids cells/hbt/grids.toml` it refines the grids (doc/hbt.md, Grids). The command exits with 1 when a gate is missed.
 
 Other cells and corners are chosen with `ecpadwear run --cell NAME --corner NAME --jobs N` (the CI sample runs both 16 mA pads fresh, TriOut16mA at 50% and 100% and InOut16mA at 100% of stress/example.txt and TriOut16mA at 300 krad of stress/example_dose.txt at slow_1p08V_3p0V_125C, the device gates of TriOut16mA at 100% with 1000 krad, and the pad ring fresh and at 100%), and `ecpadwear pads` lists the pads found in the kit netlist. `--temperature T` characterises a kit corner at another temperature, under the corner's name with that temperature (`typ_1p2V_3p3V_150C`); outside -40 to 125 C, the range of the kit's corners, the Liberty comment and the report flag every table as extrapolated. `ecpadwear step-study` compares the corner points of every arc at several time steps with a 2.5 ps reference, and `ecpadwear compare FIRST SECOND` gives the largest difference in each table of one cell between two Liberty files, as a share of the 5% or 2 ps budget (`--bound` sets the share that passes). A run shows its progress per job, and a finished run is never simulated again while its deck, netlist, kit files and measurement code are unchanged. The command exits with 1 when one of our gates is missed and with 2 on an error, which names the file and line, or the deck of the failed run.
 

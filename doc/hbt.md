@@ -67,55 +67,59 @@ The lowest Vce, 0.403 V at slow_1p35V_3p0V_125C where the swing is largest, sits
 
 ## Characterisation
 
-`ecpadwear hbt --characterise` characterises every cell that passed its operating point at each corner given, and writes build/lib/CORNER/ecpadwear_hbt.lib with the three cells and build/reports/hbt/CORNER.md. CI runs it at typ_1p2V_3p3V_25C and slow_1p08V_3p0V_125C. lib/typ_1p2V_3p3V_25C/ecpadwear_hbt.lib is the typical library of run 3f64d37555f2.
+`ecpadwear hbt --characterise` characterises every cell that passed its operating point at each corner given, and writes build/lib/CORNER/ecpadwear_hbt.lib with the three cells and build/reports/hbt/CORNER.md. CI runs it at typ_1p2V_3p3V_25C and slow_1p08V_3p0V_125C. lib/typ_1p2V_3p3V_25C/ecpadwear_hbt.lib is the typical library of run 179a3d40d064.
 
-- **Inputs.** A CML input is driven by two complementary straight ramps between cml_buffer's own output levels at the corner (0.9002 to 1.2000 V at typ, 0.7533 to 1.0799 V at slow), a CMOS input by one ramp between the rails. A slew of the table is the ramp's time from 10% to 90%.
+- **Inputs.** A CML input is driven by two complementary straight ramps between cml_buffer's own output levels at the corner (0.9002 to 1.2000 V at typ, 0.7533 to 1.0799 V at slow), a CMOS input by one ramp between the rails. A slew of the table is the ramp's time from 20% to 80%.
 - **Edges.** Each grid point runs two transients, the input rising and then falling, each from the operating point of the state it leaves. All loads of one slew run from one deck, and every output carries the load.
-- **Figures.** A delay runs from the crossing of a and a_n (or 50% of vdd at a CMOS input) to each output pin's own 50% level, and a transition is 10% to 90% of the pin's own swing. Both levels of a pin are its operating points in the two states. The output must start within 1% of its swing of the old level and end within 3% of the new one.
+- **Figures.** A delay runs from the crossing of a and a_n (or 50% of vdd at a CMOS input) to each output pin's own 50% level, and a transition is 20% to 80% of the pin's own swing, as in the kit's standard cells. Both levels of a pin are its operating points in the two states. The output must start within 1% of its swing of the old level and end within 3% of the new one.
 - **Liberty.** Both legs of a pair are pins with their own arcs and senses (a to z positive_unate, a_n to z negative_unate, and so on), and the functions name both pins of the pair (z = "a & !a_n"). The comment gives each CML pin's levels, the 50 uA into ib and that the HBTs are neither aged nor dosed. ib is an input with its direction alone. The area is 0 because no layout is drawn.
 
 The crossing of z and z_n is not a Liberty threshold. The sign-off, like any timer, measures each pin at its own 50% level, and the two legs of a pair cross theirs apart. In cml_buffer at typ with 20 fF on each leg and a 20 ps slew, z rises through its middle 9.6 ps after the input's crossing and z_n falls through it 16.8 ps after (a standalone deck, not kept, which the sign-off's own run matched within 0.3 ps). No single time meets both legs within the sign-off's 2 ps, so the tables hold each leg's own figure, and the report gives the pair's crossing at one point beside them.
 
 ### Grids
 
-The grids are ours. The slews span the edges that the cells themselves produce into their loads: a CML output's transitions run from about 6 ps to 230 ps, and y's up to 0.50 ns at slow_1p08V_3p0V_125C with 100 fF. The loads run from one CML input (about 7 fF) down to 5 fF and up to 100 fF of wire, and from a standard cell's input (2 fF) on y.
+Each cell has a grid of its own at each corner, in cells/hbt/grids.toml. The slews span the edges that the cells themselves produce into their loads, up to 0.32 ns on a CML input and 0.64 ns on a CMOS input. The loads run from 5 fF, below one CML input (about 7 fF), to 100 fF of wire, and from a standard cell's input (2 fF) on y. Every grid starts from 13 slews by 9 loads.
 
-| cell | slews (ns) | loads (pF) |
+A CML output's transition is far from linear in either axis. At the crossing both bases sit half a swing below the high level, so the common emitter drops by about 100 mV and recovers after it. The recovery charges the tail's 144 um mirror device through the conducting HBT, which drives the falling leg with more than the tail current. cmos_to_cml's bases swing between the rails, so its common emitter drops further, from 0.371 to 0.144 V at typ_1p2V_3p3V_25C with an input ramp of 0.18 ns from 10% to 90% and 6.25 fF, and its rising leg pauses while the emitter recovers. At light loads the pause lies between 74% and 95% of the swing, lower at the fast corners and for fast inputs. Where it lies at a threshold, the transition steps between two values. At the same corner and ramp, z's 10% to 90% transition is 55.5 ps at 6.25 fF and 88.8 ps at 8.1 fF, while its 20% to 80% one moves from 30.8 to 32.3 ps. These figures come from standalone decks at 5 to 9 fF and 0.05 to 0.35 ns, which are not kept.
+
+`ecpadwear hbt --characterise --midpoints --refine 5 --write-grids cells/hbt/grids.toml` made the grids. It runs every midpoint of the grid: the centre of each cell and the middle of each edge in both axes. A midpoint past the 5% or 2 ps bound fails the cell, as an unseen point does. Each round cuts the intervals whose midpoints miss into thirds, so a centre that missed stays the centre of a cell of the finer grid. A missed centre cuts each axis whose share of its error, taken from the edges' midpoints around it, exceeds a third of the bound. A round that leaves as many midpoint entries past the bound as the grid before it, or more, cuts across a step, so the grid before it is kept.
+
+| corner | run | cml_buffer | cml_to_cmos | cmos_to_cml | worst midpoint of the cells kept (share of bound) |
+|---|---|---|---|---|---|
+| typ_1p2V_3p3V_25C | 94ccf0144875 | 27 by 17 | 13 by 9 | 19 by 13 | 0.89, cmos_to_cml z rise_transition at 0.1 ns and 15 fF |
+| typ_1p5V_3p3V_25C | 60f4031c0d9e | 27 by 17 | 13 by 9 | 27 by 17, left out | 0.85, cml_buffer z fall_transition at 0.0433 ns and 60 fF |
+| slow_1p08V_3p0V_125C | 39dfb76e4bd6 | 25 by 15 | 13 by 9 | 13 by 9 | 0.85, cmos_to_cml z fall_transition at 0.4 ns and 87.5 fF |
+| slow_1p35V_3p0V_125C | 5007fc173489 | 27 by 15 | 13 by 9 | 17 by 13 | 0.91, cmos_to_cml z rise_transition at 0.1 ns and 12.5 fF |
+| fast_1p32V_3p6V_m40C | 50a6ee3a5928 | 27 by 19 | 13 by 9 | 27 by 17, left out | 0.90, cml_buffer z_n fall_transition at 0.05 ns and 70 fF |
+| fast_1p65V_3p6V_m40C | 12012c40afab | 25 by 19 | 13 by 9 | 13 by 9, left out | 0.91, cml_buffer z_n fall_transition at 0.05 ns and 70 fF |
+
+cmos_to_cml is left out at three corners, where its rising legs step at the 80% level at loads below about 9 fF:
+
+| corner | midpoint entries past the bound | worst |
 |---|---|---|
-| cml_buffer | 21, 0.005 to 0.32 | 21, 0.005 to 0.1 |
-| cml_to_cmos | 13, 0.005 to 0.32 | 9, 0.002 to 0.1 |
-| cmos_to_cml | 21, 0.01 to 0.64 | 18, 0.005 to 0.1 |
+| typ_1p5V_3p3V_25C | 28 of 10320 | z rise_transition at 0.0567 ns and 5 fF, 32.13 ps by the table against 41.66 ps, 4.58 of the bound |
+| fast_1p32V_3p6V_m40C | 24 of 10320 | z_n rise_transition at 0.2133 ns and 5.4 fF, 29.36 ps against 37.34 ps, 3.99 of the bound |
+| fast_1p65V_3p6V_m40C | 53 of 2464 | z_n rise_transition at 0.4 ns and 5 fF, 32.75 ps against 19.82 ps, 6.46 of the bound |
 
-A CML output's transition is far from linear in either axis. At the crossing both bases sit half a swing below the high level, so the common emitter drops by about 100 mV and recovers after it. The recovery charges the tail's 144 um mirror device through the conducting HBT, which drives the falling leg with more than the tail current. In cml_buffer at typ with 62.5 fF, the fall transition comes out at 142 ps for a 5 ps input slew, 51 ps for 80 to 100 ps and 127 ps for 320 ps (a standalone deck, not kept). On a first grid of 13 slews by 9 loads, 24 of the 768 table entries at the centres of cml_buffer's cells and 21 of 704 of cmos_to_cml's lay past the 5% or 2 ps bound at typ, up to 9.7 times it (cmos_to_cml z_n fall_transition at 0.1 ns and 82.5 fF). We ran every cell's centre (`--centres`) and added the midpoints of each interval whose centre missed (`--refine 1`) at both corners, and the table above holds the union of what that added.
+A base drive of limited swing might keep the dip as small as cml_buffer's, and is not tried yet.
 
-On these grids some centres still miss (`--centres`, runs 737499b233b6 at typ and d2f60ccf1513 at slow, whose only difference from the tables' runs is the centres added):
-
-| corner | cell | centre entries past the bound | worst |
-|---|---|---|---|
-| typ_1p2V_3p3V_25C | cml_buffer | 30 of 3200 | z_n fall_transition at 0.055 ns and 50 fF, 43.97 ps against 40.11 ps, 1.93 of the bound |
-| | cml_to_cmos | 0 of 384 | 0.09 of the bound |
-| | cmos_to_cml | 7 of 2720 | z rise_transition at 0.18 ns and 5.6 fF, 69.91 ps against 53.52 ps, 6.13 of the bound |
-| slow_1p08V_3p0V_125C | cml_buffer | 2 of 3200 | z_n fall_transition at 0.09 ns and 60 fF, 1.22 of the bound |
-| | cml_to_cmos | 0 of 384 | 0.11 of the bound |
-| | cmos_to_cml | 3 of 2720 | z rise_transition at 0.18 ns and 6.9 fF, 1.55 of the bound |
-
-A timer that reads cmos_to_cml's z rise_transition at typ between 0.16 and 0.2 ns and below 7.5 fF can be 16 ps off. The gate itself runs four unseen points per cell, off the grid in both axes with the last in the last interval, and every table of every cell meets them at both corners: the worst is cmos_to_cml's z fall_transition at typ_1p2V_3p3V_25C (0.36 of the bound). The sign-off re-simulates each table at a grid point and at one point between points, and passes both corners. No further round was run, because CI runs every grid point at both corners and has no time left for a larger grid.
+CI runs the grids without their midpoints. Besides the four unseen points of each cell, drawn off the grid in both axes with the last in the last interval, it runs the points of cells/hbt/gated_points.txt, where an earlier grid missed the bound. Each must lie off the grid, and a cell that misses one is left out. At typ_1p2V_3p3V_25C and slow_1p08V_3p0V_125C every gated point lies within 0.16 of the bound, and the worst unseen point is cmos_to_cml's z fall_transition at slow_1p08V_3p0V_125C, 0.36 of it (runs 179a3d40d064 and c18cb833dfd4).
 
 ### Capacitance and static power
 
 - **Capacitance.** Each input's rise and fall capacitance is the charge that its source delivers over its edge, less its static base current, divided by the swing, in the transient at the grid's middle slew and lightest load. The second method integrates one AC point per DC level over the swing in 10 mV steps, with a CML pair's complement moving the other way in DC and in AC.
 - **The AC frequency.** Below about 30 MHz a CML input carries the pair's thermal response. In cml_buffer at slow_1p08V_3p0V_125C at mid-swing the capacitance is 17.6 fF at 1 MHz and 14.3 fF from 100 MHz to 1 GHz (a standalone AC sweep, not kept), and no edge of the tables sees the slow part. The CML class is therefore taken at 300 MHz. A CMOS input's charge includes its inverter's Miller charge, which needs the quasi-static point, so that class is taken at 1 MHz. At 300 MHz the CMOS input of cmos_to_cml read 3.37 fF against 3.75 fF by charge (a trial run of the command at that frequency, not kept).
-- **Bounds.** The CML class is held to 1 fF and the CMOS class to 0.5 fF. The methods differ by 0.24 to 0.44 fF on the CML inputs and by 0.02 fF on the CMOS input (table below). A CML input carries about 7 to 8 fF and a CMOS input about 3.6 fF, so either bound catches a factor of 2 or a measurement on the other class's pin.
+- **Bounds.** The CML class is held to 1 fF and the CMOS class to 0.5 fF. The methods differ by 0.22 to 0.42 fF on the CML inputs and by 0.02 to 0.04 fF on the CMOS input (table below). A CML input carries about 7 to 8 fF and a CMOS input about 3.6 fF, so either bound catches a factor of 2 or a measurement on the other class's pin.
 - **Static power.** leakage_power per input state is what vdd, which also feeds the 50 uA reference into ib, and the input sources deliver, from DC operating points with the inputs at their levels. A CML cell draws it in every state. The sign-off compares it within its factor of 1.35.
 
 | corner, run | cell | pin | charge, rise and fall (fF) | AC (fF) |
 |---|---|---|---|---|
-| typ_1p2V_3p3V_25C, 3f64d37555f2 | cml_buffer | a, a_n | 6.810, 6.781 | 7.052 |
-| | cml_to_cmos | a, a_n | 6.786, 6.714 | 7.000 |
+| typ_1p2V_3p3V_25C, 179a3d40d064 | cml_buffer | a, a_n | 6.828, 6.785 | 7.052 |
+| | cml_to_cmos | a, a_n | 6.764, 6.731 | 7.000 |
 | | cmos_to_cml | a | 3.773, 3.773 | 3.750 |
-| slow_1p08V_3p0V_125C, 75bb523e2050 | cml_buffer | a, a_n | 7.935, 7.929 | 8.361 |
-| | cml_to_cmos | a, a_n | 7.883, 7.855 | 8.297 |
-| | cmos_to_cml | a | 3.580, 3.579 | 3.556 |
+| slow_1p08V_3p0V_125C, c18cb833dfd4 | cml_buffer | a, a_n | 7.990, 7.954 | 8.361 |
+| | cml_to_cmos | a, a_n | 7.911, 7.881 | 8.297 |
+| | cmos_to_cml | a | 3.592, 3.588 | 3.556 |
 
 | corner | cml_buffer | cml_to_cmos, y high and low | cmos_to_cml |
 |---|---|---|---|
@@ -134,21 +138,19 @@ The fault tests/faults/cml_pair_swapped.patch exchanges the collectors of cml_bu
 
 ### The other four corners
 
-`ecpadwear hbt --corner typ_1p5V_3p3V_25C --corner slow_1p35V_3p0V_125C --corner fast_1p32V_3p6V_m40C --corner fast_1p65V_3p6V_m40C --characterise --write-levels signoff/hbt --jobs 4` characterised the cells on the same fixed grids, and `signoff run signoff/hbt.toml -D corner=NAME` signed off each corner outside CI. Their libraries are not committed.
+The refining runs of the table under Grids characterised the cells at the other four corners, and `signoff run signoff/hbt.toml -D corner=NAME` signed off each corner's library from them outside CI. Their libraries are not committed.
 
-| corner | run | cells in the library | worst unseen point (share of bound) | sign-off |
-|---|---|---|---|---|
-| typ_1p5V_3p3V_25C | d8ccf2b7b200 | all three | 0.38 | SIGNOFF PASS, 117 arcs items |
-| slow_1p35V_3p0V_125C | f2733d8d3e82 | all three | 0.36 | SIGNOFF PASS, 105 arcs items |
-| fast_1p32V_3p6V_m40C | 972b41d952f0 | all three | 0.52 | SIGNOFF PASS, 141 arcs items |
-| fast_1p65V_3p6V_m40C | aa23ab34fb02 | cml_buffer, cml_to_cmos | 1.06 (cmos_to_cml, left out) | SIGNOFF FAIL on the liberty check alone, which finds no cmos_to_cml; 104 arcs items pass |
-
-cmos_to_cml misses at fast_1p65V_3p6V_m40C: z fall_transition at 0.3674 ns and 0.0699 pF is 52.05 ps by the table against 49.44 ps in ngspice, +5.30% and 1.06 of the 5% or 2 ps bound. The cell is left out of that corner's library until a grid holds it. The grids were set by centre runs at typ_1p2V_3p3V_25C and slow_1p08V_3p0V_125C only, and the fast corner's edges are the shortest, so a refining round there would be the next step.
+| corner | cells in the library | sign-off |
+|---|---|---|
+| typ_1p5V_3p3V_25C | cml_buffer, cml_to_cmos | SIGNOFF FAIL on the liberty check alone, which finds no cmos_to_cml; 80 arcs items pass |
+| slow_1p35V_3p0V_125C | all three | SIGNOFF PASS, 75 arcs items |
+| fast_1p32V_3p6V_m40C | cml_buffer, cml_to_cmos | SIGNOFF FAIL on the liberty check alone; 56 arcs items pass |
+| fast_1p65V_3p6V_m40C | cml_buffer, cml_to_cmos | SIGNOFF FAIL on the liberty check alone; 80 arcs items pass |
 
 ### Cost
 
-On two workers, both corners took 241 s on a fresh build folder (`ecpadwear hbt --corner typ_1p2V_3p3V_25C --corner slow_1p08V_3p0V_125C --characterise --jobs 2`, at commit efed189, which still ran the charge point a second time). The CI figure is in the closing note of the issue.
+On four workers, both CI corners took 113 s on a fresh build folder (`ecpadwear hbt --corner typ_1p2V_3p3V_25C --corner slow_1p08V_3p0V_125C --characterise --jobs 4`, runs 179a3d40d064 and c18cb833dfd4). The CI figure is in the closing note of the issue.
 
 ## Not built yet
 
-cmos_to_cml at fast_1p65V_3p6V_m40C, the aged and dosed cells and the CML path. signoff/pending lists them.
+cmos_to_cml at typ_1p5V_3p3V_25C, fast_1p32V_3p6V_m40C and fast_1p65V_3p6V_m40C, the aged and dosed cells and the CML path. signoff/pending lists them.
