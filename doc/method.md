@@ -83,7 +83,7 @@ The end point of a disable edge is the driver's current, not the pad voltage. Be
 | cell_rise | 0 to Z | c2p_en at 50% of vdd, falling | driver current at 10% of its held value |
 | fall_transition, rise_transition | same edges | driver current at 90% of its held value | driver current at 10% of it |
 
-The disable arc is negative_unate, so cell_rise is 0 to Z. The transition tables hold the fall time of the driver's current, which a timing tool uses only as the slew of an output going to Z. They are never a copy of the delay. Each edge is its own transient, because each needs its own DC state. A job fails if the driver still carries more than 10% of its held current at the end of the window.
+The disable arc is negative_unate, so cell_rise is 0 to Z. The transition tables hold the fall time of the driver's current, and OpenSTA also carries them onto the pad net as its slew wherever they are the largest (max) or smallest (min) transition of the pad's arcs, so a receiver on that net is timed with them. They are never a copy of the delay. Each edge is its own transient, because each needs its own DC state. A job fails if the driver still carries more than 10% of its held current at the end of the window.
 
 The disable delay does not move with load, because the pad voltage is held and the end point is the driver's own current. In run 1806da74b613, which simulated every grid point, the 1 to Z delay was the same to within 1 fs at every load from 1 to 10 pF and rose with input slew from 1.557 ns (0.02 ns) to 1.895 ns (2.5 ns). The 0 to Z delay rose from 1.057 ns to 1.307 ns, and the current fall times were 0.732 ns (1 to Z) and 0.294 ns (0 to Z) at every point. Each slew is therefore simulated at the lightest load only, and every load of the table takes its figures. This is a shortcut, and each unit checks its premise at the heaviest load for the fastest and the slowest slew, where every figure must lie within 0.1 ps of the lightest load's. In runs dc8b72a297f2 and 43211d80a563 they differ by at most 0.0017 ps. Where the premise misses, the unit runs the disable arc at every load of its grid once, from the cache where a point has run, and writes what it measured there. The report and the Liberty comment then name the arc, the figure that missed and the cost of the extra runs, and the release summary lists the unit under "Arcs run outside the plan". The unseen points, at loads of their own, are simulated as before, and the unseen-point gate and the cross-check below hold a table run at every load as any other.
 
