@@ -101,7 +101,7 @@ cmos_to_cml is left out at three corners, where its rising legs step at the 80% 
 | fast_1p32V_3p6V_m40C | 24 of 10320 | z_n rise_transition at 0.2133 ns and 5.4 fF, 29.36 ps against 37.34 ps, 3.99 of the bound |
 | fast_1p65V_3p6V_m40C | 53 of 2464 | z_n rise_transition at 0.4 ns and 5 fF, 32.75 ps against 19.82 ps, 6.46 of the bound |
 
-A base drive of limited swing might keep the dip as small as cml_buffer's, and is not tried yet.
+At fast_1p65V_3p6V_m40C its falling legs miss as well, between 45 and 100 fF (up to 5.03 of the bound, z_n fall_transition at 0.1 ns and 87.5 fF). There the first round left more entries past the bound than the first grid (63 against 53), most of them on the rising legs' step, so the first grid was kept, and whether further rounds would hold the falling legs was not run. A base drive of limited swing might keep the dip as small as cml_buffer's, and is not tried yet.
 
 CI runs the grids without their midpoints. Besides the four unseen points of each cell, drawn off the grid in both axes with the last in the last interval, it runs the points of cells/hbt/gated_points.txt, where an earlier grid missed the bound. Each must lie off the grid, and a cell that misses one is left out. At typ_1p2V_3p3V_25C and slow_1p08V_3p0V_125C every gated point lies within 0.16 of the bound, and the worst unseen point is cmos_to_cml's z fall_transition at slow_1p08V_3p0V_125C, 0.36 of it (runs 179a3d40d064 and c18cb833dfd4).
 
