@@ -103,7 +103,7 @@ cmos_to_cml is left out at three corners, where its rising legs step at the 80% 
 
 At fast_1p65V_3p6V_m40C its falling legs miss as well, between 45 and 100 fF (up to 5.03 of the bound, z_n fall_transition at 0.1 ns and 87.5 fF). There the first round left more entries past the bound than the first grid (63 against 53), most of them on the rising legs' step, so the first grid was kept, and whether further rounds would hold the falling legs was not run. A base drive of limited swing might keep the dip as small as cml_buffer's, and is not tried yet.
 
-CI runs the grids without their midpoints. Besides the four unseen points of each cell, drawn off the grid in both axes with the last in the last interval, it runs the points of cells/hbt/gated_points.txt, where an earlier grid missed the bound. Each must lie off the grid, and a cell that misses one is left out. At typ_1p2V_3p3V_25C and slow_1p08V_3p0V_125C every gated point lies within 0.16 of the bound, and the worst unseen point is cmos_to_cml's z fall_transition at slow_1p08V_3p0V_125C, 0.36 of it (runs 179a3d40d064 and c18cb833dfd4).
+CI runs the grids without their midpoints. Besides the four unseen points of each cell, drawn off the grid in both axes with the last in the last interval, it runs the points of cells/hbt/gated_points.txt, where an earlier grid missed the bound. Each must lie off the grid, and a cell that misses one is left out. At typ_1p2V_3p3V_25C and slow_1p08V_3p0V_125C every gated point lies within 0.16 of the bound, and the worst unseen point is cmos_to_cml's z fall_transition at slow_1p08V_3p0V_125C, 0.36 of it (runs 179a3d40d064 and 22b417fcb4fd).
 
 ### Capacitance and static power
 
@@ -117,7 +117,7 @@ CI runs the grids without their midpoints. Besides the four unseen points of eac
 | typ_1p2V_3p3V_25C, 179a3d40d064 | cml_buffer | a, a_n | 6.828, 6.785 | 7.052 |
 | | cml_to_cmos | a, a_n | 6.764, 6.731 | 7.000 |
 | | cmos_to_cml | a | 3.773, 3.773 | 3.750 |
-| slow_1p08V_3p0V_125C, c18cb833dfd4 | cml_buffer | a, a_n | 7.990, 7.954 | 8.361 |
+| slow_1p08V_3p0V_125C, 22b417fcb4fd | cml_buffer | a, a_n | 7.990, 7.954 | 8.361 |
 | | cml_to_cmos | a, a_n | 7.911, 7.881 | 8.297 |
 | | cmos_to_cml | a | 3.592, 3.588 | 3.556 |
 
@@ -149,7 +149,7 @@ The refining runs of the table under Grids characterised the cells at the other 
 
 ### Cost
 
-On four workers, both CI corners took 113 s on a fresh build folder (`ecpadwear hbt --corner typ_1p2V_3p3V_25C --corner slow_1p08V_3p0V_125C --characterise --jobs 4`, runs 179a3d40d064 and c18cb833dfd4). The CI figure is in the closing note of the issue.
+On four workers, both CI corners took 113 s on a fresh build folder (`ecpadwear hbt --corner typ_1p2V_3p3V_25C --corner slow_1p08V_3p0V_125C --characterise --jobs 4`, runs 179a3d40d064 and 22b417fcb4fd). The CI figure is in the closing note of the issue.
 
 ## Not built yet
 
