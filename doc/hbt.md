@@ -149,7 +149,7 @@ The refining runs of the table under Grids characterised the cells at the other 
 
 ### Cost
 
-On four workers, both CI corners took 113 s on a fresh build folder (`ecpadwear hbt --corner typ_1p2V_3p3V_25C --corner slow_1p08V_3p0V_125C --characterise --jobs 4`, runs 179a3d40d064 and 22b417fcb4fd). The CI figure is in the closing note of the issue.
+In a clean clone of commit 0bbf3cf run by `.ci/run` on two cores, the characterisation at both CI corners took 163 s, with one gated point fewer than now, and the operating point at all six corners 7 s.
 
 ## Not built yet
 
