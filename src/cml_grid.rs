@@ -1,5 +1,6 @@
 use crate::hbt::HbtCell;
 use crate::kit::Corner;
+use crate::liberty::write::as_written;
 use crate::unseen::Comparison;
 use anyhow::{Context, Result, anyhow, bail};
 use serde::Deserialize;
@@ -106,11 +107,6 @@ fn list(values: &[f64]) -> String {
 
 // REFINEMENT
 
-/// A value to six significant digits, as the Liberty writer prints it.
-pub fn rounded(value: f64) -> f64 {
-    format!("{value:.5e}").parse().unwrap()
-}
-
 /// The grid with slew intervals `slews` and load intervals `loads` (by their first point) cut
 /// into thirds. The centre of a cut interval stays the centre of its new middle interval, so a
 /// midpoint that missed is run again in the next round and can be kept as a gated point.
@@ -123,7 +119,7 @@ pub fn cut(grid: &Grid, slews: &[usize], loads: &[usize]) -> Result<Grid> {
             }
             let (low, high) = (index[interval], index[interval + 1]);
             for share in [1.0 / 3.0, 2.0 / 3.0] {
-                let added = rounded(low + share * (high - low));
+                let added = as_written(low + share * (high - low));
                 if !out.contains(&added) {
                     out.push(added);
                 }

@@ -507,6 +507,11 @@ fn number(value: f64) -> String {
     }
 }
 
+/// A value as a Liberty file of ours holds it, so that an index computed here equals the one read back.
+pub fn as_written(value: f64) -> f64 {
+    number(value).parse().expect("a Liberty number reads back")
+}
+
 fn trim_zeros(text: &str) -> &str {
     if text.contains('.') {
         text.trim_end_matches('0').trim_end_matches('.')
