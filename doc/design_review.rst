@@ -414,3 +414,8 @@ The numbers 33 to 38 are those of the review of release 3's plan.
      - high
      - Midpoints gate and refine per-corner grids; 20% to 80% slews; cmos_to_cml left out at three corners.
      - ``cml_grid::tests``; cells/hbt/gated_points.txt.
+   * - 45
+     - Midpoints judged at the grid's 5 ps step passed cmos_to_cml's z rise_transition at 1.055 of the bound.
+     - medium
+     - Direct runs judge at 0.5 ps; all grids refined again.
+     - cells/hbt/gated_points.txt at typ_1p2V_3p3V_25C.

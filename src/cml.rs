@@ -136,7 +136,10 @@ pub const Y_SETTLING_PER_PF: f64 = 10e-9;
 pub const STEP: f64 = 5e-12;
 
 /// Largest time step (s) of the direct runs that judge the tables: the unseen, gated and midpoint
-/// points.
+/// points. At STEP a midpoint could lie up to a ninth of the bound from its converged figure while
+/// passing up to the bound itself. Against 0.25 ps this step moves every midpoint figure of the
+/// three cells at typ_1p2V_3p3V_25C and slow_1p08V_3p0V_125C by at most 0.046 ps, 0.015 of the
+/// bound (doc/hbt.md, Grids).
 pub const CHECK_STEP: f64 = 0.5e-12;
 
 /// The values shared by every deck of a cell at a corner.

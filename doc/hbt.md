@@ -67,7 +67,7 @@ The lowest Vce, 0.403 V at slow_1p35V_3p0V_125C where the swing is largest, sits
 
 ## Characterisation
 
-`ecpadwear hbt --characterise` characterises every cell that passed its operating point at each corner given, and writes build/lib/CORNER/ecpadwear_hbt.lib with the three cells and build/reports/hbt/CORNER.md. CI runs it at typ_1p2V_3p3V_25C and slow_1p08V_3p0V_125C. lib/typ_1p2V_3p3V_25C/ecpadwear_hbt.lib is the typical library of run 179a3d40d064.
+`ecpadwear hbt --characterise` characterises every cell that passed its operating point at each corner given, and writes build/lib/CORNER/ecpadwear_hbt.lib with the three cells and build/reports/hbt/CORNER.md. CI runs it at typ_1p2V_3p3V_25C and slow_1p08V_3p0V_125C. lib/typ_1p2V_3p3V_25C/ecpadwear_hbt.lib is the typical library of run c0948551c351.
 
 - **Inputs.** A CML input is driven by two complementary straight ramps between cml_buffer's own output levels at the corner (0.9002 to 1.2000 V at typ, 0.7533 to 1.0799 V at slow), a CMOS input by one ramp between the rails. A slew of the table is the ramp's time from 20% to 80%.
 - **Edges.** Each grid point runs two transients, the input rising and then falling, each from the operating point of the state it leaves. All loads of one slew run from one deck, and every output carries the load.
@@ -82,28 +82,28 @@ Each cell has a grid of its own at each corner, in cells/hbt/grids.toml. The sle
 
 A CML output's transition is far from linear in either axis. At the crossing both bases sit half a swing below the high level, so the common emitter drops by about 100 mV and recovers after it. The recovery charges the tail's 144 um mirror device through the conducting HBT, which drives the falling leg with more than the tail current. cmos_to_cml's bases swing between the rails, so its common emitter drops further, from 0.371 to 0.144 V at typ_1p2V_3p3V_25C with an input ramp of 0.18 ns from 10% to 90% and 6.25 fF, and its rising leg pauses while the emitter recovers. At light loads the pause lies between 74% and 95% of the swing, lower at the fast corners and for fast inputs. Where it lies at a threshold, the transition steps between two values. At the same corner and ramp, z's 10% to 90% transition is 55.5 ps at 6.25 fF and 88.8 ps at 8.1 fF, while its 20% to 80% one moves from 30.8 to 32.3 ps. These figures come from standalone decks at 5 to 9 fF and 0.05 to 0.35 ns, which are not kept.
 
-`ecpadwear hbt --characterise --midpoints --refine 5 --write-grids cells/hbt/grids.toml` made the grids. It runs every midpoint of the grid: the centre of each cell and the middle of each edge in both axes. A midpoint past the 5% or 2 ps bound fails the cell, as an unseen point does. Each round cuts the intervals whose midpoints miss into thirds, so a centre that missed stays the centre of a cell of the finer grid. A missed centre cuts each axis whose share of its error, taken from the edges' midpoints around it, exceeds a third of the bound. A round that leaves as many midpoint entries past the bound as the grid before it, or more, cuts across a step, so the grid before it is kept.
+`ecpadwear hbt --characterise --midpoints --refine 5 --write-grids cells/hbt/grids.toml` made the grids. It runs every midpoint of the grid: the centre of each cell and the middle of each edge in both axes. A midpoint past the 5% or 2 ps bound fails the cell, as an unseen point does. The grid's own runs take a largest step of 5 ps, and every direct run that judges a table (midpoint, unseen or gated point) takes 0.5 ps. At 5 ps a direct figure can lie up to a ninth of the bound from its converged value, which would let a table pass that misses by less. Against runs at 0.25 ps, 0.5 ps moved every midpoint figure of the three cells by at most 0.046 ps at typ_1p2V_3p3V_25C and slow_1p08V_3p0V_125C, 0.015 of the bound (runs 7d9caca9b63a and 77b20d544741 against a copy built at 0.25 ps, not kept), and cml_buffer's worst midpoint at fast_1p65V_3p6V_m40C reads 0.97 of the bound at both steps. Each round cuts the intervals whose midpoints miss into thirds, so a centre that missed stays the centre of a cell of the finer grid. A missed centre cuts each axis whose share of its error, taken from the edges' midpoints around it, exceeds a third of the bound. A round that leaves as many midpoint entries past the bound as the grid before it, or more, cuts across a step, so the grid before it is kept.
 
 | corner | run | cml_buffer | cml_to_cmos | cmos_to_cml | worst midpoint of the cells kept (share of bound) |
 |---|---|---|---|---|---|
-| typ_1p2V_3p3V_25C | 94ccf0144875 | 27 by 17 | 13 by 9 | 19 by 13 | 0.89, cmos_to_cml z rise_transition at 0.1 ns and 15 fF |
-| typ_1p5V_3p3V_25C | 60f4031c0d9e | 27 by 17 | 13 by 9 | 27 by 17, left out | 0.85, cml_buffer z fall_transition at 0.0433 ns and 60 fF |
-| slow_1p08V_3p0V_125C | 39dfb76e4bd6 | 25 by 15 | 13 by 9 | 13 by 9 | 0.85, cmos_to_cml z fall_transition at 0.4 ns and 87.5 fF |
-| slow_1p35V_3p0V_125C | 5007fc173489 | 27 by 15 | 13 by 9 | 17 by 13 | 0.91, cmos_to_cml z rise_transition at 0.1 ns and 12.5 fF |
-| fast_1p32V_3p6V_m40C | 50a6ee3a5928 | 27 by 19 | 13 by 9 | 27 by 17, left out | 0.90, cml_buffer z_n fall_transition at 0.05 ns and 70 fF |
-| fast_1p65V_3p6V_m40C | 12012c40afab | 25 by 19 | 13 by 9 | 13 by 9, left out | 0.91, cml_buffer z_n fall_transition at 0.05 ns and 70 fF |
+| typ_1p2V_3p3V_25C | 7d9caca9b63a | 27 by 17 | 13 by 9 | 21 by 13 | 0.85, cmos_to_cml z rise_transition at 0.07 ns and 12.5 fF |
+| typ_1p5V_3p3V_25C | fbb97f44654c | 27 by 17 | 13 by 9 | 27 by 17, left out | 0.91, cml_buffer z fall_transition at 0.0175 ns and 25 fF |
+| slow_1p08V_3p0V_125C | 77b20d544741 | 25 by 15 | 13 by 9 | 13 by 9 | 0.90, cml_buffer z_n fall_transition at 0.035 ns and 50 fF |
+| slow_1p35V_3p0V_125C | 49f3cb098b15 | 27 by 15 | 13 by 9 | 19 by 13 | 0.87, cmos_to_cml z rise_transition at 0.07 ns and 7.5 fF |
+| fast_1p32V_3p6V_m40C | c451edb42ed0 | 27 by 19 | 13 by 9 | 27 by 17, left out | 0.91, cml_buffer z_n fall_transition at 0.05 ns and 70 fF |
+| fast_1p65V_3p6V_m40C | 937df4589eaa | 27 by 21 | 13 by 9 | 13 by 9, left out | 0.97, cml_buffer z_n fall_transition at 0.05 ns and 70 fF |
 
 cmos_to_cml is left out at three corners, where its rising legs step at the 80% level at loads below about 9 fF:
 
 | corner | midpoint entries past the bound | worst |
 |---|---|---|
-| typ_1p5V_3p3V_25C | 28 of 10320 | z rise_transition at 0.0567 ns and 5 fF, 32.13 ps by the table against 41.66 ps, 4.58 of the bound |
-| fast_1p32V_3p6V_m40C | 24 of 10320 | z_n rise_transition at 0.2133 ns and 5.4 fF, 29.36 ps against 37.34 ps, 3.99 of the bound |
-| fast_1p65V_3p6V_m40C | 53 of 2464 | z_n rise_transition at 0.4 ns and 5 fF, 32.75 ps against 19.82 ps, 6.46 of the bound |
+| typ_1p5V_3p3V_25C | 28 of 10320 | z rise_transition at 0.0567 ns and 5 fF, 32.13 ps by the table against 41.67 ps, 4.58 of the bound |
+| fast_1p32V_3p6V_m40C | 27 of 10320 | z_n rise_transition at 0.2133 ns and 5.4 fF, 29.36 ps against 37.72 ps, 4.18 of the bound |
+| fast_1p65V_3p6V_m40C | 50 of 2464 | z_n rise_transition at 0.4 ns and 5 fF, 32.75 ps against 19.10 ps, 6.82 of the bound |
 
-At fast_1p65V_3p6V_m40C its falling legs miss as well, between 45 and 100 fF (up to 5.03 of the bound, z_n fall_transition at 0.1 ns and 87.5 fF). There the first round left more entries past the bound than the first grid (63 against 53), most of them on the rising legs' step, so the first grid was kept, and whether further rounds would hold the falling legs was not run. A base drive of limited swing might keep the dip as small as cml_buffer's, and is not tried yet.
+At fast_1p65V_3p6V_m40C its falling legs miss as well, between 45 and 100 fF (up to 4.92 of the bound, z_n fall_transition at 0.1 ns and 87.5 fF). There the first round left more entries past the bound than the first grid (59 against 50), most of them on the rising legs' step, so the first grid was kept, and whether further rounds would hold the falling legs was not run. A base drive of limited swing might keep the dip as small as cml_buffer's, and is not tried yet.
 
-CI runs the grids without their midpoints. Besides the four unseen points of each cell, drawn off the grid in both axes with the last in the last interval, it runs the points of cells/hbt/gated_points.txt, where an earlier grid missed the bound. Each must lie off the grid, and a cell that misses one is left out. At typ_1p2V_3p3V_25C and slow_1p08V_3p0V_125C every gated point lies within 0.16 of the bound, and the worst unseen point is cmos_to_cml's z fall_transition at slow_1p08V_3p0V_125C, 0.36 of it (runs 179a3d40d064 and 22b417fcb4fd).
+CI runs the grids without their midpoints. Besides the four unseen points of each cell, drawn off the grid in both axes with the last in the last interval, it runs the points of cells/hbt/gated_points.txt, where an earlier grid missed the bound. Each must lie off the grid, and a cell that misses one is left out. At typ_1p2V_3p3V_25C and slow_1p08V_3p0V_125C every gated point lies within 0.33 of the bound, and the worst unseen point is cmos_to_cml's z fall_transition at slow_1p08V_3p0V_125C, 0.40 of it (runs c0948551c351 and 5a7c1524fadd).
 
 ### Capacitance and static power
 
@@ -114,11 +114,12 @@ CI runs the grids without their midpoints. Besides the four unseen points of eac
 
 | corner, run | cell | pin | charge, rise and fall (fF) | AC (fF) |
 |---|---|---|---|---|
-| typ_1p2V_3p3V_25C, 179a3d40d064 | cml_buffer | a, a_n | 6.828, 6.785 | 7.052 |
+| typ_1p2V_3p3V_25C, c0948551c351 | cml_buffer | a, a_n | 6.828, 6.785 | 7.052 |
 | | cml_to_cmos | a, a_n | 6.764, 6.731 | 7.000 |
-| | cmos_to_cml | a | 3.773, 3.773 | 3.750 |
-| slow_1p08V_3p0V_125C, 22b417fcb4fd | cml_buffer | a, a_n | 7.990, 7.954 | 8.361 |
-| | cml_to_cmos | a, a_n | 7.911, 7.881 | 8.297 |
+| | cmos_to_cml | a | 3.777, 3.774 | 3.750 |
+| slow_1p08V_3p0V_125C, 5a7c1524fadd | cml_buffer | a, a_n | 7.990, 7.954 | 8.361 |
+| | cml_to_cmos | a | 7.909, 7.881 | 8.296 |
+| | cml_to_cmos | a_n | 7.911, 7.881 | 8.297 |
 | | cmos_to_cml | a | 3.592, 3.588 | 3.556 |
 
 | corner | cml_buffer | cml_to_cmos, y high and low | cmos_to_cml |
@@ -145,11 +146,11 @@ The refining runs of the table under Grids characterised the cells at the other 
 | typ_1p5V_3p3V_25C | cml_buffer, cml_to_cmos | SIGNOFF FAIL on the liberty check alone, which finds no cmos_to_cml; 80 arcs items pass |
 | slow_1p35V_3p0V_125C | all three | SIGNOFF PASS, 75 arcs items |
 | fast_1p32V_3p6V_m40C | cml_buffer, cml_to_cmos | SIGNOFF FAIL on the liberty check alone; 56 arcs items pass |
-| fast_1p65V_3p6V_m40C | cml_buffer, cml_to_cmos | SIGNOFF FAIL on the liberty check alone; 80 arcs items pass |
+| fast_1p65V_3p6V_m40C | cml_buffer, cml_to_cmos | SIGNOFF FAIL on the liberty check alone; 56 arcs items pass |
 
 ### Cost
 
-In a clean clone of commit 0bbf3cf run by `.ci/run` on two cores, the characterisation at both CI corners took 163 s, with one gated point fewer than now, and the operating point at all six corners 7 s.
+CI's command, `ecpadwear hbt --corner typ_1p2V_3p3V_25C --corner slow_1p08V_3p0V_125C --characterise --jobs 2`, took 121 s from an empty build folder on two cores (taskset), with its operating points and with the direct runs at 0.5 ps. In a clean clone of commit 0bbf3cf run by `.ci/run`, with every run at 5 ps and two gated points fewer, that step took 163 s, and the operating point at all six corners 7 s.
 
 ## Not built yet
 
