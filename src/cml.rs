@@ -469,6 +469,29 @@ pub fn furthest(comparisons: &[Comparison]) -> Option<&Comparison> {
     })
 }
 
+/// The jobs of one round: the grid at STEP, then at CHECK_STEP each centre slew at the centre
+/// loads and the grid's loads, each grid slew at the centre loads (where there are centres), and
+/// the unseen and gated points.
+pub fn round_jobs(cell: &HbtCell, setting: &Setting, drive: Levels, grid: &Grid, (centre_slews, centre_loads): (&[f64], &[f64]), points: &[(f64, f64)]) -> Result<Vec<Job>> {
+    let across: Vec<f64> = centre_loads.iter().chain(&grid.loads).copied().collect();
+    let mut jobs = Vec::new();
+    for slew in &grid.slews {
+        jobs.push(transient_job(cell, setting, drive, *slew, &grid.loads, STEP)?);
+    }
+    for slew in centre_slews {
+        jobs.push(transient_job(cell, setting, drive, *slew, &across, CHECK_STEP)?);
+    }
+    if !centre_loads.is_empty() {
+        for slew in &grid.slews {
+            jobs.push(transient_job(cell, setting, drive, *slew, centre_loads, CHECK_STEP)?);
+        }
+    }
+    for (slew, load) in points {
+        jobs.push(transient_job(cell, setting, drive, *slew, &[*load], CHECK_STEP)?);
+    }
+    Ok(jobs)
+}
+
 /// Characterises a cell on its grid: one run per slew at every load and one per unseen or gated
 /// point. With `midpoints`, each midpoint of the grid is run too, the centre of every cell and
 /// the middle of every edge in both axes, and gates as an unseen point does. With `refine`, the
@@ -486,24 +509,8 @@ pub fn characterise(cell: &'static HbtCell, setting: &Setting, checked: &Checked
         let mut points = unseen::points(&grid.slews, &grid.loads, UNSEEN_POINTS, unseen::SEED)?;
         points.extend(gated.iter().copied());
 
-        // the grid, then each centre slew at the centre loads and the grid's loads, then each
-        // grid slew at the centre loads, then the unseen and gated points
         let across: Vec<f64> = centre_loads.iter().chain(&grid.loads).copied().collect();
-        let mut jobs = Vec::new();
-        for slew in &grid.slews {
-            jobs.push(transient_job(cell, setting, drive, *slew, &grid.loads, STEP)?);
-        }
-        for slew in &centre_slews {
-            jobs.push(transient_job(cell, setting, drive, *slew, &across, CHECK_STEP)?);
-        }
-        if midpoints {
-            for slew in &grid.slews {
-                jobs.push(transient_job(cell, setting, drive, *slew, &centre_loads, CHECK_STEP)?);
-            }
-        }
-        for (slew, load) in &points {
-            jobs.push(transient_job(cell, setting, drive, *slew, &[*load], CHECK_STEP)?);
-        }
+        let jobs = round_jobs(cell, setting, drive, &grid, (&centre_slews, &centre_loads), &points)?;
         let figures = run.jobs(&jobs, &format!("{} at {}, {} by {} grid", cell.name, setting.conditions.corner, grid.slews.len(), grid.loads.len()))?;
         let (grid_figures, rest) = figures.split_at(grid.slews.len());
         let (centre_figures, rest) = rest.split_at(centre_slews.len());
@@ -1110,6 +1117,31 @@ mod tests {
         let text = crate::liberty::write::write(&library("typ_1p2V_3p3V_25C", 1.2, 25.0, &[characterised], "nokit", &[]).unwrap());
         assert!(text.contains("leakage_power () {\n      when : \"a & !a_n\";\n      value : 422000;") && !text.contains("pad_cell"), "{text}");
         assert!(text.contains("not aged or dosed"));
+        // the comment's thresholds are the header's
+        assert!(text.contains("taken from 20% to 80% of the pin's own swing") && !text.contains("10% to 90%"), "{text}");
+        assert!(text.contains("slew_lower_threshold_pct_rise : 20;") && text.contains("slew_upper_threshold_pct_fall : 80;"), "{text}");
+    }
+
+    #[test]
+    fn the_grid_takes_the_coarse_step_and_every_run_that_judges_it_the_fine_one() {
+        let cell = HbtCell::find("cml_buffer").unwrap();
+        let setting = Setting { conditions: crate::testing::conditions(), hbt: "hbt_typ" };
+        let drive = Levels { low: 0.9, high: 1.2 };
+        let grid = Grid { slews: vec![0.01, 0.02, 0.04], loads: vec![0.005, 0.01] };
+        let (centre_slews, centre_loads) = grid.centres();
+        let points = [(0.03, 0.0075), (0.015, 0.006)];
+        let largest = |job: &Job| -> Vec<f64> { job.steps.iter().map(|(_, analysis)| analysis.split_whitespace().nth(4).unwrap().parse().unwrap()).collect() };
+        // with midpoints: three grid slews, two centre slews, three edge runs and two points
+        let jobs = round_jobs(cell, &setting, drive, &grid, (&centre_slews, &centre_loads), &points).unwrap();
+        assert_eq!(jobs.len(), 10);
+        for (index, job) in jobs.iter().enumerate() {
+            let step = if index < 3 { STEP } else { CHECK_STEP };
+            assert!(largest(job).iter().all(|value| *value == step), "job {index}: {}", job.label);
+        }
+        // without midpoints: the grid and the points
+        let jobs = round_jobs(cell, &setting, drive, &grid, (&[], &[]), &points).unwrap();
+        assert_eq!(jobs.len(), 5);
+        assert!(largest(&jobs[2]).iter().all(|value| *value == STEP) && largest(&jobs[3]).iter().all(|value| *value == CHECK_STEP));
     }
 
     #[test]
