@@ -514,7 +514,8 @@ pub fn characterise(cell: &'static HbtCell, setting: &Setting, checked: &Checked
         let figures = run.jobs(&jobs, &format!("{} at {}, {} by {} grid", cell.name, setting.conditions.corner, grid.slews.len(), grid.loads.len()))?;
         let (grid_figures, rest) = figures.split_at(grid.slews.len());
         let (centre_figures, rest) = rest.split_at(centre_slews.len());
-        let (edge_figures, unseen_runs) = rest.split_at(if midpoints { grid.slews.len() } else { 0 });
+        // round_jobs runs the grid slews at the centre loads wherever there are centres
+        let (edge_figures, unseen_runs) = rest.split_at(if centre_loads.is_empty() { 0 } else { grid.slews.len() });
         let mut tables = Vec::new();
         for (output, _) in outputs(cell) {
             for (name, _) in TABLES {

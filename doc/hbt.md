@@ -82,7 +82,7 @@ Each cell has a grid of its own at each corner, in cells/hbt/grids.toml. The sle
 
 A CML output's transition is far from linear in either axis. At the crossing both bases sit half a swing below the high level, so the common emitter drops by about 100 mV and recovers after it. The recovery charges the tail's 144 um mirror device through the conducting HBT, which drives the falling leg with more than the tail current. cmos_to_cml's bases swing between the rails, so its common emitter drops further, from 0.371 to 0.144 V at typ_1p2V_3p3V_25C with an input ramp of 0.18 ns from 10% to 90% and 6.25 fF, and its rising leg pauses while the emitter recovers. At light loads the pause lies between 74% and 95% of the swing, lower at the fast corners and for fast inputs. Where it lies at a threshold, the transition steps between two values. At the same corner and ramp, z's 10% to 90% transition is 55.5 ps at 6.25 fF and 88.8 ps at 8.1 fF, while its 20% to 80% one moves from 30.8 to 32.3 ps. These figures come from standalone decks at 5 to 9 fF and 0.05 to 0.35 ns, which are not kept.
 
-`ecpadwear hbt --characterise --midpoints --refine 5 --write-grids cells/hbt/grids.toml` made the grids. It runs every midpoint of the grid: the centre of each cell and the middle of each edge in both axes. A midpoint past the 5% or 2 ps bound fails the cell, as an unseen point does. The grid's own runs take a largest step of 5 ps, and every direct run that judges a table (midpoint, unseen or gated point) takes 0.5 ps. At 5 ps a direct figure can lie up to a ninth of the bound from its converged value, which would let a table pass that misses by less. Against runs at 0.25 ps, 0.5 ps moved every midpoint figure of the three cells by at most 0.046 ps at typ_1p2V_3p3V_25C and slow_1p08V_3p0V_125C, 0.015 of the bound (runs 7d9caca9b63a and 77b20d544741 against a copy built at 0.25 ps, not kept), and cml_buffer's worst midpoint at fast_1p65V_3p6V_m40C reads 0.97 of the bound at both steps. Each round cuts the intervals whose midpoints miss into thirds, so a centre that missed stays the centre of a cell of the finer grid. A missed centre cuts each axis whose share of its error, taken from the edges' midpoints around it, exceeds a third of the bound. A round that leaves as many midpoint entries past the bound as the grid before it, or more, cuts across a step, so the grid before it is kept.
+`ecpadwear hbt --characterise --midpoints --refine 5 --write-grids cells/hbt/grids.toml` made the grids. It runs every midpoint of the grid: the centre of each cell and the middle of each edge in both axes. A midpoint past the 5% or 2 ps bound fails the cell, as an unseen point does. The grid's own runs take a largest step of 5 ps, and every direct run that judges a table (midpoint, unseen or gated point) takes 0.5 ps. At 5 ps a direct figure can lie up to a ninth of the bound from its converged value, which would let a table pass that misses by less. Against runs at 0.25 ps, 0.5 ps moved every midpoint figure of the three cells by at most 0.046 ps at typ_1p2V_3p3V_25C and slow_1p08V_3p0V_125C, 0.015 of the bound (runs 7d9caca9b63a and 77b20d544741 against runs 405102799fdb and a52a7ca5113a of a copy built at 0.25 ps, not kept), and cml_buffer's worst midpoint at fast_1p65V_3p6V_m40C reads 0.97 of the bound at both steps (run 937df4589eaa, and run 1fa906d95e4f of the copy with that point gated). Each round cuts the intervals whose midpoints miss into thirds, so a centre that missed stays the centre of a cell of the finer grid. A missed centre cuts each axis whose share of its error, taken from the edges' midpoints around it, exceeds a third of the bound. A round that leaves as many midpoint entries past the bound as the grid before it, or more, cuts across a step, so the grid before it is kept.
 
 | corner | run | cml_buffer | cml_to_cmos | cmos_to_cml | worst midpoint of the cells kept (share of bound) |
 |---|---|---|---|---|---|
